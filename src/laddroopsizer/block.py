@@ -1,0 +1,103 @@
+from dataclasses import dataclass, field
+
+from .devices import MimCap, Mosfet, Resistor
+from .errors import DeviceError
+
+PINS = ("VIN", "VOUT", "VSENSE", "VREF", "IBIAS", "VSS")
+PASS_PINS = ("VIN", "GATE", "VOUT")
+OTA_PINS = ("VIN", "VSS", "VFB", "VREF", "GATE", "IBIAS")
+DIVIDER_PINS = ("VSENSE", "VFB", "VSS")
+DECAP_PINS = ("VOUT", "GATE", "VSS")
+
+
+def kind_of(name, device, kind):
+    if device.kind != kind:
+        raise DeviceError(f"{name} must be a {kind}, not a {device.kind}")
+
+
+@dataclass(frozen=True)
+class Ota:
+    input_pair: Mosfet  # M1 on VFB, M2 on VREF
+    mirror: Mosfet  # M3 diode, M4 output
+    tail: Mosfet  # MT
+    bias: Mosfet  # MB, the diode that IBIAS flows into
+    dummies: int = 1  # at each end of the pair and the mirror
+
+    def __post_init__(self):
+        kind_of("input pair", self.input_pair, "nfet_g5v0d10v5")
+        kind_of("mirror", self.mirror, "pfet_g5v0d10v5")
+        kind_of("tail", self.tail, "nfet_g5v0d10v5")
+        kind_of("bias diode", self.bias, "nfet_g5v0d10v5")
+        if self.tail.l != self.bias.l:
+            raise DeviceError("tail and bias diode must have one length to mirror")
+        if self.input_pair.nf % 2:
+            raise DeviceError("the input pair needs an even finger count for a common centroid")
+
+    @property
+    def tail_ratio(self):
+        return self.tail.total_width / self.bias.total_width
+
+
+@dataclass(frozen=True)
+class Divider:
+    upper: Resistor  # RF1, VSENSE to VFB
+    lower: Resistor  # RF2, VFB to VSS
+
+    def __post_init__(self):
+        if (self.upper.kind, self.upper.w, self.upper.l) != (self.lower.kind, self.lower.w, self.lower.l):
+            raise DeviceError("RF1 and RF2 must be made of one unit to match")
+
+    @property
+    def ratio(self):
+        return self.upper.units / self.lower.units
+
+
+@dataclass(frozen=True)
+class Ldo:
+    pass_device: Mosfet
+    ota: Ota
+    divider: Divider | None = None
+    cc: MimCap | None = None
+    decap: MimCap | None = None
+    rz: Resistor | None = None
+    vref: float = 1.2
+    ibias: float = 1e-6  # A
+    name: str = "ldo18"
+    pins: tuple = field(default=PINS)
+
+    def __post_init__(self):
+        kind_of("pass device", self.pass_device, "pfet_g5v0d10v5")
+        if self.pins != PINS:
+            raise DeviceError(f"the block's pins are {' '.join(PINS)}")
+
+    @property
+    def vout_target(self):
+        if self.divider is None:
+            raise DeviceError("the block has no divider yet")
+        return self.vref * (1 + self.divider.ratio)
+
+    @property
+    def tail_current(self):
+        return self.ibias * self.ota.tail_ratio
+
+
+def starting_design(kit="sky130"):
+    """The sizes of the first layout, before the optimiser."""
+    hv_n = "nfet_g5v0d10v5"
+    hv_p = "pfet_g5v0d10v5"
+    unit = Resistor("res_xhigh_po", w=0.35, l=1.3, units=1, kit=kit)
+    return Ldo(
+        pass_device=Mosfet(hv_p, w=1000, l=0.5, nf=20, mult=4, kit=kit),
+        ota=Ota(
+            input_pair=Mosfet(hv_n, w=20, l=2, nf=2, kit=kit),
+            mirror=Mosfet(hv_p, w=5, l=2, kit=kit),
+            tail=Mosfet(hv_n, w=5, l=2, kit=kit),
+            bias=Mosfet(hv_n, w=2.5, l=2, kit=kit),
+        ),
+        divider=Divider(
+            upper=Resistor(unit.kind, unit.w, unit.l, units=2, kit=kit),
+            lower=Resistor(unit.kind, unit.w, unit.l, units=4, kit=kit),
+        ),
+        cc=MimCap(w=30, l=30, units=16, kit=kit),
+        decap=MimCap(w=30, l=30, units=82, kit=kit),
+    )

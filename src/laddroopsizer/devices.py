@@ -1,0 +1,101 @@
+from dataclasses import dataclass
+
+from . import kits
+from .errors import DeviceError
+
+
+def device_type(kit_name, kind, family):
+    kit = kits.load(kit_name)
+    if kind not in kit.devices:
+        raise DeviceError(f"kit {kit_name} has no device '{kind}'")
+    device = kit.devices[kind]
+    if device.family != family:
+        raise DeviceError(f"{kind} is a {device.family}, not a {family}")
+    return kit, device
+
+
+def check_count(name, value):
+    if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+        raise DeviceError(f"{name} must be a whole number of at least 1, not {value!r}")
+
+
+def check_length(kit, name, value, least, most=None):
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise DeviceError(f"{name} must be a number of um, not {value!r}")
+    if value < least - 1e-9:
+        raise DeviceError(f"{name} = {value} um is below the kit's minimum of {least} um")
+    if most is not None and value > most + 1e-9:
+        raise DeviceError(f"{name} = {value} um is above the kit's maximum of {most} um")
+    if not kit.on_grid(value):
+        raise DeviceError(f"{name} = {value} um is off the {kit.grid} um grid")
+
+
+@dataclass(frozen=True)
+class Mosfet:
+    kind: str
+    w: float  # um, total of one instance
+    l: float  # um
+    nf: int = 1
+    mult: int = 1  # repeated instances
+    kit: str = "sky130"
+
+    def __post_init__(self):
+        kit, device = device_type(self.kit, self.kind, "mosfet")
+        check_count("nf", self.nf)
+        check_count("mult", self.mult)
+        check_length(kit, f"{self.kind} W per finger", self.w / self.nf, device.wmin, device.wmax)
+        check_length(kit, f"{self.kind} L", self.l, device.lmin, device.lmax)
+
+    @property
+    def finger_width(self):
+        return self.w / self.nf
+
+    @property
+    def total_width(self):
+        return self.w * self.mult
+
+    @property
+    def polarity(self):
+        return kits.load(self.kit).devices[self.kind].polarity
+
+    @property
+    def model(self):
+        return kits.load(self.kit).devices[self.kind].model
+
+
+@dataclass(frozen=True)
+class Resistor:
+    kind: str
+    w: float  # um
+    l: float  # um, body of one unit
+    units: int = 1  # in series
+    kit: str = "sky130"
+
+    def __post_init__(self):
+        kit, device = device_type(self.kit, self.kind, "resistor")
+        check_count("units", self.units)
+        check_length(kit, f"{self.kind} W", self.w, device.wmin, device.wmax)
+        check_length(kit, f"{self.kind} L", self.l, device.lmin, device.lmax)
+
+    @property
+    def model(self):
+        return kits.load(self.kit).devices[self.kind].model
+
+
+@dataclass(frozen=True)
+class MimCap:
+    w: float  # um, one unit
+    l: float  # um
+    units: int = 1  # in parallel
+    kind: str = "cap_mim_m3_1"
+    kit: str = "sky130"
+
+    def __post_init__(self):
+        kit, device = device_type(self.kit, self.kind, "capacitor")
+        check_count("units", self.units)
+        check_length(kit, f"{self.kind} W", self.w, device.wmin, device.wmax)
+        check_length(kit, f"{self.kind} L", self.l, device.lmin, device.lmax)
+
+    @property
+    def model(self):
+        return kits.load(self.kit).devices[self.kind].model

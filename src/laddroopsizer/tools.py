@@ -1,0 +1,20 @@
+import importlib
+import shutil
+
+from .errors import ToolError
+
+PROGRAMS = ("magic", "netgen", "klayout", "ngspice")
+
+
+def require_program(name):
+    path = shutil.which(name)
+    if path is None:
+        raise ToolError(f"{name} not found on PATH; install it before building views")
+    return path
+
+
+def require_module(name):
+    try:
+        return importlib.import_module(name)
+    except ImportError as error:
+        raise ToolError(f"Python module {name} is missing ({error}); run pip install {name}") from None
