@@ -1,22 +1,29 @@
 PYTHON ?= python3
 CONFIG := signoff/ldo18.toml
 
-.PHONY: all views netlists layouts signoff test clean
+.PHONY: all build netlists layouts views tools signoff test clean
 
-all: views signoff
+all: build signoff
 
-views: netlists layouts
+build: netlists layouts
 
 netlists:
-	$(PYTHON) -m laddroopsizer netlists
+	$(PYTHON) -m laddroopsizer netlists --views build/views
 
 layouts:
-	$(PYTHON) -m laddroopsizer layouts
+	$(PYTHON) -m laddroopsizer layouts --gds build/gds --views build/views
 
-signoff: views
+# copy fresh views over the committed ones after a design change
+views: build
+	cp build/views/*.spice build/views/*.lef views/
+
+tools:
+	$(PYTHON) -m laddroopsizer tools
+
+signoff: tools
 	signoff run $(CONFIG)
 
-test: views
+test: build tools
 	$(PYTHON) -m pytest -q
 	signoff run $(CONFIG)
 

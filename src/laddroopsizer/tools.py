@@ -18,3 +18,10 @@ def require_module(name):
         return importlib.import_module(name)
     except ImportError as error:
         raise ToolError(f"Python module {name} is missing ({error}); run pip install {name}") from None
+
+
+def require_programs(names=PROGRAMS):
+    missing = [name for name in names if shutil.which(name) is None]
+    if missing:
+        raise ToolError(f"not found on PATH: {', '.join(missing)}; install them before the sign-off")
+    return {name: shutil.which(name) for name in names}

@@ -1,0 +1,34 @@
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from laddroopsizer.kits import sky130
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_FILES = (
+    "libs.tech/magic/sky130A.tcl",
+    "libs.tech/klayout/tech/sky130A.lyp",
+    "libs.tech/klayout/drc/sky130A_mr.drc",
+)
+
+
+@pytest.fixture
+def fresh_kit():
+    """Forget the cached kit before and after a test that changes PDK_ROOT."""
+    sky130.kit.cache_clear()
+    yield
+    sky130.kit.cache_clear()
+
+
+@pytest.fixture
+def copied_pdk(tmp_path, monkeypatch, fresh_kit):
+    """A PDK_ROOT holding copies of the kit files that the kit module reads."""
+    source = Path(os.environ["PDK_ROOT"]) / sky130.VARIANT
+    for relative in KIT_FILES:
+        target = tmp_path / sky130.VARIANT / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source / relative, target)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    return tmp_path / sky130.VARIANT

@@ -1,0 +1,40 @@
+# laddroopsizer
+
+laddroopsizer sizes, draws and signs off a capless LDO that feeds the 1.8 V periphery of an embedded SRAM on sky130. The regulator is a five-transistor OTA (NMOS input pair, PMOS mirror), a pfet_g5v0d10v5 pass device, a res_xhigh_po divider and a cap_mim_m3_1 decap with a Miller capacitor CC from VOUT to the pass gate. The sizing starts from the closed-form power-noise model of Kim et al., and every verdict comes from ngspice on the extracted layout.
+
+One Python object (`laddroopsizer.block.Ldo`) holds a design. The SPICE views, the GDS and the LEF are written from it, so the views cannot drift apart.
+
+| Port | Direction | Range |
+|---|---|---|
+| VIN | supply | 2.4 to 3.6 V |
+| VOUT | output | 1.746 to 1.854 V, 0 to 5 mA |
+| VSENSE | input | top of the divider, tied to VOUT at the load |
+| VREF | input | 1.2 V |
+| IBIAS | input | 1 uA sunk into the block |
+| VSS | ground | substrate and guard rings |
+
+## Commands
+
+On a fresh machine with the tools below:
+
+    make        # builds every view and runs the sign-off of the default design
+    make test   # runs the tests and ends with signoff run signoff/ldo18.toml
+
+`make views` copies freshly built SPICE and LEF views over the committed ones in views/ after a design change. The sign-off compares the committed views with a fresh build.
+
+## Tools
+
+The project needs the machine's `signoff` command, which is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which also holds every part of the specification that is not built yet.
+
+It also needs Python 3.11 with numpy, scipy, sympy, gdstk and pytest (`pip install -e '.[test]'`), ngspice, Magic, Netgen and KLayout on the PATH, and the sky130A PDK under $PDK_ROOT. `python3 -m laddroopsizer tools` names any that are missing.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| src/laddroopsizer/ | kit module, devices, block, netlist, layout, LEF |
+| signoff/ | sign-off configuration, the locked limits copy, the pending list |
+| views/ | committed SPICE and LEF views, generated |
+| studies/ | schematic studies with their decks |
+| doc/ | design notes and the design review table |
+| tests/ | pytest, with tests/cases/, tests/fixtures/ and tests/faults/ |
