@@ -63,11 +63,102 @@ LAYER_NAMES = {
 DECK_LAYER_NAMES = {"urpm": "urpm"}
 
 # DRAWING RULES
-# name: (value in um, rule of the kit's KLayout deck sky130A_mr.drc that holds the same value)
+# name: (value in um, or um2 for an area, and the rule that holds the same value in the kit's KLayout decks
+# sky130A_mr.drc or sky130A.lydrc, or in Magic's sky130A.tech, where a sum is named as Magic writes it)
 RULES = {
+    # diffusion and wells
+    "diff.width": (0.29, "diff/tap.14"),
+    "diff.space": (0.3, "diff/tap.15a"),
+    "diff.tap_space": (0.27, "diff/tap.3"),
+    "gate.tap_space": (0.3, "poly.6"),
+    "nwell.width": (0.84, "nwell.1"),
+    "nwell.hv_pdiff_enclosure": (0.33, "diff/tap.17"),
+    "hvi.width": (0.6, "hvi.1"),
+    "hvntm.diff_enclosure": (0.185, "hvntm.3"),
+    "hvntm.width": (0.7, "hvntm.1"),
+    "hvntm.space": (0.7, "hvntm.2"),
+    "implant.diff_enclosure": (0.125, "n/psdm.5a"),
+    "implant.width": (0.38, "nsdm.2"),
+
+    # poly
+    "poly.space": (0.21, "poly.2"),
+    "poly.diff_space": (0.075, "poly.4"),
+    "poly.tap_space": (0.055, "poly.5"),
+    "gate.endcap": (0.13, "poly.8"),
+    "gate.diff_extension": (0.25, "poly.7"),
+
+    # licon and npc
     "licon.size": (0.17, "licon.1"),
+    "licon.gate_space": (0.055, "licon.11"),
+    "licon.poly_diff_space": (0.19, "licon.14"),
+    "licon.poly_pdiff_space": (0.235, "licon.9 + psdm.5a"),
+    "diff.licon_enclosure": (0.04, "licon.5a"),
+    "diff.licon_enclosure_end": (0.06, "licon.5c"),
+    "poly.licon_enclosure": (0.05, "licon.8"),
+    "poly.licon_enclosure_end": (0.08, "licon.8a"),
+    "npc.licon_enclosure": (0.1, "licon.15"),
+    "npc.width": (0.27, "npc.1"),
+    "npc.diff_licon_space": (0.09, "licon.4"),
+
+    # li and mcon
+    "li.width": (0.17, "li.1"),
+    "li.space": (0.17, "li.3"),
+    "li.area": (0.0561, "li.6"),
+    "li.licon_enclosure": (0.08, "li.5"),
     "mcon.size": (0.17, "ct.1"),
+    "met1.mcon_enclosure_end": (0.06, "m1.5"),
+
+    # met1 and via1
+    "met1.width": (0.14, "m1.1"),
+    "met1.space": (0.14, "m1.2"),
+    "met1.wide_space": (0.28, "m1.3ab"),
+    "met1.area": (0.083, "m1.6"),
     "via1.size": (0.15, "via.1a"),
+    "via1.space": (0.17, "via.2"),
+    "met1.via1_enclosure": (0.055, "via.4a"),
+    "met1.via1_enclosure_end": (0.085, "via.5a"),
+    "met2.via1_enclosure": (0.055, "m2.4"),
+    "met2.via1_enclosure_end": (0.085, "m2.5"),
+
+    # met2 and via2
+    "met2.width": (0.14, "m2.1"),
+    "met2.space": (0.14, "m2.2"),
+    "met2.wide_space": (0.28, "m2.3ab"),
+    "met2.area": (0.0676, "m2.6"),
+    "via2.size": (0.2, "via2.1a"),
+    "via2.space": (0.2, "via2.2"),
+    "met2.via2_enclosure": (0.04, "via2.4"),
+    "met2.via2_enclosure_end": (0.085, "via2.5"),
+    "met3.via2_enclosure": (0.065, "m3.4"),
+    "met3.via2_enclosure_end": (0.085, "m3.5"),
+
+    # met3, via3 and met4
+    "met3.width": (0.3, "m3.1"),
+    "met3.space": (0.3, "m3.2"),
+    "met3.area": (0.24, "m3.6"),
+    "via3.size": (0.2, "via3.1"),
+    "via3.space": (0.2, "via3.2"),
+    "met3.via3_enclosure": (0.06, "via3.4"),
+    "met3.via3_enclosure_end": (0.09, "via3.5"),
+    "met4.via3_enclosure": (0.065, "m4.3"),
+    "met4.via3_enclosure_end": (0.085, "m4.5"),
+    "met4.width": (0.3, "m4.1"),
+    "met4.space": (0.3, "m4.2"),
+    "met4.area": (0.24, "m4.4a"),
+
+    # rings
+    "licon.space": (0.17, "licon.2"),
+    "mcon.space": (0.19, "ct.2"),
+    "tap.licon_enclosure": (0.12, "licon.7"),
+    "met1.mcon_enclosure": (0.03, "791_m1.4"),
+    "implant.tap_enclosure": (0.125, "psd.5b"),
+    "implant.space": (0.38, "psdm.1"),
+    "nwell.ntap_enclosure": (0.18, "diff/tap.10"),
+    "nwell.hv_ntap_enclosure": (0.33, "diff/tap.19"),
+    "hvi.tap_enclosure": (0.18, "hvdifftap.22"),
+    "hv.ndiff_ptap_space": (0.37, "diff/tap.15b"),
+    "hv.pdiff_ptap_space": (0.76, "diff/tap.20 + diff/tap.17,19"),
+    "hv.ndiff_nwell_space": (0.43, "hvdifftap.24"),
 }
 
 # metal stack, bottom up, with the cut below each metal
