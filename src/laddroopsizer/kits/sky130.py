@@ -157,7 +157,6 @@ RULES = {
     "nwell.hv_ntap_enclosure": (0.33, "diff/tap.19"),
     "hvi.tap_enclosure": (0.18, "hvdifftap.22"),
     "hv.ndiff_ptap_space": (0.37, "diff/tap.15b"),
-    "hv.pdiff_ptap_space": (0.76, "diff/tap.20 + diff/tap.17,19"),
     "hv.ndiff_nwell_space": (0.43, "hvdifftap.24"),
 }
 

@@ -1,0 +1,335 @@
+from dataclasses import dataclass
+
+import gdstk
+
+from .mosfet import draw_mosfet
+from .rings import even, grow, ring_width, tap_ring
+from .shapes import LayoutError, label, rect, snap
+
+ROLES = ("D", "A", "B", "B", "A", "D")  # input pair row, M1 as A and M2 as B
+RING_CLEARANCE = 0.8  # nfet diffusion to the guard ring, the 0.37 um rule plus room for the VSS straps
+NWELL_CLEARANCE = 0.6  # n-well to the guard ring, the 0.43 um rule plus margin
+MIRROR_CLEARANCE = 0.6  # mirror to its own n-tap ring, the 0.27 um rule plus room for the VIN straps
+TAIL_CHANNEL = 1.5  # tail row to the pair, room for the TAIL run
+PIN_LENGTH = 1.0  # of the VIN pin at the top edge
+
+
+@dataclass(frozen=True)
+class Wires:
+    """Wire sizes from the kit's rules: met2 runs vertically, met3 horizontally."""
+
+    riser: float  # met2 width
+    bar: float  # met3 width
+    pitch: float  # between met3 bars
+    pad: float  # met2 pad length of a via1 and via2 stacked, the riser wide
+
+    @classmethod
+    def of(cls, kit):
+        riser = max(kit.rule("via1.size") + 2 * kit.rule("met2.via1_enclosure"),
+                    kit.rule("via2.size") + 2 * kit.rule("met2.via2_enclosure"))
+        bar = max(kit.rule("met3.width"), kit.rule("via2.size") + 2 * kit.rule("met3.via2_enclosure_end"))
+        pad = kit.rule("via2.size") + 2 * kit.rule("met2.via2_enclosure_end")
+        return cls(riser=even(kit, riser), bar=even(kit, bar), pitch=even(kit, bar + 2 * kit.rule("met3.space")),
+                   pad=even(kit, pad))
+
+
+def bounds(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes), max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+def moved(box, x, y):
+    return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
+
+
+class Router:
+    """Cuts, pads and wires of the OTA's own routing."""
+
+    def __init__(self, cell, kit):
+        self.cell, self.kit, self.wires = cell, kit, Wires.of(kit)
+
+    def middle(self, box):
+        return snap(self.kit, (box[0] + box[2]) / 2), snap(self.kit, (box[1] + box[3]) / 2)
+
+    def cut(self, name, x, y):
+        half = self.kit.rule(f"{name}.size") / 2
+        rect(self.cell, self.kit, name, x - half, y - half, x + half, y + half)
+
+    def end(self, cut):
+        return self.kit.rule(f"{cut}.size") / 2 + self.kit.rule(f"met2.{cut}_enclosure_end")
+
+    def via1(self, x, y):
+        """A via1 with its met2 pad; the met1 below must enclose it already."""
+        self.cut("via1", x, y)
+        half = self.wires.riser / 2
+        rect(self.cell, self.kit, "met2", x - half, y - self.end("via1"), x + half, y + self.end("via1"))
+
+    def stack(self, x, y):
+        """via1 and via2 on one spot, from a met1 strap to a met3 bar drawn over it."""
+        self.cut("via1", x, y)
+        rect(self.cell, self.kit, "met2", x - self.wires.riser / 2, y - self.wires.pad / 2,
+             x + self.wires.riser / 2, y + self.wires.pad / 2)
+        self.cut("via2", x, y)
+
+    def riser(self, x, y0, y1):
+        """A met2 riser between two cut centres."""
+        end = max(self.end("via1"), self.end("via2"))
+        low, high = sorted((y0, y1))
+        half = self.wires.riser / 2
+        rect(self.cell, self.kit, "met2", x - half, low - end, x + half, high + end)
+
+    def run(self, y, x0, x1):
+        """A horizontal met2 run between two riser centres."""
+        half = self.wires.riser / 2
+        low, high = sorted((x0, x1))
+        rect(self.cell, self.kit, "met2", low - half, y - half, high + half, y + half)
+
+    def bar(self, y, x0, x1):
+        """A met3 bar from x0 to x1, each either a via2 centre or an edge of the cell."""
+        half = self.wires.bar / 2
+        low, high = sorted((x0, x1))
+        box = (low, y - half, high, y + half)
+        rect(self.cell, self.kit, "met3", *box)
+        return box
+
+    def reach(self):
+        return self.kit.rule("via2.size") / 2 + self.kit.rule("met3.via2_enclosure_end")
+
+    def metal(self, layer, box):
+        rect(self.cell, self.kit, layer, *box)
+        return box
+
+
+def shift(cell, dx, dy):
+    """Move everything in cell, so that its lower left corner lands on the origin."""
+    for polygon in cell.polygons:
+        polygon.translate(dx, dy)
+    for reference in cell.references:
+        x, y = reference.origin
+        reference.origin = (round(x + dx, 6), round(y + dy, 6))
+    for text in cell.labels:
+        x, y = text.origin
+        text.origin = (round(x + dx, 6), round(y + dy, 6))
+
+
+def check_sizes(ota):
+    if ota.input_pair.nf != 2 or ota.mirror.nf != 1 or ota.dummies != 1:
+        raise LayoutError(f"the OTA cell draws an input pair of nf 2, a mirror of nf 1 and one dummy at each end, "
+                          f"not nf {ota.input_pair.nf}, nf {ota.mirror.nf} and {ota.dummies}")
+    if ota.tail.nf != 1 or ota.bias.nf != 1:
+        raise LayoutError(f"the OTA cell draws the tail and the bias diode with nf 1, not {ota.tail.nf} and {ota.bias.nf}")
+
+
+def port(cell, kit, metal, text, box):
+    rect(cell, kit, f"{metal}_pin", *box)
+    label(cell, kit, f"{metal}_label", text, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def pair_nets():
+    """Nets of the left and right stripe of each finger in ROLES, mirrored about the middle."""
+    nets = []
+    for index, role in enumerate(ROLES):
+        outer, inner = {"D": ("VSS", "VSS"), "A": ("D1", "TAIL"), "B": ("TAIL", "GATE")}[role]
+        nets.append((outer, inner) if index < len(ROLES) / 2 else (inner, outer))
+    return nets
+
+
+def draw_ota(ldo, kit):
+    """The OTA cell in a p-tap guard ring on VSS, with its ports on met1 to met3 at the ring."""
+    ota = ldo.ota
+    check_sizes(ota)
+    name = f"{ldo.name}_ota"
+    top = gdstk.Cell(name)
+    route = Router(top, kit)
+    wires = route.wires
+    island = kit.rule("diff.space")
+
+    # DEVICES
+    finger = draw_mosfet(kit, ota.input_pair.kind, ota.input_pair.finger_width, ota.input_pair.l, 1, taps=(),
+                         name=f"{name}_pair")
+    mirror = draw_mosfet(kit, ota.mirror.kind, ota.mirror.finger_width, ota.mirror.l, 2, dummies=ota.dummies,
+                         taps=(), name=f"{name}_mirror")
+    bias = draw_mosfet(kit, ota.bias.kind, ota.bias.finger_width, ota.bias.l, 1, taps=(), name=f"{name}_bias")
+    tail = draw_mosfet(kit, ota.tail.kind, ota.tail.finger_width, ota.tail.l, 1, taps=(), name=f"{name}_tail")
+
+    # TAIL ROW
+    # MB sits left of MT with its gate strap level with MT's, ready for the IBIAS bridge
+    bias_gate, tail_gate = bias.terminals["gate"][0], tail.terminals["gate"][0]
+    pitch = finger.active[2] + island
+    pair_width = len(ROLES) * pitch - island
+    row_width = bias.active[2] + island + tail.active[2]
+    row_x = snap(kit, (pair_width - row_width) / 2)
+    bias_at = (row_x, snap(kit, tail_gate[1] - bias_gate[1]))
+    tail_at = (row_x + bias.active[2] + island, 0.0)
+    bias_pins = bias.place(top, *bias_at)
+    tail_pins = tail.place(top, *tail_at)
+    row = bounds([moved(bias.active, *bias_at), moved(tail.active, *tail_at)])
+
+    # PAIR ROW
+    # one finger per diffusion, so that every finger of M1 and M2 sees the same edges
+    pair_y = snap(kit, max(tail_gate[3], bias_at[1] + bias_gate[3], row[3]) + TAIL_CHANNEL)
+    fingers = []
+    for index, (left_net, right_net) in enumerate(pair_nets()):
+        pins = finger.place(top, index * pitch, pair_y)
+        left, right = sorted(pins["source"] + pins["drain"])
+        fingers.append({"role": ROLES[index], "stripes": [(left_net, left), (right_net, right)], "gate": pins["gate"][0]})
+    pair = (0.0, pair_y, pair_width, pair_y + finger.active[3])
+
+    # the implants cover each row whole, so that no notch is left between its diffusions
+    for diffusion in (pair, row):
+        rect(top, kit, "nsdm", *grow(diffusion, kit.rule("implant.diff_enclosure")))
+        rect(top, kit, "hvntm", *grow(diffusion, kit.rule("hvntm.diff_enclosure")))
+
+    # PAIR STRIPES
+    # neighbouring stripes of one net join across the diffusion gap
+    stripes = [stripe for one in fingers for stripe in one["stripes"]]
+    groups = []
+    for net, box in stripes:
+        if groups and groups[-1][0] == net and net != "VSS":
+            joined = (groups[-1][1][0], box[1], box[2], box[3])
+            route.metal("met1", joined)
+            groups[-1] = (net, joined)
+        else:
+            groups.append((net, box))
+    by_net = {}
+    for net, box in groups:
+        by_net.setdefault(net, []).append(box)
+
+    # gates: the two B straps join on met1, the two A straps through met3
+    straps = {role: [one["gate"] for one in fingers if one["role"] == role] for role in "ABD"}
+    route.metal("met1", bounds(straps["B"]))
+    strap_y = route.middle(straps["A"][0])[1]
+
+    # UPPER CHANNEL
+    # met3 bars above the pair's gate straps: VFB on the straps, then VREF, GATE and D1
+    vfb_y = strap_y
+    vref_y, gate_y, d1_y = (snap(kit, strap_y + step * wires.pitch) for step in (1, 2, 3))
+    via1_inset = kit.rule("via1.size") / 2 + kit.rule("met1.via1_enclosure_end")
+
+    # MIRROR
+    # M3 on the left finger and M4 on the right, M4's drain straight above the pair's GATE stripe
+    gate_x = route.middle(by_net["GATE"][0])[0]
+    mirror_stripes = sorted(mirror.terminals["source"] + mirror.terminals["drain"])
+    mirror_x = snap(kit, gate_x - route.middle(mirror_stripes[2])[0])
+    well_bottom = max(pair[3] + kit.rule("hv.ndiff_nwell_space"), d1_y + wires.pitch / 2)
+    mirror_content = bounds([mirror.active] + [box for boxes in mirror.terminals.values() for box in boxes])
+    width = ring_width(kit)
+    mirror_y = snap(kit, well_bottom + kit.rule("nwell.hv_ntap_enclosure") + width + MIRROR_CLEARANCE
+                    - mirror_content[1])
+    mirror_pins = mirror.place(top, mirror_x, mirror_y)
+    content = moved(mirror_content, mirror_x, mirror_y)
+    well_ring = tap_ring(top, kit, "n", grow(content, MIRROR_CLEARANCE + width))
+    mirror_left, mirror_middle, mirror_right = (moved(box, mirror_x, mirror_y) for box in mirror_stripes)
+
+    # GUARD RING
+    inner = bounds([grow(pair, RING_CLEARANCE), grow(row, RING_CLEARANCE),
+                    grow(well_ring.extent, NWELL_CLEARANCE)])
+    guard = tap_ring(top, kit, "p", grow(inner, width))
+    edge = guard.extent
+
+    # VSS
+    # sources of MT and MB run down to the ring, the pair's dummies out to its sides
+    for pins in (bias_pins, tail_pins):
+        source = pins["source"][0]
+        route.metal("met1", (source[0], guard.inner[1] - kit.grid, source[2], source[1] + kit.grid))
+    for one in fingers:
+        if one["role"] != "D":
+            continue
+        (_, left), (_, right) = one["stripes"]
+        gate = one["gate"]
+        mid = (pair[1] + pair[3]) / 2
+        half = wires.bar / 2
+        if left[0] < pair_width / 2:
+            route.metal("met1", (guard.inner[0] - kit.grid, mid - half, right[2], mid + half))
+            route.metal("met1", (guard.inner[0] - kit.grid, gate[1], gate[2], gate[3]))
+        else:
+            route.metal("met1", (left[0], mid - half, guard.inner[2] + kit.grid, mid + half))
+            route.metal("met1", (gate[0], gate[1], guard.inner[2] + kit.grid, gate[3]))
+    port(top, kit, "met1", "VSS", guard.sides[0])
+
+    # VIN
+    # the mirror's source and dummies run to the n-tap ring, which goes up to the top edge on met2
+    route.metal("met1", (mirror_middle[0], well_ring.inner[1] - kit.grid, mirror_middle[2], mirror_middle[1] + kit.grid))
+    dummies = sorted(box for box in mirror_pins["body"] if box[3] - box[1] > box[2] - box[0])
+    first, last = dummies[0], dummies[-1]
+    route.metal("met1", (well_ring.inner[0] - kit.grid, first[1], first[2], first[1] + wires.bar))
+    route.metal("met1", (last[0], last[1], well_ring.inner[2] + kit.grid, last[1] + wires.bar))
+    vin_x = snap(kit, (well_ring.outer[0] + well_ring.outer[2]) / 2)
+    vin_y = snap(kit, well_ring.outer[3] - width / 2)
+    route.via1(vin_x, vin_y)
+    route.riser(vin_x, vin_y, edge[3])
+    port(top, kit, "met2", "VIN", (vin_x - wires.riser / 2, edge[3] - PIN_LENGTH, vin_x + wires.riser / 2, edge[3]))
+
+    # D1
+    # the mirror's gate strap joins M3's drain on met1; the A fingers' outer stripes rise to the D1 bar
+    mirror_gate = moved(mirror.terminals["gate"][0], mirror_x, mirror_y)
+    route.metal("met1", (mirror_left[0], mirror_left[3] - kit.grid, mirror_gate[0] + wires.bar, mirror_gate[3]))
+    d1_x = []
+    for box in by_net["D1"]:
+        x = route.middle(box)[0]
+        route.via1(x, box[3] - via1_inset)
+        route.riser(x, box[3] - via1_inset, d1_y)
+        route.cut("via2", x, d1_y)
+        d1_x.append(x)
+    x = route.middle(mirror_left)[0]
+    route.via1(x, mirror_left[1] + via1_inset)
+    route.riser(x, d1_y, mirror_left[1] + via1_inset)
+    route.cut("via2", x, d1_y)
+    d1_x.append(x)
+    route.bar(d1_y, min(d1_x) - route.reach(), max(d1_x) + route.reach())
+
+    # GATE
+    # the pair's middle stripe rises to M4's drain and, on met3, to the right edge
+    stripe = by_net["GATE"][0]
+    route.via1(gate_x, stripe[3] - via1_inset)
+    route.via1(gate_x, mirror_right[1] + via1_inset)
+    route.riser(gate_x, stripe[3] - via1_inset, mirror_right[1] + via1_inset)
+    route.cut("via2", gate_x, gate_y)
+    port(top, kit, "met3", "GATE", route.bar(gate_y, gate_x - route.reach(), edge[2]))
+
+    # VFB AND VREF
+    # the gate vias sit at the TAIL end of their straps, clear of the D1 and GATE risers
+    vias = {}
+    for one in fingers:
+        strap = one["gate"]
+        inset = wires.riser / 2
+        x = strap[0] + inset if one["stripes"][0][0] == "TAIL" else strap[2] - inset
+        vias.setdefault(one["role"], []).append(snap(kit, x))
+    vfb_x = vias["A"]
+    for x in vfb_x:
+        route.stack(x, vfb_y)
+    port(top, kit, "met3", "VFB", route.bar(vfb_y, edge[0], max(vfb_x) + route.reach()))
+    vref_x = vias["B"][0]
+    route.via1(vref_x, strap_y)
+    route.riser(vref_x, strap_y, vref_y)
+    route.cut("via2", vref_x, vref_y)
+    port(top, kit, "met3", "VREF", route.bar(vref_y, vref_x - route.reach(), edge[2]))
+
+    # TAIL
+    # the pair's TAIL stripes drop to a met2 run under the pair, which MT's drain rises to
+    tail_strap = tail_pins["gate"][0]
+    run_y = snap(kit, (tail_strap[3] + pair[1]) / 2)
+    run_x = []
+    for box in by_net["TAIL"]:
+        x = route.middle(box)[0]
+        route.via1(x, box[1] + via1_inset)
+        route.riser(x, box[1] + via1_inset, run_y)
+        run_x.append(x)
+    drain = tail_pins["drain"][0]
+    x = route.middle(drain)[0]
+    route.via1(x, drain[3] - via1_inset)
+    route.riser(x, drain[3] - via1_inset, run_y)
+    run_x.append(x)
+    route.run(run_y, min(run_x), max(run_x))
+
+    # IBIAS
+    # MB's drain joins its gate, the two gate straps join on met1, and a met3 bar leaves to the left edge
+    bias_strap = bias_pins["gate"][0]
+    bias_drain = bias_pins["drain"][0]
+    route.metal("met1", (bias_drain[0], bias_drain[3] - kit.grid, bias_drain[2], bias_strap[3]))
+    bridge = route.metal("met1", (bias_strap[0], bias_strap[1], tail_strap[2], bias_strap[3]))
+    ibias_x, ibias_y = route.middle((bias_strap[2], bridge[1], tail_strap[0], bridge[3]))
+    route.stack(ibias_x, ibias_y)
+    port(top, kit, "met3", "IBIAS", route.bar(ibias_y, edge[0], ibias_x + route.reach()))
+
+    shift(top, -edge[0], -edge[1])
+    return top
