@@ -1,0 +1,46 @@
+Layout
+======
+
+Both cells are drawn by the generator from the one Ldo object, with our own gdstk primitives. Every layer number and drawing rule comes from the kit module, whose rule values are tested against the kit's own DRC decks and Magic's technology file.
+
+Pass device
+-----------
+
+ldo18_pass holds the four pfet_g5v0d10v5 instances of the starting design (20 fingers of 50 um each, L 0.5 um) as one finger array in a shared nwell. An n-tap column stands between the instances and at each end, because Magic's latch-up rule wants every p diffusion within 15 um of an n-tap and taps at the ends of 50 um fingers would not reach the middle.
+
+VIN and VOUT leave on 10 um met2 trunks at the two sides, fed by 21 alternating 2 um met2 stripes across the array. They are sized for 0.5 mA per um of met2 at the 5 mA load. GATE is a 1 um met2 bus along the top edge. The cell uses li, met1 and met2 only, so met3 and met4 stay free for the MIM decap above it.
+
+OTA
+---
+
+ldo18_ota sits inside one p-tap guard ring on VSS, which is its only substrate tap.
+
+- The input pair is placed in common centroid, D A B B A D, with one 10 um finger per diffusion (A is M1 on VFB, B is M2 on VREF), so both devices see the same edges.
+- The mirror is placed as D M3 M4 D in its own nwell, closed by an n-tap ring on VIN.
+- The tail MT and the bias diode MB are placed in a row below the pair.
+- Verticals run on met2 and horizontals on met3. VSS is labelled on the ring's met1, VIN on met2 at the top edge, and VFB, IBIAS, VREF and GATE on met3 at the left and right edges.
+
+Dummies have gate, source and drain on their body rail (VSS or VIN) and stand in the schematic too.
+
+Figures
+-------
+
+From ``signoff run signoff/ldo18.toml`` on commit 8b32beb (drc, lvs, pex and lef passed for both cells):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+     - Wiring capacitance (fF)
+     - Devices matched in LVS
+   * - ldo18_pass
+     - 4535.5
+     - 1461
+     - 4 (80 fingers merged)
+   * - ldo18_ota
+     - 624.6
+     - 43.0
+     - 10
+
+Of the pass cell's wiring, 168 fF lies between GATE and VOUT and adds to CC in the Miller ratio k, and 179 fF lies between GATE and VIN.
