@@ -4,7 +4,7 @@ import gdstk
 
 from .mosfet import draw_mosfet
 from .rings import even, grow, ring_width, tap_ring
-from .shapes import LayoutError, label, rect, snap
+from .shapes import LayoutError, label, rect, shift, snap
 
 ROLES = ("D", "A", "B", "B", "A", "D")  # input pair row, M1 as A and M2 as B
 RING_CLEARANCE = 0.8  # nfet diffusion to the guard ring, the 0.37 um rule plus room for the VSS straps
@@ -97,18 +97,6 @@ class Router:
     def metal(self, layer, box):
         rect(self.cell, self.kit, layer, *box)
         return box
-
-
-def shift(cell, dx, dy):
-    """Move everything in cell, so that its lower left corner lands on the origin."""
-    for polygon in cell.polygons:
-        polygon.translate(dx, dy)
-    for reference in cell.references:
-        x, y = reference.origin
-        reference.origin = (round(x + dx, 6), round(y + dy, 6))
-    for text in cell.labels:
-        x, y = text.origin
-        text.origin = (round(x + dx, 6), round(y + dy, 6))
 
 
 def check_sizes(ota):

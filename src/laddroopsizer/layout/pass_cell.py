@@ -1,7 +1,7 @@
 import gdstk
 
 from .mosfet import draw_mosfet, tap_space
-from .shapes import LayoutError, label, rect
+from .shapes import LayoutError, label, rect, shift
 from .vias import cut_array
 
 # VIN and VOUT carry the 5 mA load. Their met2 is sized for 0.5 mA per um of width, below the
@@ -11,18 +11,6 @@ DENSITY = 0.5e-3  # A per um of met2 width
 STRIPE = 2.0  # um, height of each VIN and VOUT stripe over the array
 GATE_BUS = 1.0  # um
 GAP = 0.3  # um between met2 of different nets, above the wide-metal spacing
-
-
-def shift(cell, dx, dy):
-    """Move everything in cell by (dx, dy)."""
-    for polygon in cell.polygons:
-        polygon.translate(dx, dy)
-    for reference in cell.references:
-        x, y = reference.origin
-        reference.origin = (round(x + dx, 6), round(y + dy, 6))
-    for text in cell.labels:
-        x, y = text.origin
-        text.origin = (round(x + dx, 6), round(y + dy, 6))
 
 
 def stripes(kit, bottom, top, height):

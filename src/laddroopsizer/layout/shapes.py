@@ -26,3 +26,15 @@ def rect(cell, kit, layer, x0, y0, x1, y1):
 def label(cell, kit, layer, text, x, y):
     number, datatype = kit.layer(layer)
     cell.add(gdstk.Label(text, (snap(kit, x), snap(kit, y)), layer=number, texttype=datatype))
+
+
+def shift(cell, dx, dy):
+    """Move everything in cell by (dx, dy)."""
+    for polygon in cell.polygons:
+        polygon.translate(dx, dy)
+    for reference in cell.references:
+        x, y = reference.origin
+        reference.origin = (round(x + dx, 6), round(y + dy, 6))
+    for text in cell.labels:
+        x, y = text.origin
+        text.origin = (round(x + dx, 6), round(y + dy, 6))
