@@ -1,0 +1,205 @@
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import sympy as sp
+
+from .law import MosfetLaw
+
+s = sp.Symbol("s")  # d/dt
+GENERATED = Path(__file__).with_name("expressions.py")
+
+PAPER_PARAMETERS = (
+    "gm_n", "lambda_n", "gm_p", "lambda_p", "gm_pass", "lambda_pass",
+    "c_gs", "c_gd", "c_gb", "c_sb", "c_vrm", "rf1", "rf2",
+    "id0_n", "id0_p", "id0_pass", "ibias",
+)
+OUR_PARAMETERS = (
+    "gm1", "gds1", "gm2", "gds2", "gm3", "gds3", "gm4", "gds4", "gds_tail",
+    "gm_pass", "gds_pass", "cgs_pass", "cgd_pass", "cgb_pass", "cdb_pass",
+    "cc", "rz", "c_vrm", "rf1", "rf2", "c_vout", "c_gate",
+)
+
+
+@dataclass(frozen=True)
+class Circuit:
+    name: str
+    parameters: tuple
+    equations: tuple  # node equations, each equal to zero
+    algebraic: tuple  # unknowns of the equations that hold no s
+    dynamic: tuple  # the remaining unknowns, VOUT first
+    load: sp.Symbol  # current drawn out of VOUT
+    supply: sp.Symbol
+    reference: sp.Symbol
+
+
+@dataclass(frozen=True)
+class SecondOrder:
+    abbreviations: tuple  # (symbol, expression) pairs, in order
+    coefficients: dict  # m1 to m9, constant, third_pole_time
+
+
+# PAPER CIRCUIT
+
+def paper_circuit():
+    p = {name: sp.Symbol(name) for name in PAPER_PARAMETERS}
+    v_g, v_s, v_pass, v_fb, v_out = sp.symbols("V_G V_S V_PASS V_FB V_OUT")
+    i_l, v_dd, v_ref = sp.symbols("I_L V_DD V_REF")
+
+    # (3) to (7), with the signs of Table I
+    nmos = MosfetLaw(p["id0_n"], sp.Symbol("Gm_n"), p["gm_n"], p["lambda_n"])
+    pmos = MosfetLaw(p["id0_p"], sp.Symbol("Gm_p"), p["gm_p"], p["lambda_p"])
+    follower = MosfetLaw(p["id0_pass"], sp.Symbol("Gm_pass"), p["gm_pass"], p["lambda_pass"])
+    i1 = nmos.current(v_ref - v_s, v_g - v_s)
+    i2 = nmos.current(v_fb - v_s, v_pass - v_s)
+    i3 = pmos.current(v_g - v_dd, v_g - v_dd)
+    i4 = pmos.current(v_g - v_dd, v_pass - v_dd)
+    i_pass = follower.current(v_pass - v_out, v_dd - v_out)
+
+    # (8) to (12)
+    # Equation (9) prints +C_SB and +C_VRM. KCL at VOUT needs both negative, which is what
+    # the Appendix's C_VRM + C_GS + C_SB assumes, so they are written negative here.
+    rf1, rf2 = p["rf1"], p["rf2"]
+    c_gs, c_gd, c_gb = p["c_gs"], p["c_gd"], p["c_gb"]
+    c_out = p["c_sb"] + p["c_vrm"]
+    equations = (
+        i4 - i2 + c_gd * s * (v_dd - v_pass) - c_gs * s * (v_pass - v_out) - c_gb * s * v_pass,  # (8)
+        i_pass + c_gs * s * (v_pass - v_out) - c_out * s * v_out - v_out / (rf1 + rf2) - i_l,  # (9)
+        i1 - i3,  # (10)
+        p["ibias"] - i1 - i2,  # (11)
+        v_fb - rf2 / (rf1 + rf2) * v_out,  # (12)
+    )
+    return Circuit("paper", tuple(p.values()), equations, (v_g, v_s, v_fb), (v_out, v_pass), i_l, v_dd, v_ref)
+
+
+# OUR CIRCUIT
+
+def our_circuit():
+    p = {name: sp.Symbol(name) for name in OUR_PARAMETERS}
+    v_d1, v_tail, v_fb, v_gate, v_out, v_x = sp.symbols("V_D1 V_TAIL V_FB V_GATE V_OUT V_X")
+    i_l, v_in, v_ref = sp.symbols("I_L V_IN V_REF")
+
+    # Written in deviations from the operating point, so every I_D0 drops out.
+    # The PMOS laws take negative gm and lam, as Table I does for the paper's mirror.
+    def nmos(gm, gds):
+        return MosfetLaw(0, 0, gm, gds)
+
+    def pmos(gm, gds):
+        return MosfetLaw(0, 0, -gm, -gds)
+
+    i1 = nmos(p["gm1"], p["gds1"]).current(v_fb - v_tail, v_d1 - v_tail)
+    i2 = nmos(p["gm2"], p["gds2"]).current(v_ref - v_tail, v_gate - v_tail)
+    i3 = pmos(p["gm3"], p["gds3"]).current(v_d1 - v_in, v_d1 - v_in)
+    i4 = pmos(p["gm4"], p["gds4"]).current(v_d1 - v_in, v_gate - v_in)
+    i_tail = nmos(0, p["gds_tail"]).current(0, v_tail)
+    i_pass = pmos(p["gm_pass"], p["gds_pass"]).current(v_gate - v_in, v_out - v_in)
+
+    # RZ from VOUT to V_X, CC from V_X to GATE
+    i_cc = p["cc"] * s * (v_x - v_gate)
+    i_cgd = p["cgd_pass"] * s * (v_out - v_gate)
+    c_gate_in = p["cgs_pass"] + p["cgb_pass"]
+    c_out = p["c_vrm"] + p["c_vout"]
+    rf1, rf2 = p["rf1"], p["rf2"]
+
+    equations = (
+        i3 - i1,  # D1
+        i1 + i2 - i_tail,  # TAIL
+        v_fb - rf2 / (rf1 + rf2) * v_out,  # VFB
+        i4 - i2 + i_cc + i_cgd + c_gate_in * s * (v_in - v_gate) - p["c_gate"] * s * v_gate,  # GATE
+        i_pass - i_cc - i_cgd - p["cdb_pass"] * s * (v_out - v_in) - c_out * s * v_out - v_out / (rf1 + rf2) - i_l,  # VOUT
+        v_out - v_x - p["rz"] * i_cc,  # V_X
+    )
+    return Circuit("ours", tuple(p.values()), equations, (v_d1, v_tail, v_fb), (v_out, v_gate, v_x), i_l, v_in, v_ref)
+
+
+# ELIMINATION
+
+def second_order(circuit):
+    # algebraic nodes first
+    fixed = [e for e in circuit.equations if not e.has(s)]
+    moving = [e for e in circuit.equations if e.has(s)]
+    solutions = sp.solve(fixed, circuit.algebraic, dict=True)
+    if len(fixed) != len(circuit.algebraic) or len(solutions) != 1:
+        raise ValueError(f"{circuit.name}: the algebraic nodes have no single solution")
+    moving = [sp.numer(sp.together(e.subs(solutions[0]))) for e in moving]
+
+    # each s-free coefficient becomes a short symbol
+    signals = circuit.dynamic + (circuit.load, circuit.supply, circuit.reference)
+    abbreviations = []
+    rows = []
+    for equation in moving:
+        row = 0
+        for monomial, coefficient in sp.Poly(sp.expand(equation), s, *signals).terms():
+            name = sp.Symbol(f"k{len(abbreviations)}")
+            abbreviations.append((name, sp.factor(coefficient)))
+            row += name * sp.prod(g**e for g, e in zip((s,) + signals, monomial))
+        rows.append(row)
+
+    # Cramer's rule for VOUT
+    matrix, right = sp.linear_eq_to_matrix(rows, circuit.dynamic)
+    denominator = sp.Poly(sp.expand(matrix.det(method="berkowitz")), s)
+    matrix[:, 0] = right
+    inputs = (circuit.load, circuit.supply, circuit.reference)
+    numerator = sp.Poly(sp.expand(matrix.det(method="berkowitz")), s, *inputs)
+
+    def part(signal, power):
+        exponents = [0, 0, 0]
+        if signal is not None:
+            exponents[inputs.index(signal)] = 1
+        return numerator.coeff_monomial((power, *exponents))
+
+    # RZ makes the system third order. Dropping the top power of s everywhere is the
+    # first-order expansion in the third pole's time constant, exact when RZ = 0.
+    a = [denominator.coeff_monomial((power,)) for power in range(4)]
+    if denominator.degree() > 3 or a[2] == 0:
+        raise ValueError(f"{circuit.name}: the denominator is not of second or third order")
+    load, supply, reference = circuit.load, circuit.supply, circuit.reference
+    unscaled = {
+        "m1": a[1], "m2": a[0],
+        "m3": part(load, 1), "m4": part(load, 0),
+        "m5": part(supply, 2), "m6": part(supply, 1), "m7": part(supply, 0),
+        "m8": part(reference, 1), "m9": part(reference, 0),
+        "constant": part(None, 0),  # d/dt of a constant is zero
+        "third_pole_time": a[3],
+    }
+    coefficients = {name: value / a[2] for name, value in unscaled.items()}
+    return SecondOrder(tuple(abbreviations), coefficients)
+
+
+# GENERATED MODULE
+
+def render_function(circuit, result):
+    lines = [f"def {circuit.name}({', '.join(str(p) for p in circuit.parameters)}):"]
+
+    # abbreviations from the parameters
+    names, values = zip(*result.abbreviations)
+    replacements, reduced = sp.cse(values, symbols=sp.numbered_symbols("x"))
+    lines += [f"    {name} = {sp.pycode(value)}" for name, value in replacements]
+    lines += [f"    {name} = {sp.pycode(value)}" for name, value in zip(names, reduced)]
+
+    # coefficients from the abbreviations
+    replacements, reduced = sp.cse(list(result.coefficients.values()), symbols=sp.numbered_symbols("y"))
+    lines += [f"    {name} = {sp.pycode(value)}" for name, value in replacements]
+    lines.append("    return {")
+    lines += [f'        "{name}": {sp.pycode(value)},' for name, value in zip(result.coefficients, reduced)]
+    lines.append("    }")
+    return "\n".join(lines)
+
+
+def render():
+    header = "# Generated by python -m laddroopsizer.model.derive from the node equations in derive.py, do not edit."
+    functions = [render_function(circuit, second_order(circuit)) for circuit in (paper_circuit(), our_circuit())]
+    return header + "\n\n\n" + "\n\n\n".join(functions) + "\n"
+
+
+def main(arguments):
+    target = Path(arguments[0]) if arguments else GENERATED
+    start = time.perf_counter()
+    text = render()
+    target.write_text(text)
+    print(f"wrote {target} in {time.perf_counter() - start:.1f} s")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

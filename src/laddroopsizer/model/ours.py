@@ -1,0 +1,107 @@
+import math
+from dataclasses import asdict, dataclass, fields
+from numbers import Real
+
+from . import expressions
+from .responses import Coefficients, ModelError
+
+DEVICES = ("MP", "M1", "M2", "M3", "M4", "MT")
+
+
+@dataclass(frozen=True)
+class OurParameters:
+    """Small-signal values of our regulator, every one a positive magnitude in SI units.
+
+    M1 is on VFB at the diode side, M2 on VREF at the output side. RZ = 0 is exact. RZ > 0
+    adds a third pole, which the second-order coefficients leave out (see third_pole).
+    """
+
+    gm1: float
+    gds1: float
+    gm2: float
+    gds2: float
+    gm3: float
+    gds3: float
+    gm4: float
+    gds4: float
+    gm_pass: float
+    gds_pass: float
+    cgs_pass: float  # GATE to VIN
+    cgd_pass: float  # GATE to VOUT, beside CC
+    cgb_pass: float  # GATE to the n-well on VIN
+    cdb_pass: float  # VOUT to VIN
+    cc: float
+    c_vrm: float
+    rf1: float  # VSENSE to VFB
+    rf2: float  # VFB to VSS
+    rz: float = 0.0  # in series with CC
+    gds_tail: float = 0.0
+    c_vout: float = 0.0  # wiring, VOUT to VSS
+    c_gate: float = 0.0  # wiring, GATE to VSS
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+                raise ModelError(f"{field.name} must be a finite number, not {value!r}")
+            if value < 0:
+                raise ModelError(f"{field.name} must not be negative, not {value!r}")
+        for name in ("gm1", "gm2", "gm3", "gm4", "gm_pass", "cgs_pass", "c_vrm", "rf1", "rf2"):
+            if getattr(self, name) == 0:
+                raise ModelError(f"{name} must be positive, not 0")
+
+
+def coefficients(p):
+    terms = expressions.ours(**asdict(p))
+    m4 = terms["m4"]  # IL drawn out of VOUT, so negative
+    return Coefficients(
+        m1=terms["m1"], m2=terms["m2"], m3=terms["m3"], m4=m4,
+        m5=terms["m5"], m6=terms["m6"], m7=terms["m7"], m8=terms["m8"], m9=terms["m9"],
+    )
+
+
+def third_pole(p):
+    """Frequency of the pole that RZ adds, in Hz.
+
+    The coefficients leave it out, which holds while it sits well above m1 / 2 pi, the
+    upper bound of their own poles. RZ = 0 gives infinity.
+    """
+    time_constant = expressions.ours(**asdict(p))["third_pole_time"]
+    if time_constant <= 0:
+        return math.inf
+    return 1 / (2 * math.pi * time_constant)
+
+
+def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, c_vout=0.0, c_gate=0.0):
+    """OurParameters from an ngspice operating point and the passives measured on the netlist.
+
+    The device values come from point.devices, summed over instances and fingers, with
+    branch capacitances as positive numbers. Resistors and capacitors are taken as
+    arguments, so that the caller passes the values of the netlist it simulated.
+    """
+    # block and arguments agree
+    for name, part in (("divider", ldo.divider), ("cc", ldo.cc), ("decap", ldo.decap)):
+        if part is None:
+            raise ModelError(f"the block has no {name} yet")
+    if ldo.rz is None and rz != 0:
+        raise ModelError(f"the block has no RZ, but rz = {rz!r} was given")
+    if ldo.rz is not None and rz == 0:
+        raise ModelError("the block has an RZ, so its resistance must be given")
+
+    # operating point
+    missing = [name for name in DEVICES if name not in point.devices]
+    if missing:
+        raise ModelError(f"the operating point at {point.corner} lacks {', '.join(missing)}")
+    devices = point.devices
+    pass_device = devices["MP"]
+    return OurParameters(
+        gm1=devices["M1"].gm, gds1=devices["M1"].gds,
+        gm2=devices["M2"].gm, gds2=devices["M2"].gds,
+        gm3=devices["M3"].gm, gds3=devices["M3"].gds,
+        gm4=devices["M4"].gm, gds4=devices["M4"].gds,
+        gds_tail=devices["MT"].gds,
+        gm_pass=pass_device.gm, gds_pass=pass_device.gds,
+        cgs_pass=pass_device.cgs, cgd_pass=pass_device.cgd,
+        cgb_pass=pass_device.cgb, cdb_pass=pass_device.cdb,
+        cc=cc, rz=rz, c_vrm=c_vrm, rf1=rf1, rf2=rf2, c_vout=c_vout, c_gate=c_gate,
+    )

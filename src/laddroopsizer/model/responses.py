@@ -1,0 +1,90 @@
+import math
+from dataclasses import dataclass, fields
+from numbers import Real
+
+import numpy as np
+
+from ..errors import LadderError
+
+
+class ModelError(LadderError):
+    pass
+
+
+@dataclass(frozen=True)
+class Coefficients:
+    """VOUT'' + m1 VOUT' + m2 VOUT = m3 IL' + m4 IL + m5 VDD'' + m6 VDD' + m7 VDD + m8 VREF' + m9 VREF.
+
+    IL is drawn out of VOUT, as in Kim et al., so m3 and m4 are negative.
+    """
+
+    m1: float
+    m2: float
+    m3: float
+    m4: float
+    m5: float
+    m6: float
+    m7: float
+    m8: float
+    m9: float
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+                raise ModelError(f"coefficient {field.name} must be a finite number, not {value!r}")
+        if self.m2 == 0:
+            raise ModelError("m2 is zero, so the model has no finite low-frequency gain")
+
+
+def laplace(frequencies):
+    f = np.asarray(frequencies, dtype=float)
+    if f.size == 0 or not np.all(np.isfinite(f)) or np.any(f < 0):
+        raise ModelError("frequencies must be finite and not negative")
+    return 2j * np.pi * f
+
+
+def denominator(c, s):
+    return s**2 + c.m1 * s + c.m2
+
+
+def z11(c, frequencies):
+    # voltage over a current injected into VOUT, hence the minus sign
+    s = laplace(frequencies)
+    return -(c.m3 * s + c.m4) / denominator(c, s)
+
+
+def h_vref(c, frequencies):
+    # peak to peak, as in Kim et al. (27)
+    s = laplace(frequencies)
+    return 2 * (c.m8 * s + c.m9) / denominator(c, s)
+
+
+def h_vdd(c, frequencies):
+    s = laplace(frequencies)
+    return 2 * (c.m5 * s**2 + c.m6 * s + c.m7) / denominator(c, s)
+
+
+def resonance(c, frequencies):
+    f = np.asarray(frequencies, dtype=float)
+    if f.ndim != 1 or f.size < 3 or np.any(np.diff(f) <= 0):
+        raise ModelError("the sweep must hold at least three rising frequencies")
+
+    # peak of |Z11|
+    magnitude = np.abs(z11(c, f))
+    peak = int(magnitude.argmax())
+
+    # a peak at either end is not a resonance inside the sweep
+    if peak == f.size - 1:
+        raise ModelError(f"Z11 still rising at the end of the sweep ({f[-1]:.3g} Hz)")
+    if peak == 0:
+        raise ModelError(f"Z11 falls from the first point of the sweep ({f[0]:.3g} Hz), no peak found")
+    return float(f[peak])
+
+
+def low_frequency_z11(c):
+    return -c.m4 / c.m2
+
+
+def low_frequency_h_vref(c):
+    return 2 * c.m9 / c.m2

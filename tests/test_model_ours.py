@@ -1,0 +1,168 @@
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from laddroopsizer.block import starting_design
+from laddroopsizer.model import ours
+from laddroopsizer.model.operating import DevicePoint, OperatingPoint
+from laddroopsizer.model.responses import ModelError, h_vdd, h_vref, low_frequency_h_vref, low_frequency_z11, z11
+
+# rough figures for the starting design at 5 mA, not from ngspice
+POINT = ours.OurParameters(
+    gm1=138e-6, gds1=0.10e-6, gm2=140e-6, gds2=0.11e-6, gm3=50e-6, gds3=0.15e-6, gm4=51e-6, gds4=0.16e-6,
+    gm_pass=60e-3, gds_pass=0.5e-3, cgs_pass=3.9e-12, cgd_pass=1.2e-12, cgb_pass=0.2e-12, cdb_pass=2e-12,
+    cc=30e-12, c_vrm=150e-12, rf1=24e3, rf2=48e3, gds_tail=0.05e-6, c_vout=0.3e-12, c_gate=0.1e-12,
+)
+SWEEP = np.logspace(2, 9, 701)
+NODES = ("D1", "TAIL", "GATE", "VOUT", "X", "VIN", "VREF")
+
+
+def nodal(p, frequency, vin=0.0, vref=0.0, injected=0.0):
+    """VOUT from a plain nodal solve of the small-signal circuit, independent of the derivation."""
+    s = 2j * math.pi * frequency
+    y = np.zeros((len(NODES), len(NODES)), complex)
+    index = {name: number for number, name in enumerate(NODES)}
+
+    def admittance(a, b, value):
+        for node, other in ((a, b), (b, a)):
+            if node:
+                y[index[node], index[node]] += value
+                if other:
+                    y[index[node], index[other]] -= value
+
+    def transconductance(source, sink, positive, negative, gm):
+        # gm (V(positive) - V(negative)) flows from source to sink
+        for node, sign in ((source, 1), (sink, -1)):
+            for control, polarity in ((positive, 1), (negative, -1)):
+                if node and control:
+                    y[index[node], index[control]] += sign * polarity * gm
+
+    beta = p.rf2 / (p.rf1 + p.rf2)
+    transconductance("D1", "TAIL", "VOUT", None, p.gm1 * beta)
+    transconductance("D1", "TAIL", None, "TAIL", p.gm1)
+    admittance("D1", "TAIL", p.gds1)
+    transconductance("GATE", "TAIL", "VREF", "TAIL", p.gm2)
+    admittance("GATE", "TAIL", p.gds2)
+    transconductance("VIN", "D1", "VIN", "D1", p.gm3)
+    admittance("VIN", "D1", p.gds3)
+    transconductance("VIN", "GATE", "VIN", "D1", p.gm4)
+    admittance("VIN", "GATE", p.gds4)
+    admittance("TAIL", None, p.gds_tail)
+    transconductance("VIN", "VOUT", "VIN", "GATE", p.gm_pass)
+    admittance("VIN", "VOUT", p.gds_pass)
+    admittance("VOUT", None, 1 / (p.rf1 + p.rf2))
+    admittance("GATE", "VIN", s * (p.cgs_pass + p.cgb_pass))
+    admittance("GATE", "VOUT", s * p.cgd_pass)
+    admittance("VOUT", "VIN", s * p.cdb_pass)
+    admittance("VOUT", None, s * (p.c_vrm + p.c_vout))
+    admittance("GATE", None, s * p.c_gate)
+    if p.rz:
+        admittance("VOUT", "X", 1 / p.rz)
+        admittance("X", "GATE", s * p.cc)
+    else:
+        admittance("VOUT", "GATE", s * p.cc)
+        admittance("X", None, 1.0)
+
+    unknown = slice(0, 5)
+    known = np.array([vin, vref])
+    current = -y[unknown, 5:] @ known
+    current[index["VOUT"]] += injected
+    return np.linalg.solve(y[unknown, unknown], current)[index["VOUT"]]
+
+
+def test_coefficients_match_a_nodal_solve():
+    c = ours.coefficients(POINT)
+    for frequency in SWEEP[::50]:
+        assert z11(c, [frequency])[0] == pytest.approx(nodal(POINT, frequency, injected=1.0), rel=1e-9)
+        assert h_vref(c, [frequency])[0] == pytest.approx(2 * nodal(POINT, frequency, vref=1.0), rel=1e-9)
+        assert h_vdd(c, [frequency])[0] == pytest.approx(2 * nodal(POINT, frequency, vin=1.0), rel=1e-9)
+
+
+def test_low_frequency_z11_by_hand():
+    # closed-loop output resistance: the open-loop one over one plus the loop gain
+    p = POINT
+    beta = p.rf2 / (p.rf1 + p.rf2)
+    ota_gain = p.gm1 / (p.gds2 + p.gds4)
+    open_loop = 1 / (p.gds_pass + 1 / (p.rf1 + p.rf2))
+    expected = 1 / (1 / open_loop + p.gm_pass * ota_gain * beta)
+    assert low_frequency_z11(ours.coefficients(p)) == pytest.approx(expected, rel=0.05)
+
+
+def test_low_frequency_h_vref_follows_the_divider():
+    assert low_frequency_h_vref(ours.coefficients(POINT)) == pytest.approx(2 * (1 + 24 / 48), rel=0.01)
+
+
+def test_z11_sign():
+    c = ours.coefficients(POINT)
+    assert c.m3 < 0 and c.m4 < 0
+
+    # Z11 turns inductive near 1 kHz on this point, so the sign is read at 10 Hz
+    assert abs(np.angle(z11(c, [10.0])[0], deg=True)) < 20
+    flipped = dataclasses.replace(c, m4=-c.m4)
+    assert abs(np.angle(z11(flipped, [10.0])[0], deg=True)) > 90
+
+
+def test_rz_third_pole_stays_out_of_the_band():
+    assert ours.third_pole(POINT) == math.inf
+    p = dataclasses.replace(POINT, rz=20.0)
+    assert ours.third_pole(p) > 1e9
+
+    # dropped pole costs a few percent up to a tenth of it
+    c = ours.coefficients(p)
+    for frequency in SWEEP[SWEEP < ours.third_pole(p) / 10][::50]:
+        assert z11(c, [frequency])[0] == pytest.approx(nodal(p, frequency, injected=1.0), rel=0.05)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"c_vrm": -150e-12}, "c_vrm must not be negative"),
+    ({"cgd_pass": -1e-15}, "cgd_pass must not be negative"),
+    ({"rf1": 0.0}, "rf1 must be positive"),
+    ({"gm_pass": 0.0}, "gm_pass must be positive"),
+    ({"rz": float("nan")}, "rz must be a finite number"),
+    ({"cc": None}, "cc must be a finite number"),
+])
+def test_garbled_parameters_fail(change, message):
+    with pytest.raises(ModelError, match=message):
+        dataclasses.replace(POINT, **change)
+
+
+# OPERATING POINT
+
+def operating_point(**overrides):
+    devices = {
+        "MP": DevicePoint(id=5e-3, vgs=-1.1, vds=-1.2, gm=60e-3, gds=0.5e-3,
+                          cgs=3.9e-12, cgd=1.2e-12, cgb=0.2e-12, cdb=2e-12),
+        "M1": DevicePoint(id=5e-6, vgs=0.9, vds=1.0, gm=138e-6, gds=0.10e-6),
+        "M2": DevicePoint(id=5e-6, vgs=0.9, vds=1.5, gm=140e-6, gds=0.11e-6),
+        "M3": DevicePoint(id=5e-6, vgs=-1.0, vds=-1.0, gm=50e-6, gds=0.15e-6),
+        "M4": DevicePoint(id=5e-6, vgs=-1.0, vds=-0.6, gm=51e-6, gds=0.16e-6),
+        "MT": DevicePoint(id=10e-6, vgs=0.9, vds=0.3, gm=90e-6, gds=0.05e-6),
+        "MB": DevicePoint(id=1e-6, vgs=0.9, vds=0.9, gm=9e-6, gds=0.01e-6),
+    }
+    devices.update(overrides)
+    return OperatingPoint(corner="tt", load=5e-3, devices={k: v for k, v in devices.items() if v is not None})
+
+
+def test_parameters_from_an_operating_point():
+    p = ours.parameters(starting_design(), operating_point(), rf1=24e3, rf2=48e3, cc=30e-12, c_vrm=150e-12,
+                        c_vout=0.3e-12, c_gate=0.1e-12)
+    assert p == POINT
+
+
+def test_missing_device_fails():
+    with pytest.raises(ModelError, match="lacks M4"):
+        ours.parameters(starting_design(), operating_point(M4=None), 24e3, 48e3, 30e-12, 150e-12)
+
+
+def test_rz_on_a_block_without_one_fails():
+    with pytest.raises(ModelError, match="no RZ"):
+        ours.parameters(starting_design(), operating_point(), 24e3, 48e3, 30e-12, 150e-12, rz=50.0)
+
+
+def test_negative_device_capacitance_fails():
+    point = operating_point(MP=DevicePoint(id=5e-3, vgs=-1.1, vds=-1.2, gm=60e-3, gds=0.5e-3,
+                                           cgs=3.9e-12, cgd=-1.2e-12, cgb=0.2e-12, cdb=2e-12))
+    with pytest.raises(ModelError, match="cgd_pass must not be negative"):
+        ours.parameters(starting_design(), point, 24e3, 48e3, 30e-12, 150e-12)
