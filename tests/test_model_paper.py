@@ -3,6 +3,7 @@ import dataclasses
 import numpy as np
 import pytest
 
+from laddroopsizer import pending
 from laddroopsizer.model import paper
 from laddroopsizer.model.paper import TABLE_I
 from laddroopsizer.model.responses import ModelError, low_frequency_h_vref, low_frequency_z11, resonance, z11
@@ -34,6 +35,14 @@ def test_derived_peak_matches_the_papers_spice_figure():
     # Section IV.A gives 29 ohm from SPICE and 36 ohm from its own model
     _, magnitude = peak(paper.coefficients(TABLE_I))
     assert magnitude == pytest.approx(29, rel=0.05)
+
+
+def test_derived_peak_near_the_papers_model_figure():
+    # Section IV.A gives 36 ohm from its model, which the derivation of (3) to (12) should reproduce
+    _, magnitude = peak(paper.coefficients(TABLE_I))
+    passed = abs(magnitude / 36 - 1) <= 0.05
+    verdict = pending.judge("own:model:table_i:z11_peak", passed, f"{magnitude:.1f} ohm against 36 ohm", pending.read())
+    print(f"own:model:table_i:z11_peak {magnitude:.1f} ohm against 36 ohm: {verdict}")
 
 
 def test_printed_appendix_peaks_near_36_ohm():
