@@ -26,6 +26,40 @@ def check_tools(args):
         print(f"{program}: {path}")
 
 
+def compare_model(args):
+    from . import pending
+    from .model import compare
+
+    ldo = starting_design(args.kit)
+    rows = pending.read()
+    unlisted = []
+    for name in args.corners:
+        point, items = compare.run_corner(ldo, name, args.runs)
+        print(f"corner {name}, {compare.LOAD * 1e3:g} mA")
+        print("\n".join(compare.point_lines(point)))
+        for item in items:
+            print("\n".join(compare.item_lines(item)))
+        for item in items:
+            try:
+                verdict = pending.judge(item.key, item.passed, item.figure, rows)
+            except pending.PendingError as error:
+                if item.passed:
+                    verdict = "pass, still listed in signoff/pending"
+                else:
+                    verdict = "MISS, not listed"
+                    unlisted.append(str(error))
+            print(f"{item.key}: {verdict}: {item.figure}")
+    if unlisted:
+        raise LadderError(f"{len(unlisted)} model item(s) miss without a pending row:\n" + "\n".join(unlisted))
+
+
+def estimate_droop(args):
+    from .model import droop
+
+    guess, step = droop.run(starting_design(args.kit), args.corner, args.runs)
+    print("\n".join(droop.lines(args.corner, guess, step)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="laddroopsizer")
     parser.add_argument("--kit", default="sky130")
@@ -42,6 +76,16 @@ def main(argv=None):
 
     programs = commands.add_parser("tools", help="check that the sign-off tools are installed")
     programs.set_defaults(run=check_tools)
+
+    comparison = commands.add_parser("compare", help="compare the model with ngspice .ac on the schematic")
+    comparison.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ff_hot"])
+    comparison.add_argument("--runs", default="build/model")
+    comparison.set_defaults(run=compare_model)
+
+    droop_step = commands.add_parser("droop", help="droop estimate against the schematic transient")
+    droop_step.add_argument("--corner", default="tt")
+    droop_step.add_argument("--runs", default="build/model")
+    droop_step.set_defaults(run=estimate_droop)
 
     args = parser.parse_args(argv)
     try:

@@ -1,0 +1,116 @@
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .errors import LadderError
+from .kits import sky130
+
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "ldo18.limits.toml"
+LIBRARY = "libs.tech/combined/sky130.lib.spice"
+PASSIVES = ("nom", "high", "low")
+
+
+class CornerError(LadderError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float  # V
+    temp: float  # C
+    res: str = "nom"
+    cap: str = "nom"
+
+    def __post_init__(self):
+        for label, value in (("res", self.res), ("cap", self.cap)):
+            if value not in PASSIVES:
+                raise CornerError(f"corner {self.name}: {label} must be one of {', '.join(PASSIVES)}, not {value!r}")
+
+
+def read(path=LIMITS):
+    """The corners of the specification, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise CornerError(f"limits file {path} is missing")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CornerError(f"{path}: {error}") from None
+    corners = {}
+    for row in table.get("corner", []):
+        try:
+            corner = Corner(
+                name=row["name"],
+                process=row["process"],
+                vdd=float(row["vdd"]),
+                temp=float(row["temp"]),
+                res=row.get("res", "nom"),
+                cap=row.get("cap", "nom"),
+            )
+        except KeyError as error:
+            raise CornerError(f"{path}: a corner lacks {error}") from None
+        corners[corner.name] = corner
+    if not corners:
+        raise CornerError(f"{path} names no corner")
+    return corners
+
+
+def corner(name, path=LIMITS):
+    corners = read(path)
+    if name not in corners:
+        raise CornerError(f"unknown corner '{name}': the specification has {', '.join(corners)}")
+    return corners[name]
+
+
+def library_section(text, section):
+    match = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\s+{re.escape(section)}\s*$", text, re.M | re.S)
+    if match is None:
+        raise CornerError(f"the combined model library has no section '{section}'")
+    return match.group(1).strip().splitlines()
+
+
+def rescap_name(value):
+    return "typical" if value == "nom" else value
+
+
+def library_header(corner, root=None):
+    """Model lines for a process and a res and cap corner, taken from the kit's own process section.
+
+    The combined library's process sections all load nominal passives, so the
+    section is copied with its res and cap parameter files and its rescap file
+    swapped for the corner's.
+    """
+    root = Path(root) if root is not None else sky130.pdk_root()
+    library = root / LIBRARY
+    if not library.is_file():
+        raise CornerError(f"model library {library} is missing")
+    lines = library_section(library.read_text(), corner.process)
+
+    # SWAP THE PASSIVES
+    swaps = {
+        "continuous/parameters_res_nom.spice": f"continuous/parameters_res_{corner.res}.spice",
+        "continuous/parameters_cap_nom.spice": f"continuous/parameters_cap_{corner.cap}.spice",
+        "rescap/res_typical__cap_typical.spice": f"rescap/res_{rescap_name(corner.res)}__cap_{rescap_name(corner.cap)}.spice",
+        "rescap/res_typical__cap_typical__lin.spice": f"rescap/res_{rescap_name(corner.res)}__cap_{rescap_name(corner.cap)}__lin.spice",
+    }
+    found = set()
+    header = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            relative = words[1].strip("\"'")
+            if relative in swaps:
+                found.add(relative)
+                relative = swaps[relative]
+            path = library.parent / relative
+            if not path.is_file():
+                raise CornerError(f"corner {corner.name}: model file {path} is missing")
+            line = f'.include "{path}"'
+        header.append(line)
+    missing = set(swaps) - found
+    if missing:
+        raise CornerError(f"section '{corner.process}' of {library} does not load {', '.join(sorted(missing))}")
+    return "\n".join(header) + f"\n.temp {corner.temp:g}\n"

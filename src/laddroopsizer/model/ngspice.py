@@ -1,0 +1,330 @@
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import corners, netlist, spice
+from ..spice import SpiceError
+from .operating import DevicePoint, OperatingPoint
+
+VOUT_WINDOW = (1.6, 2.0)  # V, anything else is the wrong solution of the operating point
+GATE_DRIVE = 1.2  # V, source to gate of the pass device in the nodeset
+SWEEP = (1.0, 1e9, 40)  # Hz from, Hz to, points per decade
+MOSFET_PARAMETERS = (
+    "id", "vgs", "vds", "gm", "gds", "gmbs",
+    "cgs", "cgd", "cgb", "csb", "cdb",
+    "cgso", "cgdo", "cgbo", "capbs", "capbd",
+)
+NODES = {
+    "VIN": "vin",
+    "VOUT": "vout",
+    "GATE": "xdut.gate",
+    "VFB": "xdut.vfb",
+    "D1": "xdut.xota.d1",
+    "TAIL": "xdut.xota.tail",
+}
+
+
+@dataclass(frozen=True)
+class Sweep:
+    frequencies: list  # Hz
+    z11: list  # complex ohm, for a current injected into VOUT
+    h_vref: list  # complex, peak to peak (twice VOUT over VREF)
+
+
+# INSTANCES
+
+def numbered(name, count):
+    return [f"{name}_{index + 1}" for index in range(count)] if count > 1 else [name]
+
+
+def mosfets(ldo):
+    """Schematic devices with the cell instance that holds them."""
+    ota = ldo.ota
+    return {
+        "MP": ("xpass", ldo.pass_device),
+        "M1": ("xota", ota.input_pair),
+        "M2": ("xota", ota.input_pair),
+        "M3": ("xota", ota.mirror),
+        "M4": ("xota", ota.mirror),
+        "MT": ("xota", ota.tail),
+        "MB": ("xota", ota.bias),
+    }
+
+
+def mosfet_paths(ldo):
+    """The BSIM4 instance inside each kit subcircuit, by schematic device."""
+    paths = {}
+    for label, (cell, device) in mosfets(ldo).items():
+        model = device.model.lower()
+        paths[label] = [f"m.xdut.{cell}.x{name}.m{model}" for name in numbered(label.lower(), device.mult)]
+    return paths
+
+
+def capacitor_paths(name, cap):
+    return [f"c.xdut.xdecap.x{name}_{index + 1}.c1" for index in range(cap.units)]
+
+
+# DECK
+
+def vector(tag, *words):
+    return "_".join((tag, *words)).lower()
+
+
+def operating_point_lines(ldo, tag):
+    """Control lines that print one operating point under names starting with TAG."""
+    lines = []
+    for label, paths in mosfet_paths(ldo).items():
+        for index, path in enumerate(paths, 1):
+            for parameter in MOSFET_PARAMETERS:
+                name = vector(tag, label, str(index), parameter)
+                lines += [f"let {name} = @{path}[{parameter}]", f"print {name}"]
+    for label, node in NODES.items():
+        name = vector(tag, "v", label)
+        lines += [f"let {name} = v({node})", f"print {name}"]
+
+    # divider current, from the first unit of RF1 (the MIM caps pass no DC)
+    name = vector(tag, "i", "divider")
+    lines += [f"let {name} = @r.xdut.xdivider.xrf1_1.rend1[i]", f"print {name}"]
+    return lines
+
+
+def passive_lines(ldo):
+    lines = []
+    for label, cap in (("cc", ldo.cc), ("cvrm", ldo.decap)):
+        for index, path in enumerate(capacitor_paths(label, cap), 1):
+            name = f"c_{label}_{index}"
+            lines += [f"let {name} = @{path}[capacitance]", f"print {name}"]
+    return lines
+
+
+def deck(ldo, corner, title, loads, control, root=None):
+    """A bench around the generated schematic at one corner.
+
+    LOADS maps each load source, drawn from VOUT, to its value (a DC current and
+    an optional transient function).
+    """
+    vdd = corner.vdd
+    lines = [
+        title,
+        corners.library_header(corner, root),
+        *[f".include {cell}.spice" for cell in netlist.views(ldo)],
+        spice.Limits().options(),
+        "",
+        "* SUPPLIES",
+        f"Vin vin 0 {vdd:g}",
+        f"Vref vref 0 dc {ldo.vref:g} ac 0",
+        f"Ibias vin ibias {ldo.ibias:g}",
+        f"Xdut vin vout vout vref ibias 0 {ldo.name}",
+        "",
+        "* LOAD",
+        *[f"{name} vout 0 {text}" for name, text in loads.items()],
+        "Iinj 0 vout dc 0 ac 0",
+        "",
+        "* A 5 mA ideal load has a second solution with VOUT below ground and the gate at VIN.",
+        "* The gate is set 1.2 V below VIN because 1 V fails to converge at ss_cold.",
+        f".nodeset v(vout)={ldo.vout_target:g} v(xdut.gate)={vdd - GATE_DRIVE:g} v(xdut.vfb)={ldo.vref:g}",
+        "",
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def write_views(ldo, folder):
+    for cell, text in netlist.views(ldo).items():
+        (Path(folder) / f"{cell}.spice").write_text(f"{netlist.HEADER}\n{text}\n")
+
+
+# READING
+
+def sum_of(values, tag, label, count, parameter):
+    return sum(values[vector(tag, label, str(index), parameter)] for index in range(1, count + 1))
+
+
+def device_point(values, tag, label, count, polarity):
+    """One schematic device from its BSIM4 instances.
+
+    ngspice's BSIM4 gives cXY = dQX/dVY of the intrinsic charges, so a
+    capacitance between two terminals is -cXY. Overlap (cgso, cgdo, cgbo) and
+    junction (capbs, capbd) capacitances come separately and are added. vgs and
+    vds are normalised to an NMOS, so a PMOS's terminal values are their negatives.
+    """
+    def total(parameter):
+        return sum_of(values, tag, label, count, parameter)
+
+    def first(parameter):
+        return values[vector(tag, label, "1", parameter)]
+
+    sign = -1.0 if polarity == "p" else 1.0
+    return DevicePoint(
+        id=abs(total("id")),
+        vgs=sign * first("vgs"),
+        vds=sign * first("vds"),
+        gm=total("gm"),
+        gds=total("gds"),
+        gmb=total("gmbs"),
+        cgs=total("cgso") - total("cgs"),  # overlap + intrinsic, gate to source
+        cgd=total("cgdo") - total("cgd"),  # overlap + intrinsic, gate to drain
+        cgb=total("cgbo") - total("cgb"),  # overlap + intrinsic, gate to body
+        csb=total("capbs") - total("csb"),  # junction + intrinsic, source to body
+        cdb=total("capbd") - total("cdb"),  # junction + intrinsic, drain to body
+    )
+
+
+def names(ldo, tag):
+    wanted = []
+    for label, paths in mosfet_paths(ldo).items():
+        for index in range(1, len(paths) + 1):
+            wanted += [vector(tag, label, str(index), parameter) for parameter in MOSFET_PARAMETERS]
+    wanted += [vector(tag, "v", label) for label in NODES]
+    wanted.append(vector(tag, "i", "divider"))
+    return wanted
+
+
+def passive_names(ldo):
+    return [f"c_{label}_{index}" for label, cap in (("cc", ldo.cc), ("cvrm", ldo.decap)) for index in range(1, cap.units + 1)]
+
+
+def operating_point(ldo, corner, load, values, tag, capacitors):
+    """An OperatingPoint from the printed values, after checking that VOUT regulates."""
+    nodes = {label: values[vector(tag, "v", label)] for label in NODES}
+    low, high = VOUT_WINDOW
+    if not low <= nodes["VOUT"] <= high:
+        raise SpiceError(
+            f"{corner.name} at {load * 1e3:g} mA: VOUT = {nodes['VOUT']:.4g} V is outside {low} to {high} V, "
+            "the operating point is on a wrong solution"
+        )
+    current = values[vector(tag, "i", "divider")]
+    if not current > 0:
+        raise SpiceError(f"{corner.name}: divider current {current:g} A is not positive")
+
+    devices = {
+        label: device_point(values, tag, label, device.mult, device.polarity)
+        for label, (cell, device) in mosfets(ldo).items()
+    }
+    passives = {
+        "RF1": (nodes["VOUT"] - nodes["VFB"]) / current,
+        "RF2": nodes["VFB"] / current,
+        "RZ": 0.0,
+        **capacitors,
+    }
+    return OperatingPoint(corner=corner.name, load=load, devices=devices, nodes=nodes, passives=passives)
+
+
+def capacitors(ldo, values):
+    return {
+        "CC": sum(values[f"c_cc_{index}"] for index in range(1, ldo.cc.units + 1)),
+        "C_VRM": sum(values[f"c_cvrm_{index}"] for index in range(1, ldo.decap.units + 1)),
+    }
+
+
+def sweep_control(name):
+    start, stop, per_decade = SWEEP
+    return [f"ac dec {per_decade} {start:g} {stop:g}", f"wrdata {name}.txt v(vout)"]
+
+
+def read_sweep(folder):
+    start, stop, per_decade = SWEEP
+    rows = spice.sweep_points(start, stop, per_decade)
+    columns = ("frequency", "v(vout)", "v(vout)")
+    z_frequency, z_real, z_imaginary = spice.read_table(Path(folder) / "z11.txt", columns, rows)
+    h_frequency, h_real, h_imaginary = spice.read_table(Path(folder) / "h_vref.txt", columns, rows)
+    if any(not math.isclose(a, b, rel_tol=1e-9) for a, b in zip(z_frequency, h_frequency)):
+        raise SpiceError(f"{folder}: the two sweeps have different frequencies")
+    return Sweep(
+        frequencies=z_frequency,
+        z11=[complex(re, im) for re, im in zip(z_real, z_imaginary)],
+        h_vref=[2 * complex(re, im) for re, im in zip(h_real, h_imaginary)],
+    )
+
+
+# RUNS
+
+def check_design(ldo):
+    if ldo.divider is None or ldo.cc is None or ldo.decap is None:
+        raise SpiceError("the comparison needs a block with its divider, CC and decap")
+    if ldo.rz is not None:
+        raise SpiceError("the comparison does not read RZ from the schematic yet")
+
+
+def small_signal(ldo, corner, load, folder, root=None):
+    """The operating point and the two AC sweeps of one corner, from one ngspice run."""
+    check_design(ldo)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_views(ldo, folder)
+    control = [
+        "op",
+        *operating_point_lines(ldo, "op"),
+        *passive_lines(ldo),
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "alter iinj acmag=1",
+        *sweep_control("z11"),
+        "alter iinj acmag=0",
+        "alter vref acmag=1",
+        *sweep_control("h_vref"),
+    ]
+    text = deck(ldo, corner, f"LDO small-signal comparison at {corner.name}", {"Iload": f"dc {load:g}"}, control, root)
+    log = spice.run(text, folder)
+    values = spice.parse(log, names(ldo, "op") + passive_names(ldo))
+    point = operating_point(ldo, corner, load, values, "op", capacitors(ldo, values))
+    return point, read_sweep(folder)
+
+
+@dataclass(frozen=True)
+class Step:
+    low: OperatingPoint
+    high: OperatingPoint
+    vout_before: float  # V, just before the edge
+    vout_min: float  # V, after the edge
+
+    @property
+    def droop(self):
+        return self.vout_before - self.vout_min
+
+
+STEP_TIMES = (1e-6, 5e-9, 5e-6, 2e-9)  # s: edge start, edge, window after the edge, largest time step
+
+
+def load_step(ldo, corner, low, high, folder, root=None):
+    """DC operating points at both loads and the transient of the step between them, from one run."""
+    check_design(ldo)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_views(ldo, folder)
+    start, edge, window, largest = STEP_TIMES
+    stop = start + edge + window
+    loads = {
+        "Iload": f"dc {low:g} pwl(0 {low:g} {start:g} {low:g} {start + edge:g} {high:g} {stop:g} {high:g})",
+        "Iextra": "dc 0",
+    }
+    control = [
+        "op",
+        *operating_point_lines(ldo, "low"),
+        *passive_lines(ldo),
+        f"alter iextra dc={high - low:g}",
+        "op",
+        *operating_point_lines(ldo, "high"),
+        "alter iextra dc=0",
+        f"tran 0.1n {stop:g} 0 {largest:g}",
+        f"meas tran before find v(vout) at={start - 1e-9:g}",
+        f"meas tran lowest min v(vout) from={start:g} to={stop:g}",
+        "let vout_before = before",
+        "let vout_min = lowest",
+        "print vout_before",
+        "print vout_min",
+    ]
+    text = deck(ldo, corner, f"LDO load step {low * 1e3:g} to {high * 1e3:g} mA at {corner.name}", loads, control, root)
+    log = spice.run(text, folder)
+    values = spice.parse(log, names(ldo, "low") + names(ldo, "high") + passive_names(ldo) + ["vout_before", "vout_min"])
+    found = capacitors(ldo, values)
+    return Step(
+        low=operating_point(ldo, corner, low, values, "low", found),
+        high=operating_point(ldo, corner, high, values, "high", found),
+        vout_before=values["vout_before"],
+        vout_min=values["vout_min"],
+    )
