@@ -16,12 +16,36 @@ def kind_of(name, device, kind):
 
 
 @dataclass(frozen=True)
+class BiasPullup:
+    """Holds GATE at VIN, so the pass device stays off, until IBIAS flows."""
+    sense: Mosfet  # MEN, mirrored from MB, pulls ENB low once bias flows
+    load: Mosfet  # MEL, one of a series stack that holds ENB at VIN otherwise
+    stack: int  # MEL devices in series
+    inverter_p: Mosfet  # MIP
+    inverter_n: Mosfet  # MIN
+    switch: Mosfet  # MPU, VIN to GATE
+
+    def __post_init__(self):
+        for name, device, kind in (
+            ("sense device", self.sense, "nfet_g5v0d10v5"),
+            ("pull-up load", self.load, "pfet_g5v0d10v5"),
+            ("inverter PMOS", self.inverter_p, "pfet_g5v0d10v5"),
+            ("inverter NMOS", self.inverter_n, "nfet_g5v0d10v5"),
+            ("pull-up switch", self.switch, "pfet_g5v0d10v5"),
+        ):
+            kind_of(name, device, kind)
+        if not isinstance(self.stack, int) or self.stack < 1:
+            raise DeviceError(f"the pull-up load stack needs at least one device, not {self.stack!r}")
+
+
+@dataclass(frozen=True)
 class Ota:
     input_pair: Mosfet  # M1 on VFB, M2 on VREF
     mirror: Mosfet  # M3 diode, M4 output
     tail: Mosfet  # MT
     bias: Mosfet  # MB, the diode that IBIAS flows into
     dummies: int = 1  # at each end of the pair and the mirror
+    pullup: BiasPullup | None = None
 
     def __post_init__(self):
         kind_of("input pair", self.input_pair, "nfet_g5v0d10v5")
@@ -93,6 +117,14 @@ def starting_design(kit="sky130"):
             mirror=Mosfet(hv_p, w=5, l=2, kit=kit),
             tail=Mosfet(hv_n, w=5, l=2, kit=kit),
             bias=Mosfet(hv_n, w=2.5, l=2, kit=kit),
+            pullup=BiasPullup(
+                sense=Mosfet(hv_n, w=5, l=2, kit=kit),
+                load=Mosfet(hv_p, w=0.42, l=20, kit=kit),
+                stack=4,
+                inverter_p=Mosfet(hv_p, w=1, l=1, kit=kit),
+                inverter_n=Mosfet(hv_n, w=1, l=1, kit=kit),
+                switch=Mosfet(hv_p, w=2, l=0.5, kit=kit),
+            ),
         ),
         divider=Divider(
             upper=Resistor(unit.kind, unit.w, unit.l, units=2, kit=kit),

@@ -31,6 +31,18 @@ def dummy_lines(name, device, count, rail):
     return lines
 
 
+def pullup_lines(pullup):
+    # ENB is high while no bias flows, so PUG is low and MPU holds GATE at VIN
+    nodes = ["VIN"] + [f"EL{index}" for index in range(1, pullup.stack)] + ["ENB"]
+    lines = mosfet_lines("MEN", pullup.sense, "ENB", "IBIAS", "VSS", "VSS")
+    for index in range(pullup.stack):
+        lines += mosfet_lines(f"MEL_{index + 1}", pullup.load, nodes[index + 1], "VSS", nodes[index], "VIN")
+    lines += mosfet_lines("MIP", pullup.inverter_p, "PUG", "ENB", "VIN", "VIN")
+    lines += mosfet_lines("MIN", pullup.inverter_n, "PUG", "ENB", "VSS", "VSS")
+    lines += mosfet_lines("MPU", pullup.switch, "GATE", "PUG", "VIN", "VIN")
+    return lines
+
+
 def subcircuit(name, pins, body):
     return "\n".join([f".subckt {name} {' '.join(pins)}", *body, f".ends {name}"])
 
@@ -52,6 +64,8 @@ def ota_cell(ldo):
         *dummy_lines("MDN", ota.input_pair, 2 * ota.dummies, "VSS"),
         *dummy_lines("MDP", ota.mirror, 2 * ota.dummies, "VIN"),
     ]
+    if ota.pullup is not None:
+        body += pullup_lines(ota.pullup)
     return subcircuit(f"{ldo.name}_ota", OTA_PINS, body)
 
 

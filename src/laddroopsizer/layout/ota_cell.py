@@ -1,3 +1,4 @@
+import dataclasses
 from dataclasses import dataclass
 
 import gdstk
@@ -12,6 +13,7 @@ NWELL_CLEARANCE = 0.6  # n-well to the guard ring, the 0.43 um rule plus margin
 MIRROR_CLEARANCE = 0.6  # mirror to its own n-tap ring, the 0.27 um rule plus room for the VIN straps
 TAIL_CHANNEL = 1.5  # tail row to the pair, room for the TAIL run
 PIN_LENGTH = 1.0  # of the VIN pin at the top edge
+PULLUP_ROLES = ("sense", "load", "inverter_p", "inverter_n", "switch")
 
 
 @dataclass(frozen=True)
@@ -39,6 +41,24 @@ def bounds(boxes):
 
 def moved(box, x, y):
     return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
+
+
+def content(device):
+    """Bounds of a device's diffusion and met1 terminals, before placement."""
+    return bounds([device.active] + [box for boxes in device.terminals.values() for box in boxes])
+
+
+def outline(kit, device):
+    """Extent of the device's diffusion, poly, li and met1, which is what a neighbouring row must clear."""
+    boxes = []
+    for layer in ("diff", "poly", "li", "met1"):
+        number, datatype = kit.layer(layer)
+        boxes += [polygon.bounding_box() for polygon in device.cell.get_polygons(layer=number, datatype=datatype)]
+    return bounds([(x0, y0, x1, y1) for (x0, y0), (x1, y1) in boxes])
+
+
+def row_gap(kit):
+    return max(kit.rule(f"{layer}.space") for layer in ("diff", "poly", "li", "met1"))
 
 
 class Router:
@@ -105,6 +125,12 @@ def check_sizes(ota):
                           f"not nf {ota.input_pair.nf}, nf {ota.mirror.nf} and {ota.dummies}")
     if ota.tail.nf != 1 or ota.bias.nf != 1:
         raise LayoutError(f"the OTA cell draws the tail and the bias diode with nf 1, not {ota.tail.nf} and {ota.bias.nf}")
+    if ota.pullup is not None:
+        for role in PULLUP_ROLES:
+            device = getattr(ota.pullup, role)
+            if device.nf != 1 or device.mult != 1:
+                raise LayoutError(f"the OTA cell draws each pull-up device as one finger, "
+                                  f"not the {role} with nf {device.nf} and mult {device.mult}")
 
 
 def port(cell, kit, metal, text, box):
@@ -119,6 +145,171 @@ def pair_nets():
         outer, inner = {"D": ("VSS", "VSS"), "A": ("D1", "TAIL"), "B": ("TAIL", "GATE")}[role]
         nets.append((outer, inner) if index < len(ROLES) / 2 else (inner, outer))
     return nets
+
+
+@dataclass(frozen=True)
+class Pullup:
+    """Terminals of the placed pull-up devices; loads run from MEL_1 at the top of the well down to the last."""
+
+    sense: dict
+    loads: list
+    inverter_p: dict
+    inverter_n: dict
+    switch: dict
+    enb_x: float  # the ENB riser, over the last load's right end and the inverter straps, down to MEN
+    pmos: tuple  # bounds of the PMOS devices, for the n-tap ring
+
+
+def ends(pins):
+    """Left and right diffusion contacts of a one-finger device, which is symmetric, so either can be the drain."""
+    return sorted(pins["source"] + pins["drain"])
+
+
+def centre(box):
+    return (box[0] + box[2]) / 2
+
+
+def place_pullup(top, kit, drawn, stack, sense_pins, mirror_box, mirror_strap, mirror_top, pair, clear_of):
+    """MPU and MIP right of the mirror, their gate straps level with its own, and the loads stacked above."""
+    load, inverter_p, switch = drawn["load"], drawn["inverter_p"], drawn["switch"]
+    wires = Wires.of(kit)
+    # each device keeps its own psdm, and the implant space sets the gap between them
+    gap = max(kit.rule("diff.space"), kit.rule("implant.space") + 2 * kit.rule("implant.diff_enclosure"))
+
+    # ENB RISER
+    # it lines up with the last load's right end and the far end of the inverter straps; the loads start at
+    # the mirror's left edge unless MIN, which sits under MIP, or MPU's GATE riser wants them further right
+    load_end = centre(ends(load.terminals)[1])
+    strap_via = inverter_p.terminals["gate"][0][2] - wires.riser / 2
+    switch_drain = centre(ends(switch.terminals)[0])
+    inverter_x = snap(kit, max(
+        mirror_box[0] + load_end - strap_via,
+        pair[2] + 2 * kit.rule("hvntm.diff_enclosure") + kit.rule("hvntm.space"),
+        mirror_box[2] + gap + switch.active[2] + gap,
+        clear_of + wires.riser + kit.rule("met2.space") - switch_drain + switch.active[2] + gap,
+    ))
+    enb_x = snap(kit, inverter_x + strap_via)
+
+    # INVERTER AND SWITCH
+    level = mirror_strap[1]
+    switch_at = (snap(kit, inverter_x - gap - switch.active[2]), snap(kit, level - switch.terminals["gate"][0][1]))
+    inverter_at = (inverter_x, snap(kit, level - inverter_p.terminals["gate"][0][1]))
+    switch_pins = switch.place(top, *switch_at)
+    inverter_pins = inverter_p.place(top, *inverter_at)
+    boxes = [moved(content(switch), *switch_at), moved(content(inverter_p), *inverter_at)]
+    if min(box[1] for box in boxes) < mirror_box[1] - 1e-9:
+        raise LayoutError("MPU and MIP hang below the mirror, whose gate strap they are lined up with")
+    row_top = max([mirror_top] + [moved(outline(kit, device), *at)[3]
+                                  for device, at in ((switch, switch_at), (inverter_p, inverter_at))])
+
+    # LOADS
+    # one device a row, MEL_1 at the top, so that each drain meets the next source at one end
+    shape = outline(kit, load)
+    pitch = snap(kit, shape[3] - shape[1] + row_gap(kit))
+    load_x = snap(kit, enb_x - load_end)
+    bottom = snap(kit, row_top + row_gap(kit) - shape[1])
+    loads = []
+    for index in range(stack):
+        at = (load_x, snap(kit, bottom + (stack - 1 - index) * pitch))
+        loads.append(load.place(top, *at))
+        boxes.append(moved(content(load), *at))
+    return Pullup(sense=sense_pins, loads=loads, inverter_p=inverter_pins, inverter_n=None, switch=switch_pins,
+                  enb_x=enb_x, pmos=bounds(boxes))
+
+
+def place_inverter_n(top, kit, device, pullup, well, floor):
+    """MIN under MIP, below the well by the n-well clearance and above floor."""
+    shape = outline(kit, device)
+    at = (snap(kit, ends(pullup.inverter_p)[0][0] - ends(device.terminals)[0][0]),
+          snap(kit, well[1] - NWELL_CLEARANCE - shape[3]))
+    if at[1] + shape[1] < floor - 1e-9:
+        raise LayoutError(f"MIN is {shape[3] - shape[1]:.3f} um tall and does not fit between the pair's gate "
+                          f"straps and the well")
+    return device.place(top, *at), moved(content(device), *at)
+
+
+def route_pullup(route, kit, pullup, guard, well_ring, bridge, gate_y):
+    wires = route.wires
+    via1_inset = kit.rule("via1.size") / 2 + kit.rule("met1.via1_enclosure_end")
+    loads = [ends(pins) for pins in pullup.loads]
+    count = len(loads)
+
+    def drain_side(index):
+        """0 for left, 1 for right; the last load's drain, ENB, is on the right."""
+        return 1 - (count - 1 - index) % 2
+
+    # IBIAS
+    # the bridge of MB and MT goes on to MEN's gate strap
+    route.metal("met1", (bridge[2] - kit.grid, bridge[1], pullup.sense["gate"][0][2], bridge[3]))
+
+    # VSS
+    # MEN's source runs down to the ring and MIN's out to its side; the load gates rise to its top on met2
+    source = ends(pullup.sense)[0]
+    route.metal("met1", (source[0], guard.inner[1] - kit.grid, source[2], source[1] + kit.grid))
+    source = ends(pullup.inverter_n)[1]
+    route.metal("met1", (source[0], source[1], guard.inner[2] + kit.grid, source[3]))
+    vss_x = snap(kit, centre(loads[0][0]) + wires.riser + kit.rule("met2.space"))
+    straps = [pins["gate"][0] for pins in pullup.loads]
+    for strap in straps:
+        route.via1(vss_x, route.middle(strap)[1])
+    ring_y = snap(kit, guard.outer[3] - guard.width / 2)
+    route.via1(vss_x, ring_y)
+    route.riser(vss_x, route.middle(straps[-1])[1], ring_y)
+
+    # VIN
+    # MEL_1's source reaches the n-tap ring at its own side, MIP's and MPU's sources drop to its bottom
+    if drain_side(0) == 0:
+        source = loads[0][1]
+        route.metal("met1", (source[0], source[1], well_ring.inner[2] + kit.grid, source[3]))
+    else:
+        source = loads[0][0]
+        route.metal("met1", (well_ring.inner[0] - kit.grid, source[1], source[2], source[3]))
+    for pins in (pullup.inverter_p, pullup.switch):
+        source = ends(pins)[1]
+        route.metal("met1", (source[0], well_ring.inner[1] - kit.grid, source[2], source[1] + kit.grid))
+
+    # EL NODES
+    # each drain meets the source of the load below at the same end, on met2 over the gate strap between
+    for index in range(count - 1):
+        side = drain_side(index)
+        upper, lower = loads[index][side], loads[index + 1][side]
+        x = route.middle(upper)[0]
+        route.via1(x, route.middle(upper)[1])
+        route.via1(x, route.middle(lower)[1])
+        route.riser(x, route.middle(upper)[1], route.middle(lower)[1])
+
+    # ENB
+    # one riser from the last load's drain through both inverter straps down to MEN's drain level
+    enb_x = pullup.enb_x
+    top_y = route.middle(loads[-1][1])[1]
+    route.via1(enb_x, top_y)
+    for pins in (pullup.inverter_p, pullup.inverter_n):
+        route.via1(enb_x, route.middle(pins["gate"][0])[1])
+    drain = ends(pullup.sense)[1]
+    x, y = centre(drain), drain[1] + via1_inset
+    route.via1(x, y)
+    route.run(y, x, enb_x)
+    route.riser(enb_x, y, top_y)
+
+    # PUG
+    # MIN's and MIP's drains share a riser, which turns left on met2 to MPU's gate strap
+    lower, upper = ends(pullup.inverter_n)[0], ends(pullup.inverter_p)[0]
+    x = centre(upper)
+    route.via1(x, route.middle(lower)[1])
+    route.via1(x, route.middle(upper)[1])
+    level = route.middle(pullup.inverter_p["gate"][0])[1]
+    route.riser(x, route.middle(lower)[1], level)
+    strap_x = route.middle(pullup.switch["gate"][0])[0]
+    route.via1(strap_x, level)
+    route.run(level, strap_x, x)
+
+    # GATE
+    # MPU's drain drops on met2 to the GATE bar
+    drain = ends(pullup.switch)[0]
+    x, y = centre(drain), drain[1] + via1_inset
+    route.via1(x, y)
+    route.riser(x, y, gate_y)
+    route.cut("via2", x, gate_y)
 
 
 def draw_ota(ldo, kit):
@@ -138,23 +329,33 @@ def draw_ota(ldo, kit):
                          taps=(), name=f"{name}_mirror")
     bias = draw_mosfet(kit, ota.bias.kind, ota.bias.finger_width, ota.bias.l, 1, taps=(), name=f"{name}_bias")
     tail = draw_mosfet(kit, ota.tail.kind, ota.tail.finger_width, ota.tail.l, 1, taps=(), name=f"{name}_tail")
+    drawn = {}
+    if ota.pullup is not None:
+        for role in PULLUP_ROLES:
+            device = getattr(ota.pullup, role)
+            drawn[role] = draw_mosfet(kit, device.kind, device.finger_width, device.l, 1, taps=(),
+                                      name=f"{name}_{role}")
 
     # TAIL ROW
-    # MB sits left of MT with its gate strap level with MT's, ready for the IBIAS bridge
-    bias_gate, tail_gate = bias.terminals["gate"][0], tail.terminals["gate"][0]
+    # MB sits left of MT and MEN right of it, all with their gate straps level, ready for the IBIAS bridge
+    tail_gate = tail.terminals["gate"][0]
     pitch = finger.active[2] + island
     pair_width = len(ROLES) * pitch - island
-    row_width = bias.active[2] + island + tail.active[2]
-    row_x = snap(kit, (pair_width - row_width) / 2)
-    bias_at = (row_x, snap(kit, tail_gate[1] - bias_gate[1]))
-    tail_at = (row_x + bias.active[2] + island, 0.0)
-    bias_pins = bias.place(top, *bias_at)
-    tail_pins = tail.place(top, *tail_at)
-    row = bounds([moved(bias.active, *bias_at), moved(tail.active, *tail_at)])
+    row_devices = [bias, tail] + ([drawn["sense"]] if drawn else [])
+    row_width = sum(device.active[2] for device in row_devices) + island * (len(row_devices) - 1)
+    x = snap(kit, (pair_width - row_width) / 2)
+    row_pins, row_boxes = [], []
+    for device in row_devices:
+        at = (x, snap(kit, tail_gate[1] - device.terminals["gate"][0][1]))
+        row_pins.append(device.place(top, *at))
+        row_boxes.append(moved(device.active, *at))
+        x = snap(kit, x + device.active[2] + island)
+    bias_pins, tail_pins = row_pins[:2]
+    row = bounds(row_boxes)
 
     # PAIR ROW
     # one finger per diffusion, so that every finger of M1 and M2 sees the same edges
-    pair_y = snap(kit, max(tail_gate[3], bias_at[1] + bias_gate[3], row[3]) + TAIL_CHANNEL)
+    pair_y = snap(kit, max([pins["gate"][0][3] for pins in row_pins] + [row[3]]) + TAIL_CHANNEL)
     fingers = []
     for index, (left_net, right_net) in enumerate(pair_nets()):
         pins = finger.place(top, index * pitch, pair_y)
@@ -199,19 +400,36 @@ def draw_ota(ldo, kit):
     mirror_stripes = sorted(mirror.terminals["source"] + mirror.terminals["drain"])
     mirror_x = snap(kit, gate_x - route.middle(mirror_stripes[2])[0])
     well_bottom = max(pair[3] + kit.rule("hv.ndiff_nwell_space"), d1_y + wires.pitch / 2)
-    mirror_content = bounds([mirror.active] + [box for boxes in mirror.terminals.values() for box in boxes])
+    mirror_content = content(mirror)
     width = ring_width(kit)
     mirror_y = snap(kit, well_bottom + kit.rule("nwell.hv_ntap_enclosure") + width + MIRROR_CLEARANCE
                     - mirror_content[1])
     mirror_pins = mirror.place(top, mirror_x, mirror_y)
-    content = moved(mirror_content, mirror_x, mirror_y)
-    well_ring = tap_ring(top, kit, "n", grow(content, MIRROR_CLEARANCE + width))
+    mirror_box = moved(mirror_content, mirror_x, mirror_y)
     mirror_left, mirror_middle, mirror_right = (moved(box, mirror_x, mirror_y) for box in mirror_stripes)
+    mirror_gate = moved(mirror.terminals["gate"][0], mirror_x, mirror_y)
+
+    # PULL-UP
+    # its PMOS devices share the mirror's well, and MIN stands below the well at the right
+    well_content = mirror_box
+    pullup = None
+    if drawn:
+        risers = [route.middle(box)[0] for box in by_net["D1"]] + [gate_x]
+        mirror_top = moved(outline(kit, mirror), mirror_x, mirror_y)[3]
+        pullup = place_pullup(top, kit, drawn, ota.pullup.stack, row_pins[2], mirror_box, mirror_gate, mirror_top,
+                              pair, max(risers))
+        well_content = bounds([mirror_box, pullup.pmos])
+    well_ring = tap_ring(top, kit, "n", grow(well_content, MIRROR_CLEARANCE + width))
+    inside = [grow(pair, RING_CLEARANCE), grow(row, RING_CLEARANCE), grow(well_ring.extent, NWELL_CLEARANCE)]
+    if drawn:
+        # the right dummy's gate strap runs out to the guard ring under MIN
+        floor = max(one["gate"][3] for one in fingers) + kit.rule("met1.space")
+        pins, box = place_inverter_n(top, kit, drawn["inverter_n"], pullup, well_ring.extent, floor)
+        pullup = dataclasses.replace(pullup, inverter_n=pins)
+        inside.append(grow(box, RING_CLEARANCE))
 
     # GUARD RING
-    inner = bounds([grow(pair, RING_CLEARANCE), grow(row, RING_CLEARANCE),
-                    grow(well_ring.extent, NWELL_CLEARANCE)])
-    guard = tap_ring(top, kit, "p", grow(inner, width))
+    guard = tap_ring(top, kit, "p", grow(bounds(inside), width))
     edge = guard.extent
 
     # VSS
@@ -249,7 +467,6 @@ def draw_ota(ldo, kit):
 
     # D1
     # the mirror's gate strap joins M3's drain on met1; the A fingers' outer stripes rise to the D1 bar
-    mirror_gate = moved(mirror.terminals["gate"][0], mirror_x, mirror_y)
     route.metal("met1", (mirror_left[0], mirror_left[3] - kit.grid, mirror_gate[0] + wires.bar, mirror_gate[3]))
     d1_x = []
     for box in by_net["D1"]:
@@ -318,6 +535,9 @@ def draw_ota(ldo, kit):
     ibias_x, ibias_y = route.middle((bias_strap[2], bridge[1], tail_strap[0], bridge[3]))
     route.stack(ibias_x, ibias_y)
     port(top, kit, "met3", "IBIAS", route.bar(ibias_y, edge[0], ibias_x + route.reach()))
+
+    if pullup is not None:
+        route_pullup(route, kit, pullup, guard, well_ring, bridge, gate_y)
 
     shift(top, -edge[0], -edge[1])
     return top
