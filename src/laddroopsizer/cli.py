@@ -1,5 +1,6 @@
 import argparse
 import sys
+from pathlib import Path
 
 from . import netlist, tools
 from .block import starting_design
@@ -60,6 +61,15 @@ def estimate_droop(args):
     print("\n".join(droop.lines(args.corner, guess, step)))
 
 
+def print_trends(args):
+    from .model import trends
+
+    studies = trends.paper_studies()
+    if not args.paper_only:
+        studies += trends.our_studies(starting_design(args.kit), Path(args.runs) / "trends")
+    print("\n".join(trends.lines(studies)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="laddroopsizer")
     parser.add_argument("--kit", default="sky130")
@@ -86,6 +96,11 @@ def main(argv=None):
     droop_step.add_argument("--corner", default="tt")
     droop_step.add_argument("--runs", default="build/model")
     droop_step.set_defaults(run=estimate_droop)
+
+    trend_study = commands.add_parser("trends", help="the paper's decap and pass-device trends, model and ngspice")
+    trend_study.add_argument("--runs", default="build/model")
+    trend_study.add_argument("--paper-only", action="store_true", help="the paper's circuit only, no ngspice")
+    trend_study.set_defaults(run=print_trends)
 
     args = parser.parse_args(argv)
     try:
