@@ -17,7 +17,8 @@ ldo18_ota sits inside one p-tap guard ring on VSS, which is its only substrate t
 
 - The input pair is placed in common centroid, D A B B A D, with one 10 um finger per diffusion (A is M1 on VFB, B is M2 on VREF), so both devices see the same edges.
 - The mirror is placed as D M3 M4 D in its own nwell, closed by an n-tap ring on VIN.
-- The tail MT and the bias diode MB are placed in a row below the pair.
+- The tail MT and the bias diode MB are placed in a row below the pair, with MEN, the mirror of MB that senses the bias current, beside them.
+- The pull-up that holds GATE at VIN until IBIAS flows shares the mirror's nwell: MPU and the inverter PMOS MIP beside the mirror, and the four 0.42 x 20 um loads MEL_1 to MEL_4 one per row above them, each on its own diffusion and joined on met2. The inverter NMOS MIN sits below the well.
 - Verticals run on met2 and horizontals on met3. VSS is labelled on the ring's met1, VIN on met2 at the top edge, and VFB, IBIAS, VREF and GATE on met3 at the left and right edges.
 
 Dummies have gate, source and drain on their body rail (VSS or VIN) and stand in the schematic too.
@@ -25,7 +26,7 @@ Dummies have gate, source and drain on their body rail (VSS or VIN) and stand in
 Figures
 -------
 
-From ``signoff run signoff/ldo18.toml`` on commit 8b32beb (drc, lvs, pex and lef passed for both cells):
+From ``signoff run signoff/ldo18.toml`` on commit 304913f (drc, lvs, pex and lef passed for both cells):
 
 .. list-table::
    :header-rows: 1
@@ -39,8 +40,10 @@ From ``signoff run signoff/ldo18.toml`` on commit 8b32beb (drc, lvs, pex and lef
      - 1461
      - 4 (80 fingers merged)
    * - ldo18_ota
-     - 624.6
-     - 43.0
-     - 10
+     - 956.2
+     - 97.8
+     - 18
 
-Of the pass cell's wiring, 168 fF lies between GATE and VOUT and adds to CC in the Miller ratio k, and 179 fF lies between GATE and VIN.
+Of the pass cell's wiring, 168 fF lies between GATE and VOUT and adds to CC in the Miller ratio k, and 179 fF lies between GATE and VIN. The OTA adds 8.1 fF on GATE, most of it to VREF and VIN.
+
+The OTA's width is now set by the 20 um loads, which leave about 7 x 20 um empty beside the input pair.
