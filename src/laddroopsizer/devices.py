@@ -30,6 +30,13 @@ def check_length(kit, name, value, least, most=None):
         raise DeviceError(f"{name} = {value} um is off the {kit.grid} um grid")
 
 
+def check_passive(passive, family):
+    kit, device = device_type(passive.kit, passive.kind, family)
+    check_count("units", passive.units)
+    check_length(kit, f"{passive.kind} W", passive.w, device.wmin, device.wmax)
+    check_length(kit, f"{passive.kind} L", passive.l, device.lmin, device.lmax)
+
+
 @dataclass(frozen=True)
 class Mosfet:
     kind: str
@@ -72,10 +79,7 @@ class Resistor:
     kit: str = "sky130"
 
     def __post_init__(self):
-        kit, device = device_type(self.kit, self.kind, "resistor")
-        check_count("units", self.units)
-        check_length(kit, f"{self.kind} W", self.w, device.wmin, device.wmax)
-        check_length(kit, f"{self.kind} L", self.l, device.lmin, device.lmax)
+        check_passive(self, "resistor")
 
     @property
     def model(self):
@@ -91,10 +95,7 @@ class MimCap:
     kit: str = "sky130"
 
     def __post_init__(self):
-        kit, device = device_type(self.kit, self.kind, "capacitor")
-        check_count("units", self.units)
-        check_length(kit, f"{self.kind} W", self.w, device.wmin, device.wmax)
-        check_length(kit, f"{self.kind} L", self.l, device.lmin, device.lmax)
+        check_passive(self, "capacitor")
 
     @property
     def model(self):

@@ -104,11 +104,6 @@ def header(ldo, corner, title, root=None):
     ]
 
 
-def write_views(ldo, folder):
-    for cell, text in netlist.views(ldo).items():
-        (Path(folder) / f"{cell}.spice").write_text(f"{netlist.HEADER}\n{text}\n")
-
-
 def startup_deck(ldo, corner, root=None):
     vdd = corner.vdd
     ramp_end = vdd * RAMP
@@ -204,7 +199,7 @@ def run_deck(text, folder, ldo, names):
     """Run a deck and return its folder and the named figures that ngspice measured itself."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_views(ldo, folder)
+    netlist.write_views(ldo, folder)
     log = spice.run(text, folder)
     return folder, spice.parse(log, names)
 

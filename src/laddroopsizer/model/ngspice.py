@@ -133,11 +133,6 @@ def deck(ldo, corner, title, loads, control, root=None):
     return "\n".join(lines)
 
 
-def write_views(ldo, folder):
-    for cell, text in netlist.views(ldo).items():
-        (Path(folder) / f"{cell}.spice").write_text(f"{netlist.HEADER}\n{text}\n")
-
-
 # READING
 
 def sum_of(values, tag, label, count, parameter):
@@ -255,7 +250,7 @@ def small_signal(ldo, corner, load, folder, root=None):
     check_design(ldo)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_views(ldo, folder)
+    netlist.write_views(ldo, folder)
     control = [
         "op",
         *operating_point_lines(ldo, "op"),
@@ -295,7 +290,7 @@ def load_step(ldo, corner, low, high, folder, root=None):
     check_design(ldo)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_views(ldo, folder)
+    netlist.write_views(ldo, folder)
     start, edge, window, largest = STEP_TIMES
     stop = start + edge + window
     loads = {
