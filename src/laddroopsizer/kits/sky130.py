@@ -158,6 +158,21 @@ RULES = {
     "hvi.tap_enclosure": (0.18, "hvdifftap.22"),
     "hv.ndiff_ptap_space": (0.37, "diff/tap.15b"),
     "hv.ndiff_nwell_space": (0.43, "hvdifftap.24"),
+
+    # mim
+    "capm.space": (0.84, "capm.2a"),
+    "capm.plate_space": (1.2, "capm.2b"),
+    "met3.capm_enclosure": (0.14, "capm.3"),
+    "capm.via3_enclosure": (0.14, "capm.4"),
+
+    # divider
+    "xpc.li_width": (0.35, "licon.1b + 2 * li.5"),  # li over a resistor contact, one 0.19 um licon wide
+    "xpc.li_area": (0.7, "licon.1c"),  # li over a resistor contact, 2.0 um of licon long
+    "poly_res.space": (0.48, "poly.9"),  # poly resistor to other poly or to diff and tap
+    "urpm.width": (1.27, "urpm.1a"),
+    "urpm.poly_res_enclosure": (0.2, "rpm.3"),
+    "psdm.poly_res_enclosure": (0.11, "rpm.4"),
+    "npc.poly_res_enclosure": (0.095, "rpm.5"),
 }
 
 # metal stack, bottom up, with the cut below each metal

@@ -1,5 +1,4 @@
 import datetime
-import importlib
 from pathlib import Path
 
 from .. import kits, tools
@@ -20,26 +19,19 @@ def save(drawn, path):
     return path
 
 
-def ota_drawer():
-    try:
-        module = importlib.import_module(f"{__name__}.ota_cell")
-    except ModuleNotFoundError as error:
-        if error.name != f"{__name__}.ota_cell":
-            raise
-        return None
-    return module.draw_ota
-
-
 def write_gds(ldo, folder):
-    """Write the GDS of each cell drawn so far: the pass device always, the OTA once it has a drawer."""
+    """Write the GDS of each drawn cell, all of them drawn before the first is written."""
     tools.require_module("gdstk")
+    from .divider_cell import draw_divider
+    from .ota_cell import draw_ota
     from .pass_cell import draw_pass
 
     kit = kits.load(ldo.pass_device.kit)
+    cells = {
+        f"{ldo.name}_pass": draw_pass(ldo, kit),
+        f"{ldo.name}_ota": draw_ota(ldo, kit),
+        f"{ldo.name}_divider": draw_divider(ldo, kit),
+    }
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    written = [save(draw_pass(ldo, kit), folder / f"{ldo.name}_pass.gds")]
-    draw_ota = ota_drawer()
-    if draw_ota is not None:
-        written.append(save(draw_ota(ldo, kit), folder / f"{ldo.name}_ota.gds"))
-    return written
+    return [save(cell, folder / f"{name}.gds") for name, cell in cells.items()]

@@ -1,0 +1,111 @@
+import math
+from dataclasses import dataclass, field
+
+import gdstk
+
+from .shapes import LayoutError, rect, snap
+from .vias import cut_row
+
+
+@dataclass(frozen=True)
+class ResistorCell:
+    cell: gdstk.Cell
+    kind: str
+    width: float
+    length: float
+    poly: tuple  # (x0, y0, x1, y1), heads included
+    body: tuple  # the poly.res marker, which is what Magic takes as the length
+    terminals: dict = field(repr=False)  # bottom, top: met1 boxes
+
+    def place(self, parent, x, y):
+        """Reference the unit in parent with its origin at (x, y); returns the terminals moved there."""
+        parent.add(gdstk.Reference(self.cell, (x, y)))
+        return {end: moved(box, x, y) for end, box in self.terminals.items()}
+
+
+def moved(box, x, y):
+    return (round(box[0] + x, 6), round(box[1] + y, 6), round(box[2] + x, 6), round(box[3] + y, 6))
+
+
+def grown(box, distance):
+    x0, y0, x1, y1 = box
+    return (x0 - distance, y0 - distance, x1 + distance, y1 + distance)
+
+
+def widened(kit, box, least):
+    """The box grown about its centre to at least least wide."""
+    x0, y0, x1, y1 = box
+    grow = math.ceil(round(max(0.0, least - (x1 - x0)) / 2 / kit.grid, 6)) * kit.grid
+    return (x0 - grow, y0, x1 + grow, y1)
+
+
+def check_size(kit, device, width, length):
+    for name, value, least, most in (("width", width, device.wmin, device.wmax),
+                                     ("length", length, device.lmin, device.lmax)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool):
+            raise LayoutError(f"{device.kind} {name} must be a number of um, not {value!r}")
+        if value < least - 1e-9:
+            raise LayoutError(f"{device.kind} {name} {value} um is below the kit's {least} um")
+        if most is not None and value > most + 1e-9:
+            raise LayoutError(f"{device.kind} {name} {value} um is above the kit's {most} um")
+        if not kit.on_grid(value):
+            raise LayoutError(f"{device.kind} {name} {value} um is off the {kit.grid} um grid")
+
+
+def head_length(kit):
+    """Poly beyond the body at each end: the resistor contact and the poly's end enclosure of it."""
+    return round(contact_size(kit)[1] + kit.rule("poly.licon_enclosure_end"), 6)
+
+
+def contact_size(kit):
+    """Width and length of the one licon at each end, as the resistor contact's li area sets them."""
+    li_width = kit.rule("xpc.li_width")
+    return (round(li_width - 2 * kit.rule("li.licon_enclosure"), 6), round(kit.rule("xpc.li_area") / li_width, 6))
+
+
+def draw_resistor(kit, kind, width, length, name=None):
+    """One poly resistor unit standing along y, its heads contacted up to met1.
+
+    The origin is the lower left corner of the poly. The poly.res marker covers exactly the body, from one
+    licon to the other, so that Magic extracts the drawn length.
+    """
+    device = kit.device(kind)
+    if device.family != "resistor":
+        raise LayoutError(f"the resistor primitive draws poly resistors, not {kind}")
+    check_size(kit, device, width, length)
+    name = name or f"{kind}_w{width:g}_l{length:g}".replace(".", "p")
+    cell = gdstk.Cell(name)
+
+    # POLY AND BODY
+    head = head_length(kit)
+    licon_width, licon_length = contact_size(kit)
+    poly = (0.0, 0.0, width, round(length + 2 * head, 6))
+    body = (0.0, head, width, round(head + length, 6))
+    rect(cell, kit, "poly", *poly)
+    rect(cell, kit, "poly_res", *body)
+
+    # CONTACTS
+    # Magic takes each head as running 0.08 um into the body, which the li covers as its licon enclosure.
+    li_over = kit.rule("li.licon_enclosure")
+    mcon = kit.rule("mcon.size")
+    middle = width / 2
+    metal_width = max(kit.rule("xpc.li_width"), kit.rule("via1.size") + 2 * kit.rule("met1.via1_enclosure"))
+    terminals = {}
+    for end, y0 in (("bottom", body[1] - licon_length), ("top", body[3])):
+        y1 = round(y0 + licon_length, 6)
+        rect(cell, kit, "licon", middle - licon_width / 2, y0, middle + licon_width / 2, y1)
+        li = (0.0, y0 - li_over, width, y1 + li_over)
+        rect(cell, kit, "li", *li)
+        for y in cut_row(kit, "mcon", y0, y1):
+            rect(cell, kit, "mcon", middle - mcon / 2, y, middle + mcon / 2, y + mcon)
+        metal = (snap(kit, middle - metal_width / 2), li[1], snap(kit, middle + metal_width / 2), li[3])
+        rect(cell, kit, "met1", *metal)
+        terminals[end] = tuple(round(value, 6) for value in metal)
+
+    # IMPLANTS
+    urpm = grown(poly, kit.rule("urpm.poly_res_enclosure"))
+    rect(cell, kit, "urpm", *widened(kit, urpm, kit.rule("urpm.width")))
+    rect(cell, kit, "psdm", *grown(poly, kit.rule("psdm.poly_res_enclosure")))
+    rect(cell, kit, "npc", *widened(kit, grown(poly, kit.rule("npc.poly_res_enclosure")), kit.rule("npc.width")))
+
+    return ResistorCell(cell=cell, kind=kind, width=width, length=length, poly=poly, body=body, terminals=terminals)

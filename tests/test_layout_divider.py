@@ -1,0 +1,124 @@
+import dataclasses
+
+import gdstk
+import pytest
+
+from laddroopsizer import kits
+from laddroopsizer.block import DIVIDER_PINS, Divider, starting_design
+from laddroopsizer.devices import Resistor
+from laddroopsizer.layout.divider_cell import ROLES, draw_divider
+from laddroopsizer.layout.resistor import draw_resistor
+from laddroopsizer.layout.shapes import LayoutError
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kits.load("sky130")
+
+
+@pytest.fixture(scope="module")
+def flat(kit):
+    cell = draw_divider(starting_design(), kit)
+    assert cell.name == "ldo18_divider"
+    return cell.copy("flat").flatten()
+
+
+def on(cell, kit, name):
+    layer, datatype = kit.layer(name)
+    return [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
+
+
+def boxes(cell, kit, name):
+    found = []
+    for polygon in gdstk.boolean(on(cell, kit, name), [], "or"):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        found.append(tuple(round(value, 3) for value in (x0, y0, x1, y1)))
+    return sorted(found)
+
+
+def test_ports_are_labelled_on_metal_and_pins(flat, kit):
+    found = {}
+    for metal in ("met1", "met2", "met3"):
+        layer, texttype = kit.layer(f"{metal}_label")
+        for text in flat.labels:
+            if (text.layer, text.texttype) == (layer, texttype):
+                assert text.text not in found, f"{text.text} is labelled twice"
+                found[text.text] = (metal, text.origin)
+    assert sorted(found) == sorted(DIVIDER_PINS)
+    for name, (metal, point) in found.items():
+        assert gdstk.inside([point], on(flat, kit, metal))[0], f"{name} is not on {metal}"
+        assert gdstk.inside([point], on(flat, kit, f"{metal}_pin"))[0], f"{name} has no {metal} pin shape"
+
+
+def test_every_unit_lies_inside_a_closed_guard_ring(flat, kit):
+    taps = gdstk.boolean(on(flat, kit, "tap"), [], "or")
+    assert len(taps) == 1
+    ring = taps[0]
+    (x0, y0), (x1, y1) = ring.bounding_box()
+    openings = gdstk.boolean(gdstk.rectangle((x0, y0), (x1, y1)), ring, "not")
+    assert len(openings) == 1
+    (left, bottom), (right, top) = openings[0].bounding_box()
+    assert x0 < left and y0 < bottom and right < x1 and top < y1, "the guard ring has a gap"
+
+    poly = [point for polygon in on(flat, kit, "poly") for point in polygon.points]
+    assert len(boxes(flat, kit, "poly_res")) == len(ROLES)
+    assert all(gdstk.inside(poly, openings))
+    vss = next(text for text in flat.labels if text.text == "VSS")
+    assert gdstk.inside([vss.origin], [ring])[0]
+
+
+def test_rf1_and_rf2_share_one_centroid(flat, kit):
+    bodies = boxes(flat, kit, "poly_res")
+    centres = [(x0 + x1) / 2 for x0, _, x1, _ in bodies]
+    by_role = {role: [x for x, one in zip(centres, ROLES) if one == role] for role in "ABD"}
+    assert (len(by_role["A"]), len(by_role["B"])) == (2, 4)
+    assert sum(by_role["A"]) / 2 == pytest.approx(sum(by_role["B"]) / 4)
+    assert by_role["D"] == [centres[0], centres[-1]]
+
+
+def test_body_marker_is_the_unit_length(kit):
+    unit = draw_resistor(kit, "res_xhigh_po", 0.35, 1.3)
+    bodies = boxes(unit.cell, kit, "poly_res")
+    assert [(round(x1 - x0, 3), round(y1 - y0, 3)) for x0, y0, x1, y1 in bodies] == [(0.35, 1.3)]
+    licons = boxes(unit.cell, kit, "licon")
+    assert [(round(x1 - x0, 3), round(y1 - y0, 3)) for x0, y0, x1, y1 in licons] == [(0.19, 2.0)] * 2
+    assert licons[0][3] == bodies[0][1] and licons[1][1] == bodies[0][3]
+
+
+@pytest.mark.parametrize("width, length, message", [
+    (0.35, 0.495, "length 0.495 um is below"),
+    (0.345, 1.3, "width 0.345 um is below"),
+    (0.355, 1.3, "width 0.355 um is above"),
+    (0.35, 1.302, "off the"),
+    (0.35, "1.3", "number of um"),
+])
+def test_unit_past_the_kit_limits_fails(kit, width, length, message):
+    assert draw_resistor(kit, "res_xhigh_po", 0.35, 0.5).length == 0.5
+    with pytest.raises(LayoutError, match=message):
+        draw_resistor(kit, "res_xhigh_po", width, length)
+
+
+def test_unit_of_another_device_fails(kit):
+    with pytest.raises(LayoutError, match="not nfet_01v8"):
+        draw_resistor(kit, "nfet_01v8", 0.35, 1.3)
+
+
+def test_other_unit_counts_fail(kit):
+    design = starting_design()
+    unit = design.divider.upper
+    divider = Divider(upper=dataclasses.replace(unit, units=3), lower=dataclasses.replace(unit, units=6))
+    with pytest.raises(LayoutError, match="RF1 of 2 units and RF2 of 4, not 3 and 6"):
+        draw_divider(dataclasses.replace(design, divider=divider), kit)
+
+
+def test_design_without_divider_fails(kit):
+    with pytest.raises(LayoutError, match="no divider"):
+        draw_divider(dataclasses.replace(starting_design(), divider=None), kit)
+
+
+def test_longer_units_keep_the_marker_at_their_length(kit):
+    design = starting_design()
+    unit = Resistor("res_xhigh_po", w=0.35, l=2.6, units=2)
+    divider = Divider(upper=unit, lower=dataclasses.replace(unit, units=4))
+    cell = draw_divider(dataclasses.replace(design, divider=divider), kit).flatten()
+    assert {round(y1 - y0, 3) for _, y0, _, y1 in boxes(cell, kit, "poly_res")} == {2.6}
