@@ -23,6 +23,18 @@ ldo18_ota sits inside one p-tap guard ring on VSS, which is its only substrate t
 
 Dummies have gate, source and drain on their body rail (VSS or VIN) and stand in the schematic too.
 
+Divider
+-------
+
+ldo18_divider holds the six res_xhigh_po units of RF1 and RF2 (0.35 x 1.3 um each) in one row, D B A B B A B D, with A an RF1 unit, B an RF2 unit and D a dummy, so both resistors share one centroid. Each dummy has both ends on the guard ring, and netgen drops it as a shorted device, so the schematic does not list the dummies. A p-tap ring on VSS closes round the row. VSENSE and VFB leave on met2 at the top edge.
+
+Magic extracts each unit as sky130_fd_pr__res_xhigh_po_0p35 with l = 1.3 um, equal to the schematic. One unit is 9.32 kOhm at tt (ngspice, 1 V across it), so the divider is 55.9 kOhm and draws 32 uA at 1.8 V. That is more than the 20 to 30 uA of the plan, whose 12 kOhm unit would need l = 1.665 um. The divider's total resistance is left to the optimiser.
+
+Guard rings
+-----------
+
+``python3 -m laddroopsizer.checks.guard_ring GDS CELL`` finds every gate (poly over diffusion) and every resistor body in a cell and passes a device only if it lies in the hole of a closed p-tap ring whose metal reaches the VSS label of the cell. It runs in the tests on the OTA and the divider, and a planted fault that deletes the OTA's ring must fail it.
+
 Figures
 -------
 
