@@ -22,15 +22,19 @@ def save(drawn, path):
 def write_gds(ldo, folder):
     """Write the GDS of each drawn cell, all of them drawn before the first is written."""
     tools.require_module("gdstk")
+    from .decap_cell import draw_decap
     from .divider_cell import draw_divider
     from .ota_cell import draw_ota
     from .pass_cell import draw_pass
+    from .top_cell import draw_top
 
     kit = kits.load(ldo.pass_device.kit)
     cells = {
         f"{ldo.name}_pass": draw_pass(ldo, kit),
         f"{ldo.name}_ota": draw_ota(ldo, kit),
         f"{ldo.name}_divider": draw_divider(ldo, kit),
+        f"{ldo.name}_decap": draw_decap(ldo, kit),
+        ldo.name: draw_top(ldo, kit),
     }
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
