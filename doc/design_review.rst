@@ -51,7 +51,7 @@ The first plan was read by three reviewers, one each for ordinary operation, lim
      - Removing half the MIM array moves the droop by about 5 mV, so B4 cannot catch it.
      - moderate
      - LVS catches it. The B4 entry stays and is listed as a miss.
-     - Not built. ``own:faults:*`` until the decap is drawn.
+     - The fault ``half_mim_removed`` places only half of the C_VRM units and fails ``lvs:ldo18_decap`` in ``signoff run``. Its B4 entry comes with the load-step bench (``own:faults:*``).
    * - 9
      - A magnitude-only model comparison cannot see a flipped m4.
      - serious
