@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ldo18.toml
 
-.PHONY: all build netlists layouts views tools signoff test clean
+.PHONY: all build netlists layouts views extract tools signoff test clean
 
 all: build signoff
 
@@ -15,7 +15,10 @@ layouts:
 
 # copy fresh views over the committed ones after a design change
 views: build
-	cp build/views/*.spice build/views/*.lef views/
+	cp build/views/*.spice build/views/*.lef build/views/*.tcl views/
+
+extract: build
+	$(PYTHON) -m laddroopsizer extract
 
 tools:
 	$(PYTHON) -m laddroopsizer tools

@@ -67,3 +67,8 @@ def test_pass_cell_extraction_against_signoff_extract_figures(tmp_path):
     magic.run(tcl, tmp_path / "magic.log")
     gate = magic.net_capacitance(tmp_path / "ldo18_pass.spice", "GATE")
     assert gate == pytest.approx(168.27e-15 + 179.27e-15 + 15.51e-15, rel=0.05)
+
+
+def test_inner_net_named_after_a_subcell_label(tmp_path):
+    path = write(tmp_path, "C0 ldo18_pass_0/GATE VOUT 1f\nC1 VIN ldo18_ota_0/GATE_X 1f\n")
+    assert magic.net_capacitance(path, "GATE") == pytest.approx(1e-15)

@@ -2,9 +2,11 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import netlist, tools
+from . import magic, netlist, tools
 from .block import starting_design
 from .errors import LadderError
+
+EXTRACT = "build/extract"  # Magic's own extraction of the top cell
 
 
 def build_netlists(args):
@@ -20,6 +22,20 @@ def build_layouts(args):
         print(f"wrote {path}")
     for path in lef.write_lefs(ldo, args.gds, args.views):
         print(f"wrote {path}")
+    tcl = magic.write_tcl(Path(args.views) / f"{ldo.name}_extract.tcl", ldo.name, f"{args.gds}/{ldo.name}.gds", EXTRACT)
+    print(f"wrote {tcl}")
+
+
+def extract(args):
+    ldo = starting_design(args.kit)
+    tcl = Path(args.views) / f"{ldo.name}_extract.tcl"
+    if not tcl.is_file():
+        raise magic.ExtractError(f"{tcl} is missing; run make build first")
+    Path(EXTRACT).mkdir(parents=True, exist_ok=True)
+    magic.run(tcl, Path(EXTRACT) / "magic.log")
+    netlist_path = Path(EXTRACT) / f"{ldo.name}.spice"
+    for net in ("VOUT", "GATE"):
+        print(f"{net}: {magic.net_capacitance(netlist_path, net) * 1e15:.1f} fF of wiring")
 
 
 def check_tools(args):
@@ -83,6 +99,10 @@ def main(argv=None):
     layouts.add_argument("--gds", default="build/gds")
     layouts.add_argument("--views", default="build/views")
     layouts.set_defaults(run=build_layouts)
+
+    extraction = commands.add_parser("extract", help="extract the top cell with the committed Magic Tcl")
+    extraction.add_argument("--views", default="views")
+    extraction.set_defaults(run=extract)
 
     programs = commands.add_parser("tools", help="check that the sign-off tools are installed")
     programs.set_defaults(run=check_tools)

@@ -71,6 +71,12 @@ def capacitance(text):
     return float(match.group(1)) * SCALE[match.group(2)]
 
 
+def same_net(name, net):
+    # a flat netlist names an inner net after a subcell's label, for example ldo18_pass_0/GATE
+    name, net = name.lower(), net.lower()
+    return name == net or name.endswith("/" + net)
+
+
 def net_capacitance(path, net):
     """Total wiring capacitance of the C elements on NET in a flat SPICE netlist, in F."""
     path = Path(path)
@@ -84,7 +90,7 @@ def net_capacitance(path, net):
             continue
         if len(words) < 4:
             raise ExtractError(f"{path}:{number}: a capacitor needs two nets and a value")
-        if net.lower() in (words[1].lower(), words[2].lower()):
+        if same_net(words[1], net) or same_net(words[2], net):
             total += capacitance(words[3])
             found = True
     if not found:
