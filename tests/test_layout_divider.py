@@ -86,9 +86,9 @@ def test_body_marker_is_the_unit_length(kit):
 
 
 @pytest.mark.parametrize("width, length, message", [
-    (0.35, 0.495, "length 0.495 um is below"),
-    (0.345, 1.3, "width 0.345 um is below"),
-    (0.355, 1.3, "width 0.355 um is above"),
+    (0.35, 0.495, "length = 0.495 um is below"),
+    (0.345, 1.3, "width = 0.345 um is below"),
+    (0.355, 1.3, "width = 0.355 um is above"),
     (0.35, 1.302, "off the"),
     (0.35, "1.3", "number of um"),
 ])

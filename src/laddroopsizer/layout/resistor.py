@@ -3,6 +3,8 @@ from dataclasses import dataclass, field
 
 import gdstk
 
+from ..devices import check_length
+from ..errors import DeviceError
 from .shapes import LayoutError, rect, snap
 from .vias import cut_row
 
@@ -42,14 +44,10 @@ def widened(kit, box, least):
 def check_size(kit, device, width, length):
     for name, value, least, most in (("width", width, device.wmin, device.wmax),
                                      ("length", length, device.lmin, device.lmax)):
-        if not isinstance(value, (int, float)) or isinstance(value, bool):
-            raise LayoutError(f"{device.kind} {name} must be a number of um, not {value!r}")
-        if value < least - 1e-9:
-            raise LayoutError(f"{device.kind} {name} {value} um is below the kit's {least} um")
-        if most is not None and value > most + 1e-9:
-            raise LayoutError(f"{device.kind} {name} {value} um is above the kit's {most} um")
-        if not kit.on_grid(value):
-            raise LayoutError(f"{device.kind} {name} {value} um is off the {kit.grid} um grid")
+        try:
+            check_length(kit, f"{device.kind} {name}", value, least, most)
+        except DeviceError as error:
+            raise LayoutError(str(error)) from None
 
 
 def head_length(kit):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import corners, spice
+from .. import corners, netlist, spice
 from ..errors import LadderError
 from . import ngspice, ours, paper, responses
 
@@ -195,7 +195,7 @@ def schematic(ldo, corner, load, folder, root=None):
     ngspice.check_design(ldo)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    ngspice.write_views(ldo, folder)
+    netlist.write_views(ldo, folder)
     control = [
         "op",
         *ngspice.operating_point_lines(ldo, "op"),
