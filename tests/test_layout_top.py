@@ -1,0 +1,129 @@
+import dataclasses
+
+import gdstk
+import pytest
+
+from laddroopsizer import kits
+from laddroopsizer.block import DECAP_PINS, DIVIDER_PINS, OTA_PINS, PASS_PINS, PINS, starting_design
+from laddroopsizer.devices import Resistor
+from laddroopsizer.layout import save
+from laddroopsizer.layout.shapes import LayoutError, label, rect
+from laddroopsizer.layout.top_cell import draw_top, ports
+from laddroopsizer.layout.vias import STACK, via_stack
+
+AREA = 220000  # um2, row B6
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kits.load("sky130")
+
+
+@pytest.fixture(scope="module")
+def top(kit):
+    cell = draw_top(starting_design(), kit)
+    assert cell.name == "ldo18"
+    return cell
+
+
+@pytest.fixture(scope="module")
+def gds(top, tmp_path_factory):
+    return save(top, tmp_path_factory.mktemp("top") / "ldo18.gds")
+
+
+def nets(kit, path):
+    """{top-level net: subcells it enters}, traced by KLayout from li up to met4.
+
+    via3 over capm lands on the MIM's top plate, not on the met3 below it, so it joins capm to met4 only.
+    """
+    db = pytest.importorskip("klayout.db")
+    layout = db.Layout()
+    layout.read(str(path))
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.cell("ldo18"), []))
+    layers = {}
+    for name in dict.fromkeys([name for step in STACK for name in step] + ["capm"]):
+        layers[name] = extractor.make_polygon_layer(layout.layer(*kit.layer(name)), name)
+    top_plate = layers["via3"] & layers["capm"]
+    layers["via3"] = layers["via3"] - layers["capm"]
+    extractor.register(top_plate, "via3_capm")
+    extractor.register(layers["via3"], "via3_met3")
+    for layer in layers.values():
+        extractor.connect(layer)
+    extractor.connect(top_plate)
+    extractor.connect(layers["capm"], top_plate)
+    extractor.connect(top_plate, layers["met4"])
+    for lower, cut, upper in STACK:
+        extractor.connect(layers[lower], layers[cut])
+        extractor.connect(layers[cut], layers[upper])
+    for metal in ("met1", "met2", "met3", "met4"):
+        texts = extractor.make_text_layer(layout.layer(*kit.layer(f"{metal}_label")), f"{metal}_label")
+        extractor.connect(layers[metal], texts)
+    extractor.extract_netlist()
+    circuit = extractor.netlist().circuit_by_name("ldo18")
+    return {net.expanded_name(): sorted({pin.subcircuit().circuit_ref().name for pin in net.each_subcircuit_pin()})
+            for net in circuit.each_net()}
+
+
+def test_ports_on_metal_at_the_edge(kit, top):
+    found = ports(kit, top)
+    assert sorted(found) == sorted(PINS)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    for port, (metal, box) in found.items():
+        assert metal in ("met2", "met3"), port
+        assert box[0] == pytest.approx(x0) or box[1] == pytest.approx(y0) or box[2] == pytest.approx(x1) \
+            or box[3] == pytest.approx(y1), f"{port} is not at the edge"
+
+
+def test_each_subcell_placed_once(top):
+    names = sorted(reference.cell.name for reference in top.references)
+    assert names == ["ldo18_decap", "ldo18_divider", "ldo18_ota", "ldo18_pass"]
+
+
+def test_bounding_box_within_area(top):
+    (x0, y0), (x1, y1) = top.bounding_box()
+    assert (x1 - x0) * (y1 - y0) < AREA
+
+
+def test_nets_join_the_subcells_as_in_the_schematic(kit, gds):
+    subcells = {"ldo18_pass": PASS_PINS, "ldo18_ota": OTA_PINS, "ldo18_divider": DIVIDER_PINS,
+                "ldo18_decap": DECAP_PINS}
+    expected = {net: sorted(cell for cell, pins in subcells.items() if net in pins) for pins in subcells.values()
+                for net in pins}
+    found = nets(kit, gds)
+    assert sorted(found.values()) == sorted(expected.values())
+    for port in PINS:
+        assert found[port] == expected[port], port
+    assert found["VSENSE"] == ["ldo18_divider"]
+
+
+def test_a_short_from_vsense_to_vout_is_seen(kit, top, tmp_path):
+    shorted = top.copy("ldo18")
+    found = ports(kit, top)
+    _, sense = found["VSENSE"]
+    _, output = found["VOUT"]
+    via_stack(shorted, kit, "met3", "met4", sense[0], sense[1], sense[0] + 1, sense[1] + 1)
+    via_stack(shorted, kit, "met2", "met4", output[0] + 2, output[1], output[0] + 3, output[1] + 1)
+    rect(shorted, kit, "met4", sense[0], output[1], sense[0] + 1, sense[1] + 1)
+    rect(shorted, kit, "met4", sense[0], output[1], output[0] + 3, output[1] + 1)
+    found = nets(kit, save(shorted, tmp_path / "shorted.gds"))
+    assert "VSENSE" not in found
+    joined = [cells for name, cells in found.items() if "VSENSE" in name]
+    assert joined == [["ldo18_decap", "ldo18_divider", "ldo18_pass"]]
+
+
+def test_a_label_without_a_pin_fails(kit):
+    cell = gdstk.Cell("unpinned")
+    rect(cell, kit, "met3", 0, 0, 2, 1)
+    label(cell, kit, "met3_label", "VREF", 1, 0.5)
+    with pytest.raises(LayoutError, match="VREF"):
+        ports(kit, cell)
+    rect(cell, kit, "met3_pin", 0, 0, 2, 1)
+    assert ports(kit, cell) == {"VREF": ("met3", (0, 0, 2, 1))}
+
+
+def test_a_block_without_divider_or_with_rz_fails(kit):
+    design = starting_design()
+    with pytest.raises(LayoutError):
+        draw_top(dataclasses.replace(design, divider=None), kit)
+    with pytest.raises(LayoutError):
+        draw_top(dataclasses.replace(design, rz=Resistor("res_xhigh_po", 0.35, 1.3, units=2)), kit)
