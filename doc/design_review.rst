@@ -41,7 +41,7 @@ The first plan was read by three reviewers, one each for ordinary operation, lim
      - The loop probe cannot reach inside the extracted cell, because every loop node was internal.
      - serious
      - The divider top is the pin VSENSE, tied to VOUT above the block. The OTA's VFB is reached only through the divider.
-     - Netlist part done: ``tests/test_block.py::test_top_netlist_reaches_vfb_only_through_the_divider``. The loop bench on the extracted netlist against the schematic is not built (``ldo18:spec:B3_phase_margin``).
+     - ``tests/test_block.py::test_top_netlist_reaches_vfb_only_through_the_divider`` holds the netlist, and ``tests/test_layout_top.py`` traces the drawn top cell, where VSENSE reaches only the divider. LVS of ldo18 matches all six ports, VSENSE among them. The loop bench on the extracted netlist against the schematic is not built (``ldo18:spec:B3_phase_margin``).
    * - 7
      - Halving the pass width does not fail B1 at 2.4 V (1.8012, 1.8010 and 1.8008 V for 4, 2 and 1 mm at ss_cold), since the device is sized for droop.
      - serious
@@ -81,7 +81,7 @@ The first plan was read by three reviewers, one each for ordinary operation, lim
      - The area numbers were off: 60% of 0.22 mm2 holds 139 units of 30 x 30 um, 223 pF at the low cap corner.
      - moderate
      - The numbers are corrected and the decap is no longer the area's target.
-     - Not built. ``ldo18:spec:B6_area`` until the whole block is laid out.
+     - Row B6 on the drawn block: 129,223 um2 against 220,000 um2 in ``signoff run`` (doc/layout.rst names the run). The decap fills 99,603 um2 of it as a 10 x 10 array of 30 x 30 um units.
 
 Second review
 -------------

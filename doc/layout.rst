@@ -37,6 +37,13 @@ ldo18_decap holds CC (16 units) and C_VRM (82 units) as one 10 x 10 array of 30 
 
 Note that Magic adds its met4-to-met3 overlap capacitance under each unit on top of the MIM device, although capm lies between the two plates. The extracted netlist therefore carries about 1.31 pF more between VOUT and GATE and 6.77 pF more between VOUT and VSS than the silicon will have, about 4.5% of CC and C_VRM. A unit with met4 over only a 2.2 um strip of its top plate extracted 9.7 fF of it instead of 77 fF. We keep the full met4 and read the extracted CC and C_VRM as 4.5% high.
 
+Block
+-----
+
+The top cell ldo18 places the pass device at the lower left, with its VIN trunk as the VIN pin on the left edge and its VOUT trunk running down to the VOUT pin on the bottom edge. The OTA and the divider sit together above it inside a second shared p-tap ring on VSS, so VFB is about 5 um of met3. VREF, IBIAS and VSENSE leave on met3 to the left edge, and VSS is a met2 pin on the bottom edge beside VOUT. VSENSE is never joined to VOUT inside the cell, because the loop probe sits between them one level up.
+
+GATE and VSS run up a channel between the pass device and the decap, with VSS between GATE and the VOUT trunk, and GATE reaches CC's bottom plates and the pass device's gate bus. VOUT climbs to the decap's met4 top plates on a via stack. The decap is placed beside the rest, with CC next to the pass device. It does not cover the active devices, which leaves about 120 x 200 um empty above the OTA. Moving the decap over the pass device would shrink the block, but B6 is met without it.
+
 Guard rings
 -----------
 
@@ -45,7 +52,7 @@ Guard rings
 Figures
 -------
 
-From ``signoff run signoff/ldo18.toml`` on commit 304913f (drc, lvs, pex and lef passed for both cells):
+From ``make test`` on commit baf535c, whose ``signoff run signoff/ldo18.toml`` passed drc, lvs, pex and lef for all five cells and met B6:
 
 .. list-table::
    :header-rows: 1
@@ -54,6 +61,10 @@ From ``signoff run signoff/ldo18.toml`` on commit 304913f (drc, lvs, pex and lef
      - Area (um2)
      - Wiring capacitance (fF)
      - Devices matched in LVS
+   * - ldo18
+     - 129223 (408.2 x 316.6 um)
+     - 9957
+     - 126
    * - ldo18_pass
      - 4535.5
      - 1461
@@ -62,7 +73,17 @@ From ``signoff run signoff/ldo18.toml`` on commit 304913f (drc, lvs, pex and lef
      - 956.2
      - 97.8
      - 18
+   * - ldo18_divider
+     - 61.3
+     - 6.7
+     - 6
+   * - ldo18_decap
+     - 99603
+     - 9388
+     - 98
 
-Of the pass cell's wiring, 168 fF lies between GATE and VOUT and adds to CC in the Miller ratio k, and 179 fF lies between GATE and VIN. The OTA adds 8.1 fF on GATE, most of it to VREF and VIN.
+The extracted top cell carries 9048 fF of wiring on VOUT (6820 fF to VSS, 1480 fF to GATE, 749 fF to VIN) and 1909 fF on GATE (1480 fF to VOUT, 243 fF to VSS, 181 fF to VIN). Most of the VOUT to VSS and VOUT to GATE parts is Magic's met4-to-met3 overlap under the MIM units (see Decap). Of the pass cell's own wiring, 168 fF lies between GATE and VOUT and adds to CC in the Miller ratio k.
 
-The OTA's width is now set by the 20 um loads, which leave about 7 x 20 um empty beside the input pair.
+The OTA's width is set by the 20 um loads of the pull-up, which leave about 7 x 20 um empty beside the input pair.
+
+Our own extraction, ``make extract`` with views/ldo18_extract.tcl, gives 9156 fF on VOUT and 1826 fF on GATE, against 9048 fF and 1909 fF from ``signoff extract`` on the same GDS (tests/test_extract.py, within 10%).
