@@ -20,7 +20,18 @@ On a fresh machine with the tools below:
     make        # builds every view and runs the sign-off of the default design
     make test   # runs the tests and ends with signoff run signoff/ldo18.toml
 
-`make views` copies freshly built SPICE and LEF views over the committed ones in views/ after a design change. The sign-off compares the committed views with a fresh build.
+`make views` copies freshly built SPICE, LEF and extraction Tcl views over the committed ones in views/ after a design change. The sign-off compares the committed views with a fresh build.
+
+Other commands, each from the repository's root:
+
+| Command | Does |
+|---|---|
+| `make extract` | extracts the top cell with views/ldo18_extract.tcl into build/extract/ |
+| `python3 -m laddroopsizer compare` | compares the power-noise model with ngspice .ac on the schematic at tt, ss_cold and ff_hot, printing every point |
+| `python3 -m laddroopsizer droop` | the two-point droop estimate against a transient of the 0.5 to 5 mA step |
+| `python3 -m laddroopsizer trends` | the trends of Kim et al. for the paper's circuit and ours, from the model and ngspice |
+| `python3 -m laddroopsizer.checks.guard_ring GDS CELL` | every device of a cell inside a closed p-tap ring on VSS |
+| `python3 benches/model_speed.py` | model sweeps per ngspice .ac, as a ratio |
 
 ## Tools
 
@@ -32,9 +43,10 @@ It also needs Python 3.11 with numpy, scipy, sympy, gdstk and pytest (`pip insta
 
 | Folder | Holds |
 |---|---|
-| src/laddroopsizer/ | kit module, devices, block, netlist, layout, LEF |
+| src/laddroopsizer/ | kit module, devices, block, netlist, layout, LEF, Magic extraction, model, own checks |
 | signoff/ | sign-off configuration, the locked limits copy, the pending list |
-| views/ | committed SPICE and LEF views, generated |
+| views/ | committed SPICE, LEF and extraction Tcl views, generated |
+| benches/ | scripts that measure the tool itself |
 | studies/ | schematic studies with their decks |
 | doc/ | design notes and the design review table |
 | tests/ | pytest, with tests/cases/, tests/fixtures/ and tests/faults/ |
