@@ -29,6 +29,7 @@ class Sweep:
     frequencies: list  # Hz
     z11: list  # complex ohm, for a current injected into VOUT
     h_vref: list  # complex, peak to peak (twice VOUT over VREF)
+    h_vdd: list | None = None  # complex, peak to peak (twice VOUT over VIN), when swept
 
 
 # INSTANCES
@@ -221,18 +222,23 @@ def sweep_control(name):
     return [f"ac dec {per_decade} {start:g} {stop:g}", f"wrdata {name}.txt v(vout)"]
 
 
-def read_sweep(folder):
+def read_sweep(folder, supply=False):
     start, stop, per_decade = SWEEP
     rows = spice.sweep_points(start, stop, per_decade)
     columns = ("frequency", "v(vout)", "v(vout)")
-    z_frequency, z_real, z_imaginary = spice.read_table(Path(folder) / "z11.txt", columns, rows)
-    h_frequency, h_real, h_imaginary = spice.read_table(Path(folder) / "h_vref.txt", columns, rows)
-    if any(not math.isclose(a, b, rel_tol=1e-9) for a, b in zip(z_frequency, h_frequency)):
-        raise SpiceError(f"{folder}: the two sweeps have different frequencies")
+    sweeps = {}
+    for name in ("z11", "h_vref", "h_vdd") if supply else ("z11", "h_vref"):
+        frequency, real, imaginary = spice.read_table(Path(folder) / f"{name}.txt", columns, rows)
+        sweeps[name] = (frequency, [complex(re, im) for re, im in zip(real, imaginary)])
+    frequencies = sweeps["z11"][0]
+    for name, (frequency, _) in sweeps.items():
+        if any(not math.isclose(a, b, rel_tol=1e-9) for a, b in zip(frequencies, frequency)):
+            raise SpiceError(f"{folder}: the {name} sweep has other frequencies than the Z11 sweep")
     return Sweep(
-        frequencies=z_frequency,
-        z11=[complex(re, im) for re, im in zip(z_real, z_imaginary)],
-        h_vref=[2 * complex(re, im) for re, im in zip(h_real, h_imaginary)],
+        frequencies=frequencies,
+        z11=sweeps["z11"][1],
+        h_vref=[2 * value for value in sweeps["h_vref"][1]],
+        h_vdd=[2 * value for value in sweeps["h_vdd"][1]] if supply else None,
     )
 
 
@@ -245,8 +251,11 @@ def check_design(ldo):
         raise SpiceError("the comparison does not read RZ from the schematic yet")
 
 
-def small_signal(ldo, corner, load, folder, root=None):
-    """The operating point and the two AC sweeps of one corner, from one ngspice run."""
+def small_signal(ldo, corner, load, folder, root=None, supply=False):
+    """The operating point and the AC sweeps of one corner, from one ngspice run.
+
+    SUPPLY adds a sweep from VIN for H_VDD.
+    """
     check_design(ldo)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -263,11 +272,13 @@ def small_signal(ldo, corner, load, folder, root=None):
         "alter vref acmag=1",
         *sweep_control("h_vref"),
     ]
+    if supply:
+        control += ["alter vref acmag=0", "alter vin acmag=1", *sweep_control("h_vdd")]
     text = deck(ldo, corner, f"LDO small-signal comparison at {corner.name}", {"Iload": f"dc {load:g}"}, control, root)
     log = spice.run(text, folder)
     values = spice.parse(log, names(ldo, "op") + passive_names(ldo))
     point = operating_point(ldo, corner, load, values, "op", capacitors(ldo, values))
-    return point, read_sweep(folder)
+    return point, read_sweep(folder, supply)
 
 
 @dataclass(frozen=True)

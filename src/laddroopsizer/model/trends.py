@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import corners, netlist, spice
+from .. import corners
 from ..errors import LadderError
 from . import ngspice, ours, paper, responses
 
@@ -182,47 +182,14 @@ def paper_studies(p=paper.TABLE_I, scales=SCALES):
 
 # OUR CIRCUIT
 
-def ac_lines(name, source):
-    return [f"alter {source} acmag=1", *ngspice.sweep_control(name), f"alter {source} acmag=0"]
-
-
 def schematic(ldo, corner, load, folder, root=None):
-    """Operating point and the Z11, H_VREF and H_VDD sweeps of one design, from one ngspice run.
-
-    The deck is the comparison's. VIN gets its AC magnitude by alter, so the
-    deck itself is not changed.
-    """
-    ngspice.check_design(ldo)
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist.write_views(ldo, folder)
-    control = [
-        "op",
-        *ngspice.operating_point_lines(ldo, "op"),
-        *ngspice.passive_lines(ldo),
-        "set wr_singlescale",
-        "set wr_vecnames",
-        *ac_lines("z11", "iinj"),
-        *ac_lines("h_vref", "vref"),
-        *ac_lines("h_vdd", "vin"),
-    ]
-    title = f"LDO small-signal trends at {corner.name}"
-    text = ngspice.deck(ldo, corner, title, {"Iload": f"dc {load:g}"}, control, root)
-    log = spice.run(text, folder)
-    values = spice.parse(log, ngspice.names(ldo, "op") + ngspice.passive_names(ldo))
-    point = ngspice.operating_point(ldo, corner, load, values, "op", ngspice.capacitors(ldo, values))
-
-    # sweeps
-    sweep = ngspice.read_sweep(folder)
-    columns = ("frequency", "v(vout)", "v(vout)")
-    frequency, real, imaginary = spice.read_table(folder / "h_vdd.txt", columns, len(sweep.frequencies))
-    if any(not math.isclose(a, b, rel_tol=1e-9) for a, b in zip(frequency, sweep.frequencies)):
-        raise TrendError(f"{folder}: the H_VDD sweep has other frequencies than the Z11 sweep")
+    """Operating point and the Z11, H_VREF and H_VDD sweeps of one design, from the comparison's run."""
+    point, sweep = ngspice.small_signal(ldo, corner, load, folder, root, supply=True)
     measured = Response(
         frequencies=np.asarray(sweep.frequencies, dtype=float),
         z11=np.asarray(sweep.z11, dtype=complex),
         h_vref=np.asarray(sweep.h_vref, dtype=complex),
-        h_vdd=2 * (np.asarray(real) + 1j * np.asarray(imaginary)),
+        h_vdd=np.asarray(sweep.h_vdd, dtype=complex),
     )
     return point, measured
 
