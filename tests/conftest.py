@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from laddroopsizer import kits
 from laddroopsizer.kits import sky130
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -32,3 +33,8 @@ def copied_pdk(tmp_path, monkeypatch, fresh_kit):
         shutil.copy(source / relative, target)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     return tmp_path / sky130.VARIANT
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kits.load("sky130")

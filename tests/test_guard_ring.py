@@ -7,7 +7,6 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from laddroopsizer import kits
 from laddroopsizer.block import starting_design
 from laddroopsizer.checks import guard_ring
 from laddroopsizer.checks.guard_ring import GuardRingError, check
@@ -19,11 +18,6 @@ from laddroopsizer.layout.shapes import label, rect
 
 OTA = "ldo18_ota"
 ROOT = Path(__file__).resolve().parent.parent
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kits.load("sky130")
 
 
 @pytest.fixture(scope="module")

@@ -3,17 +3,11 @@ import dataclasses
 import gdstk
 import pytest
 
-from laddroopsizer import kits
 from laddroopsizer.block import DECAP_PINS, starting_design
 from laddroopsizer.devices import MimCap, Resistor
 from laddroopsizer.layout.decap_cell import draw_decap, gap, slots
 from laddroopsizer.layout.mim import draw_mim
 from laddroopsizer.layout.shapes import LayoutError
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kits.load("sky130")
 
 
 @pytest.fixture(scope="module")

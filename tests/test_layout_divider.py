@@ -3,17 +3,11 @@ import dataclasses
 import gdstk
 import pytest
 
-from laddroopsizer import kits
 from laddroopsizer.block import DIVIDER_PINS, Divider, starting_design
 from laddroopsizer.devices import Resistor
 from laddroopsizer.layout.divider_cell import ROLES, draw_divider
 from laddroopsizer.layout.resistor import draw_resistor
 from laddroopsizer.layout.shapes import LayoutError
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kits.load("sky130")
 
 
 @pytest.fixture(scope="module")

@@ -3,18 +3,12 @@ import dataclasses
 import gdstk
 import pytest
 
-from laddroopsizer import kits
 from laddroopsizer.block import OTA_PINS, starting_design
 from laddroopsizer.devices import Mosfet
 from laddroopsizer.layout.ota_cell import draw_ota
 from laddroopsizer.layout.shapes import LayoutError
 
 METALS = ("met1", "met2", "met3")
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kits.load("sky130")
 
 
 @pytest.fixture(scope="module")

@@ -1,17 +1,11 @@
 import gdstk
 import pytest
 
-from laddroopsizer import kits
 from laddroopsizer.block import PASS_PINS, starting_design
 from laddroopsizer.layout.mosfet import draw_mosfet
 from laddroopsizer.layout.pass_cell import draw_pass
 from laddroopsizer.layout.shapes import LayoutError
 from laddroopsizer.layout.vias import via_stack
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kits.load("sky130")
 
 
 @pytest.fixture(scope="module")

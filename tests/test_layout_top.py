@@ -3,7 +3,6 @@ import dataclasses
 import gdstk
 import pytest
 
-from laddroopsizer import kits
 from laddroopsizer.block import DECAP_PINS, DIVIDER_PINS, OTA_PINS, PASS_PINS, PINS, starting_design
 from laddroopsizer.devices import Resistor
 from laddroopsizer.layout import save
@@ -12,11 +11,6 @@ from laddroopsizer.layout.top_cell import draw_top, ports
 from laddroopsizer.layout.vias import STACK, via_stack
 
 AREA = 220000  # um2, row B6
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kits.load("sky130")
 
 
 @pytest.fixture(scope="module")

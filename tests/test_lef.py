@@ -3,16 +3,11 @@ import re
 import gdstk
 import pytest
 
-from laddroopsizer import kits, lef
+from laddroopsizer import lef
 from laddroopsizer.block import PASS_PINS, starting_design
 from laddroopsizer.layout import save
 from laddroopsizer.layout.pass_cell import draw_pass
 from laddroopsizer.layout.shapes import label, rect
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return kits.load("sky130")
 
 
 @pytest.fixture(scope="module")

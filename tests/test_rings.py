@@ -3,14 +3,8 @@ import itertools
 import gdstk
 import pytest
 
-from laddroopsizer import kits
 from laddroopsizer.layout.rings import minimum_opening, ring_width, tap_ring
 from laddroopsizer.layout.shapes import LayoutError
-
-
-@pytest.fixture
-def kit():
-    return kits.load("sky130")
 
 
 def shapes_on(cell, kit, name):
