@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import corners, netlist, spice
@@ -210,13 +210,19 @@ def agree(name, ours, theirs):
         raise TransientError(f"{name}: {ours:.4f} V from the waveform against {theirs:.4f} V from ngspice's measure")
 
 
-def startup_items(ldo, corner_name, folder, root=None):
-    corner = corners.corner(corner_name)
+def at_supply(corner_name, vdd):
+    """The corner with VIN moved to VDD, and the part of an item's key that names both."""
+    corner = replace(corners.corner(corner_name), vdd=vdd)
+    return corner, f"{corner_name}:{vdd:g}V"
+
+
+def startup_items(ldo, corner_name, vdd, folder, root=None):
+    corner, where = at_supply(corner_name, vdd)
     text, ramp_end, late = startup_deck(ldo, corner, root)
     folder, measured = run_deck(text, folder, ldo, [f"{name}_top" for name in RUNS])
     items = []
 
-    key = f"own:startup:{corner_name}"
+    key = f"own:startup:{where}"
     for name in RUNS:
         times, values = read_waveform(folder / f"{name}.txt")
         top = peak(times, values)
@@ -226,8 +232,8 @@ def startup_items(ldo, corner_name, folder, root=None):
     return items
 
 
-def return_items(ldo, corner_name, folder, root=None):
-    corner = corners.corner(corner_name)
+def return_items(ldo, corner_name, vdd, folder, root=None):
+    corner, where = at_supply(corner_name, vdd)
     text, release = return_deck(ldo, corner, root)
     names = [f"return_{index}_low" for index in range(len(RETURN_DELAYS))]
     folder, measured = run_deck(text, folder, ldo, names)
@@ -242,4 +248,4 @@ def return_items(ldo, corner_name, folder, root=None):
             raise TransientError(f"VOUT starts at {regulated:.3f} V at 5 mA: the operating point is the wrong solution")
         droops.append((droop(times, values, release, edge), delay))
     worst, delay = worst_droop(droops)
-    return [droop_item(f"own:droop:{corner_name}:return_after_release", worst, delay)]
+    return [droop_item(f"own:droop:{where}:return_after_release", worst, delay)]
