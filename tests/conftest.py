@@ -2,6 +2,8 @@ import os
 import shutil
 from pathlib import Path
 
+import gdstk
+
 import pytest
 
 from laddroopsizer import kits
@@ -38,3 +40,25 @@ def copied_pdk(tmp_path, monkeypatch, fresh_kit):
 @pytest.fixture(scope="module")
 def kit():
     return kits.load("sky130")
+
+
+def check_ports(flat, kit, metals, pins):
+    """Every pin labelled once on one of METALS, over that metal and its pin shape."""
+    found = {}
+    for metal in metals:
+        layer, texttype = kit.layer(f"{metal}_label")
+        for text in flat.labels:
+            if (text.layer, text.texttype) == (layer, texttype):
+                assert text.text not in found, f"{text.text} is labelled twice"
+                found[text.text] = (metal, text.origin)
+    assert sorted(found) == sorted(pins)
+    for name, (metal, point) in found.items():
+        for shape in (metal, f"{metal}_pin"):
+            number, datatype = kit.layer(shape)
+            polygons = [polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == (number, datatype)]
+            assert gdstk.inside([point], polygons)[0], f"{name} is not on {shape}"
+
+
+@pytest.fixture
+def ports():
+    return check_ports

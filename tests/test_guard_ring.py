@@ -212,20 +212,21 @@ def test_resistor_body_inside_and_outside(kit, tmp_path, x, passed):
 
 # BAD INPUT
 
+def fails_everywhere(path, cell, match, capsys, **options):
+    with pytest.raises(GuardRingError, match=match):
+        check(path, cell, **options)
+    assert guard_ring.main([str(path), cell]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "FAIL"
+
+
 def test_garbled_gds_fails(tmp_path, capsys):
     path = tmp_path / "garbled.gds"
     path.write_bytes(random.Random(1).randbytes(4096))
-    with pytest.raises(GuardRingError, match="cannot be read"):
-        check(path, OTA)
-    assert guard_ring.main([str(path), OTA]) == 1
-    assert capsys.readouterr().out.splitlines()[-1] == "FAIL"
+    fails_everywhere(path, OTA, "cannot be read", capsys)
 
 
 def test_missing_gds_fails(tmp_path, capsys):
-    with pytest.raises(GuardRingError, match="no GDS file"):
-        check(tmp_path / "missing.gds", OTA)
-    assert guard_ring.main([str(tmp_path / "missing.gds"), OTA]) == 1
-    assert capsys.readouterr().out.splitlines()[-1] == "FAIL"
+    fails_everywhere(tmp_path / "missing.gds", OTA, "no GDS file", capsys)
 
 
 def test_missing_cell_fails(ota_gds):
@@ -247,10 +248,7 @@ def test_no_vss_label_fails(ota_gds, tmp_path, capsys):
         top.remove(*[text for text in top.labels if text.text == "VSS"])
 
     path = edited(ota_gds, tmp_path / "unlabelled.gds", unlabel)
-    with pytest.raises(GuardRingError, match="no VSS label"):
-        check(path, OTA)
-    assert guard_ring.main([str(path), OTA]) == 1
-    assert capsys.readouterr().out.splitlines()[-1] == "FAIL"
+    fails_everywhere(path, OTA, "no VSS label", capsys)
 
 
 def test_bad_arguments_fail(ota_gds, capsys):

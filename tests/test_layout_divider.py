@@ -30,18 +30,8 @@ def boxes(cell, kit, name):
     return sorted(found)
 
 
-def test_ports_are_labelled_on_metal_and_pins(flat, kit):
-    found = {}
-    for metal in ("met1", "met2", "met3"):
-        layer, texttype = kit.layer(f"{metal}_label")
-        for text in flat.labels:
-            if (text.layer, text.texttype) == (layer, texttype):
-                assert text.text not in found, f"{text.text} is labelled twice"
-                found[text.text] = (metal, text.origin)
-    assert sorted(found) == sorted(DIVIDER_PINS)
-    for name, (metal, point) in found.items():
-        assert gdstk.inside([point], on(flat, kit, metal))[0], f"{name} is not on {metal}"
-        assert gdstk.inside([point], on(flat, kit, f"{metal}_pin"))[0], f"{name} has no {metal} pin shape"
+def test_ports_are_labelled_on_metal_and_pins(flat, kit, ports):
+    ports(flat, kit, ("met1", "met2", "met3"), DIVIDER_PINS)
 
 
 def test_every_unit_lies_inside_a_closed_guard_ring(flat, kit):

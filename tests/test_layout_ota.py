@@ -35,18 +35,8 @@ def guard_ring(cell, kit):
     return ring, openings
 
 
-def test_ports_are_labelled_on_metal_and_pins(flat, kit):
-    found = {}
-    for metal in METALS:
-        layer, texttype = kit.layer(f"{metal}_label")
-        for text in flat.labels:
-            if (text.layer, text.texttype) == (layer, texttype):
-                assert text.text not in found, f"{text.text} is labelled twice"
-                found[text.text] = (metal, text.origin)
-    assert sorted(found) == sorted(OTA_PINS)
-    for name, (metal, point) in found.items():
-        assert gdstk.inside([point], on(flat, kit, metal))[0], f"{name} is not on {metal}"
-        assert gdstk.inside([point], on(flat, kit, f"{metal}_pin"))[0], f"{name} has no {metal} pin shape"
+def test_ports_are_labelled_on_metal_and_pins(flat, kit, ports):
+    ports(flat, kit, METALS, OTA_PINS)
 
 
 def test_devices_lie_inside_a_closed_guard_ring_on_vss(flat, kit):
