@@ -46,22 +46,22 @@ The first plan was read by three reviewers, one each for ordinary operation, lim
      - Halving the pass width does not fail B1 at 2.4 V (1.8012, 1.8010 and 1.8008 V for 4, 2 and 1 mm at ss_cold), since the device is sized for droop.
      - serious
      - The fault entry stays and its B1 miss is listed with the figures. The design is never narrowed to catch it.
-     - Not built. ``own:faults:*`` until the regulation and droop benches exist.
+     - Not built. The fault comes with the regulation and droop benches (``ldo18:spec:B1_vout_min`` and ``ldo18:spec:B4_droop`` stand open until then), and a miss of either entry will be listed as ``ldo18:faults:NAME`` with its figures.
    * - 8
      - Removing half the MIM array moves the droop by about 5 mV, so B4 cannot catch it.
      - moderate
      - LVS catches it. The B4 entry stays and is listed as a miss.
-     - The fault ``half_mim_removed`` places only half of the C_VRM units and fails ``lvs:ldo18_decap`` in ``signoff run``. Its B4 entry comes with the load-step bench (``own:faults:*``).
+     - The fault ``half_mim_removed`` places only half of the C_VRM units and fails ``lvs:ldo18_decap`` in ``signoff run``. Its B4 entry comes with the load-step bench, once B4 is met with margin (``ldo18:spec:B4_droop`` stands open until then).
    * - 9
      - A magnitude-only model comparison cannot see a flipped m4.
      - serious
      - The comparison holds the Z11 phase within 20 deg below resonance.
-     - Not built. ``own:model:*``.
+     - On the schematic: ``tests/test_compare.py::test_flipped_m4_fails_only_on_the_phase`` holds the phase item on a stub response, ``tests/test_model_schematic.py`` judges ``own:model:CORNER:schematic:z11_phase`` at tt, ss_cold and ff_hot, and the fault ``m4_sign`` (tests/faults/m4_sign.patch) flips m4 in the model and must print ``own:model:tt:schematic:z11_phase: MISS`` in ``signoff run``. The same on the extracted netlist is not built (``own:model:*:extracted:*``).
    * - 10
      - The paper's IL is drawn out of VOUT, so a correct model sits near 180 deg where ngspice, injecting current, reads about +3 deg.
      - moderate
      - Z11 is compared as voltage over a current injected into VOUT.
-     - Not built. ``own:model:*``.
+     - ``tests/test_model_paper.py::test_z11_sign`` (Table I example, within 20 deg at 1 kHz and more than 90 deg off with m4 flipped) and ``tests/test_model_ours.py::test_z11_sign`` (our circuit at the tt point, read at 10 Hz). The comparison with ngspice on the schematic is judged as for finding 9. On the extracted netlist it is not built (``own:model:*:extracted:*``).
    * - 11
      - CI ran past its budget, with one precharge transient of 64 separate access devices per bitline taking 71 to 150 s.
      - serious

@@ -210,6 +210,30 @@ def test_resistor_body_inside_and_outside(kit, tmp_path, x, passed):
     assert result.passed is passed
 
 
+@pytest.mark.parametrize("x, passed", [(4, True), (12, False)])
+def test_resistor_drawn_with_only_urpm_is_found(kit, tmp_path, x, passed):
+    cell = gdstk.Cell("urpm_only")
+    guarded(cell, kit, (0, 0, 10, 10))
+    rect(cell, kit, "poly", x, 2, x + 0.35, 8)
+    rect(cell, kit, "urpm", x - 0.2, 1.8, x + 0.55, 8.2)
+    result = check(save(cell, tmp_path / "urpm_only.gds"), "urpm_only", devices="resistor")
+    assert [verdict.kind for verdict in result.verdicts] == ["resistor"]
+    assert result.passed is passed
+
+
+@pytest.mark.parametrize("step, passed", [(0, True), (1, False)])
+def test_a_resistor_body_one_step_into_the_ring_fails(kit, tmp_path, step, passed):
+    cell = gdstk.Cell("edge")
+    width = ring_width(kit)
+    guarded(cell, kit, (0, 0, 10, 10))
+    x = width - step * kit.grid
+    rect(cell, kit, "poly", x, 2, x + 0.35, 8)
+    rect(cell, kit, "poly_res", x, 3, x + 0.35, 7)
+    result = check(save(cell, tmp_path / "edge.gds"), "edge", devices="resistor")
+    assert [verdict.kind for verdict in result.verdicts] == ["resistor"]
+    assert result.passed is passed
+
+
 # BAD INPUT
 
 def fails_everywhere(path, cell, match, capsys, **options):

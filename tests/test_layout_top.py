@@ -1,10 +1,13 @@
 import dataclasses
+import sys
 
 import gdstk
 import pytest
 
+from laddroopsizer import tools
 from laddroopsizer.block import DECAP_PINS, DIVIDER_PINS, OTA_PINS, PASS_PINS, PINS, starting_design
 from laddroopsizer.devices import Resistor
+from laddroopsizer.errors import ToolError
 from laddroopsizer.layout import save
 from laddroopsizer.layout.shapes import LayoutError, label, rect
 from laddroopsizer.layout.top_cell import draw_top, ports
@@ -30,7 +33,7 @@ def nets(kit, path):
 
     via3 over capm lands on the MIM's top plate, not on the met3 below it, so it joins capm to met4 only.
     """
-    db = pytest.importorskip("klayout.db")
+    db = tools.require_module("klayout.db")
     layout = db.Layout()
     layout.read(str(path))
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, layout.cell("ldo18"), []))
@@ -88,6 +91,12 @@ def test_nets_join_the_subcells_as_in_the_schematic(kit, gds):
     for port in PINS:
         assert found[port] == expected[port], port
     assert found["VSENSE"] == ["ldo18_divider"]
+
+
+def test_net_trace_without_klayout_fails(kit, gds, monkeypatch):
+    monkeypatch.setitem(sys.modules, "klayout.db", None)
+    with pytest.raises(ToolError, match="klayout.db is missing"):
+        nets(kit, gds)
 
 
 def test_a_short_from_vsense_to_vout_is_seen(kit, top, tmp_path):

@@ -24,15 +24,29 @@ def test_net_capacitance_adds_every_capacitor_on_the_net(tmp_path):
     assert magic.net_capacitance(path, "vout") == pytest.approx(747.65e-15 + 168.27e-15)
 
 
-@pytest.mark.parametrize("text", ["1.5p", "1.5pF", "1500f", "1.5e-12"])
+@pytest.mark.parametrize("text", [
+    "1.5p", "1.5P", "1.5pF", "1500f", "1500F", "1500fF", "1.5e-12", "1.5E-12", "0.0015n", "1.5e3f", ".0015N",
+    "0.0000015u", "1.5e-9m", "1500000a",
+])
 def test_units(text):
     assert magic.capacitance(text) == pytest.approx(1.5e-12)
 
 
-@pytest.mark.parametrize("text", ["1.5x", "p", "", "1.5 p"])
+@pytest.mark.parametrize("text, value", [("2meg", 2e6), ("2MEGF", 2e6), ("2k", 2e3), ("2mil", 50.8e-6), ("2G", 2e9),
+                                         ("2t", 2e12), ("-2f", -2e-15)])
+def test_large_and_signed_scales(text, value):
+    assert magic.capacitance(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["1.5x", "p", "", "1.5 p", "1..5p", "1e", "-", "1.5pq", "1.5e-", "e3", "1.5ppF"])
 def test_garbled_value_fails(text):
-    with pytest.raises(ExtractError):
+    with pytest.raises(ExtractError, match="is not a capacitance"):
         magic.capacitance(text)
+
+
+def test_garbled_value_in_a_netlist_fails(tmp_path):
+    with pytest.raises(ExtractError, match="'1..5p' is not a capacitance"):
+        magic.net_capacitance(write(tmp_path, "C0 VOUT VSS 1..5p\n"), "VOUT")
 
 
 def test_net_without_capacitance_fails(tmp_path):

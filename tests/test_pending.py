@@ -32,7 +32,9 @@ def test_key_outside_own_fails():
 
 def test_project_list_reads():
     rows = pending.read()
-    assert all(reason for reason in rows.values())
+    lines = [line for line in pending.PENDING.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    assert len(rows) == len(lines)
+    assert rows["own:model:table_i:z11_peak"].startswith("28.6 ohm")
 
 
 def test_missing_list_fails(tmp_path):
@@ -40,8 +42,30 @@ def test_missing_list_fails(tmp_path):
         pending.read(tmp_path / "pending")
 
 
-def test_garbled_row_fails(tmp_path):
+@pytest.mark.parametrize("line", [
+    "own:model:tt:schematic:z11_phase",
+    ":  y",
+    "own: no item",
+    "own:: empty part",
+    ":own:model leading colon",
+    "own:model: trailing colon",
+    "own reason without a colon",
+])
+def test_garbled_row_fails(tmp_path, line):
     path = tmp_path / "pending"
-    path.write_text("own:model:tt:schematic:z11_phase\n")
-    with pytest.raises(PendingError, match="key and its reason"):
+    path.write_text(f"own:startup:* not built yet\n{line}\n")
+    with pytest.raises(PendingError, match=":2: a row is a key and its reason"):
         pending.read(path)
+
+
+def test_duplicate_key_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("own:droop:* first reason\nown:startup:* other\nown:droop:* second reason\n")
+    with pytest.raises(PendingError, match=":3: own:droop:\\* is listed twice"):
+        pending.read(path)
+
+
+def test_rows_read_with_comments_and_blank_lines(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# heading\n\nldo18:spec:B4_droop  222 mV at ss_hot\nown:startup:tt:3.6V:no_load_peak 2.1 V\n")
+    assert pending.read(path) == {"ldo18:spec:B4_droop": "222 mV at ss_hot", "own:startup:tt:3.6V:no_load_peak": "2.1 V"}

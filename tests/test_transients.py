@@ -17,17 +17,17 @@ def test_waveform_reads(tmp_path):
     assert transients.read_waveform(path) == ([0.0, 1e-6], [1.8, 1.9])
 
 
-@pytest.mark.parametrize("text", [
-    "",
-    "time v(gate)\n0 1.8\n1e-6 1.9\n",
-    "time v(vout)\n0 1.8\n",
-    "time v(vout)\n0 1.8\n1e-6\n",
-    "time v(vout)\n0 1.8\n1e-6 nan\n",
-    "time v(vout)\n0 1.8\n0 1.9\n",
-    "time v(vout)\n0 1.8\n1e-6 1.9q\n",
+@pytest.mark.parametrize("text, message", [
+    ("", "expected the columns time and v\\(vout\\)"),
+    ("time v(gate)\n0 1.8\n1e-6 1.9\n", "expected the columns time and v\\(vout\\)"),
+    ("time v(vout)\n0 1.8\n", "fewer than two time points"),
+    ("time v(vout)\n0 1.8\n1e-6\n", ":3: 1 values, expected 2"),
+    ("time v(vout)\n0 1.8\n1e-6 nan\n", ":3 = nan is not finite"),
+    ("time v(vout)\n0 1.8\n0 1.9\n", "time does not rise"),
+    ("time v(vout)\n0 1.8\n1e-6 1.9q\n", ":3 = 1.9q is not a number"),
 ])
-def test_garbled_waveform_fails(tmp_path, text):
-    with pytest.raises(Exception):
+def test_garbled_waveform_fails(tmp_path, text, message):
+    with pytest.raises(TransientError, match=message):
         transients.read_waveform(write(tmp_path, text))
 
 
@@ -40,6 +40,33 @@ def test_peak_after_start():
     values = [2.0, 1.8, 1.9, 1.85, 1.8, 1.8]
     assert transients.peak(TIMES, values) == 2.0
     assert transients.peak(TIMES, values, start=1e-6) == 1.9
+
+
+def test_peak_after_the_end_of_the_run_fails():
+    with pytest.raises(TransientError, match="no point after 6e-06 s"):
+        transients.peak(TIMES, [1.8] * 6, start=6e-6)
+
+
+@pytest.mark.parametrize("ours, theirs", [(1.8009, 1.8), (1.8, 1.8009), (1.7991, 1.8)])
+def test_waveform_and_measure_just_inside_agree(ours, theirs):
+    transients.agree("peak", ours, theirs)
+
+
+@pytest.mark.parametrize("ours, theirs", [(1.8011, 1.8), (1.8, 1.8011), (1.7989, 1.8)])
+def test_waveform_and_measure_just_apart_fail(ours, theirs):
+    with pytest.raises(TransientError, match="peak: .* V from the waveform against .* V from ngspice's measure"):
+        transients.agree("peak", ours, theirs)
+
+
+@pytest.mark.parametrize("value", [1.746, 1.8, 1.854])
+def test_start_inside_the_window(value):
+    assert transients.check_start(value) == value
+
+
+@pytest.mark.parametrize("value", [1.7459, 1.8541, -28.2, 2.99])
+def test_start_outside_the_window_is_the_wrong_operating_point(value):
+    with pytest.raises(TransientError, match="wrong solution"):
+        transients.check_start(value)
 
 
 def test_settling_just_inside_and_just_outside():

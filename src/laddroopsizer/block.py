@@ -95,6 +95,11 @@ class Ldo:
             raise DeviceError(f"the block's pins are {' '.join(PINS)}")
 
     @property
+    def cells(self):
+        """The drawn cells, subcells first and the top cell last."""
+        return tuple(f"{self.name}_{part}" for part in ("pass", "ota", "divider", "decap")) + (self.name,)
+
+    @property
     def vout_target(self):
         if self.divider is None:
             raise DeviceError("the block has no divider yet")

@@ -125,15 +125,21 @@ def lef_text(kit, cell, source):
 
 
 def write_lefs(ldo, gds_folder, views_folder):
-    """A LEF in views_folder for every GDS in gds_folder whose cell, named as the file, has ports."""
+    """A LEF in views_folder for every drawn cell of the design, from CELL.gds in gds_folder.
+
+    Every abstract is made before the first is written, so a cell without GDS or ports writes nothing.
+    """
     kit = kits.load(ldo.pass_device.kit)
     gds_folder, views_folder = Path(gds_folder), Path(views_folder)
+    texts = {}
+    for name in ldo.cells:
+        gds = gds_folder / f"{name}.gds"
+        texts[name] = lef_text(kit, read_cell(gds, name), gds.name)
+
+    views_folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for gds in sorted(gds_folder.glob("*.gds")):
-        cell = read_cell(gds, gds.stem)
-        if port_labels(kit, cell):
-            views_folder.mkdir(parents=True, exist_ok=True)
-            path = views_folder / f"{gds.stem}.lef"
-            path.write_text(lef_text(kit, cell, gds.name))
-            written.append(path)
+    for name, text in texts.items():
+        path = views_folder / f"{name}.lef"
+        path.write_text(text)
+        written.append(path)
     return written

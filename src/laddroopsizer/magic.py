@@ -60,15 +60,21 @@ def run(tcl, log):
 
 # NETLIST CAPACITANCE
 
-VALUE = re.compile(r"^([0-9.eE+-]+)([afpnum]?)[fF]?$")
-SCALE = {"": 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+# SPICE reads a scale suffix in any case, and F alone is femto, not farad
+VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?(f)?$", re.I)
+SCALE = {
+    "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
+    "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
+}
 
 
 def capacitance(text):
+    """A capacitance as SPICE reads it, in F."""
     match = VALUE.match(text)
     if match is None:
-        raise ExtractError(f"{text} is not a capacitance")
-    return float(match.group(1)) * SCALE[match.group(2)]
+        raise ExtractError(f"{text!r} is not a capacitance")
+    number, scale, _ = match.groups()
+    return float(number) * (SCALE[scale.lower()] if scale else 1.0)
 
 
 def same_net(name, net):

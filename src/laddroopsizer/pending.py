@@ -1,9 +1,11 @@
 import fnmatch
+import re
 from pathlib import Path
 
 from .errors import LadderError
 
 PENDING = Path(__file__).resolve().parents[2] / "signoff" / "pending"
+KEY = re.compile(r"^[\w.*?/+-]+(:[\w.*?/+-]+)+$")  # NAME:CHECK[:ITEM], every part named
 
 
 class PendingError(LadderError):
@@ -21,8 +23,10 @@ def read(path=PENDING):
         if not text or text.startswith("#"):
             continue
         key, _, reason = text.partition(" ")
-        if not reason.strip() or key.count(":") < 1:
+        if not reason.strip() or KEY.match(key) is None:
             raise PendingError(f"{path}:{number}: a row is a key and its reason, not {text!r}")
+        if key in rows:
+            raise PendingError(f"{path}:{number}: {key} is listed twice")
         rows[key] = reason.strip()
     return rows
 

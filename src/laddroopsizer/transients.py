@@ -45,8 +45,11 @@ def read_waveform(path):
         words = line.split()
         if len(words) != 2:
             raise TransientError(f"{path}:{number}: {len(words)} values, expected 2")
-        times.append(spice.number(words[0], f"{path}:{number}"))
-        values.append(spice.number(words[1], f"{path}:{number}"))
+        try:
+            times.append(spice.number(words[0], f"{path}:{number}"))
+            values.append(spice.number(words[1], f"{path}:{number}"))
+        except spice.SpiceError as error:
+            raise TransientError(str(error)) from None
     if len(times) < 2:
         raise TransientError(f"{path} holds fewer than two time points")
     if any(later <= earlier for earlier, later in zip(times, times[1:])):
@@ -204,6 +207,13 @@ def run_deck(text, folder, ldo, names):
     return folder, spice.parse(log, names)
 
 
+def check_start(value):
+    """VOUT at the start of a run, which must lie in the B1 window or the operating point is the wrong one."""
+    if not WINDOW[0] <= value <= WINDOW[1]:
+        raise TransientError(f"VOUT starts at {value:.4f} V at 5 mA: the operating point is the wrong solution")
+    return value
+
+
 def agree(name, ours, theirs):
     # ngspice's own measure of the same waveform, so that a slip in the reader shows
     if abs(ours - theirs) > MEASURE_AGREEMENT:
@@ -243,9 +253,7 @@ def return_items(ldo, corner_name, vdd, folder, root=None):
         edge = release + EDGE + delay
         agree(f"return {index} lowest VOUT", min(value for time, value in zip(times, values) if time >= edge), measured[f"return_{index}_low"])
         # from the regulated VOUT at 5 mA, not from the overshoot after the release
-        regulated = values[0]
-        if not WINDOW[0] <= regulated <= WINDOW[1]:
-            raise TransientError(f"VOUT starts at {regulated:.3f} V at 5 mA: the operating point is the wrong solution")
+        check_start(values[0])
         droops.append((droop(times, values, release, edge), delay))
     worst, delay = worst_droop(droops)
     return [droop_item(f"own:droop:{where}:return_after_release", worst, delay)]

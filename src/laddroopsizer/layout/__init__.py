@@ -29,13 +29,8 @@ def write_gds(ldo, folder):
     from .top_cell import draw_top
 
     kit = kits.load(ldo.pass_device.kit)
-    cells = {
-        f"{ldo.name}_pass": draw_pass(ldo, kit),
-        f"{ldo.name}_ota": draw_ota(ldo, kit),
-        f"{ldo.name}_divider": draw_divider(ldo, kit),
-        f"{ldo.name}_decap": draw_decap(ldo, kit),
-        ldo.name: draw_top(ldo, kit),
-    }
+    drawers = (draw_pass, draw_ota, draw_divider, draw_decap, draw_top)
+    cells = {name: draw(ldo, kit) for name, draw in zip(ldo.cells, drawers)}
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     return [save(cell, folder / f"{name}.gds") for name, cell in cells.items()]

@@ -1,4 +1,4 @@
-* Copy of views/ldo18_ota.spice (laddroopsizer.netlist) with a bias-good pull-up on GATE added by hand
+* Copy of views/ldo18_ota.spice (laddroopsizer.netlist) with a bias-good pull-up on GATE, edited for this study, not generated
 .subckt ldo18_ota VIN VSS VFB VREF GATE IBIAS
 XM1 D1 VFB TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=2
 XM2 GATE VREF TAIL VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=2 nf=2

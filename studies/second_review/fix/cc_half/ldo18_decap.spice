@@ -1,4 +1,4 @@
-* Copy of views/ldo18_decap.spice (laddroopsizer.netlist) with CC cut to its first 8 units by hand
+* Copy of views/ldo18_decap.spice (laddroopsizer.netlist) with CC cut to its first 8 units, edited for this study, not generated
 .subckt ldo18_decap VOUT GATE VSS
 XCC_1 VOUT GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC_2 VOUT GATE sky130_fd_pr__cap_mim_m3_1 w=30 l=30

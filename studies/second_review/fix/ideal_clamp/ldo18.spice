@@ -1,4 +1,4 @@
-* Copy of views/ldo18.spice (laddroopsizer.netlist) with an ideal clamp on GATE added by hand
+* Copy of views/ldo18.spice (laddroopsizer.netlist) with an ideal clamp on GATE, edited for this study, not generated
 .param clamp_vsg=0.617
 .subckt ldo18 VIN VOUT VSENSE VREF IBIAS VSS
 Xpass VIN GATE VOUT ldo18_pass

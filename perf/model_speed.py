@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from laddroopsizer import corners, spice
+from laddroopsizer import corners, netlist, spice
 from laddroopsizer.block import starting_design
 from laddroopsizer.model import compare, ngspice, ours, responses
 
@@ -18,7 +18,7 @@ AC_TIME = re.compile(r"^\s*AC analysis time\s*=\s*(\S+)\s*$", re.M)
 
 def ac_run(ldo, corner, folder):
     """Operating point and one .ac of Z11 on the comparison's grid, with ngspice's own timing."""
-    ngspice.write_views(ldo, folder)
+    netlist.write_views(ldo, folder)
     control = [
         "op",
         *ngspice.operating_point_lines(ldo, "op"),
@@ -51,11 +51,15 @@ def model_sweep(parameters, frequencies):
     return responses.z11(coefficients, frequencies), responses.h_vref(coefficients, frequencies)
 
 
-def main():
+def main(argv=None):
     parser = argparse.ArgumentParser(description="model sweeps per ngspice .ac")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--runs", default="build/model/speed")
-    args = parser.parse_args()
+    parser.add_argument("--sweeps", type=int, default=MODEL_SWEEPS, help="model sweeps to time")
+    parser.add_argument("--ac-runs", type=int, default=NGSPICE_RUNS, help="ngspice runs to time")
+    args = parser.parse_args(argv)
+    if args.sweeps < 1 or args.ac_runs < 1:
+        parser.error("--sweeps and --ac-runs take a count of at least 1")
     ldo = starting_design()
     corner = corners.corner(args.corner)
     folder = Path(args.runs)
@@ -63,7 +67,7 @@ def main():
 
     # NGSPICE
     ac_times, wall_times = [], []
-    for _ in range(NGSPICE_RUNS):
+    for _ in range(args.ac_runs):
         point, frequencies, ac_time, wall = ac_run(ldo, corner, folder)
         ac_times.append(ac_time)
         wall_times.append(wall)
@@ -75,16 +79,16 @@ def main():
     parameters = ours.parameters(ldo, point, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"])
     model_sweep(parameters, frequencies)
     start = time.perf_counter()
-    for _ in range(MODEL_SWEEPS):
+    for _ in range(args.sweeps):
         model_sweep(parameters, frequencies)
-    sweep_time = (time.perf_counter() - start) / MODEL_SWEEPS
+    sweep_time = (time.perf_counter() - start) / args.sweeps
 
     start_hz, stop_hz, per_decade = ngspice.SWEEP
     print(f"grid               {len(frequencies)} points, ac dec {per_decade} {start_hz:g} {stop_hz:g}, {corner.name}, "
           f"{compare.LOAD * 1e3:g} mA")
-    print(f"model sweep        {sweep_time * 1e6:.1f} us (coefficients, Z11 and H_VREF, mean of {MODEL_SWEEPS})")
-    print(f"ngspice .ac        {ac_time * 1e3:.2f} ms (ngspice's AC analysis time, median of {NGSPICE_RUNS} runs)")
-    print(f"ngspice run        {wall * 1e3:.0f} ms (start, model library, op and .ac, median of {NGSPICE_RUNS} runs)")
+    print(f"model sweep        {sweep_time * 1e6:.1f} us (coefficients, Z11 and H_VREF, mean of {args.sweeps})")
+    print(f"ngspice .ac        {ac_time * 1e3:.2f} ms (ngspice's AC analysis time, median of {args.ac_runs} runs)")
+    print(f"ngspice run        {wall * 1e3:.0f} ms (start, model library, op and .ac, median of {args.ac_runs} runs)")
     print(f"model_sweeps_per_ac = {ac_time / sweep_time:.0f}")
     print(f"model_sweeps_per_run = {wall / sweep_time:.0f}")
 

@@ -1,6 +1,6 @@
 # laddroopsizer
 
-laddroopsizer sizes, draws and signs off a capless LDO that feeds the 1.8 V periphery of an embedded SRAM on sky130. The regulator is a five-transistor OTA (NMOS input pair, PMOS mirror), a pfet_g5v0d10v5 pass device, a res_xhigh_po divider and a cap_mim_m3_1 decap with a Miller capacitor CC from VOUT to the pass gate. The sizing starts from the closed-form power-noise model of Kim et al., and every verdict comes from ngspice on the extracted layout.
+laddroopsizer sizes, draws and signs off a capless LDO that feeds the 1.8 V periphery of an embedded SRAM on sky130. The regulator is a five-transistor OTA (NMOS input pair, PMOS mirror), a pfet_g5v0d10v5 pass device, a res_xhigh_po divider and a cap_mim_m3_1 decap with a Miller capacitor CC from VOUT to the pass gate. The sizing starts from the closed-form power-noise model of Kim et al. The sign-off is to judge every row of the specification by ngspice on the extracted layout. Today it judges only B6, the area of the drawn top cell, because the benches of the other rows are not written yet and those rows stand in signoff/pending. The drawn cells are judged by the sign-off's DRC, LVS, extraction and LEF checks. Our own checks (the model comparison and the second-review transients) run in pytest on the schematic, not on the extracted netlist.
 
 One Python object (`laddroopsizer.block.Ldo`) holds a design. The SPICE views, the GDS and the LEF are written from it, so the views cannot drift apart.
 
@@ -30,8 +30,8 @@ Other commands, each from the repository's root:
 | `python3 -m laddroopsizer compare` | compares the power-noise model with ngspice .ac on the schematic at tt, ss_cold and ff_hot, printing every point |
 | `python3 -m laddroopsizer droop` | the two-point droop estimate against a transient of the 0.5 to 5 mA step |
 | `python3 -m laddroopsizer trends` | the trends of Kim et al. for the paper's circuit and ours, from the model and ngspice |
-| `python3 -m laddroopsizer.checks.guard_ring GDS CELL` | every device of a cell inside a closed p-tap ring on VSS |
-| `python3 benches/model_speed.py` | model sweeps per ngspice .ac, as a ratio |
+| `python3 -m laddroopsizer.checks.guard_ring GDS CELL` | every gate and resistor body of a cell inside a closed p-tap ring on VSS; it is meant for the OTA and the divider, whose devices must be guarded, and the pass device and the decap are not held to it |
+| `python3 perf/model_speed.py` | model sweeps per ngspice .ac, as a ratio |
 
 ## Tools
 
@@ -46,7 +46,8 @@ It also needs Python 3.11 with numpy, scipy, sympy, gdstk and pytest (`pip insta
 | src/laddroopsizer/ | kit module, devices, block, netlist, layout, LEF, Magic extraction, model, own checks |
 | signoff/ | sign-off configuration, the locked limits copy, the pending list |
 | views/ | committed SPICE, LEF and extraction Tcl views, generated |
-| benches/ | scripts that measure the tool itself |
+| benches/ | ngspice decks of the specification's benches (none yet) |
+| perf/ | scripts that measure the tool itself |
 | studies/ | schematic studies with their decks |
 | doc/ | design notes and the design review table |
 | tests/ | pytest, with tests/cases/, tests/fixtures/ and tests/faults/ |

@@ -6,7 +6,7 @@ The block under test is ldo18 at its starting sizes, taken from the views that `
 - cases 2 and 3 use IBIAS = 6 uA, a 12 uA tail, whenever the bias is present
 - the regulation and quiescent deck runs 1, 6 and 10 uA, and B2 is read at the nominal 1 uA, because the raised IBIAS is itself counted in the VIN current
 
-Every figure below comes from ngspice 45 on the schematic, with the views of commit 95f0ec2, which do not hold the bias pull-up of case 2. Since then the pull-up is part of ldo18_ota, so a plain run of case 2 now gives the pull-up rows. The rows without the pull-up need the views of that commit (`git checkout 95f0ec2 -- views`), and fix/bias_pullup holds the hand-edited OTA that was compared with them. Nothing here was run on the extracted netlist.
+Every figure below comes from ngspice 45 on the schematic, with the views of commit 95f0ec2, which do not hold the bias pull-up of case 2. Since then the pull-up is part of ldo18_ota, so a plain run of case 2 now gives the pull-up rows. The rows without the pull-up need the views of that commit (`git checkout 95f0ec2 -- views`), and fix/bias_pullup holds the OTA, edited for this study and not generated, that was compared with them. Nothing here was run on the extracted netlist.
 
 The cases are held on the current design by own checks that pytest runs at every corner with the nominal 1 uA IBIAS (tests/test_second_review.py). Their figures differ from the ones below, which use raised IBIAS, and are listed in doc/design_review.rst and signoff/pending.
 
