@@ -28,14 +28,14 @@ Divider
 
 ldo18_divider holds the six res_xhigh_po units of RF1 and RF2 (0.35 x 1.3 um each) in one row, D B A B B A B D, with A an RF1 unit, B an RF2 unit and D a dummy, so both resistors share one centroid. Each dummy has both ends on the guard ring, and netgen drops it as a shorted device, so the schematic does not list the dummies. A p-tap ring on VSS closes round the row. VSENSE and VFB leave on met2 at the top edge.
 
-Magic extracts each unit as sky130_fd_pr__res_xhigh_po_0p35 with l = 1.3 um, equal to the schematic. One unit is 9.32 kOhm at tt (ngspice, 1 V across it), so the divider is 55.9 kOhm and draws 32 uA at 1.8 V. That is more than the 20 to 30 uA of the plan, whose 12 kOhm unit would need l = 1.665 um. The divider's total resistance is left to the optimiser.
+Magic extracts each unit as sky130_fd_pr__res_xhigh_po_0p35 with l = 1.3 um, equal to the schematic. At tt one unit is 9.32 kOhm with 1 V across it, and the divider is 56.2 kOhm and draws 32.0 uA at 1.8 V. These figures come from ``studies/second_review/run studies/layout/divider_unit.sp tt`` at commit b3cc927. That is more than the 20 to 30 uA of the plan, whose 12 kOhm unit would need l = 1.665 um. The divider's total resistance is left to the optimiser.
 
 Decap
 -----
 
 ldo18_decap holds CC (16 units) and C_VRM (82 units) as one 10 x 10 array of 30 x 30 um cap_mim_m3_1 units on a 31.48 um pitch, 315.6 um square. CC takes two columns of eight at the lower left, so that the top cell can put it beside the pass device, and two slots at the upper right stay empty. A met4 mesh joins every top plate as VOUT. The bottom plates are joined on met3 within each array, as GATE under CC and VSS under C_VRM, and the two arrays keep the 1.2 um plate spacing apart. Each unit carries met4 over its whole top plate, with a full via3 array, so that the top-plate current does not run through capm.
 
-Note that Magic adds its met4-to-met3 overlap capacitance under each unit on top of the MIM device, although capm lies between the two plates. The extracted netlist therefore carries about 1.31 pF more between VOUT and GATE and 6.77 pF more between VOUT and VSS than the silicon will have, about 4.5% of CC and C_VRM. A unit with met4 over only a 2.2 um strip of its top plate extracted 9.7 fF of it instead of 77 fF. We keep the full met4 and read the extracted CC and C_VRM as 4.5% high.
+Note that Magic adds its met4-to-met3 overlap capacitance under each unit on top of the MIM device, although capm lies between the two plates. The extracted netlist therefore carries about 1.31 pF more between VOUT and GATE and 6.77 pF more between VOUT and VSS than the silicon will have, about 4.5% of CC and C_VRM. These two figures were not recorded with the run that made them, and the extracted wiring of the top cell, with its run, closes this note. The extra part is Magic's met4-to-met3 area term, so it grows with the met4 drawn over each unit. An earlier trial with met4 over only a strip of the top plate was not kept, so its figure is not given here. We keep the full met4 and read the extracted CC and C_VRM as 4.5% high.
 
 Block
 -----
