@@ -1,5 +1,6 @@
 import cmath
 import math
+import re
 import types
 
 import numpy as np
@@ -30,14 +31,20 @@ def stub_response(**changes):
     return ModelResponse(z11, h_vref, peak, 2 * coefficients["m9"] / coefficients["m2"])
 
 
-def stub_sweep():
+def stub_sweep(**changes):
     z11, h_vref = second_order(**STUB)
-    return Sweep(list(FREQUENCIES), list(z11), list(h_vref))
+    return Sweep(**dict(dict(frequencies=list(FREQUENCIES), z11=list(z11), h_vref=list(h_vref)), **changes))
 
 
 def items_by_quantity(model, sweep=None, expected=3.0):
     items = compare.compare("tt", model, sweep or stub_sweep(), expected)
     return {item.key.rsplit(":", 1)[1]: item for item in items}
+
+
+def with_value(values, index, value):
+    changed = list(values)
+    changed[index] = value
+    return changed
 
 
 # LIMITS
@@ -111,7 +118,87 @@ def test_peak_at_the_end_of_the_sweep_fails():
 
 def test_empty_band_fails():
     with pytest.raises(CompareError, match="no sweep point"):
-        compare.band([1.0, 10.0, 100.0], 1e3)
+        compare.band([10.0, 100.0, 1e3], 10.0)
+
+
+def test_band_starts_at_the_first_point():
+    assert compare.band([1.0, 10.0, 100.0, 1e3], 200.0) == [0, 1, 2]
+    assert compare.band([1.0, 10.0, 100.0, 1e3], 199.0) == [0, 1]
+
+
+@pytest.mark.parametrize("values, fall", [
+    ([1.0, 2.0, 4.0, 2.0, 1.0], (6.02, 6.02)),
+    ([1.0, 3.0, 4.0, 2.0, 1.0], (2.50, 6.02)),
+    ([1.0, 2.0, 4.0, 3.0, 1.0], (6.02, 2.50)),
+])
+def test_sharpness_at_half_and_twice(values, fall):
+    found = compare.sharpness([1.0, 2.0, 4.0, 8.0, 16.0], values, 4.0)
+    assert found == pytest.approx(fall, abs=0.005)
+
+
+def test_sharpness_outside_the_sweep_fails():
+    with pytest.raises(CompareError, match="does not reach half and twice"):
+        compare.sharpness([1.0, 2.0, 4.0, 8.0], [1.0, 2.0, 4.0, 1.0], 5.0)
+
+
+# GARBLED INPUT
+
+def test_peak_of_an_empty_sweep_fails():
+    with pytest.raises(CompareError, match="empty"):
+        compare.peak([], [])
+
+
+def test_peak_of_a_nan_fails():
+    with pytest.raises(CompareError, match="Z11 at 2 Hz is nan, not a finite number"):
+        compare.peak([1.0, 2.0, 3.0], [1.0, float("nan"), 1.0])
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda: compare.decibels(0.0), "a value in decibels is zero"),
+    (lambda: compare.decibels(float("nan")), "a value in decibels is nan, not a finite number"),
+    (lambda: compare.phase_difference(1.0, 0j), "the ngspice value is zero"),
+    (lambda: compare.phase_difference(0j, 1.0), "the model's value is zero"),
+    (lambda: compare.magnitude_item("k", "z11_ohm", [1e3], [1.0], [0.0]), "ngspice z11_ohm at 1000 Hz is zero"),
+    (lambda: compare.low_frequency_item("k", 3.0, 0.0, 3.0), "ngspice low-frequency H_VREF is zero"),
+    (lambda: compare.low_frequency_item("k", 3.0, 3.0, 0.0), "netlist's low-frequency H_VREF is zero"),
+    (lambda: compare.resonance_item("k", 1e6, 0.0), "ngspice resonance is zero"),
+    (lambda: compare.resonance_item("k", float("nan"), 1e6), "model's resonance is nan"),
+])
+def test_zero_values_fail(call, message):
+    with pytest.raises(CompareError, match=message):
+        call()
+
+
+def test_empty_sweep_fails():
+    model = ModelResponse(np.array([]), np.array([]), 2e6, 3.0)
+    with pytest.raises(CompareError, match="the sweep is empty"):
+        compare.compare("tt", model, Sweep([], [], []), 3.0)
+
+
+@pytest.mark.parametrize("response", ["z11", "h_vref"])
+def test_nan_in_the_sweep_fails(response):
+    sweep = stub_sweep()
+    sweep = Sweep(**{**sweep.__dict__, response: with_value(getattr(sweep, response), 40, complex("nan+0j"))})
+    with pytest.raises(CompareError, match=rf"the ngspice {response.upper()} at 10 Hz is \(nan\+0j\), not a finite number"):
+        compare.compare("tt", stub_response(), sweep, 3.0)
+
+
+@pytest.mark.parametrize("response", ["z11", "h_vref"])
+def test_nan_in_the_model_fails(response):
+    model = stub_response()
+    changed = np.array(getattr(model, response))
+    changed[40] = np.nan
+    with pytest.raises(CompareError, match=rf"the model's {response.upper()} at 10 Hz is \(nan\+0j\), not a finite number"):
+        compare.compare("tt", ModelResponse(**{**model.__dict__, response: changed}), stub_sweep(), 3.0)
+
+
+@pytest.mark.parametrize("response", ["z11", "h_vref"])
+@pytest.mark.parametrize("index, frequency", [(0, "1"), (200, "1e+05")])
+def test_zero_in_the_sweep_fails(response, index, frequency):
+    sweep = stub_sweep()
+    sweep = Sweep(**{**sweep.__dict__, response: with_value(getattr(sweep, response), index, 0j)})
+    with pytest.raises(CompareError, match=re.escape(f"the ngspice {response.upper()} at {frequency} Hz is zero")):
+        compare.compare("tt", stub_response(), sweep, 3.0)
 
 
 # WHOLE CORNER
@@ -121,6 +208,21 @@ def test_matching_model_passes():
     assert set(items) == {"resonance", "z11_magnitude", "z11_phase", "h_vref_magnitude", "h_vref_low_frequency"}
     assert all(item.passed for item in items.values())
     assert all(item.key.startswith("own:model:tt:schematic:") for item in items.values())
+    assert items["z11_magnitude"].rows[0].frequency == FREQUENCIES[0]
+
+
+def test_keys_name_every_load_but_the_first():
+    assert compare.key("tt", "z11_phase") == "own:model:tt:schematic:z11_phase"
+    assert compare.key("tt", "z11_phase", load=5e-3) == "own:model:tt:schematic:z11_phase"
+    assert compare.key("tt", "z11_phase", load=50e-6) == "own:model:tt:schematic:50uA:z11_phase"
+    assert compare.key("ss_cold", "resonance", "extracted", 50e-6) == "own:model:ss_cold:extracted:50uA:resonance"
+    items = compare.compare("ff_hot", stub_response(), stub_sweep(), 3.0, load=50e-6)
+    assert all(item.key.startswith("own:model:ff_hot:schematic:50uA:") for item in items)
+
+
+def test_resonance_figure_gives_the_fall_of_the_peak():
+    item = items_by_quantity(stub_response())["resonance"]
+    assert "ngspice |Z11|" in item.figure and "dB down at half" in item.figure
 
 
 def test_flipped_m4_fails_only_on_the_phase():
@@ -170,21 +272,53 @@ def test_model_response_calls_the_model(monkeypatch):
 # COMMAND
 
 def fake_corner(passed):
-    def run_corner(ldo, name, folder):
-        point = OperatingPoint(name, 5e-3, nodes={"VOUT": 1.8, "GATE": 1.9, "VFB": 1.2})
-        items = [compare.Item(compare.key(name, "z11_phase"), passed, "worst 30 deg", ())]
+    def run_corner(ldo, name, folder, load):
+        point = OperatingPoint(name, load, nodes={"VOUT": 1.8, "GATE": 1.9, "VFB": 1.2})
+        items = [compare.Item(compare.key(name, "z11_phase", load=load), passed, "worst 30 deg", ())]
         return point, items
     return run_corner
+
+
+def command(rows, passed, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(compare, "run_corner", fake_corner(passed))
+    monkeypatch.setattr(compare, "point_lines", lambda point: [])
+    monkeypatch.setattr(pending, "read", lambda: rows)
+    code = cli.main(["compare", "--corners", "tt", "--runs", str(tmp_path)])
+    return code, capsys.readouterr()
 
 
 @pytest.mark.parametrize("rows, passed, code", [
     ({}, False, 2),
     ({"own:model:*": "not built yet"}, False, 0),
     ({}, True, 0),
+    ({"own:model:*": "not built yet"}, True, 2),
 ])
 def test_command_exit(rows, passed, code, monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(compare, "run_corner", fake_corner(passed))
+    found, output = command(rows, passed, monkeypatch, tmp_path, capsys)
+    assert found == code
+    assert "own:model:tt:schematic:z11_phase" in output.out
+    assert "own:model:tt:schematic:50uA:z11_phase" in output.out
+
+
+def test_listed_pass_names_the_row_to_remove(monkeypatch, tmp_path, capsys):
+    rows = {"own:model:tt:schematic:50uA:*": "was missing"}
+    found, output = command(rows, True, monkeypatch, tmp_path, capsys)
+    assert found == 2
+    assert "own:model:tt:schematic:z11_phase: pass: worst 30 deg" in output.out
+    assert "own:model:tt:schematic:50uA:z11_phase: pass, still listed in signoff/pending" in output.out
+    assert "1 model item(s) pass but are still listed" in output.err
+    assert "the row own:model:tt:schematic:50uA:* still lists it: remove or narrow the row" in output.err
+
+
+def test_unlisted_miss_and_listed_pass_are_both_named(monkeypatch, tmp_path, capsys):
+    def run_corner(ldo, name, folder, load):
+        point = OperatingPoint(name, load)
+        return point, [compare.Item(compare.key(name, "z11_phase", load=load), load == 5e-3, "worst 30 deg", ())]
+
+    monkeypatch.setattr(compare, "run_corner", run_corner)
     monkeypatch.setattr(compare, "point_lines", lambda point: [])
-    monkeypatch.setattr(pending, "read", lambda: rows)
-    assert cli.main(["compare", "--corners", "tt", "--runs", str(tmp_path)]) == code
-    assert "own:model:tt:schematic:z11_phase" in capsys.readouterr().out
+    monkeypatch.setattr(pending, "read", lambda: {"own:model:tt:schematic:z11_phase": "was missing"})
+    assert cli.main(["compare", "--corners", "tt", "--runs", str(tmp_path)]) == 2
+    error = capsys.readouterr().err
+    assert "1 model item(s) miss without a pending row" in error
+    assert "1 model item(s) pass but are still listed" in error

@@ -8,47 +8,64 @@ from laddroopsizer.block import starting_design
 from laddroopsizer.model import ngspice, ours, responses
 
 TOLERANCE = 0.05  # a factor of 2 anywhere in the formula falls well outside
+CORNERS = ("tt", "ss_cold")  # impact ionisation in M4 matters only at ss_cold
 
 
 @pytest.fixture(scope="module")
-def run(tmp_path_factory):
+def runs(tmp_path_factory):
     ldo = starting_design()
-    point, sweep = ngspice.small_signal(ldo, corners.corner("tt"), 5e-3, tmp_path_factory.mktemp("hand"))
-    return ldo, point, sweep
+    found = {}
+    for name in CORNERS:
+        point, sweep = ngspice.small_signal(ldo, corners.corner(name), 5e-3, tmp_path_factory.mktemp(f"hand_{name}"))
+        found[name] = (ldo, point, sweep)
+    return found
 
 
-def hand_z11(point, mirror=1.0, divider=True, output=("M2", "M4")):
+def hand_z11(point, mirror=1.0, divider=True, output=("M2", "M4"), substrate=True):
     """Low-frequency Z11 of our regulator from its operating point.
 
     A rise at VOUT raises VFB on M1, the diode side, so M4 pushes more current
     into GATE and the PMOS pass device turns down. The OTA's transconductance is
     gm1 (half from M2, half mirrored through M3 and M4) into gds2 + gds4, so the loop
     adds gm_pass * gm1 / (gds2 + gds4) * RF2 / (RF1 + RF2) to the open-loop conductance.
+    gds4 includes M4's dIsub/dVds, because its body and source are both on VIN.
     """
     devices, passives = point.devices, point.passives
+
+    def conductance(label):
+        device = devices[label]
+        return device.gds if substrate else device.gds - device.gds_isub
+
     divider_total = passives["RF1"] + passives["RF2"]
     beta = passives["RF2"] / divider_total if divider else 1.0
-    ota_gain = mirror * devices["M1"].gm / sum(devices[label].gds for label in output)
+    ota_gain = mirror * devices["M1"].gm / sum(conductance(label) for label in output)
     loop = devices["MP"].gm * ota_gain * beta
-    return 1 / (devices["MP"].gds + 1 / divider_total + loop)
+    return 1 / (conductance("MP") + 1 / divider_total + loop)
 
 
-def test_hand_formula_matches_the_model(run):
-    ldo, point, _ = run
+@pytest.mark.parametrize("corner", CORNERS)
+def test_hand_formula_matches_the_model(runs, corner):
+    ldo, point, _ = runs[corner]
     passives = point.passives
     parameters = ours.parameters(ldo, point, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"])
     model = responses.low_frequency_z11(ours.coefficients(parameters))
     by_hand = hand_z11(point)
-    print(f"hand {by_hand * 1e3:.2f} mOhm, model -m4/m2 {model * 1e3:.2f} mOhm")
+    print(f"{corner}: hand {by_hand * 1e3:.2f} mOhm, model -m4/m2 {model * 1e3:.2f} mOhm")
     assert model == pytest.approx(by_hand, rel=TOLERANCE)
 
 
-def test_hand_formula_matches_ngspice(run):
-    _, point, sweep = run
+@pytest.mark.parametrize("corner", CORNERS)
+def test_hand_formula_matches_ngspice(runs, corner):
+    _, point, sweep = runs[corner]
     measured = sweep.z11[0]
     by_hand = hand_z11(point)
-    print(f"hand {by_hand * 1e3:.2f} mOhm, ngspice at {sweep.frequencies[0]:g} Hz {abs(measured) * 1e3:.2f} mOhm "
-          f"at {math.degrees(cmath.phase(measured)):+.2f} deg")
+    devices = point.devices
+    print(f"{corner}: hand {by_hand * 1e3:.2f} mOhm, ngspice at {sweep.frequencies[0]:g} Hz "
+          f"{abs(measured) * 1e3:.2f} mOhm at {math.degrees(cmath.phase(measured)):+.2f} deg; "
+          f"gm_pass {devices['MP'].gm * 1e3:.2f} mS, gds_pass {devices['MP'].gds * 1e3:.3f} mS, "
+          f"gm1 {devices['M1'].gm * 1e6:.2f} uS, gds2 {devices['M2'].gds * 1e9:.2f} nS, "
+          f"gds4 {devices['M4'].gds * 1e9:.2f} nS with dIsub/dVds {devices['M4'].gds_isub * 1e9:.2f} nS, "
+          f"RF1 {point.passives['RF1'] / 1e3:.2f} kOhm, RF2 {point.passives['RF2'] / 1e3:.2f} kOhm")
     assert abs(measured) == pytest.approx(by_hand, rel=TOLERANCE)
 
     # resistive, so the first point lies below every pole and zero
@@ -61,7 +78,13 @@ def test_hand_formula_matches_ngspice(run):
     {"output": ("M2",)},  # M4 left off the gate node
     {"output": ("M2", "M4", "M1", "M3")},  # every OTA device on the gate node
 ])
-def test_wrong_formulas_miss_ngspice(run, mistake):
-    _, point, sweep = run
+def test_wrong_formulas_miss_ngspice(runs, mistake):
+    _, point, sweep = runs["tt"]
     assert abs(hand_z11(point, **mistake) / abs(sweep.z11[0]) - 1) > TOLERANCE
 
+
+def test_formula_without_impact_ionisation_misses_at_ss_cold(runs):
+    _, point, sweep = runs["ss_cold"]
+    error = hand_z11(point, substrate=False) / abs(sweep.z11[0]) - 1
+    print(f"ss_cold without dIsub/dVds: {100 * error:+.1f}%")
+    assert abs(error) > TOLERANCE

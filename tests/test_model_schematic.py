@@ -4,23 +4,30 @@ import pytest
 
 from laddroopsizer import pending
 from laddroopsizer.block import starting_design
-from laddroopsizer.model import compare
+from laddroopsizer.model import compare, ngspice
 
 QUANTITIES = ("resonance", "z11_magnitude", "z11_phase", "h_vref_magnitude", "h_vref_low_frequency")
 
 
 @pytest.fixture(scope="module")
-def results(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("model")
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("model")
+
+
+@pytest.fixture(scope="module")
+def results(folder):
     ldo = starting_design()
-    return {name: compare.run_corner(ldo, name, folder) for name in compare.CORNERS}
+    return {
+        (name, load): compare.run_corner(ldo, name, folder, load) for name in compare.CORNERS for load in compare.LOADS
+    }
 
 
+@pytest.mark.parametrize("load", compare.LOADS, ids=compare.load_label)
 @pytest.mark.parametrize("corner", compare.CORNERS)
 @pytest.mark.parametrize("quantity", QUANTITIES)
-def test_model_item(results, corner, quantity):
-    point, items = results[corner]
-    item = next(item for item in items if item.key == compare.key(corner, quantity))
+def test_model_item(results, corner, load, quantity):
+    point, items = results[corner, load]
+    item = next(item for item in items if item.key == compare.key(corner, quantity, load=load))
     print("\n".join(compare.item_lines(item)))
     verdict = pending.judge(item.key, item.passed, item.figure, pending.read())
     if verdict == "listed miss":
@@ -28,7 +35,21 @@ def test_model_item(results, corner, quantity):
 
 
 def test_passive_corners_move_the_schematic(results):
-    tt, cold, hot = (results[name][0].passives for name in ("tt", "ss_cold", "ff_hot"))
+    tt, cold, hot = (results[name, compare.LOAD][0].passives for name in ("tt", "ss_cold", "ff_hot"))
     assert cold["RF1"] > tt["RF1"] > hot["RF1"]
     assert cold["CC"] > tt["CC"] > hot["CC"]
     assert cold["C_VRM"] > tt["C_VRM"] > hot["C_VRM"]
+
+
+@pytest.mark.parametrize("corner", compare.CORNERS)
+def test_light_load_has_the_sharper_peak(results, folder, corner):
+    """At 5 mA the pass device's diode plateau flattens |Z11| around the resonance, at 50 uA it does not."""
+    falls = []
+    for load in compare.LOADS:
+        sweep = ngspice.read_sweep(folder / f"{corner}_{compare.load_label(load)}")
+        resonance = compare.peak(sweep.frequencies, sweep.z11)
+        falls.append(compare.sharpness(sweep.frequencies, sweep.z11, resonance))
+        print(f"{corner} {compare.load_label(load)}: peak at {resonance:.4g} Hz, {falls[-1][0]:.2f} dB down at half, "
+              f"{falls[-1][1]:.2f} dB at twice")
+    heavy, light = falls
+    assert min(light) > 10 * max(heavy)

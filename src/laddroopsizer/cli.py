@@ -49,25 +49,32 @@ def compare_model(args):
 
     ldo = starting_design(args.kit)
     rows = pending.read()
-    unlisted = []
+    unlisted, stale = [], []
     for name in args.corners:
-        point, items = compare.run_corner(ldo, name, args.runs)
-        print(f"corner {name}, {compare.LOAD * 1e3:g} mA")
-        print("\n".join(compare.point_lines(point)))
-        for item in items:
-            print("\n".join(compare.item_lines(item)))
-        for item in items:
-            try:
-                verdict = pending.judge(item.key, item.passed, item.figure, rows)
-            except pending.PendingError as error:
-                if item.passed:
-                    verdict = "pass, still listed in signoff/pending"
-                else:
-                    verdict = "MISS, not listed"
-                    unlisted.append(str(error))
-            print(f"{item.key}: {verdict}: {item.figure}")
+        for load in compare.LOADS:
+            point, items = compare.run_corner(ldo, name, args.runs, load)
+            print(f"corner {name}, {compare.load_label(load)}")
+            print("\n".join(compare.point_lines(point)))
+            for item in items:
+                print("\n".join(compare.item_lines(item)))
+            for item in items:
+                try:
+                    verdict = pending.judge(item.key, item.passed, item.figure, rows)
+                except pending.PendingError as error:
+                    if item.passed:
+                        verdict = "pass, still listed in signoff/pending"
+                        stale.append(str(error))
+                    else:
+                        verdict = "MISS, not listed"
+                        unlisted.append(str(error))
+                print(f"{item.key}: {verdict}: {item.figure}")
+    failures = []
     if unlisted:
-        raise LadderError(f"{len(unlisted)} model item(s) miss without a pending row:\n" + "\n".join(unlisted))
+        failures.append(f"{len(unlisted)} model item(s) miss without a pending row:\n" + "\n".join(unlisted))
+    if stale:
+        failures.append(f"{len(stale)} model item(s) pass but are still listed:\n" + "\n".join(stale))
+    if failures:
+        raise LadderError("\n".join(failures))
 
 
 def estimate_droop(args):

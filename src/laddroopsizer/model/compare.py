@@ -9,9 +9,9 @@ from .. import corners
 from ..errors import LadderError
 from . import ngspice
 
-LOAD = 5e-3  # A
+LOAD = 5e-3  # A, its keys name no load
+LOADS = (LOAD, 50e-6)  # A
 CORNERS = ("tt", "ss_cold", "ff_hot")
-BAND_START = 1e3  # Hz, the band ends at half the resonance
 
 # LIMITS
 RESONANCE = 0.25  # relative to ngspice
@@ -60,8 +60,23 @@ def worst(differences):
     return magnitudes.index(max(magnitudes))
 
 
+def nonzero(value, name):
+    if not cmath.isfinite(value):
+        raise CompareError(f"{name} is {value}, not a finite number")
+    if value == 0:
+        raise CompareError(f"{name} is zero")
+
+
+def check_values(name, frequencies, values):
+    for frequency, value in zip(frequencies, values):
+        nonzero(value, f"{name} at {frequency:.4g} Hz")
+
+
 def peak(frequencies, values):
     """Frequency of the largest |value|, which must lie inside the sweep."""
+    if len(values) == 0:
+        raise CompareError("the sweep is empty, so |Z11| has no peak")
+    check_values("the ngspice Z11", frequencies, values)
     magnitudes = [abs(value) for value in values]
     index = magnitudes.index(max(magnitudes))
     if index in (0, len(magnitudes) - 1):
@@ -69,26 +84,45 @@ def peak(frequencies, values):
     return frequencies[index]
 
 
+def sharpness(frequencies, values, resonance):
+    """How far |value| lies below its peak at half and at twice the resonance, in dB, read on a log frequency scale."""
+    if not (frequencies[0] <= resonance / 2 and resonance * 2 <= frequencies[-1]):
+        raise CompareError(f"the sweep does not reach half and twice {resonance:.3g} Hz")
+    logarithms = np.log10(frequencies)
+    levels = [decibels(value) for value in values]
+    top = max(levels)
+    return tuple(top - float(np.interp(math.log10(resonance * ratio), logarithms, levels)) for ratio in (0.5, 2.0))
+
+
 def band(frequencies, resonance):
-    indices = [index for index, frequency in enumerate(frequencies) if BAND_START <= frequency <= resonance / 2]
+    """Every sweep point up to half the resonance."""
+    indices = [index for index, frequency in enumerate(frequencies) if frequency <= resonance / 2]
     if not indices:
-        raise CompareError(f"no sweep point from {BAND_START:g} Hz to half of {resonance:.3g} Hz")
+        raise CompareError(f"no sweep point up to half of {resonance:.3g} Hz")
     return indices
 
 
 def phase_difference(model, measured):
     """Degrees from measured to model, wrapped to -180 .. 180."""
+    nonzero(model, "the model's value")
+    nonzero(measured, "the ngspice value")
     return math.degrees(cmath.phase(model / measured))
 
 
 def decibels(value):
+    nonzero(value, "a value in decibels")
     return 20 * math.log10(abs(value))
 
 
 # ITEMS
 
-def key(corner, quantity, netlist="schematic"):
-    return f"own:model:{corner}:{netlist}:{quantity}"
+def load_label(load):
+    return f"{load * 1e3:g}mA" if load >= 1e-3 else f"{load * 1e6:g}uA"
+
+
+def key(corner, quantity, netlist="schematic", load=LOAD):
+    loads = [] if load == LOAD else [load_label(load)]
+    return ":".join(["own:model", corner, netlist, *loads, quantity])
 
 
 def rows_item(name, rows, limit, unit):
@@ -102,6 +136,7 @@ def rows_item(name, rows, limit, unit):
 def magnitude_item(name, quantity, frequencies, model, measured):
     rows = []
     for frequency, model_value, measured_value in zip(frequencies, model, measured):
+        nonzero(measured_value, f"the ngspice {quantity} at {frequency:.4g} Hz")
         difference = decibels(model_value) - decibels(measured_value)
         rows.append(Row(quantity, frequency, abs(model_value), abs(measured_value), difference, abs(difference) <= MAGNITUDE))
     return rows_item(name, rows, MAGNITUDE, "dB")
@@ -118,16 +153,24 @@ def phase_item(name, quantity, frequencies, model, measured):
     return rows_item(name, rows, PHASE, "deg")
 
 
-def resonance_item(name, model_hz, measured_hz):
+def resonance_item(name, model_hz, measured_hz, fall=None):
+    """FALL is how far ngspice's |Z11| lies below its peak at half and at twice the resonance, in dB."""
+    nonzero(model_hz, "the model's resonance")
+    nonzero(measured_hz, "the ngspice resonance")
     difference = model_hz / measured_hz - 1
     passed = abs(difference) <= RESONANCE
     row = Row("resonance", measured_hz, model_hz, measured_hz, 100 * difference, passed)
     figure = f"{model_hz:.4g} Hz against {measured_hz:.4g} Hz, {100 * difference:+.1f}% (limit {100 * RESONANCE:g}%)"
+    if fall is not None:
+        figure += f", ngspice |Z11| {fall[0]:.2f} dB down at half and {fall[1]:.2f} dB at twice"
     return Item(name, passed, figure, (row,))
 
 
 def low_frequency_item(name, model_value, measured_value, expected):
     """The model's and ngspice's low-frequency H_VREF against 2 (1 + RF1/RF2)."""
+    nonzero(model_value, "the model's low-frequency H_VREF")
+    nonzero(measured_value, "the ngspice low-frequency H_VREF")
+    nonzero(expected, "the netlist's low-frequency H_VREF")
     rows = []
     for label, value in (("model", model_value), ("ngspice", measured_value)):
         difference = value / expected - 1
@@ -141,26 +184,36 @@ def low_frequency_item(name, model_value, measured_value, expected):
     return Item(name, all(row.passed for row in rows), figure, tuple(rows))
 
 
-def compare(corner, model, sweep, expected_low_frequency, netlist="schematic"):
-    """The five items of one corner from the model's and ngspice's responses on one frequency grid."""
+def compare(corner, model, sweep, expected_low_frequency, netlist="schematic", load=LOAD):
+    """The five items of one corner and load from the model's and ngspice's responses on one frequency grid."""
     frequencies = list(sweep.frequencies)
+    if not frequencies:
+        raise CompareError("the sweep is empty")
     if len(model.z11) != len(frequencies) or len(model.h_vref) != len(frequencies):
         raise CompareError("the model and ngspice responses have different lengths")
+    for name, values in (
+        ("the model's Z11", model.z11), ("the model's H_VREF", model.h_vref),
+        ("the ngspice Z11", sweep.z11), ("the ngspice H_VREF", sweep.h_vref),
+    ):
+        check_values(name, frequencies, values)
     measured_resonance = peak(frequencies, sweep.z11)
+    fall = sharpness(frequencies, sweep.z11, measured_resonance)
     inside = band(frequencies, measured_resonance)
 
     def pick(values):
         return [values[index] for index in inside]
 
+    def named(quantity):
+        return key(corner, quantity, netlist, load)
+
     in_band = pick(frequencies)
     return [
-        resonance_item(key(corner, "resonance", netlist), model.resonance, measured_resonance),
-        magnitude_item(key(corner, "z11_magnitude", netlist), "z11_ohm", in_band, pick(model.z11), pick(sweep.z11)),
-        phase_item(key(corner, "z11_phase", netlist), "z11_deg", in_band, pick(model.z11), pick(sweep.z11)),
-        magnitude_item(key(corner, "h_vref_magnitude", netlist), "h_vref", in_band, pick(model.h_vref), pick(sweep.h_vref)),
+        resonance_item(named("resonance"), model.resonance, measured_resonance, fall),
+        magnitude_item(named("z11_magnitude"), "z11_ohm", in_band, pick(model.z11), pick(sweep.z11)),
+        phase_item(named("z11_phase"), "z11_deg", in_band, pick(model.z11), pick(sweep.z11)),
+        magnitude_item(named("h_vref_magnitude"), "h_vref", in_band, pick(model.h_vref), pick(sweep.h_vref)),
         low_frequency_item(
-            key(corner, "h_vref_low_frequency", netlist), model.low_frequency_h_vref, abs(sweep.h_vref[0]),
-            expected_low_frequency,
+            named("h_vref_low_frequency"), model.low_frequency_h_vref, abs(sweep.h_vref[0]), expected_low_frequency,
         ),
     ]
 
@@ -188,11 +241,11 @@ def expected_low_frequency(point):
     return 2 * (1 + point.passives["RF1"] / point.passives["RF2"])
 
 
-def run_corner(ldo, name, folder):
+def run_corner(ldo, name, folder, load=LOAD):
     corner = corners.corner(name)
-    point, sweep = ngspice.small_signal(ldo, corner, LOAD, Path(folder) / name)
+    point, sweep = ngspice.small_signal(ldo, corner, load, Path(folder) / f"{name}_{load_label(load)}")
     model = model_response(ldo, point, sweep.frequencies)
-    return point, compare(name, model, sweep, expected_low_frequency(point))
+    return point, compare(name, model, sweep, expected_low_frequency(point), load=load)
 
 
 # PRINTING
@@ -205,18 +258,35 @@ def row_line(row):
     )
 
 
+def substrate_text(label, device):
+    if device.isub is None:
+        return "isub not probed"
+    drain, gate, source, body = ngspice.TERMINALS[label]
+    where = "in gm and gds" if body == source else f"left out, body on {body}"
+    return (
+        f"isub {device.isub:.3g} A, dIsub/dVgs {device.gm_isub:.3g} S, dIsub/dVds {device.gds_isub:.3g} S ({where})"
+    )
+
+
 def point_lines(point):
     mp = point.devices["MP"]
     passives = point.passives
-    return [
+    lines = [
         f"  VOUT {point.nodes['VOUT']:.4f} V, GATE {point.nodes['GATE']:.4f} V, VFB {point.nodes['VFB']:.4f} V",
         f"  MP gm {mp.gm * 1e3:.3f} mS, gds {mp.gds * 1e3:.4f} mS, Cgs {mp.cgs * 1e12:.3f} pF, "
         f"Cgd {mp.cgd * 1e12:.3f} pF, Cgb {mp.cgb * 1e12:.3f} pF, Cdb {mp.cdb * 1e12:.3f} pF",
-        "  " + ", ".join(f"{label} gm {point.devices[label].gm * 1e6:.2f} uS gds {point.devices[label].gds * 1e9:.2f} nS"
-                         for label in ("M1", "M2", "M3", "M4", "MT")),
-        f"  RF1 {passives['RF1'] / 1e3:.3f} kOhm, RF2 {passives['RF2'] / 1e3:.3f} kOhm, "
-        f"CC {passives['CC'] * 1e12:.2f} pF, C_VRM {passives['C_VRM'] * 1e12:.2f} pF",
+        f"  MP {substrate_text('MP', mp)}",
     ]
+    for label in ("M1", "M2", "M3", "M4", "MT"):
+        device = point.devices[label]
+        lines.append(
+            f"  {label} gm {device.gm * 1e6:.2f} uS, gds {device.gds * 1e9:.2f} nS, {substrate_text(label, device)}"
+        )
+    lines.append(
+        f"  RF1 {passives['RF1'] / 1e3:.3f} kOhm, RF2 {passives['RF2'] / 1e3:.3f} kOhm, "
+        f"CC {passives['CC'] * 1e12:.2f} pF, C_VRM {passives['C_VRM'] * 1e12:.2f} pF"
+    )
+    return lines
 
 
 def item_lines(item):

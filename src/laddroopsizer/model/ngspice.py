@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from .. import corners, netlist, spice
@@ -22,6 +22,30 @@ NODES = {
     "D1": "xdut.xota.d1",
     "TAIL": "xdut.xota.tail",
 }
+NETS = {**NODES, "VREF": "vref", "IBIAS": "ibias", "VSS": "0"}
+
+# drain, gate, source and body, as netlist.pass_cell and netlist.ota_cell connect them
+TERMINALS = {
+    "MP": ("VOUT", "GATE", "VIN", "VIN"),
+    "M1": ("D1", "VFB", "TAIL", "VSS"),
+    "M2": ("GATE", "VREF", "TAIL", "VSS"),
+    "M3": ("D1", "D1", "VIN", "VIN"),
+    "M4": ("GATE", "D1", "VIN", "VIN"),
+    "MT": ("TAIL", "IBIAS", "VSS", "VSS"),
+    "MB": ("IBIAS", "IBIAS", "VSS", "VSS"),
+}
+
+# PROBES
+PROBE_STEP = 0.01  # V, central difference of the substrate current
+PROBES = {  # terminal moved (0 drain, 1 gate) and the sign of the step
+    "centre": (0, 0),
+    "drain_up": (0, 1),
+    "drain_down": (0, -1),
+    "gate_up": (1, 1),
+    "gate_down": (1, -1),
+}
+PROBE_PARAMETERS = ("id", "isub")
+PROBE_MATCH = 1e-4  # relative, the centre copy's drain current against the device's
 
 
 @dataclass(frozen=True)
@@ -65,6 +89,11 @@ def capacitor_paths(name, cap):
     return [f"c.xdut.xdecap.x{name}_{index + 1}.c1" for index in range(cap.units)]
 
 
+def probe_path(ldo, label, probe):
+    device = mosfets(ldo)[label][1]
+    return f"m.xprobe_{label.lower()}_{probe}.m{device.model.lower()}"
+
+
 # DECK
 
 def vector(tag, *words):
@@ -89,6 +118,43 @@ def operating_point_lines(ldo, tag):
     return lines
 
 
+def net_voltage(net):
+    return "0" if NETS[net] == "0" else f"v({NETS[net]})"
+
+
+def probe_lines(ldo):
+    """Lone copies of every schematic device for its substrate current and that current's derivatives.
+
+    B sources set each copy's terminals to the voltages of the device's own nets,
+    with the drain or the gate moved by PROBE_STEP, so the copies draw nothing from
+    the bench and follow its operating point. ngspice's BSIM4 gives isub but not
+    its derivatives, which are missing from gm and gds.
+    """
+    lines = ["* PROBES", "* Copies of each device on B sources at its own voltages, so they draw nothing from the bench."]
+    used = sorted({net for terminals in TERMINALS.values() for net in terminals if NETS[net] != "0"})
+    lines += [f"Bprobe_{net.lower()} probe_{net.lower()} 0 v={net_voltage(net)}" for net in used]
+    for label, (cell, device) in mosfets(ldo).items():
+        single = replace(device, mult=1)
+        for probe, (moved, sign) in PROBES.items():
+            nodes = ["0" if NETS[net] == "0" else f"probe_{net.lower()}" for net in TERMINALS[label]]
+            if sign:
+                node = f"probe_{label.lower()}_{probe}"
+                lines.append(f"B{node} {node} 0 v={net_voltage(TERMINALS[label][moved])}{sign * PROBE_STEP:+g}")
+                nodes[moved] = node
+            lines += netlist.mosfet_lines(f"probe_{label.lower()}_{probe}", single, *nodes)
+    return lines
+
+
+def probe_print_lines(ldo, tag):
+    lines = []
+    for label in mosfets(ldo):
+        for probe in PROBES:
+            for parameter in PROBE_PARAMETERS:
+                name = vector(tag, label, probe, parameter)
+                lines += [f"let {name} = @{probe_path(ldo, label, probe)}[{parameter}]", f"print {name}"]
+    return lines
+
+
 def passive_lines(ldo):
     lines = []
     for label, cap in (("cc", ldo.cc), ("cvrm", ldo.decap)):
@@ -98,11 +164,11 @@ def passive_lines(ldo):
     return lines
 
 
-def deck(ldo, corner, title, loads, control, root=None):
+def deck(ldo, corner, title, loads, control, root=None, probes=()):
     """A bench around the generated schematic at one corner.
 
     LOADS maps each load source, drawn from VOUT, to its value (a DC current and
-    an optional transient function).
+    an optional transient function). PROBES are further element lines.
     """
     vdd = corner.vdd
     lines = [
@@ -125,6 +191,7 @@ def deck(ldo, corner, title, loads, control, root=None):
         "* The gate is set 1.2 V below VIN because 1 V fails to converge at ss_cold.",
         f".nodeset v(vout)={ldo.vout_target:g} v(xdut.gate)={vdd - GATE_DRIVE:g} v(xdut.vfb)={ldo.vref:g}",
         "",
+        *([*probes, ""] if probes else []),
         ".control",
         *control,
         ".endc",
@@ -140,13 +207,17 @@ def sum_of(values, tag, label, count, parameter):
     return sum(values[vector(tag, label, str(index), parameter)] for index in range(1, count + 1))
 
 
-def device_point(values, tag, label, count, polarity):
+def device_point(values, tag, label, count, polarity, substrate=None):
     """One schematic device from its BSIM4 instances.
 
     ngspice's BSIM4 gives cXY = dQX/dVY of the intrinsic charges, so a
     capacitance between two terminals is -cXY. Overlap (cgso, cgdo, cgbo) and
     junction (capbs, capbd) capacitances come separately and are added. vgs and
     vds are normalised to an NMOS, so a PMOS's terminal values are their negatives.
+
+    SUBSTRATE is (isub, dIsub/dVgs, dIsub/dVds) of one instance from the probes.
+    Where the body is on the source, the substrate current flows beside the
+    channel's, so its derivatives are added to gm and gds.
     """
     def total(parameter):
         return sum_of(values, tag, label, count, parameter)
@@ -155,19 +226,53 @@ def device_point(values, tag, label, count, polarity):
         return values[vector(tag, label, "1", parameter)]
 
     sign = -1.0 if polarity == "p" else 1.0
+    gm, gds = total("gm"), total("gds")
+    isub = gm_isub = gds_isub = None
+    if substrate is not None:
+        isub, gm_isub, gds_isub = (count * value for value in substrate)
+        drain, gate, source, body = TERMINALS[label]
+        if body == source:
+            gm, gds = gm + gm_isub, gds + gds_isub
     return DevicePoint(
         id=abs(total("id")),
         vgs=sign * first("vgs"),
         vds=sign * first("vds"),
-        gm=total("gm"),
-        gds=total("gds"),
+        gm=gm,
+        gds=gds,
         gmb=total("gmbs"),
         cgs=total("cgso") - total("cgs"),  # overlap + intrinsic, gate to source
         cgd=total("cgdo") - total("cgd"),  # overlap + intrinsic, gate to drain
         cgb=total("cgbo") - total("cgb"),  # overlap + intrinsic, gate to body
         csb=total("capbs") - total("csb"),  # junction + intrinsic, source to body
         cdb=total("capbd") - total("cdb"),  # junction + intrinsic, drain to body
+        isub=isub,
+        gm_isub=gm_isub,
+        gds_isub=gds_isub,
     )
+
+
+def substrate(values, tag, label, polarity):
+    """isub of one instance and its central differences against vgs and vds from the probes.
+
+    The centre copy must carry the device's own drain current, or the probes sit on other nets.
+    """
+    def probed(probe, parameter):
+        return values[vector(tag, label, probe, parameter)]
+
+    device_current = values[vector(tag, label, "1", "id")]
+    copy_current = probed("centre", "id")
+    if not math.isclose(copy_current, device_current, rel_tol=PROBE_MATCH):
+        raise SpiceError(
+            f"the probe of {label} carries {copy_current:.6g} A against the device's {device_current:.6g} A, "
+            "so it is not on the device's nets"
+        )
+    sign = -1.0 if polarity == "p" else 1.0
+
+    def slope(terminal):
+        rise = probed(f"{terminal}_up", "isub") - probed(f"{terminal}_down", "isub")
+        return sign * rise / (2 * PROBE_STEP) + 0.0  # no -0 where isub is zero
+
+    return probed("centre", "isub"), slope("gate"), slope("drain")
 
 
 def names(ldo, tag):
@@ -180,12 +285,19 @@ def names(ldo, tag):
     return wanted
 
 
+def probe_names(ldo, tag):
+    return [vector(tag, label, probe, parameter) for label in mosfets(ldo) for probe in PROBES for parameter in PROBE_PARAMETERS]
+
+
 def passive_names(ldo):
     return [f"c_{label}_{index}" for label, cap in (("cc", ldo.cc), ("cvrm", ldo.decap)) for index in range(1, cap.units + 1)]
 
 
-def operating_point(ldo, corner, load, values, tag, capacitors):
-    """An OperatingPoint from the printed values, after checking that VOUT regulates."""
+def operating_point(ldo, corner, load, values, tag, capacitors, probed=False):
+    """An OperatingPoint from the printed values, after checking that VOUT regulates.
+
+    PROBED reads the substrate current of every device from the probes of the same op.
+    """
     nodes = {label: values[vector(tag, "v", label)] for label in NODES}
     low, high = VOUT_WINDOW
     if not low <= nodes["VOUT"] <= high:
@@ -197,10 +309,10 @@ def operating_point(ldo, corner, load, values, tag, capacitors):
     if not current > 0:
         raise SpiceError(f"{corner.name}: divider current {current:g} A is not positive")
 
-    devices = {
-        label: device_point(values, tag, label, device.mult, device.polarity)
-        for label, (cell, device) in mosfets(ldo).items()
-    }
+    devices = {}
+    for label, (cell, device) in mosfets(ldo).items():
+        found = substrate(values, tag, label, device.polarity) if probed else None
+        devices[label] = device_point(values, tag, label, device.mult, device.polarity, found)
     passives = {
         "RF1": (nodes["VOUT"] - nodes["VFB"]) / current,
         "RF2": nodes["VFB"] / current,
@@ -263,6 +375,7 @@ def small_signal(ldo, corner, load, folder, root=None, supply=False):
     control = [
         "op",
         *operating_point_lines(ldo, "op"),
+        *probe_print_lines(ldo, "op"),
         *passive_lines(ldo),
         "set wr_singlescale",
         "set wr_vecnames",
@@ -274,10 +387,13 @@ def small_signal(ldo, corner, load, folder, root=None, supply=False):
     ]
     if supply:
         control += ["alter vref acmag=0", "alter vin acmag=1", *sweep_control("h_vdd")]
-    text = deck(ldo, corner, f"LDO small-signal comparison at {corner.name}", {"Iload": f"dc {load:g}"}, control, root)
+    text = deck(
+        ldo, corner, f"LDO small-signal comparison at {corner.name}", {"Iload": f"dc {load:g}"}, control, root,
+        probe_lines(ldo),
+    )
     log = spice.run(text, folder)
-    values = spice.parse(log, names(ldo, "op") + passive_names(ldo))
-    point = operating_point(ldo, corner, load, values, "op", capacitors(ldo, values))
+    values = spice.parse(log, names(ldo, "op") + probe_names(ldo, "op") + passive_names(ldo))
+    point = operating_point(ldo, corner, load, values, "op", capacitors(ldo, values), probed=True)
     return point, read_sweep(folder, supply)
 
 

@@ -3,7 +3,12 @@ from dataclasses import dataclass, field
 
 @dataclass(frozen=True)
 class DevicePoint:
-    """Small-signal values of one schematic device, summed over its instances and fingers (SI units)."""
+    """Small-signal values of one schematic device, summed over its instances and fingers (SI units).
+
+    isub is the impact-ionisation current between drain and body. Where the body is on
+    the source, gm and gds include its derivatives gm_isub and gds_isub. The three
+    are None where the bench had no probes.
+    """
     id: float  # drain current, magnitude
     vgs: float  # V, gate to source as on the terminals, negative for an on PMOS
     vds: float  # V, drain to source as on the terminals
@@ -15,6 +20,9 @@ class DevicePoint:
     cgb: float = 0.0
     csb: float = 0.0
     cdb: float = 0.0
+    isub: float | None = None
+    gm_isub: float | None = None  # dIsub/dVgs
+    gds_isub: float | None = None  # dIsub/dVds
 
 
 @dataclass(frozen=True)

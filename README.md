@@ -27,7 +27,7 @@ Other commands, each from the repository's root:
 | Command | Does |
 |---|---|
 | `make extract` | extracts the top cell with views/ldo18_extract.tcl into build/extract/ |
-| `python3 -m laddroopsizer compare` | compares the power-noise model with ngspice .ac on the schematic at tt, ss_cold and ff_hot, printing every point |
+| `python3 -m laddroopsizer compare` | compares the power-noise model with ngspice .ac on the schematic at tt, ss_cold and ff_hot, at 5 mA and 50 uA, printing every point |
 | `python3 -m laddroopsizer droop` | the two-point droop estimate against a transient of the 0.5 to 5 mA step |
 | `python3 -m laddroopsizer trends` | the trends of Kim et al. for the paper's circuit and ours, from the model and ngspice |
 | `python3 -m laddroopsizer.checks.guard_ring GDS CELL` | every device of a cell inside a closed p-tap ring on VSS |
