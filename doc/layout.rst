@@ -86,4 +86,4 @@ The extracted top cell carries 9048 fF of wiring on VOUT (6820 fF to VSS, 1480 f
 
 The OTA's width is set by the 20 um loads of the pull-up, which leave about 7 x 20 um empty beside the input pair.
 
-Our own extraction, ``make extract`` with views/ldo18_extract.tcl, gives 9156 fF on VOUT and 1826 fF on GATE, against 9048 fF and 1909 fF from ``signoff extract`` on the same GDS (tests/test_extract.py, within 10%).
+Our own extraction, ``make extract`` with views/ldo18_extract.tcl, gives 9156 fF on VOUT and 1826 fF on GATE, against 9048 fF and 1909 fF from ``signoff extract signoff/ldo18.toml ldo18`` on the same GDS. Both were read with ``laddroopsizer.magic.net_capacitance`` from the netlists that tests/test_extract.py (which holds them within 10%) left in ``.ci/run`` on a clean clone at commit bf73821.

@@ -225,7 +225,7 @@ Model and ngspice agree on every verdict. At 94 MHz the model's H_VREF lies 1.5 
 Speed
 -----
 
-``python3 benches/model_speed.py`` times one model sweep (coefficients from the tt operating point, then Z11 and H_VREF on the 361 points of the comparison's .ac) against one ngspice .ac on the same points. The .ac time is ngspice's own AC analysis time, which includes the .ac's operating point.
+``python3 perf/model_speed.py`` (``benches/model_speed.py`` before commit b3cc927) times one model sweep (coefficients from the tt operating point, then Z11 and H_VREF on the 361 points of the comparison's .ac) against one ngspice .ac on the same points. The .ac time is ngspice's own AC analysis time, which includes the .ac's operating point.
 
 .. list-table::
    :header-rows: 1

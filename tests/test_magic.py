@@ -72,7 +72,8 @@ def test_tcl_names_the_cell_and_its_folders():
 
 
 def test_pass_cell_extraction_against_signoff_extract_figures(tmp_path):
-    # the pass cell's coupling of GATE to VOUT and VIN, as signoff's pex reported it
+    # GATE of the pass cell in build/extracted/ldo18_pass.spice from `signoff extract signoff/ldo18.toml ldo18_pass`
+    # at commit bf73821: 168.27 fF to VOUT, 179.27 fF to VIN and 15.51 fF to the substrate
     from laddroopsizer import layout
     from laddroopsizer.block import starting_design
     gds = tmp_path / "gds"
