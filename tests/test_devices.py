@@ -58,10 +58,26 @@ def test_resistor_limits():
     Resistor("res_xhigh_po", w=0.35, l=0.5)
     with pytest.raises(DeviceError, match="below"):
         Resistor("res_xhigh_po", w=0.35, l=0.495)
-    with pytest.raises(DeviceError, match="above"):
+    with pytest.raises(DeviceError, match="not one of the kit's widths"):
         Resistor("res_xhigh_po", w=0.355, l=1)
     with pytest.raises(DeviceError):
         Resistor("cap_mim_m3_1", w=2, l=2)
+
+
+@pytest.mark.parametrize("w", [0.35, 0.69, 1.41, 2.85, 5.73])
+def test_every_xhigh_po_width_is_accepted(w):
+    assert Resistor("res_xhigh_po", w=w, l=0.5, units=2).w == w
+
+
+@pytest.mark.parametrize("w", [0.345, 0.355, 0.5, 1.0, 2.0, 5.725, 5.735, 0.35001])
+def test_other_xhigh_po_widths_fail(w):
+    with pytest.raises(DeviceError, match=rf"W = {w} um is not one of the kit's widths 0.35, 0.69, 1.41, 2.85, 5.73 um"):
+        Resistor("res_xhigh_po", w=w, l=1)
+
+
+def test_xhigh_po_width_that_is_not_a_number_fails():
+    with pytest.raises(DeviceError, match="must be a number of um"):
+        Resistor("res_xhigh_po", w="0.69", l=1)
 
 
 def test_mim_limits():

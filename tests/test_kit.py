@@ -69,3 +69,65 @@ def test_garbled_device_defaults_fail(copied_pdk):
     path.write_text(path.read_text().replace("proc sky130::sky130_fd_pr__pfet_g5v0d10v5_defaults", "proc gone"))
     with pytest.raises(KitError, match="pfet_g5v0d10v5"):
         kits.load("sky130")
+
+
+XHIGH_PO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+
+
+def edit_defaults(path, size, old, new):
+    """Replace old by new in the defaults procedure of one res_xhigh_po width of a copied sky130A.tcl."""
+    text = path.read_text()
+    start = text.index(f"proc sky130::sky130_fd_pr__res_xhigh_po_{size}_defaults")
+    end = text.index("\n}", start)
+    assert old in text[start:end]
+    path.write_text(text[:start] + text[start:end].replace(old, new) + text[end:])
+
+
+def test_xhigh_po_widths_come_from_the_kit():
+    kit = kits.load("sky130")
+    device = kit.device("res_xhigh_po")
+    assert device.widths == XHIGH_PO_WIDTHS
+    assert (device.wmin, device.wmax, device.lmin) == (0.35, 5.73, 0.5)
+    assert all(kit.device(kind).widths == () for kind in kit.devices if kind != "res_xhigh_po")
+
+
+def test_xhigh_po_widths_are_sorted_in_either_order(copied_pdk):
+    path = copied_pdk / "libs.tech/magic/sky130A.tcl"
+    edit_defaults(path, "0p35", "wmin 0.350", "wmin 5.730")
+    edit_defaults(path, "0p35", "wmax 0.350", "wmax 5.730")
+    edit_defaults(path, "5p73", "wmin 5.730", "wmin 0.350")
+    edit_defaults(path, "5p73", "wmax 5.730", "wmax 0.350")
+    device = kits.load("sky130").device("res_xhigh_po")
+    assert device.widths == XHIGH_PO_WIDTHS
+    assert (device.wmin, device.wmax) == (0.35, 5.73)
+
+
+def test_missing_width_procedure_fails(copied_pdk):
+    path = copied_pdk / "libs.tech/magic/sky130A.tcl"
+    path.write_text(path.read_text().replace("proc sky130::sky130_fd_pr__res_xhigh_po_2p85_defaults", "proc gone"))
+    with pytest.raises(KitError, match="no defaults for sky130_fd_pr__res_xhigh_po_2p85"):
+        kits.load("sky130")
+
+
+def test_width_procedure_with_a_range_fails(copied_pdk):
+    edit_defaults(copied_pdk / "libs.tech/magic/sky130A.tcl", "1p41", "wmax 1.410", "wmax 1.500")
+    with pytest.raises(KitError, match="sky130_fd_pr__res_xhigh_po_1p41 .* not one fixed width"):
+        kits.load("sky130")
+
+
+def test_width_procedure_without_wmax_fails(copied_pdk):
+    edit_defaults(copied_pdk / "libs.tech/magic/sky130A.tcl", "0p69", "wmax 0.690", "")
+    with pytest.raises(KitError, match="sky130_fd_pr__res_xhigh_po_0p69 in sky130A.tcl give no wmax"):
+        kits.load("sky130")
+
+
+def test_widths_that_differ_in_lmin_fail(copied_pdk):
+    edit_defaults(copied_pdk / "libs.tech/magic/sky130A.tcl", "2p85", "lmin 0.50", "lmin 0.80")
+    with pytest.raises(KitError, match="widths of res_xhigh_po differ in lmin .*_2p85 0.8"):
+        kits.load("sky130")
+
+
+def test_width_procedure_without_lmin_fails(copied_pdk):
+    edit_defaults(copied_pdk / "libs.tech/magic/sky130A.tcl", "0p69", "lmin 0.50", "")
+    with pytest.raises(KitError, match="sky130_fd_pr__res_xhigh_po_0p69 in sky130A.tcl give no lmin"):
+        kits.load("sky130")

@@ -65,7 +65,7 @@ def test_rule_value_is_the_kits(kit_text, name):
 
 
 @pytest.mark.parametrize("rule, value", [
-    ("licon.1", 0.17), ("diff/tap.17", 0.33), ("hvntm.3", 0.185), ("licon.9 + psdm.5a", 0.235)])
+    ("licon.1", 0.17), ("diff/tap.17", 0.33), ("hvntm.3", 0.185), ("licon.9 + psdm.5a", 0.235), ("licon.2c", 0.51)])
 def test_one_grid_step_off_fails(kit_text, rule, value):
     assert holds(kit_text, value, rule)
     assert not holds(kit_text, value + 0.005, rule)

@@ -71,15 +71,53 @@ def test_body_marker_is_the_unit_length(kit):
 
 @pytest.mark.parametrize("width, length, message", [
     (0.35, 0.495, "length = 0.495 um is below"),
-    (0.345, 1.3, "width = 0.345 um is below"),
-    (0.355, 1.3, "width = 0.355 um is above"),
+    (0.345, 1.3, "width = 0.345 um is not one of the kit's widths 0.35, 0.69, 1.41, 2.85, 5.73 um"),
+    (0.355, 1.3, "width = 0.355 um is not one of the kit's widths"),
+    (1.0, 1.3, "width = 1.0 um is not one of the kit's widths"),
+    (5.735, 1.3, "width = 5.735 um is not one of the kit's widths"),
     (0.35, 1.302, "off the"),
     (0.35, "1.3", "number of um"),
+    ("0.35", 1.3, "number of um"),
 ])
 def test_unit_past_the_kit_limits_fails(kit, width, length, message):
     assert draw_resistor(kit, "res_xhigh_po", 0.35, 0.5).length == 0.5
     with pytest.raises(LayoutError, match=message):
         draw_resistor(kit, "res_xhigh_po", width, length)
+
+
+@pytest.mark.parametrize("width, contacts", [(0.35, 1), (0.69, 1), (1.41, 2), (2.85, 4), (5.73, 8)])
+def test_every_width_draws_a_row_of_resistor_contacts(kit, width, contacts):
+    unit = draw_resistor(kit, "res_xhigh_po", width, 2.0)
+    assert [(round(x1 - x0, 3), round(y1 - y0, 3)) for x0, y0, x1, y1 in boxes(unit.cell, kit, "poly_res")] == [
+        (width, 2.0)]
+    licons = boxes(unit.cell, kit, "licon")
+    assert [(round(x1 - x0, 3), round(y1 - y0, 3)) for x0, y0, x1, y1 in licons] == [(0.19, 2.0)] * 2 * contacts
+
+    # one row at each head, inside the poly, at least licon.2c apart and centred
+    for row in (licons[0::2], licons[1::2]):
+        assert len({y0 for _, y0, _, _ in row}) == 1
+        gaps = [round(right[0] - left[2], 3) for left, right in zip(row, row[1:])]
+        assert all(gap >= kit.rule("xpc.licon_space") for gap in gaps)
+        margins = (round(row[0][0], 3), round(width - row[-1][2], 3))
+        assert min(margins) >= kit.rule("li.licon_enclosure") and abs(margins[0] - margins[1]) <= kit.grid + 1e-9
+
+    # an mcon column on every licon, all under the head's met1
+    mcons = boxes(unit.cell, kit, "mcon")
+    for x0, y0, x1, y1 in licons:
+        assert any(x0 <= m[0] and m[2] <= x1 and y0 <= m[1] and m[3] <= y1 for m in mcons)
+    terminals = list(unit.terminals.values())
+    assert all(any(t[0] <= m[0] and m[2] <= t[2] and t[1] <= m[1] and m[3] <= t[3] for t in terminals)
+               for m in mcons)
+
+
+def test_widest_units_keep_their_links_on_the_heads(kit):
+    design = starting_design()
+    unit = Resistor("res_xhigh_po", w=5.73, l=1.3, units=2)
+    divider = Divider(upper=unit, lower=dataclasses.replace(unit, units=4))
+    cell = draw_divider(dataclasses.replace(design, divider=divider), kit).flatten()
+    stripe = draw_resistor(kit, "res_xhigh_po", 5.73, 1.3).terminals["bottom"]
+    metal = sorted(boxes(cell, kit, "met1"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+    assert all(round(y1 - y0, 3) <= round(stripe[3] - stripe[1], 3) for _, y0, _, y1 in metal[:-1]), metal[:-1]
 
 
 def test_unit_of_another_device_fails(kit):

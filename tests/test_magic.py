@@ -72,3 +72,56 @@ def test_pass_cell_extraction_against_signoff_extract_figures(tmp_path):
 def test_inner_net_named_after_a_subcell_label(tmp_path):
     path = write(tmp_path, "C0 ldo18_pass_0/GATE VOUT 1f\nC1 VIN ldo18_ota_0/GATE_X 1f\n")
     assert magic.net_capacitance(path, "GATE") == pytest.approx(1e-15)
+
+
+MODELS = """* resistor models
+.subckt sky130_fd_pr__res_xhigh_po_1p41 r0 r1 sub mult=1 l=1
+x0 r0 r1 sub sky130_fd_pr__res_xhigh_po l=l w=1.41 mult=mult
+.ends sky130_fd_pr__res_xhigh_po_1p41
+.subckt sky130_fd_pr__res_xhigh_po_any r0 r1 sub l=1 w=1
+x0 r0 r1 sub sky130_fd_pr__res_xhigh_po l=l w=w
+.ends sky130_fd_pr__res_xhigh_po_any
+"""
+WIDTHS = {"sky130_fd_pr__res_xhigh_po_1p41": 1.41}
+
+
+def test_fixed_widths_come_from_the_model_file(tmp_path):
+    assert magic.fixed_widths(write(tmp_path, MODELS)) == WIDTHS
+
+
+def test_model_file_without_fixed_widths_fails(tmp_path):
+    with pytest.raises(ExtractError, match="no subcircuit of a fixed w"):
+        magic.fixed_widths(write(tmp_path, MODELS.split(".ends sky130_fd_pr__res_xhigh_po_1p41")[1]))
+
+
+def test_missing_model_file_fails(tmp_path):
+    with pytest.raises(ExtractError, match="model file .* is missing"):
+        magic.fixed_widths(tmp_path / "none.spice")
+
+
+@pytest.mark.parametrize("line, size", [
+    ("X0 A B VSS sky130_fd_pr__res_xhigh_po_1p41 l=2", (1.41, 2.0)),
+    ("X0 A B VSS sky130_fd_pr__res_xhigh_po w=0.69 l=1.3", (0.69, 1.3)),
+    ("X0 A B VSS sky130_fd_pr__res_xhigh_po_1p41 w=1.41 l=2", (1.41, 2.0)),
+])
+def test_resistor_size_from_a_line_or_its_subcircuit(tmp_path, line, size):
+    path = write(tmp_path, f"* extracted\nX1 A B VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5\n{line}\nC0 A B 1f\n")
+    assert magic.resistors(path, WIDTHS) == [("X0", line.split()[4], *size)]
+
+
+@pytest.mark.parametrize("line, message", [
+    ("X0 A B VSS sky130_fd_pr__res_xhigh_po_0p69 l=2", "sky130_fd_pr__res_xhigh_po_0p69 has no w"),
+    ("X0 A B VSS sky130_fd_pr__res_xhigh_po_1p41", "sky130_fd_pr__res_xhigh_po_1p41 has no l"),
+    ("X0 A B VSS sky130_fd_pr__res_xhigh_po_1p41 l=2u", "l = 2u is not a plain number"),
+    ("X0 A B VSS sky130_fd_pr__res_xhigh_po_1p41 w=2.85 l=2", "w = 2.85 on sky130_fd_pr__res_xhigh_po_1p41, which is 1.41"),
+])
+def test_garbled_resistor_line_fails(tmp_path, line, message):
+    with pytest.raises(ExtractError, match=message):
+        magic.resistors(write(tmp_path, f"* extracted\n{line}\n"), WIDTHS)
+
+
+def test_netlist_without_resistor_fails(tmp_path):
+    with pytest.raises(ExtractError, match="holds no resistor"):
+        magic.resistors(write(tmp_path, NETLIST), WIDTHS)
+    with pytest.raises(ExtractError, match="not written"):
+        magic.resistors(tmp_path / "none.spice", WIDTHS)

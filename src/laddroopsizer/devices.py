@@ -30,10 +30,22 @@ def check_length(kit, name, value, least, most=None):
         raise DeviceError(f"{name} = {value} um is off the {kit.grid} um grid")
 
 
+def check_width(kit, device, name, value):
+    """A width within the kit's limits, or exactly one of its widths for a device that has fixed ones."""
+    if not device.widths:
+        check_length(kit, name, value, device.wmin, device.wmax)
+        return
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise DeviceError(f"{name} must be a number of um, not {value!r}")
+    if not any(abs(value - width) < 1e-9 for width in device.widths):
+        allowed = ", ".join(f"{width:g}" for width in device.widths)
+        raise DeviceError(f"{name} = {value} um is not one of the kit's widths {allowed} um")
+
+
 def check_passive(passive, family):
     kit, device = device_type(passive.kit, passive.kind, family)
     check_count("units", passive.units)
-    check_length(kit, f"{passive.kind} W", passive.w, device.wmin, device.wmax)
+    check_width(kit, device, f"{passive.kind} W", passive.w)
     check_length(kit, f"{passive.kind} L", passive.l, device.lmin, device.lmax)
 
 

@@ -96,3 +96,63 @@ def net_capacitance(path, net):
     if not found:
         raise ExtractError(f"{path} has no capacitance on {net}")
     return total
+
+
+# RESISTOR SIZES
+
+NUMBER = re.compile(r"^[0-9]*\.?[0-9]+([eE][+-]?[0-9]+)?$")
+
+
+def fixed_widths(path):
+    """{subcircuit: w in um} for the subcircuits of a kit model file that call another at one fixed w."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"the kit's model file {path} is missing")
+    widths = {}
+    for name, body in re.findall(r"^\.subckt\s+(\S+)[^\n]*\n(.*?)^\.ends", path.read_text(), re.S | re.M | re.I):
+        match = re.search(r"\sw\s*=\s*(\S+)", body)
+        if match and NUMBER.match(match[1]):
+            widths[name.lower()] = float(match[1])
+    if not widths:
+        raise ExtractError(f"{path} has no subcircuit of a fixed w")
+    return widths
+
+
+def parameter(path, number, line, key):
+    match = re.search(rf"\s{key}\s*=\s*(\S+)", line, re.I)
+    if match is None:
+        return None
+    if not NUMBER.match(match[1]):
+        raise ExtractError(f"{path}:{number}: {key} = {match[1]} is not a plain number of um")
+    return float(match[1])
+
+
+def resistors(path, widths):
+    """(instance, subcircuit, w, l) in um of each res_ subcircuit in a flat netlist.
+
+    Magic names a resistor of a fixed width by its own subcircuit and writes only l, so w is then the one that
+    widths (from fixed_widths) gives that subcircuit.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"{path} was not written")
+    found = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0][0] not in "xX":
+            continue
+        model = [word for word in words if "=" not in word][-1]
+        if "res_" not in model.lower():
+            continue
+        length = parameter(path, number, line, "l")
+        width = parameter(path, number, line, "w")
+        fixed = widths.get(model.lower())
+        if None not in (width, fixed) and abs(width - fixed) > 1e-9:
+            raise ExtractError(f"{path}:{number}: w = {width:g} on {model}, which is {fixed:g} um wide")
+        width = fixed if width is None else width
+        if length is None or width is None:
+            raise ExtractError(f"{path}:{number}: {model} has no {'l' if length is None else 'w'}")
+        found.append((words[0], model, width, length))
+    if not found:
+        raise ExtractError(f"{path} holds no resistor")
+    return found

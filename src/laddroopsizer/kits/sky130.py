@@ -11,13 +11,16 @@ VARIANT = "sky130A"
 GRID = 0.005  # um, manufacturing grid
 
 # DEVICES
-# kind: (family, polarity, SPICE subcircuit, gencell defaults procedure in sky130A.tcl)
+# kind: (family, polarity, SPICE subcircuit, gencell defaults procedure in sky130A.tcl, or a tuple of them for a
+# device that the kit draws only at the fixed width of each)
 DEVICE_TABLE = {
     "nfet_g5v0d10v5": ("mosfet", "n", "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__nfet_g5v0d10v5"),
     "pfet_g5v0d10v5": ("mosfet", "p", "sky130_fd_pr__pfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"),
     "nfet_01v8": ("mosfet", "n", "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8"),
     "pfet_01v8": ("mosfet", "p", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8"),
-    "res_xhigh_po": ("resistor", "", "sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__res_xhigh_po_0p35"),
+    "res_xhigh_po": ("resistor", "", "sky130_fd_pr__res_xhigh_po", (
+        "sky130_fd_pr__res_xhigh_po_0p35", "sky130_fd_pr__res_xhigh_po_0p69", "sky130_fd_pr__res_xhigh_po_1p41",
+        "sky130_fd_pr__res_xhigh_po_2p85", "sky130_fd_pr__res_xhigh_po_5p73")),
     "cap_mim_m3_1": ("capacitor", "", "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_1"),
 }
 THICK_OXIDE = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
@@ -168,6 +171,7 @@ RULES = {
     # divider
     "xpc.li_width": (0.35, "licon.1b + 2 * li.5"),  # li over a resistor contact, one 0.19 um licon wide
     "xpc.li_area": (0.7, "licon.1c"),  # li over a resistor contact, 2.0 um of licon long
+    "xpc.licon_space": (0.51, "licon.2c"),  # resistor licons side by side, along their 2.0 um edges
     "poly_res.space": (0.48, "poly.9"),  # poly resistor to other poly or to diff and tap
     "urpm.width": (1.27, "urpm.1a"),
     "urpm.poly_res_enclosure": (0.2, "rpm.3"),
@@ -191,6 +195,7 @@ class DeviceType:
     wmax: float | None = None
     lmax: float | None = None
     thick_oxide: bool = False
+    widths: tuple = ()  # um, the only widths allowed, where the kit has fixed ones
 
 
 @dataclass(frozen=True)
@@ -250,10 +255,35 @@ def read_defaults(text, procedure):
     return dict(zip(words[0::2], words[1::2]))
 
 
+def read_fixed_widths(text, kind, procedures):
+    """wmin, lmin and the widths of a device that the kit has at fixed widths, one procedure for each."""
+    widths, least_lengths = [], {}
+    for procedure in procedures:
+        values = read_defaults(text, procedure)
+        missing = [key for key in ("wmin", "wmax", "lmin") if key not in values]
+        if missing:
+            raise KitError(f"the defaults of {procedure} in sky130A.tcl give no {' or '.join(missing)}")
+        width = float(values["wmin"])
+        if float(values["wmax"]) != width:
+            raise KitError(f"the defaults of {procedure} in sky130A.tcl allow wmin {values['wmin']} to wmax "
+                           f"{values['wmax']}, not one fixed width")
+        widths.append(width)
+        least_lengths[procedure] = float(values["lmin"])
+    if len(set(least_lengths.values())) > 1:
+        found = ", ".join(f"{procedure} {value:g}" for procedure, value in least_lengths.items())
+        raise KitError(f"the widths of {kind} differ in lmin ({found} um)")
+    return tuple(sorted(widths)), least_lengths[procedures[0]]
+
+
 def read_devices(root):
     text = kit_file(root, "libs.tech/magic/sky130A.tcl").read_text()
     devices = {}
     for kind, (family, polarity, model, procedure) in DEVICE_TABLE.items():
+        if isinstance(procedure, tuple):
+            widths, least_length = read_fixed_widths(text, kind, procedure)
+            devices[kind] = DeviceType(kind=kind, family=family, polarity=polarity, model=model, wmin=widths[0],
+                                       lmin=least_length, wmax=widths[-1], widths=widths)
+            continue
         values = read_defaults(text, procedure)
         devices[kind] = DeviceType(
             kind=kind,

@@ -64,7 +64,7 @@ def draw_divider(ldo, kit):
     reach = via / 2 + kit.rule("met2.via1_enclosure_end")
     inset = via / 2 + kit.rule("met1.via1_enclosure_end")
     stripe = resistor.terminals["bottom"]
-    bar = stripe[2] - stripe[0]  # met1 bars are as wide as the stripes
+    bar = min(stripe[2] - stripe[0], stripe[3] - stripe[1])  # met1 bars as wide as the stripes, within a head
     near = snap(kit, stripe[1] + inset)
     tracks = {"B": near, "A": snap(kit, near + wire + kit.rule("met2.space"))}  # met2 runs over the bottom heads
 

@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import gdstk
 
-from ..devices import check_length
+from ..devices import check_length, check_width
 from ..errors import DeviceError
 from .shapes import LayoutError, rect, snap
 from .vias import cut_row
@@ -42,12 +42,11 @@ def widened(kit, box, least):
 
 
 def check_size(kit, device, width, length):
-    for name, value, least, most in (("width", width, device.wmin, device.wmax),
-                                     ("length", length, device.lmin, device.lmax)):
-        try:
-            check_length(kit, f"{device.kind} {name}", value, least, most)
-        except DeviceError as error:
-            raise LayoutError(str(error)) from None
+    try:
+        check_width(kit, device, f"{device.kind} width", width)
+        check_length(kit, f"{device.kind} length", length, device.lmin, device.lmax)
+    except DeviceError as error:
+        raise LayoutError(str(error)) from None
 
 
 def head_length(kit):
@@ -56,9 +55,20 @@ def head_length(kit):
 
 
 def contact_size(kit):
-    """Width and length of the one licon at each end, as the resistor contact's li area sets them."""
+    """Width and length of each licon at an end, as the resistor contact's li area sets them."""
     li_width = kit.rule("xpc.li_width")
     return (round(li_width - 2 * kit.rule("li.licon_enclosure"), 6), round(kit.rule("xpc.li_area") / li_width, 6))
+
+
+def contact_columns(kit, width):
+    """Left edges of the licons across a head, as many as fit at their least space, centred."""
+    size = contact_size(kit)[0]
+    space = kit.rule("xpc.licon_space")
+    room = width - 2 * kit.rule("li.licon_enclosure")
+    count = max(1, math.floor(round((room + space) / (size + space), 6)))
+    used = count * size + (count - 1) * space
+    first = math.floor(round((width - used) / 2 / kit.grid, 6)) * kit.grid
+    return [snap(kit, first + index * (size + space)) for index in range(count)]
 
 
 def draw_resistor(kit, kind, width, length, name=None):
@@ -84,19 +94,24 @@ def draw_resistor(kit, kind, width, length, name=None):
 
     # CONTACTS
     # Magic takes each head as running 0.08 um into the body, which the li covers as its licon enclosure.
+    # A wider head gets a row of licons, each with its own column of mcons under one met1 terminal.
     li_over = kit.rule("li.licon_enclosure")
     mcon = kit.rule("mcon.size")
-    middle = width / 2
+    columns = contact_columns(kit, width)
     metal_width = max(kit.rule("xpc.li_width"), kit.rule("via1.size") + 2 * kit.rule("met1.via1_enclosure"))
     terminals = {}
     for end, y0 in (("bottom", body[1] - licon_length), ("top", body[3])):
         y1 = round(y0 + licon_length, 6)
-        rect(cell, kit, "licon", middle - licon_width / 2, y0, middle + licon_width / 2, y1)
+        for x in columns:
+            rect(cell, kit, "licon", x, y0, x + licon_width, y1)
         li = (0.0, y0 - li_over, width, y1 + li_over)
         rect(cell, kit, "li", *li)
-        for y in cut_row(kit, "mcon", y0, y1):
-            rect(cell, kit, "mcon", middle - mcon / 2, y, middle + mcon / 2, y + mcon)
-        metal = (snap(kit, middle - metal_width / 2), li[1], snap(kit, middle + metal_width / 2), li[3])
+        for x in columns:
+            centre = x + licon_width / 2
+            for y in cut_row(kit, "mcon", y0, y1):
+                rect(cell, kit, "mcon", centre - mcon / 2, y, centre + mcon / 2, y + mcon)
+        span = widened(kit, (columns[0] - li_over, li[1], columns[-1] + licon_width + li_over, li[3]), metal_width)
+        metal = (snap(kit, span[0]), li[1], snap(kit, span[2]), li[3])
         rect(cell, kit, "met1", *metal)
         terminals[end] = tuple(round(value, 6) for value in metal)
 

@@ -1,0 +1,4 @@
+* one res_xhigh_po unit of w 1.41 um and l 2 um
+.subckt xhigh_po_unit_1p41 A B VSS
+XR1 A B VSS sky130_fd_pr__res_xhigh_po w=1.41 l=2
+.ends xhigh_po_unit_1p41

@@ -1,0 +1,4 @@
+* one res_xhigh_po unit of w 2.85 um and l 2 um
+.subckt xhigh_po_unit_2p85 A B VSS
+XR1 A B VSS sky130_fd_pr__res_xhigh_po w=2.85 l=2
+.ends xhigh_po_unit_2p85
