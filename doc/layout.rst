@@ -30,6 +30,40 @@ ldo18_divider holds the six res_xhigh_po units of RF1 and RF2 (0.35 x 1.3 um eac
 
 Magic extracts each unit as sky130_fd_pr__res_xhigh_po_0p35 with l = 1.3 um, equal to the schematic. One unit is 9.32 kOhm at tt (ngspice, 1 V across it), so the divider is 55.9 kOhm and draws 32 uA at 1.8 V. That is more than the 20 to 30 uA of the plan, whose 12 kOhm unit would need l = 1.665 um. The divider's total resistance is left to the optimiser.
 
+The unit can be drawn at each of the five res_xhigh_po widths of the kit, 0.35, 0.69, 1.41, 2.85 and 5.73 um, which the kit module reads from the gencell defaults in sky130A.tcl. Any other width is refused. Each head carries as many 0.19 x 2.0 um licons as fit at the 0.51 um space of licon.2c, centred with at least 0.08 um of poly at the sides, and every licon has its own column of mcons under one met1 terminal. Note that licon.2c stands only in sky130A.lydrc, not in the sky130A_mr.drc deck that the sign-off runs, so that space is held by a test of the drawn geometry.
+
+Magic extracts a unit of each width as the width's own subcircuit (sky130_fd_pr__res_xhigh_po_1p41, with l only), and the sign-off's LVS matches it against the generic sky130_fd_pr__res_xhigh_po with w and l. The schematic therefore keeps the generic name for every width. The met1 links between neighbouring units are kept within the heads, since at 5.73 um a link as tall as the head is wide would join a unit's two ends.
+
+One unit of each width, 2 um long in its own p-tap ring, is signed off by tests/test_xhigh_po_units.py with ``signoff run tests/cases/xhigh_po_units.toml --only drc,lvs`` and ``signoff extract``. On commit b9c3d91 (``PYTHONPATH=src python3 -m pytest -s tests/test_xhigh_po_units.py``) every unit passed drc and lvs, and both runs together took 6.7 s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width (um)
+     - Licons per head
+     - Cell area (um2)
+     - Extracted as
+   * - 0.35
+     - 1
+     - 19.49
+     - sky130_fd_pr__res_xhigh_po_0p35, l = 2
+   * - 0.69
+     - 1
+     - 22.28
+     - sky130_fd_pr__res_xhigh_po_0p69, l = 2
+   * - 1.41
+     - 2
+     - 28.17
+     - sky130_fd_pr__res_xhigh_po_1p41, l = 2
+   * - 2.85
+     - 4
+     - 39.97
+     - sky130_fd_pr__res_xhigh_po_2p85, l = 2
+   * - 5.73
+     - 8
+     - 63.55
+     - sky130_fd_pr__res_xhigh_po_5p73, l = 2
+
 Decap
 -----
 
