@@ -71,6 +71,8 @@ def test_body_marker_is_the_unit_length(kit):
 
 @pytest.mark.parametrize("width, length, message", [
     (0.35, 0.495, "length = 0.495 um is below"),
+    (0.35, 0.5, "length = 0.5 um is below the 0.51 um that the drawn unit needs"),
+    (5.73, 0.505, "length = 0.505 um is below the 0.51 um"),
     (0.345, 1.3, "width = 0.345 um is not one of the kit's widths 0.35, 0.69, 1.41, 2.85, 5.73 um"),
     (0.355, 1.3, "width = 0.355 um is not one of the kit's widths"),
     (1.0, 1.3, "width = 1.0 um is not one of the kit's widths"),
@@ -80,7 +82,7 @@ def test_body_marker_is_the_unit_length(kit):
     ("0.35", 1.3, "number of um"),
 ])
 def test_unit_past_the_kit_limits_fails(kit, width, length, message):
-    assert draw_resistor(kit, "res_xhigh_po", 0.35, 0.5).length == 0.5
+    assert draw_resistor(kit, "res_xhigh_po", 0.35, 0.51).length == 0.51
     with pytest.raises(LayoutError, match=message):
         draw_resistor(kit, "res_xhigh_po", width, length)
 

@@ -4,6 +4,6 @@ kind = "analog"
 kit = "sky130"
 
 [library]
-cells = ["xhigh_po_unit_0p35", "xhigh_po_unit_0p69", "xhigh_po_unit_1p41", "xhigh_po_unit_2p85", "xhigh_po_unit_5p73"]
+cells = ["xhigh_po_unit_0p35", "xhigh_po_unit_0p35_l0p51", "xhigh_po_unit_0p69", "xhigh_po_unit_1p41", "xhigh_po_unit_2p85", "xhigh_po_unit_5p73"]
 layout = "build/xhigh_po_units/{cell}.gds"
 schematic = "tests/cases/{cell}.spice"

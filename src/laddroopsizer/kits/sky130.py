@@ -172,6 +172,7 @@ RULES = {
     "xpc.li_width": (0.35, "licon.1b + 2 * li.5"),  # li over a resistor contact, one 0.19 um licon wide
     "xpc.li_area": (0.7, "licon.1c"),  # li over a resistor contact, 2.0 um of licon long
     "xpc.licon_space": (0.51, "licon.2c"),  # resistor licons side by side, along their 2.0 um edges
+    "xhrpoly.width": (0.35, "P+ poly.1a"),  # the body as Magic sees it, between the heads
     "poly_res.space": (0.48, "poly.9"),  # poly resistor to other poly or to diff and tap
     "urpm.width": (1.27, "urpm.1a"),
     "urpm.poly_res_enclosure": (0.2, "rpm.3"),

@@ -41,12 +41,20 @@ def widened(kit, box, least):
     return (x0 - grow, y0, x1 + grow, y1)
 
 
+def shortest(kit, device):
+    """The shortest body that Magic's DRC passes: its heads run 0.08 um into the body, which must stay P+ poly.1a wide."""
+    return max(device.lmin, round(kit.rule("xhrpoly.width") + 2 * kit.rule("li.licon_enclosure"), 6))
+
+
 def check_size(kit, device, width, length):
     try:
         check_width(kit, device, f"{device.kind} width", width)
         check_length(kit, f"{device.kind} length", length, device.lmin, device.lmax)
     except DeviceError as error:
         raise LayoutError(str(error)) from None
+    if length < shortest(kit, device) - 1e-9:
+        raise LayoutError(f"{device.kind} length = {length} um is below the {shortest(kit, device)} um that the drawn unit "
+                          "needs, since Magic takes 0.08 um of each end as contact and P+ poly.1a wants 0.35 um between")
 
 
 def head_length(kit):
