@@ -1,0 +1,72 @@
+from dataclasses import dataclass, field
+
+from ..errors import LadderError
+from .targets import TargetError, judge, worst
+
+
+class BudgetSpent(LadderError):
+    pass
+
+
+class Budget:
+    """Bench runs counted against a fixed limit."""
+
+    def __init__(self, limit):
+        if isinstance(limit, bool) or not isinstance(limit, int) or limit < 1:
+            raise LadderError(f"the budget is a whole number of bench runs, at least 1, not {limit!r}")
+        self.limit = limit
+        self.used = 0
+
+    @property
+    def left(self):
+        return self.limit - self.used
+
+    def spend(self, runs):
+        """Take RUNS from the budget before they start, or raise when they do not fit."""
+        if isinstance(runs, bool) or not isinstance(runs, int) or runs < 1:
+            raise LadderError(f"a spend is a whole number of runs, not {runs!r}")
+        if runs > self.left:
+            raise BudgetSpent(f"{runs} more runs do not fit: {self.used} of {self.limit} are used")
+        self.used += runs
+
+
+@dataclass
+class Candidate:
+    label: str
+    area: float  # um2 of the drawn top cell
+    verdicts: list = field(default_factory=list)
+    voided: str = ""  # why no verdict was made, when a run gave no figure
+
+    @property
+    def met(self):
+        return 0 if self.voided else sum(verdict.passed for verdict in self.verdicts)
+
+    def key(self):
+        # a voided candidate last, then more rows met first, then the smaller area
+        return (bool(self.voided), -self.met, self.area)
+
+    def progress(self, budget, best):
+        if self.voided:
+            state = f"voided: {self.voided}"
+        else:
+            state = f"met {self.met}/{len(self.verdicts)}, worst {worst(self.verdicts).line()}"
+        return (f"run {budget.used}/{budget.limit} {self.label}: area {self.area:.0f} um2, {state}; "
+                f"best {best.label} at {best.area:.0f} um2 with {best.met} met")
+
+
+def assess(label, area, targets, figures):
+    """A Candidate from the figures {row name: [(where, value)]}; a row without figures voids it."""
+    candidate = Candidate(label, area)
+    try:
+        candidate.verdicts = [judge(target, figures.get(target.name, [])) for target in targets]
+    except TargetError as error:
+        candidate.voided = str(error)
+        candidate.verdicts = []
+    return candidate
+
+
+def best(candidates):
+    """The candidate that meets the most rows, then the smallest; the first of equals."""
+    if not candidates:
+        raise LadderError("no candidate to rank")
+    return min(candidates, key=Candidate.key)

@@ -1,0 +1,127 @@
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..errors import LadderError
+
+ROOT = Path(__file__).resolve().parents[3]
+LIMITS = ROOT / "signoff" / "ldo18.limits.toml"
+CONFIG = ROOT / "signoff" / "ldo18.toml"
+
+
+class TargetError(LadderError):
+    pass
+
+
+@dataclass(frozen=True)
+class Target:
+    """One row of the target set: a bench figure held to a minimum, a maximum or both."""
+    name: str
+    figure: str  # BENCH.NAME
+    minimum: float | None = None
+    maximum: float | None = None
+    samples: int = 0  # mismatch samples, 0 for the corners
+
+    def __post_init__(self):
+        if self.minimum is None and self.maximum is None:
+            raise TargetError(f"{self.name} has neither a minimum nor a maximum")
+        for bound in (self.minimum, self.maximum):
+            if bound is not None and (isinstance(bound, bool) or not math.isfinite(bound)):
+                raise TargetError(f"{self.name} has a bound that is not a finite number: {bound!r}")
+        if "." not in self.figure:
+            raise TargetError(f"{self.name} reads {self.figure!r}, not BENCH.NAME")
+
+    @property
+    def bench(self):
+        return self.figure.split(".", 1)[0]
+
+    def margin(self, value):
+        """Distance inside the nearer bound, in the figure's unit; negative when the value misses."""
+        margins = []
+        if self.minimum is not None:
+            margins.append(value - self.minimum)
+        if self.maximum is not None:
+            margins.append(self.maximum - value)
+        return min(margins)
+
+    def scale(self):
+        # a miss is weighed against the size of the bound, so that mV and dB rows compare
+        bounds = [abs(bound) for bound in (self.minimum, self.maximum) if bound is not None]
+        return max(max(bounds), 1e-12)
+
+
+@dataclass(frozen=True)
+class Verdict:
+    target: Target
+    value: float  # the worst figure over every corner, supply and sample
+    where: str
+    margin: float
+
+    @property
+    def passed(self):
+        return self.margin >= 0
+
+    @property
+    def relative(self):
+        return self.margin / self.target.scale()
+
+    def line(self):
+        state = "met" if self.passed else "MISS"
+        return f"{self.target.name} {state}: {self.value:.4g} at {self.where} (margin {self.margin:+.4g})"
+
+
+def judge(target, figures):
+    """The worst of FIGURES, a list of (where, value), against the target.
+
+    A missing or non-finite figure voids the candidate: it is an error, never a pass.
+    """
+    if not figures:
+        raise TargetError(f"{target.name}: no figure was measured")
+    worst = None
+    for where, value in figures:
+        if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise TargetError(f"{target.name}: the run at {where} gave no figure ({value!r})")
+        margin = target.margin(value)
+        if worst is None or margin < worst.margin:
+            worst = Verdict(target, float(value), where, margin)
+    return worst
+
+
+def worst(verdicts):
+    """The verdict furthest from its bound, relative to the bound's size; the first of equals."""
+    if not verdicts:
+        raise TargetError("no verdict to pick from")
+    return min(verdicts, key=lambda verdict: verdict.relative)
+
+
+# ROWS OF THE CONFIGURATION
+
+def rows(paths=(LIMITS, CONFIG)):
+    """{name: Target} of every [[spec]] row with a bound that is not a stretch row, from the files in order."""
+    found = {}
+    for path in paths:
+        path = Path(path)
+        if not path.is_file():
+            raise TargetError(f"{path} is missing")
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise TargetError(f"{path} is not TOML: {error}") from None
+        for row in data.get("spec", []):
+            if row.get("stretch") or ("min" not in row and "max" not in row):
+                continue
+            if row["name"] in found:
+                raise TargetError(f"{path}: row {row['name']} is written twice")
+            found[row["name"]] = Target(
+                name=row["name"], figure=row["figure"], minimum=row.get("min"), maximum=row.get("max"),
+                samples=row.get("samples", 0),
+            )
+    return found
+
+
+def target_set(names, found):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise TargetError(f"the target set names rows that no file holds: {', '.join(missing)}")
+    return [found[name] for name in names]
