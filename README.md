@@ -46,7 +46,7 @@ It also needs Python 3.11 with numpy, scipy, sympy, gdstk and pytest (`pip insta
 | src/laddroopsizer/ | kit module, devices, block, netlist, layout, LEF, Magic extraction, model, own checks |
 | signoff/ | sign-off configuration, the locked limits copy, the pending list |
 | views/ | committed SPICE, LEF and extraction Tcl views, generated |
-| benches/ | ngspice decks of the specification's benches (none yet) |
+| benches/ | ngspice decks of the specification's benches, which signoff runs on the extracted netlist |
 | perf/ | scripts that measure the tool itself |
 | studies/ | schematic studies with their decks |
 | doc/ | design notes and the design review table |
