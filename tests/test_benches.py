@@ -178,18 +178,20 @@ def men_name(cells, ldo):
 CONTRIBUTIONS = ["unlet vn_uvrms", "print all"]
 
 
-@pytest.mark.parametrize("netlist", ["schematic", "extracted"])
-def test_men_does_not_lower_the_output_noise(netlist, extracted, tmp_path):
+@pytest.mark.parametrize("corner, netlist", [
+    ("tt", "schematic"), ("ss_cold", "schematic"), ("ss_hot", "schematic"), ("ff_hot", "schematic"), ("tt", "extracted"),
+])
+def test_men_does_not_lower_the_output_noise(corner, netlist, extracted, tmp_path):
     ldo = starting_design()
     cells = benches.schematic_cells(ldo, tmp_path / "views") if netlist == "schematic" else extracted
-    log, figures = benches.run("noise", corners.corner("tt"), cells, tmp_path, ["vout_op", "vn_uvrms"], control=CONTRIBUTIONS)
+    log, figures = benches.run("noise", corners.corner(corner), cells, tmp_path, ["vout_op", "vn_uvrms"], control=CONTRIBUTIONS)
     total = spice.parse(log, ["onoise_total"])["onoise_total"]
     found = benches.noise_contributions(log)
     men = benches.device_noise(found, men_name(cells, ldo))
     negative = sum(value for value in found.values() if value < 0)
     without = total - men
     print(
-        f"tt {netlist}: {figures['vn_uvrms']:.3f} uV rms, MEN {men:.3g} V^2 of {total:.4g} V^2, "
+        f"{corner} {netlist}: {figures['vn_uvrms']:.3f} uV rms, MEN {men:.3g} V^2 of {total:.4g} V^2, "
         f"{(without ** 0.5) * 1e6:.3f} uV rms without MEN, {negative:.3g} V^2 from negative generators"
     )
     assert figures["vn_uvrms"] == pytest.approx(total ** 0.5 * 1e6, rel=1e-4)
