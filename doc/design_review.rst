@@ -26,7 +26,7 @@ The first plan was read by three reviewers, one each for ordinary operation, lim
      - The block rings at no load (27 deg at tt, 6 to 18 deg at the corners) while B1, B3 and B4 pass.
      - serious
      - Row P0 (30 deg at 0 A) and a divider current of 20 to 30 uA. The starting divider is six res_xhigh_po units of about 12 kOhm.
-     - Not built. ``ldo18:spec:P0_pm_no_load``.
+     - Row P0 from the loop bench at 0 A, at every corner and supply on the extracted block: 82.4 to 84.5 deg at the starting sizes (doc/benches.rst names the run).
    * - 4
      - A fast start-up peaks at 2.48 V (tt) and 2.60 V (ff_hot) and still settles inside 50 us.
      - serious
@@ -41,7 +41,7 @@ The first plan was read by three reviewers, one each for ordinary operation, lim
      - The loop probe cannot reach inside the extracted cell, because every loop node was internal.
      - serious
      - The divider top is the pin VSENSE, tied to VOUT above the block. The OTA's VFB is reached only through the divider.
-     - ``tests/test_block.py::test_top_netlist_reaches_vfb_only_through_the_divider`` holds the netlist, and ``tests/test_layout_top.py`` traces the drawn top cell, where VSENSE reaches only the divider. LVS of ldo18 matches all six ports, VSENSE among them. The loop bench on the extracted netlist against the schematic is not built (``ldo18:spec:B3_phase_margin``).
+     - ``tests/test_block.py::test_top_netlist_reaches_vfb_only_through_the_divider`` holds the netlist, and ``tests/test_layout_top.py`` traces the drawn top cell, where VSENSE reaches only the divider. LVS of ldo18 matches all six ports, VSENSE among them. The loop bench breaks the loop between VOUT and VSENSE, and at tt its margins on the schematic and on the extracted netlist agree within 0.1 deg at 0 A, 50 uA and 5 mA (doc/benches.rst). ``tests/test_benches.py::test_loop_margin_of_schematic_and_extracted_agree`` holds them within 3 deg.
    * - 7
      - Halving the pass width does not fail B1 at 2.4 V (1.8012, 1.8010 and 1.8008 V for 4, 2 and 1 mm at ss_cold), since the device is sized for droop.
      - serious
@@ -71,7 +71,7 @@ The first plan was read by three reviewers, one each for ordinary operation, lim
      - A large OTA tail breaks B3 at 50 uA (20 uA tail: 36 to 40 deg; 40 uA: 29 to 44 deg with CC of 10 pF).
      - moderate
      - The optimiser bounds gm1/CC below the output pole at 50 uA and at no load, and current moves into the divider.
-     - Not built. ``ldo18:spec:B3_phase_margin`` and ``own:optimiser:*``.
+     - Row B3 from the loop bench at 50 uA and 5 mA on the extracted block: 86.96 to 89.84 deg with the 2 uA starting tail (doc/benches.rst). The run at twice the chosen tail comes with the optimiser (``own:optimiser:*``).
    * - 13
      - The optimiser's budget and droop estimate were wrong (Z11 gave 123 to 790 mV against 230 mV measured).
      - moderate

@@ -59,6 +59,14 @@ def test_missing_deck_fails(tmp_path):
         benches.deck("nokit", at_supply(2.4), [], benches=tmp_path)
 
 
+def test_figure_missing_from_the_log_fails(tmp_path):
+    folder = write_bench(tmp_path / "benches", 'LDO probe\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho "current = 1"\n.endc\n.end\n')
+    _, figures = benches.run("probe", at_supply(2.4), [], tmp_path / "run", ["current"], benches=folder)
+    assert figures == {"current": 1.0}
+    with pytest.raises(BenchError, match="probe at tt: the log lacks voltage"):
+        benches.run("probe", at_supply(2.4), [], tmp_path / "run", ["current", "voltage"], benches=folder)
+
+
 def test_missing_extraction_fails(tmp_path):
     with pytest.raises(BenchError, match="run signoff extract"):
         benches.extracted_cells(starting_design(), tmp_path)

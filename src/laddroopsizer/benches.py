@@ -57,9 +57,9 @@ def extracted_cells(ldo, folder=EXTRACTED):
     return [path]
 
 
-def run(name, corner, cells, folder, names, parameters=None, control=(), root=None):
+def run(name, corner, cells, folder, names, parameters=None, control=(), benches=BENCHES, root=None):
     """Run a bench deck in FOLDER and return the log and the figures NAMES."""
-    text = deck(name, corner, cells, parameters, control, root=root)
+    text = deck(name, corner, cells, parameters, control, benches, root)
     log = spice.run(text, folder)
     try:
         return log, spice.parse(log, names)

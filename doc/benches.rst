@@ -1,0 +1,248 @@
+Benches
+=======
+
+The benches are plain ngspice decks in benches/. signoff runs each one on the flat netlist that Magic extracts from the drawn block, at the four corners of the specification and at every supply and load that a row names, and judges what the deck prints as ``name = number``. Each deck instantiates ldo18 and feeds it in the same way:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - On the testbench
+   * - VIN
+     - ideal source at {vdd}
+   * - VOUT
+     - the load, an ideal current source to ground
+   * - VSENSE
+     - tied to VOUT, except in the loop bench
+   * - VREF
+     - ideal 1.2 V source
+   * - IBIAS
+     - ideal 1 uA current from VIN into the block, so it is counted in the VIN current
+   * - VSS
+     - ground
+
+The figures below are from the extracted netlist, from ``signoff run signoff/ldo18.toml --only spec -j 2`` at commit b7dd80f unless a section names another run. That run ended OPEN, with every row of these benches measured at every corner and the mismatch rows over 40 samples.
+
+Operating points
+----------------
+
+Every bench that starts from an operating point sets nodesets of 1.8 V on VOUT, VIN less 1.2 V on the pass gate and 1.2 V on VFB. The gate and the feedback node are the nets ``gate`` and ``vfb`` of the extracted netlist and of the schematic's top cell, so ``v(xdut.gate)`` and ``v(xdut.vfb)`` reach them on both. Each bench prints the operating point's VOUT as vout_op, and a row of our own for each bench (regulation_vout_op, quiescent_vout_op, loop_vout_op, psrr_vout_op, zout_vout_op and noise_vout_op) holds it inside 1.746 to 1.854 V at every condition of that bench. A run that lands on a dead state therefore fails as a wrong state and is never read as a design figure.
+
+With the nodesets every operating point lies between 1.7999 and 1.8032 V. Without them the same decks go wrong at most corners. ``PYTHONPATH=src python3 studies/benches/without_nodeset.py`` at commit b7dd80f runs them on the schematic with their .nodeset lines removed, at the four corners and both supplies. Of 56 runs, 21 were inside the window, 20 landed on dead states (VOUT from -20.1 to 5.11 V) and 15 were voided by ngspice. Every dead state lies far outside the window, so the vout_op rows catch it.
+
+Regulation
+----------
+
+VOUT is read at 0 A and at 5 mA in one slow transient, because a DC sweep voided runs in the res_xhigh_po model under mismatch and landed on nonsense states. The run starts from the operating point at 0 A and holds it for 50 us, ramps the load to 5 mA over 100 us and holds 5 mA for another 100 us, with a largest time step of 0.5 us. vout_min and vout_max are the lowest and highest VOUT over the last 10 us of both plateaus (40 to 50 us and 240 to 250 us), so a block that rings at either load shows in B1.
+
+Over the corners VOUT stays between 1.7999 V (ss_cold, 2.4 V, 5 mA) and 1.8032 V (ff_hot, 3.6 V, 0 A), so B1 is met.
+
+The mismatch rows run the same deck in 40 samples at tt and 2.4 V, and every sample gave a figure. VOUT has a sigma of 35.9 mV (the mean of vout_min is 1.803 V), and 4 of the 40 samples miss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - VOUT (V)
+     - Row
+   * - 25
+     - 1.7349 at 5 mA
+     - B1_mc_vout_min
+   * - 40
+     - 1.7380 at 5 mA
+     - B1_mc_vout_min
+   * - 6
+     - 1.8847 at 0 A
+     - B1_mc_vout_max
+   * - 34
+     - 1.9078 at 0 A
+     - B1_mc_vout_max
+
+Each of these samples lies outside the window at both loads, so the miss is an offset and not load regulation. The spread comes from the divider. The kit gives each res_xhigh_po body a mismatch of 0.0464/sqrt(w l), which is 6.9% for our 0.35 x 1.3 um unit. RF1 of two units and RF2 of four then give 6.0% on their ratio, and 1.2 V x 0.5 x 6.0% is 36 mV at VOUT, which matches the runs. Both rows stay in signoff/pending until the optimiser draws larger units.
+
+Quiescent current
+-----------------
+
+The quiescent current is the VIN current at the operating point with no load, and IBIAS is part of it. It lies between 31.06 uA (ss_cold, 2.4 V) and 41.28 uA (ff_hot, 3.6 V), so B2 is met.
+
+At tt we compare it with a hand sum. The divider draws VOUT / (RF1 + RF2), with each of the six units at 9.38 kOhm from the kit's scalable equations at zero bias (2000 Ohm per square over the effective length and width, plus two heads). The tail carries IBIAS times the tail ratio of 2, and IBIAS itself flows through MB. The stack of the bias pull-up draws a current that depends on VIN, which we read from MEN in the same run. ``PYTHONPATH=src python3 -m pytest -s tests/test_benches.py`` at commit bf65642 gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VIN (V)
+     - Divider (uA)
+     - Tail (uA)
+     - IBIAS (uA)
+     - Pull-up, read (uA)
+     - Hand sum (uA)
+     - Measured (uA)
+   * - 2.4
+     - 32.03
+     - 2.00
+     - 1.00
+     - 0.16
+     - 35.19
+     - 35.19
+   * - 3.6
+     - 32.03
+     - 2.00
+     - 1.00
+     - 0.48
+     - 35.51
+     - 35.52
+
+The test allows 0.25 uA between the two, a quarter of the smallest hand term, so a factor of 2 in the divider, the tail or IBIAS fails it.
+
+Loop
+----
+
+The loop is broken between VOUT and VSENSE, the top of the divider, which is a pin of the block (finding 6 of the design review). A 0 V source from VOUT to VSENSE and a current source into VOUT carry Middlebrook's double injection in two .ac runs from 1 Hz to 1 GHz at 40 points per decade:
+
+- with 1 V ac in the series source, the voltage gain is Tv = -v(VOUT)/v(VSENSE)
+- with 1 A ac into VOUT, the current gain is Ti = (1 - i)/i, where i is the current into VSENSE
+- the loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2)
+
+The deck writes T to loop_gain.txt, and the bench's post (``python3 -m laddroopsizer.loop``) finds every frequency where \|T\| crosses unity in either direction, interpolating dB and phase linearly in log frequency. The margin at a crossing is 180 deg plus the unwrapped phase of T, and pm_deg is the smallest over all crossings. When the gain never reaches unity the post prints pm_deg = -999, which fails every margin row. When the gain is still above unity at 1 GHz it exits with an error, and signoff reports that run as giving no value, which fails the row too. The rows run at 0, 50 uA and 5 mA.
+
+Every run had exactly one crossing. B3 lies between 86.96 deg (ss_cold, 50 uA, 2.4 V) and 89.84 deg, and P0 between 82.36 deg (ss_cold, 2.4 V) and 84.53 deg, so both are met. The crossing lies near 60 kHz, set by the 2 uA tail against 29 pF of CC.
+
+Schematic against extracted at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The margins come from ``signoff sim signoff/ldo18.toml loop --corner tt`` with and without ``--schematic`` at commit b7dd80f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - VIN (V)
+     - Schematic (deg, kHz)
+     - Extracted (deg, kHz)
+   * - 0 A
+     - 2.4
+     - 83.61 at 62.5
+     - 83.53 at 59.6
+   * - 0 A
+     - 3.6
+     - 83.71 at 63.1
+     - 83.63 at 60.1
+   * - 50 uA
+     - 2.4
+     - 87.28 at 63.9
+     - 87.24 at 60.9
+   * - 50 uA
+     - 3.6
+     - 87.17 at 64.4
+     - 87.13 at 61.4
+   * - 5 mA
+     - 2.4
+     - 89.83 at 64.5
+     - 89.81 at 61.4
+   * - 5 mA
+     - 3.6
+     - 89.83 at 65.6
+     - 89.81 at 62.5
+
+The two agree within 0.1 deg. The extracted crossing is 5% lower because the wiring adds 1.48 pF between VOUT and the gate to the 28.8 pF of CC. tests/test_benches.py holds the agreement within 3 deg at every load and supply at tt.
+
+Supply rejection
+----------------
+
+1 V ac on VIN with 5 mA of load, swept from 1 Hz to 100 MHz. psrr_10k_db and psrr_10meg_db are -20 log \|v(VOUT)\| at 10 kHz and 10 MHz, so a rejection is positive.
+
+B5 misses at every corner and supply, from 13.86 dB (ss_hot, 2.4 V) to 17.17 dB (ss_cold, 3.6 V) against 35 dB. This is the loop gain at 10 kHz with a crossing near 60 kHz. At 10 MHz the rejection is 0.05 to 0.14 dB (S2, stretch). Above the loop's bandwidth the gate follows VOUT through CC, so the pass device acts as a diode from VIN and VOUT follows VIN.
+
+Output impedance
+----------------
+
+1 A ac into VOUT at a load of {iload}, swept from 1 Hz to 500 MHz. z11_peak_ohm is the highest \|v(VOUT)\| of the sweep. It is 15.8 to 22.9 Ohm at 5 mA and 541 to 860 Ohm at 50 uA (worst at ss_hot and 3.6 V), against 2 Ohm (S1, stretch). The peak lies above the loop's crossing, where the pass device looks like a diode of about 1/gm_pass.
+
+Noise
+-----
+
+.noise at VOUT against VIN with 5 mA of load, from 10 Hz to 100 kHz at 40 points per decade, and vn_uvrms is the integrated output noise. It is 31.1 uV (ss_cold) to 43.4 uV (ff_hot) and 36.4 uV at tt (S3, stretch, at each corner's own supply).
+
+The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, and MEN of the bias pull-up is fully on in normal operation (its drain sits a few mV above VSS). The deck keeps the noise powers squared, so a negative total would print no figure and fail the row instead of reading low. The runs of ``PYTHONPATH=src python3 -m pytest -s tests/test_benches.py`` at commit bf65642 print every generator's integrated power and find that MEN does not lower S3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Netlist
+     - Total (V2)
+     - MEN (V2)
+     - vn_uvrms, with and without MEN (uV)
+   * - tt
+     - schematic
+     - 1.342e-9
+     - 1.2e-22
+     - 36.631
+   * - ss_cold
+     - schematic
+     - 9.775e-10
+     - 9.0e-23
+     - 31.265
+   * - ss_hot
+     - schematic
+     - 1.793e-9
+     - 4.5e-22
+     - 42.345
+   * - ff_hot
+     - schematic
+     - 1.907e-9
+     - 3.8e-22
+     - 43.673
+   * - tt
+     - extracted
+     - 1.327e-9
+     - 4.8e-23
+     - 36.432
+
+MEN's power is positive at this operating point, and no generator of the block has a negative power at any of these runs. MEN's share is 13 orders below the total, because its drain drives only the inverter of the pull-up, whose output holds MPU off. Even a negative MEN would not move S3 at the printed digits. The test fails if MEN or the sum of negative generators reaches a millionth of the total.
+
+Run times
+---------
+
+Seconds per ngspice run, timed one run at a time with ``ngspice -b run.sp`` in the tt folders that ``signoff sim --corner tt`` left at commit b7dd80f. The timing loop itself is not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs per sign-off
+     - Schematic (s)
+     - Extracted (s)
+   * - regulation
+     - 8 and 40 samples
+     - 0.71
+     - 1.47
+   * - quiescent
+     - 8
+     - 0.51
+     - 1.05
+   * - loop
+     - 24
+     - 0.46
+     - 1.17
+   * - psrr
+     - 8
+     - 0.46
+     - 1.06
+   * - zout
+     - 16
+     - 0.42
+     - 1.15
+   * - noise
+     - 4
+     - 0.41
+     - 1.23
+
+The loop's post adds about 0.4 s per run. The spec check took 60 s for these 108 runs in the run above on two cores.
+
+Not run
+-------
+
+- the droop and start-up benches, which are written apart from these
+- mismatch of any row but B1, and the sf and fs corners
+- a loop that never reaches unity or one with several crossings on the real block, which only the tests of ``laddroopsizer.loop`` cover
