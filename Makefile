@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/ldo18.toml
 
-.PHONY: all build netlists layouts views extract tools signoff test clean
+.PHONY: all build netlists layouts views extract extracted tools signoff test clean
 
 all: build signoff
 
@@ -20,13 +20,17 @@ views: build
 extract: build
 	$(PYTHON) -m laddroopsizer extract
 
+# the flat netlist that the sign-off simulates, which the model comparison reads too
+extracted: layouts
+	signoff extract $(CONFIG) ldo18
+
 tools:
 	$(PYTHON) -m laddroopsizer tools
 
-signoff: tools
+signoff: tools extracted
 	signoff run $(CONFIG)
 
-test: build tools
+test: build extracted tools
 	$(PYTHON) -m pytest -q
 	signoff run $(CONFIG)
 

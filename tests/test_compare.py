@@ -7,33 +7,41 @@ import numpy as np
 import pytest
 
 import laddroopsizer.model
-from laddroopsizer import cli, pending
-from laddroopsizer.model import compare
+from laddroopsizer import cli, corners, pending
+from laddroopsizer.block import starting_design
+from laddroopsizer.model import compare, ngspice
 from laddroopsizer.model.compare import CompareError, ModelResponse
 from laddroopsizer.model.ngspice import Sweep
 from laddroopsizer.model.operating import OperatingPoint
+from laddroopsizer.spice import SpiceError
 
 FREQUENCIES = np.logspace(0, 9, 361)
 # a second-order response in the shape of the model, Q of 1 at 2 MHz
-STUB = dict(m1=1.26e7, m2=1.58e14, m3=-5.6e9, m4=-1.6e13, m8=0.0, m9=2.37e14)
+STUB = dict(m1=1.26e7, m2=1.58e14, m3=-5.6e9, m4=-1.6e13, m5=0.036, m6=3.4e8, m7=1.2e11, m8=0.0, m9=2.37e14)
+QUANTITIES = {"resonance", "z11_magnitude", "z11_phase", "h_vref_magnitude", "h_vref_low_frequency", "h_vdd_magnitude"}
 
 
-def second_order(m1, m2, m3, m4, m8, m9):
+def second_order(m1, m2, m3, m4, m5, m6, m7, m8, m9):
     s = 2j * math.pi * FREQUENCIES
     denominator = s**2 + m1 * s + m2
-    return -(m3 * s + m4) / denominator, 2 * (m8 * s + m9) / denominator
+    return (
+        -(m3 * s + m4) / denominator,
+        2 * (m8 * s + m9) / denominator,
+        2 * (m5 * s**2 + m6 * s + m7) / denominator,
+    )
 
 
 def stub_response(**changes):
     coefficients = dict(STUB, **changes)
-    z11, h_vref = second_order(**coefficients)
+    z11, h_vref, h_vdd = second_order(**coefficients)
     peak = FREQUENCIES[np.abs(z11).argmax()]
-    return ModelResponse(z11, h_vref, peak, 2 * coefficients["m9"] / coefficients["m2"])
+    return ModelResponse(z11, h_vref, peak, 2 * coefficients["m9"] / coefficients["m2"], h_vdd)
 
 
 def stub_sweep(**changes):
-    z11, h_vref = second_order(**STUB)
-    return Sweep(**dict(dict(frequencies=list(FREQUENCIES), z11=list(z11), h_vref=list(h_vref)), **changes))
+    z11, h_vref, h_vdd = second_order(**STUB)
+    values = dict(frequencies=list(FREQUENCIES), z11=list(z11), h_vref=list(h_vref), h_vdd=list(h_vdd))
+    return Sweep(**dict(values, **changes))
 
 
 def items_by_quantity(model, sweep=None, expected=3.0):
@@ -170,12 +178,20 @@ def test_zero_values_fail(call, message):
 
 
 def test_empty_sweep_fails():
-    model = ModelResponse(np.array([]), np.array([]), 2e6, 3.0)
+    model = ModelResponse(np.array([]), np.array([]), 2e6, 3.0, np.array([]))
     with pytest.raises(CompareError, match="the sweep is empty"):
-        compare.compare("tt", model, Sweep([], [], []), 3.0)
+        compare.compare("tt", model, Sweep([], [], [], []), 3.0)
 
 
-@pytest.mark.parametrize("response", ["z11", "h_vref"])
+def test_sweep_without_the_supply_fails():
+    with pytest.raises(CompareError, match="the ngspice sweep has no H_VDD"):
+        compare.compare("tt", stub_response(), stub_sweep(h_vdd=None), 3.0)
+    model = stub_response()
+    with pytest.raises(CompareError, match="the model has no H_VDD"):
+        compare.compare("tt", ModelResponse(**{**model.__dict__, "h_vdd": None}), stub_sweep(), 3.0)
+
+
+@pytest.mark.parametrize("response", ["z11", "h_vref", "h_vdd"])
 def test_nan_in_the_sweep_fails(response):
     sweep = stub_sweep()
     sweep = Sweep(**{**sweep.__dict__, response: with_value(getattr(sweep, response), 40, complex("nan+0j"))})
@@ -183,7 +199,7 @@ def test_nan_in_the_sweep_fails(response):
         compare.compare("tt", stub_response(), sweep, 3.0)
 
 
-@pytest.mark.parametrize("response", ["z11", "h_vref"])
+@pytest.mark.parametrize("response", ["z11", "h_vref", "h_vdd"])
 def test_nan_in_the_model_fails(response):
     model = stub_response()
     changed = np.array(getattr(model, response))
@@ -192,7 +208,7 @@ def test_nan_in_the_model_fails(response):
         compare.compare("tt", ModelResponse(**{**model.__dict__, response: changed}), stub_sweep(), 3.0)
 
 
-@pytest.mark.parametrize("response", ["z11", "h_vref"])
+@pytest.mark.parametrize("response", ["z11", "h_vref", "h_vdd"])
 @pytest.mark.parametrize("index, frequency", [(0, "1"), (200, "1e+05")])
 def test_zero_in_the_sweep_fails(response, index, frequency):
     sweep = stub_sweep()
@@ -205,7 +221,7 @@ def test_zero_in_the_sweep_fails(response, index, frequency):
 
 def test_matching_model_passes():
     items = items_by_quantity(stub_response())
-    assert set(items) == {"resonance", "z11_magnitude", "z11_phase", "h_vref_magnitude", "h_vref_low_frequency"}
+    assert set(items) == QUANTITIES
     assert all(item.passed for item in items.values())
     assert all(item.key.startswith("own:model:tt:schematic:") for item in items.values())
     assert items["z11_magnitude"].rows[0].frequency == FREQUENCIES[0]
@@ -218,6 +234,44 @@ def test_keys_name_every_load_but_the_first():
     assert compare.key("ss_cold", "resonance", "extracted", 50e-6) == "own:model:ss_cold:extracted:50uA:resonance"
     items = compare.compare("ff_hot", stub_response(), stub_sweep(), 3.0, load=50e-6)
     assert all(item.key.startswith("own:model:ff_hot:schematic:50uA:") for item in items)
+    items = compare.compare("ss_cold", stub_response(), stub_sweep(), 3.0, "extracted", 50e-6)
+    assert {item.key for item in items} == {f"own:model:ss_cold:extracted:50uA:{quantity}" for quantity in QUANTITIES}
+    items = compare.compare("tt", stub_response(), stub_sweep(), 3.0, "extracted")
+    assert "own:model:tt:extracted:h_vdd_magnitude" in {item.key for item in items}
+
+
+# SUPPLY TRANSFER
+
+def scaled_h_vdd(factor_at):
+    """The stub model with its H_VDD scaled by factor_at(frequency)."""
+    model = stub_response()
+    factors = np.array([factor_at(frequency) for frequency in FREQUENCIES])
+    return ModelResponse(**{**model.__dict__, "h_vdd": model.h_vdd * factors})
+
+
+@pytest.mark.parametrize("decibels, passed", [(3.01, False), (2.99, True), (-3.01, False), (-2.99, True)])
+def test_h_vdd_limit(decibels, passed):
+    items = items_by_quantity(scaled_h_vdd(lambda frequency: 10 ** (decibels / 20)))
+    assert items["h_vdd_magnitude"].passed is passed
+    assert all(item.passed for name, item in items.items() if name != "h_vdd_magnitude")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_h_vdd_figure_names_the_worst_point(order):
+    # +1 dB at 1 kHz and -2.5 dB at 10 kHz, or the other way round, both inside the band
+    low, high = [10 ** (1 / 20), 10 ** (-2.5 / 20)][::order]
+    item = items_by_quantity(scaled_h_vdd(lambda frequency: {1e3: low, 1e4: high}.get(frequency, 1.0)))["h_vdd_magnitude"]
+    assert item.passed
+    assert f"-2.50 dB at {'1e+04' if order > 0 else '1000'} Hz" in item.figure
+
+
+def test_h_vdd_is_judged_from_the_first_point_to_half_the_resonance():
+    resonance = compare.peak(list(FREQUENCIES), stub_sweep().z11)
+    below = FREQUENCIES[FREQUENCIES <= resonance / 2][-1]
+    above = FREQUENCIES[FREQUENCIES > resonance / 2][0]
+    for frequency, passed in ((FREQUENCIES[0], False), (below, False), (above, True)):
+        item = items_by_quantity(scaled_h_vdd(lambda f: 2.0 if f == frequency else 1.0))["h_vdd_magnitude"]
+        assert item.passed is passed, frequency
 
 
 def test_resonance_figure_gives_the_fall_of_the_peak():
@@ -239,9 +293,20 @@ def test_slow_model_fails_on_resonance_and_magnitude():
 
 def test_model_of_another_length_fails():
     model = stub_response()
-    short = ModelResponse(model.z11[:-1], model.h_vref, model.resonance, model.low_frequency_h_vref)
+    short = ModelResponse(model.z11[:-1], model.h_vref, model.resonance, model.low_frequency_h_vref, model.h_vdd)
     with pytest.raises(CompareError, match="lengths"):
         compare.compare("tt", short, stub_sweep(), 3.0)
+    short = ModelResponse(model.z11, model.h_vref, model.resonance, model.low_frequency_h_vref, model.h_vdd[1:])
+    with pytest.raises(CompareError, match="lengths"):
+        compare.compare("tt", short, stub_sweep(), 3.0)
+
+
+def test_extracted_run_needs_the_schematic_point_of_its_corner_and_load():
+    point = OperatingPoint("tt", 5e-3)
+    with pytest.raises(CompareError, match="the schematic point is of tt at 5mA, not ss_cold at 5mA"):
+        compare.run_extracted(None, "ss_cold", "unused", 5e-3, "unused.spice", point)
+    with pytest.raises(CompareError, match="the schematic point is of tt at 5mA, not tt at 50uA"):
+        compare.run_extracted(None, "tt", "unused", 50e-6, "unused.spice", point)
 
 
 # MODEL WIRING
@@ -249,14 +314,15 @@ def test_model_of_another_length_fails():
 def test_model_response_calls_the_model(monkeypatch):
     calls = {}
 
-    def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0):
-        calls["parameters"] = (rf1, rf2, cc, c_vrm, rz)
+    def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, wiring=None):
+        calls["parameters"] = (point.corner, rf1, rf2, cc, c_vrm, rz, wiring)
         return "parameters"
 
     ours = types.SimpleNamespace(parameters=parameters, coefficients=lambda p: STUB)
     responses = types.SimpleNamespace(
         z11=lambda c, f: np.ones(len(f)),
         h_vref=lambda c, f: 3 * np.ones(len(f)),
+        h_vdd=lambda c, f: 1e-3 * np.ones(len(f)),
         resonance=lambda c, f: 2e6,
         low_frequency_h_vref=lambda c: 3.0,
     )
@@ -264,24 +330,41 @@ def test_model_response_calls_the_model(monkeypatch):
     monkeypatch.setattr(laddroopsizer.model, "responses", responses, raising=False)
     point = OperatingPoint("tt", 5e-3, passives={"RF1": 2e4, "RF2": 4e4, "RZ": 0.0, "CC": 3e-11, "C_VRM": 1.5e-10})
     response = compare.model_response(None, point, FREQUENCIES[:3])
-    assert calls["parameters"] == (2e4, 4e4, 3e-11, 1.5e-10, 0.0)
+    assert calls["parameters"] == ("tt", 2e4, 4e4, 3e-11, 1.5e-10, 0.0, None)
     assert response.resonance == 2e6 and response.low_frequency_h_vref == 3.0
-    assert compare.expected_low_frequency(point) == pytest.approx(3.0)
+    assert list(response.h_vdd) == [1e-3] * 3
+    assert compare.expected_low_frequency(point.passives) == pytest.approx(3.0)
+
+    # the extracted netlist's passives and wiring with the schematic's devices
+    extracted = {"RF1": 2.1e4, "RF2": 4e4, "CC": 3.1e-11, "C_VRM": 1.6e-10}
+    compare.model_response(None, point, FREQUENCIES[:3], extracted, {"c_vout": 7e-12})
+    assert calls["parameters"] == ("tt", 2.1e4, 4e4, 3.1e-11, 1.6e-10, 0.0, {"c_vout": 7e-12})
 
 
 # COMMAND
 
-def fake_corner(passed):
+def fake_corner(passed, extracted_passed=None):
+    extracted_passed = passed if extracted_passed is None else extracted_passed
+
     def run_corner(ldo, name, folder, load):
         point = OperatingPoint(name, load, nodes={"VOUT": 1.8, "GATE": 1.9, "VFB": 1.2})
         items = [compare.Item(compare.key(name, "z11_phase", load=load), passed, "worst 30 deg", ())]
         return point, items
-    return run_corner
+
+    def run_extracted(ldo, name, folder, load, path, schematic):
+        assert (schematic.corner, schematic.load) == (name, load)
+        point = OperatingPoint(name, load)
+        items = [compare.Item(compare.key(name, "z11_phase", "extracted", load), extracted_passed, "worst 40 deg", ())]
+        return point, None, items
+    return run_corner, run_extracted
 
 
-def command(rows, passed, monkeypatch, tmp_path, capsys):
-    monkeypatch.setattr(compare, "run_corner", fake_corner(passed))
+def command(rows, passed, monkeypatch, tmp_path, capsys, extracted_passed=None):
+    run_corner, run_extracted = fake_corner(passed, extracted_passed)
+    monkeypatch.setattr(compare, "run_corner", run_corner)
+    monkeypatch.setattr(compare, "run_extracted", run_extracted)
     monkeypatch.setattr(compare, "point_lines", lambda point: [])
+    monkeypatch.setattr(compare, "extracted_lines", lambda point, found: [])
     monkeypatch.setattr(pending, "read", lambda: rows)
     code = cli.main(["compare", "--corners", "tt", "--runs", str(tmp_path)])
     return code, capsys.readouterr()
@@ -296,8 +379,17 @@ def command(rows, passed, monkeypatch, tmp_path, capsys):
 def test_command_exit(rows, passed, code, monkeypatch, tmp_path, capsys):
     found, output = command(rows, passed, monkeypatch, tmp_path, capsys)
     assert found == code
-    assert "own:model:tt:schematic:z11_phase" in output.out
-    assert "own:model:tt:schematic:50uA:z11_phase" in output.out
+    for netlist in compare.NETLISTS:
+        assert f"own:model:tt:{netlist}:z11_phase" in output.out
+        assert f"own:model:tt:{netlist}:50uA:z11_phase" in output.out
+
+
+def test_extracted_miss_alone_fails_the_command(monkeypatch, tmp_path, capsys):
+    found, output = command({}, True, monkeypatch, tmp_path, capsys, extracted_passed=False)
+    assert found == 2
+    assert "own:model:tt:schematic:z11_phase: pass: worst 30 deg" in output.out
+    assert "own:model:tt:extracted:z11_phase: MISS, not listed: worst 40 deg" in output.out
+    assert "2 model item(s) miss without a pending row" in output.err
 
 
 def test_listed_pass_names_the_row_to_remove(monkeypatch, tmp_path, capsys):
@@ -315,10 +407,46 @@ def test_unlisted_miss_and_listed_pass_are_both_named(monkeypatch, tmp_path, cap
         point = OperatingPoint(name, load)
         return point, [compare.Item(compare.key(name, "z11_phase", load=load), load == 5e-3, "worst 30 deg", ())]
 
+    def run_extracted(ldo, name, folder, load, path, schematic):
+        return schematic, None, [compare.Item(compare.key(name, "z11_phase", "extracted", load), True, "worst 3 deg", ())]
+
     monkeypatch.setattr(compare, "run_corner", run_corner)
+    monkeypatch.setattr(compare, "run_extracted", run_extracted)
     monkeypatch.setattr(compare, "point_lines", lambda point: [])
+    monkeypatch.setattr(compare, "extracted_lines", lambda point, found: [])
     monkeypatch.setattr(pending, "read", lambda: {"own:model:tt:schematic:z11_phase": "was missing"})
     assert cli.main(["compare", "--corners", "tt", "--runs", str(tmp_path)]) == 2
     error = capsys.readouterr().err
     assert "1 model item(s) miss without a pending row" in error
     assert "1 model item(s) pass but are still listed" in error
+
+
+def test_missing_extracted_netlist_fails_the_command(monkeypatch, tmp_path, capsys):
+    run_corner, _ = fake_corner(True)
+    monkeypatch.setattr(compare, "run_corner", run_corner)
+    monkeypatch.setattr(compare, "point_lines", lambda point: [])
+    monkeypatch.setattr(pending, "read", lambda: {})
+    missing = tmp_path / "none.spice"
+    assert cli.main(["compare", "--corners", "tt", "--runs", str(tmp_path), "--extracted", str(missing)]) == 2
+    assert f"{missing} was not written" in capsys.readouterr().err
+
+
+# EXTRACTED RUN
+
+@pytest.mark.parametrize("vout, passed", [(1.5999, False), (1.6, True), (2.0, True), (2.0001, False), (0.2, False)])
+def test_extracted_point_must_regulate(vout, passed):
+    corner = corners.corner("tt")
+    if passed:
+        ngspice.regulating(corner, 5e-3, vout, "extracted netlist")
+        return
+    with pytest.raises(SpiceError, match=f"tt at 5 mA on the extracted netlist: VOUT = {vout:.4g} V is outside"):
+        ngspice.regulating(corner, 5e-3, vout, "extracted netlist")
+
+
+def test_extracted_netlist_with_other_mim_counts_fails(tmp_path):
+    ldo = starting_design()
+    path = tmp_path / "ldo18.spice"
+    path.write_text("X0 VOUT gate sky130_fd_pr__cap_mim_m3_1 l=30 w=30\nX1 VOUT VSS sky130_fd_pr__cap_mim_m3_1 l=30 w=30\n")
+    with pytest.raises(SpiceError, match=f"holds 1 CC units, the design {ldo.cc.units}"):
+        ngspice.extracted_signal(ldo, corners.corner("tt"), 5e-3, tmp_path / "run", path)
+    assert not (tmp_path / "run").exists()

@@ -15,8 +15,15 @@ POINT = ours.OurParameters(
     gm_pass=60e-3, gds_pass=0.5e-3, cgs_pass=3.9e-12, cgd_pass=1.2e-12, cgb_pass=0.2e-12, cdb_pass=2e-12,
     cc=30e-12, c_vrm=150e-12, rf1=24e3, rf2=48e3, gds_tail=0.05e-6, c_vout=0.3e-12, c_gate=0.1e-12,
 )
+# M1's and M2's substrate current and the couplings of GATE, VOUT and VIN, all exact in the model
+COUPLED = dataclasses.replace(
+    POINT, gm_isub1=0.3e-9, gds_isub1=0.1e-9, gm_isub2=2.5e-9, gds_isub2=0.9e-9,
+    c_gate_vout=1.5e-12, c_gate_vin=0.18e-12, c_vout_vin=0.75e-12,
+)
+# the wiring of VFB, D1 and TAIL from the extracted block, which adds fast poles
+OTA_WIRING = dict(c_vfb=8.3e-15, c_d1=11.1e-15, c_tail=6.7e-15)
 SWEEP = np.logspace(2, 9, 701)
-NODES = ("D1", "TAIL", "GATE", "VOUT", "X", "VIN", "VREF")
+NODES = ("D1", "TAIL", "VFB", "GATE", "VOUT", "X", "VIN", "VREF")
 
 
 def nodal(p, frequency, vin=0.0, vref=0.0, injected=0.0):
@@ -39,12 +46,14 @@ def nodal(p, frequency, vin=0.0, vref=0.0, injected=0.0):
                 if node and control:
                     y[index[node], index[control]] += sign * polarity * gm
 
-    beta = p.rf2 / (p.rf1 + p.rf2)
-    transconductance("D1", "TAIL", "VOUT", None, p.gm1 * beta)
-    transconductance("D1", "TAIL", None, "TAIL", p.gm1)
+    transconductance("D1", "TAIL", "VFB", "TAIL", p.gm1)
     admittance("D1", "TAIL", p.gds1)
+    transconductance("D1", None, "VFB", "TAIL", p.gm_isub1)
+    transconductance("D1", None, "D1", "TAIL", p.gds_isub1)
     transconductance("GATE", "TAIL", "VREF", "TAIL", p.gm2)
     admittance("GATE", "TAIL", p.gds2)
+    transconductance("GATE", None, "VREF", "TAIL", p.gm_isub2)
+    transconductance("GATE", None, "GATE", "TAIL", p.gds_isub2)
     transconductance("VIN", "D1", "VIN", "D1", p.gm3)
     admittance("VIN", "D1", p.gds3)
     transconductance("VIN", "GATE", "VIN", "D1", p.gm4)
@@ -52,12 +61,16 @@ def nodal(p, frequency, vin=0.0, vref=0.0, injected=0.0):
     admittance("TAIL", None, p.gds_tail)
     transconductance("VIN", "VOUT", "VIN", "GATE", p.gm_pass)
     admittance("VIN", "VOUT", p.gds_pass)
-    admittance("VOUT", None, 1 / (p.rf1 + p.rf2))
-    admittance("GATE", "VIN", s * (p.cgs_pass + p.cgb_pass))
-    admittance("GATE", "VOUT", s * p.cgd_pass)
-    admittance("VOUT", "VIN", s * p.cdb_pass)
+    admittance("VOUT", "VFB", 1 / p.rf1)
+    admittance("VFB", None, 1 / p.rf2)
+    admittance("GATE", "VIN", s * (p.cgs_pass + p.cgb_pass + p.c_gate_vin))
+    admittance("GATE", "VOUT", s * (p.cgd_pass + p.c_gate_vout))
+    admittance("VOUT", "VIN", s * (p.cdb_pass + p.c_vout_vin))
     admittance("VOUT", None, s * (p.c_vrm + p.c_vout))
     admittance("GATE", None, s * p.c_gate)
+    admittance("VFB", None, s * p.c_vfb)
+    admittance("D1", None, s * p.c_d1)
+    admittance("TAIL", None, s * p.c_tail)
     if p.rz:
         admittance("VOUT", "X", 1 / p.rz)
         admittance("X", "GATE", s * p.cc)
@@ -65,19 +78,41 @@ def nodal(p, frequency, vin=0.0, vref=0.0, injected=0.0):
         admittance("VOUT", "GATE", s * p.cc)
         admittance("X", None, 1.0)
 
-    unknown = slice(0, 5)
+    unknown = slice(0, 6)
     known = np.array([vin, vref])
-    current = -y[unknown, 5:] @ known
+    current = -y[unknown, 6:] @ known
     current[index["VOUT"]] += injected
     return np.linalg.solve(y[unknown, unknown], current)[index["VOUT"]]
 
 
-def test_coefficients_match_a_nodal_solve():
-    c = ours.coefficients(POINT)
+@pytest.mark.parametrize("p", [POINT, COUPLED], ids=["plain", "coupled"])
+def test_coefficients_match_a_nodal_solve(p):
+    c = ours.coefficients(p)
     for frequency in SWEEP[::50]:
-        assert z11(c, [frequency])[0] == pytest.approx(nodal(POINT, frequency, injected=1.0), rel=1e-9)
-        assert h_vref(c, [frequency])[0] == pytest.approx(2 * nodal(POINT, frequency, vref=1.0), rel=1e-9)
-        assert h_vdd(c, [frequency])[0] == pytest.approx(2 * nodal(POINT, frequency, vin=1.0), rel=1e-9)
+        assert z11(c, [frequency])[0] == pytest.approx(nodal(p, frequency, injected=1.0), rel=1e-9)
+        assert h_vref(c, [frequency])[0] == pytest.approx(2 * nodal(p, frequency, vref=1.0), rel=1e-9)
+        assert h_vdd(c, [frequency])[0] == pytest.approx(2 * nodal(p, frequency, vin=1.0), rel=1e-9)
+
+
+def test_substrate_current_of_m2_moves_the_supply_transfer():
+    # the supply reaches VOUT at low frequency only through the small imbalance that isub2 shifts
+    plain, coupled = (abs(h_vdd(ours.coefficients(p), [10.0])[0]) for p in (POINT, dataclasses.replace(
+        POINT, gm_isub2=COUPLED.gm_isub2, gds_isub2=COUPLED.gds_isub2)))
+    assert abs(coupled / plain - 1) > 0.05
+
+
+def test_ota_wiring_poles_stay_out_of_the_band():
+    p = dataclasses.replace(COUPLED, **OTA_WIRING)
+    assert ours.third_pole(COUPLED) == math.inf
+    assert ours.third_pole(p) > 1e8
+
+    # the dropped poles cost under 1% up to a hundredth of them and under 10% up to a tenth
+    c = ours.coefficients(p)
+    for share, tolerance in ((100, 0.01), (10, 0.1)):
+        for frequency in SWEEP[SWEEP < ours.third_pole(p) / share][::25]:
+            assert z11(c, [frequency])[0] == pytest.approx(nodal(p, frequency, injected=1.0), rel=tolerance)
+            assert h_vref(c, [frequency])[0] == pytest.approx(2 * nodal(p, frequency, vref=1.0), rel=tolerance)
+            assert h_vdd(c, [frequency])[0] == pytest.approx(2 * nodal(p, frequency, vin=1.0), rel=tolerance)
 
 
 def test_low_frequency_z11_by_hand():
@@ -115,8 +150,15 @@ def test_rz_third_pole_stays_out_of_the_band():
         assert z11(c, [frequency])[0] == pytest.approx(nodal(p, frequency, injected=1.0), rel=0.05)
 
 
+def test_falling_substrate_current_is_allowed():
+    p = dataclasses.replace(COUPLED, gm_isub2=-1e-10, gds_isub1=-1e-11)
+    assert ours.coefficients(p).m2 > 0
+
+
 @pytest.mark.parametrize("change, message", [
     ({"c_vrm": -150e-12}, "c_vrm must not be negative"),
+    ({"c_d1": -1e-15}, "c_d1 must not be negative"),
+    ({"gm_isub2": float("inf")}, "gm_isub2 must be a finite number"),
     ({"cgd_pass": -1e-15}, "cgd_pass must not be negative"),
     ({"rf1": 0.0}, "rf1 must be positive"),
     ({"gm_pass": 0.0}, "gm_pass must be positive"),
@@ -147,8 +189,24 @@ def operating_point(**overrides):
 
 def test_parameters_from_an_operating_point():
     p = ours.parameters(starting_design(), operating_point(), rf1=24e3, rf2=48e3, cc=30e-12, c_vrm=150e-12,
-                        c_vout=0.3e-12, c_gate=0.1e-12)
+                        wiring={"c_vout": 0.3e-12, "c_gate": 0.1e-12})
     assert p == POINT
+
+
+def test_parameters_take_the_probed_substrate_current_of_the_pair():
+    def probed(label, gm_isub, gds_isub):
+        device = operating_point().devices[label]
+        return dataclasses.replace(device, isub=1e-10, gm_isub=gm_isub, gds_isub=gds_isub)
+
+    point = operating_point(M1=probed("M1", 0.3e-9, 0.1e-9), M2=probed("M2", 2.5e-9, 0.9e-9))
+    wiring = {name: getattr(COUPLED, name) for name in ours.WIRING}
+    p = ours.parameters(starting_design(), point, 24e3, 48e3, 30e-12, 150e-12, wiring=wiring)
+    assert p == COUPLED
+
+
+def test_unknown_wiring_fails():
+    with pytest.raises(ModelError, match="c_sense is not a wiring capacitance of the model"):
+        ours.parameters(starting_design(), operating_point(), 24e3, 48e3, 30e-12, 150e-12, wiring={"c_sense": 1e-15})
 
 
 def test_missing_device_fails():

@@ -6,7 +6,9 @@ from laddroopsizer import pending
 from laddroopsizer.block import starting_design
 from laddroopsizer.model import compare, ngspice
 
-QUANTITIES = ("resonance", "z11_magnitude", "z11_phase", "h_vref_magnitude", "h_vref_low_frequency")
+QUANTITIES = (
+    "resonance", "z11_magnitude", "z11_phase", "h_vref_magnitude", "h_vref_low_frequency", "h_vdd_magnitude",
+)
 
 
 @pytest.fixture(scope="module")

@@ -50,24 +50,33 @@ def compare_model(args):
     ldo = starting_design(args.kit)
     rows = pending.read()
     unlisted, stale = [], []
+
+    def judge(items):
+        for item in items:
+            print("\n".join(compare.item_lines(item)))
+        for item in items:
+            try:
+                verdict = pending.judge(item.key, item.passed, item.figure, rows)
+            except pending.PendingError as error:
+                if item.passed:
+                    verdict = "pass, still listed in signoff/pending"
+                    stale.append(str(error))
+                else:
+                    verdict = "MISS, not listed"
+                    unlisted.append(str(error))
+            print(f"{item.key}: {verdict}: {item.figure}")
+
     for name in args.corners:
         for load in compare.LOADS:
             point, items = compare.run_corner(ldo, name, args.runs, load)
-            print(f"corner {name}, {compare.load_label(load)}")
+            print(f"corner {name}, {compare.load_label(load)}, schematic")
             print("\n".join(compare.point_lines(point)))
-            for item in items:
-                print("\n".join(compare.item_lines(item)))
-            for item in items:
-                try:
-                    verdict = pending.judge(item.key, item.passed, item.figure, rows)
-                except pending.PendingError as error:
-                    if item.passed:
-                        verdict = "pass, still listed in signoff/pending"
-                        stale.append(str(error))
-                    else:
-                        verdict = "MISS, not listed"
-                        unlisted.append(str(error))
-                print(f"{item.key}: {verdict}: {item.figure}")
+            judge(items)
+
+            extracted, found, items = compare.run_extracted(ldo, name, args.runs, load, args.extracted, point)
+            print(f"corner {name}, {compare.load_label(load)}, extracted netlist {args.extracted}")
+            print("\n".join(compare.extracted_lines(extracted, found)))
+            judge(items)
     failures = []
     if unlisted:
         failures.append(f"{len(unlisted)} model item(s) miss without a pending row:\n" + "\n".join(unlisted))
@@ -114,9 +123,14 @@ def main(argv=None):
     programs = commands.add_parser("tools", help="check that the sign-off tools are installed")
     programs.set_defaults(run=check_tools)
 
-    comparison = commands.add_parser("compare", help="compare the model with ngspice .ac on the schematic")
+    comparison = commands.add_parser(
+        "compare", help="compare the model with ngspice .ac on the schematic and the extracted netlist",
+    )
     comparison.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ff_hot"])
     comparison.add_argument("--runs", default="build/model")
+    comparison.add_argument(
+        "--extracted", default="build/extracted/ldo18.spice", help="flat netlist from signoff extract signoff/ldo18.toml ldo18",
+    )
     comparison.set_defaults(run=compare_model)
 
     droop_step = commands.add_parser("droop", help="droop estimate against the schematic transient")

@@ -62,6 +62,7 @@ def run(tcl, log):
 
 # SPICE reads a scale suffix in any case, and F alone is femto, not farad
 VALUE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?(f)?$", re.I)
+SUFFIX = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)([a-z]+)$", re.I)
 SCALE = {
     "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
     "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18,
@@ -72,7 +73,10 @@ def capacitance(text):
     """A capacitance as SPICE reads it, in F."""
     match = VALUE.match(text)
     if match is None:
-        raise ExtractError(f"{text!r} is not a capacitance")
+        # a number with letters after it that SPICE would not read as a scale
+        suffix = SUFFIX.match(text)
+        detail = f": unknown suffix {suffix.group(2)!r}" if suffix else ""
+        raise ExtractError(f"{text!r} is not a capacitance{detail}")
     number, scale, _ = match.groups()
     return float(number) * (SCALE[scale.lower()] if scale else 1.0)
 
@@ -83,25 +87,32 @@ def same_net(name, net):
     return name == net or name.endswith("/" + net)
 
 
-def net_capacitance(path, net):
-    """Total wiring capacitance of the C elements on NET in a flat SPICE netlist, in F."""
+def capacitors(path):
+    """(net, net, F) of every C element in a SPICE netlist."""
     path = Path(path)
     if not path.is_file():
         raise ExtractError(f"{path} was not written")
-    total = 0.0
-    found = False
+    found = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or not words[0][0] in "cC":
             continue
         if len(words) < 4:
             raise ExtractError(f"{path}:{number}: a capacitor needs two nets and a value")
-        if same_net(words[1], net) or same_net(words[2], net):
-            total += capacitance(words[3])
-            found = True
-    if not found:
+        try:
+            value = capacitance(words[3])
+        except ExtractError as error:
+            raise ExtractError(f"{path}:{number}: {error}") from None
+        found.append((words[1], words[2], value))
+    return found
+
+
+def net_capacitance(path, net):
+    """Total wiring capacitance of the C elements on NET in a flat SPICE netlist, in F."""
+    on_net = [value for first, second, value in capacitors(path) if same_net(first, net) or same_net(second, net)]
+    if not on_net:
         raise ExtractError(f"{path} has no capacitance on {net}")
-    return total
+    return sum(on_net)
 
 
 # RESISTOR SIZES

@@ -12,6 +12,7 @@ from . import ngspice
 LOAD = 5e-3  # A, its keys name no load
 LOADS = (LOAD, 50e-6)  # A
 CORNERS = ("tt", "ss_cold", "ff_hot")
+NETLISTS = ("schematic", "extracted")
 
 # LIMITS
 RESONANCE = 0.25  # relative to ngspice
@@ -48,6 +49,7 @@ class ModelResponse:
     h_vref: np.ndarray  # complex, peak to peak
     resonance: float  # Hz
     low_frequency_h_vref: float
+    h_vdd: np.ndarray | None = None  # complex, peak to peak
 
 
 # PICKING
@@ -185,16 +187,19 @@ def low_frequency_item(name, model_value, measured_value, expected):
 
 
 def compare(corner, model, sweep, expected_low_frequency, netlist="schematic", load=LOAD):
-    """The five items of one corner and load from the model's and ngspice's responses on one frequency grid."""
+    """The six items of one netlist, corner and load from the model's and ngspice's responses on one frequency grid."""
     frequencies = list(sweep.frequencies)
     if not frequencies:
         raise CompareError("the sweep is empty")
-    if len(model.z11) != len(frequencies) or len(model.h_vref) != len(frequencies):
+    if model.h_vdd is None or sweep.h_vdd is None:
+        raise CompareError(f"the {'model' if model.h_vdd is None else 'ngspice sweep'} has no H_VDD")
+    responses = (
+        ("the model's Z11", model.z11), ("the model's H_VREF", model.h_vref), ("the model's H_VDD", model.h_vdd),
+        ("the ngspice Z11", sweep.z11), ("the ngspice H_VREF", sweep.h_vref), ("the ngspice H_VDD", sweep.h_vdd),
+    )
+    if any(len(values) != len(frequencies) for _, values in responses):
         raise CompareError("the model and ngspice responses have different lengths")
-    for name, values in (
-        ("the model's Z11", model.z11), ("the model's H_VREF", model.h_vref),
-        ("the ngspice Z11", sweep.z11), ("the ngspice H_VREF", sweep.h_vref),
-    ):
+    for name, values in responses:
         check_values(name, frequencies, values)
     measured_resonance = peak(frequencies, sweep.z11)
     fall = sharpness(frequencies, sweep.z11, measured_resonance)
@@ -215,17 +220,23 @@ def compare(corner, model, sweep, expected_low_frequency, netlist="schematic", l
         low_frequency_item(
             named("h_vref_low_frequency"), model.low_frequency_h_vref, abs(sweep.h_vref[0]), expected_low_frequency,
         ),
+        magnitude_item(named("h_vdd_magnitude"), "h_vdd", in_band, pick(model.h_vdd), pick(sweep.h_vdd)),
     ]
 
 
 # MODEL
 
-def model_response(ldo, point, frequencies):
+def model_response(ldo, point, frequencies, passives=None, wiring=None):
+    """The model on FREQUENCIES with the devices of POINT, and its passives unless PASSIVES are given.
+
+    WIRING maps wiring capacitances of ours.WIRING to farads.
+    """
     from . import ours, responses
 
-    passives = point.passives
+    passives = point.passives if passives is None else passives
     parameters = ours.parameters(
-        ldo, point, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"], rz=passives.get("RZ", 0.0)
+        ldo, point, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"], rz=passives.get("RZ", 0.0),
+        wiring=wiring,
     )
     coefficients = ours.coefficients(parameters)
     grid = np.asarray(frequencies, dtype=float)
@@ -234,18 +245,41 @@ def model_response(ldo, point, frequencies):
         h_vref=np.asarray(responses.h_vref(coefficients, grid), dtype=complex),
         resonance=float(responses.resonance(coefficients, grid)),
         low_frequency_h_vref=float(abs(responses.low_frequency_h_vref(coefficients))),
+        h_vdd=np.asarray(responses.h_vdd(coefficients, grid), dtype=complex),
     )
 
 
-def expected_low_frequency(point):
-    return 2 * (1 + point.passives["RF1"] / point.passives["RF2"])
+def expected_low_frequency(passives):
+    return 2 * (1 + passives["RF1"] / passives["RF2"])
 
 
 def run_corner(ldo, name, folder, load=LOAD):
+    """The schematic's operating point and items at one corner and load."""
     corner = corners.corner(name)
-    point, sweep = ngspice.small_signal(ldo, corner, load, Path(folder) / f"{name}_{load_label(load)}")
+    point, sweep = ngspice.small_signal(ldo, corner, load, Path(folder) / f"{name}_{load_label(load)}", supply=True)
     model = model_response(ldo, point, sweep.frequencies)
-    return point, compare(name, model, sweep, expected_low_frequency(point), load=load)
+    return point, compare(name, model, sweep, expected_low_frequency(point.passives), load=load)
+
+
+def run_extracted(ldo, name, folder, load, path, schematic):
+    """The extracted netlist's operating point, its wiring and its items at one corner and load.
+
+    SCHEMATIC is the schematic's operating point at the same corner and load, which gives
+    the model its devices. The divider, CC, C_VRM and the wiring come from the netlist at PATH.
+    """
+    from . import wiring
+
+    if (schematic.corner, schematic.load) != (name, load):
+        raise CompareError(
+            f"the schematic point is of {schematic.corner} at {load_label(schematic.load)}, not {name} at {load_label(load)}"
+        )
+    corner = corners.corner(name)
+    found = wiring.wiring(path)
+    point, sweep = ngspice.extracted_signal(
+        ldo, corner, load, Path(folder) / f"{name}_{load_label(load)}_extracted", path,
+    )
+    model = model_response(ldo, schematic, sweep.frequencies, point.passives, found.values)
+    return point, found, compare(name, model, sweep, expected_low_frequency(point.passives), "extracted", load)
 
 
 # PRINTING
@@ -286,6 +320,24 @@ def point_lines(point):
         f"  RF1 {passives['RF1'] / 1e3:.3f} kOhm, RF2 {passives['RF2'] / 1e3:.3f} kOhm, "
         f"CC {passives['CC'] * 1e12:.2f} pF, C_VRM {passives['C_VRM'] * 1e12:.2f} pF"
     )
+    return lines
+
+
+def extracted_lines(point, found):
+    passives = point.passives
+    nodes = point.nodes
+    lines = [
+        f"  VOUT {nodes['VOUT']:.4f} V, GATE {nodes['GATE']:.4f} V, VFB {nodes['VFB']:.4f} V, "
+        f"D1 {nodes['D1']:.4f} V, TAIL {nodes['TAIL']:.4f} V",
+        "  devices from the schematic's operating point above",
+        f"  RF1 {passives['RF1'] / 1e3:.3f} kOhm, RF2 {passives['RF2'] / 1e3:.3f} kOhm, "
+        f"CC {passives['CC'] * 1e12:.2f} pF, C_VRM {passives['C_VRM'] * 1e12:.2f} pF",
+        "  wiring " + ", ".join(f"{name} {value * 1e15:.2f} fF" for name, value in found.values.items()),
+    ]
+    if found.lumped:
+        lines.append(
+            "  taken to VSS: " + ", ".join(f"{first}-{second} {value * 1e15:.2f} fF" for first, second, value in found.lumped)
+        )
     return lines
 
 

@@ -19,6 +19,8 @@ OUR_PARAMETERS = (
     "gm1", "gds1", "gm2", "gds2", "gm3", "gds3", "gm4", "gds4", "gds_tail",
     "gm_pass", "gds_pass", "cgs_pass", "cgd_pass", "cgb_pass", "cdb_pass",
     "cc", "rz", "c_vrm", "rf1", "rf2", "c_vout", "c_gate",
+    "gm_isub1", "gds_isub1", "gm_isub2", "gds_isub2",
+    "c_vfb", "c_d1", "c_tail", "c_gate_vout", "c_gate_vin", "c_vout_vin",
 )
 
 
@@ -27,7 +29,7 @@ class Circuit:
     name: str
     parameters: tuple
     equations: tuple  # node equations, each equal to zero
-    algebraic: tuple  # unknowns of the equations that hold no s
+    algebraic: tuple  # unknowns of the equations that hold no s, solved first
     dynamic: tuple  # the remaining unknowns, VOUT first
     load: sp.Symbol  # current drawn out of VOUT
     supply: sp.Symbol
@@ -95,22 +97,29 @@ def our_circuit():
     i_tail = nmos(0, p["gds_tail"]).current(0, v_tail)
     i_pass = pmos(p["gm_pass"], p["gds_pass"]).current(v_gate - v_in, v_out - v_in)
 
+    # M1 and M2 have their body on VSS, so their substrate current leaves D1 and GATE but not TAIL
+    i_sub1 = p["gm_isub1"] * (v_fb - v_tail) + p["gds_isub1"] * (v_d1 - v_tail)
+    i_sub2 = p["gm_isub2"] * (v_ref - v_tail) + p["gds_isub2"] * (v_gate - v_tail)
+
     # RZ from VOUT to V_X, CC from V_X to GATE
     i_cc = p["cc"] * s * (v_x - v_gate)
-    i_cgd = p["cgd_pass"] * s * (v_out - v_gate)
-    c_gate_in = p["cgs_pass"] + p["cgb_pass"]
+    i_cgd = (p["cgd_pass"] + p["c_gate_vout"]) * s * (v_out - v_gate)
+    c_gate_in = p["cgs_pass"] + p["cgb_pass"] + p["c_gate_vin"]
+    c_out_in = p["cdb_pass"] + p["c_vout_vin"]
     c_out = p["c_vrm"] + p["c_vout"]
     rf1, rf2 = p["rf1"], p["rf2"]
 
+    # Wiring on D1, TAIL and VFB makes every node dynamic, so nothing is solved ahead of Cramer's rule.
     equations = (
-        i3 - i1,  # D1
-        i1 + i2 - i_tail,  # TAIL
-        v_fb - rf2 / (rf1 + rf2) * v_out,  # VFB
-        i4 - i2 + i_cc + i_cgd + c_gate_in * s * (v_in - v_gate) - p["c_gate"] * s * v_gate,  # GATE
-        i_pass - i_cc - i_cgd - p["cdb_pass"] * s * (v_out - v_in) - c_out * s * v_out - v_out / (rf1 + rf2) - i_l,  # VOUT
+        i3 - i1 - i_sub1 - p["c_d1"] * s * v_d1,  # D1
+        i1 + i2 - i_tail - p["c_tail"] * s * v_tail,  # TAIL
+        (v_out - v_fb) / rf1 - v_fb / rf2 - p["c_vfb"] * s * v_fb,  # VFB
+        i4 - i2 - i_sub2 + i_cc + i_cgd + c_gate_in * s * (v_in - v_gate) - p["c_gate"] * s * v_gate,  # GATE
+        i_pass - i_cc - i_cgd - c_out_in * s * (v_out - v_in) - c_out * s * v_out - v_out / (rf1 + rf2) - i_l,  # VOUT
         v_out - v_x - p["rz"] * i_cc,  # V_X
     )
-    return Circuit("ours", tuple(p.values()), equations, (v_d1, v_tail, v_fb), (v_out, v_gate, v_x), i_l, v_in, v_ref)
+    dynamic = (v_out, v_gate, v_x, v_d1, v_tail, v_fb)
+    return Circuit("ours", tuple(p.values()), equations, (), dynamic, i_l, v_in, v_ref)
 
 
 # ELIMINATION
@@ -119,10 +128,13 @@ def second_order(circuit):
     # algebraic nodes first
     fixed = [e for e in circuit.equations if not e.has(s)]
     moving = [e for e in circuit.equations if e.has(s)]
-    solutions = sp.solve(fixed, circuit.algebraic, dict=True)
-    if len(fixed) != len(circuit.algebraic) or len(solutions) != 1:
-        raise ValueError(f"{circuit.name}: the algebraic nodes have no single solution")
-    moving = [sp.numer(sp.together(e.subs(solutions[0]))) for e in moving]
+    if len(fixed) != len(circuit.algebraic):
+        raise ValueError(f"{circuit.name}: {len(fixed)} equations hold no s, for {len(circuit.algebraic)} algebraic nodes")
+    if fixed:
+        solutions = sp.solve(fixed, circuit.algebraic, dict=True)
+        if len(solutions) != 1:
+            raise ValueError(f"{circuit.name}: the algebraic nodes have no single solution")
+        moving = [sp.numer(sp.together(e.subs(solutions[0]))) for e in moving]
 
     # each s-free coefficient becomes a short symbol
     signals = circuit.dynamic + (circuit.load, circuit.supply, circuit.reference)
@@ -149,11 +161,11 @@ def second_order(circuit):
             exponents[inputs.index(signal)] = 1
         return numerator.coeff_monomial((power, *exponents))
 
-    # RZ makes the system third order. Dropping the top power of s everywhere is the
-    # first-order expansion in the third pole's time constant, exact when RZ = 0.
+    # RZ and the wiring on D1, TAIL and VFB raise the order. Dropping every power of s above
+    # the second is the first-order expansion in their short time constants, exact when all are zero.
     a = [denominator.coeff_monomial((power,)) for power in range(4)]
-    if denominator.degree() > 3 or a[2] == 0:
-        raise ValueError(f"{circuit.name}: the denominator is not of second or third order")
+    if a[2] == 0:
+        raise ValueError(f"{circuit.name}: the denominator has no second-order term")
     load, supply, reference = circuit.load, circuit.supply, circuit.reference
     unscaled = {
         "m1": a[1], "m2": a[0],

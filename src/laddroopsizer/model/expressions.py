@@ -45,77 +45,186 @@ def paper(gm_n, lambda_n, gm_p, lambda_p, gm_pass, lambda_pass, c_gs, c_gd, c_gb
     }
 
 
-def ours(gm1, gds1, gm2, gds2, gm3, gds3, gm4, gds4, gds_tail, gm_pass, gds_pass, cgs_pass, cgd_pass, cgb_pass, cdb_pass, cc, rz, c_vrm, rf1, rf2, c_vout, c_gate):
-    x0 = rf1 + rf2
-    x1 = gds1*gds2
-    x2 = gds1*gm2
-    x3 = gds2*gds3
-    x4 = gds2*gm3
-    x5 = gds3*gm2
-    x6 = gm2*gm3
-    x7 = x3 + x4 + x5 + x6
-    x8 = gds1*gds3
-    x9 = gds1*gds_tail
-    x10 = gds1*gm3
-    x11 = gds3*gds_tail
-    x12 = gds3*gm1
-    x13 = gds_tail*gm3
-    x14 = gm1*gm3
-    x15 = x10 + x11 + x12 + x13 + x14 + x8 + x9
-    x16 = x1 + x15 + x2 + x7
-    x17 = x0*x16
-    x18 = cgb_pass + cgs_pass
-    x19 = cc + cgd_pass
-    x20 = cc*x0
-    x21 = gds2*gm4
-    x22 = gds3*x1 + gds4*x1 + gds4*x10 + gds4*x11 + gds4*x12 + gds4*x13 + gds4*x14 + gds4*x2 + gds4*x3 + gds4*x4 + gds4*x5 + gds4*x6 + gds4*x8 + gds4*x9 + gm3*x1 + gm4*x1
-    x23 = cc*rz
-    k0 = cgd_pass*x17
-    k1 = -x17*(c_gate + x18 + x19)
-    k2 = x16*x20
-    k3 = x17*x18
-    k4 = gm1*rf2*(gds_tail*gm4 + gm2*gm4 + x21 + x7)
-    k5 = -x0*(gds_tail*x1 + gds_tail*x3 + gds_tail*x4 + gm1*x21 + gm1*x3 + gm1*x4 + x22)
-    k6 = x0*(gm2*x8 + gm3*x2 + gm4*x2 + gm4*x9 + x22)
-    k7 = -gm2*x0*(gds1*gm4 + gm1*gm4 + x15)
-    k8 = -x0*(c_vout + c_vrm + cdb_pass + cgd_pass)
-    k9 = x0*x19
-    k10 = -x20
-    k11 = cdb_pass*x0
-    k12 = -gds_pass*rf1 - gds_pass*rf2 - 1
-    k13 = -gm_pass*x0
-    k14 = -x0
-    k15 = x0*(gds_pass + gm_pass)
-    k16 = x23
-    k17 = -x23
-    k18 = 1
-    k19 = -1
-    y0 = k0*k13
-    y1 = k10*k18
-    y2 = k17*k4
-    y3 = k19*k9
-    y4 = k1*k12
-    y5 = k17*k5
-    y6 = k18*k2
-    y7 = k19*k8
-    y8 = k16*k2
-    y9 = k10*k16
-    y10 = 1/(k0*y3 + k1*y1 - k1*y7 + k12*y8 + k17*y0 - k17*y4 - k4*y9 - k8*y5 + k9*y2 - k9*y6)
-    y11 = k19*k5
-    y12 = k1*k19
-    y13 = k1*k17
-    y14 = k13*k17
-    y15 = k13*k19
+def ours(gm1, gds1, gm2, gds2, gm3, gds3, gm4, gds4, gds_tail, gm_pass, gds_pass, cgs_pass, cgd_pass, cgb_pass, cdb_pass, cc, rz, c_vrm, rf1, rf2, c_vout, c_gate, gm_isub1, gds_isub1, gm_isub2, gds_isub2, c_vfb, c_d1, c_tail, c_gate_vout, c_gate_vin, c_vout_vin):
+    x0 = gds3 + gm3
+    x1 = gds1 + gds_isub1
+    x2 = gm1 + gm_isub1
+    x3 = 1/rf1
+    x4 = rf1 + rf2
+    x5 = c_gate_vout + cgd_pass
+    x6 = c_gate_vin + cgb_pass + cgs_pass
+    x7 = cc + x5
+    x8 = gds2 + gds_isub2
+    x9 = gm2 + gm_isub2
+    x10 = c_vout_vin + cdb_pass
+    x11 = cc*rz
+    k0 = -c_d1
+    k1 = -x0 - x1
+    k2 = x1 + x2
+    k3 = -x2
+    k4 = x0
+    k5 = -c_tail
+    k6 = gds2
+    k7 = gds1
+    k8 = -gds1 - gds2 - gds_tail - gm1 - gm2
+    k9 = gm1
+    k10 = gm2
+    k11 = -c_vfb
+    k12 = x3
+    k13 = -x3*x4/rf2
+    k14 = x5
+    k15 = -c_gate - x6 - x7
+    k16 = cc
+    k17 = x6
+    k18 = -gds4 - x8
+    k19 = -gm4
+    k20 = x8 + x9
+    k21 = gds4 + gm4
+    k22 = -x9
+    k23 = -c_vout - c_vrm - x10 - x5
+    k24 = x7
+    k25 = -cc
+    k26 = x10
+    k27 = -(gds_pass*rf1 + gds_pass*rf2 + 1)/x4
+    k28 = -gm_pass
+    k29 = -1
+    k30 = gds_pass + gm_pass
+    k31 = x11
+    k32 = -x11
+    k33 = 1
+    k34 = -1
+    y0 = k12*k9
+    y1 = k0*k20
+    y2 = y0*y1
+    y3 = k28*k34
+    y4 = k27*k34
+    y5 = k0*k13
+    y6 = k6*y5
+    y7 = k20*y6
+    y8 = k11*y4
+    y9 = k6*y8
+    y10 = k1*k20
+    y11 = k24*k34
+    y12 = k1*y0
+    y13 = k20*y12
+    y14 = k28*k32
+    y15 = k1*k8
+    y16 = k13*y15
+    y17 = k14*k34
+    y18 = k28*y17
+    y19 = k18*y16
+    y20 = k25*k33
+    y21 = k23*k34
+    y22 = k1*k13
+    y23 = k20*y22
+    y24 = k6*y23
+    y25 = k27*k32
+    y26 = k11*k18
+    y27 = k2*k7
+    y28 = y26*y27
+    y29 = k12*k3
+    y30 = k19*k8
+    y31 = y29*y30
+    y32 = k19*k5
+    y33 = y29*y32
+    y34 = k13*k15
+    y35 = y27*y34
+    y36 = k16*k33
+    y37 = k28*y36
+    y38 = k13*y27
+    y39 = k18*y21
+    y40 = k18*y38
+    y41 = k19*k2
+    y42 = k13*y41
+    y43 = k6*y42
+    y44 = k0*k8
+    y45 = y4*y44
+    y46 = k13*y44
+    y47 = k18*y46
+    y48 = k5*y4
+    y49 = k20*k25
+    y50 = k33*y49
+    y51 = k15*y8
+    y52 = k11*y15
+    y53 = y15*y26
+    y54 = k1*y48
+    y55 = k11*k6
+    y56 = k1*y55
+    y57 = k31*y49
+    y58 = y15*y34
+    y59 = k24*y36
+    y60 = k5*y37
+    y61 = k23*k32
+    y62 = k5*y22
+    y63 = k18*y62
+    y64 = k11*k28
+    y65 = y17*y27
+    y66 = y21*y55
+    y67 = y41*y55
+    y68 = k24*k32
+    y69 = y0*y41
+    y70 = k25*k31
+    y71 = k20*y68
+    y72 = k7*y29
+    y73 = k14*y14
+    y74 = k16*k31
+    y75 = k27*y74
+    y76 = k6*y61
+    y77 = k20*y56
+    y78 = k24*y17
+    y79 = k11*y27
+    y80 = 1/(k13*k24*y65 + k18*y48*y5 - y1*y9 - y11*y2 - y11*y33 + y12*y57 - y12*y71 - y14*y2 - y14*y33 + y15*y51 + y16*y59 - y16*y73 - y16*y75 - y16*y78 - y18*y46 - y18*y52 - y18*y62 + y19*y61 + y20*y28 + y20*y35 - y20*y47 - y20*y53 - y20*y58 - y20*y63 - y20*y67 - y21*y28 - y21*y35 + y21*y47 + y21*y53 + y21*y58 - y21*y7 - y21*y77 + y22*y60 - y23*y76 - y25*y28 - y25*y35 + y25*y47 + y25*y53 + y25*y58 + y25*y63 + y25*y67 - y25*y7 - y25*y77 + y26*y45 + y26*y54 - y27*y51 - y31*y68 + y31*y70 + y34*y45 + y34*y54 + y37*y46 + y37*y52 - y37*y79 - y38*y59 + y38*y73 + y38*y75 + y39*y62 - y40*y61 + y41*y66 + y42*y76 + y50*y56 + y50*y6 - y57*y72 + y64*y65 + y68*y69 - y69*y70 + y71*y72)
+    y81 = k29*k34
+    y82 = k29*k32
+    y83 = k30*k34
+    y84 = y44*y83
+    y85 = k26*k34
+    y86 = k30*k32
+    y87 = k5*y5
+    y88 = k18*y87
+    y89 = k1*k5
+    y90 = y83*y89
+    y91 = k26*k32
+    y92 = k34*y64
+    y93 = y27*y92
+    y94 = k4*y30
+    y95 = k32*y64
+    y96 = k4*y32
+    y97 = y27*y95
+    y98 = k17*y38
+    y99 = k13*y94
+    y100 = k13*y96
+    y101 = k21*y38
+    y102 = k22*y3
+    y103 = k22*y16
+    y104 = k10*y92
+    y105 = k10*y42
+    y106 = k10*y3
+    y107 = k10*y23
+    y108 = k22*y38
+    y109 = k11*k15
+    y110 = y26*y44
+    y111 = k0*y48
+    y112 = k0*y0
+    y113 = y34*y44
+    y114 = k15*y52
+    y115 = y26*y89
+    y116 = k14*y16
+    y117 = y34*y89
+    y118 = k15*y79
+    y119 = k14*y38
+    y120 = k23*y74
+    y121 = y17*y64
     return {
-        "m1": y10*(-k12*y5 + k13*y2 - k13*y6 + k19*y0 - k19*y4 + k4*y3 + k5*y1 - k5*y7),
-        "m2": y10*(-k12*y11 + k13*k19*k4),
-        "m3": y10*(k14*y12 + k14*y5),
-        "m4": k14*y10*y11,
-        "m5": y10*(k11*y12 + k11*y5 + k15*y13 - k15*y8 - k17*k6*k9 - k3*y14 - k3*y3 + k6*y9),
-        "m6": y10*(k11*y11 + k15*y12 + k15*y5 - k3*y15 - k6*y14 - k6*y3),
-        "m7": y10*(k15*k19*k5 - k6*y15),
-        "m8": y10*(-k7*y14 - k7*y3),
-        "m9": -k7*y10*y15,
+        "m1": y80*(k0*k13*k18*k27*k34*k8 + k1*k11*k18*k27*k34*k8 + k1*k13*k15*k27*k34*k8 + k1*k13*k16*k28*k33*k8 + k1*k13*k18*k23*k34*k8 + k1*k13*k18*k27*k32*k8 + k1*k13*k18*k27*k34*k5 + k1*k13*k20*k25*k33*k6 + k11*k19*k2*k27*k34*k6 + k12*k19*k2*k24*k34*k9 + k12*k19*k2*k28*k32*k9 + k12*k20*k24*k3*k34*k7 + k12*k20*k28*k3*k32*k7 + k13*k14*k2*k28*k34*k7 + k13*k18*k2*k25*k33*k7 + k13*k19*k2*k23*k34*k6 + k13*k19*k2*k27*k32*k6 - y10*y9 - y11*y13 - y11*y31 - y13*y14 - y14*y31 - y16*y18 - y19*y20 - y2*y3 - y20*y43 - y21*y24 - y24*y25 - y25*y40 - y28*y4 - y3*y33 - y35*y4 - y37*y38 - y38*y39 - y4*y7),
+        "m2": y80*(k1*k13*k18*k27*k34*k8 + k12*k19*k2*k28*k34*k9 + k12*k20*k28*k3*k34*k7 + k13*k19*k2*k27*k34*k6 - y13*y3 - y24*y4 - y3*y31 - y4*y40),
+        "m3": y80*(k0*k13*k20*k29*k34*k6 + k1*k11*k20*k29*k34*k6 + k1*k13*k20*k29*k32*k6 + k11*k18*k2*k29*k34*k7 + k13*k15*k2*k29*k34*k7 + k13*k18*k2*k29*k32*k7 - y19*y82 - y43*y82 - y47*y81 - y53*y81 - y58*y81 - y63*y81 - y67*y81),
+        "m4": y80*(k1*k13*k20*k29*k34*k6 + k13*k18*k2*k29*k34*k7 - y19*y81 - y43*y81),
+        "m5": y80*(k0*k11*k20*k30*k34*k6 + k0*k11*k21*k28*k34*k8 + k0*k13*k17*k28*k34*k8 + k0*k13*k20*k26*k34*k6 + k0*k13*k20*k30*k32*k6 + k0*k13*k21*k24*k34*k8 + k0*k13*k21*k28*k32*k8 + k0*k13*k21*k28*k34*k5 + k1*k11*k17*k28*k34*k8 + k1*k11*k20*k26*k34*k6 + k1*k11*k20*k30*k32*k6 + k1*k11*k21*k24*k34*k8 + k1*k11*k21*k28*k32*k8 + k1*k11*k21*k28*k34*k5 + k1*k13*k16*k30*k31*k8 + k1*k13*k17*k24*k34*k8 + k1*k13*k17*k28*k32*k8 + k1*k13*k17*k28*k34*k5 + k1*k13*k20*k26*k32*k6 + k1*k13*k21*k24*k32*k8 + k1*k13*k21*k24*k34*k5 + k1*k13*k21*k28*k32*k5 + k11*k15*k2*k30*k34*k7 + k11*k18*k2*k26*k34*k7 + k11*k18*k2*k30*k32*k7 + k11*k20*k24*k34*k4*k7 + k11*k20*k28*k32*k4*k7 - k11*y11*y94 + k13*k15*k2*k26*k34*k7 + k13*k15*k2*k30*k32*k7 + k13*k18*k2*k26*k32*k7 + k13*k19*k25*k31*k4*k8 + k13*k2*k21*k25*k31*k7 + k13*k20*k24*k32*k4*k7 - k13*k4*k7*y57 - k15*y52*y83 - k17*y93 - k21*y11*y79 - k21*y16*y70 - k21*y97 - k30*y38*y74 - y100*y11 - y100*y14 - y101*y68 - y11*y98 - y14*y98 - y19*y91 - y26*y84 - y26*y90 - y34*y84 - y34*y90 - y43*y91 - y47*y85 - y47*y86 - y53*y85 - y53*y86 - y58*y85 - y58*y86 - y63*y85 - y63*y86 - y67*y85 - y67*y86 - y68*y99 - y83*y88 - y92*y96 - y94*y95),
+        "m6": y80*(k0*k13*k20*k30*k34*k6 + k0*k13*k21*k28*k34*k8 + k1*k11*k20*k30*k34*k6 + k1*k11*k21*k28*k34*k8 + k1*k13*k17*k28*k34*k8 + k1*k13*k20*k26*k34*k6 + k1*k13*k20*k30*k32*k6 + k1*k13*k21*k24*k34*k8 + k1*k13*k21*k28*k32*k8 + k1*k13*k21*k28*k34*k5 + k11*k18*k2*k30*k34*k7 + k11*k20*k28*k34*k4*k7 + k13*k15*k2*k30*k34*k7 + k13*k18*k2*k26*k34*k7 + k13*k18*k2*k30*k32*k7 + k13*k20*k24*k34*k4*k7 + k13*k20*k28*k32*k4*k7 - k17*y3*y38 - k21*y27*y92 - y100*y3 - y101*y11 - y101*y14 - y11*y99 - y14*y99 - y19*y85 - y19*y86 - y43*y85 - y43*y86 - y47*y83 - y53*y83 - y58*y83 - y63*y83 - y67*y83 - y92*y94),
+        "m7": y80*(k1*k13*k20*k30*k34*k6 + k1*k13*k21*k28*k34*k8 + k13*k18*k2*k30*k34*k7 + k13*k20*k28*k34*k4*k7 - k21*y3*y38 - y19*y83 - y3*y99 - y43*y83),
+        "m8": y80*(-k20*y106*y5 - k22*y93 - y10*y104 + y102*y46 + y102*y52 + y102*y62 + y103*y11 + y103*y14 + y104*y41 + y105*y11 + y105*y14 - y107*y11 - y107*y14 - y108*y11 - y108*y14),
+        "m9": y80*(k1*k13*k22*k28*k34*k8 + k10*k13*k19*k2*k28*k34 - y102*y38 - y106*y23),
         "constant": 0,
-        "third_pole_time": y10*(k0*k17*k9 - k0*y9 + k16*k2*k8 - k8*y13),
+        "third_pole_time": y80*(k0*y50*y55 + k1*k11*y60 + k11*k24*y65 + k11*y37*y44 + k14*y97 - y1*y25*y55 - y1*y66 + y109*y45 + y109*y54 - y110*y20 + y110*y21 + y110*y25 + y111*y26 + y111*y34 + y112*y57 - y112*y71 - y113*y20 + y113*y21 + y113*y25 - y114*y20 + y114*y21 + y114*y25 - y115*y20 + y115*y21 + y115*y25 - y116*y68 + y116*y70 - y117*y20 + y117*y21 + y117*y25 + y118*y20 - y118*y21 - y118*y25 + y119*y68 - y119*y70 - y120*y16 + y120*y38 - y121*y44 - y121*y89 - y18*y87 - y20*y88 + y25*y88 - y28*y61 - y33*y68 + y33*y70 - y35*y61 + y39*y87 + y46*y59 - y46*y73 - y46*y75 - y46*y78 + y47*y61 + y5*y60 + y52*y59 - y52*y73 - y52*y75 - y52*y78 + y53*y61 + y58*y61 + y59*y62 - y59*y79 + y61*y63 + y61*y67 - y61*y7 - y61*y77 - y62*y73 - y62*y75 - y62*y78 + y75*y79),
     }

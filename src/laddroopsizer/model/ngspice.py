@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .. import corners, netlist, spice
 from ..spice import SpiceError
+from . import wiring
 from .operating import DevicePoint, OperatingPoint
 
 VOUT_WINDOW = (1.6, 2.0)  # V, anything else is the wrong solution of the operating point
@@ -23,6 +24,7 @@ NODES = {
     "TAIL": "xdut.xota.tail",
 }
 NETS = {**NODES, "VREF": "vref", "IBIAS": "ibias", "VSS": "0"}
+EXTRACTED_NODES = {**NODES, **{label: f"xdut.{wiring.NETS[label][0]}" for label in ("GATE", "VFB", "D1", "TAIL")}}
 
 # drain, gate, source and body, as netlist.pass_cell and netlist.ota_cell connect them
 TERMINALS = {
@@ -164,24 +166,32 @@ def passive_lines(ldo):
     return lines
 
 
-def deck(ldo, corner, title, loads, control, root=None, probes=()):
+def deck(ldo, corner, title, loads, control, root=None, probes=(), extracted=None):
     """A bench around the generated schematic at one corner.
 
     LOADS maps each load source, drawn from VOUT, to its value (a DC current and
-    an optional transient function). PROBES are further element lines.
+    an optional transient function). PROBES are further element lines. EXTRACTED is
+    the path of a flat netlist of the block to take instead of the schematic. VSENSE
+    then reaches VOUT through Vsense, whose current is the divider's.
     """
     vdd = corner.vdd
+    if extracted is None:
+        cells = [f".include {cell}.spice" for cell in netlist.views(ldo)]
+        block = [f"Xdut vin vout vout vref ibias 0 {ldo.name}"]
+    else:
+        cells = [f'.include "{Path(extracted).resolve()}"']
+        block = ["Vsense vout vsense 0", f"Xdut vin vout vsense vref ibias 0 {ldo.name}"]
     lines = [
         title,
         corners.library_header(corner, root),
-        *[f".include {cell}.spice" for cell in netlist.views(ldo)],
+        *cells,
         spice.Limits().options(),
         "",
         "* SUPPLIES",
         f"Vin vin 0 {vdd:g}",
         f"Vref vref 0 dc {ldo.vref:g} ac 0",
         f"Ibias vin ibias {ldo.ibias:g}",
-        f"Xdut vin vout vout vref ibias 0 {ldo.name}",
+        *block,
         "",
         "* LOAD",
         *[f"{name} vout 0 {text}" for name, text in loads.items()],
@@ -293,33 +303,35 @@ def passive_names(ldo):
     return [f"c_{label}_{index}" for label, cap in (("cc", ldo.cc), ("cvrm", ldo.decap)) for index in range(1, cap.units + 1)]
 
 
+def regulating(corner, load, vout, where="schematic"):
+    low, high = VOUT_WINDOW
+    if not low <= vout <= high:
+        raise SpiceError(
+            f"{corner.name} at {load * 1e3:g} mA on the {where}: VOUT = {vout:.4g} V is outside {low} to {high} V, "
+            "the operating point is on a wrong solution"
+        )
+
+
+def divider(corner, nodes, current):
+    if not current > 0:
+        raise SpiceError(f"{corner.name}: divider current {current:g} A is not positive")
+    return {"RF1": (nodes["VOUT"] - nodes["VFB"]) / current, "RF2": nodes["VFB"] / current, "RZ": 0.0}
+
+
 def operating_point(ldo, corner, load, values, tag, capacitors, probed=False):
     """An OperatingPoint from the printed values, after checking that VOUT regulates.
 
     PROBED reads the substrate current of every device from the probes of the same op.
     """
     nodes = {label: values[vector(tag, "v", label)] for label in NODES}
-    low, high = VOUT_WINDOW
-    if not low <= nodes["VOUT"] <= high:
-        raise SpiceError(
-            f"{corner.name} at {load * 1e3:g} mA: VOUT = {nodes['VOUT']:.4g} V is outside {low} to {high} V, "
-            "the operating point is on a wrong solution"
-        )
-    current = values[vector(tag, "i", "divider")]
-    if not current > 0:
-        raise SpiceError(f"{corner.name}: divider current {current:g} A is not positive")
+    regulating(corner, load, nodes["VOUT"])
+    passives = divider(corner, nodes, values[vector(tag, "i", "divider")])
 
     devices = {}
     for label, (cell, device) in mosfets(ldo).items():
         found = substrate(values, tag, label, device.polarity) if probed else None
         devices[label] = device_point(values, tag, label, device.mult, device.polarity, found)
-    passives = {
-        "RF1": (nodes["VOUT"] - nodes["VFB"]) / current,
-        "RF2": nodes["VFB"] / current,
-        "RZ": 0.0,
-        **capacitors,
-    }
-    return OperatingPoint(corner=corner.name, load=load, devices=devices, nodes=nodes, passives=passives)
+    return OperatingPoint(corner=corner.name, load=load, devices=devices, nodes=nodes, passives={**passives, **capacitors})
 
 
 def capacitors(ldo, values):
@@ -395,6 +407,54 @@ def small_signal(ldo, corner, load, folder, root=None, supply=False):
     values = spice.parse(log, names(ldo, "op") + probe_names(ldo, "op") + passive_names(ldo))
     point = operating_point(ldo, corner, load, values, "op", capacitors(ldo, values), probed=True)
     return point, read_sweep(folder, supply)
+
+
+def extracted_signal(ldo, corner, load, folder, path, root=None):
+    """The operating point and the AC sweeps of one corner on the flat netlist at PATH, from one ngspice run.
+
+    The point holds the node voltages, the divider and the MIM capacitances of that
+    netlist and no devices, which the model takes from the schematic.
+    """
+    check_design(ldo)
+    units = wiring.mims(path)
+    for part, cap in (("CC", ldo.cc), ("C_VRM", ldo.decap)):
+        if len(units[part]) != cap.units:
+            raise SpiceError(f"{path} holds {len(units[part])} {part} units, the design {cap.units}")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    control = ["op"]
+    for label, node in EXTRACTED_NODES.items():
+        control += [f"let {vector('op', 'v', label)} = v({node})", f"print {vector('op', 'v', label)}"]
+    control += [f"let {vector('op', 'i', 'divider')} = vsense#branch", f"print {vector('op', 'i', 'divider')}"]
+    names = [vector("op", "v", label) for label in EXTRACTED_NODES] + [vector("op", "i", "divider")]
+    for part, instances in units.items():
+        for index, instance in enumerate(instances, 1):
+            name = vector("c", part, str(index))
+            control += [f"let {name} = @c.xdut.{instance}.c1[capacitance]", f"print {name}"]
+            names.append(name)
+    control += [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "alter iinj acmag=1",
+        *sweep_control("z11"),
+        "alter iinj acmag=0",
+        "alter vref acmag=1",
+        *sweep_control("h_vref"),
+        "alter vref acmag=0",
+        "alter vin acmag=1",
+        *sweep_control("h_vdd"),
+    ]
+    title = f"LDO small-signal comparison at {corner.name} on the extracted netlist"
+    text = deck(ldo, corner, title, {"Iload": f"dc {load:g}"}, control, root, extracted=path)
+    values = spice.parse(spice.run(text, folder), names)
+
+    nodes = {label: values[vector("op", "v", label)] for label in EXTRACTED_NODES}
+    regulating(corner, load, nodes["VOUT"], "extracted netlist")
+    passives = divider(corner, nodes, values[vector("op", "i", "divider")])
+    for part, instances in units.items():
+        passives[part] = sum(values[vector("c", part, str(index))] for index in range(1, len(instances) + 1))
+    point = OperatingPoint(corner=corner.name, load=load, nodes=nodes, passives=passives)
+    return point, read_sweep(folder, supply=True)
 
 
 @dataclass(frozen=True)

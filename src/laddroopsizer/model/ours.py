@@ -6,14 +6,16 @@ from . import expressions
 from .responses import Coefficients, ModelError
 
 DEVICES = ("MP", "M1", "M2", "M3", "M4", "MT")
+SIGNED = ("gm_isub1", "gds_isub1", "gm_isub2", "gds_isub2")  # slopes of isub, which may fall
 
 
 @dataclass(frozen=True)
 class OurParameters:
-    """Small-signal values of our regulator, every one a positive magnitude in SI units.
+    """Small-signal values of our regulator, every one but the isub slopes a positive magnitude in SI units.
 
-    M1 is on VFB at the diode side, M2 on VREF at the output side. RZ = 0 is exact. RZ > 0
-    adds a third pole, which the second-order coefficients leave out (see third_pole).
+    M1 is on VFB at the diode side, M2 on VREF at the output side. RZ = 0 with no wiring on
+    VFB, D1 and TAIL is exact. Either adds poles, which the second-order coefficients leave
+    out (see third_pole).
     """
 
     gm1: float
@@ -38,13 +40,23 @@ class OurParameters:
     gds_tail: float = 0.0
     c_vout: float = 0.0  # wiring, VOUT to VSS
     c_gate: float = 0.0  # wiring, GATE to VSS
+    gm_isub1: float = 0.0  # dIsub/dVgs of M1, D1 to VSS
+    gds_isub1: float = 0.0  # dIsub/dVds of M1
+    gm_isub2: float = 0.0  # dIsub/dVgs of M2, GATE to VSS
+    gds_isub2: float = 0.0  # dIsub/dVds of M2
+    c_vfb: float = 0.0  # wiring, VFB to VSS
+    c_d1: float = 0.0  # wiring, D1 to VSS
+    c_tail: float = 0.0  # wiring, TAIL to VSS
+    c_gate_vout: float = 0.0  # wiring, beside CC
+    c_gate_vin: float = 0.0  # wiring, beside cgs_pass
+    c_vout_vin: float = 0.0  # wiring, beside cdb_pass
 
     def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
             if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
                 raise ModelError(f"{field.name} must be a finite number, not {value!r}")
-            if value < 0:
+            if value < 0 and field.name not in SIGNED:
                 raise ModelError(f"{field.name} must not be negative, not {value!r}")
         for name in ("gm1", "gm2", "gm3", "gm4", "gm_pass", "cgs_pass", "c_vrm", "rf1", "rf2"):
             if getattr(self, name) == 0:
@@ -61,10 +73,10 @@ def coefficients(p):
 
 
 def third_pole(p):
-    """Frequency of the pole that RZ adds, in Hz.
+    """Frequency of the poles that RZ and the wiring on VFB, D1 and TAIL add, lumped into one, in Hz.
 
-    The coefficients leave it out, which holds while it sits well above m1 / 2 pi, the
-    upper bound of their own poles. RZ = 0 gives infinity.
+    The coefficients leave them out, which holds while this sits well above m1 / 2 pi, the
+    upper bound of their own poles. RZ = 0 with no such wiring gives infinity.
     """
     time_constant = expressions.ours(**asdict(p))["third_pole_time"]
     if time_constant <= 0:
@@ -72,13 +84,23 @@ def third_pole(p):
     return 1 / (2 * math.pi * time_constant)
 
 
-def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, c_vout=0.0, c_gate=0.0):
+WIRING = ("c_vout", "c_gate", "c_vfb", "c_d1", "c_tail", "c_gate_vout", "c_gate_vin", "c_vout_vin")
+
+
+def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, wiring=None):
     """OurParameters from an ngspice operating point and the passives measured on the netlist.
 
     The device values come from point.devices, summed over instances and fingers, with
-    branch capacitances as positive numbers. Resistors and capacitors are taken as
-    arguments, so that the caller passes the values of the netlist it simulated.
+    branch capacitances as positive numbers. M1's and M2's substrate current is taken
+    where the bench probed it and left out where it did not, as gm and gds of the others
+    are. Resistors, capacitors and WIRING ({name in WIRING: F}) are taken as arguments,
+    so that the caller passes the values of the netlist it simulated.
     """
+    wiring = dict(wiring or {})
+    unknown = sorted(set(wiring) - set(WIRING))
+    if unknown:
+        raise ModelError(f"{', '.join(unknown)} is not a wiring capacitance of the model")
+
     # block and arguments agree
     for name, part in (("divider", ldo.divider), ("cc", ldo.cc), ("decap", ldo.decap)):
         if part is None:
@@ -94,6 +116,13 @@ def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, c_vout=0.0, c_gate=0.0):
         raise ModelError(f"the operating point at {point.corner} lacks {', '.join(missing)}")
     devices = point.devices
     pass_device = devices["MP"]
+
+    def substrate(label):
+        device = devices[label]
+        return (0.0, 0.0) if device.gm_isub is None else (device.gm_isub, device.gds_isub)
+
+    gm_isub1, gds_isub1 = substrate("M1")
+    gm_isub2, gds_isub2 = substrate("M2")
     return OurParameters(
         gm1=devices["M1"].gm, gds1=devices["M1"].gds,
         gm2=devices["M2"].gm, gds2=devices["M2"].gds,
@@ -103,5 +132,6 @@ def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, c_vout=0.0, c_gate=0.0):
         gm_pass=pass_device.gm, gds_pass=pass_device.gds,
         cgs_pass=pass_device.cgs, cgd_pass=pass_device.cgd,
         cgb_pass=pass_device.cgb, cdb_pass=pass_device.cdb,
-        cc=cc, rz=rz, c_vrm=c_vrm, rf1=rf1, rf2=rf2, c_vout=c_vout, c_gate=c_gate,
+        gm_isub1=gm_isub1, gds_isub1=gds_isub1, gm_isub2=gm_isub2, gds_isub2=gds_isub2,
+        cc=cc, rz=rz, c_vrm=c_vrm, rf1=rf1, rf2=rf2, **wiring,
     )
