@@ -7,12 +7,20 @@ import pytest
 
 from laddroopsizer import pending
 from laddroopsizer.block import starting_design
-from laddroopsizer.model import compare, ours, responses, wiring
+from laddroopsizer.model import compare, ngspice, ours, responses, wiring
 
 ROOT = Path(__file__).resolve().parent.parent
 QUANTITIES = (
     "resonance", "z11_magnitude", "z11_phase", "h_vref_magnitude", "h_vref_low_frequency", "h_vdd_magnitude",
 )
+FINE = np.logspace(3, 8, 5001)  # Hz, 1000 points per decade for the model alone
+GROUPS = {  # the wiring taken one group at a time
+    "VOUT to VSS": ("c_vout",),
+    "GATE to VOUT": ("c_gate_vout",),
+    "GATE to VSS and VIN": ("c_gate", "c_gate_vin"),
+    "VOUT to VIN": ("c_vout_vin",),
+    "VFB, D1 and TAIL": ("c_vfb", "c_d1", "c_tail"),
+}
 
 
 @pytest.fixture(scope="module")
@@ -26,9 +34,13 @@ def netlist():
 
 
 @pytest.fixture(scope="module")
-def results(netlist, tmp_path_factory):
+def folder(tmp_path_factory):
+    return tmp_path_factory.mktemp("extracted")
+
+
+@pytest.fixture(scope="module")
+def results(netlist, folder):
     ldo = starting_design()
-    folder = tmp_path_factory.mktemp("extracted")
     found = {}
     for name in compare.CORNERS:
         for load in compare.LOADS:
@@ -81,6 +93,43 @@ def test_wiring_brings_the_model_to_the_extracted_netlist(results, netlist, corn
     worst_with = max(abs(row.difference) for row in with_wiring.rows)
     worst_without = max(abs(row.difference) for row in without.rows)
     assert worst_without > 4 * worst_with
+
+
+@pytest.mark.parametrize("corner", compare.CORNERS)
+def test_what_the_extraction_moves(results, folder, corner):
+    """The resonance and the peak of |Z11|, from ngspice on both netlists and from the model with each group of wiring."""
+    ldo = starting_design()
+    lines = []
+    for load in compare.LOADS:
+        schematic, point, found, _ = results[corner, load]
+        label = f"{corner}_{compare.load_label(load)}"
+        measured = {}
+        for netlist, run in (("schematic", label), ("extracted", f"{label}_extracted")):
+            sweep = ngspice.read_sweep(folder / run)
+            measured[netlist] = (compare.peak(sweep.frequencies, sweep.z11), max(abs(value) for value in sweep.z11))
+        (schematic_hz, schematic_ohm), (extracted_hz, extracted_ohm) = measured.values()
+        lines.append(
+            f"{corner} {compare.load_label(load)}: ngspice peak {schematic_hz:.4g} Hz, {schematic_ohm:.4g} Ohm on the "
+            f"schematic, {extracted_hz:.4g} Hz, {extracted_ohm:.4g} Ohm on the extracted netlist "
+            f"({20 * np.log10(extracted_ohm / schematic_ohm):+.3f} dB)"
+        )
+        shares = {}
+        for name, fields in {"none": (), **GROUPS, "all": tuple(found.values)}.items():
+            model = compare.model_response(
+                ldo, schematic, FINE, point.passives, {field: found.values[field] for field in fields},
+            )
+            shares[name] = (model.resonance, float(np.abs(model.z11).max()))
+        base, top = shares["none"]
+        lines.append(
+            f"  model on 1000 points per decade, {base:.4g} Hz and {top:.4g} Ohm without wiring; "
+            + ", ".join(f"{name} {100 * (hertz / base - 1):+.1f}% and {20 * np.log10(ohm / top):+.3f} dB"
+                        for name, (hertz, ohm) in shares.items() if name != "none")
+        )
+
+        # every group of wiring adds capacitance, so none raises the resonance
+        assert all(hertz <= base for hertz, _ in shares.values())
+        assert extracted_hz <= schematic_hz
+    print("\n".join(lines))
 
 
 @pytest.mark.parametrize("load", compare.LOADS, ids=compare.load_label)

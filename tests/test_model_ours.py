@@ -106,9 +106,9 @@ def test_ota_wiring_poles_stay_out_of_the_band():
     assert ours.third_pole(COUPLED) == math.inf
     assert ours.third_pole(p) > 1e8
 
-    # the dropped poles cost under 1% up to a hundredth of them and under 10% up to a tenth
+    # the divided-out poles cost under 0.1% up to a hundredth of them and under 1% up to a tenth
     c = ours.coefficients(p)
-    for share, tolerance in ((100, 0.01), (10, 0.1)):
+    for share, tolerance in ((100, 0.001), (10, 0.01)):
         for frequency in SWEEP[SWEEP < ours.third_pole(p) / share][::25]:
             assert z11(c, [frequency])[0] == pytest.approx(nodal(p, frequency, injected=1.0), rel=tolerance)
             assert h_vref(c, [frequency])[0] == pytest.approx(2 * nodal(p, frequency, vref=1.0), rel=tolerance)

@@ -161,21 +161,31 @@ def second_order(circuit):
             exponents[inputs.index(signal)] = 1
         return numerator.coeff_monomial((power, *exponents))
 
-    # RZ and the wiring on D1, TAIL and VFB raise the order. Dropping every power of s above
-    # the second is the first-order expansion in their short time constants, exact when all are zero.
+    # RZ and the wiring on D1, TAIL and VFB add fast poles. Numerator and denominator are both
+    # divided by (1 + tau s) with tau = a3/a2 and cut after s^2, which leaves the denominator
+    # an error of second order in the fast time constants. A plain cut leaves one of first
+    # order, enough to tilt the flat |Z11| of 5 mA. Exact when all are zero.
     a = [denominator.coeff_monomial((power,)) for power in range(4)]
     if a[2] == 0:
         raise ValueError(f"{circuit.name}: the denominator has no second-order term")
-    load, supply, reference = circuit.load, circuit.supply, circuit.reference
+    tau = a[3] / a[2]
+
+    def divided(*terms):
+        series = []
+        for term in terms:
+            series.append(term - tau * series[-1] if series else term)
+        return series
+
+    b0, b1, b2 = divided(*a[:3])
+    m4, m3 = divided(part(circuit.load, 0), part(circuit.load, 1))
+    m7, m6, m5 = divided(*[part(circuit.supply, power) for power in range(3)])
+    m9, m8 = divided(part(circuit.reference, 0), part(circuit.reference, 1))
     unscaled = {
-        "m1": a[1], "m2": a[0],
-        "m3": part(load, 1), "m4": part(load, 0),
-        "m5": part(supply, 2), "m6": part(supply, 1), "m7": part(supply, 0),
-        "m8": part(reference, 1), "m9": part(reference, 0),
+        "m1": b1, "m2": b0, "m3": m3, "m4": m4, "m5": m5, "m6": m6, "m7": m7, "m8": m8, "m9": m9,
         "constant": part(None, 0),  # d/dt of a constant is zero
-        "third_pole_time": a[3],
     }
-    coefficients = {name: value / a[2] for name, value in unscaled.items()}
+    coefficients = {name: value / b2 for name, value in unscaled.items()}
+    coefficients["third_pole_time"] = tau
     return SecondOrder(tuple(abbreviations), coefficients)
 
 
