@@ -1,10 +1,12 @@
+import dataclasses
+import math
 import warnings
 
 import pytest
 
 from laddroopsizer import pending
 from laddroopsizer.block import starting_design
-from laddroopsizer.model import compare, ngspice
+from laddroopsizer.model import compare, ngspice, ours, responses
 
 QUANTITIES = (
     "resonance", "z11_magnitude", "z11_phase", "h_vref_magnitude", "h_vref_low_frequency", "h_vdd_magnitude",
@@ -55,3 +57,20 @@ def test_light_load_has_the_sharper_peak(results, folder, corner):
               f"{falls[-1][1]:.2f} dB at twice")
     heavy, light = falls
     assert min(light) > 10 * max(heavy)
+
+
+def test_supply_transfer_needs_the_substrate_current_of_the_pair(results, folder):
+    """At ff_hot and 50 uA, M2's isub into VSS sets the small imbalance through which VIN reaches VOUT at 1 Hz."""
+    ldo = starting_design()
+    point, _ = results["ff_hot", 50e-6]
+    sweep = ngspice.read_sweep(folder / "ff_hot_50uA", supply=True)
+    passives = point.passives
+    with_isub = ours.parameters(ldo, point, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"])
+    without = dataclasses.replace(with_isub, gm_isub1=0.0, gds_isub1=0.0, gm_isub2=0.0, gds_isub2=0.0)
+    measured = abs(sweep.h_vdd[0])
+    errors = [20 * math.log10(abs(responses.h_vdd(ours.coefficients(p), [1.0])[0]) / measured) for p in (with_isub, without)]
+    print(f"ff_hot 50uA, |H_VDD| at 1 Hz: ngspice {measured:.4g}, model {errors[0]:+.2f} dB with M1's and M2's isub, "
+          f"{errors[1]:+.2f} dB without (M2 dIsub/dVds {point.devices['M2'].gds_isub * 1e9:.2f} nS, "
+          f"dIsub/dVgs {point.devices['M2'].gm_isub * 1e9:.2f} nS)")
+    assert abs(errors[0]) < 0.5
+    assert abs(errors[1]) > 2 * 0.5
