@@ -450,3 +450,11 @@ def test_extracted_netlist_with_other_mim_counts_fails(tmp_path):
     with pytest.raises(SpiceError, match=f"holds 1 CC units, the design {ldo.cc.units}"):
         ngspice.extracted_signal(ldo, corners.corner("tt"), 5e-3, tmp_path / "run", path)
     assert not (tmp_path / "run").exists()
+
+
+@pytest.mark.parametrize("label, where", [("M2", "(drain to VSS in the model)"), ("M4", "(in gm and gds)")])
+def test_substrate_text_says_where_the_model_takes_isub(label, where):
+    from laddroopsizer.model.operating import DevicePoint
+    device = DevicePoint(id=1e-6, vgs=1.0, vds=1.0, gm=1e-5, gds=1e-8, isub=1e-10, gm_isub=2e-9, gds_isub=1e-9)
+    assert compare.substrate_text(label, device).endswith(where)
+    assert compare.substrate_text(label, DevicePoint(id=1e-6, vgs=1.0, vds=1.0, gm=1e-5, gds=1e-8)) == "isub not probed"

@@ -296,7 +296,7 @@ def substrate_text(label, device):
     if device.isub is None:
         return "isub not probed"
     drain, gate, source, body = ngspice.TERMINALS[label]
-    where = "in gm and gds" if body == source else f"left out, body on {body}"
+    where = "in gm and gds" if body == source else f"drain to {body} in the model"
     return (
         f"isub {device.isub:.3g} A, dIsub/dVgs {device.gm_isub:.3g} S, dIsub/dVds {device.gds_isub:.3g} S ({where})"
     )
