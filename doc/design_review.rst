@@ -56,12 +56,12 @@ The first plan was read by three reviewers, one each for ordinary operation, lim
      - A magnitude-only model comparison cannot see a flipped m4.
      - serious
      - The comparison holds the Z11 phase within 20 deg below resonance.
-     - On the schematic: ``tests/test_compare.py::test_flipped_m4_fails_only_on_the_phase`` holds the phase item on a stub response, ``tests/test_model_schematic.py`` judges ``own:model:CORNER:schematic:z11_phase`` at tt, ss_cold and ff_hot, and the fault ``m4_sign`` (tests/faults/m4_sign.patch) flips m4 in the model and must print ``own:model:tt:schematic:z11_phase: MISS`` in ``signoff run``. The same on the extracted netlist is not built (``own:model:*:extracted:*``).
+     - ``tests/test_compare.py::test_flipped_m4_fails_only_on_the_phase`` holds the phase item on a stub response. ``tests/test_model_schematic.py`` and ``tests/test_model_extracted.py`` judge ``own:model:CORNER:schematic:z11_phase`` and ``own:model:CORNER:extracted:z11_phase`` at tt, ss_cold and ff_hot, at 5 mA and 50 uA, and ``tests/test_model_extracted.py::test_flipped_m4_misses_on_the_extracted_netlist`` flips m4 on the extracted run at tt (about 180 deg off at 1 Hz). In ``signoff run`` the faults ``m4_sign`` and ``m4_sign_extracted`` apply tests/faults/m4_sign.patch and must print ``own:model:tt:schematic:z11_phase: MISS`` and ``own:model:tt:extracted:z11_phase: MISS``.
    * - 10
      - The paper's IL is drawn out of VOUT, so a correct model sits near 180 deg where ngspice, injecting current, reads about +3 deg.
      - moderate
      - Z11 is compared as voltage over a current injected into VOUT.
-     - ``tests/test_model_paper.py::test_z11_sign`` (Table I example, within 20 deg at 1 kHz and more than 90 deg off with m4 flipped) and ``tests/test_model_ours.py::test_z11_sign`` (our circuit at the tt point, read at 10 Hz). The comparison with ngspice on the schematic is judged as for finding 9. On the extracted netlist it is not built (``own:model:*:extracted:*``).
+     - ``tests/test_model_paper.py::test_z11_sign`` (Table I example, within 20 deg at 1 kHz and more than 90 deg off with m4 flipped) and ``tests/test_model_ours.py::test_z11_sign`` (our circuit at the tt point, read at 10 Hz). On the extracted netlist ``tests/test_model_extracted.py::test_z11_is_resistive_at_the_first_point`` holds model and ngspice within 5 deg of 0 at 1 Hz at every corner and both loads (+0.13 to +0.18 deg at commit 4a292b0). The comparison on both netlists is judged as for finding 9.
    * - 11
      - CI ran past its budget, with one precharge transient of 64 separate access devices per bitline taking 71 to 150 s.
      - serious

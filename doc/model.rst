@@ -8,7 +8,9 @@ We derive the coefficients twice, from the same code in model/derive.py:
 - for the paper's NMOS-follower regulator of Kim et al., Fig. 5, with RF1 as the upper resistor throughout and (m2 - w^2) as in equation (19);
 - for our PMOS regulator with CC from VOUT to the pass gate, whose m1 to m9 differ from the Appendix.
 
-The small-signal values of our circuit come from one ngspice operating point per corner and load (gm, gds and the BSIM4 capacitances of every device, with the derivatives of the substrate current described below), and the divider, CC and decap values are read back from the same run.
+The small-signal values of our circuit come from one ngspice operating point of the schematic per corner and load (gm, gds and the BSIM4 capacitances of every device, with the derivatives of the substrate current described below). The divider, CC and decap values are read back from the run of the netlist that is compared, and on the extracted netlist the wiring capacitance is added as described below.
+
+Our node equations hold VOUT, GATE, D1, TAIL, VFB and the node between RZ and CC. RZ and the wiring on VFB, D1 and TAIL add poles far above the resonance, which are divided out before the equation is cut to second order, as described under the extracted netlist.
 
 Table I example
 ---------------
@@ -44,7 +46,9 @@ ngspice's BSIM4 prints gds as the channel's dId/dVds alone. The substrate curren
 The comparison's deck therefore holds five copies of every schematic device. B sources hold each copy's terminals at the voltages of the device's own nets, so the copies draw nothing from the bench. Four copies have the drain or the gate moved by 10 mV either way, and the central differences of their isub give dIsub/dVds and dIsub/dVgs. The fifth must carry the device's own drain current within 0.01%, or the run fails.
 
 - MP, M3, M4 and MT have the body on the source, so isub flows beside the channel current. Its derivatives are added to gm and gds, and the printout shows them on their own.
-- M1 and M2 have the body on VSS and the source on TAIL, so their isub leaves the OTA into VSS and is not in parallel with gds. It is printed and left out of the model. The largest is M2's at ff_hot and 50 uA, a dIsub/dVds of 0.91 nS against the 84.7 nS of gds2 + gds4 on GATE. That is about 0.09 dB on the low-frequency Z11, the size of the worst \|Z11\| figure at that corner below.
+- M1 and M2 have the body on VSS and the source on TAIL, so their isub leaves D1 and GATE into VSS and does not return through TAIL. The model holds it as a branch of its own from each drain to VSS (gm_isub1, gds_isub1, gm_isub2 and gds_isub2 in OurParameters). The largest is M2's at ff_hot and 50 uA, a dIsub/dVds of 0.91 nS and a dIsub/dVgs of 2.52 nS, against the 84.7 nS of gds2 + gds4 on GATE.
+
+The branch matters for H_VDD at low frequency. There VIN reaches VOUT through gds_pass and through the small imbalance of the OTA that keeps the gate from following VIN exactly, and M2's isub shifts that imbalance. At ff_hot and 50 uA the model without the branch lies 3.49 dB below ngspice's \|H_VDD\| at 1 Hz (0.000502) and 0.01 dB above it with the branch (``python3 -m pytest -s tests/test_model_schematic.py``, test_supply_transfer_needs_the_substrate_current_of_the_pair, at commit 4a292b0).
 
 tests/test_model_isub.py checks the probes at one point by a second way. It sweeps a lone M4 on ideal sources by 20 mV either side of its ss_cold operating point and takes the slope of a quadratic fit:
 
@@ -66,64 +70,231 @@ The test holds the two to 1%. The figures were printed by ``python3 -m pytest -s
 Comparison with ngspice
 -----------------------
 
-``python3 -m laddroopsizer compare`` runs the schematic at 5 mA and at 50 uA and compares the model with ngspice .ac (1 Hz to 1 GHz, 40 points per decade). The keys at 5 mA name no load (own:model:tt:schematic:z11_phase), and those at 50 uA carry it (own:model:tt:schematic:50uA:z11_phase). Every item passed at commit ee9f2dd, and the six runs took about 3.4 s together:
+``python3 -m laddroopsizer compare`` runs ngspice .ac (1 Hz to 1 GHz, 40 points per decade) on the schematic and on the extracted netlist at tt, ss_cold and ff_hot, at 5 mA and at 50 uA, and compares the model with each run. It judges six items for each netlist, corner and load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Limit
+   * - resonance
+     - the highest sweep point of the model's \|Z11\| within 25% of ngspice's
+   * - z11_magnitude, h_vref_magnitude, h_vdd_magnitude
+     - within 3 dB at every sweep point from 1 Hz to half of ngspice's resonance
+   * - z11_phase
+     - within 20 deg over the same points
+   * - h_vref_low_frequency
+     - model and ngspice at 1 Hz within 1% of 2 (1 + RF1/RF2) of the netlist's own divider
+
+The keys are own:model:CORNER:NETLIST:ITEM at 5 mA and own:model:CORNER:NETLIST:50uA:ITEM at 50 uA, with NETLIST schematic or extracted. Every point of the band is printed with the model's and ngspice's values, and a miss is judged against signoff/pending like any own item. pytest judges the same items in tests/test_model_schematic.py and tests/test_model_extracted.py. All 72 items passed at commit 4a292b0, and the twelve runs took 8.9 s together:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Load
+     - Netlist
      - Resonance, model and ngspice
      - \|Z11\| worst
      - Z11 phase worst
      - \|H_VREF\| worst
      - Low-frequency H_VREF (model, ngspice, netlist)
+     - \|H_VDD\| worst
    * - tt
      - 5 mA
+     - schematic
      - 1.884 MHz, +0.0%
      - -0.05 dB at 891.3 kHz
      - -0.05 deg at 66.83 kHz
      - -0.01 dB at 501.2 kHz
      - 2.9992, 2.9987, 2.9995
+     - -0.02 dB at 891.3 kHz
+   * - tt
+     - 5 mA
+     - extracted
+     - 1.778 MHz, +0.0%
+     - -0.05 dB at 841.4 kHz
+     - -0.09 deg at 841.4 kHz
+     - -0.01 dB at 398.1 kHz
+     - 2.9992, 2.9987, 2.9995
+     - -0.02 dB at 841.4 kHz
    * - tt
      - 50 uA
+     - schematic
      - 316.2 kHz, +0.0%
      - -0.02 dB at 149.6 kHz
      - -0.06 deg at 66.83 kHz
      - -0.01 dB at 149.6 kHz
      - 2.9991, 2.9983, 2.9995
+     - +0.02 dB at 1 Hz
+   * - tt
+     - 50 uA
+     - extracted
+     - 298.5 kHz, +0.0%
+     - -0.02 dB at 141.3 kHz
+     - -0.06 deg at 59.57 kHz
+     - -0.01 dB at 141.3 kHz
+     - 2.9991, 2.9983, 2.9995
+     - +0.02 dB at 1 Hz
    * - ss_cold
      - 5 mA
+     - schematic
      - 1.995 MHz, +0.0%
      - -0.06 dB at 944.1 kHz
      - -0.06 deg at 74.99 kHz
      - -0.01 dB at 530.9 kHz
      - 2.9991, 2.9986, 2.9995
+     - -0.02 dB at 944.1 kHz
+   * - ss_cold
+     - 5 mA
+     - extracted
+     - 1.884 and 1.995 MHz, -5.6%
+     - -0.06 dB at 944.1 kHz
+     - -0.08 deg at 944.1 kHz
+     - -0.01 dB at 421.7 kHz
+     - 2.9991, 2.9986, 2.9995
+     - -0.02 dB at 944.1 kHz
    * - ss_cold
      - 50 uA
+     - schematic
      - 354.8 kHz, +0.0%
      - -0.02 dB at 167.9 kHz
      - -0.06 deg at 74.99 kHz
      - -0.01 dB at 167.9 kHz
      - 2.9994, 2.9985, 2.9995
+     - -0.05 dB at 1 Hz
+   * - ss_cold
+     - 50 uA
+     - extracted
+     - 335.0 kHz, +0.0%
+     - -0.02 dB at 158.5 kHz
+     - -0.06 deg at 66.83 kHz
+     - -0.01 dB at 158.5 kHz
+     - 2.9994, 2.9985, 2.9995
+     - +0.03 dB at 1 Hz
    * - ff_hot
      - 5 mA
+     - schematic
      - 1.778 MHz, +0.0%
-     - -0.05 dB at 1 Hz
-     - +0.07 deg at 354.8 Hz
+     - -0.05 dB at 841.4 kHz
+     - -0.05 deg at 56.23 kHz
      - -0.01 dB at 446.7 kHz
-     - 2.9991, 2.9985, 2.9995
+     - 2.9990, 2.9985, 2.9995
+     - -0.01 dB at 841.4 kHz
+   * - ff_hot
+     - 5 mA
+     - extracted
+     - 1.585 and 1.679 MHz, -5.6%
+     - -0.05 dB at 794.3 kHz
+     - -0.11 deg at 794.3 kHz
+     - -0.02 dB at 375.8 kHz
+     - 2.9990, 2.9985, 2.9995
+     - -0.02 dB at 794.3 kHz
    * - ff_hot
      - 50 uA
+     - schematic
      - 281.8 kHz, +0.0%
-     - -0.09 dB at 1 Hz
-     - +0.28 deg at 446.7 Hz
+     - -0.02 dB at 133.4 kHz
+     - -0.06 deg at 59.57 kHz
      - -0.01 dB at 133.4 kHz
-     - 2.9986, 2.9976, 2.9995
+     - 2.9984, 2.9976, 2.9995
+     - -0.01 dB at 133.4 kHz
+   * - ff_hot
+     - 50 uA
+     - extracted
+     - 266.1 kHz, +0.0%
+     - -0.02 dB at 125.9 kHz
+     - -0.06 deg at 53.09 kHz
+     - -0.01 dB at 125.9 kHz
+     - 2.9984, 2.9976, 2.9995
+     - -0.01 dB at 125.9 kHz
 
-The limits are 25% on the resonance, 3 dB on the magnitudes and 20 deg on the phase from the sweep's first point (1 Hz) to half the resonance, and 1% on the low-frequency H_VREF. The resonance is the highest sweep point of each response, so it moves in steps of 5.9%, and +0.0% means that model and ngspice peak at the same point.
+The resonance is the highest sweep point of each response, so it moves in steps of 5.9%, and +0.0% means that model and ngspice peak at the same point. Against the figures of commit ee9f2dd the schematic rows at tt and ss_cold are unchanged. At ff_hot the worst \|Z11\| and phase points moved off the lowest frequencies once M1's and M2's isub entered the model, at 50 uA from -0.09 dB and +0.28 deg to -0.02 dB and -0.06 deg.
 
-Note that our Z11 has no sharp peak at 5 mA. Above the loop bandwidth the gate follows VOUT through CC, so the pass device looks like a diode of 1/(k gm_pass), about 18.5 Ohm at tt, and that plateau lasts until C_VRM takes over near 60 MHz. ngspice's \|Z11\| lies only 0.01 dB below its highest point at half and at twice its frequency, so the resonance at 5 mA is hardly defined. At 50 uA gm_pass falls to 1.35 to 1.92 mS and the peak stands out. It lies 0.33 to 0.41 dB above the points at half and at twice its frequency at every corner (0.40 and 0.36 dB at tt). The sweep's peak check, which refuses a highest point at either end of the sweep, accepted every run. The peak is still broad, so the 50 uA resonance is better defined than the 5 mA one but is not a high-Q figure.
+Note that our Z11 has no sharp peak at 5 mA. Above the loop bandwidth the gate follows VOUT through CC, so the pass device looks like a diode of 1/(k gm_pass), about 18.5 Ohm at tt, and that plateau lasts until C_VRM takes over near 60 MHz. ngspice's \|Z11\| lies only 0.01 dB below its highest point at half and at twice its frequency, so the resonance at 5 mA is hardly defined, and the two -5.6% figures on the extracted netlist are one sweep point on that plateau. At 50 uA gm_pass falls to 1.35 to 1.92 mS and the peak stands out. It lies 0.33 to 0.43 dB above the points at half and at twice its frequency at every corner and on both netlists, and there model and ngspice peak at the same point everywhere. The sweep's peak check, which refuses a highest point at either end of the sweep, accepted every run. The peak is still broad, so the 50 uA resonance is better defined than the 5 mA one but is not a high-Q figure.
+
+The extracted netlist
+---------------------
+
+The extracted netlist is build/extracted/ldo18.spice, which ``signoff extract signoff/ldo18.toml ldo18`` writes from the built GDS and which the sign-off simulates. ``make test`` and ``make signoff`` write it first, and tests/test_model_extracted.py writes it again before its runs. The bench is the schematic's with the flat netlist in place of the views. VSENSE reaches VOUT through a 0 V source, whose current gives RF1 and RF2. VOUT must lie in the same 1.6 to 2.0 V window as on the schematic, so a run on a dead operating point fails.
+
+The model takes:
+
+- the devices from the schematic's operating point at the same corner and load, since the flat netlist's transistors are renumbered (X0, X1 and so on);
+- RF1, RF2, CC and C_VRM from the extracted run, with the MIM units found by their nets (VOUT to gate for CC, VOUT to VSS for the decap), whose counts must equal the design's;
+- the wiring capacitance from the netlist's C elements.
+
+signoff extract names inner nets after the schematic (xota/D1 becomes xota_d1), so D1 and TAIL appear as xota_d1 and xota_tail beside gate and vfb. We read them by those names, and no label was added to the layout. A capacitor from a model node to VSS, VREF, IBIAS or the OTA's enable nets is taken to VSS, because none of those carries a signal in the sweeps, and VSENSE counts as VOUT. The reader fails on a missing net, an unreadable value, an unknown suffix and a negative value (tests/test_wiring.py). ``python3 -m laddroopsizer compare`` prints at commit 4a292b0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Wiring
+     - Value
+   * - c_vout
+     - VOUT and VSENSE to VSS
+     - 6825.7 fF
+   * - c_gate_vout
+     - gate to VOUT, beside CC
+     - 1479.6 fF
+   * - c_vout_vin
+     - VOUT to VIN, beside cdb of MP
+     - 749.0 fF
+   * - c_gate
+     - gate to VSS
+     - 248.4 fF
+   * - c_gate_vin
+     - gate to VIN, beside cgs of MP
+     - 181.4 fF
+   * - c_d1
+     - xota_d1 to VSS
+     - 11.1 fF
+   * - c_vfb
+     - vfb to VSS
+     - 8.3 fF
+   * - c_tail
+     - xota_tail to VSS
+     - 6.7 fF
+
+A coupling between two OTA nodes, or from one of them to VIN, has no branch of its own and is taken to VSS at its OTA ends. The largest is VIN to xota_d1 at 3.3 fF, and compare prints them all.
+
+Wiring on VFB, D1 and TAIL makes those nodes dynamic, so sympy applies Cramer's rule to all six nodes and the determinant is of sixth order. Before the polynomials are cut after s^2, numerator and denominator are both divided by (1 + tau s) with tau = a3/a2, the lumped time constant of the fast poles, which leaves the denominator an error of second order in it. A plain cut leaves one of first order. With it, ``python3 -m laddroopsizer compare`` at commit 8fb0bff put the model's 5 mA peak on the extracted netlist 15.9% below ngspice's at every corner, three sweep points on a plateau that is flat within 0.01 dB. The paper's circuit, and ours without RZ and that wiring, have no fast pole and are exact. tests/test_model_ours.py holds the reduced model to a nodal solve of the same circuit within 0.1% up to a hundredth of the lumped pole and within 1% up to a tenth.
+
+Without the wiring the model lies 0.47 to 0.56 dB below ngspice's \|Z11\| on the extracted netlist near 5 kHz at 5 mA. With it the worst point is 0.05 to 0.06 dB below, near the end of the band (test_wiring_brings_the_model_to_the_extracted_netlist). Below the plateau \|Z11\| rises as the loop gain falls, and the loop gain falls with the capacitance on the gate.
+
+The extraction moved two figures. ``python3 -m pytest -s tests/test_model_extracted.py`` (test_what_the_extraction_moves, commit 4a292b0) prints them from both ngspice runs, and from the model on 1000 points per decade with each group of wiring alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ngspice, schematic and extracted
+     - Model, all wiring
+     - Model, largest shares
+   * - resonance at 50 uA, tt
+     - 316.2 and 298.5 kHz
+     - -5.2%
+     - VOUT to VSS -2.1%, gate to VOUT -2.1%, gate to VSS and VIN -0.7%
+   * - resonance at 50 uA, ss_cold
+     - 354.8 and 335.0 kHz
+     - -4.7%
+     - VOUT to VSS -1.8%, gate to VOUT -2.1%, gate to VSS and VIN -0.7%
+   * - resonance at 50 uA, ff_hot
+     - 281.8 and 266.1 kHz
+     - -5.8%
+     - VOUT to VSS -2.3%, gate to VOUT -2.3%, gate to VSS and VIN -0.7%
+   * - peak \|Z11\| at 5 mA, tt
+     - 18.50 and 18.64 Ohm (+0.065 dB)
+     - +0.062 dB
+     - gate to VSS and VIN +0.107 dB, gate to VOUT -0.042 dB
+   * - peak \|Z11\| at 50 uA, tt
+     - 659.7 and 665.4 Ohm (+0.075 dB)
+     - +0.073 dB
+     - gate to VSS and VIN +0.109 dB, gate to VOUT -0.033 dB
+
+- The resonance falls by one sweep point (5.6%) at every corner at 50 uA. The VOUT wiring adds 6.8 pF to the 149 pF of C_VRM at tt (4.6%), and the wiring from the gate to VOUT adds 1.48 pF beside CC and cgd (4.9%). Each takes about 2% off the resonance. The wiring on VFB, D1 and TAIL moves it by less than 0.1%.
+- The plateau rises by 0.06 to 0.07 dB at 5 mA (18.64 Ohm at tt). It is 1/(k gm_pass), where k is the share of the gate's capacitance that goes to VOUT. The 0.43 pF from the gate to VSS and VIN lowers k, and the 1.48 pF to VOUT raises it by less. At 5 mA the model's peak also moves by 4 to 6% with the wiring on VFB, D1 and TAIL alone. That is an effect of 0.001 dB on a plateau that is flat within 0.01 dB, and the model's 5 mA resonance on the extracted netlist carries that much doubt.
 
 Low-frequency Z11 by hand
 -------------------------
@@ -151,6 +322,73 @@ At tt and 5 mA the operating point gives gm_pass 59.05 mS, gds_pass 1.607 mS, gm
      - 106.14 mOhm at +0.12 deg (+1.0%)
 
 tests/test_model_hand.py holds both to 5%, and shows that the usual slips (the mirror's half left out, the divider ratio left out, M4 or the diode side wrongly counted on the gate node) miss ngspice by more than that at tt. At ss_cold the formula without M4's dIsub/dVds misses ngspice by -25.0%.
+
+Supply transfer
+---------------
+
+H_VDD is judged like \|H_VREF\|, from 1 Hz to half the resonance within 3 dB, and the worst figures are in the table above. ngspice gives, on the points that compare prints at commit 4a292b0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load
+     - \|H_VDD\| at 1 Hz
+     - \|H_VDD\| at 10 kHz, schematic and extracted
+   * - tt
+     - 5 mA
+     - -71.2 dB
+     - -10.4 and -9.9 dB
+   * - tt
+     - 50 uA
+     - -77.1 dB
+     - -10.3 and -9.9 dB
+   * - ss_cold
+     - 5 mA
+     - -67.5 dB
+     - -11.5 and -11.0 dB
+   * - ss_cold
+     - 50 uA
+     - -83.6 dB
+     - -11.5 and -11.0 dB
+   * - ff_hot
+     - 5 mA
+     - -68.6 dB
+     - -9.1 and -8.6 dB
+   * - ff_hot
+     - 50 uA
+     - -66.0 dB
+     - -9.0 and -8.5 dB
+
+The 1 Hz figures are the same on both netlists to 0.1 dB. At 10 kHz the extraction raises \|H_VDD\| by 0.43 to 0.53 dB, because the wiring adds about 6% to the gate's capacitance and the loop gain at 10 kHz falls by as much.
+
+At 10 kHz the gate does not follow VIN. CC holds it to VOUT, and only the share a that the pass device's cgs and cgb bring from VIN reaches it, so VIN moves Vsg almost whole. With C_in = cgs + cgb to VIN, C_c = CC + cgd to VOUT and Y_out = gds_pass + 1/(RF1 + RF2) + jw C_VRM::
+
+    a = (gds1 + gds4 + jw C_in) / (gds2 + gds4 + jw (C_in + C_c))
+    T = gm_pass (gm1 RF2/(RF1 + RF2) + jw C_c) / ((gds2 + gds4 + jw (C_in + C_c)) Y_out)
+    H_VDD = 2 (gds_pass + gm_pass (1 - a)) / (Y_out (1 + T))
+
+T is the loop gain and (1 - a) the share of VIN on Vsg. At tt and 5 mA the loop gain is 222 at -80.0 deg and \|a\| is 0.112, so gm_pass (1 - a) carries 52.73 mS against the 1.607 mS of gds_pass. The pass device's gds is 3% of the path, and the loop gain at 10 kHz, not gds_pass, sets the supply rejection there (row B5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - \|H_VDD\| at 10 kHz, tt, 5 mA
+   * - hand formula
+     - 0.3007 (-0.6%)
+   * - model
+     - 0.3025
+   * - ngspice, schematic
+     - 0.3025
+   * - gds_pass alone, with the gate following VIN
+     - 0.0089
+   * - amplitude instead of peak to peak
+     - 0.1504
+   * - CC left off the gate
+     - 0.00099
+
+tests/test_model_hand.py holds the hand formula to ngspice and to the model within 5% and shows that the three slips in the table miss by more than 10%. The figures come from ``python3 -m pytest -s tests/test_model_hand.py`` at commit 4a292b0.
 
 Droop estimate
 --------------
@@ -225,22 +463,28 @@ Model and ngspice agree on every verdict. At 94 MHz the model's H_VREF lies 1.5 
 Speed
 -----
 
-``python3 perf/model_speed.py`` (``benches/model_speed.py`` before commit b3cc927) times one model sweep (coefficients from the tt operating point, then Z11 and H_VREF on the 361 points of the comparison's .ac) against one ngspice .ac on the same points. The .ac time is ngspice's own AC analysis time, which includes the .ac's operating point.
+``python3 perf/model_speed.py`` (``benches/model_speed.py`` before commit b3cc927) times one model sweep (coefficients from the tt operating point, then Z11 and H_VREF on the 361 points of the comparison's .ac) against one ngspice .ac on the same points, on the schematic and on the extracted netlist in one run. The .ac time is ngspice's own AC analysis time, which includes the .ac's operating point. The extracted sweep times the same model with the netlist's wiring.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Schematic
+     - Extracted
    * - model sweep, mean of 2000
-     - 259 us
+     - 194 us
+     - 181 us
    * - ngspice .ac, median of 3
-     - 13.2 ms
+     - 7.08 ms
+     - 44.4 ms
    * - whole ngspice run (start, model library, op and .ac)
-     - 596 ms
+     - 501 ms
+     - 560 ms
    * - model sweeps per ngspice .ac
-     - 51
+     - 37
+     - 245
    * - model sweeps per ngspice run
-     - 2299
+     - 2588
+     - 3089
 
-The figures were taken at commit 95f0ec2 with the files of this note added, on a machine shared with other runs, and three runs gave 41 to 51 sweeps per .ac and 1550 to 2299 per run. About 80 us of the model sweep goes into dataclasses.asdict in ours.coefficients.
+The figures were taken at commit 4a292b0 on a machine shared with other runs, and three runs gave 29 to 37 sweeps per .ac on the schematic and 179 to 304 on the extracted netlist. The extracted .ac is about six times slower than the schematic's. Its netlist holds 206 devices, among them 80 pass-device fingers and 98 MIM units as separate instances, and 76 wiring capacitors.

@@ -1,6 +1,6 @@
 # laddroopsizer
 
-laddroopsizer sizes, draws and signs off a capless LDO that feeds the 1.8 V periphery of an embedded SRAM on sky130. The regulator is a five-transistor OTA (NMOS input pair, PMOS mirror), a pfet_g5v0d10v5 pass device, a res_xhigh_po divider and a cap_mim_m3_1 decap with a Miller capacitor CC from VOUT to the pass gate. The sizing starts from the closed-form power-noise model of Kim et al. The sign-off is to judge every row of the specification by ngspice on the extracted layout. Today it judges only B6, the area of the drawn top cell, because the benches of the other rows are not written yet and those rows stand in signoff/pending. The drawn cells are judged by the sign-off's DRC, LVS, extraction and LEF checks. Our own checks (the model comparison and the second-review transients) run in pytest on the schematic, not on the extracted netlist.
+laddroopsizer sizes, draws and signs off a capless LDO that feeds the 1.8 V periphery of an embedded SRAM on sky130. The regulator is a five-transistor OTA (NMOS input pair, PMOS mirror), a pfet_g5v0d10v5 pass device, a res_xhigh_po divider and a cap_mim_m3_1 decap with a Miller capacitor CC from VOUT to the pass gate. The sizing starts from the closed-form power-noise model of Kim et al. The sign-off is to judge every row of the specification by ngspice on the extracted layout. Today it judges only B6, the area of the drawn top cell, because the benches of the other rows are not written yet and those rows stand in signoff/pending. The drawn cells are judged by the sign-off's DRC, LVS, extraction and LEF checks. Our own checks run in pytest. The model comparison runs on the schematic and on the extracted netlist that the sign-off simulates, and the second-review transients run on the schematic only.
 
 One Python object (`laddroopsizer.block.Ldo`) holds a design. The SPICE views, the GDS and the LEF are written from it, so the views cannot drift apart.
 
@@ -18,7 +18,7 @@ One Python object (`laddroopsizer.block.Ldo`) holds a design. The SPICE views, t
 On a fresh machine with the tools below:
 
     make        # builds every view and runs the sign-off of the default design
-    make test   # runs the tests and ends with signoff run signoff/ldo18.toml
+    make test   # writes the extracted netlist, runs the tests and ends with signoff run signoff/ldo18.toml
 
 `make views` copies freshly built SPICE, LEF and extraction Tcl views over the committed ones in views/ after a design change. The sign-off compares the committed views with a fresh build.
 
@@ -27,11 +27,12 @@ Other commands, each from the repository's root:
 | Command | Does |
 |---|---|
 | `make extract` | extracts the top cell with views/ldo18_extract.tcl into build/extract/ |
-| `python3 -m laddroopsizer compare` | compares the power-noise model with ngspice .ac on the schematic at tt, ss_cold and ff_hot, at 5 mA and 50 uA, printing every point |
+| `make extracted` | writes build/extracted/ldo18.spice with `signoff extract signoff/ldo18.toml ldo18`, the flat netlist that the sign-off simulates |
+| `python3 -m laddroopsizer compare` | compares the power-noise model with ngspice .ac on the schematic and on build/extracted/ldo18.spice at tt, ss_cold and ff_hot, at 5 mA and 50 uA, printing every point |
 | `python3 -m laddroopsizer droop` | the two-point droop estimate against a transient of the 0.5 to 5 mA step |
 | `python3 -m laddroopsizer trends` | the trends of Kim et al. for the paper's circuit and ours, from the model and ngspice |
 | `python3 -m laddroopsizer.checks.guard_ring GDS CELL` | every gate and resistor body of a cell inside a closed p-tap ring on VSS; it is meant for the OTA and the divider, whose devices must be guarded, and the pass device and the decap are not held to it |
-| `python3 perf/model_speed.py` | model sweeps per ngspice .ac, as a ratio |
+| `python3 perf/model_speed.py` | model sweeps per ngspice .ac on the schematic and on the extracted netlist, as ratios |
 
 ## Tools
 
