@@ -63,8 +63,8 @@ def test_model_item(results, corner, load, quantity):
 
 @pytest.mark.parametrize("corner", compare.CORNERS)
 def test_extracted_point_regulates_like_the_schematic(results, corner):
-    schematic, point, _, _ = results[corner, compare.LOAD]
-    print("\n".join(compare.extracted_lines(point, results[corner, compare.LOAD][2])))
+    schematic, point, found, _ = results[corner, compare.LOAD]
+    print("\n".join(compare.extracted_lines(point, found)))
     assert point.nodes["VOUT"] == pytest.approx(schematic.nodes["VOUT"], abs=1e-3)
     assert point.passives["RF1"] == pytest.approx(schematic.passives["RF1"], rel=0.01)
     assert point.passives["CC"] == pytest.approx(schematic.passives["CC"], rel=0.01)
@@ -78,10 +78,10 @@ def test_wiring_reaches_every_model_branch(netlist):
 
 
 @pytest.mark.parametrize("corner", compare.CORNERS)
-def test_wiring_brings_the_model_to_the_extracted_netlist(results, netlist, corner):
+def test_wiring_brings_the_model_to_the_extracted_netlist(results, corner):
     # without it the model sits about 0.5 dB below ngspice where |Z11| rises with CC, from 1 to 100 kHz
     ldo = starting_design()
-    schematic, point, found, items = results[corner, compare.LOAD]
+    schematic, _, _, items = results[corner, compare.LOAD]
     with_wiring = next(item for item in items if item.key.endswith(":z11_magnitude"))
     frequencies = [row.frequency for row in with_wiring.rows]
     passives = schematic.passives
