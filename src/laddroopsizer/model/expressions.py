@@ -45,77 +45,192 @@ def paper(gm_n, lambda_n, gm_p, lambda_p, gm_pass, lambda_pass, c_gs, c_gd, c_gb
     }
 
 
-def ours(gm1, gds1, gm2, gds2, gm3, gds3, gm4, gds4, gds_tail, gm_pass, gds_pass, cgs_pass, cgd_pass, cgb_pass, cdb_pass, cc, rz, c_vrm, rf1, rf2, c_vout, c_gate):
-    x0 = rf1 + rf2
-    x1 = gds1*gds2
-    x2 = gds1*gm2
-    x3 = gds2*gds3
-    x4 = gds2*gm3
-    x5 = gds3*gm2
-    x6 = gm2*gm3
-    x7 = x3 + x4 + x5 + x6
-    x8 = gds1*gds3
-    x9 = gds1*gds_tail
-    x10 = gds1*gm3
-    x11 = gds3*gds_tail
-    x12 = gds3*gm1
-    x13 = gds_tail*gm3
-    x14 = gm1*gm3
-    x15 = x10 + x11 + x12 + x13 + x14 + x8 + x9
-    x16 = x1 + x15 + x2 + x7
-    x17 = x0*x16
-    x18 = cgb_pass + cgs_pass
-    x19 = cc + cgd_pass
-    x20 = cc*x0
-    x21 = gds2*gm4
-    x22 = gds3*x1 + gds4*x1 + gds4*x10 + gds4*x11 + gds4*x12 + gds4*x13 + gds4*x14 + gds4*x2 + gds4*x3 + gds4*x4 + gds4*x5 + gds4*x6 + gds4*x8 + gds4*x9 + gm3*x1 + gm4*x1
-    x23 = cc*rz
-    k0 = cgd_pass*x17
-    k1 = -x17*(c_gate + x18 + x19)
-    k2 = x16*x20
-    k3 = x17*x18
-    k4 = gm1*rf2*(gds_tail*gm4 + gm2*gm4 + x21 + x7)
-    k5 = -x0*(gds_tail*x1 + gds_tail*x3 + gds_tail*x4 + gm1*x21 + gm1*x3 + gm1*x4 + x22)
-    k6 = x0*(gm2*x8 + gm3*x2 + gm4*x2 + gm4*x9 + x22)
-    k7 = -gm2*x0*(gds1*gm4 + gm1*gm4 + x15)
-    k8 = -x0*(c_vout + c_vrm + cdb_pass + cgd_pass)
-    k9 = x0*x19
-    k10 = -x20
-    k11 = cdb_pass*x0
-    k12 = -gds_pass*rf1 - gds_pass*rf2 - 1
-    k13 = -gm_pass*x0
-    k14 = -x0
-    k15 = x0*(gds_pass + gm_pass)
-    k16 = x23
-    k17 = -x23
-    k18 = 1
-    k19 = -1
-    y0 = k0*k13
-    y1 = k10*k18
-    y2 = k17*k4
-    y3 = k19*k9
-    y4 = k1*k12
-    y5 = k17*k5
-    y6 = k18*k2
-    y7 = k19*k8
-    y8 = k16*k2
-    y9 = k10*k16
-    y10 = 1/(k0*y3 + k1*y1 - k1*y7 + k12*y8 + k17*y0 - k17*y4 - k4*y9 - k8*y5 + k9*y2 - k9*y6)
-    y11 = k19*k5
-    y12 = k1*k19
-    y13 = k1*k17
-    y14 = k13*k17
-    y15 = k13*k19
+def ours(gm1, gds1, gm2, gds2, gm3, gds3, gm4, gds4, gds_tail, gm_pass, gds_pass, cgs_pass, cgd_pass, cgb_pass, cdb_pass, cc, rz, c_vrm, rf1, rf2, c_vout, c_gate, gm_isub1, gds_isub1, gm_isub2, gds_isub2, c_vfb, c_d1, c_tail, c_gate_vout, c_gate_vin, c_vout_vin):
+    x0 = gds3 + gm3
+    x1 = gds1 + gds_isub1
+    x2 = gm1 + gm_isub1
+    x3 = 1/rf1
+    x4 = rf1 + rf2
+    x5 = c_gate_vout + cgd_pass
+    x6 = c_gate_vin + cgb_pass + cgs_pass
+    x7 = cc + x5
+    x8 = gds2 + gds_isub2
+    x9 = gm2 + gm_isub2
+    x10 = c_vout_vin + cdb_pass
+    x11 = cc*rz
+    k0 = -c_d1
+    k1 = -x0 - x1
+    k2 = x1 + x2
+    k3 = -x2
+    k4 = x0
+    k5 = -c_tail
+    k6 = gds2
+    k7 = gds1
+    k8 = -gds1 - gds2 - gds_tail - gm1 - gm2
+    k9 = gm1
+    k10 = gm2
+    k11 = -c_vfb
+    k12 = x3
+    k13 = -x3*x4/rf2
+    k14 = x5
+    k15 = -c_gate - x6 - x7
+    k16 = cc
+    k17 = x6
+    k18 = -gds4 - x8
+    k19 = -gm4
+    k20 = x8 + x9
+    k21 = gds4 + gm4
+    k22 = -x9
+    k23 = -c_vout - c_vrm - x10 - x5
+    k24 = x7
+    k25 = -cc
+    k26 = x10
+    k27 = -(gds_pass*rf1 + gds_pass*rf2 + 1)/x4
+    k28 = -gm_pass
+    k29 = -1
+    k30 = gds_pass + gm_pass
+    k31 = x11
+    k32 = -x11
+    k33 = 1
+    k34 = -1
+    y0 = k12*k9
+    y1 = k0*k20
+    y2 = y0*y1
+    y3 = k28*k34
+    y4 = k27*k34
+    y5 = k0*k13
+    y6 = k6*y5
+    y7 = k20*y6
+    y8 = k11*y4
+    y9 = k6*y8
+    y10 = k1*k20
+    y11 = k24*k34
+    y12 = k1*y0
+    y13 = k20*y12
+    y14 = k28*k32
+    y15 = k1*k8
+    y16 = k13*y15
+    y17 = k14*k34
+    y18 = k28*y17
+    y19 = k18*y16
+    y20 = k25*k33
+    y21 = k23*k34
+    y22 = k1*k13
+    y23 = k20*y22
+    y24 = k6*y23
+    y25 = k27*k32
+    y26 = k11*k18
+    y27 = k2*k7
+    y28 = y26*y27
+    y29 = k12*k3
+    y30 = k19*k8
+    y31 = y29*y30
+    y32 = k19*k5
+    y33 = y29*y32
+    y34 = k13*k15
+    y35 = y27*y34
+    y36 = k16*k33
+    y37 = k28*y36
+    y38 = k13*y27
+    y39 = k18*y21
+    y40 = k18*y38
+    y41 = k19*k2
+    y42 = k13*y41
+    y43 = k6*y42
+    y44 = k20*y3
+    y45 = k1*k13*k18*k27*k34*k8 + k12*k19*k2*k28*k34*k9 + k12*k20*k28*k3*k34*k7 + k13*k19*k2*k27*k34*k6 - k6*y23*y4 - y12*y44 - y3*y31 - y4*y40
+    y46 = k0*k8
+    y47 = y4*y46
+    y48 = k13*y46
+    y49 = k18*y48
+    y50 = k5*y4
+    y51 = k18*y5
+    y52 = k20*k25
+    y53 = k33*y52
+    y54 = k15*y8
+    y55 = k11*y15
+    y56 = y15*y26
+    y57 = k1*y50
+    y58 = k11*k6
+    y59 = k1*y58
+    y60 = k1*k31
+    y61 = y0*y52
+    y62 = y15*y34
+    y63 = k24*y36
+    y64 = k5*y37
+    y65 = k23*k32
+    y66 = k5*y22
+    y67 = k18*y66
+    y68 = k11*k28
+    y69 = y17*y27
+    y70 = y21*y58
+    y71 = y41*y58
+    y72 = k24*k32
+    y73 = y0*y41
+    y74 = k25*k31
+    y75 = k20*y72
+    y76 = k7*y29
+    y77 = k24*y69
+    y78 = k14*y14
+    y79 = k16*k31
+    y80 = k27*y79
+    y81 = k6*y65
+    y82 = k20*y59
+    y83 = k24*y17
+    y84 = k11*y37
+    y85 = k31*y52
+    y86 = k13*y77 - y1*y9 - y11*y2 - y11*y33 - y12*y75 - y14*y2 - y14*y33 + y15*y54 + y16*y63 - y16*y78 - y16*y80 - y16*y83 - y18*y48 - y18*y55 - y18*y66 + y19*y65 + y20*y28 + y20*y35 - y20*y49 - y20*y56 - y20*y62 - y20*y67 - y20*y71 - y21*y28 - y21*y35 + y21*y49 + y21*y56 + y21*y62 - y21*y7 - y21*y82 + y22*y64 - y23*y81 - y25*y28 - y25*y35 + y25*y49 + y25*y56 + y25*y62 + y25*y67 - y25*y7 + y25*y71 - y25*y82 + y26*y47 + y26*y57 - y27*y54 - y27*y84 - y31*y72 + y31*y74 + y34*y47 + y34*y57 + y37*y48 + y37*y55 - y38*y63 + y38*y78 + y38*y80 + y39*y66 - y40*y65 + y41*y70 + y42*y81 + y50*y51 + y53*y59 + y53*y6 + y60*y61 + y68*y69 + y72*y73 - y73*y74 + y75*y76 - y76*y85
+    y87 = k11*k15
+    y88 = y26*y46
+    y89 = k0*y50
+    y90 = y34*y46
+    y91 = k5*y51
+    y92 = k15*y55
+    y93 = k1*k5
+    y94 = y26*y93
+    y95 = k14*y16
+    y96 = y34*y93
+    y97 = y27*y68
+    y98 = k32*y97
+    y99 = y27*y87
+    y100 = k11*y27
+    y101 = k14*y38
+    y102 = k23*y79
+    y103 = y17*y68
+    y104 = (k0*k31*y61 - k0*y0*y75 + k0*y53*y58 + k1*k11*y64 + k11*y77 - k13*k16*k27*k5*y60 + k14*y98 - k5*y18*y5 - y1*y25*y58 - y1*y70 - y100*y63 + y100*y80 + y101*y72 - y101*y74 - y102*y16 + y102*y38 - y103*y46 - y103*y93 - y20*y88 - y20*y90 - y20*y91 - y20*y92 - y20*y94 - y20*y96 + y20*y99 + y21*y88 + y21*y90 + y21*y91 + y21*y92 + y21*y94 + y21*y96 - y21*y99 + y25*y88 + y25*y90 + y25*y91 + y25*y92 + y25*y94 + y25*y96 - y25*y99 + y26*y89 - y28*y65 - y33*y72 + y33*y74 + y34*y89 - y35*y65 + y46*y84 + y47*y87 + y48*y63 - y48*y78 - y48*y80 - y48*y83 + y49*y65 + y5*y64 + y55*y63 - y55*y78 - y55*y80 - y55*y83 + y56*y65 + y57*y87 + y62*y65 + y63*y66 + y65*y67 - y65*y7 + y65*y71 - y65*y82 - y66*y78 - y66*y83 - y72*y95 + y74*y95)/y86
+    y105 = k0*k13*k18*k27*k34*k8 + k1*k11*k18*k27*k34*k8 + k1*k13*k15*k27*k34*k8 + k1*k13*k16*k28*k33*k8 + k1*k13*k18*k23*k34*k8 + k1*k13*k18*k27*k32*k8 + k1*k13*k18*k27*k34*k5 + k1*k13*k20*k25*k33*k6 + k11*k19*k2*k27*k34*k6 + k12*k19*k2*k24*k34*k9 + k12*k19*k2*k28*k32*k9 + k12*k20*k24*k3*k34*k7 + k12*k20*k28*k3*k32*k7 + k13*k14*k2*k28*k34*k7 + k13*k18*k2*k25*k33*k7 + k13*k19*k2*k23*k34*k6 + k13*k19*k2*k27*k32*k6 - y10*y9 - y104*y45 - y11*y13 - y11*y31 - y13*y14 - y14*y31 - y16*y18 - y19*y20 - y2*y3 - y20*y43 - y21*y24 - y24*y25 - y25*y40 - y28*y4 - y3*y33 - y35*y4 - y37*y38 - y38*y39 - y4*y7
+    y106 = 1/(-y104*y105 + y86)
+    y107 = k29*k34
+    y108 = k29*k32
+    y109 = k1*k13*k20*k29*k34*k6 + k13*k18*k2*k29*k34*k7 - y107*y19 - y107*y43
+    y110 = k30*k34
+    y111 = k26*k34
+    y112 = k30*k32
+    y113 = k26*k32
+    y114 = k34*y97
+    y115 = k4*y30
+    y116 = k34*y68
+    y117 = k4*y116
+    y118 = k17*y38
+    y119 = k13*k4
+    y120 = y119*y30
+    y121 = y119*y32
+    y122 = k21*y38
+    y123 = k1*k13*k20*k30*k34*k6 + k1*k13*k21*k28*k34*k8 + k13*k18*k2*k30*k34*k7 + k13*k20*k28*k34*k4*k7 - k21*y3*y38 - y110*y19 - y110*y43 - y120*y3
+    y124 = k0*k13*k20*k30*k34*k6 + k0*k13*k21*k28*k34*k8 + k1*k11*k20*k30*k34*k6 + k1*k11*k21*k28*k34*k8 + k1*k13*k17*k28*k34*k8 + k1*k13*k20*k26*k34*k6 + k1*k13*k20*k30*k32*k6 + k1*k13*k21*k24*k34*k8 + k1*k13*k21*k28*k32*k8 + k1*k13*k21*k28*k34*k5 + k11*k18*k2*k30*k34*k7 + k11*k20*k28*k34*k4*k7 + k13*k15*k2*k30*k34*k7 + k13*k18*k2*k26*k34*k7 + k13*k18*k2*k30*k32*k7 + k13*k20*k24*k34*k4*k7 + k13*k20*k28*k32*k4*k7 - k17*y3*y38 - k21*y114 - y104*y123 - y11*y120 - y11*y122 - y110*y49 - y110*y56 - y110*y62 - y110*y67 - y110*y71 - y111*y19 - y111*y43 - y112*y19 - y112*y43 - y117*y30 - y120*y14 - y121*y3 - y122*y14
+    y125 = k10*y23
+    y126 = k22*y38
+    y127 = k1*k13*k22*k28*k34*k8 + k10*k13*k19*k2*k28*k34 - k10*y23*y3 - k22*y3*y38
     return {
-        "m1": y10*(-k12*y5 + k13*y2 - k13*y6 + k19*y0 - k19*y4 + k4*y3 + k5*y1 - k5*y7),
-        "m2": y10*(-k12*y11 + k13*k19*k4),
-        "m3": y10*(k14*y12 + k14*y5),
-        "m4": k14*y10*y11,
-        "m5": y10*(k11*y12 + k11*y5 + k15*y13 - k15*y8 - k17*k6*k9 - k3*y14 - k3*y3 + k6*y9),
-        "m6": y10*(k11*y11 + k15*y12 + k15*y5 - k3*y15 - k6*y14 - k6*y3),
-        "m7": y10*(k15*k19*k5 - k6*y15),
-        "m8": y10*(-k7*y14 - k7*y3),
-        "m9": -k7*y10*y15,
+        "m1": y105*y106,
+        "m2": y106*y45,
+        "m3": y106*(k0*k13*k20*k29*k34*k6 + k1*k11*k20*k29*k34*k6 + k1*k13*k20*k29*k32*k6 + k11*k18*k2*k29*k34*k7 + k13*k15*k2*k29*k34*k7 + k13*k18*k2*k29*k32*k7 - y104*y109 - y107*y49 - y107*y56 - y107*y62 - y107*y67 - y107*y71 - y108*y19 - y108*y43),
+        "m4": y106*y109,
+        "m5": y106*(k0*k11*k20*k30*k34*k6 + k0*k11*k21*k28*k34*k8 + k0*k13*k17*k28*k34*k8 + k0*k13*k20*k26*k34*k6 + k0*k13*k20*k30*k32*k6 + k0*k13*k21*k24*k34*k8 + k0*k13*k21*k28*k32*k8 + k0*k13*k21*k28*k34*k5 + k1*k11*k17*k28*k34*k8 + k1*k11*k20*k26*k34*k6 + k1*k11*k20*k30*k32*k6 + k1*k11*k21*k24*k34*k8 + k1*k11*k21*k28*k32*k8 + k1*k11*k21*k28*k34*k5 + k1*k13*k16*k30*k31*k8 + k1*k13*k17*k24*k34*k8 + k1*k13*k17*k28*k32*k8 + k1*k13*k17*k28*k34*k5 + k1*k13*k20*k26*k32*k6 + k1*k13*k21*k24*k32*k8 + k1*k13*k21*k24*k34*k5 + k1*k13*k21*k28*k32*k5 + k11*k15*k2*k30*k34*k7 + k11*k18*k2*k26*k34*k7 + k11*k18*k2*k30*k32*k7 + k11*k20*k24*k34*k4*k7 + k11*k20*k28*k32*k4*k7 - k11*y11*y115 + k13*k15*k2*k26*k34*k7 + k13*k15*k2*k30*k32*k7 + k13*k18*k2*k26*k32*k7 + k13*k19*k25*k31*k4*k8 + k13*k2*k21*k25*k31*k7 + k13*k20*k24*k32*k4*k7 - k17*y114 - k21*y100*y11 - k21*y16*y74 - k21*y98 - k30*y38*y79 - k32*y115*y68 - k7*y119*y85 - y104*y124 - y11*y118 - y11*y121 - y110*y88 - y110*y90 - y110*y91 - y110*y92 - y110*y94 - y110*y96 - y111*y49 - y111*y56 - y111*y62 - y111*y67 - y111*y71 - y112*y49 - y112*y56 - y112*y62 - y112*y67 - y112*y71 - y113*y19 - y113*y43 - y117*y32 - y118*y14 - y120*y72 - y121*y14 - y122*y72),
+        "m6": y106*y124,
+        "m7": y106*y123,
+        "m8": y106*(k0*k13*k22*k28*k34*k8 + k1*k11*k22*k28*k34*k8 + k1*k13*k22*k24*k34*k8 + k1*k13*k22*k28*k32*k8 + k1*k13*k22*k28*k34*k5 + k10*k11*k19*k2*k28*k34 + k10*k13*k19*k2*k24*k34 + k10*k13*k19*k2*k28*k32 - k10*y10*y116 - k10*y44*y5 - k22*y114 - y104*y127 - y11*y125 - y11*y126 - y125*y14 - y126*y14),
+        "m9": y106*y127,
         "constant": 0,
-        "third_pole_time": y10*(k0*k17*k9 - k0*y9 + k16*k2*k8 - k8*y13),
+        "third_pole_time": y104,
     }
