@@ -1,3 +1,5 @@
+import csv
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -7,6 +9,8 @@ from . import ngspice
 
 LOW = 0.5e-3  # A
 HIGH = 5e-3  # A
+BENCH_ROW = "B4_droop"
+BENCH_COLUMNS = ("row", "where", "value", "unit", "netlist")
 
 
 class DroopError(LadderError):
@@ -52,6 +56,30 @@ def run(ldo, name, folder, low=LOW, high=HIGH):
     if step.droop <= 0:
         raise DroopError(f"{name}: VOUT does not fall after the step ({step.droop * 1e3:.1f} mV)")
     return estimate(step.low, step.high), step
+
+
+def bench_droop(path):
+    """The droop in V that one run of the droop bench gave on the layout, from the values.csv of signoff sim."""
+    path = Path(path)
+    if not path.is_file():
+        raise DroopError(f"{path} was not written")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if tuple(reader.fieldnames or ()) != BENCH_COLUMNS:
+            raise DroopError(f"{path}: expected the columns {', '.join(BENCH_COLUMNS)}")
+        found = [row for row in reader if row["row"] == BENCH_ROW and row["netlist"] == "layout"]
+    if len(found) != 1:
+        raise DroopError(f"{path}: {len(found)} {BENCH_ROW} figures on the layout, expected one")
+    row = found[0]
+    if row["unit"] != "mV":
+        raise DroopError(f"{path}: {BENCH_ROW} is in {row['unit']!r}, expected mV")
+    try:
+        value = float(row["value"])
+    except ValueError:
+        raise DroopError(f"{path}: {BENCH_ROW} = {row['value']!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise DroopError(f"{path}: {BENCH_ROW} = {row['value']} is not a positive droop")
+    return value * 1e-3
 
 
 def lines(name, guess, step):

@@ -1,6 +1,6 @@
 # laddroopsizer
 
-laddroopsizer sizes, draws and signs off a capless LDO that feeds the 1.8 V periphery of an embedded SRAM on sky130. The regulator is a five-transistor OTA (NMOS input pair, PMOS mirror), a pfet_g5v0d10v5 pass device, a res_xhigh_po divider and a cap_mim_m3_1 decap with a Miller capacitor CC from VOUT to the pass gate. The sizing starts from the closed-form power-noise model of Kim et al. The sign-off is to judge every row of the specification by ngspice on the extracted layout. Today it judges only B6, the area of the drawn top cell, because the benches of the other rows are not written yet and those rows stand in signoff/pending. The drawn cells are judged by the sign-off's DRC, LVS, extraction and LEF checks. Our own checks (the model comparison and the second-review transients) run in pytest on the schematic, not on the extracted netlist.
+laddroopsizer sizes, draws and signs off a capless LDO that feeds the 1.8 V periphery of an embedded SRAM on sky130. The regulator is a five-transistor OTA (NMOS input pair, PMOS mirror), a pfet_g5v0d10v5 pass device, a res_xhigh_po divider and a cap_mim_m3_1 decap with a Miller capacitor CC from VOUT to the pass gate. The sizing starts from the closed-form power-noise model of Kim et al. The sign-off is to judge every row of the specification by ngspice on the extracted layout. Today it judges only B6, the area of the drawn top cell, because the benches of the other rows are not written yet and those rows stand in signoff/pending. The drawn cells are judged by the sign-off's DRC, LVS, extraction and LEF checks. The model comparison, our own check, runs in pytest on the schematic. The second review's cases are rows of our own in signoff/ldo18.toml, run by the start-up and load step benches on the extracted netlist.
 
 One Python object (`laddroopsizer.block.Ldo`) holds a design. The SPICE views, the GDS and the LEF are written from it, so the views cannot drift apart.
 
@@ -46,7 +46,7 @@ It also needs Python 3.11 with numpy, scipy, sympy, gdstk and pytest (`pip insta
 | src/laddroopsizer/ | kit module, devices, block, netlist, layout, LEF, Magic extraction, model, own checks |
 | signoff/ | sign-off configuration, the locked limits copy, the pending list |
 | views/ | committed SPICE, LEF and extraction Tcl views, generated |
-| benches/ | ngspice decks of the specification's benches (none yet) |
+| benches/ | ngspice decks of the specification's benches, which also serve our own rows |
 | perf/ | scripts that measure the tool itself |
 | studies/ | schematic studies with their decks |
 | doc/ | design notes and the design review table |

@@ -8,7 +8,7 @@ The block under test is ldo18 at its starting sizes, taken from the views that `
 
 Every figure below comes from ngspice 45 on the schematic, with the views of commit 95f0ec2, which do not hold the bias pull-up of case 2. Since then the pull-up is part of ldo18_ota, so a plain run of case 2 now gives the pull-up rows. The rows without the pull-up need the views of that commit (`git checkout 95f0ec2 -- views`), and fix/bias_pullup holds the OTA, edited for this study and not generated, that was compared with them. Nothing here was run on the extracted netlist.
 
-The cases are held on the current design by own checks that pytest runs at every corner with the nominal 1 uA IBIAS (tests/test_second_review.py). Their figures differ from the ones below, which use raised IBIAS, and are listed in doc/design_review.rst and signoff/pending.
+The cases are held on the current design by rows of our own in signoff/ldo18.toml, which the start-up and load step benches run on the extracted block at every corner with the nominal 1 uA IBIAS (doc/benches.rst). Their figures differ from the ones below, which use raised IBIAS, and the misses are listed in signoff/pending.
 
 ## Running
 
