@@ -86,7 +86,7 @@ The first plan was read by three reviewers, one each for ordinary operation, lim
 Second review
 -------------
 
-A second reading of the plan and the specification raised three cases, with nothing simulated. Each was run on the schematic at the starting sizes (studies/second_review/README.md has the decks, conditions and figures), and each now stands as own checks that pytest runs on the schematic at every corner with VIN at 2.4 and 3.6 V, through ``laddroopsizer.transients``, with the nominal 1 uA IBIAS.
+A second reading of the plan and the specification raised three cases, with nothing simulated. Each was run on the schematic at the starting sizes (studies/second_review/README.md has the decks, conditions and figures), and each now stands as rows of our own in signoff/ldo18.toml, which the load step and start-up benches run on the extracted block at every corner with VIN at 2.4 and 3.6 V and the nominal 1 uA IBIAS (doc/benches.rst). The figures below come from ``signoff run signoff/ldo18.toml --only spec -j 2`` at commit db5930c.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -99,12 +99,12 @@ A second reading of the plan and the specification raised three cases, with noth
    * - 1
      - The load returns within microseconds of a release to 0 A. The gate has been driven past cut-off, so VOUT falls far before the pass device carries 5 mA again.
      - Held, smaller than the case said. With a 20 uA tail the worst return (about 2 us after the release) drooped 438 to 559 mV, and a step from rest at 0 A already drooped 264 to 392 mV.
-     - No fix found. An ideal gate clamp at the no-load gate voltage only brought every return down to the step from rest, because from 0 A the pass device carries just the divider current. The check ``own:droop:CORNER:VIN:return_after_release`` returns 5 mA 0.1 to 10 us after the release and holds the droop to 200 mV. It misses at every corner and supply (264 to 374 mV at 1 uA IBIAS, from ``python3 -m pytest -s tests/test_second_review.py`` at commit b3cc927) and is listed.
+     - No fix found. An ideal gate clamp at the no-load gate voltage only brought every return down to the step from rest, because from 0 A the pass device carries just the divider current. The row R2_return_droop returns 5 mA 0.1 to 10 us after the release and holds the droop to 200 mV. It meets the limit up to 3 us and misses at 10 us at every corner and supply (264 to 372 mV), and is listed.
    * - 2
      - VIN rises before IBIAS, so nothing drives the pass gate, CC holds it low and VOUT follows VIN.
      - Held. VOUT reached 2.14 to 2.99 V for ramps ending at 3.0 and 3.6 V.
-     - Fixed in ldo18_ota. A mirror of MB (MEN) pulls the enable node low once IBIAS flows, a stack of four long PMOS holds it high otherwise, and an inverter drives a PMOS (MPU) that holds GATE at VIN while no bias flows. The checks ``own:startup:CORNER:VIN:no_bias_peak``, ``late_bias_peak`` and ``late_bias_settle`` ramp VIN at 20 us/V with no bias, and with IBIAS and VREF arriving 30 us after the ramp. They pass at every corner and supply, with the late bias settling in 33.8 to 49.3 us (the same run at commit b3cc927).
+     - Fixed in ldo18_ota. A mirror of MB (MEN) pulls the enable node low once IBIAS flows, a stack of four long PMOS holds it high otherwise, and an inverter drives a PMOS (MPU) that holds GATE at VIN while no bias flows. The rows startup_no_bias_peak, startup_late_bias_peak and startup_late_bias_settle ramp VIN at 20 us/V at no load with no bias, and with IBIAS and VREF arriving 30 us after the ramp. Both peaks are met at every corner and supply (0.527 and 1.803 V at most). The late bias settles in 35.8 to 51.6 us and misses 50 us at ss_cold, where the schematic met it with 49.4 us. That row is not on the locked pending list, so the sign-off fails on it.
    * - 3
      - Start-up overshoot was checked only with the 360 Ohm load, although 0 A is in the load range.
-     - Held. With a 12 uA tail the no-load peak was 1.975 to 2.036 V, and at the nominal 2 uA tail it is 1.946 to 2.466 V (the same run at commit b3cc927).
-     - The start-up now runs at no load at every corner and supply, held to 1.95 V by ``own:startup:CORNER:VIN:no_load_peak``. It passes only at ss_cold with 2.4 V, misses elsewhere and is listed. Halving CC or raising the tail moves the peak the right way but breaks B4 at the hot corners, so the tail, CC and decap go to the optimiser with this row as a constraint. The 360 Ohm runs belong to the start-up bench of U1 and U2, which is not built.
+     - Held. With a 12 uA tail the no-load peak was 1.975 to 2.036 V, and at the nominal 2 uA tail it was 1.946 to 2.466 V on the schematic (``python3 -m pytest -s tests/test_second_review.py`` at commit b3cc927, before that test was dropped).
+     - The start-up now runs at no load at every corner and supply, held to 1.95 V by the row U3_startup_no_load_peak. It misses at every corner and supply (1.955 to 2.504 V) and is listed. Halving CC or raising the tail moves the peak the right way but breaks B4 at the hot corners, so the tail, CC and decap go to the optimiser with this row as a constraint. The 360 Ohm runs are U1 and U2 of the same bench.
