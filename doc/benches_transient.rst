@@ -286,4 +286,4 @@ The 88 runs take 180 s of ngspice on the extracted block, and ``signoff run sign
 Faults
 ------
 
-tests/faults/pass_w_halved_b1.patch and tests/faults/divider_upper_long.patch are relative edits of the generator, in both the netlist writer and the layout drawers, so that the views still match after a resize. The first halves the pass device's instances, the second draws and writes every RF1 unit 20% longer than RF2's. Their [[fault]] entries against B1 come with the regulation bench.
+tests/faults/pass_w_halved_b1.patch and tests/faults/divider_upper_long.patch are relative edits of the generator. Each changes the netlist writer and the layout drawer alike, because signoff extracts the faulted layout only when it matches views/*.spice, so a fault's build must write the netlists into views/ as well as the GDS. The first halves the pass device's instances, and the second draws and writes every RF1 unit 20% longer than RF2's. Their [[fault]] entries against B1 come with the regulation bench. The B4 entries wait for B4 to be met with margin, and the starting sizes meet it by 0.6 mV.
