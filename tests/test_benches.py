@@ -205,3 +205,25 @@ def test_men_does_not_lower_the_output_noise(corner, netlist, extracted, tmp_pat
     assert figures["vn_uvrms"] == pytest.approx(total ** 0.5 * 1e6, rel=1e-4)
     assert abs(men) < NOISE_SHARE * total
     assert -negative < NOISE_SHARE * total
+
+
+# PARAMETERS OVER THE DECK'S DEFAULTS
+
+@pytest.mark.parametrize("line, parameters, expected", [
+    (".param rload=360 bias=1 bias_late=0", {"rload": "1T", "bias_late": "30u"}, ".param rload=1T bias=1 bias_late=30u"),
+    (".PARAM  rload = 360", {"rload": "1T"}, ".PARAM  rload = 1T"),
+    (".param ramp_end={vdd*20u}", {"rload": "1T"}, ".param ramp_end={vdd*20u}"),
+    (".param bias_time={bias_late > 0 ? ramp_end + bias_late : 1u}", {"bias_late": "30u"},
+     ".param bias_time={bias_late > 0 ? ramp_end + bias_late : 1u}"),
+    (".param delay={2*base}", {"delay": "3u"}, ".param delay=3u"),
+    ("Rload vout 0 {rload}", {"rload": "1T"}, "Rload vout 0 {rload}"),
+    (".param rloads=5 rload=360", {"rload": "1T"}, ".param rloads=5 rload=1T"),
+])
+def test_given_parameters_replace_the_decks_defaults(line, parameters, expected):
+    assert benches.overridden(line, parameters) == expected
+
+
+def test_deck_default_gives_way_in_the_whole_deck(tmp_path):
+    (tmp_path / "probe.sp").write_text("probe\n.param rload=360 bias=1\nR1 a 0 {rload}\n.end\n")
+    text = benches.deck("probe", corners.corner("tt"), [], {"rload": "1T"}, benches=tmp_path)
+    assert ".param rload=1T bias=1" in text and "rload=360" not in text

@@ -7,6 +7,7 @@ from .errors import LadderError
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 EXTRACTED = ROOT / "build" / "extracted"  # signoff extract writes the flat netlists here
+ASSIGNMENT = re.compile(r"(\b(\w+)\s*=\s*)(\{[^}]*\}|[^\s{}]+)")  # name=value in a .param line
 NOISE_LINE = re.compile(r"^\s*onoise_total[._](\S+)\s*=\s*(\S+)\s*$", re.I)  # one generator or device
 
 
@@ -35,14 +36,28 @@ def deck(name, corner, cells, parameters=None, control=(), benches=BENCHES, root
         spice.Limits().options(),
     ]
 
+    # a deck's own .param default would win over the header's, so the given values replace it
+    body = [overridden(line, parameters or {}) for line in lines[1:]]
+
     # extra control lines before the deck's own .endc
-    body = lines[1:]
     if control:
         ends = [index for index, line in enumerate(body) if line.strip().lower() == ".endc"]
         if len(ends) != 1:
             raise BenchError(f"{path} has {len(ends)} .endc lines, expected one")
         body = body[: ends[0]] + list(control) + body[ends[0]:]
     return "\n".join(header + body) + "\n"
+
+
+def overridden(line, parameters):
+    """A .param line with the values of PARAMETERS in place of the deck's own defaults."""
+    if not line.lstrip().lower().startswith(".param") or not parameters:
+        return line
+
+    def replace(match):
+        key = match.group(2)
+        return f"{match.group(1)}{parameters[key]}" if key in parameters else match.group(0)
+
+    return ASSIGNMENT.sub(replace, line)
 
 
 def schematic_cells(ldo, folder):

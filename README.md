@@ -1,6 +1,8 @@
 # laddroopsizer
 
-laddroopsizer sizes, draws and signs off a capless LDO that feeds the 1.8 V periphery of an embedded SRAM on sky130. The regulator is a five-transistor OTA (NMOS input pair, PMOS mirror), a pfet_g5v0d10v5 pass device, a res_xhigh_po divider and a cap_mim_m3_1 decap with a Miller capacitor CC from VOUT to the pass gate. The sizing starts from the closed-form power-noise model of Kim et al. The sign-off is to judge every row of the specification by ngspice on the extracted layout. Today it judges only B6, the area of the drawn top cell, because the benches of the other rows are not written yet and those rows stand in signoff/pending. The drawn cells are judged by the sign-off's DRC, LVS, extraction and LEF checks. Our own checks run in pytest. The model comparison runs on the schematic and on the extracted netlist that the sign-off simulates, and the second-review transients run on the schematic only.
+laddroopsizer sizes, draws and signs off a capless LDO that feeds the 1.8 V periphery of an embedded SRAM on sky130. The regulator is a five-transistor OTA (NMOS input pair, PMOS mirror), a pfet_g5v0d10v5 pass device, a res_xhigh_po divider and a cap_mim_m3_1 decap with a Miller capacitor CC from VOUT to the pass gate. The sizing starts from the closed-form power-noise model of Kim et al.
+
+The sign-off judges every row of the specification but N1: B6 on the drawn top cell, and the others with ngspice on the extracted layout at every corner, both supplies and the 40-sample mismatch, through the bench decks in benches/ The drawn cells are judged by its DRC, LVS, extraction and LEF checks. N1 waits for the SRAM periphery slice, and the rows that the starting sizes miss stand in signoff/pending with their figures. Our own checks run in pytest: the model comparison on the schematic and on the extracted netlist, and the late-bias start-up settling on the extracted netlist, whose miss cannot stand as a sign-off row (doc/benches.rst).
 
 One Python object (`laddroopsizer.block.Ldo`) holds a design. The SPICE views, the GDS and the LEF are written from it, so the views cannot drift apart.
 
@@ -47,7 +49,7 @@ It also needs Python 3.11 with numpy, scipy, sympy, gdstk and pytest (`pip insta
 | src/laddroopsizer/ | kit module, devices, block, netlist, layout, LEF, Magic extraction, model, own checks |
 | signoff/ | sign-off configuration, the locked limits copy, the pending list |
 | views/ | committed SPICE, LEF and extraction Tcl views, generated |
-| benches/ | ngspice decks of the specification's benches, which signoff runs on the extracted netlist |
+| benches/ | ngspice decks of the specification's benches and of our own sign-off rows, which signoff runs on the extracted netlist |
 | perf/ | scripts that measure the tool itself |
 | studies/ | schematic studies with their decks |
 | doc/ | design notes and the design review table |
