@@ -23,6 +23,45 @@ The benches are plain ngspice decks in benches/. signoff runs each one on the fl
 
 The figures below are from the extracted netlist, from ``signoff run signoff/ldo18.toml --only spec -j 2`` at commit b7dd80f unless a section names another run. That run ended OPEN, with every row of these benches measured at every corner and the mismatch rows over 40 samples.
 
+Sign-off table
+--------------
+
+The table that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/spec/table.md at commit 581f191, on the extracted block at every corner, supply and load that each row names. The last eleven rows are our own.
+
+.. code-block:: text
+
+   | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+   |---|---|---|---|---|---|---|---|
+   | B1 lowest VOUT, load 0 to 5 mA | at least 1.746 | 1.7999 | V | ss_cold vdd=2.4 | 1.7999 | 1.8003 | met |
+   | B1 highest VOUT, load 0 to 5 mA | at most 1.854 | 1.8032 | V | ff_hot vdd=3.6 | 1.8015 | 1.8032 | met |
+   | B1 lowest VOUT in every mismatch sample, VIN 2.4 V | at least 1.746 | 1.7349 | V | tt vdd=2.4 sample 25 | 1.7349 | 1.9059 | missed |
+   | B1 highest VOUT in every mismatch sample, VIN 2.4 V | at most 1.854 | 1.9078 | V | tt vdd=2.4 sample 34 | 1.7367 | 1.9078 | missed |
+   | B2 quiescent current at no load, bias input included | at most 50 | 41.284 | uA | ff_hot vdd=3.6 | 31.062 | 41.284 | met |
+   | B3 loop phase margin from the loop probe | at least 45 | 86.956 | deg | ss_cold iload=50u vdd=2.4 | 86.956 | 89.838 | met |
+   | loop phase margin at no load, so that the block is stable over its whole load range | at least 30 | 82.357 | deg | ss_cold iload=0 vdd=2.4 | 82.357 | 84.526 | met |
+   | B4 droop for a 0.5 to 5 mA step with a 5 ns edge | at most 200 | 199.4 | mV | ss_hot vdd=2.4 | 137.44 | 199.4 | met |
+   | highest VOUT after a 5 mA to 0 A release with a 5 ns edge, the periphery's highest characterised supply | at most 1.95 | 2.1625 | V | ss_hot vdd=3.6 | 2.0458 | 2.1625 | missed |
+   | B5 PSRR at 10 kHz and 5 mA | at least 35 | 13.859 | dB | ss_hot vdd=2.4 | 13.859 | 17.166 | missed |
+   | B6 bounding box, decap included | at most 220000 | 1.2922e+05 | um2 | the bounding box of ldo18 | 1.2922e+05 | 1.2922e+05 | met |
+   | VOUT inside 1.746 to 1.854 V for good, counted from the end of a 20 us/V VIN ramp from 0, 360 Ohm load | at most 50 | 8.15 | us | ff_hot vdd=2.4 | 2.35 | 8.15 | met |
+   | highest VOUT during that start-up | at most 1.95 | 2.1796 | V | ff_hot vdd=2.4 | 1.9261 | 2.1796 | missed |
+   | bitlines of the 16-column slice within 10% of VOUT, 5 ns (half of a 100 MHz cycle) after precharge starts at the droop minimum | at most 5 |  | ns |  |  |  | not measured |
+   | the same at every corner | at most 5 |  | ns |  |  |  | not measured |
+   | peak \|Z11\| up to 500 MHz | at most 2 | 859.77 | ohm | ss_hot iload=50u vdd=3.6 | 15.775 | 859.77 | missed (stretch) |
+   | PSRR at 10 MHz and 5 mA | at least 15 | 0.0482 | dB | ss_cold vdd=3.6 | 0.0482 | 0.13992 | missed (stretch) |
+   | output noise, 10 Hz to 100 kHz, 5 mA | no limit | 36.432 | uV | tt | 31.136 | 43.357 | measured (stretch) |
+   | VOUT at the start of the regulation transient, 0 A | at least 1.746, at most 1.854 | 1.8032 | V | ff_hot vdd=3.6 | 1.8015 | 1.8032 | met |
+   | VOUT at the operating point of the quiescent bench, 0 A | at least 1.746, at most 1.854 | 1.8032 | V | ff_hot vdd=3.6 | 1.8015 | 1.8032 | met |
+   | VOUT at the operating point of the loop bench | at least 1.746, at most 1.854 | 1.8032 | V | ff_hot iload=0 vdd=3.6 | 1.7999 | 1.8032 | met |
+   | VOUT at the operating point of the supply rejection bench, 5 mA | at least 1.746, at most 1.854 | 1.8003 | V | ff_hot vdd=3.6 | 1.7999 | 1.8003 | met |
+   | VOUT at the operating point of the output impedance bench | at least 1.746, at most 1.854 | 1.8027 | V | ff_hot iload=50u vdd=3.6 | 1.7999 | 1.8027 | met |
+   | VOUT at the operating point of the noise bench, 5 mA | at least 1.746, at most 1.854 | 1.8003 | V | ff_hot | 1.7999 | 1.8003 | met |
+   | VOUT at the operating point of the load step bench, 0.5 mA, so that a dead state fails as one | at least 1.746, at most 1.854 | 1.8017 | V | ff_hot vdd=3.6 | 1.8008 | 1.8017 | met |
+   | droop when 5 mA returns 0.1 to 10 us after a 5 mA to 0 A release, from VOUT settled at 5 mA | at most 200 | 372.13 | mV | ss_hot delay=10u vdd=3.6 | 5.316 | 372.13 | missed |
+   | highest VOUT during the 20 us/V start-up at no load | at most 1.95 | 2.5041 | V | ff_hot rload=1T vdd=3.6 | 1.9551 | 2.5041 | missed |
+   | highest VOUT at no load when VREF and IBIAS arrive 30 us after the VIN ramp ends | at most 1.95 | 1.8032 | V | ff_hot bias_late=30u rload=1T vdd=3.6 | 1.8008 | 1.8032 | met |
+   | highest VOUT at no load when VREF and IBIAS never arrive | at most 1.95 | 0.52668 | V | ff_hot bias=0 rload=1T vdd=2.4 | 0.39893 | 0.52668 | met |
+
 Operating points
 ----------------
 
@@ -528,7 +567,28 @@ The 88 runs take 180 s of ngspice on the extracted block, and ``signoff run sign
 Faults
 ~~~~~~
 
-tests/faults/pass_w_halved_b1.patch and tests/faults/divider_upper_long.patch are relative edits of the generator. Each changes the netlist writer and the layout drawer alike, because signoff extracts the faulted layout only when it matches views/*.spice, so a fault's build must write the netlists into views/ as well as the GDS. The first halves the pass device's instances, and the second draws and writes every RF1 unit 20% longer than RF2's. Their [[fault]] entries against B1 come with the regulation bench. The B4 entries wait for B4 to be met with margin, and the starting sizes meet it by 0.6 mV.
+tests/faults/pass_w_halved_b1.patch and tests/faults/divider_upper_long.patch are relative edits of the generator. Each changes the netlist writer and the layout drawer alike, because signoff extracts the faulted layout only when it matches views/*.spice, so a fault's build must write the netlists into views/ as well as the GDS. The first halves the pass device's instances, and the second draws and writes every RF1 unit 20% longer than RF2's. Both stand as [[fault]] entries against B1 in signoff/ldo18.toml. In ``signoff run signoff/ldo18.toml`` at commit 581f191:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - Baseline
+     - Faulted
+     - Caught
+   * - divider_upper_long
+     - B1_vout_max
+     - 1.8015 to 1.8032 V
+     - 1.9244 to 1.9265 V
+     - yes
+   * - pass_w_halved_b1
+     - B1_vout_min at 2.4 V
+     - 1.79991 to 1.80009 V
+     - 1.79926 to 1.79951 V
+     - no, listed as ``ldo18:faults:pass_w_halved_b1``
+
+Halving the pass device moves VOUT at 2.4 V by 0.4 to 0.7 mV, because the device is sized for the droop and not for dropout (finding 7 of the design review). The entry stays as a listed miss. The B4 entries wait for B4 to be met with margin, and the starting sizes meet it by 0.6 mV.
 
 Not run
 -------
