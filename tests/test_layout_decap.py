@@ -97,7 +97,7 @@ def test_unequal_units_keep_the_gap(kit, cc_side, decap_side):
 
 def test_missing_cc_or_an_rz_fails(kit):
     ldo = starting_design()
-    with pytest.raises(LayoutError, match="both"):
+    with pytest.raises(LayoutError, match="needs CC"):
         draw_decap(dataclasses.replace(ldo, cc=None), kit)
     with pytest.raises(LayoutError, match="RZ"):
         draw_decap(dataclasses.replace(ldo, rz=Resistor("res_xhigh_po", w=0.35, l=1.3, units=1)), kit)

@@ -5,7 +5,7 @@ import pytest
 
 from laddroopsizer.block import DIVIDER_PINS, Divider, starting_design
 from laddroopsizer.devices import Resistor
-from laddroopsizer.layout.divider_cell import ROLES, draw_divider
+from laddroopsizer.layout.divider_cell import chain, draw_divider, roles
 from laddroopsizer.layout.resistor import draw_resistor
 from laddroopsizer.layout.shapes import LayoutError
 
@@ -45,7 +45,7 @@ def test_every_unit_lies_inside_a_closed_guard_ring(flat, kit):
     assert x0 < left and y0 < bottom and right < x1 and top < y1, "the guard ring has a gap"
 
     poly = [point for polygon in on(flat, kit, "poly") for point in polygon.points]
-    assert len(boxes(flat, kit, "poly_res")) == len(ROLES)
+    assert len(boxes(flat, kit, "poly_res")) == len(roles(2))
     assert all(gdstk.inside(poly, openings))
     vss = next(text for text in flat.labels if text.text == "VSS")
     assert gdstk.inside([vss.origin], [ring])[0]
@@ -54,7 +54,7 @@ def test_every_unit_lies_inside_a_closed_guard_ring(flat, kit):
 def test_rf1_and_rf2_share_one_centroid(flat, kit):
     bodies = boxes(flat, kit, "poly_res")
     centres = [(x0 + x1) / 2 for x0, _, x1, _ in bodies]
-    by_role = {role: [x for x, one in zip(centres, ROLES) if one == role] for role in "ABD"}
+    by_role = {role: [x for x, one in zip(centres, roles(2)) if one == role] for role in "ABD"}
     assert (len(by_role["A"]), len(by_role["B"])) == (2, 4)
     assert sum(by_role["A"]) / 2 == pytest.approx(sum(by_role["B"]) / 4)
     assert by_role["D"] == [centres[0], centres[-1]]
@@ -127,11 +127,12 @@ def test_unit_of_another_device_fails(kit):
         draw_resistor(kit, "nfet_01v8", 0.35, 1.3)
 
 
-def test_other_unit_counts_fail(kit):
+@pytest.mark.parametrize("upper, lower", [(2, 5), (2, 3), (3, 2), (4, 7), (4, 9)])
+def test_a_ratio_other_than_one_to_two_fails(kit, upper, lower):
     design = starting_design()
     unit = design.divider.upper
-    divider = Divider(upper=dataclasses.replace(unit, units=3), lower=dataclasses.replace(unit, units=6))
-    with pytest.raises(LayoutError, match="RF1 of 2 units and RF2 of 4, not 3 and 6"):
+    divider = Divider(upper=dataclasses.replace(unit, units=upper), lower=dataclasses.replace(unit, units=lower))
+    with pytest.raises(LayoutError, match=f"RF1:RF2 as n:2n units in common centroid, not {upper}:{lower}"):
         draw_divider(dataclasses.replace(design, divider=divider), kit)
 
 

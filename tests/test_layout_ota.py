@@ -135,12 +135,10 @@ def test_ports_reach_the_cell_edge(flat, kit):
         assert edge == pytest.approx(left if edge == x0 else right)
 
 
-def test_unsupported_arrangement_fails(kit):
+def test_more_dummies_fail(kit):
     design = starting_design()
-    pair = design.ota.input_pair
-    wider = dataclasses.replace(design.ota, input_pair=Mosfet(pair.kind, w=40, l=pair.l, nf=4))
-    with pytest.raises(LayoutError, match="nf 4"):
-        draw_ota(dataclasses.replace(design, ota=wider), kit)
+    with pytest.raises(LayoutError, match="one dummy at each end of the pair and the mirror, not 2"):
+        draw_ota(dataclasses.replace(design, ota=dataclasses.replace(design.ota, dummies=2)), kit)
 
 
 def test_a_pullup_device_of_two_fingers_fails(kit):

@@ -8,6 +8,8 @@ PASS_PINS = ("VIN", "GATE", "VOUT")
 OTA_PINS = ("VIN", "VSS", "VFB", "VREF", "GATE", "IBIAS")
 DIVIDER_PINS = ("VSENSE", "VFB", "VSS")
 DECAP_PINS = ("VOUT", "GATE", "VSS")
+FEEDFORWARD_PINS = ("VSENSE", "VFB")  # CFF's plates, in the decap cell
+FLOORPLANS = ("channel", "packed")
 
 
 def kind_of(name, device, kind):
@@ -82,22 +84,35 @@ class Ldo:
     ota: Ota
     divider: Divider | None = None
     cc: MimCap | None = None
-    decap: MimCap | None = None
+    decap: MimCap | None = None  # C_VRM, none for a block without
+    cff: MimCap | None = None  # feed-forward across RF1, VSENSE to VFB
     rz: Resistor | None = None
     vref: float = 1.2
     ibias: float = 1e-6  # A
     name: str = "ldo18"
     pins: tuple = field(default=PINS)
+    floorplan: str = "packed"
 
     def __post_init__(self):
         kind_of("pass device", self.pass_device, "pfet_g5v0d10v5")
+        for name, part in (("CC", self.cc), ("C_VRM", self.decap), ("CFF", self.cff)):
+            if part is not None and not isinstance(part, MimCap):
+                raise DeviceError(f"{name} must be a MimCap, not a {type(part).__name__}")
         if self.pins != PINS:
             raise DeviceError(f"the block's pins are {' '.join(PINS)}")
+        if self.floorplan not in FLOORPLANS:
+            raise DeviceError(f"the floorplan is one of {', '.join(FLOORPLANS)}, not {self.floorplan!r}")
 
     @property
     def cells(self):
         """The drawn cells, subcells first and the top cell last."""
         return tuple(f"{self.name}_{part}" for part in ("pass", "ota", "divider", "decap")) + (self.name,)
+
+    @property
+    def decap_pins(self):
+        """Pins of the decap cell: VSS only with C_VRM, VSENSE and VFB only with CFF."""
+        pins = DECAP_PINS if self.decap is not None else DECAP_PINS[:2]
+        return pins + (FEEDFORWARD_PINS if self.cff is not None else ())
 
     @property
     def vout_target(self):
@@ -111,7 +126,7 @@ class Ldo:
 
 
 def starting_design(kit="sky130"):
-    """The sizes of the first layout, before the optimiser."""
+    """The sizes of the first layout, before the optimiser, in the floorplan they were drawn in."""
     hv_n = "nfet_g5v0d10v5"
     hv_p = "pfet_g5v0d10v5"
     unit = Resistor("res_xhigh_po", w=0.35, l=1.3, units=1, kit=kit)
@@ -137,4 +152,5 @@ def starting_design(kit="sky130"):
         ),
         cc=MimCap(w=30, l=30, units=16, kit=kit),
         decap=MimCap(w=30, l=30, units=82, kit=kit),
+        floorplan="channel",
     )

@@ -2,22 +2,29 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import magic, netlist, tools
+from . import designs, magic, netlist, tools
 from .block import starting_design
 from .errors import LadderError
 
 EXTRACT = "build/extract"  # Magic's own extraction of the top cell
 
 
+def design(args):
+    """The design point of --design, or the starting design."""
+    if args.design is None:
+        return starting_design(args.kit)
+    return designs.read(args.design, args.kit)
+
+
 def build_netlists(args):
-    for path in netlist.write_views(starting_design(args.kit), args.views):
+    for path in netlist.write_views(design(args), args.views):
         print(f"wrote {path}")
 
 
 def build_layouts(args):
     tools.require_module("gdstk")
     from . import layout, lef
-    ldo = starting_design(args.kit)
+    ldo = design(args)
     for path in layout.write_gds(ldo, args.gds):
         print(f"wrote {path}")
     for path in lef.write_lefs(ldo, args.gds, args.views):
@@ -100,11 +107,13 @@ def main(argv=None):
 
     netlists = commands.add_parser("netlists", help="write the SPICE views")
     netlists.add_argument("--views", default="build/views")
+    netlists.add_argument("--design", help="a design point file, designs/start.toml by default")
     netlists.set_defaults(run=build_netlists)
 
     layouts = commands.add_parser("layouts", help="write the GDS and LEF views")
     layouts.add_argument("--gds", default="build/gds")
     layouts.add_argument("--views", default="build/views")
+    layouts.add_argument("--design", help="a design point file, designs/start.toml by default")
     layouts.set_defaults(run=build_layouts)
 
     extraction = commands.add_parser("extract", help="extract the top cell with the committed Magic Tcl")

@@ -6,7 +6,7 @@ from .mim import draw_mim
 from .shapes import LayoutError, label, rect, shift, snap
 
 PORT = 2.0  # um, side of each port tab
-NETS = {"CC": "GATE", "CVRM": "VSS"}  # bottom plate of each array; every top plate is VOUT
+PLATES = {"CC": ("VOUT", "GATE"), "CVRM": ("VOUT", "VSS"), "CFF": ("VFB", "VSENSE")}  # top and bottom plate
 
 
 def slots(cc_units, vrm_units):
@@ -22,6 +22,37 @@ def slots(cc_units, vrm_units):
     free = [(column, row) for row in range(rows) for column in range(columns) if (column, row) not in placed]
     placed.update(dict.fromkeys(free[:vrm_units], "CVRM"))
     return placed
+
+
+def packed_slots(cc_units, vrm_units, cff_units, rows):
+    """{(column, row): array} in rows rows: CFF along the top row from the left, CC up each column from the
+    bottom left, and C_VRM filling the rest row by row."""
+    total = cc_units + vrm_units + cff_units
+    columns = math.ceil(total / rows)
+    placed = {(index % columns, rows - 1 - index // columns): "CFF" for index in range(cff_units)}
+    if (0, 0) in placed:
+        raise LayoutError(f"{cff_units} CFF units fill the {columns} x {rows} array down to CC's corner")
+    free = [(column, row) for column in range(columns) for row in range(rows) if (column, row) not in placed]
+    placed.update(dict.fromkeys(free[:cc_units], "CC"))
+    free = [(column, row) for row in range(rows) for column in range(columns) if (column, row) not in placed]
+    placed.update(dict.fromkeys(free[:vrm_units], "CVRM"))
+    return placed
+
+
+def joined(placed, array):
+    """Whether the units of one array form one group through their neighbours."""
+    units = {slot for slot, one in placed.items() if one == array}
+    if not units:
+        return True
+    seen, stack = set(), [min(units)]
+    while stack:
+        column, row = stack.pop()
+        if (column, row) in seen:
+            continue
+        seen.add((column, row))
+        stack += [slot for slot in ((column + 1, row), (column - 1, row), (column, row + 1), (column, row - 1))
+                  if slot in units]
+    return seen == units
 
 
 def gap(kit):
@@ -47,17 +78,39 @@ def port(cell, kit, metal, text, box):
     label(cell, kit, f"{metal}_label", text, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
-def draw_decap(ldo, kit):
-    """CC and C_VRM as one array of MIM units under a shared met4 VOUT mesh, CC at the left edge."""
-    if ldo.cc is None or ldo.decap is None:
-        raise LayoutError("the decap cell needs both CC and C_VRM")
+def arrangement(ldo, rows=None):
+    """The slots of the decap cell: the first floorplan's square array, or rows rows for the packed one."""
+    vrm = ldo.decap.units if ldo.decap is not None else 0
+    cff = ldo.cff.units if ldo.cff is not None else 0
+    if ldo.floorplan == "channel":
+        if ldo.decap is None or ldo.cff is not None:
+            raise LayoutError("the channel floorplan draws CC and C_VRM only, with neither CFF nor a missing C_VRM")
+        placed = slots(ldo.cc.units, vrm)
+    else:
+        if rows is None:
+            from .top_cell import decap_rows
+            rows = decap_rows(ldo)
+        placed = packed_slots(ldo.cc.units, vrm, cff, rows)
+    for array in PLATES:
+        if not joined(placed, array):
+            raise LayoutError(f"the {array} units of this arrangement do not form one group")
+    if vrm and not any(array == "CVRM" and row == 0 for (_, row), array in placed.items()):
+        raise LayoutError("CC takes every slot of the bottom row, so C_VRM has no VSS tab there")
+    return placed
+
+
+def draw_decap(ldo, kit, rows=None):
+    """CC, C_VRM and CFF as one array of MIM units, CC at the lower left; met4 joins the top plates and met3 the
+    bottom plates of one net."""
+    if ldo.cc is None:
+        raise LayoutError("the decap cell needs CC")
     if ldo.rz is not None:
         raise LayoutError("the decap cell draws CC straight to GATE and has no place for RZ")
     name = f"{ldo.name}_decap"
     top = gdstk.Cell(name)
 
     # UNITS
-    caps = {"CC": ldo.cc, "CVRM": ldo.decap}
+    caps = {array: cap for array, cap in (("CC", ldo.cc), ("CVRM", ldo.decap), ("CFF", ldo.cff)) if cap is not None}
     units = {}
     for array, cap in caps.items():
         size = (cap.w, cap.l)
@@ -70,19 +123,20 @@ def draw_decap(ldo, kit):
 
     # ARRAY
     placed = {}
-    for (column, row), array in sorted(slots(ldo.cc.units, ldo.decap.units).items()):
+    for (column, row), array in sorted(arrangement(ldo, rows).items()):
         cap = caps[array]
         capm, plate = units[(cap.w, cap.l)].place(top, round(column * pitch_x, 6), round(row * pitch_y, 6))
         placed[(column, row)] = (array, capm, plate)
 
     # MESHES
-    # met3 joins the bottom plates of one array only; met4 joins every top plate
+    # met3 joins the bottom plates of one array only, met4 the top plates of one net
     for (column, row), (array, capm, plate) in placed.items():
         for neighbour in ((column + 1, row), (column, row + 1)):
             if neighbour not in placed:
                 continue
             other, other_capm, other_plate = placed[neighbour]
-            rect(top, kit, "met4", *bridge(capm, other_capm))
+            if PLATES[other][0] == PLATES[array][0]:
+                rect(top, kit, "met4", *bridge(capm, other_capm))
             if other == array:
                 rect(top, kit, "met3", *bridge(plate, other_plate))
 
@@ -94,10 +148,21 @@ def draw_decap(ldo, kit):
     vout_y = snap(kit, capm[1] + 3 * height / 4)
     port(top, kit, "met3", "GATE", (plate[0] - PORT, gate_y - PORT / 2, plate[0], gate_y + PORT / 2))
     port(top, kit, "met4", "VOUT", (capm[0] - PORT, vout_y - PORT / 2, capm[0], vout_y + PORT / 2))
-    first = min(column for (column, row), (array, _, _) in placed.items() if row == 0 and array == "CVRM")
-    _, capm, plate = placed[(first, 0)]
-    vss_x = snap(kit, (capm[0] + capm[2]) / 2)
-    port(top, kit, "met3", "VSS", (vss_x - PORT / 2, plate[1] - PORT, vss_x + PORT / 2, plate[1]))
+    if "CVRM" in caps:
+        first = min(column for (column, row), (array, _, _) in placed.items() if row == 0 and array == "CVRM")
+        _, capm, plate = placed[(first, 0)]
+        vss_x = snap(kit, (capm[0] + capm[2]) / 2)
+        port(top, kit, "met3", "VSS", (vss_x - PORT / 2, plate[1] - PORT, vss_x + PORT / 2, plate[1]))
+
+    # CFF's tabs leave the top edge of its first unit on the top row, VSENSE on the left and VFB on the right
+    if "CFF" in caps:
+        row = max(row for _, row in placed)
+        first = min(column for (column, one), (array, _, _) in placed.items() if one == row and array == "CFF")
+        _, capm, plate = placed[(first, row)]
+        width = capm[2] - capm[0]
+        sense_x, feedback_x = (snap(kit, capm[0] + width * share) for share in (0.25, 0.75))
+        port(top, kit, "met3", "VSENSE", (sense_x - PORT / 2, plate[3], sense_x + PORT / 2, plate[3] + PORT))
+        port(top, kit, "met4", "VFB", (feedback_x - PORT / 2, capm[3], feedback_x + PORT / 2, capm[3] + PORT))
 
     (x0, y0), _ = top.bounding_box()
     shift(top, -x0, -y0)

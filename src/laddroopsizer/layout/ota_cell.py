@@ -7,7 +7,7 @@ from .mosfet import draw_mosfet
 from .rings import even, grow, ring_width, tap_ring
 from .shapes import LayoutError, label, rect, shift, snap
 
-ROLES = ("D", "A", "B", "B", "A", "D")  # input pair row, M1 as A and M2 as B
+BLOCK = ("A", "B", "B", "A")  # two fingers each of M1 (A) and M2 (B), repeated along the pair row
 RING_CLEARANCE = 0.8  # nfet diffusion to the guard ring, the 0.37 um rule plus room for the VSS straps
 NWELL_CLEARANCE = 0.6  # n-well to the guard ring, the 0.43 um rule plus margin
 MIRROR_CLEARANCE = 0.6  # mirror to its own n-tap ring, the 0.27 um rule plus room for the VIN straps
@@ -120,11 +120,15 @@ class Router:
 
 
 def check_sizes(ota):
-    if ota.input_pair.nf != 2 or ota.mirror.nf != 1 or ota.dummies != 1:
-        raise LayoutError(f"the OTA cell draws an input pair of nf 2, a mirror of nf 1 and one dummy at each end, "
-                          f"not nf {ota.input_pair.nf}, nf {ota.mirror.nf} and {ota.dummies}")
-    if ota.tail.nf != 1 or ota.bias.nf != 1:
-        raise LayoutError(f"the OTA cell draws the tail and the bias diode with nf 1, not {ota.tail.nf} and {ota.bias.nf}")
+    if ota.input_pair.nf % 2:
+        raise LayoutError(f"the OTA cell draws the input pair in blocks of A B B A, so its nf must be even, "
+                          f"not {ota.input_pair.nf}")
+    if ota.dummies != 1:
+        raise LayoutError(f"the OTA cell draws one dummy at each end of the pair and the mirror, not {ota.dummies}")
+    for role in ("input_pair", "mirror", "tail", "bias"):
+        if getattr(ota, role).mult != 1:
+            raise LayoutError(f"the OTA cell draws each device as one instance, not the {role} with mult "
+                              f"{getattr(ota, role).mult}")
     if ota.pullup is not None:
         for role in PULLUP_ROLES:
             device = getattr(ota.pullup, role)
@@ -138,12 +142,17 @@ def port(cell, kit, metal, text, box):
     label(cell, kit, f"{metal}_label", text, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
-def pair_nets():
-    """Nets of the left and right stripe of each finger in ROLES, mirrored about the middle."""
+def pair_roles(fingers):
+    """The pair row for fingers of each device: a dummy, A B B A blocks, a dummy."""
+    return ("D",) + BLOCK * (fingers // 2) + ("D",)
+
+
+def pair_nets(roles):
+    """Nets of the left and right stripe of each finger, each block mirrored about its own middle."""
     nets = []
-    for index, role in enumerate(ROLES):
+    for index, role in enumerate(roles):
         outer, inner = {"D": ("VSS", "VSS"), "A": ("D1", "TAIL"), "B": ("TAIL", "GATE")}[role]
-        nets.append((outer, inner) if index < len(ROLES) / 2 else (inner, outer))
+        nets.append((outer, inner) if (index - 1) % len(BLOCK) < len(BLOCK) / 2 else (inner, outer))
     return nets
 
 
@@ -325,10 +334,12 @@ def draw_ota(ldo, kit):
     # DEVICES
     finger = draw_mosfet(kit, ota.input_pair.kind, ota.input_pair.finger_width, ota.input_pair.l, 1, taps=(),
                          name=f"{name}_pair")
-    mirror = draw_mosfet(kit, ota.mirror.kind, ota.mirror.finger_width, ota.mirror.l, 2, dummies=ota.dummies,
-                         taps=(), name=f"{name}_mirror")
-    bias = draw_mosfet(kit, ota.bias.kind, ota.bias.finger_width, ota.bias.l, 1, taps=(), name=f"{name}_bias")
-    tail = draw_mosfet(kit, ota.tail.kind, ota.tail.finger_width, ota.tail.l, 1, taps=(), name=f"{name}_tail")
+    mirror = draw_mosfet(kit, ota.mirror.kind, ota.mirror.finger_width, ota.mirror.l, 2 * ota.mirror.nf,
+                         dummies=ota.dummies, taps=(), name=f"{name}_mirror")
+    bias = draw_mosfet(kit, ota.bias.kind, ota.bias.finger_width, ota.bias.l, ota.bias.nf, taps=(),
+                       name=f"{name}_bias")
+    tail = draw_mosfet(kit, ota.tail.kind, ota.tail.finger_width, ota.tail.l, ota.tail.nf, taps=(),
+                       name=f"{name}_tail")
     drawn = {}
     if ota.pullup is not None:
         for role in PULLUP_ROLES:
@@ -339,8 +350,9 @@ def draw_ota(ldo, kit):
     # TAIL ROW
     # MB sits left of MT and MEN right of it, all with their gate straps level, ready for the IBIAS bridge
     tail_gate = tail.terminals["gate"][0]
+    roles = pair_roles(ota.input_pair.nf)
     pitch = finger.active[2] + island
-    pair_width = len(ROLES) * pitch - island
+    pair_width = len(roles) * pitch - island
     row_devices = [bias, tail] + ([drawn["sense"]] if drawn else [])
     row_width = sum(device.active[2] for device in row_devices) + island * (len(row_devices) - 1)
     x = snap(kit, (pair_width - row_width) / 2)
@@ -357,10 +369,10 @@ def draw_ota(ldo, kit):
     # one finger per diffusion, so that every finger of M1 and M2 sees the same edges
     pair_y = snap(kit, max([pins["gate"][0][3] for pins in row_pins] + [row[3]]) + TAIL_CHANNEL)
     fingers = []
-    for index, (left_net, right_net) in enumerate(pair_nets()):
+    for index, (left_net, right_net) in enumerate(pair_nets(roles)):
         pins = finger.place(top, index * pitch, pair_y)
         left, right = sorted(pins["source"] + pins["drain"])
-        fingers.append({"role": ROLES[index], "stripes": [(left_net, left), (right_net, right)], "gate": pins["gate"][0]})
+        fingers.append({"role": roles[index], "stripes": [(left_net, left), (right_net, right)], "gate": pins["gate"][0]})
     pair = (0.0, pair_y, pair_width, pair_y + finger.active[3])
 
     # the implants cover each row whole, so that no notch is left between its diffusions
@@ -383,9 +395,10 @@ def draw_ota(ldo, kit):
     for net, box in groups:
         by_net.setdefault(net, []).append(box)
 
-    # gates: the two B straps join on met1, the two A straps through met3
+    # gates: the two B straps of a block join on met1, every A strap through met3
     straps = {role: [one["gate"] for one in fingers if one["role"] == role] for role in "ABD"}
-    route.metal("met1", bounds(straps["B"]))
+    for index in range(0, len(straps["B"]), 2):
+        route.metal("met1", bounds(straps["B"][index:index + 2]))
     strap_y = route.middle(straps["A"][0])[1]
 
     # UPPER CHANNEL
@@ -395,10 +408,14 @@ def draw_ota(ldo, kit):
     via1_inset = kit.rule("via1.size") / 2 + kit.rule("met1.via1_enclosure_end")
 
     # MIRROR
-    # M3 on the left finger and M4 on the right, M4's drain straight above the pair's GATE stripe
-    gate_x = route.middle(by_net["GATE"][0])[0]
+    # Its stripes alternate drain and VIN from a drain at the left, and the drains alternate M3 and M4, so each
+    # device has nf fingers. The middle M4 drain lies straight above the pair's middle GATE stripe.
+    gate_risers = [route.middle(box)[0] for box in by_net["GATE"]]
+    gate_x = gate_risers[len(gate_risers) // 2]
     mirror_stripes = sorted(mirror.terminals["source"] + mirror.terminals["drain"])
-    mirror_x = snap(kit, gate_x - route.middle(mirror_stripes[2])[0])
+    mirror_drains = {"D1": mirror_stripes[0::4], "GATE": mirror_stripes[2::4]}
+    column = mirror_drains["GATE"][len(mirror_drains["GATE"]) // 2]
+    mirror_x = snap(kit, gate_x - route.middle(column)[0])
     well_bottom = max(pair[3] + kit.rule("hv.ndiff_nwell_space"), d1_y + wires.pitch / 2)
     mirror_content = content(mirror)
     width = ring_width(kit)
@@ -406,7 +423,9 @@ def draw_ota(ldo, kit):
                     - mirror_content[1])
     mirror_pins = mirror.place(top, mirror_x, mirror_y)
     mirror_box = moved(mirror_content, mirror_x, mirror_y)
-    mirror_left, mirror_middle, mirror_right = (moved(box, mirror_x, mirror_y) for box in mirror_stripes)
+    mirror_drains = {net: [moved(box, mirror_x, mirror_y) for box in boxes] for net, boxes in mirror_drains.items()}
+    mirror_sources = [moved(box, mirror_x, mirror_y) for box in mirror_stripes[1::2]]
+    mirror_left, mirror_right = mirror_drains["D1"][0], moved(column, mirror_x, mirror_y)
     mirror_gate = moved(mirror.terminals["gate"][0], mirror_x, mirror_y)
 
     # PULL-UP
@@ -414,7 +433,7 @@ def draw_ota(ldo, kit):
     well_content = mirror_box
     pullup = None
     if drawn:
-        risers = [route.middle(box)[0] for box in by_net["D1"]] + [gate_x]
+        risers = [route.middle(box)[0] for box in by_net["D1"]] + gate_risers
         mirror_top = moved(outline(kit, mirror), mirror_x, mirror_y)[3]
         pullup = place_pullup(top, kit, drawn, ota.pullup.stack, row_pins[2], mirror_box, mirror_gate, mirror_top,
                               pair, max(risers))
@@ -435,8 +454,8 @@ def draw_ota(ldo, kit):
     # VSS
     # sources of MT and MB run down to the ring, the pair's dummies out to its sides
     for pins in (bias_pins, tail_pins):
-        source = pins["source"][0]
-        route.metal("met1", (source[0], guard.inner[1] - kit.grid, source[2], source[1] + kit.grid))
+        for source in pins["source"]:
+            route.metal("met1", (source[0], guard.inner[1] - kit.grid, source[2], source[1] + kit.grid))
     for one in fingers:
         if one["role"] != "D":
             continue
@@ -453,8 +472,9 @@ def draw_ota(ldo, kit):
     port(top, kit, "met1", "VSS", guard.sides[0])
 
     # VIN
-    # the mirror's source and dummies run to the n-tap ring, which goes up to the top edge on met2
-    route.metal("met1", (mirror_middle[0], well_ring.inner[1] - kit.grid, mirror_middle[2], mirror_middle[1] + kit.grid))
+    # the mirror's sources and dummies run to the n-tap ring, which goes up to the top edge on met2
+    for source in mirror_sources:
+        route.metal("met1", (source[0], well_ring.inner[1] - kit.grid, source[2], source[1] + kit.grid))
     dummies = sorted(box for box in mirror_pins["body"] if box[3] - box[1] > box[2] - box[0])
     first, last = dummies[0], dummies[-1]
     route.metal("met1", (well_ring.inner[0] - kit.grid, first[1], first[2], first[1] + wires.bar))
@@ -466,8 +486,10 @@ def draw_ota(ldo, kit):
     port(top, kit, "met2", "VIN", (vin_x - wires.riser / 2, edge[3] - PIN_LENGTH, vin_x + wires.riser / 2, edge[3]))
 
     # D1
-    # the mirror's gate strap joins M3's drain on met1; the A fingers' outer stripes rise to the D1 bar
-    route.metal("met1", (mirror_left[0], mirror_left[3] - kit.grid, mirror_gate[0] + wires.bar, mirror_gate[3]))
+    # the mirror's gate strap joins M3's drains on met1; the A fingers' outer stripes rise to the D1 bar
+    for drain in mirror_drains["D1"]:
+        route.metal("met1", (min(drain[0], mirror_gate[2] - wires.bar), drain[3] - kit.grid,
+                             max(drain[2], mirror_gate[0] + wires.bar), mirror_gate[3]))
     d1_x = []
     for box in by_net["D1"]:
         x = route.middle(box)[0]
@@ -483,13 +505,19 @@ def draw_ota(ldo, kit):
     route.bar(d1_y, min(d1_x) - route.reach(), max(d1_x) + route.reach())
 
     # GATE
-    # the pair's middle stripe rises to M4's drain and, on met3, to the right edge
-    stripe = by_net["GATE"][0]
-    route.via1(gate_x, stripe[3] - via1_inset)
-    route.via1(gate_x, mirror_right[1] + via1_inset)
-    route.riser(gate_x, stripe[3] - via1_inset, mirror_right[1] + via1_inset)
-    route.cut("via2", gate_x, gate_y)
-    port(top, kit, "met3", "GATE", route.bar(gate_y, gate_x - route.reach(), edge[2]))
+    # the pair's GATE stripes rise to the GATE bar, which leaves to the right edge on met3, and the middle one
+    # goes on to an M4 drain; a met2 run joins M4's drains along their lower ends
+    drain_y = mirror_right[1] + via1_inset
+    for x, stripe in zip(gate_risers, by_net["GATE"]):
+        route.via1(x, stripe[3] - via1_inset)
+        route.riser(x, stripe[3] - via1_inset, drain_y if x == gate_x else gate_y)
+        route.cut("via2", x, gate_y)
+    drains = [route.middle(box)[0] for box in mirror_drains["GATE"]]
+    for x in drains:
+        route.via1(x, drain_y)
+    if len(drains) > 1:
+        route.run(drain_y, min(drains), max(drains))
+    port(top, kit, "met3", "GATE", route.bar(gate_y, min(gate_risers) - route.reach(), edge[2]))
 
     # VFB AND VREF
     # the gate vias sit at the TAIL end of their straps, clear of the D1 and GATE risers
@@ -503,11 +531,12 @@ def draw_ota(ldo, kit):
     for x in vfb_x:
         route.stack(x, vfb_y)
     port(top, kit, "met3", "VFB", route.bar(vfb_y, edge[0], max(vfb_x) + route.reach()))
-    vref_x = vias["B"][0]
-    route.via1(vref_x, strap_y)
-    route.riser(vref_x, strap_y, vref_y)
-    route.cut("via2", vref_x, vref_y)
-    port(top, kit, "met3", "VREF", route.bar(vref_y, vref_x - route.reach(), edge[2]))
+    vref_x = vias["B"][0::2]
+    for x in vref_x:
+        route.via1(x, strap_y)
+        route.riser(x, strap_y, vref_y)
+        route.cut("via2", x, vref_y)
+    port(top, kit, "met3", "VREF", route.bar(vref_y, min(vref_x) - route.reach(), edge[2]))
 
     # TAIL
     # the pair's TAIL stripes drop to a met2 run under the pair, which MT's drain rises to
@@ -519,18 +548,18 @@ def draw_ota(ldo, kit):
         route.via1(x, box[1] + via1_inset)
         route.riser(x, box[1] + via1_inset, run_y)
         run_x.append(x)
-    drain = tail_pins["drain"][0]
-    x = route.middle(drain)[0]
-    route.via1(x, drain[3] - via1_inset)
-    route.riser(x, drain[3] - via1_inset, run_y)
-    run_x.append(x)
+    for drain in tail_pins["drain"]:
+        x = route.middle(drain)[0]
+        route.via1(x, drain[3] - via1_inset)
+        route.riser(x, drain[3] - via1_inset, run_y)
+        run_x.append(x)
     route.run(run_y, min(run_x), max(run_x))
 
     # IBIAS
-    # MB's drain joins its gate, the two gate straps join on met1, and a met3 bar leaves to the left edge
+    # MB's drains join its gate, the two gate straps join on met1, and a met3 bar leaves to the left edge
     bias_strap = bias_pins["gate"][0]
-    bias_drain = bias_pins["drain"][0]
-    route.metal("met1", (bias_drain[0], bias_drain[3] - kit.grid, bias_drain[2], bias_strap[3]))
+    for drain in bias_pins["drain"]:
+        route.metal("met1", (drain[0], drain[3] - kit.grid, drain[2], bias_strap[3]))
     bridge = route.metal("met1", (bias_strap[0], bias_strap[1], tail_strap[2], bias_strap[3]))
     ibias_x, ibias_y = route.middle((bias_strap[2], bridge[1], tail_strap[0], bridge[3]))
     route.stack(ibias_x, ibias_y)

@@ -361,6 +361,8 @@ def check_design(ldo):
         raise SpiceError("the comparison needs a block with its divider, CC and decap")
     if ldo.rz is not None:
         raise SpiceError("the comparison does not read RZ from the schematic yet")
+    if ldo.cff is not None:
+        raise SpiceError("the comparison does not read CFF from the schematic yet, nor does the model hold it")
 
 
 def small_signal(ldo, corner, load, folder, root=None, supply=False):

@@ -87,6 +87,8 @@ def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, c_vout=0.0, c_gate=0.0):
         raise ModelError(f"the block has no RZ, but rz = {rz!r} was given")
     if ldo.rz is not None and rz == 0:
         raise ModelError("the block has an RZ, so its resistance must be given")
+    if ldo.cff is not None:
+        raise ModelError("the model has no feed-forward capacitor, so a block with CFF cannot be modelled")
 
     # operating point
     missing = [name for name in DEVICES if name not in point.devices]

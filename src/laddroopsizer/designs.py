@@ -1,0 +1,70 @@
+import tomllib
+from pathlib import Path
+
+from .block import BiasPullup, Divider, Ldo, Ota
+from .devices import MimCap, Mosfet, Resistor
+from .errors import DeviceError, LadderError
+
+# SCHEMA
+# each table: {key: (part type or value type, required)}; a part type is read as a table of its own
+MOSFET = {"kind": (str, True), "w": (float, True), "l": (float, True), "nf": (int, True), "mult": (int, False)}
+RESISTOR = {"kind": (str, True), "w": (float, True), "l": (float, True), "units": (int, True)}
+MIMCAP = {"w": (float, True), "l": (float, True), "units": (int, True), "kind": (str, False)}
+PULLUP = {"sense": (Mosfet, True), "load": (Mosfet, True), "stack": (int, True), "inverter_p": (Mosfet, True),
+          "inverter_n": (Mosfet, True), "switch": (Mosfet, True)}
+OTA = {"input_pair": (Mosfet, True), "mirror": (Mosfet, True), "tail": (Mosfet, True), "bias": (Mosfet, True),
+       "dummies": (int, False), "pullup": (BiasPullup, False)}
+DIVIDER = {"upper": (Resistor, True), "lower": (Resistor, True)}
+LDO = {"name": (str, False), "floorplan": (str, False), "vref": (float, False), "ibias": (float, False),
+       "pass_device": (Mosfet, True), "ota": (Ota, True), "divider": (Divider, True), "cc": (MimCap, True),
+       "decap": (MimCap, False), "cff": (MimCap, False), "rz": (Resistor, False)}
+TABLES = {Mosfet: MOSFET, Resistor: RESISTOR, MimCap: MIMCAP, BiasPullup: PULLUP, Ota: OTA, Divider: DIVIDER, Ldo: LDO}
+DEVICES = (Mosfet, Resistor, MimCap)  # take the kit
+
+
+class DesignError(LadderError):
+    pass
+
+
+def value(path, where, kind, given):
+    # TOML reads 1000 as an integer, which is a length all the same
+    if kind is float and isinstance(given, int) and not isinstance(given, bool):
+        return given
+    if not isinstance(given, kind) or isinstance(given, bool):
+        raise DesignError(f"{path}: {where} must be a {kind.__name__}, not {given!r}")
+    return given
+
+
+def build(path, where, part, table, kit):
+    schema = TABLES[part]
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: {where or 'the file'} must be a table")
+    unknown = sorted(set(table) - set(schema))
+    if unknown:
+        raise DesignError(f"{path}: unknown key {', '.join(f'{where}.{key}'.lstrip('.') for key in unknown)}")
+    missing = [key for key, (_, required) in schema.items() if required and key not in table]
+    if missing:
+        raise DesignError(f"{path}: {where or 'the file'} lacks {', '.join(missing)}")
+    arguments = {}
+    for key, given in table.items():
+        kind, _ = schema[key]
+        name = f"{where}.{key}".lstrip(".")
+        arguments[key] = build(path, name, kind, given, kit) if kind in TABLES else value(path, name, kind, given)
+    if part in DEVICES:
+        arguments["kit"] = kit
+    try:
+        return part(**arguments)
+    except DeviceError as error:
+        raise DesignError(f"{path}: {where or 'the block'}: {error}") from None
+
+
+def read(path, kit="sky130"):
+    """The Ldo of a design point file, every size checked as the block's own constructor checks it."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"{path} does not exist")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path} is not TOML: {error}") from None
+    return build(path, "", Ldo, table, kit)
