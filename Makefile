@@ -1,5 +1,8 @@
 PYTHON ?= python3
 CONFIG := signoff/ldo18.toml
+# a design point file, such as designs/known_point.toml; the starting design when empty
+DESIGN ?=
+POINT := $(if $(DESIGN),--design $(DESIGN))
 
 .PHONY: all build netlists layouts views extract tools signoff test clean
 
@@ -8,10 +11,10 @@ all: build signoff
 build: netlists layouts
 
 netlists:
-	$(PYTHON) -m laddroopsizer netlists --views build/views
+	$(PYTHON) -m laddroopsizer netlists --views build/views $(POINT)
 
 layouts:
-	$(PYTHON) -m laddroopsizer layouts --gds build/gds --views build/views
+	$(PYTHON) -m laddroopsizer layouts --gds build/gds --views build/views $(POINT)
 
 # copy fresh views over the committed ones after a design change
 views: build

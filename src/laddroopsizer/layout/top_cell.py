@@ -1,7 +1,10 @@
+import functools
+import math
 from dataclasses import dataclass
 
 import gdstk
 
+from .decap_cell import PORT as PORT_TAB
 from .decap_cell import draw_decap
 from .divider_cell import draw_divider
 from .ota_cell import draw_ota
@@ -74,11 +77,24 @@ def pin(top, kit, metal, text, box):
     label(top, kit, f"{metal}_label", text, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
-def draw_top(ldo, kit):
-    """The block ldo18: the pass device on the VIN edge, the OTA and the divider in one guarded region above it,
-    and the decap beside them with CC next to the pass device."""
-    name = ldo.name
-    top = gdstk.Cell(name)
+@dataclass(frozen=True)
+class Column:
+    """The pass device and the guarded region above it, placed in the top cell."""
+
+    device: Placed
+    ota: Placed
+    divider: Placed
+    ring: object
+    vss_x: tuple  # channel wires beside the pass device
+    gate_x: tuple
+    rise_y: float  # where VFB and VSENSE turn to met3 above the divider
+    left: float  # the block's left edge
+    top: float  # highest wire of the column
+
+
+def draw_column(top, kit, ldo):
+    """The pass device at the lower left, the channel beside it, and the OTA and the divider above it in one
+    guarded region, the OTA next to the channel."""
     trunk = round(LOAD_CURRENT / DENSITY, 6)
 
     # PASS DEVICE
@@ -86,7 +102,6 @@ def draw_top(ldo, kit):
     device = place(top, kit, draw_pass(ldo, kit), 0, 0, ("VIN", "VOUT", "GATE"))
     _, vin = device.ports["VIN"]
     _, vout = device.ports["VOUT"]
-    _, bus = device.ports["GATE"]
     if min(vin[2] - vin[0], vout[2] - vout[0]) < trunk - 1e-9:
         raise LayoutError(f"the pass device's VIN and VOUT trunks must be {trunk:g} um wide for the load")
 
@@ -95,12 +110,9 @@ def draw_top(ldo, kit):
     vss_x = (snap(kit, device.box[2] + SPACE), snap(kit, device.box[2] + SPACE + RAIL))
     gate_x = (snap(kit, vss_x[1] + SPACE), snap(kit, vss_x[1] + SPACE + SIGNAL))
 
-    # DECAP
-    # lifted by one rail, so that VSS can pass under its bottom row to its own tab
-    decap = place(top, kit, draw_decap(ldo, kit), gate_x[1] + CLEARANCE, RAIL, ("VOUT", "GATE", "VSS"))
-
     # GUARDED REGION
-    # the OTA next to the channel, and the divider to its left between the IBIAS and VFB wires
+    # The OTA stands next to the channel and the divider to its left, between the IBIAS and VFB wires. In the
+    # packed floorplan a divider too tall for that stands on the IBIAS wire, and VFB and VSENSE climb over it.
     width = ring_width(kit)
     implant = kit.rule("implant.tap_enclosure")
     border = CLEARANCE + width + implant
@@ -111,17 +123,104 @@ def draw_top(ldo, kit):
     ibias_top = ota_ports["IBIAS"][1][3] - ota_y0
     vfb_bottom = ota_ports["VFB"][1][1] - ota_y0
     room = vfb_bottom - ibias_top - 2 * SIGNAL
-    if divider_y1 - divider_y0 > room:
+    tall = divider_y1 - divider_y0 > room
+    if tall and ldo.floorplan == "channel":
         raise LayoutError(f"the divider is {divider_y1 - divider_y0:g} um tall, and only {room:g} um lie between "
                           f"the OTA's IBIAS and VFB wires")
     ota_left = snap(kit, device.box[2] - border - (ota_x1 - ota_x0))
     ota_bottom = snap(kit, device.box[3] + PASS_CLEARANCE + border)
     ota = place(top, kit, ota_cell, ota_left, ota_bottom, ("VIN", "VSS", "VFB", "VREF", "GATE", "IBIAS"))
-    divider_bottom = snap(kit, ota_bottom + (ibias_top + vfb_bottom) / 2 - (divider_y1 - divider_y0) / 2)
+    if tall:
+        divider_bottom = snap(kit, ota_bottom + ibias_top + SIGNAL)
+    else:
+        divider_bottom = snap(kit, ota_bottom + (ibias_top + vfb_bottom) / 2 - (divider_y1 - divider_y0) / 2)
     divider = place(top, kit, divider_cell, ota_left - CLEARANCE - (divider_x1 - divider_x0), divider_bottom,
                     ("VSENSE", "VFB", "VSS"))
-    content = (divider.box[0], ota.box[1], ota.box[2], max(ota.box[3], divider.box[3]))
+    _, sense_input = ota.ports["VFB"]
+    rise_y = middle(kit, sense_input[1], sense_input[3])
+    if tall:
+        rise_y = snap(kit, divider.box[3] + TRACK)
+    content = (divider.box[0], ota.box[1], ota.box[2], max(ota.box[3], divider.box[3], rise_y + TRACK / 2))
+    if not tall:
+        content = (divider.box[0], ota.box[1], ota.box[2], max(ota.box[3], divider.box[3]))
     ring = tap_ring(top, kit, "p", grow(content, CLEARANCE + width), thick_oxide=False)
+    left = 0.0 if ldo.floorplan == "channel" else min(0.0, ring.extent[0])
+    return Column(device=device, ota=ota, divider=divider, ring=ring, vss_x=vss_x, gate_x=gate_x, rise_y=rise_y,
+                  left=left, top=snap(kit, ring.extent[3] + 2 * TRACK + SIGNAL))
+
+
+def decap_box(ldo, kit, column, rows):
+    """Width and height of the decap array of rows rows, from the unit pitch, tabs left out."""
+    from .decap_cell import gap
+    caps = [cap for cap in (ldo.cc, ldo.decap, ldo.cff) if cap is not None]
+    units = sum(cap.units for cap in caps)
+    pitch_x = max(cap.w for cap in caps) + gap(kit)
+    pitch_y = max(cap.l for cap in caps) + gap(kit)
+    return math.ceil(units / rows) * pitch_x, rows * pitch_y
+
+
+def choose_rows(ldo, kit, column):
+    """The row count of the packed decap array that gives the smallest top cell beside the column."""
+    from .decap_cell import arrangement
+    decap_x = column.gate_x[1] + CLEARANCE
+    strip = 2 * (SIGNAL + SPACE) + PORT_TAB if ldo.cff is not None else 0.0
+    units = sum(cap.units for cap in (ldo.cc, ldo.decap, ldo.cff) if cap is not None)
+    best = None
+    for rows in range(1, units + 1):
+        try:
+            arrangement(ldo, rows)
+        except LayoutError:
+            continue
+        width, height = decap_box(ldo, kit, column, rows)
+        area = (decap_x + width - column.left) * max(column.top, RAIL + height + strip)
+        if best is None or area < best[0] - 1e-9:
+            best = (area, rows)
+    if best is None:
+        raise LayoutError("no row count arranges CC, C_VRM and CFF in one array")
+    return best[1]
+
+
+@functools.lru_cache(maxsize=64)
+def decap_rows(ldo):
+    """Rows of the packed decap array, from the column that draw_top places beside it."""
+    from .. import kits
+    kit = kits.load(ldo.pass_device.kit)
+    return choose_rows(ldo, kit, draw_column(gdstk.Cell("scratch"), kit, ldo))
+
+
+def lift(top, kit, metal, box, y):
+    """A port's wire from its top edge up to y, on its own metal, ending in a via up to met3 there."""
+    x = middle(kit, box[0], box[2])
+    rect(top, kit, metal, box[0], box[3] - OVERLAP, box[2], y)
+    if metal != "met3":
+        via(top, kit, metal, "met3", x, y)
+    return x
+
+
+def draw_top(ldo, kit):
+    """The block ldo18: the pass device on the VIN edge, the OTA and the divider in one guarded region above it,
+    and the decap beside them with CC next to the pass device."""
+    name = ldo.name
+    top = gdstk.Cell(name)
+    trunk = round(LOAD_CURRENT / DENSITY, 6)
+    column = draw_column(top, kit, ldo)
+    device, ota, divider, ring = column.device, column.ota, column.divider, column.ring
+    vss_x, gate_x, left = column.vss_x, column.gate_x, column.left
+    _, vin = device.ports["VIN"]
+    _, vout = device.ports["VOUT"]
+    _, bus = device.ports["GATE"]
+
+    # DECAP
+    # lifted by one rail, so that VSS can pass under its bottom row to its own tab
+    rows = None if ldo.floorplan == "channel" else choose_rows(ldo, kit, column)
+    decap = place(top, kit, draw_decap(ldo, kit, rows), gate_x[1] + CLEARANCE, RAIL, ldo.decap_pins)
+
+    # The LEF's merged outlines start where the first shape did, so the OTA and the divider go after the decap,
+    # in the order that the first floorplan placed them in, to keep its LEF as committed.
+    region = top.references[1:3]
+    for reference in region:
+        top.remove(reference)
+    top.add(*region)
 
     # VSS
     # both inner rings strap down to the shared one, which joins the channel at its lower right corner
@@ -133,10 +232,11 @@ def draw_top(ldo, kit):
     via_stack(top, kit, "met1", "met2", *corner)
     rect(top, kit, "met2", corner[0], side[1], vss_x[1], side[1] + RAIL)
     rect(top, kit, "met2", vss_x[0], 0, vss_x[1], side[1] + RAIL)
-    via(top, kit, "met2", "met3", middle(kit, *vss_x), RAIL / 2, RAIL)
-    _, tab = decap.ports["VSS"]
-    rect(top, kit, "met3", vss_x[0], 0, tab[2], RAIL)
-    rect(top, kit, "met3", tab[0], RAIL - OVERLAP, tab[2], tab[1] + OVERLAP)
+    if "VSS" in decap.ports:
+        via(top, kit, "met2", "met3", middle(kit, *vss_x), RAIL / 2, RAIL)
+        _, tab = decap.ports["VSS"]
+        rect(top, kit, "met3", vss_x[0], 0, tab[2], RAIL)
+        rect(top, kit, "met3", tab[0], RAIL - OVERLAP, tab[2], tab[1] + OVERLAP)
     pin(top, kit, "met2", "VSS", (vss_x[0], 0, vss_x[1], PIN))
 
     # VOUT
@@ -154,7 +254,12 @@ def draw_top(ldo, kit):
     rect(top, kit, "met4", link[0], plate[1], plate[2], plate[3])
 
     # VIN
-    pin(top, kit, "met2", "VIN", vin)
+    # on the left edge, or on the bottom edge where the guarded region reaches further left
+    if left < 0:
+        rect(top, kit, "met2", vin[0], 0, vin[2], vin[1] + OVERLAP)
+        pin(top, kit, "met2", "VIN", (vin[0], 0, vin[2], PIN))
+    else:
+        pin(top, kit, "met2", "VIN", vin)
 
     # GATE
     # the OTA's output runs into the channel, down to CC's tab, and over to the pass device's gate bus
@@ -172,28 +277,32 @@ def draw_top(ldo, kit):
     rect(top, kit, "met3", bus_x - SIGNAL / 2, branch - SIGNAL / 2, gate_x[1], branch + SIGNAL / 2)
 
     # VFB
-    _, feedback = divider.ports["VFB"]
+    # up from the divider to the VFB wire; over a tall divider it turns down again beside the OTA
+    feedback_metal, feedback = divider.ports["VFB"]
     _, sense_input = ota.ports["VFB"]
     vfb_y = middle(kit, sense_input[1], sense_input[3])
-    vfb_x = middle(kit, feedback[0], feedback[2])
-    rect(top, kit, "met2", feedback[0], feedback[3] - OVERLAP, feedback[2], vfb_y)
-    via(top, kit, "met2", "met3", vfb_x, vfb_y)
-    rect(top, kit, "met3", vfb_x, sense_input[1], sense_input[0] + OVERLAP, sense_input[3])
+    rise_y = column.rise_y
+    vfb_x = lift(top, kit, feedback_metal, feedback, rise_y)
+    turn_x = snap(kit, ota.box[0] - CLEARANCE / 2)
+    if rise_y != vfb_y:
+        rect(top, kit, "met3", vfb_x, rise_y - SIGNAL / 2, turn_x + SIGNAL / 2, rise_y + SIGNAL / 2)
+        rect(top, kit, "met3", turn_x - SIGNAL / 2, sense_input[1], turn_x + SIGNAL / 2, rise_y + SIGNAL / 2)
+        rect(top, kit, "met3", turn_x - SIGNAL / 2, sense_input[1], sense_input[0] + OVERLAP, sense_input[3])
+    else:
+        rect(top, kit, "met3", vfb_x, sense_input[1], sense_input[0] + OVERLAP, sense_input[3])
 
     # VSENSE
     # out to the left edge beside VFB, and never joined to VOUT here
-    _, sense = divider.ports["VSENSE"]
-    sense_x = middle(kit, sense[0], sense[2])
-    rect(top, kit, "met2", sense[0], sense[3] - OVERLAP, sense[2], vfb_y)
-    via(top, kit, "met2", "met3", sense_x, vfb_y)
-    rect(top, kit, "met3", 0, vfb_y - SIGNAL / 2, sense_x, vfb_y + SIGNAL / 2)
-    pin(top, kit, "met3", "VSENSE", (0, vfb_y - SIGNAL / 2, PIN, vfb_y + SIGNAL / 2))
+    sense_metal, sense = divider.ports["VSENSE"]
+    sense_x = lift(top, kit, sense_metal, sense, rise_y)
+    rect(top, kit, "met3", left, rise_y - SIGNAL / 2, sense_x, rise_y + SIGNAL / 2)
+    pin(top, kit, "met3", "VSENSE", (left, rise_y - SIGNAL / 2, left + PIN, rise_y + SIGNAL / 2))
 
     # IBIAS
     # under the divider to the left edge
     _, bias = ota.ports["IBIAS"]
-    rect(top, kit, "met3", 0, bias[1], bias[0] + OVERLAP, bias[3])
-    pin(top, kit, "met3", "IBIAS", (0, bias[1], PIN, bias[3]))
+    rect(top, kit, "met3", left, bias[1], bias[0] + OVERLAP, bias[3])
+    pin(top, kit, "met3", "IBIAS", (left, bias[1], left + PIN, bias[3]))
 
     # OTA SUPPLY
     # up over the guarded region and down onto the pass device's VIN trunk
@@ -217,8 +326,29 @@ def draw_top(ldo, kit):
     via(top, kit, "met2", "met3", reference_x, reference_y)
     rect(top, kit, "met2", reference_x - SIGNAL / 2, reference_y, reference_x + SIGNAL / 2, reference_top)
     via(top, kit, "met2", "met3", reference_x, reference_top)
-    rect(top, kit, "met3", 0, reference_top - SIGNAL / 2, reference_x, reference_top + SIGNAL / 2)
-    pin(top, kit, "met3", "VREF", (0, reference_top - SIGNAL / 2, PIN, reference_top + SIGNAL / 2))
+    rect(top, kit, "met3", left, reference_top - SIGNAL / 2, reference_x, reference_top + SIGNAL / 2)
+    pin(top, kit, "met3", "VREF", (left, reference_top - SIGNAL / 2, left + PIN, reference_top + SIGNAL / 2))
+
+    # FEED-FORWARD
+    # CFF's tabs rise above the decap and cross to the guarded region on met4, VSENSE above VFB, each dropping
+    # onto its met3 wire at rise_y; VFB lands beside the OTA and VSENSE left of its own riser
+    if ldo.cff is not None:
+        _, plate_tab = decap.ports["VSENSE"]
+        _, top_tab = decap.ports["VFB"]
+        low = snap(kit, decap.box[3] + SPACE + SIGNAL / 2)
+        high = snap(kit, low + SIGNAL + SPACE)
+        tab_x = middle(kit, top_tab[0], top_tab[2])
+        rect(top, kit, "met4", tab_x - SIGNAL / 2, top_tab[3] - OVERLAP, tab_x + SIGNAL / 2, low + SIGNAL / 2)
+        rect(top, kit, "met4", turn_x - SIGNAL / 2, low - SIGNAL / 2, tab_x + SIGNAL / 2, low + SIGNAL / 2)
+        rect(top, kit, "met4", turn_x - SIGNAL / 2, rise_y, turn_x + SIGNAL / 2, low + SIGNAL / 2)
+        via(top, kit, "met3", "met4", turn_x, rise_y)
+        tab_x = middle(kit, plate_tab[0], plate_tab[2])
+        land_x = snap(kit, sense_x - 2 * SIGNAL - SPACE)
+        rect(top, kit, "met3", tab_x - SIGNAL / 2, plate_tab[3] - OVERLAP, tab_x + SIGNAL / 2, high + SIGNAL / 2)
+        via(top, kit, "met3", "met4", tab_x, high)
+        rect(top, kit, "met4", land_x - SIGNAL / 2, high - SIGNAL / 2, tab_x + SIGNAL / 2, high + SIGNAL / 2)
+        rect(top, kit, "met4", land_x - SIGNAL / 2, rise_y, land_x + SIGNAL / 2, high + SIGNAL / 2)
+        via(top, kit, "met3", "met4", land_x, rise_y)
 
     (x0, y0), _ = top.bounding_box()
     shift(top, -x0, -y0)
