@@ -3,11 +3,13 @@ from dataclasses import dataclass
 
 import gdstk
 
-from .mosfet import draw_mosfet
+from .mosfet import contact_column, draw_mosfet, tap_space
 from .rings import even, grow, ring_width, tap_ring
+from .vias import cut_row
 from .shapes import LayoutError, label, rect, shift, snap
 
 BLOCK = ("A", "B", "B", "A")  # two fingers each of M1 (A) and M2 (B), repeated along the pair row
+LATCHUP_REACH = 14.0  # um from any pair diffusion to a p-tap, inside Magic's 15 um of LU.2
 RING_CLEARANCE = 0.8  # nfet diffusion to the guard ring, the 0.37 um rule plus room for the VSS straps
 NWELL_CLEARANCE = 0.6  # n-well to the guard ring, the 0.43 um rule plus margin
 MIRROR_CLEARANCE = 0.6  # mirror to its own n-tap ring, the 0.27 um rule plus room for the VIN straps
@@ -137,6 +139,43 @@ def check_sizes(ota):
                                   f"not the {role} with nf {device.nf} and mult {device.mult}")
 
 
+def farthest(boxes, inner, columns, strip=None):
+    """The greatest distance from a point of the boxes to the nearest p-tap: the ring's inner edges, the columns
+    at the x given and a strip whose top is at strip.
+
+    Each distance runs along x or y, and a box's corners and middles hold the greatest of them.
+    """
+    worst = 0.0
+    for x0, y0, x1, y1 in boxes:
+        for x in (x0, (x0 + x1) / 2, x1):
+            for y in (y0, (y0 + y1) / 2, y1):
+                near = [x - inner[0], inner[2] - x, y - inner[1], inner[3] - y] + [abs(x - column) for column in columns]
+                if strip is not None:
+                    near.append(y - strip)
+                worst = max(worst, min(near))
+    return worst
+
+
+def tap_strip(cell, kit, box, reach):
+    """A p-tap strip over box, contacted to a met1 bar that runs from reach[0] to reach[1]; returns the bar."""
+    x0, y0, x1, y1 = box
+    rect(cell, kit, "tap", *box)
+    rect(cell, kit, "psdm", *grow(box, kit.rule("implant.tap_enclosure")))
+    licon, mcon = kit.rule("licon.size"), kit.rule("mcon.size")
+    middle = snap(kit, (y0 + y1) / 2)
+    inset = kit.rule("tap.licon_enclosure")
+    for x in cut_row(kit, "licon", x0 + inset, x1 - inset):
+        rect(cell, kit, "licon", x, middle - licon / 2, x + licon, middle + licon / 2)
+    over = kit.rule("li.licon_enclosure")
+    rect(cell, kit, "li", x0 + inset - over, middle - licon / 2 - over, x1 - inset + over, middle + licon / 2 + over)
+    for x in cut_row(kit, "mcon", x0 + inset, x1 - inset):
+        rect(cell, kit, "mcon", x, middle - mcon / 2, x + mcon, middle + mcon / 2)
+    half = mcon / 2 + kit.rule("met1.mcon_enclosure")
+    bar = (reach[0], snap(kit, middle - half), reach[1], snap(kit, middle + half))
+    rect(cell, kit, "met1", *bar)
+    return bar
+
+
 def port(cell, kit, metal, text, box):
     rect(cell, kit, f"{metal}_pin", *box)
     label(cell, kit, f"{metal}_label", text, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
@@ -167,6 +206,11 @@ class Pullup:
     switch: dict
     enb_x: float  # the ENB riser, over the last load's right end and the inverter straps, down to MEN
     pmos: tuple  # bounds of the PMOS devices, for the n-tap ring
+    low: float  # lowest diffusion or met1 of MPU and MIP
+
+    def vss_x(self, kit, wires):
+        """The met2 riser that takes the load gates up to the guard ring, beside the first load's left end."""
+        return snap(kit, centre(ends(self.loads[0])[0]) + wires.riser + kit.rule("met2.space"))
 
 
 def ends(pins):
@@ -223,6 +267,7 @@ def place_pullup(top, kit, drawn, stack, sense_pins, mirror_box, mirror_strap, m
         loads.append(load.place(top, *at))
         boxes.append(moved(content(load), *at))
     return Pullup(sense=sense_pins, loads=loads, inverter_p=inverter_pins, inverter_n=None, switch=switch_pins,
+                  low=min(box[1] for box in boxes[:2]),
                   enb_x=enb_x, pmos=bounds(boxes))
 
 
@@ -257,7 +302,7 @@ def route_pullup(route, kit, pullup, guard, well_ring, bridge, gate_y):
     route.metal("met1", (source[0], guard.inner[1] - kit.grid, source[2], source[1] + kit.grid))
     source = ends(pullup.inverter_n)[1]
     route.metal("met1", (source[0], source[1], guard.inner[2] + kit.grid, source[3]))
-    vss_x = snap(kit, centre(loads[0][0]) + wires.riser + kit.rule("met2.space"))
+    vss_x = pullup.vss_x(kit, wires)
     straps = [pins["gate"][0] for pins in pullup.loads]
     for strap in straps:
         route.via1(vss_x, route.middle(strap)[1])
@@ -352,7 +397,12 @@ def draw_ota(ldo, kit):
     tail_gate = tail.terminals["gate"][0]
     roles = pair_roles(ota.input_pair.nf)
     pitch = finger.active[2] + island
-    pair_width = len(roles) * pitch - island
+    tap_width = kit.rule("licon.size") + 2 * kit.rule("tap.licon_enclosure")
+    tap_gap = tap_space(kit, "n")
+    extra = 2 * tap_gap + tap_width - island  # a p-tap column between two blocks takes the place of one gap
+    after_tap = [index > 1 and role == "A" and roles[index - 1] == "A" for index, role in enumerate(roles)]
+    finger_x = [index * pitch + extra * sum(after_tap[:index + 1]) for index in range(len(roles))]
+    pair_width = len(roles) * pitch - island + extra * sum(after_tap)
     row_devices = [bias, tail] + ([drawn["sense"]] if drawn else [])
     row_width = sum(device.active[2] for device in row_devices) + island * (len(row_devices) - 1)
     x = snap(kit, (pair_width - row_width) / 2)
@@ -366,26 +416,41 @@ def draw_ota(ldo, kit):
     row = bounds(row_boxes)
 
     # PAIR ROW
-    # one finger per diffusion, so that every finger of M1 and M2 sees the same edges
+    # One finger per diffusion, so that every finger of M1 and M2 sees the same edges. A p-tap column between
+    # two blocks keeps every finger within the 15 um latch-up reach of a tap (Magic's LU.2), which the guard ring
+    # alone does not give a long row of tall fingers.
     pair_y = snap(kit, max([pins["gate"][0][3] for pins in row_pins] + [row[3]]) + TAIL_CHANNEL)
-    fingers = []
+    height = finger.active[3]
+    fingers, taps = [], []
     for index, (left_net, right_net) in enumerate(pair_nets(roles)):
-        pins = finger.place(top, index * pitch, pair_y)
+        pins = finger.place(top, finger_x[index], pair_y)
         left, right = sorted(pins["source"] + pins["drain"])
-        fingers.append({"role": roles[index], "stripes": [(left_net, left), (right_net, right)], "gate": pins["gate"][0]})
-    pair = (0.0, pair_y, pair_width, pair_y + finger.active[3])
+        fingers.append({"role": roles[index], "stripes": [(left_net, left), (right_net, right)], "gate": pins["gate"][0],
+                        "after_tap": after_tap[index]})
+        if after_tap[index]:
+            # the column reaches down to the tap strip under the pair, so that their implants merge
+            x = snap(kit, finger_x[index] - tap_gap - tap_width)
+            column = (x, snap(kit, pair_y - tap_gap), x + tap_width, pair_y + height)
+            rect(top, kit, "tap", *column)
+            rect(top, kit, "psdm", *grow(column, kit.rule("implant.tap_enclosure")))
+            licon_x = x + (tap_width - kit.rule("licon.size")) / 2
+            taps.append(contact_column(top, kit, licon_x, pair_y, pair_y + height, kit.rule("tap.licon_enclosure"))[1])
+    pair = (0.0, pair_y, pair_width, pair_y + height)
 
-    # the implants cover each row whole, so that no notch is left between its diffusions
-    for diffusion in (pair, row):
+    # the implants cover each stretch of a row whole, so that no notch is left between its diffusions
+    edges = [0.0] + [finger_x[index] for index in range(len(roles)) if after_tap[index]]
+    ends = [finger_x[index - 1] + finger.active[2] for index in range(len(roles)) if after_tap[index]] + [pair_width]
+    for diffusion in [(x0, pair_y, x1, pair[3]) for x0, x1 in zip(edges, ends)] + [row]:
         rect(top, kit, "nsdm", *grow(diffusion, kit.rule("implant.diff_enclosure")))
         rect(top, kit, "hvntm", *grow(diffusion, kit.rule("hvntm.diff_enclosure")))
 
     # PAIR STRIPES
-    # neighbouring stripes of one net join across the diffusion gap
-    stripes = [stripe for one in fingers for stripe in one["stripes"]]
+    # neighbouring stripes of one net join across the diffusion gap, never across a tap column
+    stripes = [(net, box, one["after_tap"] and side == 0) for one in fingers
+               for side, (net, box) in enumerate(one["stripes"])]
     groups = []
-    for net, box in stripes:
-        if groups and groups[-1][0] == net and net != "VSS":
+    for net, box, tapped in stripes:
+        if groups and groups[-1][0] == net and net != "VSS" and not tapped:
             joined = (groups[-1][1][0], box[1], box[2], box[3])
             route.metal("met1", joined)
             groups[-1] = (net, joined)
@@ -471,6 +536,24 @@ def draw_ota(ldo, kit):
             route.metal("met1", (gate[0], gate[1], guard.inner[2] + kit.grid, gate[3]))
     port(top, kit, "met1", "VSS", guard.sides[0])
 
+    # LATCH-UP
+    # Where the ring leaves a pair finger out of reach, or tap columns stand in the row, a p-tap strip runs under
+    # the pair with its met1 out to both sides of the ring, and the columns drop to it.
+    diffusions = [(x, pair_y, x + finger.active[2], pair[3]) for x in finger_x]
+    columns = [centre(column) for column in taps]
+    strip_top = snap(kit, pair_y - tap_gap)
+    if taps or farthest(diffusions, guard.inner, columns) > LATCHUP_REACH:
+        lowest = min(box[1] for one in fingers for _, box in one["stripes"])
+        strip = (0.0, snap(kit, strip_top - tap_width), pair_width, strip_top)
+        bar = tap_strip(top, kit, strip, (guard.inner[0] - kit.grid, guard.inner[2] + kit.grid))
+        if bar[3] + kit.rule("met1.space") > lowest + 1e-9:
+            raise LayoutError("the tap strip under the pair comes too close to the pair's met1")
+        for column in taps:
+            route.metal("met1", (column[0], bar[1], column[2], column[1] + kit.grid))
+        if farthest(diffusions, guard.inner, columns, strip_top) > LATCHUP_REACH:
+            raise LayoutError(f"pair fingers {height:g} um tall are out of the {LATCHUP_REACH:g} um latch-up reach of "
+                              f"the tap strip under them; take more fingers")
+
     # VIN
     # the mirror's sources and dummies run to the n-tap ring, which goes up to the top edge on met2
     for source in mirror_sources:
@@ -478,8 +561,15 @@ def draw_ota(ldo, kit):
     dummies = sorted(box for box in mirror_pins["body"] if box[3] - box[1] > box[2] - box[0])
     first, last = dummies[0], dummies[-1]
     route.metal("met1", (well_ring.inner[0] - kit.grid, first[1], first[2], first[1] + wires.bar))
-    route.metal("met1", (last[0], last[1], well_ring.inner[2] + kit.grid, last[1] + wires.bar))
+    link = (last[0], last[1], well_ring.inner[2] + kit.grid, last[1] + wires.bar)
+    if pullup is not None and pullup.low < link[3] + kit.rule("met1.space") - 1e-9:
+        # MPU and MIP hang down to the link that would pass under them, so the dummy drops to the ring's bottom
+        link = (last[0], well_ring.inner[1] - kit.grid, last[2], last[1] + kit.grid)
+    route.metal("met1", link)
     vin_x = snap(kit, (well_ring.outer[0] + well_ring.outer[2]) / 2)
+    if pullup is not None and abs(vin_x - pullup.vss_x(kit, wires)) < wires.riser + kit.rule("met2.space"):
+        # the load gates' VSS riser crosses the n-tap ring there, so VIN rises beside it
+        vin_x = snap(kit, pullup.vss_x(kit, wires) + wires.riser + kit.rule("met2.space"))
     vin_y = snap(kit, well_ring.outer[3] - width / 2)
     route.via1(vin_x, vin_y)
     route.riser(vin_x, vin_y, edge[3])
