@@ -143,7 +143,8 @@ def draw_divider(ldo, kit):
         via1(x, y)
         lift = kit.rule("via2.size")
         pad = lift / 2 + kit.rule("met2.via2_enclosure_end")
-        rect(top, kit, "met2", x - wire / 2, y - max(reach, pad), x + wire / 2, y + max(reach, pad))
+        side = max(wire / 2, lift / 2 + kit.rule("met2.via2_enclosure"))
+        rect(top, kit, "met2", x - side, y - max(reach, pad), x + side, y + max(reach, pad))
         rect(top, kit, "via2", x - lift / 2, y - lift / 2, x + lift / 2, y + lift / 2)
         width = max(kit.rule("met3.width"), lift + 2 * kit.rule("met3.via2_enclosure"))
         riser = (snap(kit, x - width / 2), y - lift / 2 - kit.rule("met3.via2_enclosure_end"),
