@@ -3,9 +3,14 @@ import dataclasses
 import gdstk
 import pytest
 
+from pathlib import Path
+
+from laddroopsizer import designs
 from laddroopsizer.block import DECAP_PINS, starting_design
 from laddroopsizer.devices import MimCap, Resistor
-from laddroopsizer.layout.decap_cell import draw_decap, gap, slots
+from laddroopsizer.layout.decap_cell import draw_decap, gap, joined, packed_slots, slots
+
+KNOWN = Path(__file__).resolve().parent.parent / "designs/known_point.toml"
 from laddroopsizer.layout.mim import draw_mim
 from laddroopsizer.layout.shapes import LayoutError
 
@@ -101,3 +106,62 @@ def test_missing_cc_or_an_rz_fails(kit):
         draw_decap(dataclasses.replace(ldo, cc=None), kit)
     with pytest.raises(LayoutError, match="RZ"):
         draw_decap(dataclasses.replace(ldo, rz=Resistor("res_xhigh_po", w=0.35, l=1.3, units=1)), kit)
+
+
+# PACKED ARRAY
+def packed(cc, vrm, cff):
+    design = designs.read(KNOWN)
+    return dataclasses.replace(design, cc=MimCap(30, 30, cc), decap=MimCap(30, 30, vrm) if vrm else None,
+                               cff=MimCap(30, 30, cff) if cff else None)
+
+
+def test_packed_slots_put_cff_on_top_and_cc_up_from_the_corner():
+    placed = packed_slots(13, 50, 5, 4)
+    columns = 17
+    assert len(placed) == 68
+    assert sorted(slot for slot, array in placed.items() if array == "CFF") == [(column, 3) for column in range(5)]
+    cc = sorted(slot for slot, array in placed.items() if array == "CC")
+    assert cc[:3] == [(0, 0), (0, 1), (0, 2)] and (0, 3) not in cc and len(cc) == 13
+    assert max(column for column, _ in placed) == columns - 1
+    for array in ("CC", "CVRM", "CFF"):
+        assert joined(placed, array)
+
+
+def test_cff_reaching_cc_corner_fails():
+    assert packed_slots(1, 0, 2, 2)[(0, 0)] == "CC"
+    with pytest.raises(LayoutError, match="3 CFF units fill the 2 x 2 array down to CC's corner"):
+        packed_slots(1, 0, 3, 2)
+
+
+def test_a_split_array_is_seen():
+    placed = {(0, 0): "CC", (1, 0): "CVRM", (2, 0): "CC"}
+    assert not joined(placed, "CC") and joined(placed, "CVRM") and joined(placed, "CFF")
+
+
+@pytest.mark.parametrize("cc, vrm, cff", [(4, 0, 0), (13, 50, 5), (4, 0, 10), (40, 120, 10), (14, 50, 0)])
+def test_packed_decap_draws_its_ports_apart(kit, cc, vrm, cff):
+    design = packed(cc, vrm, cff)
+    cell = draw_decap(design, kit, rows=4)
+    assert len(on(kit, cell, "capm")) == cc + vrm + cff
+    found = {}
+    for metal in ("met3", "met4"):
+        layer, texttype = kit.layer(f"{metal}_label")
+        for text in cell.get_labels(depth=0):
+            if (text.layer, text.texttype) == (layer, texttype):
+                found[text.text] = metal
+                assert not gdstk.inside([text.origin], on(kit, cell, "capm"))[0]
+    assert sorted(found) == sorted(design.decap_pins)
+    if cff:
+        assert (found["VSENSE"], found["VFB"]) == ("met3", "met4")
+
+    # one met4 sheet for VOUT and one for VFB; one met3 sheet for each bottom plate net
+    assert len(gdstk.boolean(on(kit, cell, "met4"), [], "or")) == 1 + bool(cff)
+    assert sorted(len(capm) for _, capm in sheets(kit, cell)) == sorted(n for n in (cc, vrm, cff) if n)
+
+
+def test_channel_floorplan_keeps_its_two_arrays(kit):
+    design = starting_design()
+    with pytest.raises(LayoutError, match="channel floorplan draws CC and C_VRM only"):
+        draw_decap(dataclasses.replace(design, cff=MimCap(30, 30, 5)), kit)
+    with pytest.raises(LayoutError, match="channel floorplan draws CC and C_VRM only"):
+        draw_decap(dataclasses.replace(design, decap=None), kit)

@@ -147,3 +147,55 @@ def test_longer_units_keep_the_marker_at_their_length(kit):
     divider = Divider(upper=unit, lower=dataclasses.replace(unit, units=4))
     cell = draw_divider(dataclasses.replace(design, divider=divider), kit).flatten()
     assert {round(y1 - y0, 3) for _, y0, _, y1 in boxes(cell, kit, "poly_res")} == {2.6}
+
+
+# RATIOS OF THE SEARCH
+def sized(blocks, width=1.41, length=9):
+    unit = Resistor("res_xhigh_po", w=width, l=length, units=blocks)
+    return dataclasses.replace(starting_design(), divider=Divider(upper=unit, lower=dataclasses.replace(unit, units=2 * blocks)))
+
+
+@pytest.mark.parametrize("blocks", [1, 2, 3, 4])
+def test_every_ratio_shares_one_centroid_between_dummies(kit, ports, blocks):
+    cell = draw_divider(sized(blocks), kit).flatten()
+    ports(cell, kit, ("met1", "met2", "met3"), DIVIDER_PINS)
+    centres = [(x0 + x1) / 2 for x0, _, x1, _ in boxes(cell, kit, "poly_res")]
+    row = roles(blocks)
+    assert len(centres) == len(row) == 3 * blocks + 2
+    by_role = {role: [x for x, one in zip(centres, row) if one == role] for role in "ABD"}
+    assert (len(by_role["A"]), len(by_role["B"])) == (blocks, 2 * blocks)
+    assert sum(by_role["A"]) / blocks == pytest.approx(sum(by_role["B"]) / (2 * blocks))
+    assert by_role["D"] == [centres[0], centres[-1]]
+
+
+@pytest.mark.parametrize("blocks", [1, 2, 3, 4])
+def test_the_chain_runs_through_rf1_to_vfb_and_through_rf2_to_a_dummy(blocks):
+    links, ports = chain(blocks)
+    row = roles(blocks)
+    unit, end = ports["VSENSE"]
+    assert end == "top"
+    visited = [unit]
+    for first, first_end, second, second_end in links:
+        assert (first, first_end) == (unit, "bottom" if end == "top" else "top"), "a link must leave the far end"
+        assert second_end == first_end
+        if row[second] == "B" and row[first] == "A":
+            assert ports["VFB"] == (first, first_end)
+        unit, end = second, second_end
+        visited.append(unit)
+    assert row[visited[-1]] == "D"
+    assert sorted(visited[:-1]) == [index for index, role in enumerate(row) if role != "D"]
+    assert [row[index] for index in visited[:-1]] == ["A"] * blocks + ["B"] * 2 * blocks
+    assert ports["VFB"][1] == ("top" if blocks % 2 == 0 else "bottom")
+
+
+@pytest.mark.parametrize("blocks, metal", [(1, "met3"), (2, "met2"), (3, "met3"), (4, "met2")])
+def test_vfb_leaves_at_the_top_edge(kit, blocks, metal):
+    cell = draw_divider(sized(blocks), kit)
+    (_, _), (_, top) = cell.bounding_box()
+    layer, texttype = kit.layer(f"{metal}_label")
+    vfb = [text for text in cell.get_labels(depth=0) if text.text == "VFB"]
+    assert [(text.layer, text.texttype) for text in vfb] == [(layer, texttype)]
+    number, datatype = kit.layer(f"{metal}_pin")
+    pins = [polygon for polygon in cell.get_polygons(depth=0, layer=number, datatype=datatype)
+            if polygon.contain(vfb[0].origin)]
+    assert pins and pins[0].bounding_box()[1][1] == pytest.approx(top)

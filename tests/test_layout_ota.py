@@ -1,11 +1,14 @@
 import dataclasses
+import math
+from pathlib import Path
 
 import gdstk
 import pytest
 
-from laddroopsizer.block import OTA_PINS, starting_design
+from laddroopsizer import designs
+from laddroopsizer.block import OTA_PINS, Ldo, Ota, starting_design
 from laddroopsizer.devices import Mosfet
-from laddroopsizer.layout.ota_cell import draw_ota
+from laddroopsizer.layout.ota_cell import draw_ota, farthest, pair_roles
 from laddroopsizer.layout.shapes import LayoutError
 
 METALS = ("met1", "met2", "met3")
@@ -165,3 +168,146 @@ def test_pullup_devices_too_tall_for_their_place_fail(kit, role, fits, past, mes
     assert draw_ota(with_pullup_device(role, fits), kit).name == "ldo18_ota"
     with pytest.raises(LayoutError, match=message):
         draw_ota(with_pullup_device(role, past), kit)
+
+
+# SIZES OF THE SEARCH
+KNOWN = Path(__file__).resolve().parent.parent / "designs/known_point.toml"
+REACH = 14.0  # um, the drawer's latch-up reach
+
+
+def sized(pair_nf=8, mirror_nf=4, tail_nf=5, pair_finger=10, mirror_finger=7, tail_finger=6):
+    """The known point with other finger counts and widths per finger, each width its own, so that a channel's
+    size tells its device."""
+    design = designs.read(KNOWN)
+    ota = design.ota
+    ota = dataclasses.replace(
+        ota,
+        input_pair=dataclasses.replace(ota.input_pair, w=pair_finger * pair_nf, nf=pair_nf),
+        mirror=dataclasses.replace(ota.mirror, w=mirror_finger * mirror_nf, nf=mirror_nf),
+        tail=dataclasses.replace(ota.tail, w=tail_finger * tail_nf, nf=tail_nf),
+    )
+    return dataclasses.replace(design, ota=ota)
+
+
+def channels_of(cell, kit, device):
+    """x centres of the channels of one size, left to right."""
+    size = (round(device.finger_width, 3), device.l)
+    return sorted((channel.bounding_box()[0][0] + channel.bounding_box()[1][0]) / 2
+                  for shape, channel in gates(cell, kit) if shape == size)
+
+
+def box_of(polygon):
+    (x0, y0), (x1, y1) = polygon.bounding_box()
+    return x0, y0, x1, y1
+
+
+def tap_reach(cell, kit, diffusions):
+    """The greatest distance from a point of the diffusions to the nearest tap shape."""
+    taps = [box_of(polygon) for polygon in on(cell, kit, "tap")]
+    worst = 0.0
+    for x0, y0, x1, y1 in diffusions:
+        for x in (x0, (x0 + x1) / 2, x1):
+            for y in (y0, (y0 + y1) / 2, y1):
+                worst = max(worst, min(math.hypot(max(a - x, 0, x - c), max(b - y, 0, y - d)) for a, b, c, d in taps))
+    return worst
+
+
+@pytest.mark.parametrize("pair_nf", [2, 4, 8, 16])
+def test_pair_of_any_even_count_shares_one_centroid_between_dummies(kit, ports, pair_nf):
+    design = sized(pair_nf=pair_nf)
+    cell = draw_ota(design, kit).flatten()
+    ports(cell, kit, METALS, OTA_PINS)
+    centres = channels_of(cell, kit, design.ota.input_pair)
+    roles = pair_roles(pair_nf)
+    assert len(centres) == len(roles) == 2 * pair_nf + 2
+    by_role = {role: [x for x, one in zip(centres, roles) if one == role] for role in "ABD"}
+    assert by_role["D"] == [centres[0], centres[-1]]
+    assert sum(by_role["A"]) / pair_nf == pytest.approx(sum(by_role["B"]) / pair_nf, abs=1e-6)
+    _, opening = guard_ring(cell, kit)
+    assert all(all(gdstk.inside(channel.points, opening)) for _, channel in gates(cell, kit))
+
+
+@pytest.mark.parametrize("pair_nf, columns", [(2, 0), (4, 1), (8, 3), (16, 7)])
+def test_every_pair_finger_is_within_reach_of_a_tap(kit, pair_nf, columns):
+    design = sized(pair_nf=pair_nf)
+    cell = draw_ota(design, kit).flatten()
+    finger = design.ota.input_pair.finger_width
+    pair = [box_of(polygon) for polygon in on(cell, kit, "diff")
+            if round(box_of(polygon)[3] - box_of(polygon)[1], 3) == finger]
+    assert len(pair) == 2 * pair_nf + 2
+    assert tap_reach(cell, kit, pair) <= REACH
+    top, bottom = max(box[3] for box in pair), min(box[1] for box in pair)
+    inside = [box for box in map(box_of, on(cell, kit, "tap")) if box[1] < top and box[3] > bottom
+              and box[0] > min(box[0] for box in pair) and box[2] < max(box[2] for box in pair)]
+    assert len(inside) == columns
+
+
+@pytest.mark.parametrize("mirror_nf", [1, 2, 3, 8])
+def test_mirror_of_any_count_draws_its_fingers_and_dummies(kit, ports, mirror_nf):
+    design = sized(mirror_nf=mirror_nf)
+    cell = draw_ota(design, kit).flatten()
+    ports(cell, kit, METALS, OTA_PINS)
+    assert len(channels_of(cell, kit, design.ota.mirror)) == 2 * mirror_nf + 2
+    well = gdstk.boolean(on(cell, kit, "nwell"), [], "or")
+    size = (design.ota.mirror.finger_width, design.ota.mirror.l)
+    assert all(all(gdstk.inside(channel.points, well)) for shape, channel in gates(cell, kit) if shape == size)
+
+
+@pytest.mark.parametrize("tail_nf", [1, 5, 8])
+def test_tail_of_any_count_draws_its_fingers(kit, ports, tail_nf):
+    design = sized(tail_nf=tail_nf)
+    cell = draw_ota(design, kit).flatten()
+    ports(cell, kit, METALS, OTA_PINS)
+    assert len(channels_of(cell, kit, design.ota.tail)) == tail_nf
+
+
+def unchecked(kind, **fields):
+    """A frozen dataclass built around its own checks, for a drawer's check that they would otherwise hide."""
+    made = object.__new__(kind)
+    for name, value in fields.items():
+        object.__setattr__(made, name, value)
+    return made
+
+
+def test_an_odd_pair_fails_in_the_drawer_too(kit):
+    design = sized()
+    pair = dataclasses.replace(design.ota.input_pair, w=100, nf=5)
+    ota = unchecked(Ota, **{**{field.name: getattr(design.ota, field.name) for field in dataclasses.fields(Ota)},
+                            "input_pair": pair})
+    with pytest.raises(LayoutError, match="blocks of A B B A, so its nf must be even, not 5"):
+        draw_ota(unchecked(Ldo, **{**{field.name: getattr(design, field.name) for field in dataclasses.fields(Ldo)},
+                                   "ota": ota}), kit)
+
+
+@pytest.mark.parametrize("role", ["input_pair", "mirror", "tail", "bias"])
+def test_a_repeated_instance_fails(kit, role):
+    design = sized()
+    ota = dataclasses.replace(design.ota, **{role: dataclasses.replace(getattr(design.ota, role), mult=2)})
+    with pytest.raises(LayoutError, match=f"one instance, not the {role} with mult 2"):
+        draw_ota(dataclasses.replace(design, ota=ota), kit)
+
+
+def test_fingers_too_tall_for_the_tap_strip_fail(kit):
+    # a single block under a wide mirror leaves only the strip under the pair within reach
+    assert draw_ota(sized(pair_nf=2, pair_finger=13.5, mirror_nf=8, mirror_finger=5), kit).name == "ldo18_ota"
+    with pytest.raises(LayoutError, match="fingers 13.75 um tall are out of the 14 um latch-up reach"):
+        draw_ota(sized(pair_nf=2, pair_finger=13.75, mirror_nf=8, mirror_finger=5), kit)
+    with pytest.raises(LayoutError, match="fingers 20 um tall are out of the 14 um latch-up reach"):
+        draw_ota(sized(pair_nf=2, pair_finger=20), kit)
+
+
+# LATCH-UP REACH
+INNER = (0.0, 0.0, 40.0, 40.0)
+
+
+@pytest.mark.parametrize("boxes, columns, strip, worst", [
+    ([(10, 10, 12, 30)], [], None, 12.0),  # the middle of the box, 12 um from both sides
+    ([(10, 10, 12, 30)], [14.0], None, 4.0),
+    ([(10, 10, 12, 30)], [14.0], 9.0, 4.0),
+    ([(18, 2, 22, 20)], [], 2.0, 18.0),  # the top middle, 18 um above the strip
+    ([(18, 2, 22, 20)], [], 3.0, 17.0),
+    ([(1, 1, 2, 2), (18, 12, 22, 28)], [], None, 20.0),
+    ([(18, 12, 22, 28), (1, 1, 2, 2)], [], None, 20.0),
+])
+def test_farthest_point_from_a_tap(boxes, columns, strip, worst):
+    assert farthest(boxes, INNER, columns, strip) == pytest.approx(worst)

@@ -1,14 +1,15 @@
 import dataclasses
 import sys
+from pathlib import Path
 
 import gdstk
 import pytest
 
-from laddroopsizer import tools
+from laddroopsizer import designs, tools
 from laddroopsizer.block import DECAP_PINS, DIVIDER_PINS, OTA_PINS, PASS_PINS, PINS, starting_design
 from laddroopsizer.devices import Resistor
 from laddroopsizer.errors import ToolError
-from laddroopsizer.layout import save
+from laddroopsizer.layout import save, top_cell, write_gds
 from laddroopsizer.layout.shapes import LayoutError, label, rect
 from laddroopsizer.layout.top_cell import draw_top, ports
 from laddroopsizer.layout.vias import STACK, via_stack
@@ -130,3 +131,79 @@ def test_a_block_without_divider_or_with_rz_fails(kit):
         draw_top(dataclasses.replace(design, divider=None), kit)
     with pytest.raises(LayoutError):
         draw_top(dataclasses.replace(design, rz=Resistor("res_xhigh_po", 0.35, 1.3, units=2)), kit)
+
+
+# POINTS OF THE SEARCH
+ROOT = Path(__file__).resolve().parent.parent
+POINTS = {
+    "known_point": ROOT / "designs/known_point.toml",
+    "known_point_no_cff": ROOT / "designs/known_point_no_cff.toml",
+    "known_point_no_decap": ROOT / "designs/known_point_no_decap.toml",
+    "range_low": ROOT / "tests/cases/range_low.toml",
+    "range_high": ROOT / "tests/cases/range_high.toml",
+}
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    """Every point written as GDS by the generator, {point: (design, folder)}."""
+    found = {}
+    for point, path in POINTS.items():
+        design = designs.read(path)
+        folder = tmp_path_factory.mktemp(point)
+        write_gds(design, folder)
+        found[point] = (design, folder)
+    return found
+
+
+def top_of(folder):
+    library = gdstk.read_gds(str(folder / "ldo18.gds"))
+    return next(cell for cell in library.cells if cell.name == "ldo18")
+
+
+@pytest.mark.parametrize("point", sorted(POINTS))
+def test_a_point_draws_every_cell_once(drawn, kit, point):
+    design, folder = drawn[point]
+    assert sorted(path.name for path in folder.iterdir()) == sorted(f"{cell}.gds" for cell in design.cells)
+    top = top_of(folder)
+    assert sorted(reference.cell.name for reference in top.references) == sorted(design.cells[:-1])
+    found = ports(kit, top)
+    assert sorted(found) == sorted(PINS)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    for port, (metal, box) in found.items():
+        assert box[0] == pytest.approx(x0) or box[1] == pytest.approx(y0) or box[2] == pytest.approx(x1) \
+            or box[3] == pytest.approx(y1), f"{port} is not at the edge"
+    assert (x1 - x0) * (y1 - y0) < AREA
+
+
+@pytest.mark.parametrize("point", ["known_point", "known_point_no_decap", "range_low"])
+def test_a_point_joins_its_subcells_as_in_the_schematic(drawn, kit, point):
+    design, folder = drawn[point]
+    subcells = {"ldo18_pass": PASS_PINS, "ldo18_ota": OTA_PINS, "ldo18_divider": DIVIDER_PINS,
+                "ldo18_decap": design.decap_pins}
+    expected = {net: sorted(cell for cell, pins in subcells.items() if net in pins) for pins in subcells.values()
+                for net in pins}
+    found = nets(kit, folder / "ldo18.gds")
+    assert sorted(found.values()) == sorted(expected.values())
+    for port in PINS:
+        assert found.get(port, []) == expected.get(port, []), port
+
+
+def test_the_decap_rows_give_the_least_drawn_area(kit, monkeypatch):
+    design = designs.read(POINTS["known_point"])
+    rows = top_cell.decap_rows(design)
+
+    def area(count):
+        monkeypatch.setattr(top_cell, "choose_rows", lambda *arguments: count)
+        (x0, y0), (x1, y1) = draw_top(design, kit).bounding_box()
+        return (x1 - x0) * (y1 - y0)
+
+    chosen = area(rows)
+    assert chosen < area(rows - 1) and chosen < area(rows + 1)
+
+
+def test_the_first_floorplan_refuses_a_divider_taller_than_its_room(kit):
+    design = designs.read(POINTS["range_low"])
+    assert draw_top(design, kit).name == "ldo18"
+    with pytest.raises(LayoutError, match="only .* um lie between the OTA's IBIAS and VFB wires"):
+        draw_top(dataclasses.replace(design, floorplan="channel"), kit)

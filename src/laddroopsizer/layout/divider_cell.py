@@ -146,9 +146,12 @@ def draw_divider(ldo, kit):
         side = max(wire / 2, lift / 2 + kit.rule("met2.via2_enclosure"))
         rect(top, kit, "met2", x - side, y - max(reach, pad), x + side, y + max(reach, pad))
         rect(top, kit, "via2", x - lift / 2, y - lift / 2, x + lift / 2, y + lift / 2)
+        # the riser stands over the next unit, so that it never lies over VSENSE's riser on the same unit
         width = max(kit.rule("met3.width"), lift + 2 * kit.rule("met3.via2_enclosure"))
-        riser = (snap(kit, x - width / 2), y - lift / 2 - kit.rule("met3.via2_enclosure_end"),
-                 snap(kit, x - width / 2) + width, edge[3])
+        over = middle(kit, ends[index + 1][end])[0]
+        base = y - lift / 2 - kit.rule("met3.via2_enclosure_end")
+        rect(top, kit, "met3", snap(kit, x - width / 2), base, snap(kit, over + width / 2), 2 * y - base)
+        riser = (snap(kit, over - width / 2), base, snap(kit, over - width / 2) + width, edge[3])
         rect(top, kit, "met3", *riser)
         port(top, kit, "met3", text, riser)
     port(top, kit, "met1", "VSS", ring.sides[0])

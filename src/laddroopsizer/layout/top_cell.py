@@ -88,6 +88,7 @@ class Column:
     vss_x: tuple  # channel wires beside the pass device
     gate_x: tuple
     rise_y: float  # where VFB and VSENSE turn to met3 above the divider
+    feed_x: float  # the OTA's VIN feed, up from the pass device's VIN trunk
     left: float  # the block's left edge
     top: float  # highest wire of the column
 
@@ -144,9 +145,14 @@ def draw_column(top, kit, ldo):
     if not tall:
         content = (divider.box[0], ota.box[1], ota.box[2], max(ota.box[3], divider.box[3]))
     ring = tap_ring(top, kit, "p", grow(content, CLEARANCE + width), thick_oxide=False)
-    left = 0.0 if ldo.floorplan == "channel" else min(0.0, ring.extent[0])
+
+    # the OTA's VIN feed rises from the trunk, or beside the region where the region reaches over the trunk
+    feed_x = middle(kit, vin[0], vin[2])
+    if ring.extent[0] < vin[2] + SPACE:
+        feed_x = snap(kit, ring.extent[0] - SPACE - RAIL / 2)
+    left = 0.0 if ldo.floorplan == "channel" else min(0.0, ring.extent[0], feed_x - RAIL / 2)
     return Column(device=device, ota=ota, divider=divider, ring=ring, vss_x=vss_x, gate_x=gate_x, rise_y=rise_y,
-                  left=left, top=snap(kit, ring.extent[3] + 2 * TRACK + SIGNAL))
+                  feed_x=feed_x, left=left, top=snap(kit, ring.extent[3] + 2 * TRACK + SIGNAL))
 
 
 def decap_box(ldo, kit, column, rows):
@@ -309,10 +315,14 @@ def draw_top(ldo, kit):
     _, supply = ota.ports["VIN"]
     supply_x = middle(kit, supply[0], supply[2])
     feed_y = snap(kit, ring.extent[3] + TRACK)
-    feed_x = middle(kit, vin[0], vin[2])
+    feed_x = column.feed_x
     rect(top, kit, "met2", supply[0], supply[3] - OVERLAP, supply[2], feed_y + RAIL / 2)
     rect(top, kit, "met2", feed_x - RAIL / 2, feed_y - RAIL / 2, supply_x + RAIL / 2, feed_y + RAIL / 2)
-    rect(top, kit, "met2", feed_x - RAIL / 2, vin[3] - OVERLAP, feed_x + RAIL / 2, feed_y + RAIL / 2)
+    if feed_x == middle(kit, vin[0], vin[2]):
+        rect(top, kit, "met2", feed_x - RAIL / 2, vin[3] - OVERLAP, feed_x + RAIL / 2, feed_y + RAIL / 2)
+    else:
+        rect(top, kit, "met2", feed_x - RAIL / 2, vin[3] - RAIL, vin[2], vin[3])
+        rect(top, kit, "met2", feed_x - RAIL / 2, vin[3] - RAIL, feed_x + RAIL / 2, feed_y + RAIL / 2)
 
     # VREF
     # drops to met2 beside the OTA, crosses its GATE wire, and leaves over the top of the region
