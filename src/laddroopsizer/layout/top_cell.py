@@ -141,9 +141,10 @@ def draw_column(top, kit, ldo):
     rise_y = middle(kit, sense_input[1], sense_input[3])
     if tall:
         rise_y = snap(kit, divider.box[3] + TRACK)
-    content = (divider.box[0], ota.box[1], ota.box[2], max(ota.box[3], divider.box[3], rise_y + TRACK / 2))
-    if not tall:
-        content = (divider.box[0], ota.box[1], ota.box[2], max(ota.box[3], divider.box[3]))
+    highest = max(ota.box[3], divider.box[3])
+    if tall:
+        highest = max(highest, rise_y + TRACK / 2)
+    content = (divider.box[0], ota.box[1], ota.box[2], highest)
     ring = tap_ring(top, kit, "p", grow(content, CLEARANCE + width), thick_oxide=False)
 
     # the OTA's VIN feed rises from the trunk, or beside the region where the region reaches over the trunk
@@ -155,7 +156,7 @@ def draw_column(top, kit, ldo):
                   feed_x=feed_x, left=left, top=snap(kit, ring.extent[3] + 2 * TRACK + SIGNAL))
 
 
-def decap_box(ldo, kit, column, rows):
+def decap_box(ldo, kit, rows):
     """Width and height of the decap array of rows rows, from the unit pitch, tabs left out."""
     from .decap_cell import gap
     caps = [cap for cap in (ldo.cc, ldo.decap, ldo.cff) if cap is not None]
@@ -177,7 +178,7 @@ def choose_rows(ldo, kit, column):
             arrangement(ldo, rows)
         except LayoutError:
             continue
-        width, height = decap_box(ldo, kit, column, rows)
+        width, height = decap_box(ldo, kit, rows)
         area = (decap_x + width - column.left) * max(column.top, RAIL + height + strip)
         if best is None or area < best[0] - 1e-9:
             best = (area, rows)
@@ -204,8 +205,9 @@ def lift(top, kit, metal, box, y):
 
 
 def draw_top(ldo, kit):
-    """The block ldo18: the pass device on the VIN edge, the OTA and the divider in one guarded region above it,
-    and the decap beside them with CC next to the pass device."""
+    """The block ldo18: the pass device at the lower left, the OTA and the divider in one guarded region above it,
+    and the decap beside them with CC next to the pass device, square in the channel floorplan and of the rows
+    that give the smallest block in the packed one."""
     name = ldo.name
     top = gdstk.Cell(name)
     trunk = round(LOAD_CURRENT / DENSITY, 6)
