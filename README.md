@@ -2,7 +2,7 @@
 
 laddroopsizer sizes, draws and signs off a capless LDO that feeds the 1.8 V periphery of an embedded SRAM on sky130. The regulator is a five-transistor OTA (NMOS input pair, PMOS mirror), a pfet_g5v0d10v5 pass device, a res_xhigh_po divider and a cap_mim_m3_1 decap with a Miller capacitor CC from VOUT to the pass gate. The sizing starts from the closed-form power-noise model of Kim et al. The sign-off is to judge every row of the specification by ngspice on the extracted layout. Today it judges only B6, the area of the drawn top cell, because the benches of the other rows are not written yet and those rows stand in signoff/pending. The drawn cells are judged by the sign-off's DRC, LVS, extraction and LEF checks. Our own checks (the model comparison and the second-review transients) run in pytest on the schematic, not on the extracted netlist.
 
-One Python object (`laddroopsizer.block.Ldo`) holds a design. The SPICE views, the GDS and the LEF are written from it, so the views cannot drift apart.
+One Python object (`laddroopsizer.block.Ldo`) holds a design. The SPICE views, the GDS and the LEF are written from it, so the views cannot drift apart. Named design points are TOML files in designs/, read into that object by `laddroopsizer.designs.read`.
 
 | Port | Direction | Range |
 |---|---|---|
@@ -20,13 +20,14 @@ On a fresh machine with the tools below:
     make        # builds every view and runs the sign-off of the default design
     make test   # runs the tests and ends with signoff run signoff/ldo18.toml
 
-`make views` copies freshly built SPICE, LEF and extraction Tcl views over the committed ones in views/ after a design change. The sign-off compares the committed views with a fresh build.
+`make views` copies freshly built SPICE, LEF and extraction Tcl views over the committed ones in views/ after a design change. The sign-off compares the committed views with a fresh build. `make views DESIGN=designs/known_point.toml` builds another design point instead of the starting design.
 
 Other commands, each from the repository's root:
 
 | Command | Does |
 |---|---|
 | `make extract` | extracts the top cell with views/ldo18_extract.tcl into build/extract/ |
+| `python3 -m laddroopsizer netlists --design FILE` | writes the SPICE views of a design point (`layouts --design FILE` its GDS, LEF and Tcl) |
 | `python3 -m laddroopsizer compare` | compares the power-noise model with ngspice .ac on the schematic at tt, ss_cold and ff_hot, at 5 mA and 50 uA, printing every point |
 | `python3 -m laddroopsizer droop` | the two-point droop estimate against a transient of the 0.5 to 5 mA step |
 | `python3 -m laddroopsizer trends` | the trends of Kim et al. for the paper's circuit and ours, from the model and ngspice |
@@ -46,6 +47,7 @@ It also needs Python 3.11 with numpy, scipy, sympy, gdstk and pytest (`pip insta
 | src/laddroopsizer/ | kit module, devices, block, netlist, layout, LEF, Magic extraction, model, own checks |
 | signoff/ | sign-off configuration, the locked limits copy, the pending list |
 | views/ | committed SPICE, LEF and extraction Tcl views, generated |
+| designs/ | design points in TOML: the starting design and the known point of issue 11 |
 | benches/ | ngspice decks of the specification's benches (none yet) |
 | perf/ | scripts that measure the tool itself |
 | studies/ | schematic studies with their decks |
