@@ -196,11 +196,14 @@ def decap_rows(ldo):
 
 
 def lift(top, kit, metal, box, y):
-    """A port's wire from its top edge up to y, on its own metal, ending in a via up to met3 there."""
+    """A port's wire from its top edge up to y, on its own metal, ending in a via up to met3 there or, for a met3
+    port, flush with the top of the met3 wire that leaves at y."""
     x = middle(kit, box[0], box[2])
+    if metal == "met3":
+        rect(top, kit, metal, box[0], box[3] - OVERLAP, box[2], y + SIGNAL / 2)
+        return x
     rect(top, kit, metal, box[0], box[3] - OVERLAP, box[2], y)
-    if metal != "met3":
-        via(top, kit, metal, "met3", x, y)
+    via(top, kit, metal, "met3", x, y)
     return x
 
 
