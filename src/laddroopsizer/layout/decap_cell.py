@@ -88,6 +88,7 @@ def arrangement(ldo, rows=None):
         placed = slots(ldo.cc.units, vrm)
     else:
         if rows is None:
+            # imported here because the top cell imports this module
             from .top_cell import decap_rows
             rows = decap_rows(ldo)
         placed = packed_slots(ldo.cc.units, vrm, cff, rows)

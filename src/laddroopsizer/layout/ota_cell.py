@@ -5,8 +5,8 @@ import gdstk
 
 from .mosfet import contact_column, draw_mosfet, tap_space
 from .rings import even, grow, ring_width, tap_ring
-from .vias import cut_row
 from .shapes import LayoutError, label, rect, shift, snap
+from .vias import cut_row
 
 BLOCK = ("A", "B", "B", "A")  # two fingers each of M1 (A) and M2 (B), repeated along the pair row
 LATCHUP_REACH = 14.0  # um from any pair diffusion to a p-tap, inside Magic's 15 um of LU.2
@@ -438,9 +438,9 @@ def draw_ota(ldo, kit):
     pair = (0.0, pair_y, pair_width, pair_y + height)
 
     # the implants cover each stretch of a row whole, so that no notch is left between its diffusions
-    edges = [0.0] + [finger_x[index] for index in range(len(roles)) if after_tap[index]]
-    ends = [finger_x[index - 1] + finger.active[2] for index in range(len(roles)) if after_tap[index]] + [pair_width]
-    for diffusion in [(x0, pair_y, x1, pair[3]) for x0, x1 in zip(edges, ends)] + [row]:
+    starts = [0.0] + [finger_x[index] for index in range(len(roles)) if after_tap[index]]
+    stops = [finger_x[index - 1] + finger.active[2] for index in range(len(roles)) if after_tap[index]] + [pair_width]
+    for diffusion in [(x0, pair_y, x1, pair[3]) for x0, x1 in zip(starts, stops)] + [row]:
         rect(top, kit, "nsdm", *grow(diffusion, kit.rule("implant.diff_enclosure")))
         rect(top, kit, "hvntm", *grow(diffusion, kit.rule("hvntm.diff_enclosure")))
 
