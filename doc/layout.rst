@@ -76,7 +76,7 @@ In the starting design, ldo18_decap holds CC (16 units) and C_VRM (82 units) as 
 
 For every other point the decap cell holds CC, C_VRM and the feed-forward capacitor CFF as one array of the row count that the top cell chooses (see Block). CFF takes the top row from the left, CC rises column by column from the lower left corner, and C_VRM fills the rest row by row. met4 joins the top plates of one net, VOUT over CC and C_VRM and VFB over CFF, and met3 the bottom plates of one array. An arrangement that splits an array, or leaves C_VRM no slot on the bottom row for its VSS tab, is refused, and the top cell tries another row count. A block without C_VRM draws CC and CFF alone, and its decap cell has no VSS pin.
 
-CFF lies across RF1, from VSENSE to VFB, and is drawn in the decap cell, not in the divider. It is a MIM array of the same 30 x 30 um unit, so in the decap it takes slots of the one array at its pitch, while in the divider it would widen the guarded region by whole units. VFB is on its top plate, so that the bottom plate's capacitance to the substrate loads VSENSE, which VOUT drives, and not VFB. Its tabs leave the top edge of its first unit, VSENSE on met3 and VFB on met4. The cost is two met4 wires from the array to the divider, about 5 um of height above the array. The model does not hold CFF, so the model comparison and ``laddroopsizer.model.ours.parameters`` refuse a block with CFF, as they refuse RZ.
+CFF lies across RF1, from VSENSE to VFB, and is drawn in the decap cell, not in the divider. It is a MIM array of the same 30 x 30 um unit, so in the decap it takes slots of the one array at its pitch, while in the divider it would widen the guarded region by whole units. VFB is on its top plate, so that the bottom plate's capacitance to the substrate loads VSENSE, which VOUT drives, and not VFB. Its tabs leave the top edge of its first unit, VSENSE on met3 and VFB on met4. The cost is two met4 wires from the array to the divider, 4 um of height above the array. The model does not hold CFF, so the model comparison and ``laddroopsizer.model.ours.parameters`` refuse a block with CFF, as they refuse RZ.
 
 Note that Magic adds its met4-to-met3 overlap capacitance under each unit on top of the MIM device, although capm lies between the two plates. The extracted netlist therefore carries about 1.31 pF more between VOUT and GATE and 6.77 pF more between VOUT and VSS than the silicon will have, about 4.5% of CC and C_VRM. These two figures were not recorded with the run that made them, and the extracted wiring of the top cell, with its run, closes this note. The extra part is Magic's met4-to-met3 area term, so it grows with the met4 drawn over each unit. An earlier trial with met4 over only a strip of the top plate was not kept, so its figure is not given here. We keep the full met4 and read the extracted CC and C_VRM as 4.5% high.
 
@@ -146,3 +146,45 @@ The extracted top cell carries 9048 fF of wiring on VOUT (6820 fF to VSS, 1480 f
 The OTA's width is set by the 20 um loads of the pull-up, which leave about 7 x 20 um empty beside the input pair.
 
 Our own extraction, ``make extract`` with views/ldo18_extract.tcl, gives 9156 fF on VOUT and 1826 fF on GATE, against 9048 fF and 1909 fF from ``signoff extract signoff/ldo18.toml ldo18`` on the same GDS. Both were read with ``laddroopsizer.magic.net_capacitance`` from the netlists that tests/test_extract.py (which holds them within 10%) left in ``.ci/run`` on a clean clone at commit bf73821.
+
+Design points
+~~~~~~~~~~~~~
+
+Each design point was built in a copy of the worktree with ``make views DESIGN=FILE``, which makes it the copy's default, and judged there by ``signoff run signoff/ldo18.toml --only drc,lvs,lef``. The faults, the spec rows and the rebuilt views were not run on these points. Every run below passed drc, lvs and lef for all five cells. The seconds are the wall time of the sign-off run on the shared 8-core machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - ldo18.area_um2
+     - Seconds
+     - Commit
+   * - designs/start.toml (no DESIGN), whose views equal the committed ones
+     - 129223
+     - 164
+     - 77f9888
+   * - designs/known_point.toml
+     - 85002
+     - 115
+     - 07b3f1f
+   * - designs/known_point_no_cff.toml (CC 14 units)
+     - 78400
+     - 109
+     - 07b3f1f
+   * - designs/known_point_no_decap.toml (no C_VRM)
+     - 34708
+     - 40
+     - 07b3f1f
+   * - tests/cases/range_low.toml
+     - 11471
+     - 16
+     - 07b3f1f
+   * - tests/cases/range_high.toml
+     - 199450
+     - 282
+     - 07b3f1f
+
+The known point with CFF is 6602 um2 larger than without it, for four more MIM units (five of CFF, one less of CC) and the 4 um of wiring above the array. Its decap is 4 rows of 17 units beside the column of active cells, and without C_VRM the 18 units of CC and CFF stand in 4 rows of 5. Note that the area alone lets a large array grow long: range_high is 4 rows of 43 units, a block of 1514 x 132 um. A limit on the aspect ratio can be added to the row choice if the periphery's floorplan asks for one.
+
+tests/test_range_cells.py signs off nine OTA cells and ten divider cells at the edges of the ranges (pair nf 2 to 16, mirror and tail nf 1 to 8, dividers of 1:2 to 4:8 units at widths of 0.35 to 5.73 um) with ``signoff run tests/cases/range_cells.toml --only drc,lvs``, which took 18.7 s on commit 77f9888.
+
