@@ -147,8 +147,8 @@ The OTA's width is set by the 20 um loads of the pull-up, which leave about 7 x 
 
 Our own extraction, ``make extract`` with views/ldo18_extract.tcl, gives 9156 fF on VOUT and 1826 fF on GATE, against 9048 fF and 1909 fF from ``signoff extract signoff/ldo18.toml ldo18`` on the same GDS. Both were read with ``laddroopsizer.magic.net_capacitance`` from the netlists that tests/test_extract.py (which holds them within 10%) left in ``.ci/run`` on a clean clone at commit bf73821.
 
-Design points
-~~~~~~~~~~~~~
+Sign-off of the design points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each design point was built in a copy of the worktree with ``make views DESIGN=FILE``, which makes it the copy's default, and judged there by ``signoff run signoff/ldo18.toml --only drc,lvs,lef``. The faults, the spec rows and the rebuilt views were not run on these points. Every run below passed drc, lvs and lef for all five cells. The seconds are the wall time of the sign-off run on the shared 8-core machine.
 
