@@ -3,11 +3,13 @@ from dataclasses import dataclass
 
 import gdstk
 
-from .mosfet import draw_mosfet
+from .mosfet import contact_column, draw_mosfet, tap_space
 from .rings import even, grow, ring_width, tap_ring
 from .shapes import LayoutError, label, rect, shift, snap
+from .vias import cut_row
 
-ROLES = ("D", "A", "B", "B", "A", "D")  # input pair row, M1 as A and M2 as B
+BLOCK = ("A", "B", "B", "A")  # two fingers each of M1 (A) and M2 (B), repeated along the pair row
+LATCHUP_REACH = 14.0  # um from any pair diffusion to a p-tap, inside Magic's 15 um of LU.2
 RING_CLEARANCE = 0.8  # nfet diffusion to the guard ring, the 0.37 um rule plus room for the VSS straps
 NWELL_CLEARANCE = 0.6  # n-well to the guard ring, the 0.43 um rule plus margin
 MIRROR_CLEARANCE = 0.6  # mirror to its own n-tap ring, the 0.27 um rule plus room for the VIN straps
@@ -120,11 +122,15 @@ class Router:
 
 
 def check_sizes(ota):
-    if ota.input_pair.nf != 2 or ota.mirror.nf != 1 or ota.dummies != 1:
-        raise LayoutError(f"the OTA cell draws an input pair of nf 2, a mirror of nf 1 and one dummy at each end, "
-                          f"not nf {ota.input_pair.nf}, nf {ota.mirror.nf} and {ota.dummies}")
-    if ota.tail.nf != 1 or ota.bias.nf != 1:
-        raise LayoutError(f"the OTA cell draws the tail and the bias diode with nf 1, not {ota.tail.nf} and {ota.bias.nf}")
+    if ota.input_pair.nf % 2:
+        raise LayoutError(f"the OTA cell draws the input pair in blocks of A B B A, so its nf must be even, "
+                          f"not {ota.input_pair.nf}")
+    if ota.dummies != 1:
+        raise LayoutError(f"the OTA cell draws one dummy at each end of the pair and the mirror, not {ota.dummies}")
+    for role in ("input_pair", "mirror", "tail", "bias"):
+        if getattr(ota, role).mult != 1:
+            raise LayoutError(f"the OTA cell draws each device as one instance, not the {role} with mult "
+                              f"{getattr(ota, role).mult}")
     if ota.pullup is not None:
         for role in PULLUP_ROLES:
             device = getattr(ota.pullup, role)
@@ -133,17 +139,59 @@ def check_sizes(ota):
                                   f"not the {role} with nf {device.nf} and mult {device.mult}")
 
 
+def farthest(boxes, inner, columns, strip=None):
+    """The greatest distance from a point of the boxes to the nearest p-tap: the ring's inner edges, the columns
+    at the x given and a strip whose top is at strip.
+
+    Each distance runs along x or y, and a box's corners and middles hold the greatest of them.
+    """
+    worst = 0.0
+    for x0, y0, x1, y1 in boxes:
+        for x in (x0, (x0 + x1) / 2, x1):
+            for y in (y0, (y0 + y1) / 2, y1):
+                near = [x - inner[0], inner[2] - x, y - inner[1], inner[3] - y] + [abs(x - column) for column in columns]
+                if strip is not None:
+                    near.append(y - strip)
+                worst = max(worst, min(near))
+    return worst
+
+
+def tap_strip(cell, kit, box, reach):
+    """A p-tap strip over box, contacted to a met1 bar that runs from reach[0] to reach[1]; returns the bar."""
+    x0, y0, x1, y1 = box
+    rect(cell, kit, "tap", *box)
+    rect(cell, kit, "psdm", *grow(box, kit.rule("implant.tap_enclosure")))
+    licon, mcon = kit.rule("licon.size"), kit.rule("mcon.size")
+    middle = snap(kit, (y0 + y1) / 2)
+    inset = kit.rule("tap.licon_enclosure")
+    for x in cut_row(kit, "licon", x0 + inset, x1 - inset):
+        rect(cell, kit, "licon", x, middle - licon / 2, x + licon, middle + licon / 2)
+    over = kit.rule("li.licon_enclosure")
+    rect(cell, kit, "li", x0 + inset - over, middle - licon / 2 - over, x1 - inset + over, middle + licon / 2 + over)
+    for x in cut_row(kit, "mcon", x0 + inset, x1 - inset):
+        rect(cell, kit, "mcon", x, middle - mcon / 2, x + mcon, middle + mcon / 2)
+    half = mcon / 2 + kit.rule("met1.mcon_enclosure")
+    bar = (reach[0], snap(kit, middle - half), reach[1], snap(kit, middle + half))
+    rect(cell, kit, "met1", *bar)
+    return bar
+
+
 def port(cell, kit, metal, text, box):
     rect(cell, kit, f"{metal}_pin", *box)
     label(cell, kit, f"{metal}_label", text, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
-def pair_nets():
-    """Nets of the left and right stripe of each finger in ROLES, mirrored about the middle."""
+def pair_roles(fingers):
+    """The pair row for fingers of each device: a dummy, A B B A blocks, a dummy."""
+    return ("D",) + BLOCK * (fingers // 2) + ("D",)
+
+
+def pair_nets(roles):
+    """Nets of the left and right stripe of each finger, each block mirrored about its own middle."""
     nets = []
-    for index, role in enumerate(ROLES):
+    for index, role in enumerate(roles):
         outer, inner = {"D": ("VSS", "VSS"), "A": ("D1", "TAIL"), "B": ("TAIL", "GATE")}[role]
-        nets.append((outer, inner) if index < len(ROLES) / 2 else (inner, outer))
+        nets.append((outer, inner) if (index - 1) % len(BLOCK) < len(BLOCK) / 2 else (inner, outer))
     return nets
 
 
@@ -158,6 +206,11 @@ class Pullup:
     switch: dict
     enb_x: float  # the ENB riser, over the last load's right end and the inverter straps, down to MEN
     pmos: tuple  # bounds of the PMOS devices, for the n-tap ring
+    low: float  # lowest diffusion or met1 of MPU and MIP
+
+    def vss_x(self, kit, wires):
+        """The met2 riser that takes the load gates up to the guard ring, beside the first load's left end."""
+        return snap(kit, centre(ends(self.loads[0])[0]) + wires.riser + kit.rule("met2.space"))
 
 
 def ends(pins):
@@ -214,6 +267,7 @@ def place_pullup(top, kit, drawn, stack, sense_pins, mirror_box, mirror_strap, m
         loads.append(load.place(top, *at))
         boxes.append(moved(content(load), *at))
     return Pullup(sense=sense_pins, loads=loads, inverter_p=inverter_pins, inverter_n=None, switch=switch_pins,
+                  low=min(box[1] for box in boxes[:2]),
                   enb_x=enb_x, pmos=bounds(boxes))
 
 
@@ -248,7 +302,7 @@ def route_pullup(route, kit, pullup, guard, well_ring, bridge, gate_y):
     route.metal("met1", (source[0], guard.inner[1] - kit.grid, source[2], source[1] + kit.grid))
     source = ends(pullup.inverter_n)[1]
     route.metal("met1", (source[0], source[1], guard.inner[2] + kit.grid, source[3]))
-    vss_x = snap(kit, centre(loads[0][0]) + wires.riser + kit.rule("met2.space"))
+    vss_x = pullup.vss_x(kit, wires)
     straps = [pins["gate"][0] for pins in pullup.loads]
     for strap in straps:
         route.via1(vss_x, route.middle(strap)[1])
@@ -325,10 +379,12 @@ def draw_ota(ldo, kit):
     # DEVICES
     finger = draw_mosfet(kit, ota.input_pair.kind, ota.input_pair.finger_width, ota.input_pair.l, 1, taps=(),
                          name=f"{name}_pair")
-    mirror = draw_mosfet(kit, ota.mirror.kind, ota.mirror.finger_width, ota.mirror.l, 2, dummies=ota.dummies,
-                         taps=(), name=f"{name}_mirror")
-    bias = draw_mosfet(kit, ota.bias.kind, ota.bias.finger_width, ota.bias.l, 1, taps=(), name=f"{name}_bias")
-    tail = draw_mosfet(kit, ota.tail.kind, ota.tail.finger_width, ota.tail.l, 1, taps=(), name=f"{name}_tail")
+    mirror = draw_mosfet(kit, ota.mirror.kind, ota.mirror.finger_width, ota.mirror.l, 2 * ota.mirror.nf,
+                         dummies=ota.dummies, taps=(), name=f"{name}_mirror")
+    bias = draw_mosfet(kit, ota.bias.kind, ota.bias.finger_width, ota.bias.l, ota.bias.nf, taps=(),
+                       name=f"{name}_bias")
+    tail = draw_mosfet(kit, ota.tail.kind, ota.tail.finger_width, ota.tail.l, ota.tail.nf, taps=(),
+                       name=f"{name}_tail")
     drawn = {}
     if ota.pullup is not None:
         for role in PULLUP_ROLES:
@@ -339,8 +395,14 @@ def draw_ota(ldo, kit):
     # TAIL ROW
     # MB sits left of MT and MEN right of it, all with their gate straps level, ready for the IBIAS bridge
     tail_gate = tail.terminals["gate"][0]
+    roles = pair_roles(ota.input_pair.nf)
     pitch = finger.active[2] + island
-    pair_width = len(ROLES) * pitch - island
+    tap_width = kit.rule("licon.size") + 2 * kit.rule("tap.licon_enclosure")
+    tap_gap = tap_space(kit, "n")
+    extra = 2 * tap_gap + tap_width - island  # a p-tap column between two blocks takes the place of one gap
+    after_tap = [index > 1 and role == "A" and roles[index - 1] == "A" for index, role in enumerate(roles)]
+    finger_x = [index * pitch + extra * sum(after_tap[:index + 1]) for index in range(len(roles))]
+    pair_width = len(roles) * pitch - island + extra * sum(after_tap)
     row_devices = [bias, tail] + ([drawn["sense"]] if drawn else [])
     row_width = sum(device.active[2] for device in row_devices) + island * (len(row_devices) - 1)
     x = snap(kit, (pair_width - row_width) / 2)
@@ -354,26 +416,41 @@ def draw_ota(ldo, kit):
     row = bounds(row_boxes)
 
     # PAIR ROW
-    # one finger per diffusion, so that every finger of M1 and M2 sees the same edges
+    # One finger per diffusion, so that every finger of M1 and M2 sees the same edges. A p-tap column between
+    # two blocks keeps every finger within the 15 um latch-up reach of a tap (Magic's LU.2), which the guard ring
+    # alone does not give a long row of tall fingers.
     pair_y = snap(kit, max([pins["gate"][0][3] for pins in row_pins] + [row[3]]) + TAIL_CHANNEL)
-    fingers = []
-    for index, (left_net, right_net) in enumerate(pair_nets()):
-        pins = finger.place(top, index * pitch, pair_y)
+    height = finger.active[3]
+    fingers, taps = [], []
+    for index, (left_net, right_net) in enumerate(pair_nets(roles)):
+        pins = finger.place(top, finger_x[index], pair_y)
         left, right = sorted(pins["source"] + pins["drain"])
-        fingers.append({"role": ROLES[index], "stripes": [(left_net, left), (right_net, right)], "gate": pins["gate"][0]})
-    pair = (0.0, pair_y, pair_width, pair_y + finger.active[3])
+        fingers.append({"role": roles[index], "stripes": [(left_net, left), (right_net, right)], "gate": pins["gate"][0],
+                        "after_tap": after_tap[index]})
+        if after_tap[index]:
+            # the column reaches down to the tap strip under the pair, so that their implants merge
+            x = snap(kit, finger_x[index] - tap_gap - tap_width)
+            column = (x, snap(kit, pair_y - tap_gap), x + tap_width, pair_y + height)
+            rect(top, kit, "tap", *column)
+            rect(top, kit, "psdm", *grow(column, kit.rule("implant.tap_enclosure")))
+            licon_x = x + (tap_width - kit.rule("licon.size")) / 2
+            taps.append(contact_column(top, kit, licon_x, pair_y, pair_y + height, kit.rule("tap.licon_enclosure"))[1])
+    pair = (0.0, pair_y, pair_width, pair_y + height)
 
-    # the implants cover each row whole, so that no notch is left between its diffusions
-    for diffusion in (pair, row):
+    # the implants cover each stretch of a row whole, so that no notch is left between its diffusions
+    starts = [0.0] + [finger_x[index] for index in range(len(roles)) if after_tap[index]]
+    stops = [finger_x[index - 1] + finger.active[2] for index in range(len(roles)) if after_tap[index]] + [pair_width]
+    for diffusion in [(x0, pair_y, x1, pair[3]) for x0, x1 in zip(starts, stops)] + [row]:
         rect(top, kit, "nsdm", *grow(diffusion, kit.rule("implant.diff_enclosure")))
         rect(top, kit, "hvntm", *grow(diffusion, kit.rule("hvntm.diff_enclosure")))
 
     # PAIR STRIPES
-    # neighbouring stripes of one net join across the diffusion gap
-    stripes = [stripe for one in fingers for stripe in one["stripes"]]
+    # neighbouring stripes of one net join across the diffusion gap, never across a tap column
+    stripes = [(net, box, one["after_tap"] and side == 0) for one in fingers
+               for side, (net, box) in enumerate(one["stripes"])]
     groups = []
-    for net, box in stripes:
-        if groups and groups[-1][0] == net and net != "VSS":
+    for net, box, tapped in stripes:
+        if groups and groups[-1][0] == net and net != "VSS" and not tapped:
             joined = (groups[-1][1][0], box[1], box[2], box[3])
             route.metal("met1", joined)
             groups[-1] = (net, joined)
@@ -383,9 +460,10 @@ def draw_ota(ldo, kit):
     for net, box in groups:
         by_net.setdefault(net, []).append(box)
 
-    # gates: the two B straps join on met1, the two A straps through met3
+    # gates: the two B straps of a block join on met1, every A strap through met3
     straps = {role: [one["gate"] for one in fingers if one["role"] == role] for role in "ABD"}
-    route.metal("met1", bounds(straps["B"]))
+    for index in range(0, len(straps["B"]), 2):
+        route.metal("met1", bounds(straps["B"][index:index + 2]))
     strap_y = route.middle(straps["A"][0])[1]
 
     # UPPER CHANNEL
@@ -395,10 +473,14 @@ def draw_ota(ldo, kit):
     via1_inset = kit.rule("via1.size") / 2 + kit.rule("met1.via1_enclosure_end")
 
     # MIRROR
-    # M3 on the left finger and M4 on the right, M4's drain straight above the pair's GATE stripe
-    gate_x = route.middle(by_net["GATE"][0])[0]
+    # Its stripes alternate drain and VIN from a drain at the left, and the drains alternate M3 and M4, so each
+    # device has nf fingers. The middle M4 drain lies straight above the pair's middle GATE stripe.
+    gate_risers = [route.middle(box)[0] for box in by_net["GATE"]]
+    gate_x = gate_risers[len(gate_risers) // 2]
     mirror_stripes = sorted(mirror.terminals["source"] + mirror.terminals["drain"])
-    mirror_x = snap(kit, gate_x - route.middle(mirror_stripes[2])[0])
+    mirror_drains = {"D1": mirror_stripes[0::4], "GATE": mirror_stripes[2::4]}
+    column = mirror_drains["GATE"][len(mirror_drains["GATE"]) // 2]
+    mirror_x = snap(kit, gate_x - route.middle(column)[0])
     well_bottom = max(pair[3] + kit.rule("hv.ndiff_nwell_space"), d1_y + wires.pitch / 2)
     mirror_content = content(mirror)
     width = ring_width(kit)
@@ -406,7 +488,9 @@ def draw_ota(ldo, kit):
                     - mirror_content[1])
     mirror_pins = mirror.place(top, mirror_x, mirror_y)
     mirror_box = moved(mirror_content, mirror_x, mirror_y)
-    mirror_left, mirror_middle, mirror_right = (moved(box, mirror_x, mirror_y) for box in mirror_stripes)
+    mirror_drains = {net: [moved(box, mirror_x, mirror_y) for box in boxes] for net, boxes in mirror_drains.items()}
+    mirror_sources = [moved(box, mirror_x, mirror_y) for box in mirror_stripes[1::2]]
+    mirror_left, mirror_right = mirror_drains["D1"][0], moved(column, mirror_x, mirror_y)
     mirror_gate = moved(mirror.terminals["gate"][0], mirror_x, mirror_y)
 
     # PULL-UP
@@ -414,7 +498,7 @@ def draw_ota(ldo, kit):
     well_content = mirror_box
     pullup = None
     if drawn:
-        risers = [route.middle(box)[0] for box in by_net["D1"]] + [gate_x]
+        risers = [route.middle(box)[0] for box in by_net["D1"]] + gate_risers
         mirror_top = moved(outline(kit, mirror), mirror_x, mirror_y)[3]
         pullup = place_pullup(top, kit, drawn, ota.pullup.stack, row_pins[2], mirror_box, mirror_gate, mirror_top,
                               pair, max(risers))
@@ -435,8 +519,8 @@ def draw_ota(ldo, kit):
     # VSS
     # sources of MT and MB run down to the ring, the pair's dummies out to its sides
     for pins in (bias_pins, tail_pins):
-        source = pins["source"][0]
-        route.metal("met1", (source[0], guard.inner[1] - kit.grid, source[2], source[1] + kit.grid))
+        for source in pins["source"]:
+            route.metal("met1", (source[0], guard.inner[1] - kit.grid, source[2], source[1] + kit.grid))
     for one in fingers:
         if one["role"] != "D":
             continue
@@ -452,22 +536,50 @@ def draw_ota(ldo, kit):
             route.metal("met1", (gate[0], gate[1], guard.inner[2] + kit.grid, gate[3]))
     port(top, kit, "met1", "VSS", guard.sides[0])
 
+    # LATCH-UP
+    # Where the ring leaves a pair finger out of reach, or tap columns stand in the row, a p-tap strip runs under
+    # the pair with its met1 out to both sides of the ring, and the columns drop to it.
+    diffusions = [(x, pair_y, x + finger.active[2], pair[3]) for x in finger_x]
+    columns = [centre(column) for column in taps]
+    strip_top = snap(kit, pair_y - tap_gap)
+    if taps or farthest(diffusions, guard.inner, columns) > LATCHUP_REACH:
+        lowest = min(box[1] for one in fingers for _, box in one["stripes"])
+        strip = (0.0, snap(kit, strip_top - tap_width), pair_width, strip_top)
+        bar = tap_strip(top, kit, strip, (guard.inner[0] - kit.grid, guard.inner[2] + kit.grid))
+        if bar[3] + kit.rule("met1.space") > lowest + 1e-9:
+            raise LayoutError("the tap strip under the pair comes too close to the pair's met1")
+        for column in taps:
+            route.metal("met1", (column[0], bar[1], column[2], column[1] + kit.grid))
+        if farthest(diffusions, guard.inner, columns, strip_top) > LATCHUP_REACH:
+            raise LayoutError(f"pair fingers {height:g} um tall are out of the {LATCHUP_REACH:g} um latch-up reach of "
+                              f"the tap strip under them; take more fingers")
+
     # VIN
-    # the mirror's source and dummies run to the n-tap ring, which goes up to the top edge on met2
-    route.metal("met1", (mirror_middle[0], well_ring.inner[1] - kit.grid, mirror_middle[2], mirror_middle[1] + kit.grid))
+    # the mirror's sources and dummies run to the n-tap ring, which goes up to the top edge on met2
+    for source in mirror_sources:
+        route.metal("met1", (source[0], well_ring.inner[1] - kit.grid, source[2], source[1] + kit.grid))
     dummies = sorted(box for box in mirror_pins["body"] if box[3] - box[1] > box[2] - box[0])
     first, last = dummies[0], dummies[-1]
     route.metal("met1", (well_ring.inner[0] - kit.grid, first[1], first[2], first[1] + wires.bar))
-    route.metal("met1", (last[0], last[1], well_ring.inner[2] + kit.grid, last[1] + wires.bar))
+    link = (last[0], last[1], well_ring.inner[2] + kit.grid, last[1] + wires.bar)
+    if pullup is not None and pullup.low < link[3] + kit.rule("met1.space") - 1e-9:
+        # MPU and MIP hang down to the link that would pass under them, so the dummy drops to the ring's bottom
+        link = (last[0], well_ring.inner[1] - kit.grid, last[2], last[1] + kit.grid)
+    route.metal("met1", link)
     vin_x = snap(kit, (well_ring.outer[0] + well_ring.outer[2]) / 2)
+    if pullup is not None and abs(vin_x - pullup.vss_x(kit, wires)) < wires.riser + kit.rule("met2.space"):
+        # the load gates' VSS riser crosses the n-tap ring there, so VIN rises beside it
+        vin_x = snap(kit, pullup.vss_x(kit, wires) + wires.riser + kit.rule("met2.space"))
     vin_y = snap(kit, well_ring.outer[3] - width / 2)
     route.via1(vin_x, vin_y)
     route.riser(vin_x, vin_y, edge[3])
     port(top, kit, "met2", "VIN", (vin_x - wires.riser / 2, edge[3] - PIN_LENGTH, vin_x + wires.riser / 2, edge[3]))
 
     # D1
-    # the mirror's gate strap joins M3's drain on met1; the A fingers' outer stripes rise to the D1 bar
-    route.metal("met1", (mirror_left[0], mirror_left[3] - kit.grid, mirror_gate[0] + wires.bar, mirror_gate[3]))
+    # the mirror's gate strap joins M3's drains on met1; the A fingers' outer stripes rise to the D1 bar
+    for drain in mirror_drains["D1"]:
+        route.metal("met1", (min(drain[0], mirror_gate[2] - wires.bar), drain[3] - kit.grid,
+                             max(drain[2], mirror_gate[0] + wires.bar), mirror_gate[3]))
     d1_x = []
     for box in by_net["D1"]:
         x = route.middle(box)[0]
@@ -483,13 +595,19 @@ def draw_ota(ldo, kit):
     route.bar(d1_y, min(d1_x) - route.reach(), max(d1_x) + route.reach())
 
     # GATE
-    # the pair's middle stripe rises to M4's drain and, on met3, to the right edge
-    stripe = by_net["GATE"][0]
-    route.via1(gate_x, stripe[3] - via1_inset)
-    route.via1(gate_x, mirror_right[1] + via1_inset)
-    route.riser(gate_x, stripe[3] - via1_inset, mirror_right[1] + via1_inset)
-    route.cut("via2", gate_x, gate_y)
-    port(top, kit, "met3", "GATE", route.bar(gate_y, gate_x - route.reach(), edge[2]))
+    # the pair's GATE stripes rise to the GATE bar, which leaves to the right edge on met3, and the middle one
+    # goes on to an M4 drain; a met2 run joins M4's drains along their lower ends
+    drain_y = mirror_right[1] + via1_inset
+    for x, stripe in zip(gate_risers, by_net["GATE"]):
+        route.via1(x, stripe[3] - via1_inset)
+        route.riser(x, stripe[3] - via1_inset, drain_y if x == gate_x else gate_y)
+        route.cut("via2", x, gate_y)
+    drains = [route.middle(box)[0] for box in mirror_drains["GATE"]]
+    for x in drains:
+        route.via1(x, drain_y)
+    if len(drains) > 1:
+        route.run(drain_y, min(drains), max(drains))
+    port(top, kit, "met3", "GATE", route.bar(gate_y, min(gate_risers) - route.reach(), edge[2]))
 
     # VFB AND VREF
     # the gate vias sit at the TAIL end of their straps, clear of the D1 and GATE risers
@@ -503,11 +621,12 @@ def draw_ota(ldo, kit):
     for x in vfb_x:
         route.stack(x, vfb_y)
     port(top, kit, "met3", "VFB", route.bar(vfb_y, edge[0], max(vfb_x) + route.reach()))
-    vref_x = vias["B"][0]
-    route.via1(vref_x, strap_y)
-    route.riser(vref_x, strap_y, vref_y)
-    route.cut("via2", vref_x, vref_y)
-    port(top, kit, "met3", "VREF", route.bar(vref_y, vref_x - route.reach(), edge[2]))
+    vref_x = vias["B"][0::2]
+    for x in vref_x:
+        route.via1(x, strap_y)
+        route.riser(x, strap_y, vref_y)
+        route.cut("via2", x, vref_y)
+    port(top, kit, "met3", "VREF", route.bar(vref_y, min(vref_x) - route.reach(), edge[2]))
 
     # TAIL
     # the pair's TAIL stripes drop to a met2 run under the pair, which MT's drain rises to
@@ -519,18 +638,18 @@ def draw_ota(ldo, kit):
         route.via1(x, box[1] + via1_inset)
         route.riser(x, box[1] + via1_inset, run_y)
         run_x.append(x)
-    drain = tail_pins["drain"][0]
-    x = route.middle(drain)[0]
-    route.via1(x, drain[3] - via1_inset)
-    route.riser(x, drain[3] - via1_inset, run_y)
-    run_x.append(x)
+    for drain in tail_pins["drain"]:
+        x = route.middle(drain)[0]
+        route.via1(x, drain[3] - via1_inset)
+        route.riser(x, drain[3] - via1_inset, run_y)
+        run_x.append(x)
     route.run(run_y, min(run_x), max(run_x))
 
     # IBIAS
-    # MB's drain joins its gate, the two gate straps join on met1, and a met3 bar leaves to the left edge
+    # MB's drains join its gate, the two gate straps join on met1, and a met3 bar leaves to the left edge
     bias_strap = bias_pins["gate"][0]
-    bias_drain = bias_pins["drain"][0]
-    route.metal("met1", (bias_drain[0], bias_drain[3] - kit.grid, bias_drain[2], bias_strap[3]))
+    for drain in bias_pins["drain"]:
+        route.metal("met1", (drain[0], drain[3] - kit.grid, drain[2], bias_strap[3]))
     bridge = route.metal("met1", (bias_strap[0], bias_strap[1], tail_strap[2], bias_strap[3]))
     ibias_x, ibias_y = route.middle((bias_strap[2], bridge[1], tail_strap[0], bridge[3]))
     route.stack(ibias_x, ibias_y)

@@ -4,7 +4,7 @@ laddroopsizer sizes, draws and signs off a capless LDO that feeds the 1.8 V peri
 
 The sign-off judges every row of the specification but N1: B6 on the drawn top cell, and the others with ngspice on the extracted layout at every corner, both supplies and the 40-sample mismatch, through the bench decks in benches/ The drawn cells are judged by its DRC, LVS, extraction and LEF checks. N1 waits for the SRAM periphery slice, and the rows that the starting sizes miss stand in signoff/pending with their figures. Our own checks run in pytest: the model comparison on the schematic and on the extracted netlist, and the late-bias start-up settling on the extracted netlist, whose miss cannot stand as a sign-off row (doc/benches.rst).
 
-One Python object (`laddroopsizer.block.Ldo`) holds a design. The SPICE views, the GDS and the LEF are written from it, so the views cannot drift apart.
+One Python object (`laddroopsizer.block.Ldo`) holds a design. The SPICE views, the GDS and the LEF are written from it, so the views cannot drift apart. Named design points are TOML files in designs/, read into that object by `laddroopsizer.designs.read`.
 
 | Port | Direction | Range |
 |---|---|---|
@@ -22,7 +22,7 @@ On a fresh machine with the tools below:
     make        # builds every view and runs the sign-off of the default design
     make test   # writes the extracted netlist, runs the tests and ends with signoff run signoff/ldo18.toml
 
-`make views` copies freshly built SPICE, LEF and extraction Tcl views over the committed ones in views/ after a design change. The sign-off compares the committed views with a fresh build.
+`make views` copies freshly built SPICE, LEF and extraction Tcl views over the committed ones in views/ after a design change. The sign-off compares the committed views with a fresh build. `make views DESIGN=designs/known_point.toml` builds another design point instead of the starting design.
 
 Other commands, each from the repository's root:
 
@@ -30,6 +30,7 @@ Other commands, each from the repository's root:
 |---|---|
 | `make extract` | extracts the top cell with views/ldo18_extract.tcl into build/extract/ |
 | `make extracted` | writes build/extracted/ldo18.spice with `signoff extract signoff/ldo18.toml ldo18`, the flat netlist that the sign-off simulates |
+| `python3 -m laddroopsizer netlists --design FILE` | writes the SPICE views of a design point (`layouts --design FILE` its GDS, LEF and Tcl) |
 | `python3 -m laddroopsizer compare` | compares the power-noise model with ngspice .ac on the schematic and on build/extracted/ldo18.spice at tt, ss_cold and ff_hot, at 5 mA and 50 uA, printing every point |
 | `python3 -m laddroopsizer droop` | the two-point droop estimate against a transient of the 0.5 to 5 mA step |
 | `python3 -m laddroopsizer trends` | the trends of Kim et al. for the paper's circuit and ours, from the model and ngspice |
@@ -49,6 +50,7 @@ It also needs Python 3.11 with numpy, scipy, sympy, gdstk and pytest (`pip insta
 | src/laddroopsizer/ | kit module, devices, block, netlist, layout, LEF, Magic extraction, model, own checks |
 | signoff/ | sign-off configuration, the locked limits copy, the pending list |
 | views/ | committed SPICE, LEF and extraction Tcl views, generated |
+| designs/ | design points in TOML: the starting design and the known point of the schematic study, with variants |
 | benches/ | ngspice decks of the specification's benches and of our own sign-off rows, which signoff runs on the extracted netlist |
 | perf/ | scripts that measure the tool itself |
 | studies/ | schematic studies with their decks |
