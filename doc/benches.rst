@@ -567,7 +567,7 @@ The 88 runs take 180 s of ngspice on the extracted block, and ``signoff run sign
 Faults
 ~~~~~~
 
-tests/faults/pass_w_halved_b1.patch and tests/faults/divider_upper_long.patch are relative edits of the generator. Each changes the netlist writer and the layout drawer alike, because signoff extracts the faulted layout only when it matches views/*.spice, so a fault's build must write the netlists into views/ as well as the GDS. The first halves the pass device's instances, and the second draws and writes every RF1 unit 20% longer than RF2's. Both stand as [[fault]] entries against B1 in signoff/ldo18.toml. In ``signoff run signoff/ldo18.toml`` at commit 581f191:
+tests/faults/pass_w_halved_b1.patch and tests/faults/divider_upper_long.patch are relative edits of the generator. Each changes the netlist writer and the layout drawer alike, because signoff extracts the faulted layout only when it matches views/*.spice, so a fault's build must write the netlists into views/ as well as the GDS. The first halves the pass device's width, by halving its fingers where they split evenly and its instances otherwise. The second draws and writes every RF1 unit 20% longer than RF2's, with the other units' top terminals stretched on met1 to meet the wiring at the raised heads. Both stand as [[fault]] entries against B1 in signoff/ldo18.toml. In ``signoff run signoff/ldo18.toml`` at commit 581f191:
 
 .. list-table::
    :header-rows: 1

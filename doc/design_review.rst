@@ -46,7 +46,7 @@ The first plan was read by three reviewers, one each for ordinary operation, lim
      - Halving the pass width does not fail B1 at 2.4 V (1.8012, 1.8010 and 1.8008 V for 4, 2 and 1 mm at ss_cold), since the device is sized for droop.
      - serious
      - The fault entry stays and its B1 miss is listed with the figures. The design is never narrowed to catch it.
-     - The fault ``pass_w_halved_b1`` (tests/faults/pass_w_halved_b1.patch) halves the pass device's instances and runs B1_vout_min on the extracted block. It moves VOUT at 2.4 V by 0.4 to 0.7 mV and is not caught, so it stands as ``ldo18:faults:pass_w_halved_b1`` with its figures (doc/benches.rst names the run). Its B4 entry waits for B4 to be met with margin (``own:optimiser:*``).
+     - The fault ``pass_w_halved_b1`` (tests/faults/pass_w_halved_b1.patch) halves the pass device's width and runs B1_vout_min on the extracted block. It moves VOUT at 2.4 V by 0.4 to 0.7 mV and is not caught, so it stands as ``ldo18:faults:pass_w_halved_b1`` with its figures (doc/benches.rst names the run). Its B4 entry waits for B4 to be met with margin (``own:optimiser:*``).
    * - 8
      - Removing half the MIM array moves the droop by about 5 mV, so B4 cannot catch it.
      - moderate
@@ -137,7 +137,7 @@ A third reading covered the benches, the optimiser and the measured state of the
      - The B4 fault entries would be caught only because the baseline already fails B4, and patches that name literal sizes stop applying after a resize.
      - serious
      - Every fault patch is a relative edit of the generator, and a B4 entry is added only once B4 is met with margin.
-     - The patches tests/faults/pass_w_halved_b1.patch and divider_upper_long.patch halve the pass device's instance count and lengthen every RF1 unit by 20% in the drawer and the netlist writer, naming no size. The B4 entries are not added, because the starting sizes meet B4 by only 0.6 mV, and they wait for the optimiser (``own:optimiser:*``).
+     - The patches tests/faults/pass_w_halved_b1.patch and divider_upper_long.patch halve the pass device's width (its fingers, or its instances where the fingers do not split evenly) and lengthen every RF1 unit by 20% in the drawer and the netlist writer, naming no size. Both were rewritten for the drawers of the optimiser's ranges and still apply. The B4 entries are not added, because the starting sizes meet B4 by only 0.6 mV, and they wait for the optimiser (``own:optimiser:*``).
    * - 18
      - Operating-point benches land in dead states without nodesets (VOUT at -28.2 V, or the gate at 0 V).
      - moderate
