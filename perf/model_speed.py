@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from laddroopsizer import corners, netlist, spice
-from laddroopsizer.block import starting_design
+from laddroopsizer.designs import default
 from laddroopsizer.model import compare, ngspice, ours, responses, wiring
 
 MODEL_SWEEPS = 2000
@@ -75,7 +75,7 @@ def main(argv=None):
         parser.error("--sweeps and --ac-runs take a count of at least 1")
     if not Path(args.extracted).is_file():
         parser.error(f"{args.extracted} was not written; run signoff extract signoff/ldo18.toml ldo18")
-    ldo = starting_design()
+    ldo = default()
     corner = corners.corner(args.corner)
     folder = Path(args.runs)
 

@@ -6,7 +6,7 @@ import pytest
 
 from laddroopsizer import benches, corners, loop, spice
 from laddroopsizer.benches import BenchError
-from laddroopsizer.block import starting_design
+from laddroopsizer.designs import default
 
 ROOT = Path(__file__).resolve().parent.parent
 LOOP_AGREEMENT = 3.0  # deg, schematic against extracted at tt
@@ -18,7 +18,7 @@ NOISE_SHARE = 1e-6  # of the output noise power, the most that MEN may add or ta
 def extracted():
     result = subprocess.run(["signoff", "extract", "signoff/ldo18.toml", "ldo18"], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    return benches.extracted_cells(starting_design())
+    return benches.extracted_cells(default())
 
 
 def at_supply(vdd):
@@ -69,7 +69,7 @@ def test_figure_missing_from_the_log_fails(tmp_path):
 
 def test_missing_extraction_fails(tmp_path):
     with pytest.raises(BenchError, match="run signoff extract"):
-        benches.extracted_cells(starting_design(), tmp_path)
+        benches.extracted_cells(default(), tmp_path)
 
 
 # NOISE READER
@@ -127,7 +127,7 @@ def unit_resistance(resistor):
 
 @pytest.mark.parametrize("vdd", [2.4, 3.6])
 def test_quiescent_current_against_a_hand_sum(vdd, tmp_path):
-    ldo = starting_design()
+    ldo = default()
     sense = ldo.ota.pullup.sense
     path = f"@m.xdut.xota.xmen.m{sense.model}[id]"
     control = [f"let pullup_ua = {path} * 1e6", 'echo "pullup_ua = $&pullup_ua"']
@@ -154,7 +154,7 @@ def test_quiescent_current_against_a_hand_sum(vdd, tmp_path):
 @pytest.mark.parametrize("iload", ["0", "50u", "5m"])
 @pytest.mark.parametrize("vdd", [2.4, 3.6])
 def test_loop_margin_of_schematic_and_extracted_agree(vdd, iload, extracted, tmp_path):
-    ldo = starting_design()
+    ldo = default()
     corner = at_supply(vdd)
     margins = {}
     for label, cells in (("schematic", benches.schematic_cells(ldo, tmp_path / "views")), ("extracted", extracted)):
@@ -190,7 +190,7 @@ CONTRIBUTIONS = ["unlet vn_uvrms", "print all"]
     ("tt", "schematic"), ("ss_cold", "schematic"), ("ss_hot", "schematic"), ("ff_hot", "schematic"), ("tt", "extracted"),
 ])
 def test_men_does_not_lower_the_output_noise(corner, netlist, extracted, tmp_path):
-    ldo = starting_design()
+    ldo = default()
     cells = benches.schematic_cells(ldo, tmp_path / "views") if netlist == "schematic" else extracted
     log, figures = benches.run("noise", corners.corner(corner), cells, tmp_path, ["vout_op", "vn_uvrms"], control=CONTRIBUTIONS)
     total = spice.parse(log, ["onoise_total"])["onoise_total"]

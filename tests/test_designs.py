@@ -125,3 +125,9 @@ def test_the_default_stays_the_starting_design(tmp_path):
     assert cli.main(["netlists", "--views", str(tmp_path)]) == 0
     for cell, text in netlist.views(starting_design()).items():
         assert (tmp_path / f"{cell}.spice").read_text() == f"{netlist.HEADER}\n{text}\n"
+
+
+def test_default_design_is_the_point_that_is_signed_off():
+    from laddroopsizer import designs
+    assert designs.DEFAULT.parent.name == "designs" and designs.DEFAULT.is_file()
+    assert designs.default() == designs.read(designs.DEFAULT)

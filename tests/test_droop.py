@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from laddroopsizer.block import starting_design
+from laddroopsizer.designs import default
 from laddroopsizer.model import droop
 from laddroopsizer.model.droop import DroopError
 from laddroopsizer.model.operating import DevicePoint, OperatingPoint
@@ -45,7 +45,7 @@ def check_estimate(guess, measured):
 
 @pytest.fixture(scope="module")
 def step(tmp_path_factory):
-    return droop.run(starting_design(), "tt", tmp_path_factory.mktemp("droop"))
+    return droop.run(default(), "tt", tmp_path_factory.mktemp("droop"))
 
 
 def test_estimate_follows_the_transient(step):

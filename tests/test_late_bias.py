@@ -3,7 +3,7 @@ from dataclasses import replace
 import pytest
 
 from laddroopsizer import benches, corners, pending
-from laddroopsizer.block import starting_design
+from laddroopsizer.designs import default
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 SUPPLIES = (2.4, 3.6)
@@ -16,7 +16,7 @@ LATE_BIAS = {"rload": "1T", "bias_late": "30u"}  # no load, VREF and IBIAS 30 us
 @pytest.mark.parametrize("vdd", SUPPLIES)
 @pytest.mark.parametrize("name", CORNERS)
 def test_late_bias_settles_on_the_extracted_block(name, vdd, tmp_path):
-    ldo = starting_design()
+    ldo = default()
     corner = replace(corners.corner(name), vdd=vdd)
     _, figures = benches.run("startup", corner, benches.extracted_cells(ldo), tmp_path, ["t_settle_us"],
                              parameters=LATE_BIAS)

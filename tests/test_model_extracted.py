@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from laddroopsizer import pending
-from laddroopsizer.block import starting_design
+from laddroopsizer.designs import default
 from laddroopsizer.model import compare, ngspice, ours, responses, wiring
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,7 +40,7 @@ def folder(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def results(netlist, folder):
-    ldo = starting_design()
+    ldo = default()
     found = {}
     for name in compare.CORNERS:
         for load in compare.LOADS:
@@ -80,7 +80,7 @@ def test_wiring_reaches_every_model_branch(netlist):
 @pytest.mark.parametrize("corner", compare.CORNERS)
 def test_wiring_brings_the_model_to_the_extracted_netlist(results, corner):
     # without it the model sits about 0.5 dB below ngspice where |Z11| rises with CC, from 1 to 100 kHz
-    ldo = starting_design()
+    ldo = default()
     schematic, _, _, items = results[corner, compare.LOAD]
     with_wiring = next(item for item in items if item.key.endswith(":z11_magnitude"))
     frequencies = [row.frequency for row in with_wiring.rows]
@@ -98,7 +98,7 @@ def test_wiring_brings_the_model_to_the_extracted_netlist(results, corner):
 @pytest.mark.parametrize("corner", compare.CORNERS)
 def test_what_the_extraction_moves(results, folder, corner):
     """The resonance and the peak of |Z11|, from ngspice on both netlists and from the model with each group of wiring."""
-    ldo = starting_design()
+    ldo = default()
     lines = []
     for load in compare.LOADS:
         schematic, point, found, _ = results[corner, load]
@@ -154,7 +154,7 @@ def test_flipped_m4_misses_on_the_extracted_netlist(results, netlist, tmp_path, 
 
     monkeypatch.setattr(ours, "coefficients", flipped)
     schematic = results["tt", compare.LOAD][0]
-    _, _, items = compare.run_extracted(starting_design(), "tt", tmp_path, compare.LOAD, netlist, schematic)
+    _, _, items = compare.run_extracted(default(), "tt", tmp_path, compare.LOAD, netlist, schematic)
     verdicts = {item.key.rsplit(":", 1)[1]: item.passed for item in items}
     assert not verdicts["z11_phase"]
     phase = next(item for item in items if item.key.endswith(":z11_phase"))

@@ -5,7 +5,7 @@ import warnings
 import pytest
 
 from laddroopsizer import pending
-from laddroopsizer.block import starting_design
+from laddroopsizer.designs import default
 from laddroopsizer.model import compare, ngspice, ours, responses
 
 QUANTITIES = (
@@ -20,7 +20,7 @@ def folder(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def results(folder):
-    ldo = starting_design()
+    ldo = default()
     return {
         (name, load): compare.run_corner(ldo, name, folder, load) for name in compare.CORNERS for load in compare.LOADS
     }
@@ -61,7 +61,7 @@ def test_light_load_has_the_sharper_peak(results, folder, corner):
 
 def test_supply_transfer_needs_the_substrate_current_of_the_pair(results, folder):
     """At ff_hot and 50 uA, M2's isub into VSS sets the small imbalance through which VIN reaches VOUT at 1 Hz."""
-    ldo = starting_design()
+    ldo = default()
     point, _ = results["ff_hot", 50e-6]
     sweep = ngspice.read_sweep(folder / "ff_hot_50uA", supply=True)
     passives = point.passives

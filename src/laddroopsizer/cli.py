@@ -3,16 +3,15 @@ import sys
 from pathlib import Path
 
 from . import designs, magic, netlist, tools
-from .block import starting_design
 from .errors import LadderError
 
 EXTRACT = "build/extract"  # Magic's own extraction of the top cell
 
 
 def design(args):
-    """The design point of --design, or the starting design."""
+    """The design point of --design, or the block's default."""
     if args.design is None:
-        return starting_design(args.kit)
+        return designs.default(args.kit)
     return designs.read(args.design, args.kit)
 
 
@@ -34,7 +33,7 @@ def build_layouts(args):
 
 
 def extract(args):
-    ldo = starting_design(args.kit)
+    ldo = designs.default(args.kit)
     tcl = Path(args.views) / f"{ldo.name}_extract.tcl"
     if not tcl.is_file():
         raise magic.ExtractError(f"{tcl} is missing; run make build first")
@@ -54,7 +53,7 @@ def compare_model(args):
     from . import pending
     from .model import compare
 
-    ldo = starting_design(args.kit)
+    ldo = designs.default(args.kit)
     rows = pending.read()
     unlisted, stale = [], []
 
@@ -96,7 +95,7 @@ def compare_model(args):
 def estimate_droop(args):
     from .model import droop
 
-    guess, step = droop.run(starting_design(args.kit), args.corner, args.runs)
+    guess, step = droop.run(designs.default(args.kit), args.corner, args.runs)
     print("\n".join(droop.lines(args.corner, guess, step)))
 
 
@@ -105,7 +104,7 @@ def print_trends(args):
 
     studies = trends.paper_studies()
     if not args.paper_only:
-        studies += trends.our_studies(starting_design(args.kit), Path(args.runs) / "trends")
+        studies += trends.our_studies(designs.default(args.kit), Path(args.runs) / "trends")
     print("\n".join(trends.lines(studies)))
 
 
@@ -116,13 +115,13 @@ def main(argv=None):
 
     netlists = commands.add_parser("netlists", help="write the SPICE views")
     netlists.add_argument("--views", default="build/views")
-    netlists.add_argument("--design", help="a design point file, designs/start.toml by default")
+    netlists.add_argument("--design", help="a design point file, the default design by default")
     netlists.set_defaults(run=build_netlists)
 
     layouts = commands.add_parser("layouts", help="write the GDS and LEF views")
     layouts.add_argument("--gds", default="build/gds")
     layouts.add_argument("--views", default="build/views")
-    layouts.add_argument("--design", help="a design point file, designs/start.toml by default")
+    layouts.add_argument("--design", help="a design point file, the default design by default")
     layouts.set_defaults(run=build_layouts)
 
     extraction = commands.add_parser("extract", help="extract the top cell with the committed Magic Tcl")

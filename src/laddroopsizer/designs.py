@@ -20,6 +20,7 @@ LDO = {"name": (str, False), "floorplan": (str, False), "vref": (float, False), 
        "decap": (MimCap, False), "cff": (MimCap, False), "rz": (Resistor, False)}
 TABLES = {Mosfet: MOSFET, Resistor: RESISTOR, MimCap: MIMCAP, BiasPullup: PULLUP, Ota: OTA, Divider: DIVIDER, Ldo: LDO}
 DEVICES = (Mosfet, Resistor, MimCap)  # take the kit
+DEFAULT = Path(__file__).resolve().parents[2] / "designs" / "start.toml"  # the block that is built and signed off
 
 
 class DesignError(LadderError):
@@ -68,3 +69,8 @@ def read(path, kit="sky130"):
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path} is not TOML: {error}") from None
     return build(path, "", Ldo, table, kit)
+
+
+def default(kit="sky130"):
+    """The block's default design, which the views, the layouts and the sign-off hold."""
+    return read(DEFAULT, kit)
