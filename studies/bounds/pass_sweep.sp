@@ -10,7 +10,7 @@ Xpass d g s s sky130_fd_pr__pfet_g5v0d10v5 W={width} L=0.5 nf={fingers}
 .control
 set wr_singlescale
 set wr_vecnames
-dc vsg 0.2 1.4 0.001
+dc vsg 0.05 1.4 0.001
 wrdata sweep.txt i(vd)
 .endc
 .end
