@@ -550,6 +550,21 @@ def reach(run_folder):
     return rows
 
 
+# PULL-DOWN DEVICE
+
+def pull_down(run_folder):
+    """Drain current per um of a 0.5 um nfet_g5v0d10v5 at a few gate voltages, as a fast path or clamp would drive it."""
+    for name in CORNERS:
+        corner = corners.corner(name)
+        for vds in (1.4, 1.95):
+            folder = Path(run_folder) / "pull_down" / f"{name}_{vds:g}"
+            benches.run("nfet_drive", corner, [], folder, [], {"vds": vds, "width": 10}, benches=HERE)
+            gate, current = read_sweep(folder / "sweep.txt")
+            nearest = [min(range(len(gate)), key=lambda index: abs(gate[index] - value)) for value in (1.2, 1.8, 2.4)]
+            words = [f"{abs(current[index]) / 10 * 1e6:.1f} uA/um at {gate[index]:g} V" for index in nearest]
+            print(f"{name} vds {vds:g} V: " + ", ".join(words))
+
+
 # ONE MIM UNIT ALONE
 
 MIM_CONFIG = "studies/bounds/mim_unit.toml"
@@ -586,7 +601,7 @@ def mim_unit():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="studies/bounds/bounds.py")
-    parser.add_argument("study", choices=("sweep", "points", "droop", "startup", "reach", "mim"))
+    parser.add_argument("study", choices=("sweep", "points", "droop", "startup", "reach", "mim", "pull_down"))
     parser.add_argument("--designs", nargs="+", default=list(DESIGNS), choices=list(DESIGNS))
     parser.add_argument("--runs", default="build/studies/bounds")
     args = parser.parse_args(argv)
@@ -597,6 +612,8 @@ def main(argv=None):
         release_points(args.runs, args.designs)
     elif args.study == "reach":
         reach(args.runs)
+    elif args.study == "pull_down":
+        pull_down(args.runs)
     elif args.study == "mim":
         mim_unit()
     elif args.study == "droop":
