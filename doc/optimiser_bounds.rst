@@ -212,7 +212,7 @@ For one design the same inequality, solved for the least droop that its own tail
      - 162
      - 198.0
 
-At the 10 us return the pass device carried 22.6 to 37.2 uA in every run, the divider current and well inside 49 uA. The bound holds in every run, and so does the first estimate of 206 mV. The runs at 10 us read 365 to 426 mV. The B4 bound lies 15 to 37 mV under the bench's B4, so the argument rules out none of the rows that the designs meet. At the known point the gate also swings past its no-load value while the load is off: 1 to 2 us after the release it sat 0.11 to 0.44 V below VIN with 10 nA to 24 uA through the pass device, and R2 read 556 to 871 mV at those delays (the schematic study outside the project saw 630 to 1160 mV). In several runs of both known points VOUT also fell to between 1.59 and 1.69 V at no load 2 to 3 us after the release, below the B1 window, because the OTA overshoots as it brings the gate back.
+At the 10 us return the pass device carried 22.6 to 37.2 uA in every run, the divider current and well inside 49 uA. The bound holds in every run, and so does the first estimate of 206 mV. The runs at 10 us read 365 to 426 mV. The B4 bound lies 15 to 37 mV under the bench's B4, so the argument rules out none of the rows that the designs meet. At the known point the gate also swings past its no-load value while the load is off: 1 to 2 us after the release its Vsg was 0.11 to 0.44 V with 10 nA to 24 uA through the pass device, and R2 read 556 to 871 mV at those delays (the schematic study outside the project saw 630 to 1160 mV). In several runs of both known points VOUT also fell to between 1.59 and 1.69 V at no load 2 to 3 us after the release, below the B1 window, because the OTA overshoots as it brings the gate back.
 
 To decide whether R2 is in reach at all, the reach study evaluates the tail that the bound asks for over the whole space and compares it with what B2 leaves, 49 uA less the divider current:
 
@@ -455,7 +455,7 @@ On a release from 5 mA the pass current must fall to the divider current before 
 
 The first estimate lies 49 to 120 mV above every run, so it is not a lower bound. Part of the gap is the capacitances. k from the mean of the two operating points is lower than the coupling at the weak-inversion end of the swing, where Cgs is smaller. The rest is the OTA. Even with k at its largest and the device curve at the peak's drain voltage, the charge bound without any OTA current lies 17 to 81 mV above the runs, so the starting design's 2 uA tail and the known point's 20 uA already lower the peak. With each design's own tail the charge bound (the same argument as for R2, with the excess of the pass current over the divider current at 1.95 V) lies 68 to 136 mV below the runs, so it holds.
 
-Over the ranges the charge bound does not rule R1 out. At 4 units of CC, a 1 uA divider and all of B6 as C_VRM, it asks for a quarter of the tail that B2 leaves, and it rules R1 out only above 32 to 34 units of CC (the reach table above). R1 therefore stays in the target set. The runs of the schematic study outside the project, 2.109 to 2.138 V at ss_hot for tails of 2 to 200 uA at the starting sizes, suggest that the OTA's own response, not its current, holds the peak up, which this bound does not capture.
+Over the ranges the charge bound does not rule R1 out. At 4 units of CC, a 1 uA divider and all of B6 as C_VRM, it asks for a quarter of the tail that B2 leaves, and it rules R1 out only for 33 units of CC or more, at ss_hot and 3.6 V (the reach table above). R1 therefore stays in the target set. The runs of the schematic study outside the project, 2.109 to 2.138 V at ss_hot for tails of 2 to 200 uA at the starting sizes, suggest that the OTA's own response, not its current, holds the peak up, which this bound does not capture.
 
 The last two columns of the table are the least current that GATE would need, at each design's own sizes, to meet R1 and R2. They are necessary figures and not sufficient ones. The first estimate of about 1 mA of pull-up for R1 rests on the time in which VOUT rises 150 mV, which we have not bounded.
 
@@ -502,7 +502,7 @@ The rival
 
 Within the search's ranges R2 needs a current on GATE that the OTA cannot carry inside B2, and R1 most likely needs a faster response than the OTA gives. Two changes of topology would meet them without static current. Their sizes below are estimates from the figures of this note, not runs. The pull-down study (``PYTHONPATH=src python3 studies/bounds/bounds.py pull_down``, commit 4f5094a) gives the drive of a 0.5 um nfet_g5v0d10v5 at a drain of 1.4 V: 22.8 uA/um with its gate at 1.2 V and 79.3 uA/um at 1.8 V at ss_hot (34.1 and 97.2 uA/um at ff_hot), and 24.5 and 83.4 uA/um at a drain of 1.95 V.
 
-- **A fast path on GATE.** A detector senses dVOUT/dt through a small MIM and drives an NMOS pull-down on GATE when VOUT falls and a PMOS pull-up when it rises, with its inputs held at the rails by high-value resistors so that it draws nothing at rest. The charge bound puts the least pull-down current for R2 at 325 to 572 uA at the designs of this note, and the least pull-up for R1 at 41 to 58 uA. Sized for 1 mA each way, the NMOS is 13 to 44 um of 0.5 um device, depending on whether the detector drives its gate to 1.8 or 1.2 V. The PMOS is 100 to 200 um, because the sweep of the pass device gives a 0.5 um pfet_g5v0d10v5 only 5.1 to 10.3 uA/um at a Vsg of 1.2 to 1.4 V at ss_hot. With their guard rings the devices take about 400 to 700 um2, and the two detector capacitors one 30 x 30 um unit each, two slots of the MIM array (about 2000 um2 at its 31.48 um pitch). The whole is about 2400 to 2700 um2, 2% of the starting block's 129223 um2, at no static current. A class-AB detector biased at a few uA would also work, but that current must fit in B2 beside the divider and the tail, and the known point leaves 2.6 uA. This path meets R2 and R1.
+- **A fast path on GATE.** A detector senses dVOUT/dt through a small MIM and drives an NMOS pull-down on GATE when VOUT falls and a PMOS pull-up when it rises, with its inputs held at the rails by high-value resistors so that it draws nothing at rest. The charge bound puts the least pull-down current for R2 at 325 to 572 uA at the designs of this note, and the least pull-up for R1 at 41 to 58 uA. Sized for 1 mA each way, the NMOS is 13 to 44 um of 0.5 um device, depending on whether the detector drives its gate to 1.8 or 1.2 V. The PMOS is 100 to 200 um, because the sweep of the pass device gives a 0.5 um pfet_g5v0d10v5 only 5.1 to 10.3 uA/um at a Vsg of 1.2 to 1.4 V at ss_hot. With their guard rings the devices take about 400 to 700 um2, and the two detector capacitors one 30 x 30 um unit each, two slots of the MIM array (about 2000 um2 at its 31.48 um pitch). The whole is about 2400 to 2700 um2, 2% of the starting block's 129223 um2, at no static current. A class-AB detector biased at a few uA would also work, but that current must fit in B2 beside the divider and the tail, and the known point left 2.6 uA in the schematic study outside the project. This path meets R2 and R1.
 - **An overshoot clamp on VOUT.** An NMOS from VOUT to VSS, switched on through a MIM by a rising VOUT, sinks the pass current until the loop has raised the gate. It must take up to 5 mA at 1.95 V, which is 60 um of device with its gate at 1.8 V and 204 um at 1.2 V, about 200 to 600 um2 with its ring, plus one detector unit (about 1000 um2), again at no static current. A clamp with a DC threshold would conduct a little at 1.8 V in every corner and take B2's budget. The clamp meets R1 only. It gives no current when VOUT falls, so it does nothing for R2, and it does not see the slow overshoot of a start-up at 20 us/V.
 
 U3 needs neither, since the known point's sizes meet it. The fast path on GATE is the next step for R2. Its first run should be R2 at ss_hot, 3.6 V and 10 us, the worst point of every design here.
