@@ -4,6 +4,7 @@ import pytest
 
 from laddroopsizer import benches, extraction
 from laddroopsizer.block import starting_design
+from laddroopsizer.designs import default
 from laddroopsizer.devices import MimCap
 from laddroopsizer.errors import LadderError
 from laddroopsizer.magic import ExtractError
@@ -146,8 +147,8 @@ def test_command_refuses_a_bare_parameter(capsys):
 
 
 def test_the_extracted_block(tmp_path):
-    """The netlist that signoff extract wrote for the default design: its CC and C_VRM lose 16 and 82 units' overlap."""
-    ldo = starting_design()
+    """The netlist that signoff extract wrote for the default design: its CC and C_VRM lose each unit's overlap."""
+    ldo = default()
     source = benches.EXTRACTED / f"{ldo.name}.spice"
     removals = extraction.scaled_copy(source, ldo, tmp_path / "ldo18.spice")
     assert [(removal.array, removal.units) for removal in removals] == [("CC", ldo.cc.units), ("C_VRM", ldo.decap.units)]

@@ -4,7 +4,6 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import benches, corners, designs, loop, pending
-from .block import starting_design
 from .errors import LadderError
 from .magic import ExtractError, capacitance
 from .optimise import targets
@@ -187,7 +186,7 @@ def main(argv=None):
         if wrong:
             raise LadderError(f"--at takes NAME=VALUE, not {wrong[0]!r}")
         parameters = dict(item.split("=", 1) for item in args.at)
-        ldo = designs.read(args.design) if args.design else starting_design()
+        ldo = designs.read(args.design) if args.design else designs.default()
         folder = Path(args.runs) / f"{args.row}_{args.corner}_{args.vdd:g}"
         as_is, less, target, removals = run_row(args.row, args.corner, args.vdd, ldo, args.extracted, folder, parameters)
         for removal in removals:
