@@ -111,9 +111,12 @@ def test_a_block_of_the_wrong_parts_fails(changes, message):
         dataclasses.replace(starting_design(), **changes)
 
 
-def test_the_model_refuses_a_block_with_cff(tmp_path):
+def test_the_model_takes_cff_only_with_its_capacitance(tmp_path):
     ldo = dataclasses.replace(starting_design(), cff=MimCap(30, 30, units=5))
-    with pytest.raises(SpiceError, match="does not read CFF"):
-        model_ngspice.check_design(ldo)
-    with pytest.raises(ModelError, match="no feed-forward capacitor"):
+    model_ngspice.check_design(ldo)
+    with pytest.raises(SpiceError, match="does not read RZ"):
+        model_ngspice.check_design(dataclasses.replace(ldo, rz=Resistor("res_xhigh_po", 0.35, 1.3, 1)))
+    with pytest.raises(ModelError, match="the block has a CFF, so its capacitance must be given"):
         ours.parameters(ldo, None, 1.0, 2.0, 1e-12, 1e-12)
+    with pytest.raises(ModelError, match="the block has no CFF, but cff = 9e-12 was given"):
+        ours.parameters(starting_design(), None, 1.0, 2.0, 1e-12, 1e-12, cff=9e-12)

@@ -314,8 +314,9 @@ def test_extracted_run_needs_the_schematic_point_of_its_corner_and_load():
 def test_model_response_calls_the_model(monkeypatch):
     calls = {}
 
-    def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, wiring=None):
+    def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, wiring=None, cff=0.0):
         calls["parameters"] = (point.corner, rf1, rf2, cc, c_vrm, rz, wiring)
+        calls["cff"] = cff
         return "parameters"
 
     ours = types.SimpleNamespace(parameters=parameters, coefficients=lambda p: STUB)
@@ -339,6 +340,11 @@ def test_model_response_calls_the_model(monkeypatch):
     extracted = {"RF1": 2.1e4, "RF2": 4e4, "CC": 3.1e-11, "C_VRM": 1.6e-10}
     compare.model_response(None, point, FREQUENCIES[:3], extracted, {"c_vout": 7e-12})
     assert calls["parameters"] == ("tt", 2.1e4, 4e4, 3.1e-11, 1.6e-10, 0.0, {"c_vout": 7e-12})
+    assert calls["cff"] == 0.0
+
+    # CFF where the netlist has one
+    compare.model_response(None, point, FREQUENCIES[:3], {**extracted, "CFF": 9e-12})
+    assert calls["cff"] == 9e-12
 
 
 # COMMAND

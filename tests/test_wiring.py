@@ -86,10 +86,15 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_mim_units_by_part(tmp_path):
-    assert wiring.mims(write(tmp_path, NETLIST)) == {"CC": ["x2"], "C_VRM": ["x0", "x3"]}
+    assert wiring.mims(write(tmp_path, NETLIST)) == {"CC": ["x2"], "C_VRM": ["x0", "x3"], "CFF": []}
+
+
+def test_cff_units_sit_from_vfb_to_vsense(tmp_path):
+    text = NETLIST.replace("X3 VOUT VSS sky130", "X3 vfb VSENSE sky130")
+    assert wiring.mims(write(tmp_path, text)) == {"CC": ["x2"], "C_VRM": ["x0"], "CFF": ["x3"]}
 
 
 def test_mim_on_other_nets_fails(tmp_path):
     text = NETLIST.replace("X2 VOUT gate sky130", "X2 VIN gate sky130")
-    with pytest.raises(ExtractError, match="ldo18.spice:5: a MIM unit from VIN to gate is neither CC nor the decap"):
+    with pytest.raises(ExtractError, match="ldo18.spice:5: a MIM unit from VIN to gate is neither CC, the decap nor CFF"):
         wiring.mims(write(tmp_path, text))

@@ -236,7 +236,7 @@ def model_response(ldo, point, frequencies, passives=None, wiring=None):
     passives = point.passives if passives is None else passives
     parameters = ours.parameters(
         ldo, point, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"], rz=passives.get("RZ", 0.0),
-        wiring=wiring,
+        wiring=wiring, cff=passives.get("CFF", 0.0),
     )
     coefficients = ours.coefficients(parameters)
     grid = np.asarray(frequencies, dtype=float)
@@ -319,6 +319,7 @@ def point_lines(point):
     lines.append(
         f"  RF1 {passives['RF1'] / 1e3:.3f} kOhm, RF2 {passives['RF2'] / 1e3:.3f} kOhm, "
         f"CC {passives['CC'] * 1e12:.2f} pF, C_VRM {passives['C_VRM'] * 1e12:.2f} pF"
+        + (f", CFF {passives['CFF'] * 1e12:.2f} pF" if "CFF" in passives else "")
     )
     return lines
 

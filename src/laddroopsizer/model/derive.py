@@ -22,6 +22,7 @@ OUR_PARAMETERS = (
     "gm_isub1", "gds_isub1", "gm_isub2", "gds_isub2",
     "c_vfb", "c_d1", "c_tail", "c_gate_vout", "c_gate_vin", "c_vout_vin",
 )
+FEEDFORWARD_PARAMETERS = OUR_PARAMETERS + ("cff",)
 
 
 @dataclass(frozen=True)
@@ -39,7 +40,7 @@ class Circuit:
 @dataclass(frozen=True)
 class SecondOrder:
     abbreviations: tuple  # (symbol, expression) pairs, in order
-    coefficients: dict  # m1 to m9, constant, third_pole_time
+    coefficients: dict  # m1 to m9, constant, third_pole_time, and m0, m10 to m12 of a third-order result
 
 
 # PAPER CIRCUIT
@@ -77,8 +78,9 @@ def paper_circuit():
 
 # OUR CIRCUIT
 
-def our_circuit():
-    p = {name: sp.Symbol(name) for name in OUR_PARAMETERS}
+def our_circuit(feedforward=False):
+    """Our regulator, with CFF across RF1 when FEEDFORWARD."""
+    p = {name: sp.Symbol(name) for name in FEEDFORWARD_PARAMETERS}
     v_d1, v_tail, v_fb, v_gate, v_out, v_x = sp.symbols("V_D1 V_TAIL V_FB V_GATE V_OUT V_X")
     i_l, v_in, v_ref = sp.symbols("I_L V_IN V_REF")
 
@@ -104,6 +106,10 @@ def our_circuit():
     # RZ from VOUT to V_X, CC from V_X to GATE
     i_cc = p["cc"] * s * (v_x - v_gate)
     i_cgd = (p["cgd_pass"] + p["c_gate_vout"]) * s * (v_out - v_gate)
+
+    # CFF across RF1. The kit's MIM model has no bottom-plate capacitance to the substrate,
+    # so the plate on VSENSE adds nothing to VOUT's own capacitance.
+    i_cff = p["cff"] * s * (v_out - v_fb) if feedforward else 0
     c_gate_in = p["cgs_pass"] + p["cgb_pass"] + p["c_gate_vin"]
     c_out_in = p["cdb_pass"] + p["c_vout_vin"]
     c_out = p["c_vrm"] + p["c_vout"]
@@ -113,18 +119,21 @@ def our_circuit():
     equations = (
         i3 - i1 - i_sub1 - p["c_d1"] * s * v_d1,  # D1
         i1 + i2 - i_tail - p["c_tail"] * s * v_tail,  # TAIL
-        (v_out - v_fb) / rf1 - v_fb / rf2 - p["c_vfb"] * s * v_fb,  # VFB
+        (v_out - v_fb) / rf1 + i_cff - v_fb / rf2 - p["c_vfb"] * s * v_fb,  # VFB
         i4 - i2 - i_sub2 + i_cc + i_cgd + c_gate_in * s * (v_in - v_gate) - p["c_gate"] * s * v_gate,  # GATE
-        i_pass - i_cc - i_cgd - c_out_in * s * (v_out - v_in) - c_out * s * v_out - v_out / (rf1 + rf2) - i_l,  # VOUT
+        i_pass - i_cc - i_cgd - i_cff - c_out_in * s * (v_out - v_in) - c_out * s * v_out - v_out / (rf1 + rf2) - i_l,  # VOUT
         v_out - v_x - p["rz"] * i_cc,  # V_X
     )
     dynamic = (v_out, v_gate, v_x, v_d1, v_tail, v_fb)
-    return Circuit("ours", tuple(p.values()), equations, (), dynamic, i_l, v_in, v_ref)
+    parameters = FEEDFORWARD_PARAMETERS if feedforward else OUR_PARAMETERS
+    name = "ours_feedforward" if feedforward else "ours"
+    return Circuit(name, tuple(p[key] for key in parameters), equations, (), dynamic, i_l, v_in, v_ref)
 
 
 # ELIMINATION
 
-def second_order(circuit):
+def second_order(circuit, order=2):
+    """The coefficients of VOUT's equation cut after s^ORDER, 2 for Kim et al.'s form or 3."""
     # algebraic nodes first
     fixed = [e for e in circuit.equations if not e.has(s)]
     moving = [e for e in circuit.equations if e.has(s)]
@@ -165,10 +174,11 @@ def second_order(circuit):
     # divided by (1 + tau s) with tau = a3/a2 and cut after s^2, which leaves the denominator
     # an error of second order in the fast time constants. A plain cut leaves one of first
     # order, enough to tilt the flat |Z11| of 5 mA. Exact when all are zero.
-    a = [denominator.coeff_monomial((power,)) for power in range(4)]
-    if a[2] == 0:
-        raise ValueError(f"{circuit.name}: the denominator has no second-order term")
-    tau = a[3] / a[2]
+    # CFF's pole and zero sit among the loop's own, so its circuit is cut one order higher.
+    a = [denominator.coeff_monomial((power,)) for power in range(order + 2)]
+    if a[order] == 0:
+        raise ValueError(f"{circuit.name}: the denominator has no term in s^{order}")
+    tau = a[order + 1] / a[order]
 
     def divided(*terms):
         series = []
@@ -176,15 +186,18 @@ def second_order(circuit):
             series.append(term - tau * series[-1] if series else term)
         return series
 
-    b0, b1, b2 = divided(*a[:3])
-    m4, m3 = divided(part(circuit.load, 0), part(circuit.load, 1))
-    m7, m6, m5 = divided(*[part(circuit.supply, power) for power in range(3)])
-    m9, m8 = divided(part(circuit.reference, 0), part(circuit.reference, 1))
+    b = divided(*a[:order + 1])
+    load = divided(*[part(circuit.load, power) for power in range(order)])
+    supply = divided(*[part(circuit.supply, power) for power in range(order + 1)])
+    reference = divided(*[part(circuit.reference, power) for power in range(order)])
     unscaled = {
-        "m1": b1, "m2": b0, "m3": m3, "m4": m4, "m5": m5, "m6": m6, "m7": m7, "m8": m8, "m9": m9,
+        "m1": b[1], "m2": b[0], "m3": load[1], "m4": load[0], "m5": supply[2], "m6": supply[1], "m7": supply[0],
+        "m8": reference[1], "m9": reference[0],
         "constant": part(None, 0),  # d/dt of a constant is zero
     }
-    coefficients = {name: value / b2 for name, value in unscaled.items()}
+    if order == 3:
+        unscaled.update(m0=b[3], m10=load[2], m11=supply[3], m12=reference[2])
+    coefficients = {name: value / b[2] for name, value in unscaled.items()}
     coefficients["third_pole_time"] = tau
     return SecondOrder(tuple(abbreviations), coefficients)
 
@@ -211,7 +224,12 @@ def render_function(circuit, result):
 
 def render():
     header = "# Generated by python -m laddroopsizer.model.derive from the node equations in derive.py, do not edit."
-    functions = [render_function(circuit, second_order(circuit)) for circuit in (paper_circuit(), our_circuit())]
+    results = (
+        (paper_circuit(), 2),
+        (our_circuit(), 2),
+        (our_circuit(feedforward=True), 3),
+    )
+    functions = [render_function(circuit, second_order(circuit, order)) for circuit, order in results]
     return header + "\n\n\n" + "\n\n\n".join(functions) + "\n"
 
 

@@ -157,9 +157,17 @@ def probe_print_lines(ldo, tag):
     return lines
 
 
+def mim_arrays(ldo):
+    """(label, MimCap) of the block's MIM arrays, as decap_cell names their units."""
+    arrays = [("cc", ldo.cc), ("cvrm", ldo.decap)]
+    if ldo.cff is not None:
+        arrays.append(("cff", ldo.cff))
+    return arrays
+
+
 def passive_lines(ldo):
     lines = []
-    for label, cap in (("cc", ldo.cc), ("cvrm", ldo.decap)):
+    for label, cap in mim_arrays(ldo):
         for index, path in enumerate(capacitor_paths(label, cap), 1):
             name = f"c_{label}_{index}"
             lines += [f"let {name} = @{path}[capacitance]", f"print {name}"]
@@ -300,7 +308,7 @@ def probe_names(ldo, tag):
 
 
 def passive_names(ldo):
-    return [f"c_{label}_{index}" for label, cap in (("cc", ldo.cc), ("cvrm", ldo.decap)) for index in range(1, cap.units + 1)]
+    return [f"c_{label}_{index}" for label, cap in mim_arrays(ldo) for index in range(1, cap.units + 1)]
 
 
 def regulating(corner, load, vout, where="schematic"):
@@ -335,9 +343,11 @@ def operating_point(ldo, corner, load, values, tag, capacitors, probed=False):
 
 
 def capacitors(ldo, values):
+    """CC, C_VRM and, on a block with one, CFF in F."""
+    parts = {"cc": "CC", "cvrm": "C_VRM", "cff": "CFF"}
     return {
-        "CC": sum(values[f"c_cc_{index}"] for index in range(1, ldo.cc.units + 1)),
-        "C_VRM": sum(values[f"c_cvrm_{index}"] for index in range(1, ldo.decap.units + 1)),
+        parts[label]: sum(values[f"c_{label}_{index}"] for index in range(1, cap.units + 1))
+        for label, cap in mim_arrays(ldo)
     }
 
 
@@ -373,8 +383,6 @@ def check_design(ldo):
         raise SpiceError("the comparison needs a block with its divider, CC and decap")
     if ldo.rz is not None:
         raise SpiceError("the comparison does not read RZ from the schematic yet")
-    if ldo.cff is not None:
-        raise SpiceError("the comparison does not read CFF from the schematic yet, nor does the model hold it")
 
 
 def small_signal(ldo, corner, load, folder, root=None, supply=False):
@@ -419,9 +427,10 @@ def extracted_signal(ldo, corner, load, folder, path, root=None):
     """
     check_design(ldo)
     units = wiring.mims(path)
-    for part, cap in (("CC", ldo.cc), ("C_VRM", ldo.decap)):
-        if len(units[part]) != cap.units:
-            raise SpiceError(f"{path} holds {len(units[part])} {part} units, the design {cap.units}")
+    for part, cap in (("CC", ldo.cc), ("C_VRM", ldo.decap), ("CFF", ldo.cff)):
+        count = 0 if cap is None else cap.units
+        if len(units[part]) != count:
+            raise SpiceError(f"{path} holds {len(units[part])} {part} units, the design {count}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     control = ["op"]

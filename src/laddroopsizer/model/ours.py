@@ -6,6 +6,7 @@ from . import expressions
 from .responses import Coefficients, ModelError
 
 DEVICES = ("MP", "M1", "M2", "M3", "M4", "MT")
+THIRD_ORDER = ("m0", "m10", "m11", "m12")
 SIGNED = ("gm_isub1", "gds_isub1", "gm_isub2", "gds_isub2")  # slopes of isub, which may fall
 
 
@@ -14,8 +15,9 @@ class OurParameters:
     """Small-signal values of our regulator, every one but the isub slopes a positive magnitude in SI units.
 
     M1 is on VFB at the diode side, M2 on VREF at the output side. RZ = 0 with no wiring on
-    VFB, D1 and TAIL is exact. Either adds poles, which the second-order coefficients leave
-    out (see third_pole).
+    VFB, D1 and TAIL is exact. Either adds poles, which the coefficients leave out (see
+    third_pole). CFF puts a pole and a zero among the loop's own, so a block with CFF gets
+    third-order coefficients, and one without keeps Kim et al.'s second order.
     """
 
     gm1: float
@@ -50,6 +52,7 @@ class OurParameters:
     c_gate_vout: float = 0.0  # wiring, beside CC
     c_gate_vin: float = 0.0  # wiring, beside cgs_pass
     c_vout_vin: float = 0.0  # wiring, beside cdb_pass
+    cff: float = 0.0  # across RF1, VSENSE to VFB
 
     def __post_init__(self):
         for field in fields(self):
@@ -63,12 +66,22 @@ class OurParameters:
                 raise ModelError(f"{name} must be positive, not 0")
 
 
+def generated(p):
+    """The generated coefficients, of Kim et al.'s second order or, with CFF, of the third."""
+    values = asdict(p)
+    if p.cff == 0:
+        del values["cff"]
+        return expressions.ours(**values)
+    return expressions.ours_feedforward(**values)
+
+
 def coefficients(p):
-    terms = expressions.ours(**asdict(p))
+    terms = generated(p)
     m4 = terms["m4"]  # IL drawn out of VOUT, so negative
     return Coefficients(
         m1=terms["m1"], m2=terms["m2"], m3=terms["m3"], m4=m4,
         m5=terms["m5"], m6=terms["m6"], m7=terms["m7"], m8=terms["m8"], m9=terms["m9"],
+        **{name: terms[name] for name in THIRD_ORDER if name in terms},
     )
 
 
@@ -76,9 +89,9 @@ def third_pole(p):
     """Frequency of the poles that RZ and the wiring on VFB, D1 and TAIL add, lumped into one, in Hz.
 
     The coefficients leave them out, which holds while this sits well above m1 / 2 pi, the
-    upper bound of their own poles. RZ = 0 with no such wiring gives infinity.
+    upper bound of their own poles (1 / 2 pi m0 with CFF). RZ = 0 with no such wiring gives infinity.
     """
-    time_constant = expressions.ours(**asdict(p))["third_pole_time"]
+    time_constant = generated(p)["third_pole_time"]
     if time_constant <= 0:
         return math.inf
     return 1 / (2 * math.pi * time_constant)
@@ -87,7 +100,7 @@ def third_pole(p):
 WIRING = ("c_vout", "c_gate", "c_vfb", "c_d1", "c_tail", "c_gate_vout", "c_gate_vin", "c_vout_vin")
 
 
-def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, wiring=None):
+def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, wiring=None, cff=0.0):
     """OurParameters from an ngspice operating point and the passives measured on the netlist.
 
     The device values come from point.devices, summed over instances and fingers, with
@@ -109,8 +122,10 @@ def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, wiring=None):
         raise ModelError(f"the block has no RZ, but rz = {rz!r} was given")
     if ldo.rz is not None and rz == 0:
         raise ModelError("the block has an RZ, so its resistance must be given")
-    if ldo.cff is not None:
-        raise ModelError("the model has no feed-forward capacitor, so a block with CFF cannot be modelled")
+    if ldo.cff is None and cff != 0:
+        raise ModelError(f"the block has no CFF, but cff = {cff!r} was given")
+    if ldo.cff is not None and cff == 0:
+        raise ModelError("the block has a CFF, so its capacitance must be given")
 
     # operating point
     missing = [name for name in DEVICES if name not in point.devices]
@@ -135,5 +150,5 @@ def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, wiring=None):
         cgs_pass=pass_device.cgs, cgd_pass=pass_device.cgd,
         cgb_pass=pass_device.cgb, cdb_pass=pass_device.cdb,
         gm_isub1=gm_isub1, gds_isub1=gds_isub1, gm_isub2=gm_isub2, gds_isub2=gds_isub2,
-        cc=cc, rz=rz, c_vrm=c_vrm, rf1=rf1, rf2=rf2, **wiring,
+        cc=cc, rz=rz, c_vrm=c_vrm, rf1=rf1, rf2=rf2, cff=cff, **wiring,
     )

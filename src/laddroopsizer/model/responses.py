@@ -15,7 +15,9 @@ class ModelError(LadderError):
 class Coefficients:
     """VOUT'' + m1 VOUT' + m2 VOUT = m3 IL' + m4 IL + m5 VDD'' + m6 VDD' + m7 VDD + m8 VREF' + m9 VREF.
 
-    IL is drawn out of VOUT, as in Kim et al., so m3 and m4 are negative.
+    IL is drawn out of VOUT, as in Kim et al., so m3 and m4 are negative. A block with CFF
+    is third order: m0 VOUT''' joins the left side, m10 IL'', m11 VDD''' and m12 VREF'' the
+    right. All four are zero in Kim et al.'s form.
     """
 
     m1: float
@@ -27,6 +29,10 @@ class Coefficients:
     m7: float
     m8: float
     m9: float
+    m0: float = 0.0
+    m10: float = 0.0
+    m11: float = 0.0
+    m12: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -45,24 +51,24 @@ def laplace(frequencies):
 
 
 def denominator(c, s):
-    return s**2 + c.m1 * s + c.m2
+    return c.m0 * s**3 + s**2 + c.m1 * s + c.m2
 
 
 def z11(c, frequencies):
     # voltage over a current injected into VOUT, hence the minus sign
     s = laplace(frequencies)
-    return -(c.m3 * s + c.m4) / denominator(c, s)
+    return -(c.m10 * s**2 + c.m3 * s + c.m4) / denominator(c, s)
 
 
 def h_vref(c, frequencies):
     # peak to peak, as in Kim et al. (27)
     s = laplace(frequencies)
-    return 2 * (c.m8 * s + c.m9) / denominator(c, s)
+    return 2 * (c.m12 * s**2 + c.m8 * s + c.m9) / denominator(c, s)
 
 
 def h_vdd(c, frequencies):
     s = laplace(frequencies)
-    return 2 * (c.m5 * s**2 + c.m6 * s + c.m7) / denominator(c, s)
+    return 2 * (c.m11 * s**3 + c.m5 * s**2 + c.m6 * s + c.m7) / denominator(c, s)
 
 
 def resonance(c, frequencies):

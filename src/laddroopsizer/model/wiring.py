@@ -23,7 +23,7 @@ COUPLINGS = {
     frozenset(("VOUT", "VIN")): "c_vout_vin",
 }
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-MIM_NETS = {frozenset(("vout", "gate")): "CC", frozenset(("vout", "vss")): "C_VRM"}
+MIM_NETS = {frozenset(("vout", "gate")): "CC", frozenset(("vout", "vss")): "C_VRM", frozenset(("vfb", "vsense")): "CFF"}
 
 
 @dataclass(frozen=True)
@@ -74,11 +74,11 @@ def wiring(path):
 
 
 def mims(path):
-    """{'CC': [instance, ...], 'C_VRM': [...]} of the MIM units in the flat netlist at PATH."""
+    """{'CC': [instance, ...], 'C_VRM': [...], 'CFF': [...]} of the MIM units in the flat netlist at PATH."""
     path = Path(path)
     if not path.is_file():
         raise ExtractError(f"{path} was not written; run signoff extract signoff/ldo18.toml ldo18")
-    found = {"CC": [], "C_VRM": []}
+    found = {"CC": [], "C_VRM": [], "CFF": []}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or words[0][0] not in "xX" or MIM not in line:
@@ -88,6 +88,6 @@ def mims(path):
             raise ExtractError(f"{path}:{number}: a MIM unit needs two nets, not {' '.join(nets) or 'none'}")
         part = MIM_NETS.get(frozenset(net.lower() for net in nets))
         if part is None:
-            raise ExtractError(f"{path}:{number}: a MIM unit from {nets[0]} to {nets[1]} is neither CC nor the decap")
+            raise ExtractError(f"{path}:{number}: a MIM unit from {nets[0]} to {nets[1]} is neither CC, the decap nor CFF")
         found[part].append(words[0].lower())
     return found
