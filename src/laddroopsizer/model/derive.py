@@ -8,6 +8,7 @@ import sympy as sp
 from .law import MosfetLaw
 
 s = sp.Symbol("s")  # d/dt
+OPENING = sp.Symbol("V_T")  # test source on M1's gate in the opened loop
 GENERATED = Path(__file__).with_name("expressions.py")
 
 PAPER_PARAMETERS = (
@@ -78,11 +79,15 @@ def paper_circuit():
 
 # OUR CIRCUIT
 
-def our_circuit(feedforward=False):
-    """Our regulator, with CFF across RF1 when FEEDFORWARD."""
+def our_circuit(feedforward=False, opened=False):
+    """Our regulator, with CFF across RF1 when FEEDFORWARD.
+
+    OPENED drives M1's gate from OPENING instead of VFB, which breaks the loop for its return ratio.
+    """
     p = {name: sp.Symbol(name) for name in FEEDFORWARD_PARAMETERS}
     v_d1, v_tail, v_fb, v_gate, v_out, v_x = sp.symbols("V_D1 V_TAIL V_FB V_GATE V_OUT V_X")
     i_l, v_in, v_ref = sp.symbols("I_L V_IN V_REF")
+    v_m1 = OPENING if opened else v_fb
 
     # Written in deviations from the operating point, so every I_D0 drops out.
     # The PMOS laws take negative gm and lam, as Table I does for the paper's mirror.
@@ -92,7 +97,7 @@ def our_circuit(feedforward=False):
     def pmos(gm, gds):
         return MosfetLaw(0, 0, -gm, -gds)
 
-    i1 = nmos(p["gm1"], p["gds1"]).current(v_fb - v_tail, v_d1 - v_tail)
+    i1 = nmos(p["gm1"], p["gds1"]).current(v_m1 - v_tail, v_d1 - v_tail)
     i2 = nmos(p["gm2"], p["gds2"]).current(v_ref - v_tail, v_gate - v_tail)
     i3 = pmos(p["gm3"], p["gds3"]).current(v_d1 - v_in, v_d1 - v_in)
     i4 = pmos(p["gm4"], p["gds4"]).current(v_d1 - v_in, v_gate - v_in)
@@ -100,7 +105,7 @@ def our_circuit(feedforward=False):
     i_pass = pmos(p["gm_pass"], p["gds_pass"]).current(v_gate - v_in, v_out - v_in)
 
     # M1 and M2 have their body on VSS, so their substrate current leaves D1 and GATE but not TAIL
-    i_sub1 = p["gm_isub1"] * (v_fb - v_tail) + p["gds_isub1"] * (v_d1 - v_tail)
+    i_sub1 = p["gm_isub1"] * (v_m1 - v_tail) + p["gds_isub1"] * (v_d1 - v_tail)
     i_sub2 = p["gm_isub2"] * (v_ref - v_tail) + p["gds_isub2"] * (v_gate - v_tail)
 
     # RZ from VOUT to V_X, CC from V_X to GATE

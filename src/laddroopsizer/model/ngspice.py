@@ -419,6 +419,40 @@ def small_signal(ldo, corner, load, folder, root=None, supply=False):
     return point, read_sweep(folder, supply)
 
 
+def operating_points(ldo, corner, loads, folder, root=None):
+    """The schematic's operating point at each of LOADS, with the probes' substrate currents, from one ngspice run.
+
+    The run holds no sweep, only one op per load, so it takes a fraction of small_signal's time.
+    """
+    check_design(ldo)
+    if not loads:
+        raise SpiceError("no load to take an operating point at")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist.write_views(ldo, folder)
+
+    # the first load in Iload, the others through Iextra
+    control = []
+    wanted = passive_names(ldo)
+    for index, load in enumerate(loads):
+        tag = f"op{index}"
+        if index:
+            control.append(f"alter iextra dc={load - loads[0]:g}")
+        control += ["op", *operating_point_lines(ldo, tag), *probe_print_lines(ldo, tag)]
+        wanted += names(ldo, tag) + probe_names(ldo, tag)
+    control += passive_lines(ldo)
+    loads_text = ", ".join(f"{load * 1e3:g}" for load in loads)
+    text = deck(
+        ldo, corner, f"LDO operating points at {loads_text} mA at {corner.name}",
+        {"Iload": f"dc {loads[0]:g}", "Iextra": "dc 0"}, control, root, probe_lines(ldo),
+    )
+    values = spice.parse(spice.run(text, folder), wanted)
+    found = capacitors(ldo, values)
+    return [
+        operating_point(ldo, corner, load, values, f"op{index}", found, probed=True) for index, load in enumerate(loads)
+    ]
+
+
 def extracted_signal(ldo, corner, load, folder, path, root=None):
     """The operating point and the AC sweeps of one corner on the flat netlist at PATH, from one ngspice run.
 
