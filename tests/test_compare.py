@@ -2,6 +2,7 @@ import cmath
 import math
 import re
 import types
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -18,6 +19,7 @@ from laddroopsizer.spice import SpiceError
 FREQUENCIES = np.logspace(0, 9, 361)
 # a second-order response in the shape of the model, Q of 1 at 2 MHz
 STUB = dict(m1=1.26e7, m2=1.58e14, m3=-5.6e9, m4=-1.6e13, m5=0.036, m6=3.4e8, m7=1.2e11, m8=0.0, m9=2.37e14)
+KNOWN_POINT = Path(__file__).resolve().parents[1] / "designs" / "known_point.toml"
 QUANTITIES = {"resonance", "z11_magnitude", "z11_phase", "h_vref_magnitude", "h_vref_low_frequency", "h_vdd_magnitude"}
 
 
@@ -232,6 +234,9 @@ def test_keys_name_every_load_but_the_first():
     assert compare.key("tt", "z11_phase", load=5e-3) == "own:model:tt:schematic:z11_phase"
     assert compare.key("tt", "z11_phase", load=50e-6) == "own:model:tt:schematic:50uA:z11_phase"
     assert compare.key("ss_cold", "resonance", "extracted", 50e-6) == "own:model:ss_cold:extracted:50uA:resonance"
+    assert compare.key("tt", "z11_phase", design="known_point") == "own:model:known_point:tt:schematic:z11_phase"
+    items = compare.compare("tt", stub_response(), stub_sweep(), 3.0, load=50e-6, design="known_point")
+    assert all(item.key.startswith("own:model:known_point:tt:schematic:50uA:") for item in items)
     items = compare.compare("ff_hot", stub_response(), stub_sweep(), 3.0, load=50e-6)
     assert all(item.key.startswith("own:model:ff_hot:schematic:50uA:") for item in items)
     items = compare.compare("ss_cold", stub_response(), stub_sweep(), 3.0, "extracted", 50e-6)
@@ -349,30 +354,33 @@ def test_model_response_calls_the_model(monkeypatch):
 
 # COMMAND
 
-def fake_corner(passed, extracted_passed=None):
+def fake_corner(passed, extracted_passed=None, calls=None):
     extracted_passed = passed if extracted_passed is None else extracted_passed
+    calls = [] if calls is None else calls
 
-    def run_corner(ldo, name, folder, load):
+    def run_corner(ldo, name, folder, load, design=None):
+        calls.append(("schematic", ldo, Path(folder), design))
         point = OperatingPoint(name, load, nodes={"VOUT": 1.8, "GATE": 1.9, "VFB": 1.2})
-        items = [compare.Item(compare.key(name, "z11_phase", load=load), passed, "worst 30 deg", ())]
+        items = [compare.Item(compare.key(name, "z11_phase", load=load, design=design), passed, "worst 30 deg", ())]
         return point, items
 
-    def run_extracted(ldo, name, folder, load, path, schematic):
+    def run_extracted(ldo, name, folder, load, path, schematic, design=None):
         assert (schematic.corner, schematic.load) == (name, load)
+        calls.append(("extracted", path, design))
         point = OperatingPoint(name, load)
-        items = [compare.Item(compare.key(name, "z11_phase", "extracted", load), extracted_passed, "worst 40 deg", ())]
+        items = [compare.Item(compare.key(name, "z11_phase", "extracted", load, design), extracted_passed, "worst 40 deg", ())]
         return point, None, items
     return run_corner, run_extracted
 
 
-def command(rows, passed, monkeypatch, tmp_path, capsys, extracted_passed=None):
-    run_corner, run_extracted = fake_corner(passed, extracted_passed)
+def command(rows, passed, monkeypatch, tmp_path, capsys, extracted_passed=None, options=(), calls=None):
+    run_corner, run_extracted = fake_corner(passed, extracted_passed, calls)
     monkeypatch.setattr(compare, "run_corner", run_corner)
     monkeypatch.setattr(compare, "run_extracted", run_extracted)
     monkeypatch.setattr(compare, "point_lines", lambda point: [])
     monkeypatch.setattr(compare, "extracted_lines", lambda point, found: [])
     monkeypatch.setattr(pending, "read", lambda: rows)
-    code = cli.main(["compare", "--corners", "tt", "--runs", str(tmp_path)])
+    code = cli.main(["compare", "--corners", "tt", "--runs", str(tmp_path), *options])
     return code, capsys.readouterr()
 
 
@@ -388,6 +396,42 @@ def test_command_exit(rows, passed, code, monkeypatch, tmp_path, capsys):
     for netlist in compare.NETLISTS:
         assert f"own:model:tt:{netlist}:z11_phase" in output.out
         assert f"own:model:tt:{netlist}:50uA:z11_phase" in output.out
+
+
+def test_default_design_compares_the_default_extracted_netlist(monkeypatch, tmp_path, capsys):
+    calls = []
+    found, output = command({}, True, monkeypatch, tmp_path, capsys, calls=calls)
+    assert found == 0
+    schematic = [call for call in calls if call[0] == "schematic"]
+    assert {call[2:] for call in schematic} == {(tmp_path, None)}
+    assert {call[1:] for call in calls if call[0] == "extracted"} == {(cli.EXTRACTED, None)}
+
+
+def test_design_file_is_keyed_by_its_name_and_runs_the_schematic_only(monkeypatch, tmp_path, capsys):
+    calls = []
+    found, output = command({}, True, monkeypatch, tmp_path, capsys, options=["--design", str(KNOWN_POINT)], calls=calls)
+    assert found == 0
+    assert {call[0] for call in calls} == {"schematic"}
+    assert all(call[1].cff.units == 5 and call[2:] == (tmp_path / "known_point", "known_point") for call in calls)
+    assert "corner tt, 5mA, schematic of " in output.out
+    assert "own:model:known_point:tt:schematic:z11_phase: pass: worst 30 deg" in output.out
+    assert "own:model:known_point:tt:schematic:50uA:z11_phase: pass: worst 30 deg" in output.out
+    assert "no extracted netlist compared of " in output.out
+
+
+def test_design_file_with_its_extracted_netlist(monkeypatch, tmp_path, capsys):
+    calls = []
+    options = ["--design", str(KNOWN_POINT), "--extracted", "known.spice"]
+    found, output = command({}, False, monkeypatch, tmp_path, capsys, options=options, calls=calls)
+    assert found == 2
+    assert {call[1:] for call in calls if call[0] == "extracted"} == {("known.spice", "known_point")}
+    assert "own:model:known_point:tt:extracted:z11_phase: MISS, not listed: worst 40 deg" in output.out
+
+
+def test_missing_design_file_fails(monkeypatch, tmp_path, capsys):
+    found, output = command({}, True, monkeypatch, tmp_path, capsys, options=["--design", str(tmp_path / "none.toml")])
+    assert found == 2
+    assert "none.toml" in output.err
 
 
 def test_extracted_miss_alone_fails_the_command(monkeypatch, tmp_path, capsys):
@@ -409,11 +453,11 @@ def test_listed_pass_names_the_row_to_remove(monkeypatch, tmp_path, capsys):
 
 
 def test_unlisted_miss_and_listed_pass_are_both_named(monkeypatch, tmp_path, capsys):
-    def run_corner(ldo, name, folder, load):
+    def run_corner(ldo, name, folder, load, design=None):
         point = OperatingPoint(name, load)
         return point, [compare.Item(compare.key(name, "z11_phase", load=load), load == 5e-3, "worst 30 deg", ())]
 
-    def run_extracted(ldo, name, folder, load, path, schematic):
+    def run_extracted(ldo, name, folder, load, path, schematic, design=None):
         return schematic, None, [compare.Item(compare.key(name, "z11_phase", "extracted", load), True, "worst 3 deg", ())]
 
     monkeypatch.setattr(compare, "run_corner", run_corner)

@@ -7,6 +7,7 @@ from .block import starting_design
 from .errors import LadderError
 
 EXTRACT = "build/extract"  # Magic's own extraction of the top cell
+EXTRACTED = "build/extracted/ldo18.spice"  # signoff extract signoff/ldo18.toml ldo18, of the default design
 
 
 def design(args):
@@ -54,7 +55,10 @@ def compare_model(args):
     from . import pending
     from .model import compare
 
-    ldo = starting_design(args.kit)
+    ldo = design(args)
+    label = None if args.design is None else Path(args.design).stem
+    runs = Path(args.runs) if label is None else Path(args.runs) / label
+    extracted = EXTRACTED if args.extracted is None and label is None else args.extracted
     rows = pending.read()
     unlisted, stale = [], []
 
@@ -73,17 +77,22 @@ def compare_model(args):
                     unlisted.append(str(error))
             print(f"{item.key}: {verdict}: {item.figure}")
 
+    of = "" if label is None else f" of {args.design}"
     for name in args.corners:
         for load in compare.LOADS:
-            point, items = compare.run_corner(ldo, name, args.runs, load)
-            print(f"corner {name}, {compare.load_label(load)}, schematic")
+            point, items = compare.run_corner(ldo, name, runs, load, label)
+            print(f"corner {name}, {compare.load_label(load)}, schematic{of}")
             print("\n".join(compare.point_lines(point)))
             judge(items)
+            if extracted is None:
+                continue
 
-            extracted, found, items = compare.run_extracted(ldo, name, args.runs, load, args.extracted, point)
-            print(f"corner {name}, {compare.load_label(load)}, extracted netlist {args.extracted}")
-            print("\n".join(compare.extracted_lines(extracted, found)))
+            netlist_point, found, items = compare.run_extracted(ldo, name, runs, load, extracted, point, label)
+            print(f"corner {name}, {compare.load_label(load)}, extracted netlist {extracted}")
+            print("\n".join(compare.extracted_lines(netlist_point, found)))
             judge(items)
+    if extracted is None:
+        print(f"no extracted netlist compared{of}: give --extracted with the netlist of that design")
     failures = []
     if unlisted:
         failures.append(f"{len(unlisted)} model item(s) miss without a pending row:\n" + "\n".join(unlisted))
@@ -138,8 +147,9 @@ def main(argv=None):
     comparison.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ff_hot"])
     comparison.add_argument("--runs", default="build/model")
     comparison.add_argument(
-        "--extracted", default="build/extracted/ldo18.spice", help="flat netlist from signoff extract signoff/ldo18.toml ldo18",
+        "--extracted", help=f"flat netlist of the design, {EXTRACTED} for the default design and none for another",
     )
+    comparison.add_argument("--design", help="a design point file, whose items are keyed own:model:NAME:..., designs/start.toml by default")
     comparison.set_defaults(run=compare_model)
 
     droop_step = commands.add_parser("droop", help="droop estimate against the schematic transient")

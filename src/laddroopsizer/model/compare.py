@@ -122,9 +122,11 @@ def load_label(load):
     return f"{load * 1e3:g}mA" if load >= 1e-3 else f"{load * 1e6:g}uA"
 
 
-def key(corner, quantity, netlist="schematic", load=LOAD):
+def key(corner, quantity, netlist="schematic", load=LOAD, design=None):
+    """own:model:[DESIGN:]CORNER:NETLIST:[LOAD:]QUANTITY, DESIGN for a design point other than the default."""
     loads = [] if load == LOAD else [load_label(load)]
-    return ":".join(["own:model", corner, netlist, *loads, quantity])
+    designs = [] if design is None else [design]
+    return ":".join(["own:model", *designs, corner, netlist, *loads, quantity])
 
 
 def rows_item(name, rows, limit, unit):
@@ -186,7 +188,7 @@ def low_frequency_item(name, model_value, measured_value, expected):
     return Item(name, all(row.passed for row in rows), figure, tuple(rows))
 
 
-def compare(corner, model, sweep, expected_low_frequency, netlist="schematic", load=LOAD):
+def compare(corner, model, sweep, expected_low_frequency, netlist="schematic", load=LOAD, design=None):
     """The six items of one netlist, corner and load from the model's and ngspice's responses on one frequency grid."""
     frequencies = list(sweep.frequencies)
     if not frequencies:
@@ -209,7 +211,7 @@ def compare(corner, model, sweep, expected_low_frequency, netlist="schematic", l
         return [values[index] for index in inside]
 
     def named(quantity):
-        return key(corner, quantity, netlist, load)
+        return key(corner, quantity, netlist, load, design)
 
     in_band = pick(frequencies)
     return [
@@ -253,15 +255,15 @@ def expected_low_frequency(passives):
     return 2 * (1 + passives["RF1"] / passives["RF2"])
 
 
-def run_corner(ldo, name, folder, load=LOAD):
-    """The schematic's operating point and items at one corner and load."""
+def run_corner(ldo, name, folder, load=LOAD, design=None):
+    """The schematic's operating point and items at one corner and load, keyed with DESIGN when given."""
     corner = corners.corner(name)
     point, sweep = ngspice.small_signal(ldo, corner, load, Path(folder) / f"{name}_{load_label(load)}", supply=True)
     model = model_response(ldo, point, sweep.frequencies)
-    return point, compare(name, model, sweep, expected_low_frequency(point.passives), load=load)
+    return point, compare(name, model, sweep, expected_low_frequency(point.passives), load=load, design=design)
 
 
-def run_extracted(ldo, name, folder, load, path, schematic):
+def run_extracted(ldo, name, folder, load, path, schematic, design=None):
     """The extracted netlist's operating point, its wiring and its items at one corner and load.
 
     SCHEMATIC is the schematic's operating point at the same corner and load, which gives
@@ -279,7 +281,7 @@ def run_extracted(ldo, name, folder, load, path, schematic):
         ldo, corner, load, Path(folder) / f"{name}_{load_label(load)}_extracted", path,
     )
     model = model_response(ldo, schematic, sweep.frequencies, point.passives, found.values)
-    return point, found, compare(name, model, sweep, expected_low_frequency(point.passives), "extracted", load)
+    return point, found, compare(name, model, sweep, expected_low_frequency(point.passives), "extracted", load, design)
 
 
 # PRINTING
