@@ -1,11 +1,13 @@
 import dataclasses
+import inspect
 import math
 
 import numpy as np
 import pytest
 
 from laddroopsizer.block import starting_design
-from laddroopsizer.model import ours
+from laddroopsizer.devices import MimCap
+from laddroopsizer.model import expressions, ours, screen
 from laddroopsizer.model.operating import DevicePoint, OperatingPoint
 from laddroopsizer.model.responses import ModelError, h_vdd, h_vref, low_frequency_h_vref, low_frequency_z11, z11
 
@@ -22,12 +24,18 @@ COUPLED = dataclasses.replace(
 )
 # the wiring of VFB, D1 and TAIL from the extracted block, which adds fast poles
 OTA_WIRING = dict(c_vfb=8.3e-15, c_d1=11.1e-15, c_tail=6.7e-15)
+# five CFF units, whose zero and pole near 700 kHz and 1 MHz sit among the loop's own
+FEEDFORWARD = dataclasses.replace(COUPLED, cff=9e-12)
 SWEEP = np.logspace(2, 9, 701)
-NODES = ("D1", "TAIL", "VFB", "GATE", "VOUT", "X", "VIN", "VREF")
+NODES = ("D1", "TAIL", "VFB", "GATE", "VOUT", "X", "VIN", "VREF", "VT")
 
 
-def nodal(p, frequency, vin=0.0, vref=0.0, injected=0.0):
-    """VOUT from a plain nodal solve of the small-signal circuit, independent of the derivation."""
+def nodal(p, frequency, vin=0.0, vref=0.0, injected=0.0, node="VOUT", opened=False, test=0.0):
+    """NODE from a plain nodal solve of the small-signal circuit, independent of the derivation.
+
+    OPENED puts M1's gate on the source VT of TEST volts instead of VFB.
+    """
+    gate = "VT" if opened else "VFB"
     s = 2j * math.pi * frequency
     y = np.zeros((len(NODES), len(NODES)), complex)
     index = {name: number for number, name in enumerate(NODES)}
@@ -46,9 +54,9 @@ def nodal(p, frequency, vin=0.0, vref=0.0, injected=0.0):
                 if node and control:
                     y[index[node], index[control]] += sign * polarity * gm
 
-    transconductance("D1", "TAIL", "VFB", "TAIL", p.gm1)
+    transconductance("D1", "TAIL", gate, "TAIL", p.gm1)
     admittance("D1", "TAIL", p.gds1)
-    transconductance("D1", None, "VFB", "TAIL", p.gm_isub1)
+    transconductance("D1", None, gate, "TAIL", p.gm_isub1)
     transconductance("D1", None, "D1", "TAIL", p.gds_isub1)
     transconductance("GATE", "TAIL", "VREF", "TAIL", p.gm2)
     admittance("GATE", "TAIL", p.gds2)
@@ -62,6 +70,7 @@ def nodal(p, frequency, vin=0.0, vref=0.0, injected=0.0):
     transconductance("VIN", "VOUT", "VIN", "GATE", p.gm_pass)
     admittance("VIN", "VOUT", p.gds_pass)
     admittance("VOUT", "VFB", 1 / p.rf1)
+    admittance("VOUT", "VFB", s * p.cff)
     admittance("VFB", None, 1 / p.rf2)
     admittance("GATE", "VIN", s * (p.cgs_pass + p.cgb_pass + p.c_gate_vin))
     admittance("GATE", "VOUT", s * (p.cgd_pass + p.c_gate_vout))
@@ -79,19 +88,20 @@ def nodal(p, frequency, vin=0.0, vref=0.0, injected=0.0):
         admittance("X", None, 1.0)
 
     unknown = slice(0, 6)
-    known = np.array([vin, vref])
+    known = np.array([vin, vref, test])
     current = -y[unknown, 6:] @ known
     current[index["VOUT"]] += injected
-    return np.linalg.solve(y[unknown, unknown], current)[index["VOUT"]]
+    return np.linalg.solve(y[unknown, unknown], current)[index[node]]
 
 
-@pytest.mark.parametrize("p", [POINT, COUPLED], ids=["plain", "coupled"])
-def test_coefficients_match_a_nodal_solve(p):
+@pytest.mark.parametrize("p, tolerance", [(POINT, 1e-9), (COUPLED, 1e-9), (FEEDFORWARD, 1e-9)],
+                         ids=["plain", "coupled", "feedforward"])
+def test_coefficients_match_a_nodal_solve(p, tolerance):
     c = ours.coefficients(p)
     for frequency in SWEEP[::50]:
-        assert z11(c, [frequency])[0] == pytest.approx(nodal(p, frequency, injected=1.0), rel=1e-9)
-        assert h_vref(c, [frequency])[0] == pytest.approx(2 * nodal(p, frequency, vref=1.0), rel=1e-9)
-        assert h_vdd(c, [frequency])[0] == pytest.approx(2 * nodal(p, frequency, vin=1.0), rel=1e-9)
+        assert z11(c, [frequency])[0] == pytest.approx(nodal(p, frequency, injected=1.0), rel=tolerance)
+        assert h_vref(c, [frequency])[0] == pytest.approx(2 * nodal(p, frequency, vref=1.0), rel=tolerance)
+        assert h_vdd(c, [frequency])[0] == pytest.approx(2 * nodal(p, frequency, vin=1.0), rel=tolerance)
 
 
 def test_substrate_current_of_m2_moves_the_supply_transfer():
@@ -113,6 +123,61 @@ def test_ota_wiring_poles_stay_out_of_the_band():
             assert z11(c, [frequency])[0] == pytest.approx(nodal(p, frequency, injected=1.0), rel=tolerance)
             assert h_vref(c, [frequency])[0] == pytest.approx(2 * nodal(p, frequency, vref=1.0), rel=tolerance)
             assert h_vdd(c, [frequency])[0] == pytest.approx(2 * nodal(p, frequency, vin=1.0), rel=tolerance)
+
+
+def test_feedforward_with_ota_wiring_stays_within_the_divided_poles():
+    p = dataclasses.replace(FEEDFORWARD, **OTA_WIRING)
+    assert ours.third_pole(FEEDFORWARD) == math.inf
+    assert ours.third_pole(p) > 1e8
+    c = ours.coefficients(p)
+    for share, tolerance in ((100, 0.001), (10, 0.01)):
+        for frequency in SWEEP[SWEEP < ours.third_pole(p) / share][::25]:
+            assert z11(c, [frequency])[0] == pytest.approx(nodal(p, frequency, injected=1.0), rel=tolerance)
+            assert h_vref(c, [frequency])[0] == pytest.approx(2 * nodal(p, frequency, vref=1.0), rel=tolerance)
+            assert h_vdd(c, [frequency])[0] == pytest.approx(2 * nodal(p, frequency, vin=1.0), rel=tolerance)
+
+
+def test_block_without_cff_keeps_the_second_order_of_kim():
+    # the default design's coefficients come from a function that has no cff at all
+    assert "cff" not in inspect.signature(expressions.ours).parameters
+    c = ours.coefficients(COUPLED)
+    assert (c.m0, c.m10, c.m11, c.m12) == (0.0, 0.0, 0.0, 0.0)
+    terms = expressions.ours(**{name: value for name, value in dataclasses.asdict(COUPLED).items() if name != "cff"})
+    assert (c.m1, c.m2, c.m3, c.m4, c.m9) == (terms["m1"], terms["m2"], terms["m3"], terms["m4"], terms["m9"])
+
+    # the terms in m0 add exact zeros, so the responses are Kim et al.'s to the last bit
+    s = 2j * math.pi * SWEEP
+    kim = -(c.m3 * s + c.m4) / (s**2 + c.m1 * s + c.m2)
+    assert np.array_equal(z11(c, SWEEP), kim)
+
+
+def test_third_order_meets_the_second_as_cff_vanishes():
+    small = ours.coefficients(dataclasses.replace(COUPLED, cff=1e-20))
+    plain = ours.coefficients(COUPLED)
+    assert small.m0 != 0
+    for response in (z11, h_vref, h_vdd):
+        assert response(small, SWEEP) == pytest.approx(response(plain, SWEEP), rel=1e-6)
+
+
+# LOOP GAIN
+
+@pytest.mark.parametrize("p", [POINT, COUPLED, FEEDFORWARD], ids=["plain", "coupled", "feedforward"])
+def test_loop_gain_matches_a_nodal_solve_and_closes_into_z11(p):
+    gains = screen.loop_gain(p, SWEEP[::50])
+    for frequency, gain in zip(SWEEP[::50], gains):
+        assert gain == pytest.approx(-nodal(p, frequency, node="VFB", opened=True, test=1.0), rel=1e-9)
+
+        # M1's gate draws nothing, so the closed Z11 is the opened one over 1 + T
+        closed = nodal(p, frequency, injected=1.0, opened=True) / (1 + gain)
+        assert closed == pytest.approx(nodal(p, frequency, injected=1.0), rel=1e-9)
+
+
+def test_loop_gain_by_hand_at_dc():
+    p = POINT
+    beta = p.rf2 / (p.rf1 + p.rf2)
+    ota_gain = p.gm1 / (p.gds2 + p.gds4)
+    pass_gain = p.gm_pass / (p.gds_pass + 1 / (p.rf1 + p.rf2))
+    assert screen.loop_gain(p, [0.0])[0].real == pytest.approx(ota_gain * pass_gain * beta, rel=0.05)
 
 
 def test_low_frequency_z11_by_hand():
@@ -164,6 +229,8 @@ def test_falling_substrate_current_is_allowed():
     ({"gm_pass": 0.0}, "gm_pass must be positive"),
     ({"rz": float("nan")}, "rz must be a finite number"),
     ({"cc": None}, "cc must be a finite number"),
+    ({"cff": -1e-12}, "cff must not be negative"),
+    ({"cff": float("nan")}, "cff must be a finite number"),
 ])
 def test_garbled_parameters_fail(change, message):
     with pytest.raises(ModelError, match=message):
@@ -202,6 +269,13 @@ def test_parameters_take_the_probed_substrate_current_of_the_pair():
     wiring = {name: getattr(COUPLED, name) for name in ours.WIRING}
     p = ours.parameters(starting_design(), point, 24e3, 48e3, 30e-12, 150e-12, wiring=wiring)
     assert p == COUPLED
+
+
+def test_parameters_take_cff_on_a_block_with_one():
+    ldo = dataclasses.replace(starting_design(), cff=MimCap(30, 30, units=5))
+    p = ours.parameters(ldo, operating_point(), 24e3, 48e3, 30e-12, 150e-12, cff=9e-12,
+                        wiring={"c_vout": 0.3e-12, "c_gate": 0.1e-12})
+    assert p == dataclasses.replace(POINT, cff=9e-12)
 
 
 def test_unknown_wiring_fails():

@@ -115,6 +115,9 @@ def our_circuit(feedforward=False, opened=False):
     # CFF across RF1. The kit's MIM model has no bottom-plate capacitance to the substrate,
     # so the plate on VSENSE adds nothing to VOUT's own capacitance.
     i_cff = p["cff"] * s * (v_out - v_fb) if feedforward else 0
+
+    # Kim et al.'s VOUT / (RF1 + RF2) holds while VFB follows the divider, which CFF ends
+    i_divider = (v_out - v_fb) / p["rf1"] if feedforward else v_out / (p["rf1"] + p["rf2"])
     c_gate_in = p["cgs_pass"] + p["cgb_pass"] + p["c_gate_vin"]
     c_out_in = p["cdb_pass"] + p["c_vout_vin"]
     c_out = p["c_vrm"] + p["c_vout"]
@@ -126,7 +129,7 @@ def our_circuit(feedforward=False, opened=False):
         i1 + i2 - i_tail - p["c_tail"] * s * v_tail,  # TAIL
         (v_out - v_fb) / rf1 + i_cff - v_fb / rf2 - p["c_vfb"] * s * v_fb,  # VFB
         i4 - i2 - i_sub2 + i_cc + i_cgd + c_gate_in * s * (v_in - v_gate) - p["c_gate"] * s * v_gate,  # GATE
-        i_pass - i_cc - i_cgd - i_cff - c_out_in * s * (v_out - v_in) - c_out * s * v_out - v_out / (rf1 + rf2) - i_l,  # VOUT
+        i_pass - i_cc - i_cgd - i_cff - c_out_in * s * (v_out - v_in) - c_out * s * v_out - i_divider - i_l,  # VOUT
         v_out - v_x - p["rz"] * i_cc,  # V_X
     )
     dynamic = (v_out, v_gate, v_x, v_d1, v_tail, v_fb)

@@ -91,13 +91,13 @@ def dominant_pole(frequencies, gains):
     size = np.abs(np.asarray(gains))
     if size.size < 2 or size[0] == 0:
         raise ScreenError("the loop gain needs two points and a value at the first")
+    if not np.all(np.isfinite(size)):
+        raise ScreenError("the loop gain is not finite on the whole grid")
     level = size[0] / math.sqrt(2)
     below = np.nonzero(size <= level)[0]
     if below.size == 0:
         raise ScreenError(f"the loop gain does not fall 3 dB by {frequencies[-1]:.3g} Hz")
     index = int(below[0])
-    if index == 0:
-        raise ScreenError("the loop gain is 3 dB down at the first point")
     low, high = math.log10(frequencies[index - 1]), math.log10(frequencies[index])
     before, after = math.log10(size[index - 1]), math.log10(size[index])
     share = (before - math.log10(level)) / (before - after)
