@@ -1,10 +1,11 @@
 import dataclasses
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from laddroopsizer import spice
+from laddroopsizer import cli, spice
 from laddroopsizer.block import starting_design
 from laddroopsizer.corners import CornerError
 from laddroopsizer.model import ngspice, screen
@@ -147,3 +148,30 @@ def test_no_load_fails(tmp_path):
 def test_unknown_corner_fails(tmp_path):
     with pytest.raises(CornerError, match="unknown corner 'nocorner'"):
         screen.screen(starting_design(), "nocorner", tmp_path)
+
+
+# COMMAND
+
+def test_command_screens_each_corner(monkeypatch, tmp_path, capsys):
+    calls = []
+    loops = (Loop(50e-6, 6e4, 87.0, 1, 4e3, 15.0), Loop(5e-3, None, -999.0, 0, 0.5, 10.0))
+    estimate = Estimate(dvsg=0.15, k=0.9, cc=29e-12, cgd=0.8e-12, cgs=2.6e-12, cgb=0.7e-12)
+
+    def fake(ldo, corner, folder, root=None, vdd=None):
+        calls.append((ldo.cff.units, corner, vdd))
+        return Screen(corner, 2.4, loops, 16.0, estimate)
+
+    monkeypatch.setattr(screen, "screen", fake)
+    known_point = Path(__file__).resolve().parents[1] / "designs" / "known_point.toml"
+    options = ["--design", str(known_point), "--corners", "tt", "ss_hot", "--vdd", "2.4", "--runs", str(tmp_path)]
+    assert cli.main(["screen", *options]) == 0
+    assert calls == [(5, "tt", 2.4), (5, "ss_hot", 2.4)]
+    out = capsys.readouterr().out
+    assert "loop at 0.05 mA: crosses unity at 60.00 kHz, phase margin 87.00 deg" in out
+    assert "loop at 5 mA: never reaches unity, phase margin -999.00 deg" in out
+    assert "droop 0.5 to 5 mA: dVsg 150.0 mV, k 0.9000, dVsg / k 166.7 mV" in out
+
+
+def test_command_with_a_missing_design_fails(tmp_path, capsys):
+    assert cli.main(["screen", "--design", str(tmp_path / "none.toml"), "--runs", str(tmp_path)]) == 2
+    assert "none.toml" in capsys.readouterr().err

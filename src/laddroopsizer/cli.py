@@ -109,6 +109,14 @@ def estimate_droop(args):
     print("\n".join(droop.lines(args.corner, guess, step)))
 
 
+def print_screen(args):
+    from .model import screen
+
+    ldo = design(args)
+    for name in args.corners:
+        print("\n".join(screen.lines(screen.screen(ldo, name, args.runs, vdd=args.vdd))))
+
+
 def print_trends(args):
     from .model import trends
 
@@ -156,6 +164,13 @@ def main(argv=None):
     droop_step.add_argument("--corner", default="tt")
     droop_step.add_argument("--runs", default="build/model")
     droop_step.set_defaults(run=estimate_droop)
+
+    screening = commands.add_parser("screen", help="loop, supply rejection and droop from the model, one ngspice run a corner")
+    screening.add_argument("--design", help="a design point file, designs/start.toml by default")
+    screening.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ss_hot", "ff_hot"])
+    screening.add_argument("--vdd", type=float, help="VIN in V, each corner's own by default")
+    screening.add_argument("--runs", default="build/model")
+    screening.set_defaults(run=print_screen)
 
     trend_study = commands.add_parser("trends", help="the paper's decap and pass-device trends, model and ngspice")
     trend_study.add_argument("--runs", default="build/model")
