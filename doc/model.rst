@@ -10,7 +10,7 @@ We derive the coefficients twice, from the same code in model/derive.py:
 
 The small-signal values of our circuit come from one ngspice operating point of the schematic per corner and load (gm, gds and the BSIM4 capacitances of every device, with the derivatives of the substrate current described below). The divider, CC and decap values are read back from the run of the netlist that is compared, and on the extracted netlist the wiring capacitance is added as described below.
 
-Our node equations hold VOUT, GATE, D1, TAIL, VFB and the node between RZ and CC. RZ and the wiring on VFB, D1 and TAIL add poles far above the resonance, which are divided out before the equation is cut to second order, as described under the extracted netlist.
+Our node equations hold VOUT, GATE, D1, TAIL, VFB and the node between RZ and CC. RZ and the wiring on VFB, D1 and TAIL add poles far above the resonance, which are divided out before the equation is cut to second order, as described under the extracted netlist. A block with the feed-forward capacitor CFF is cut to third order instead, as described under the feed-forward capacitor.
 
 Table I example
 ---------------
@@ -86,7 +86,7 @@ Comparison with ngspice
    * - h_vref_low_frequency
      - model and ngspice at 1 Hz within 1% of 2 (1 + RF1/RF2) of the netlist's own divider
 
-The keys are own:model:CORNER:NETLIST:ITEM at 5 mA and own:model:CORNER:NETLIST:50uA:ITEM at 50 uA, with NETLIST schematic or extracted. Every point of the band is printed with the model's and ngspice's values, and a miss is judged against signoff/pending like any own item. pytest judges the same items in tests/test_model_schematic.py and tests/test_model_extracted.py. All 72 items passed at commit 4a292b0, and the twelve runs took 8.9 s together:
+The keys are own:model:CORNER:NETLIST:ITEM at 5 mA and own:model:CORNER:NETLIST:50uA:ITEM at 50 uA, with NETLIST schematic or extracted. ``compare --design FILE`` runs another design point and keys its items own:model:NAME:CORNER:..., with NAME the file's stem. It compares the schematic only, unless ``--extracted`` names that design's flat netlist. Every point of the band is printed with the model's and ngspice's values, and a miss is judged against signoff/pending like any own item. pytest judges the same items in tests/test_model_schematic.py and tests/test_model_extracted.py. All 72 items passed at commit 4a292b0, and the twelve runs took 8.9 s together:
 
 .. list-table::
    :header-rows: 1
@@ -213,6 +213,125 @@ The resonance is the highest sweep point of each response, so it moves in steps 
 
 Note that our Z11 has no sharp peak at 5 mA. Above the loop bandwidth the gate follows VOUT through CC, so the pass device looks like a diode of 1/(k gm_pass), about 18.5 Ohm at tt, and that plateau lasts until C_VRM takes over near 60 MHz. ngspice's \|Z11\| lies only 0.01 dB below its highest point at half and at twice its frequency, so the resonance at 5 mA is hardly defined, and the two -5.6% figures on the extracted netlist are one sweep point on that plateau. At 50 uA gm_pass falls to 1.35 to 1.92 mS and the peak stands out. It lies 0.33 to 0.43 dB above the points at half and at twice its frequency at every corner and on both netlists, and there model and ngspice peak at the same point everywhere. The sweep's peak check, which refuses a highest point at either end of the sweep, accepted every run. The peak is still broad, so the 50 uA resonance is better defined than the 5 mA one but is not a high-Q figure.
 
+Feed-forward capacitor
+----------------------
+
+A block may carry CFF, MIM units from VSENSE to VFB across RF1, with VFB on the top plate. The known point, designs/known_point.toml, has five. The model adds s CFF (VOUT - VFB) to the VFB node and takes the same current out of VOUT. The kit's cap_mim_m3_1 model is the plate capacitance in series with the met3 and via3 resistance, with no capacitance from the bottom plate to the substrate, so nothing is added to VSENSE on the schematic. CFF is read back from the run like CC and C_VRM, and on an extracted netlist its units are found by their nets (vfb to VSENSE) and counted against the design.
+
+At the known point CFF's zero, 1/(2 pi RF1 CFF), lies at 657 kHz and the pole of VFB at 985 kHz at tt, right among the loop's own poles. Kim et al.'s cut after s^2 divides out the fastest pole, which at 5 mA is the output pole and not CFF's. In a trial of that cut (not committed) the model put the tt resonance at 0.89 MHz against ngspice's 10.6 MHz at 5 mA, with \|Z11\| 14.5 dB low and its phase 75 deg off, and at 50 uA it missed the resonance by 37% and the phase by 25 deg.
+
+A block with CFF therefore gets the equation cut after s^3::
+
+    m0 VOUT''' + VOUT'' + m1 VOUT' + m2 VOUT = m10 IL'' + m3 IL' + m4 IL + m11 VDD''' + m5 VDD'' + m6 VDD' + m7 VDD + m12 VREF'' + m8 VREF' + m9 VREF
+
+RZ and the wiring on D1, TAIL and VFB are divided out as before, with tau = a4/a3. Kim et al.'s divider current VOUT/(RF1 + RF2) is replaced by (VOUT - VFB)/RF1, since VFB no longer follows the divider. A block without CFF keeps the second-order function, which is generated from the same equations with CFF left out and is unchanged, and m0, m10, m11 and m12 are zero for it. The default design's ``python3 -m laddroopsizer compare`` printed the same 72 items, byte for byte, at commit 6962d20 and at commit 916cf2a.
+
+``python3 -m laddroopsizer compare --design designs/known_point.toml`` at commit 6962d20 judged all 36 items of the known point's schematic, and all passed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load
+     - Resonance, model against ngspice
+     - \|Z11\| worst
+     - Z11 phase worst
+     - \|H_VREF\| worst
+     - Low-frequency H_VREF (model, ngspice, netlist)
+     - \|H_VDD\| worst
+   * - tt
+     - 5 mA
+     - 11.89 against 10.59 MHz, +12.2%
+     - -0.39 dB at 1.334 MHz
+     - -1.17 deg at 446.7 kHz
+     - -0.20 dB at 1 MHz
+     - 2.9993, 2.9987, 2.9995
+     - -0.32 dB at 1.413 MHz
+   * - tt
+     - 50 uA
+     - 1.679 MHz, +0.0%
+     - -0.41 dB at 794.3 kHz
+     - -1.23 deg at 446.7 kHz
+     - -0.28 dB at 794.3 kHz
+     - 2.9992, 2.9984, 2.9995
+     - -0.36 dB at 794.3 kHz
+   * - ss_cold
+     - 5 mA
+     - 12.59 against 11.89 MHz, +5.9%
+     - -0.41 dB at 1.259 MHz
+     - -1.23 deg at 421.7 kHz
+     - -0.20 dB at 944.1 kHz
+     - 2.9994, 2.9987, 2.9995
+     - -0.34 dB at 1.334 MHz
+   * - ss_cold
+     - 50 uA
+     - 1.995 against 1.884 MHz, +5.9%
+     - -0.45 dB at 891.3 kHz
+     - -1.28 deg at 421.7 kHz
+     - -0.30 dB at 891.3 kHz
+     - 2.9996, 2.9987, 2.9995
+     - -0.40 dB at 891.3 kHz
+   * - ff_hot
+     - 5 mA
+     - 11.22 against 10.00 MHz, +12.2%
+     - -0.36 dB at 1.496 MHz
+     - -1.06 deg at 473.2 kHz
+     - -0.19 dB at 1 MHz
+     - 2.9991, 2.9984, 2.9995
+     - -0.30 dB at 1.585 MHz
+   * - ff_hot
+     - 50 uA
+     - 1.413 MHz, +0.0%
+     - -0.34 dB at 668.3 kHz
+     - -1.11 deg at 421.7 kHz
+     - -0.25 dB at 668.3 kHz
+     - 2.9985, 2.9976, 2.9995
+     - -0.28 dB at 668.3 kHz
+
+At 5 mA the known point's \|Z11\| is a plateau again, 0.14 to 0.19 dB below its highest point at half and at twice its frequency, so the +12.2% are two sweep points on it. The worst band points lie between 0.42 and 1.6 MHz, around CFF's zero and pole, and there the model stays within 0.5 dB and 1.3 deg. tests/test_model_known_point.py judges the same 36 items in about 4 s, and tests/test_model_ours.py holds the third-order coefficients to a nodal solve within 1e-9 and, with the OTA's wiring, within 0.1% and 1% as for the second order. The known point's extracted netlist was not compared, because ``signoff extract`` builds the default design.
+
+Screen
+------
+
+``laddroopsizer.model.screen.screen(ldo, corner, folder)`` gives the optimiser the figures of a design at one corner from one ngspice run of operating points, at 50 uA, 0.5 mA and 5 mA, with the isub probes at each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - From
+   * - loop crossing, phase margin, DC loop gain and dominant pole at 50 uA and 5 mA
+     - the model's loop gain, through loop.phase_margin as the loop bench uses it
+   * - PSRR at 10 kHz and 5 mA, -20 log \|VOUT/VIN\|
+     - the model's H_VDD
+   * - droop, dVsg / k from 0.5 to 5 mA
+     - droop.estimate on the two operating points
+
+The loop gain is not formed from m0 to m12. They describe the closed loop only, and H_VREF would give the loop gain only if VREF and VFB reached VOUT through equal gains. At low frequency the loop gain sits in 1 - beta H_VREF(0), which the small difference between gm1 and gm2 swamps. The screen therefore opens the same node equations at M1's gate, which draws no current, and takes the return ratio -VFB/VT there. tests/test_model_ours.py holds it to a nodal solve and checks that Z11 closes as its opened value over 1 + T.
+
+``python3 -m laddroopsizer screen --vdd 2.4 --corners tt ss_hot`` on the starting design at commit 6962d20, against the figures of doc/benches.rst:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Screen
+     - Bench
+   * - tt, 2.4 V, 5 mA: crossing and margin
+     - 64.47 kHz, 89.93 deg
+     - 64.5 kHz, 89.83 deg (loop bench, schematic)
+   * - tt, 2.4 V, 50 uA: crossing and margin
+     - 63.90 kHz, 87.38 deg
+     - 63.9 kHz, 87.28 deg (loop bench, schematic)
+   * - tt, 2.4 V: droop
+     - 168.1 mV
+     - 161.2 mV (droop bench, schematic)
+   * - ss_hot, 2.4 V: PSRR at 10 kHz
+     - 14.33 dB
+     - 13.86 dB (B5, extracted)
+
+tests/test_screen.py holds these within a factor of the square root of 2 in frequency and droop, 3 dB in PSRR and 10 deg in margin, so a factor of 2 fails each, and it checks that each call makes one ngspice run. A call takes about 0.7 s, nearly all of it ngspice, and the first call of a process adds about 0.5 s for sympy. For the known point ``python3 -m laddroopsizer screen --design designs/known_point.toml`` at the same commit gives crossings of 0.68 to 1.31 MHz, margins of 68.1 to 76.7 deg at 50 uA and 98.0 to 100.8 deg at 5 mA, PSRR of 35.96 dB (ss_hot) to 39.48 dB (ss_cold) and droops of 141.6 to 209.3 mV at each corner's own supply. None of these has a bench figure yet.
+
 The extracted netlist
 ---------------------
 
@@ -221,7 +340,7 @@ The extracted netlist is build/extracted/ldo18.spice, which ``signoff extract si
 The model takes:
 
 - the devices from the schematic's operating point at the same corner and load, since the flat netlist's transistors are renumbered (X0, X1 and so on);
-- RF1, RF2, CC and C_VRM from the extracted run, with the MIM units found by their nets (VOUT to gate for CC, VOUT to VSS for the decap), whose counts must equal the design's;
+- RF1, RF2, CC, C_VRM and CFF from the extracted run, with the MIM units found by their nets (VOUT to gate for CC, VOUT to VSS for the decap, vfb to VSENSE for CFF), whose counts must equal the design's;
 - the wiring capacitance from the netlist's C elements.
 
 signoff extract names inner nets after the schematic (xota/D1 becomes xota_d1), so D1 and TAIL appear as xota_d1 and xota_tail beside gate and vfb. We read them by those names, and no label was added to the layout. A capacitor from a model node to VSS, VREF, IBIAS or the OTA's enable nets is taken to VSS, because none of those carries a signal in the sweeps, and VSENSE counts as VOUT. The reader fails on a missing net, an unreadable value, an unknown suffix and a negative value (tests/test_wiring.py). ``python3 -m laddroopsizer compare`` prints at commit 4a292b0:

@@ -31,7 +31,8 @@ Other commands, each from the repository's root:
 | `make extract` | extracts the top cell with views/ldo18_extract.tcl into build/extract/ |
 | `make extracted` | writes build/extracted/ldo18.spice with `signoff extract signoff/ldo18.toml ldo18`, the flat netlist that the sign-off simulates |
 | `python3 -m laddroopsizer netlists --design FILE` | writes the SPICE views of a design point (`layouts --design FILE` its GDS, LEF and Tcl) |
-| `python3 -m laddroopsizer compare` | compares the power-noise model with ngspice .ac on the schematic and on build/extracted/ldo18.spice at tt, ss_cold and ff_hot, at 5 mA and 50 uA, printing every point |
+| `python3 -m laddroopsizer compare` | compares the power-noise model with ngspice .ac on the schematic and on build/extracted/ldo18.spice at tt, ss_cold and ff_hot, at 5 mA and 50 uA, printing every point; `--design FILE` compares a design point's schematic |
+| `python3 -m laddroopsizer screen` | the optimiser's screen at each corner: loop crossing and margin, PSRR at 10 kHz and the droop estimate, from the model on one ngspice run of operating points |
 | `python3 -m laddroopsizer droop` | the two-point droop estimate against a transient of the 0.5 to 5 mA step |
 | `python3 -m laddroopsizer trends` | the trends of Kim et al. for the paper's circuit and ours, from the model and ngspice |
 | `python3 -m laddroopsizer.checks.guard_ring GDS CELL` | every gate and resistor body of a cell inside a closed p-tap ring on VSS; it is meant for the OTA and the divider, whose devices must be guarded, and the pass device and the decap are not held to it |
