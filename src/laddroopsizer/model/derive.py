@@ -118,6 +118,7 @@ def our_circuit(feedforward=False, opened=False):
 
     # Kim et al.'s VOUT / (RF1 + RF2) holds while VFB follows the divider, which CFF ends
     i_divider = (v_out - v_fb) / p["rf1"] if feedforward else v_out / (p["rf1"] + p["rf2"])
+
     c_gate_in = p["cgs_pass"] + p["cgb_pass"] + p["c_gate_vin"]
     c_out_in = p["cdb_pass"] + p["c_vout_vin"]
     c_out = p["c_vrm"] + p["c_vout"]

@@ -26,7 +26,7 @@ class Loop:
     phase_margin: float  # deg, loop.NO_CROSSING when the gain never reaches unity
     crossings: int
     gain: float  # V/V at DC
-    dominant_pole: float  # Hz, where |T| is 3 dB below its DC value
+    dominant_pole: float  # Hz, where |T| is 3 dB below its value at 1 Hz
 
 
 @dataclass(frozen=True)
