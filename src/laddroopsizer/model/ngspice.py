@@ -157,9 +157,17 @@ def probe_print_lines(ldo, tag):
     return lines
 
 
+def mim_arrays(ldo):
+    """(label, MimCap) of the block's MIM arrays, as decap_cell names their units."""
+    arrays = [("cc", ldo.cc), ("cvrm", ldo.decap)]
+    if ldo.cff is not None:
+        arrays.append(("cff", ldo.cff))
+    return arrays
+
+
 def passive_lines(ldo):
     lines = []
-    for label, cap in (("cc", ldo.cc), ("cvrm", ldo.decap)):
+    for label, cap in mim_arrays(ldo):
         for index, path in enumerate(capacitor_paths(label, cap), 1):
             name = f"c_{label}_{index}"
             lines += [f"let {name} = @{path}[capacitance]", f"print {name}"]
@@ -300,7 +308,7 @@ def probe_names(ldo, tag):
 
 
 def passive_names(ldo):
-    return [f"c_{label}_{index}" for label, cap in (("cc", ldo.cc), ("cvrm", ldo.decap)) for index in range(1, cap.units + 1)]
+    return [f"c_{label}_{index}" for label, cap in mim_arrays(ldo) for index in range(1, cap.units + 1)]
 
 
 def regulating(corner, load, vout, where="schematic"):
@@ -335,9 +343,11 @@ def operating_point(ldo, corner, load, values, tag, capacitors, probed=False):
 
 
 def capacitors(ldo, values):
+    """CC, C_VRM and, on a block with one, CFF in F."""
+    parts = {"cc": "CC", "cvrm": "C_VRM", "cff": "CFF"}
     return {
-        "CC": sum(values[f"c_cc_{index}"] for index in range(1, ldo.cc.units + 1)),
-        "C_VRM": sum(values[f"c_cvrm_{index}"] for index in range(1, ldo.decap.units + 1)),
+        parts[label]: sum(values[f"c_{label}_{index}"] for index in range(1, cap.units + 1))
+        for label, cap in mim_arrays(ldo)
     }
 
 
@@ -373,8 +383,6 @@ def check_design(ldo):
         raise SpiceError("the comparison needs a block with its divider, CC and decap")
     if ldo.rz is not None:
         raise SpiceError("the comparison does not read RZ from the schematic yet")
-    if ldo.cff is not None:
-        raise SpiceError("the comparison does not read CFF from the schematic yet, nor does the model hold it")
 
 
 def small_signal(ldo, corner, load, folder, root=None, supply=False):
@@ -411,6 +419,40 @@ def small_signal(ldo, corner, load, folder, root=None, supply=False):
     return point, read_sweep(folder, supply)
 
 
+def operating_points(ldo, corner, loads, folder, root=None):
+    """The schematic's operating point at each of LOADS, with the probes' substrate currents, from one ngspice run.
+
+    The run holds no sweep, only one op per load, so it takes a fraction of small_signal's time.
+    """
+    check_design(ldo)
+    if not loads:
+        raise SpiceError("no load to take an operating point at")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist.write_views(ldo, folder)
+
+    # the first load in Iload, the others through Iextra
+    control = []
+    wanted = passive_names(ldo)
+    for index, load in enumerate(loads):
+        tag = f"op{index}"
+        if index:
+            control.append(f"alter iextra dc={load - loads[0]:g}")
+        control += ["op", *operating_point_lines(ldo, tag), *probe_print_lines(ldo, tag)]
+        wanted += names(ldo, tag) + probe_names(ldo, tag)
+    control += passive_lines(ldo)
+    loads_text = ", ".join(f"{load * 1e3:g}" for load in loads)
+    text = deck(
+        ldo, corner, f"LDO operating points at {loads_text} mA at {corner.name}",
+        {"Iload": f"dc {loads[0]:g}", "Iextra": "dc 0"}, control, root, probe_lines(ldo),
+    )
+    values = spice.parse(spice.run(text, folder), wanted)
+    found = capacitors(ldo, values)
+    return [
+        operating_point(ldo, corner, load, values, f"op{index}", found, probed=True) for index, load in enumerate(loads)
+    ]
+
+
 def extracted_signal(ldo, corner, load, folder, path, root=None):
     """The operating point and the AC sweeps of one corner on the flat netlist at PATH, from one ngspice run.
 
@@ -419,9 +461,10 @@ def extracted_signal(ldo, corner, load, folder, path, root=None):
     """
     check_design(ldo)
     units = wiring.mims(path)
-    for part, cap in (("CC", ldo.cc), ("C_VRM", ldo.decap)):
-        if len(units[part]) != cap.units:
-            raise SpiceError(f"{path} holds {len(units[part])} {part} units, the design {cap.units}")
+    for part, cap in (("CC", ldo.cc), ("C_VRM", ldo.decap), ("CFF", ldo.cff)):
+        count = 0 if cap is None else cap.units
+        if len(units[part]) != count:
+            raise SpiceError(f"{path} holds {len(units[part])} {part} units, the design {count}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     control = ["op"]
