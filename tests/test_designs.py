@@ -121,9 +121,10 @@ def test_a_bad_point_on_the_command_line_writes_nothing(tmp_path, capsys):
     assert not (tmp_path / "views").exists()
 
 
-def test_the_default_stays_the_starting_design(tmp_path):
+def test_the_command_writes_the_default_design(tmp_path):
+    from laddroopsizer import designs
     assert cli.main(["netlists", "--views", str(tmp_path)]) == 0
-    for cell, text in netlist.views(starting_design()).items():
+    for cell, text in netlist.views(designs.default()).items():
         assert (tmp_path / f"{cell}.spice").read_text() == f"{netlist.HEADER}\n{text}\n"
 
 
