@@ -99,8 +99,8 @@ def main(argv=None):
     passives = point.passives
     arguments = (ldo, point, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"])
     models = {
-        "schematic": ours.parameters(*arguments),
-        "extracted": ours.parameters(*arguments, wiring=wiring.wiring(args.extracted).values),
+        "schematic": ours.parameters(*arguments, cff=passives.get("CFF", 0.0)),
+        "extracted": ours.parameters(*arguments, wiring=wiring.wiring(args.extracted).values, cff=passives.get("CFF", 0.0)),
     }
     sweep_times = {name: timed_sweeps(parameters, frequencies, args.sweeps) for name, parameters in models.items()}
 

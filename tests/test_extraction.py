@@ -151,7 +151,8 @@ def test_the_extracted_block(tmp_path):
     ldo = default()
     source = benches.EXTRACTED / f"{ldo.name}.spice"
     removals = extraction.scaled_copy(source, ldo, tmp_path / "ldo18.spice")
-    assert [(removal.array, removal.units) for removal in removals] == [("CC", ldo.cc.units), ("C_VRM", ldo.decap.units)]
+    arrays = [("CC", ldo.cc)] + ([("C_VRM", ldo.decap)] if ldo.decap else []) + ([("CFF", ldo.cff)] if ldo.cff else [])
+    assert [(removal.array, removal.units) for removal in removals] == [(name, cap.units) for name, cap in arrays]
     for removal in removals:
         assert removal.before - removal.after == pytest.approx(removal.units * extraction.OVERLAP)
         print(f"{removal.array}: {removal.element} {removal.before * 1e15:.2f} fF to {removal.after * 1e15:.2f} fF")

@@ -85,7 +85,7 @@ def test_wiring_brings_the_model_to_the_extracted_netlist(results, corner):
     with_wiring = next(item for item in items if item.key.endswith(":z11_magnitude"))
     frequencies = [row.frequency for row in with_wiring.rows]
     passives = schematic.passives
-    parameters = ours.parameters(ldo, schematic, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"])
+    parameters = ours.parameters(ldo, schematic, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"], cff=passives.get("CFF", 0.0))
     bare = responses.z11(ours.coefficients(parameters), frequencies)
     measured = [row.ngspice for row in with_wiring.rows]
     without = compare.magnitude_item("bare", "z11_ohm", frequencies, bare, measured)

@@ -50,7 +50,7 @@ def hand_z11(point, mirror=1.0, divider=True, output=("M2", "M4"), substrate=Tru
 def test_hand_formula_matches_the_model(runs, corner):
     ldo, point, _ = runs[corner]
     passives = point.passives
-    parameters = ours.parameters(ldo, point, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"])
+    parameters = ours.parameters(ldo, point, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"], cff=passives.get("CFF", 0.0))
     model = responses.low_frequency_z11(ours.coefficients(parameters))
     by_hand = hand_z11(point)
     print(f"{corner}: hand {by_hand * 1e3:.2f} mOhm, model -m4/m2 {model * 1e3:.2f} mOhm")
@@ -133,7 +133,7 @@ def test_hand_supply_transfer_matches_ngspice_and_the_model(runs):
     index = supply_point(sweep)
     by_hand, loop, share = hand_h_vdd(point, SUPPLY_POINT)
     passives = point.passives
-    parameters = ours.parameters(ldo, point, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"])
+    parameters = ours.parameters(ldo, point, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"], cff=passives.get("CFF", 0.0))
     model = responses.h_vdd(ours.coefficients(parameters), [SUPPLY_POINT])[0]
     measured = sweep.h_vdd[index]
     mp = point.devices["MP"]

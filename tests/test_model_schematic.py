@@ -65,7 +65,7 @@ def test_supply_transfer_needs_the_substrate_current_of_the_pair(results, folder
     point, _ = results["ff_hot", 50e-6]
     sweep = ngspice.read_sweep(folder / "ff_hot_50uA", supply=True)
     passives = point.passives
-    with_isub = ours.parameters(ldo, point, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"])
+    with_isub = ours.parameters(ldo, point, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"], cff=passives.get("CFF", 0.0))
     without = dataclasses.replace(with_isub, gm_isub1=0.0, gds_isub1=0.0, gm_isub2=0.0, gds_isub2=0.0)
     measured = abs(sweep.h_vdd[0])
     errors = [20 * math.log10(abs(responses.h_vdd(ours.coefficients(p), [1.0])[0]) / measured) for p in (with_isub, without)]

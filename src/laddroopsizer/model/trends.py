@@ -196,7 +196,7 @@ def schematic(ldo, corner, load, folder, root=None):
 
 def our_model(ldo, point, frequencies):
     passives = point.passives
-    parameters = ours.parameters(ldo, point, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"])
+    parameters = ours.parameters(ldo, point, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"], cff=passives.get("CFF", 0.0))
     return model(ours.coefficients(parameters), frequencies)
 
 
