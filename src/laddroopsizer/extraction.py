@@ -177,7 +177,7 @@ def main(argv=None):
     parser.add_argument("corner")
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--at", nargs="*", default=[], metavar="NAME=VALUE", help="other parameters of the bench")
-    parser.add_argument("--design", help="the design point that was extracted, designs/start.toml by default")
+    parser.add_argument("--design", help="the design point that was extracted, the default design by default")
     parser.add_argument("--extracted", default=str(benches.EXTRACTED / "ldo18.spice"))
     parser.add_argument("--runs", default="build/extraction")
     args = parser.parse_args(argv)
