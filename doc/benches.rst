@@ -23,10 +23,10 @@ The benches are plain ngspice decks in benches/. signoff runs each one on the fl
 
 The figures below are from the extracted netlist, from ``signoff run signoff/ldo18.toml --only spec -j 2`` at commit b7dd80f unless a section names another run. That run ended OPEN, with every row of these benches measured at every corner and the mismatch rows over 40 samples.
 
-Sign-off table
---------------
+Sign-off table of the starting design
+-------------------------------------
 
-The table that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/spec/table.md at commit 581f191, on the extracted block at every corner, supply and load that each row names. The last eleven rows are our own.
+The table that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/spec/table.md at commit 581f191, with the starting design as the default, on the extracted block at every corner, supply and load that each row names. The last eleven rows are our own.
 
 .. code-block:: text
 
@@ -61,6 +61,45 @@ The table that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/sp
    | highest VOUT during the 20 us/V start-up at no load | at most 1.95 | 2.5041 | V | ff_hot rload=1T vdd=3.6 | 1.9551 | 2.5041 | missed |
    | highest VOUT at no load when VREF and IBIAS arrive 30 us after the VIN ramp ends | at most 1.95 | 1.8032 | V | ff_hot bias_late=30u rload=1T vdd=3.6 | 1.8008 | 1.8032 | met |
    | highest VOUT at no load when VREF and IBIAS never arrive | at most 1.95 | 0.52668 | V | ff_hot bias=0 rload=1T vdd=2.4 | 0.39893 | 0.52668 | met |
+
+Sign-off table of the default design
+------------------------------------
+
+The default design is now the known point (designs/known_point.toml). The table that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/spec/table.md at commit 52dcf52, on its extracted block, follows. The run ended OPEN: R1, R2 and N1 miss and are listed. B4 is met by 0.02 mV and misses when Magic's double count of the MIM overlap is taken out (own:extraction:B4_droop:ss_hot:*, listed). The table above it and the figures in the sections below are of the starting design, which was the default until then.
+
+.. code-block:: text
+
+   | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+   |---|---|---|---|---|---|---|---|
+   | B1 lowest VOUT, load 0 to 5 mA | at least 1.746 | 1.8002 | V | ss_cold vdd=2.4 | 1.8002 | 1.8007 | met |
+   | B1 highest VOUT, load 0 to 5 mA | at most 1.854 | 1.8038 | V | ff_hot vdd=3.6 | 1.8018 | 1.8038 | met |
+   | B1 lowest VOUT in every mismatch sample, VIN 2.4 V | at least 1.746 | 1.7893 | V | tt vdd=2.4 sample 6 | 1.7893 | 1.8145 | met |
+   | B1 highest VOUT in every mismatch sample, VIN 2.4 V | at most 1.854 | 1.8163 | V | tt vdd=2.4 sample 32 | 1.7911 | 1.8163 | met |
+   | B2 quiescent current at no load, bias input included | at most 50 | 47.616 | uA | ff_hot vdd=3.6 | 41.826 | 47.616 | met |
+   | B3 loop phase margin from the loop probe | at least 45 | 65.829 | deg | ss_cold iload=50u vdd=3.6 | 65.829 | 98.051 | met |
+   | loop phase margin at no load, so that the block is stable over its whole load range | at least 30 | 36.35 | deg | ss_cold iload=0 vdd=2.4 | 36.35 | 50.276 | met |
+   | B4 droop for a 0.5 to 5 mA step with a 5 ns edge | at most 200 | 199.98 | mV | ss_hot vdd=3.6 | 135.11 | 199.98 | met |
+   | highest VOUT after a 5 mA to 0 A release with a 5 ns edge, the periphery's highest characterised supply | at most 1.95 | 2.1336 | V | ss_hot vdd=3.6 | 2.0215 | 2.1336 | missed |
+   | B5 PSRR at 10 kHz and 5 mA | at least 35 | 35.459 | dB | ss_hot vdd=2.4 | 35.459 | 39.165 | met |
+   | B6 bounding box, decap included | at most 220000 | 85002 | um2 | the bounding box of ldo18 | 85002 | 85002 | met |
+   | VOUT inside 1.746 to 1.854 V for good, counted from the end of a 20 us/V VIN ramp from 0, 360 Ohm load | at most 50 | 0 | us | tt vdd=2.4 | 0 | 0 | met |
+   | highest VOUT during that start-up | at most 1.95 | 1.8714 | V | ff_hot vdd=2.4 | 1.8424 | 1.8714 | met |
+   | bitlines of the 16-column slice within 10% of VOUT, 5 ns (half of a 100 MHz cycle) after precharge starts at the droop minimum | at most 5 |  | ns |  |  |  | not measured |
+   | the same at every corner | at most 5 |  | ns |  |  |  | not measured |
+   | peak \|Z11\| up to 500 MHz | at most 2 | 1011 | ohm | ss_hot iload=50u vdd=2.4 | 15.998 | 1011 | missed (stretch) |
+   | PSRR at 10 MHz and 5 mA | at least 15 | -0.26536 | dB | ss_cold vdd=2.4 | -0.26536 | -0.22809 | missed (stretch) |
+   | output noise, 10 Hz to 100 kHz, 5 mA | no limit | 13.6 | uV | tt | 11.38 | 16.672 | measured (stretch) |
+   | VOUT at the start of the regulation transient, 0 A | at least 1.746, at most 1.854 | 1.8038 | V | ff_hot vdd=3.6 | 1.8018 | 1.8038 | met |
+   | VOUT at the operating point of the quiescent bench, 0 A | at least 1.746, at most 1.854 | 1.8038 | V | ff_hot vdd=3.6 | 1.8018 | 1.8038 | met |
+   | VOUT at the operating point of the loop bench | at least 1.746, at most 1.854 | 1.8038 | V | ff_hot iload=0 vdd=3.6 | 1.8002 | 1.8038 | met |
+   | VOUT at the operating point of the supply rejection bench, 5 mA | at least 1.746, at most 1.854 | 1.8007 | V | ff_hot vdd=3.6 | 1.8002 | 1.8007 | met |
+   | VOUT at the operating point of the output impedance bench | at least 1.746, at most 1.854 | 1.8031 | V | ff_hot iload=50u vdd=3.6 | 1.8002 | 1.8031 | met |
+   | VOUT at the operating point of the noise bench, 5 mA | at least 1.746, at most 1.854 | 1.8007 | V | ff_hot | 1.8002 | 1.8007 | met |
+   | VOUT at the operating point of the load step bench, 0.5 mA, so that a dead state fails as one | at least 1.746, at most 1.854 | 1.802 | V | ff_hot vdd=3.6 | 1.801 | 1.802 | met |
+   | droop when 5 mA returns 0.1 to 10 us after a 5 mA to 0 A release, from VOUT settled at 5 mA | at most 200 | 1145.7 | mV | ss_cold delay=2u vdd=2.4 | 74.733 | 1145.7 | missed |
+   | highest VOUT during the 20 us/V start-up at no load | at most 1.95 | 1.9396 | V | ff_hot rload=1T vdd=2.4 | 1.8934 | 1.9396 | met |
+   | highest VOUT at no load when VREF and IBIAS arrive 30 us after the VIN ramp ends | at most 1.95 | 1.8075 | V | ff_hot bias_late=30u rload=1T vdd=3.6 | 1.8018 | 1.8075 | met |
+   | highest VOUT at no load when VREF and IBIAS never arrive | at most 1.95 | 0.56364 | V | ff_hot bias=0 rload=1T vdd=2.4 | 0.44084 | 0.56364 | met |
 
 Operating points
 ----------------

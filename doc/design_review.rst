@@ -21,7 +21,7 @@ The first plan was read by three reviewers, one each for ordinary operation, lim
      - B4 and B5 pull against each other at the hot corners (8 pF of CC: 36.3 dB and 222 mV; 16 pF: 33 dB and 199 mV).
      - serious
      - Tail, CC, RZ, decap and divider current are sized together by the optimiser, with a buffered rival if three recorded attempts find no point.
-     - Rows B4 and B5 on the extracted block. At the starting sizes B4 is met by 0.6 mV and B5 misses at every corner and supply (13.86 dB at worst, ss_hot and 2.4 V), listed as ``ldo18:spec:B5_psrr_10k``. Sizing them together waits for the optimiser (``own:optimiser:*``).
+     - Rows B4 and B5 on the extracted block. At the starting sizes B4 is met by 0.6 mV and B5 misses at every corner and supply (13.86 dB at worst, ss_hot and 2.4 V), listed as ``ldo18:spec:B5_psrr_10k``. The default design is now the known point of the outside study, which meets B5 (35.46 dB at worst) and B4 (199.98 mV at worst) on the extracted block in ``signoff run`` at commit 52dcf52 (doc/benches.rst). B4 misses by 0.4 to 1.2 mV once Magic's double count of the MIM overlap is taken out, and is listed as ``own:extraction:B4_droop:ss_hot:*``. The optimiser's own search is not yet run to a point that is drawn clean (``own:optimiser:*``).
    * - 3
      - The block rings at no load (27 deg at tt, 6 to 18 deg at the corners) while B1, B3 and B4 pass.
      - serious
@@ -31,12 +31,12 @@ The first plan was read by three reviewers, one each for ordinary operation, lim
      - A fast start-up peaks at 2.48 V (tt) and 2.60 V (ff_hot) and still settles inside 50 us.
      - serious
      - Row U2 (1.95 V at most) with a 20 us/V ramp, at every corner and both supplies.
-     - Rows U1 and U2 from the start-up bench on the extracted block at every corner and supply. U1 is met (8.15 us at worst). U2 misses everywhere but ss_cold at 2.4 V (2.180 V at worst, ff_hot) and is listed as ``ldo18:spec:U2_startup_peak``.
+     - Rows U1 and U2 from the start-up bench on the extracted block at every corner and supply. U1 is met (8.15 us at worst). At the starting sizes U2 missed everywhere but ss_cold at 2.4 V (2.180 V at worst, ff_hot). The known point, now the default, meets it at every corner and supply (1.871 V at worst, ``signoff run`` at commit 52dcf52).
    * - 5
      - A release from 5 mA to 0 A peaks at 2.21 V and rings for 35 to 55 us.
      - serious
      - Row R1 (1.95 V at most after the release).
-     - Row R1 from the release step of the droop bench on the extracted block: it misses at every corner and supply (2.162 V at worst, ss_hot and 3.6 V) and is listed as ``ldo18:spec:R1_release_peak``.
+     - Row R1 from the release step of the droop bench on the extracted block: it misses at every corner and supply, 2.162 V at worst at the starting sizes and 2.134 V at the known point (ss_hot and 3.6 V, commit 52dcf52), and is listed as ``ldo18:spec:R1_release_peak``.
    * - 6
      - The loop probe cannot reach inside the extracted cell, because every loop node was internal.
      - serious
@@ -112,7 +112,7 @@ A second reading of the plan and the specification raised three cases, with noth
 Review of the plan for the benches and the optimiser
 ----------------------------------------------------
 
-A third reading covered the benches, the optimiser and the measured state of the landed block, with each case worked on the schematic. Findings 17 and 18 are covered by the benches. Findings 15, 16 and 19 belong to the optimiser, which is not built (``own:optimiser:*``).
+A third reading covered the benches, the optimiser and the measured state of the landed block, with each case worked on the schematic. Findings 17 and 18 are covered by the benches, and findings 15, 16 and 19 by the written bounds and the known point that is now the default design. The optimiser's search is built but its result is not yet drawn clean, so ``own:optimiser:*`` stays listed.
 
 .. list-table:: Findings of the review of the plan for the benches and the optimiser
    :header-rows: 1
@@ -127,17 +127,17 @@ A third reading covered the benches, the optimiser and the measured state of the
      - R1 cannot be met by sizing: a release at ss_hot peaked at 2.109 to 2.138 V for tails of 2 to 200 uA.
      - serious
      - R1 gets its own estimate in the optimiser's screen, and a written bound decides whether the classic block can meet it.
-     - Not built (``own:optimiser:*``). Row R1 is measured on the extracted block and misses (``ldo18:spec:R1_release_peak``, 2.162 V at worst).
+     - doc/optimiser.rst writes the bound and checks it against every run: the simple estimate dVsg/k lies 49 to 120 mV above the runs and is no bound, while the charge bound with each design's own tail lies 68 to 136 mV below them and holds. It rules R1 out only for CC of 33 units or more, so R1 stays in the target set. R1 misses on the extracted block at the known point (2.134 V, listed as ``ldo18:spec:R1_release_peak``).
    * - 16
      - The optimiser has no feasible point while R2 and U3 stand against B4 and B2.
      - serious
      - The target set is every row that no written bound shows out of reach, ranked by rows met and then by area.
-     - Not built (``own:optimiser:*``). The ranking and the counted budget are in ``laddroopsizer.optimise``, with tests/test_optimise_core.py. Rows R2 and U3 are measured on the extracted block and listed.
+     - The ranking and the counted budget are in ``laddroopsizer.optimise``, with tests/test_optimise_core.py. doc/optimiser.rst shows R2 out of reach for this topology within the search's ranges (the tail would need at least 2.39 times what B2 leaves), so R2 leaves the target set and stays listed with its figure. U3 has no bound and is met by the known point on the extracted block (1.940 V at worst, commit 52dcf52).
    * - 17
      - The B4 fault entries would be caught only because the baseline already fails B4, and patches that name literal sizes stop applying after a resize.
      - serious
      - Every fault patch is a relative edit of the generator, and a B4 entry is added only once B4 is met with margin.
-     - The patches tests/faults/pass_w_halved_b1.patch and divider_upper_long.patch halve the pass device's width (its fingers, or its instances where the fingers do not split evenly) and lengthen every RF1 unit by 20% in the drawer and the netlist writer, naming no size. Both were rewritten for the drawers of the optimiser's ranges and still apply. The B4 entries are not added, because the starting sizes meet B4 by only 0.6 mV, and they wait for the optimiser (``own:optimiser:*``).
+     - The patches tests/faults/pass_w_halved_b1.patch and divider_upper_long.patch halve the pass device's width (its fingers, or its instances where the fingers do not split evenly) and lengthen every RF1 unit by 20% in the drawer and the netlist writer, naming no size. Both were rewritten for the drawers of the optimiser's ranges and still apply. The B4 entries are not added, because neither the starting sizes (0.6 mV) nor the known point (0.02 mV) meet B4 with margin, and they wait for the optimiser (``own:optimiser:*``).
    * - 18
      - Operating-point benches land in dead states without nodesets (VOUT at -28.2 V, or the gate at 0 V).
      - moderate
@@ -147,4 +147,4 @@ A third reading covered the benches, the optimiser and the measured state of the
      - B5 cannot be met by trading CC against the tail alone, and the 20/2 pair is in moderate inversion.
      - moderate
      - The input pair widens 5 to 10 times, and the search starts near a 16 uA tail with a divider of 25 uA or less.
-     - Not built (``own:optimiser:*``). B5 is measured on the extracted block and listed (``ldo18:spec:B5_psrr_10k``).
+     - The known point widens the pair to 160/2 in 8 fingers with a 20 uA tail, and meets B5 on the extracted block at every corner and supply (35.46 dB at worst, ss_hot and 2.4 V, commit 52dcf52).

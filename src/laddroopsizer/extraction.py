@@ -13,7 +13,7 @@ UNIT = (30.0, 30.0)  # um, w and l of the unit whose overlap was measured
 PLATES = {"CC": ("vout", "gate"), "C_VRM": ("vout", "vss"), "CFF": ("vfb", "vsense")}  # top and bottom plate
 
 # Magic's met4-to-met3 capacitance between the plates of one lone unit, which it writes beside the MIM
-# device although capm lies between the two metals. From studies/bounds/bounds.py mim (doc/optimiser_bounds.rst).
+# device although capm lies between the two metals. From studies/bounds/bounds.py mim (doc/optimiser.rst).
 OVERLAP = 76.87e-15  # F per unit
 
 

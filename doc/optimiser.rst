@@ -1,5 +1,12 @@
+Optimiser
+=========
+
+The default design is the known point of a schematic study outside the project (designs/known_point.toml): pass 5 x 1000/0.5 um in 20 fingers, pair 160/2 in 8 fingers, mirror 40/2 in 4, a 20 uA tail, a divider of 2 + 4 res_xhigh_po units of 1.41 x 9 um, CC 13 units, C_VRM 50 units and a 5-unit CFF across RF1. On its extracted block, ``signoff run signoff/ldo18.toml`` at commit 52dcf52 meets every row of the specification but R1, R2 and N1, in 85,002 um2 against the starting design's 129,223 um2. Its margins are thin: 0.02 mV on B4, 0.46 dB on B5, 6.4 deg on P0, 2.4 uA on B2 and 10 mV on U3. B4 misses by 0.4 to 1.2 mV when Magic's double count of the MIM overlap is taken out of the extracted netlist (tests/test_extraction_margins.py, listed).
+
+The optimiser's own search (``python3 -m laddroopsizer optimise``) is built, but its result is not yet drawn clean and signed off, so it is not the default. The sections below give the written bounds that set its target set.
+
 Rows out of reach
-=================
+-----------------
 
 The regulator recovers from a load step in two ways. CC carries a fraction k of every VOUT step onto GATE at once, and the OTA moves GATE at no more than its tail current over the gate's capacitance. The pass device must swing its source-gate voltage between the two load currents, and whatever part of that swing CC and the OTA do not supply in time is paid for by VOUT. This note writes that argument as bounds for R1 (release peak), R2 (return droop) and U3 (no-load start-up peak), checks each against runs of the droop and start-up benches on the schematic, and names the change of topology that would meet the rows it rules out. It closes with the extraction's over-count of the MIM capacitance, which flatters B4.
 
@@ -22,7 +29,7 @@ Every figure comes from ``studies/bounds/bounds.py`` at commit 12de13a, run from
      - the known point meets it on the schematic at every corner and supply
 
 Pass device at 125 C
---------------------
+~~~~~~~~~~~~~~~~~~~~
 
 The sweep study runs one 1000/0.5 um instance of 20 fingers of pfet_g5v0d10v5 alone, with its body on the source, and sweeps Vsg from 0.05 to 1.4 V in 1 mV steps at fixed drain voltages. The slope dVsg/d ln(Id) is n UT in weak inversion and grows above it. At the drain voltage of the regulating block (VIN less 1.8 V), with the slopes of the starting design's four instances and the swing of its four and of the known point's five:
 
@@ -73,7 +80,7 @@ The sweep study runs one 1000/0.5 um instance of 20 fingers of pfet_g5v0d10v5 al
 The least slope over 1 uA to 5 mA is 61 mV at both corners, so n is 1.78 with UT at 34.3 mV, not the 1.30 (44.6 mV) of the first estimate. At 49 uA the slope is within 8% of that least value, so the device is in weak inversion there. At 5 mA it is 92 to 106 mV and the device is in moderate inversion, which only widens the swing. The drain voltage hardly matters: from 0.22 to 2.25 V of drain the swing from 49 uA to 5 mA moves by less than 11 mV.
 
 R2, return droop
-----------------
+~~~~~~~~~~~~~~~~
 
 From no load the pass device carries the divider current, and B2 leaves the divider and the tail together 49 uA (50 uA less IBIAS). To carry 5 mA again, Vsg must rise from its no-load value to its 5 mA value. If only CC moved GATE, VOUT would fall by that swing over k, and k is below 1, so the droop would be at least the swing. With n UT at 44.6 mV the first estimate was 44.6 mV x ln(5 mA / 49 uA) = 206 mV. With the measured slope the weak-inversion floor is 282 mV, and the device curve itself gives 333 to 347 mV from 49 uA to 5 mA.
 
@@ -302,7 +309,7 @@ The table gives the least ratio of the tail asked for to the tail available, ove
 For R2 the tail would have to be at least 2.39 to 2.44 times what B2 leaves it, at 4 units of CC, and the ratio only grows with CC. Over any width only a CC of 0 or 1 unit, that is no Miller capacitor at all, escapes the bound. R2 is therefore out of reach for this topology within the search's ranges, and it leaves the target set with this bound as the reason. No limit is changed, and the row stays listed with its best figure.
 
 R1, release peak
-----------------
+~~~~~~~~~~~~~~~~
 
 On a release from 5 mA the pass current must fall to the divider current before VOUT stops rising. The first estimate takes dVsg between the operating points at 5 mA and at 0 A and k from the capacitances, as ``laddroopsizer.model.droop`` does for B4, and puts the peak at 1.8 V + dVsg / k, about 390 mV / k at ss_hot. The points study gives those figures, and the table sets them beside the charge bound and the bench's vout_peak:
 
@@ -460,7 +467,7 @@ Over the ranges the charge bound does not rule R1 out. At 4 units of CC, a 1 uA 
 The last two columns of the table are the least current that GATE would need, at each design's own sizes, to meet R1 and R2. They are necessary figures and not sufficient ones. The first estimate of about 1 mA of pull-up for R1 rests on the time in which VOUT rises 150 mV, which we have not bounded.
 
 U3, no-load start-up peak
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 No bound stands against U3, because the known point meets it on the schematic at every corner and supply. ``PYTHONPATH=src python3 studies/bounds/bounds.py startup --designs known_point known_point_no_cff`` runs benches/startup.sp with rload 1T:
 
@@ -498,7 +505,7 @@ No bound stands against U3, because the known point meets it on the schematic at
 The peak comes during the VIN ramp, before 48 us, where the ramps to 2.4 and 3.6 V are the same, so both supplies give the same figure. These are schematic runs, and the extracted known point is not run here.
 
 The rival
----------
+~~~~~~~~~
 
 Within the search's ranges R2 needs a current on GATE that the OTA cannot carry inside B2, and R1 most likely needs a faster response than the OTA gives. Two changes of topology would meet them without static current. Their sizes below are estimates from the figures of this note, not runs. The pull-down study (``PYTHONPATH=src python3 studies/bounds/bounds.py pull_down``, commit 4f5094a) gives the drive of a 0.5 um nfet_g5v0d10v5 at a drain of 1.4 V: 22.8 uA/um with its gate at 1.2 V and 79.3 uA/um at 1.8 V at ss_hot (34.1 and 97.2 uA/um at ff_hot), and 24.5 and 83.4 uA/um at a drain of 1.95 V.
 
@@ -508,7 +515,7 @@ Within the search's ranges R2 needs a current on GATE that the OTA cannot carry 
 U3 needs neither, since the known point's sizes meet it. The fast path on GATE is the next step for R2. Its first run should be R2 at ss_hot, 3.6 V and 10 us, the worst point of every design here.
 
 Margins that the extraction flatters
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Magic writes every MIM unit at its drawn size (``X0 VOUT VSS sky130_fd_pr__cap_mim_m3_1 l=30 w=30``), so the devices carry no over-count. It sits in the C elements between the plates' nets, Cw26 from VOUT to gate (1479.59 fF) and Cw25 from VOUT to VSS (6819.77 fF) in the starting design's netlist. The mim study draws one unit alone with the layout's own drawer (met4 over the whole capm, via3 across it), labels its plates and extracts it with ``signoff extract studies/bounds/mim_unit.toml mim_unit``. Magic writes the MIM device and 76.87 fF between the plates beside it. capm lies between met4 and met3 across the whole unit, so none of this is in silicon.
 
@@ -543,7 +550,7 @@ At B4 for the starting design, at ss_hot and 2.4 V, on build/extracted/ldo18.spi
 The overlap is worth 0.87 mV of droop here, more than the 0.6 mV by which the starting design meets B4, so the row misses once the overlap is taken out. signoff/pending does not list own:extraction:B4_droop:ss_hot:2.4, and the command says so and exits with 1.
 
 Not run
--------
+~~~~~~~
 
 - the droop and start-up benches on the extracted known points, and any bound at tt or ss_cold
 - the fast path and the clamp, whose sizes above are estimates
