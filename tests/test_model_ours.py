@@ -111,24 +111,14 @@ def test_substrate_current_of_m2_moves_the_supply_transfer():
     assert abs(coupled / plain - 1) > 0.05
 
 
-def test_ota_wiring_poles_stay_out_of_the_band():
-    p = dataclasses.replace(COUPLED, **OTA_WIRING)
-    assert ours.third_pole(COUPLED) == math.inf
+@pytest.mark.parametrize("base", ["coupled", "feedforward"])
+def test_ota_wiring_poles_stay_out_of_the_band(base):
+    plain = {"coupled": COUPLED, "feedforward": FEEDFORWARD}[base]
+    p = dataclasses.replace(plain, **OTA_WIRING)
+    assert ours.third_pole(plain) == math.inf
     assert ours.third_pole(p) > 1e8
 
     # the divided-out poles cost under 0.1% up to a hundredth of them and under 1% up to a tenth
-    c = ours.coefficients(p)
-    for share, tolerance in ((100, 0.001), (10, 0.01)):
-        for frequency in SWEEP[SWEEP < ours.third_pole(p) / share][::25]:
-            assert z11(c, [frequency])[0] == pytest.approx(nodal(p, frequency, injected=1.0), rel=tolerance)
-            assert h_vref(c, [frequency])[0] == pytest.approx(2 * nodal(p, frequency, vref=1.0), rel=tolerance)
-            assert h_vdd(c, [frequency])[0] == pytest.approx(2 * nodal(p, frequency, vin=1.0), rel=tolerance)
-
-
-def test_feedforward_with_ota_wiring_stays_within_the_divided_poles():
-    p = dataclasses.replace(FEEDFORWARD, **OTA_WIRING)
-    assert ours.third_pole(FEEDFORWARD) == math.inf
-    assert ours.third_pole(p) > 1e8
     c = ours.coefficients(p)
     for share, tolerance in ((100, 0.001), (10, 0.01)):
         for frequency in SWEEP[SWEEP < ours.third_pole(p) / share][::25]:

@@ -87,16 +87,21 @@ def same_net(name, net):
     return name == net or name.endswith("/" + net)
 
 
-def capacitors(path):
-    """(net, net, F) of every C element in a SPICE netlist."""
+def elements(path, letters):
+    """(line number, line, words) of every element line of a netlist whose name starts with one of LETTERS."""
     path = Path(path)
     if not path.is_file():
         raise ExtractError(f"{path} was not written")
-    found = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
-        if not words or not words[0][0] in "cC":
-            continue
+        if words and words[0][0] in letters:
+            yield number, line, words
+
+
+def capacitors(path):
+    """(net, net, F) of every C element in a SPICE netlist."""
+    found = []
+    for number, line, words in elements(path, "cC"):
         if len(words) < 4:
             raise ExtractError(f"{path}:{number}: a capacitor needs two nets and a value")
         try:
@@ -150,14 +155,8 @@ def resistors(path, widths):
     Magic names a resistor of a fixed width by its own subcircuit and writes only l, so w is then the one that
     widths (from fixed_widths) gives that subcircuit.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise ExtractError(f"{path} was not written")
     found = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words or words[0][0] not in "xX":
-            continue
+    for number, line, words in elements(path, "xX"):
         model = [word for word in words if "=" not in word][-1]
         if "res_" not in model.lower():
             continue
