@@ -515,7 +515,7 @@ From ``signoff run signoff/ldo18.toml --only spec -j 2`` at commit db5930c, on t
 
 R2 grows with the delay at every corner. It stays below 177 mV up to 3 us and misses only at 10 us, where it reads 264 to 372 mV, because by then the OTA has pulled the gate up to the no-load level and the pass device must swing from the divider current alone. U3 misses at every corner and supply on the extracted block, while on the schematic ss_cold at 2.4 V just met it (1.946 V).
 
-The late-bias settling misses on the extracted block at ss_cold, 51.64 us at 2.4 V and 51.15 us at 3.6 V, while the schematic meets it there with 49.35 us. After the bias arrives, VOUT climbs at the rate at which the 2 uA tail can slew the gate through CC. In trial runs that wrote the waveform (not committed) it climbed 53.7 mV/us on the extracted block against 56.2 mV/us on the schematic at ss_cold and 2.4 V. The extraction adds 1.48 pF of wiring between VOUT and GATE to the 29 pF of the 16 CC units, about 5% more, as much as the difference. The locked pending list has no row for this case, so as a sign-off row it would fail the whole run. It therefore runs as a check of our own, tests/test_late_bias.py, which runs the same deck on the same extracted netlist at every corner and supply through ``laddroopsizer.benches`` and judges ``own:startup:CORNER:VIN:late_bias_settle`` against signoff/pending, where the ss_cold miss is listed. The limit is not eased, and the row moves into sign-off once it is met.
+At the starting sizes the late-bias settling missed on the extracted block at ss_cold, 51.64 us at 2.4 V and 51.15 us at 3.6 V, while the schematic met it there with 49.35 us. VOUT climbs at the rate at which the 2 uA tail slews the gate through CC, and the extraction adds 1.48 pF between VOUT and GATE to the 29 pF of CC. The locked pending list has no row for this case, so until the default design met it, it ran as a pytest check of our own on the same deck and extracted netlist. With the known point's 20 uA tail it settles in 3.7 to 5.1 us at every corner and supply (``signoff sim signoff/ldo18.toml startup --at rload=1T --at bias_late=30u`` at commit c789843), and it is the sign-off row startup_late_bias_settle again.
 
 The droop at tt, on both netlists, from ``signoff sim signoff/ldo18.toml droop --corner tt --at delay=10u`` with and without ``--schematic``, and ``--at vdd=3.0`` for the third column, at commit db5930c:
 

@@ -103,7 +103,7 @@ A second reading of the plan and the specification raised three cases, with noth
    * - 2
      - VIN rises before IBIAS, so nothing drives the pass gate, CC holds it low and VOUT follows VIN.
      - Held. VOUT reached 2.14 to 2.99 V for ramps ending at 3.0 and 3.6 V.
-     - Fixed in ldo18_ota. A mirror of MB (MEN) pulls the enable node low once IBIAS flows, a stack of four long PMOS holds it high otherwise, and an inverter drives a PMOS (MPU) that holds GATE at VIN while no bias flows. The sign-off rows startup_no_bias_peak and startup_late_bias_peak ramp VIN at 20 us/V at no load with no bias, and with IBIAS and VREF arriving 30 us after the ramp. Both are met at every corner and supply (0.527 and 1.803 V at most). The late-bias settling runs the same deck on the same extracted netlist as an own check, tests/test_late_bias.py, because the locked pending list has no sign-off row for it and it misses: 35.8 to 51.6 us against 50 us, missing at ss_cold, where the schematic met it with 49.4 us. It is listed as ``own:startup:ss_cold:*:late_bias_settle``.
+     - Fixed in ldo18_ota. A mirror of MB (MEN) pulls the enable node low once IBIAS flows, a stack of four long PMOS holds it high otherwise, and an inverter drives a PMOS (MPU) that holds GATE at VIN while no bias flows. The sign-off rows startup_no_bias_peak, startup_late_bias_peak and startup_late_bias_settle ramp VIN at 20 us/V at no load with no bias, and with IBIAS and VREF arriving 30 us after the ramp. Both are met at every corner and supply (0.527 and 1.803 V at most). The late-bias settling missed on the extracted starting design at ss_cold (51.6 us against 50 us, 49.4 us on the schematic) and ran as a pytest check while it did. The known point, now the default, settles in 3.7 to 5.1 us, and the row startup_late_bias_settle is in ``signoff run`` again (doc/benches.rst).
    * - 3
      - Start-up overshoot was checked only with the 360 Ohm load, although 0 A is in the load range.
      - Held. With a 12 uA tail the no-load peak was 1.975 to 2.036 V, and at the nominal 2 uA tail it was 1.946 to 2.466 V on the schematic (``python3 -m pytest -s tests/test_second_review.py`` at commit b3cc927, before that test was dropped).
