@@ -68,3 +68,42 @@ def read(path, kit="sky130"):
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path} is not TOML: {error}") from None
     return build(path, "", Ldo, table, kit)
+
+
+# WRITING
+
+def table_lines(part, schema):
+    lines = []
+    for key, (kind, _) in schema.items():
+        value = getattr(part, key)
+        if kind in TABLES or value is None:
+            continue
+        if key == "kind" and schema is MIMCAP:
+            continue
+        lines.append(f"{key} = {value!r}" if isinstance(value, str) else f"{key} = {value:g}" if isinstance(value, float)
+                     else f"{key} = {value}")
+    return [line.replace("'", '"') for line in lines]
+
+
+def dumps(ldo, first_line):
+    """The design point file of an Ldo, which read() gives back equal."""
+    if ldo.rz is not None:
+        raise DesignError("writing a design with RZ is not supported")
+    lines = [first_line, *table_lines(ldo, LDO), ""]
+
+    def part(name, value, schema):
+        lines.extend([f"[{name}]", *table_lines(value, schema), ""])
+
+    part("pass_device", ldo.pass_device, MOSFET)
+    for role in ("input_pair", "mirror", "tail", "bias"):
+        part(f"ota.{role}", getattr(ldo.ota, role), MOSFET)
+    if ldo.ota.pullup is not None:
+        part("ota.pullup", ldo.ota.pullup, PULLUP)
+        for role in ("sense", "load", "inverter_p", "inverter_n", "switch"):
+            part(f"ota.pullup.{role}", getattr(ldo.ota.pullup, role), MOSFET)
+    part("divider.upper", ldo.divider.upper, RESISTOR)
+    part("divider.lower", ldo.divider.lower, RESISTOR)
+    for name in ("cc", "decap", "cff"):
+        if getattr(ldo, name) is not None:
+            part(name, getattr(ldo, name), MIMCAP)
+    return "\n".join(lines).rstrip() + "\n"

@@ -36,22 +36,37 @@ class Candidate:
     area: float  # um2 of the drawn top cell
     verdicts: list = field(default_factory=list)
     voided: str = ""  # why no verdict was made, when a run gave no figure
+    knobs: object = None
+    refused: str = ""  # why the design cannot be drawn, found before any run
+    stopped: str = ""  # why the runs stopped before every row was judged
+    runs: int = 0  # bench runs spent on it
+    unrun: list = field(default_factory=list)  # rows without a verdict, each counted as missed
+    note: str = ""  # what the screen left out
 
     @property
     def met(self):
-        return 0 if self.voided else sum(verdict.passed for verdict in self.verdicts)
+        return 0 if self.voided or self.refused else sum(verdict.passed for verdict in self.verdicts)
 
     def key(self):
-        # a voided candidate last, then more rows met first, then the smaller area
-        return (bool(self.voided), -self.met, self.area)
+        # a refused or voided candidate last, then more rows met first, then the smaller area
+        return (bool(self.voided or self.refused), -self.met, self.area)
 
     def progress(self, budget, best):
-        if self.voided:
+        if self.refused:
+            state = f"undrawable: {self.refused}"
+        elif self.voided:
             state = f"voided: {self.voided}"
         else:
-            state = f"met {self.met}/{len(self.verdicts)}, worst {worst(self.verdicts).line()}"
-        return (f"run {budget.used}/{budget.limit} {self.label}: area {self.area:.0f} um2, {state}; "
-                f"best {best.label} at {best.area:.0f} um2 with {best.met} met")
+            judged = len(self.verdicts) + len(self.unrun)
+            state = f"met {self.met}/{judged}"
+            if self.verdicts:
+                state += f", worst {worst(self.verdicts).line()}"
+            if self.stopped:
+                state += f"; stopped after {self.runs} runs: {self.stopped}"
+        if self.note:
+            state += f" ({self.note})"
+        lead = "none yet" if best is None else f"{best.label} at {best.area:.0f} um2 with {best.met} met"
+        return f"run {budget.used}/{budget.limit} {self.label}: area {self.area:.0f} um2, {state}; best {lead}"
 
 
 def assess(label, area, targets, figures):

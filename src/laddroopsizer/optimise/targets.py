@@ -10,6 +10,14 @@ LIMITS = ROOT / "signoff" / "ldo18.limits.toml"
 CONFIG = ROOT / "signoff" / "ldo18.toml"
 
 
+# The rows that the optimiser must meet, the one place to change them.
+TARGET_SET = (
+    "B1_vout_min", "B1_vout_max", "B1_mc_vout_min", "B1_mc_vout_max", "B2_iq", "B3_phase_margin", "P0_pm_no_load",
+    "B4_droop", "R1_release_peak", "B5_psrr_10k", "U1_startup", "U2_startup_peak", "R2_return_droop",
+    "U3_startup_no_load_peak",
+)
+
+
 class TargetError(LadderError):
     pass
 
