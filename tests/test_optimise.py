@@ -1,0 +1,300 @@
+import math
+import os
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from laddroopsizer import designs, layout
+from laddroopsizer.block import starting_design
+from laddroopsizer.layout import top_cell
+from laddroopsizer.layout.shapes import LayoutError
+from laddroopsizer.optimise import evaluate, knobs, optimiser, screen, targets
+from laddroopsizer.optimise.evaluate import EvaluationError, Evaluator
+from laddroopsizer.optimise.search import Budget, BudgetSpent
+
+ROOT = Path(__file__).resolve().parents[1]
+FOUND = targets.rows()
+TARGETS = targets.target_set(targets.TARGET_SET, FOUND)
+STATES = {name: FOUND[name] for name in FOUND if name.endswith("_vout_op")}
+START = knobs.of_design(starting_design())
+KNOWN = knobs.of_design(designs.read(ROOT / "designs" / "known_point.toml"))
+
+# figures well inside every limit, by row
+GOOD = {
+    "B1_vout_min": 1.80, "B1_vout_max": 1.80, "B2_iq": 40.0, "B3_phase_margin": 60.0, "P0_pm_no_load": 40.0,
+    "B4_droop": 150.0, "R1_release_peak": 1.90, "B5_psrr_10k": 40.0, "U1_startup": 5.0, "U2_startup_peak": 1.85,
+    "R2_return_droop": 150.0, "U3_startup_no_load_peak": 1.85,
+}
+
+
+class StandIn:
+    """Bench runs that return set figures and count the calls."""
+
+    def __init__(self, figures=None, fail=None):
+        self.figures = dict(GOOD, **(figures or {}))
+        self.fail = fail  # bench whose run fails
+        self.calls = []
+
+    def __call__(self, job, ldo, cells, folder, targets_, states, root=None):
+        self.calls.append(job)
+        if job.bench == self.fail:
+            raise EvaluationError(f"{job.bench} at {job.where}: the log lacks vout_op")
+        return {row: (job.where, self.figures[row]) for row in job.rows}
+
+
+def evaluator(tmp_path, limit=300, run=None):
+    return Evaluator(TARGETS, STATES, Budget(limit), tmp_path, run=run or StandIn())
+
+
+# KNOBS
+
+def test_integer_knobs_stay_integer():
+    point = knobs.from_vector([2.6, 13.4, 7.5, 12.26, 3.49, 4.1, 2.5, 1.7, 9.04, 2.2, 13.0, 49.6, 0.4])
+    for knob in knobs.KNOBS:
+        value = getattr(point, knob.name)
+        assert isinstance(value, int) is knob.integer, knob.name
+    assert (point.pass_mult, point.pair_half_nf, point.decap_units, point.cff_units) == (3, 3, 50, 0)
+    assert (point.pair_finger, point.divider_length) == (12.5, 9.0)
+    ldo = knobs.design(point)
+    assert ldo.ota.input_pair.nf == 6 and ldo.cff is None and ldo.floorplan == "packed"
+
+
+def test_points_past_the_bounds_are_held_to_them():
+    point = knobs.from_vector([-5, 99, 0, 100.0, 9, 0.0, 0, 9, 0.0, 7, 1, 999, -1])
+    assert (point.pass_mult, point.pass_nf, point.tail_nf, point.pair_finger) == (2, 20, 1, 20.0)
+    assert (point.divider_width, point.divider_length, point.decap_units, point.cff_units) == (4, 1.3, 120, 0)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"pass_mult": 3.0}, "pass_mult must be a whole number"),
+    ({"cc_units": 41}, "cc_units = 41 is outside 4 to 40"),
+    ({"cc_units": 3}, "cc_units = 3 is outside"),
+    ({"pair_finger": math.nan}, "pair_finger must be a finite number"),
+    ({"tail_nf": True}, "tail_nf must be a finite number"),
+])
+def test_knobs_refuse_a_garbled_or_outside_value(change, message):
+    with pytest.raises(knobs.KnobError, match=message):
+        replace(START, **change)
+
+
+def test_garbled_point_fails():
+    with pytest.raises(knobs.KnobError, match="13 values, not 2"):
+        knobs.from_vector([1, 2])
+    with pytest.raises(knobs.KnobError, match="is not finite"):
+        knobs.from_vector([math.nan] * 13)
+
+
+def test_the_starts_are_expressed_by_the_knobs():
+    assert KNOWN.label() == ("pass 5x20, tail 20, pair 20x8, mirror 10x4, divider 2:4 of 1.41/9, CC 13, C_VRM 50, CFF 5")
+    ldo = knobs.design(KNOWN)
+    known = designs.read(ROOT / "designs" / "known_point.toml")
+    assert ldo.ota.tail_ratio == known.ota.tail_ratio == 20
+    assert (ldo.pass_device, ldo.divider, ldo.cc, ldo.decap, ldo.cff) == (
+        known.pass_device, known.divider, known.cc, known.decap, known.cff)
+    assert START.tail_nf == 2 and START.divider_width == 0
+
+
+def test_a_design_the_knobs_cannot_express_fails():
+    ldo = starting_design()
+    with pytest.raises(knobs.KnobError, match="the divider ratio"):
+        knobs.of_design(replace(ldo, divider=replace(ldo.divider, lower=replace(ldo.divider.lower, units=3))))
+
+
+def test_area_agrees_with_the_drawn_gds(tmp_path):
+    ldo = knobs.design(KNOWN)
+    paths = layout.write_gds(ldo, tmp_path)
+    top = [cell for cell in gdstk.read_gds(str(paths[-1])).top_level() if cell.name == ldo.name][0]
+    (x0, y0), (x1, y1) = top.bounding_box()
+    drawn = (x1 - x0) * (y1 - y0)
+    assert knobs.area(ldo) == pytest.approx(drawn, rel=0.02)
+
+
+# EVALUATION
+
+def test_undrawable_candidate_is_refused_without_a_run(tmp_path, monkeypatch):
+    def refuse(ldo, kit):
+        raise LayoutError("no 2 um stripe fits")
+
+    monkeypatch.setattr(top_cell, "draw_top", refuse)
+    run = StandIn()
+    judge = evaluator(tmp_path, run=run)
+    candidate = judge.evaluate("c1", KNOWN)
+    assert candidate.refused == "refused by the drawers: no 2 um stripe fits"
+    assert (run.calls, judge.budget.used, candidate.met, judge.refused) == ([], 0, 0, 1)
+    assert not judge.eligible(candidate)
+
+
+def test_every_row_met_takes_every_job(tmp_path):
+    run = StandIn()
+    judge = evaluator(tmp_path, run=run)
+    candidate = judge.evaluate("c1", KNOWN)
+    assert candidate.met == len(TARGETS) and not candidate.unrun and not candidate.stopped
+    assert judge.budget.used == len(run.calls) == len(evaluate.JOBS) == candidate.runs
+
+
+def test_budget_is_counted_exactly_and_stops_the_runs(tmp_path):
+    run = StandIn()
+    judge = evaluator(tmp_path, limit=4, run=run)
+    candidate = judge.evaluate("c1", KNOWN)
+    assert (len(run.calls), judge.budget.used, candidate.runs) == (4, 4, 4)
+    assert candidate.stopped == "the budget is spent"
+    assert "B1_vout_min" in candidate.unrun and "B5_psrr_10k" not in candidate.unrun
+    with pytest.raises(BudgetSpent):
+        judge.evaluate("c2", START)
+    assert len(run.calls) == 4
+
+
+def test_peer_search_stops_at_the_budget(tmp_path):
+    run = StandIn({"B5_psrr_10k": 20.0})
+    search = optimiser.PeerSearch(25, 1, tmp_path, log=lambda line: None, size=5)
+    search.evaluator.run = run
+    outcome = search.run()
+    assert outcome.budget.used == len(run.calls) <= 25
+    assert outcome.budget.left < len(evaluate.JOBS)
+    assert outcome.start.label == "start" and outcome.best is not None
+
+
+def test_screened_search_stops_at_the_budget(tmp_path):
+    run = StandIn({"B5_psrr_10k": 20.0})
+    lines = []
+    search = optimiser.ScreenedSearch(16, 1, tmp_path, log=lines.append, size=5, generations=1)
+    search.evaluator.run = run
+    outcome = search.run()
+    assert outcome.budget.used == len(run.calls) == 16
+    assert outcome.screen_runs == len([found for found in search.screened.values()
+                                       if not isinstance(found, knobs.Refused)]) > 0
+    assert lines[-1].startswith("run 16/16 ") and "the budget is spent" in lines[-1]
+
+
+@pytest.mark.parametrize("row, inside, past", [
+    ("B4_droop", 200.0, 200.01),
+    ("B5_psrr_10k", 35.0, 34.99),
+    ("P0_pm_no_load", 30.0, 29.99),
+    ("B1_vout_min", 1.746, 1.7459),
+])
+def test_candidate_just_past_one_limit_is_rejected(tmp_path, row, inside, past):
+    met = evaluator(tmp_path / "in", run=StandIn({row: inside})).evaluate("c1", KNOWN)
+    missed = evaluator(tmp_path / "past", run=StandIn({row: past})).evaluate("c1", KNOWN)
+    assert met.met == len(TARGETS)
+    assert missed.met == len(TARGETS) - 1
+    assert [verdict.target.name for verdict in missed.verdicts if not verdict.passed] == [row]
+
+
+def test_candidate_that_loses_a_row_of_the_start_is_stopped_and_never_best(tmp_path):
+    run = StandIn({"B4_droop": 201.0})
+    judge = evaluator(tmp_path, run=run)
+    judge.kept = {"B4_droop"}
+    candidate = judge.evaluate("c1", KNOWN)
+    assert candidate.stopped == "misses B4_droop, which the starting design meets"
+    assert candidate.runs == 2 and not judge.eligible(candidate)
+
+
+@pytest.mark.parametrize("fail", ["psrr", "regulation"])
+def test_candidate_with_a_voided_run_is_rejected(tmp_path, fail):
+    judge = evaluator(tmp_path, run=StandIn(fail=fail))
+    candidate = judge.evaluate("c1", KNOWN)
+    assert candidate.voided.startswith(f"{fail} at ")
+    assert candidate.met == 0 and not judge.eligible(candidate)
+
+
+def test_missing_figure_or_dead_state_voids_the_run(tmp_path, monkeypatch):
+    job = evaluate.JOBS[0]
+    ldo = knobs.design(KNOWN)
+    monkeypatch.setattr(evaluate.spice, "run", lambda text, folder: "vout_op = 1.8\n")
+    with pytest.raises(EvaluationError, match="psrr at ss_hot vdd=2.4: .*lacks psrr_10k_db"):
+        evaluate.run_job(job, ldo, [], tmp_path, TARGETS, STATES)
+    monkeypatch.setattr(evaluate.spice, "run", lambda text, folder: "vout_op = -0.3\npsrr_10k_db = 40\n")
+    with pytest.raises(EvaluationError, match="VOUT = -0.3 V at the operating point, a dead state"):
+        evaluate.run_job(job, ldo, [], tmp_path, TARGETS, STATES)
+    monkeypatch.setattr(evaluate.spice, "run", lambda text, folder: "vout_op = 1.8\npsrr_10k_db = 40\n")
+    assert evaluate.run_job(job, ldo, [], tmp_path, TARGETS, STATES) == {"B5_psrr_10k": ("ss_hot vdd=2.4", 40.0)}
+
+
+def test_a_meas_line_reads_without_its_time():
+    assert evaluate.measured("vout_peak           =  2.171465e+00 at=  4.695000e-05") == "vout_peak           =  2.171465e+00"
+
+
+def test_plan_follows_the_target_set():
+    without = [target for target in TARGETS if target.name not in ("R1_release_peak", "R2_return_droop")]
+    jobs = evaluate.plan(without)
+    assert len(jobs) == len(evaluate.JOBS) - 1
+    assert all(job.parameters != (("delay", "10u"),) for job in jobs)
+    with pytest.raises(EvaluationError, match="no bench run feeds S2_psrr_10meg"):
+        evaluate.plan(TARGETS + [targets.Target("S2_psrr_10meg", "psrr.psrr_10meg_db", minimum=15)])
+
+
+@pytest.mark.parametrize("width, length, passed", [(0.35, 1.3, False), (1.41, 9.0, True)])
+def test_mismatch_rows_from_the_divider_units(width, length, passed):
+    ldo = knobs.design(replace(KNOWN, divider_width=knobs.DIVIDER_WIDTHS.index(width), divider_length=length))
+    figures = evaluate.mismatch_figures(ldo)
+    verdict = targets.judge(FOUND["B1_mc_vout_min"], figures["B1_mc_vout_min"])
+    assert verdict.passed is passed
+
+
+def test_divider_sigma_of_the_starting_design():
+    # 6.9% a unit, 6.0% on the ratio of 2 to 4 units, 0.6 V across RF1
+    assert evaluate.divider_sigma(starting_design()) == pytest.approx(0.0358, abs=2e-4)
+
+
+@pytest.mark.parametrize("length, passed", [(5.13, True), (5.12, False)])
+def test_mismatch_bound_just_past_the_half_window(length, passed):
+    # 3 sigma of 2:4 units of 0.35 um meets 54 mV at w l = (0.0464 x 0.866 x 0.6 V x 3 / 54 mV)^2 = 1.794 um2
+    ldo = knobs.design(replace(START, divider_width=0, divider_length=length))
+    for row in ("B1_mc_vout_min", "B1_mc_vout_max"):
+        assert targets.judge(FOUND[row], evaluate.mismatch_figures(ldo)[row]).passed is passed
+
+
+# SCREEN
+
+def test_loop_margin_of_the_two_pole_loop():
+    coefficients = screen.responses.Coefficients(m1=2e6, m2=4e12, m3=-1, m4=-1, m5=0, m6=0, m7=1, m8=0, m9=1)
+    crossing, margin = screen.loop_margin(coefficients)
+    omega = 2 * math.pi * crossing
+    assert 4e12 / (omega * math.hypot(omega, 2e6)) == pytest.approx(1)
+    assert margin == pytest.approx(math.degrees(math.atan2(2e6, omega)))
+    with pytest.raises(screen.ScreenError, match="unstable"):
+        screen.loop_margin(replace(coefficients, m1=-1.0))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offsets_take_the_median_miss_in_both_orders(order):
+    offsets = screen.Offsets()
+    for model, bench in [(30.0, 31.0), (30.0, 27.0), (30.0, 30.5)][::order]:
+        offsets.add("B5_psrr_10k", model, bench)
+    assert offsets.offset("B5_psrr_10k") == pytest.approx(0.5)
+    assert offsets.offset("B4_droop") == 0
+    assert offsets.corrected(screen.Screened({"B5_psrr_10k": 34.6}, 1e5)) == {"B5_psrr_10k": pytest.approx(35.1)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cost_ranks_rows_missed_before_area_in_both_orders(order):
+    few = optimiser.cost(13, 14, [-0.01], 150000)
+    many = optimiser.cost(12, 14, [-0.01, -0.01], 50000)
+    assert sorted([("few", few), ("many", many)][::order], key=lambda pair: pair[1])[0][0] == "few"
+
+
+def test_design_file_reads_back_equal(tmp_path):
+    ldo = knobs.design(KNOWN)
+    path = tmp_path / "point.toml"
+    path.write_text(designs.dumps(ldo, "# Generated by a test"))
+    assert designs.read(path) == ldo
+
+
+# COMMAND
+
+@pytest.mark.parametrize("peer", [False, True])
+def test_optimise_command_with_a_budget_of_three_runs(tmp_path, peer):
+    written = tmp_path / "optimised.toml"
+    command = [sys.executable, "-m", "laddroopsizer", "optimise", "--budget", "3", "--seed", "1", "--population", "5",
+               "--generations", "1", "--runs", str(tmp_path / "runs"), "--write", str(written)] + (["--peer"] if peer else [])
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300,
+                            env={**os.environ, "PYTHONPATH": str(ROOT / "src")})
+    assert result.returncode == 0, result.stderr
+    assert "run 3/3 start: area 112440 um2" in result.stdout
+    assert "bench runs used: 3 of 3" in result.stdout
+    assert written.read_text().startswith("# Generated by python3 -m laddroopsizer optimise --budget 3 --seed 1")
+    assert designs.read(written) == knobs.design(START)
