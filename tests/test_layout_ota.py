@@ -287,6 +287,19 @@ def test_a_repeated_instance_fails(kit, role):
         draw_ota(dataclasses.replace(design, ota=ota), kit)
 
 
+def test_a_tail_of_more_than_eight_fingers_fails(kit):
+    design = sized()
+    for fingers, drawn in ((8, True), (9, False)):
+        tail = dataclasses.replace(design.ota.tail, w=2.5 * fingers, nf=fingers)
+        bias = design.ota.bias
+        ldo = dataclasses.replace(design, ota=dataclasses.replace(design.ota, tail=tail, bias=bias))
+        if drawn:
+            assert draw_ota(ldo, kit).name == "ldo18_ota"
+        else:
+            with pytest.raises(LayoutError, match="the tail in at most 8 fingers, not 9"):
+                draw_ota(ldo, kit)
+
+
 def test_fingers_too_tall_for_the_tap_strip_fail(kit):
     # a single block under a wide mirror leaves only the strip under the pair within reach
     assert draw_ota(sized(pair_nf=2, pair_finger=13.5, mirror_nf=8, mirror_finger=5), kit).name == "ldo18_ota"

@@ -207,3 +207,12 @@ def test_the_first_floorplan_refuses_a_divider_taller_than_its_room(kit):
     assert draw_top(design, kit).name == "ldo18"
     with pytest.raises(LayoutError, match="only .* um lie between the OTA's IBIAS and VFB wires"):
         draw_top(dataclasses.replace(design, floorplan="channel"), kit)
+
+
+def test_cff_over_a_tall_divider_above_the_decap_is_refused(kit):
+    design = designs.read(ROOT / "tests/cases/tall_divider_cff.toml")
+    with pytest.raises(LayoutError, match=r"CFF's crossings need the decap to reach above the VFB and VSENSE wires at "
+                                          r"101.885 um, and it ends at 96.24 um"):
+        draw_top(design, kit)
+    taller = dataclasses.replace(design, cff=dataclasses.replace(design.cff, units=2))
+    assert draw_top(taller, kit).name == "ldo18"

@@ -53,7 +53,7 @@ def evaluator(tmp_path, limit=300, run=None):
 # KNOBS
 
 def test_integer_knobs_stay_integer():
-    point = knobs.from_vector([2.6, 13.4, 7.5, 12.26, 3.49, 4.1, 2.5, 1.7, 9.04, 2.2, 13.0, 49.6, 0.4])
+    point = knobs.from_vector([2.6, 13.4, 23.4, 12.26, 3.49, 4.1, 2.5, 1.7, 9.04, 2.2, 13.0, 49.6, 0.4])
     for knob in knobs.KNOBS:
         value = getattr(point, knob.name)
         assert isinstance(value, int) is knob.integer, knob.name
@@ -61,11 +61,12 @@ def test_integer_knobs_stay_integer():
     assert (point.pair_finger, point.divider_length) == (12.5, 9.0)
     ldo = knobs.design(point)
     assert ldo.ota.input_pair.nf == 6 and ldo.cff is None and ldo.floorplan == "packed"
+    assert (ldo.ota.tail.w, ldo.ota.tail.nf) == (57.48, 6)
 
 
 def test_points_past_the_bounds_are_held_to_them():
     point = knobs.from_vector([-5, 99, 0, 100.0, 9, 0.0, 0, 9, 0.0, 7, 1, 999, -1])
-    assert (point.pass_mult, point.pass_nf, point.tail_nf, point.pair_finger) == (2, 20, 1, 20.0)
+    assert (point.pass_mult, point.pass_nf, point.tail_ratio, point.pair_finger) == (2, 20, 1, 20.0)
     assert (point.divider_width, point.divider_length, point.decap_units, point.cff_units) == (4, 1.3, 120, 0)
 
 
@@ -74,7 +75,7 @@ def test_points_past_the_bounds_are_held_to_them():
     ({"cc_units": 41}, "cc_units = 41 is outside 4 to 40"),
     ({"cc_units": 3}, "cc_units = 3 is outside"),
     ({"pair_finger": math.nan}, "pair_finger must be a finite number"),
-    ({"tail_nf": True}, "tail_nf must be a finite number"),
+    ({"tail_ratio": True}, "tail_ratio must be a finite number"),
 ])
 def test_knobs_refuse_a_garbled_or_outside_value(change, message):
     with pytest.raises(knobs.KnobError, match=message):
@@ -92,10 +93,16 @@ def test_the_starts_are_expressed_by_the_knobs():
     assert KNOWN.label() == ("pass 5x20, tail 20, pair 20x8, mirror 10x4, divider 2:4 of 1.41/9, CC 13, C_VRM 50, CFF 5")
     ldo = knobs.design(KNOWN)
     known = designs.read(ROOT / "designs" / "known_point.toml")
-    assert ldo.ota.tail_ratio == known.ota.tail_ratio == 20
-    assert (ldo.pass_device, ldo.divider, ldo.cc, ldo.decap, ldo.cff) == (
-        known.pass_device, known.divider, known.cc, known.decap, known.cff)
-    assert START.tail_nf == 2 and START.divider_width == 0
+    assert (ldo.pass_device, ldo.ota.tail, ldo.divider, ldo.cc, ldo.decap, ldo.cff) == (
+        known.pass_device, known.ota.tail, known.divider, known.cc, known.decap, known.cff)
+    assert knobs.design(START).ota.tail == starting_design().ota.tail
+    assert START.tail_ratio == 2 and START.divider_width == 0
+
+
+@pytest.mark.parametrize("ratio, width, fingers", [(2, 5.0, 1), (4, 10.0, 1), (5, 12.5, 2), (20, 50.0, 5),
+                                                   (22, 55.0, 8), (23, 57.48, 6), (32, 80.0, 8)])
+def test_tail_in_the_fewest_fingers_that_the_drawer_takes(ratio, width, fingers):
+    assert knobs.tail(ratio) == (width, fingers)
 
 
 def test_a_design_the_knobs_cannot_express_fails():

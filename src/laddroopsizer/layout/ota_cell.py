@@ -16,6 +16,9 @@ MIRROR_CLEARANCE = 0.6  # mirror to its own n-tap ring, the 0.27 um rule plus ro
 TAIL_CHANNEL = 1.5  # tail row to the pair, room for the TAIL run
 PIN_LENGTH = 1.0  # of the VIN pin at the top edge
 PULLUP_ROLES = ("sense", "load", "inverter_p", "inverter_n", "switch")
+# LVS found TAIL shorted to the pull-up's ENB with a tail of 22 fingers, and the range cells were signed off
+# with 8 at most.
+TAIL_FINGERS = 8
 
 
 @dataclass(frozen=True)
@@ -127,6 +130,8 @@ def check_sizes(ota):
                           f"not {ota.input_pair.nf}")
     if ota.dummies != 1:
         raise LayoutError(f"the OTA cell draws one dummy at each end of the pair and the mirror, not {ota.dummies}")
+    if ota.tail.nf > TAIL_FINGERS:
+        raise LayoutError(f"the OTA cell draws the tail in at most {TAIL_FINGERS} fingers, not {ota.tail.nf}")
     for role in ("input_pair", "mirror", "tail", "bias"):
         if getattr(ota, role).mult != 1:
             raise LayoutError(f"the OTA cell draws each device as one instance, not the {role} with mult "

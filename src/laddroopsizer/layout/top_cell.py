@@ -348,6 +348,11 @@ def draw_top(ldo, kit):
     # CFF's tabs rise above the decap and cross to the guarded region on met4, VSENSE above VFB, each dropping
     # onto its met3 wire at rise_y; VFB lands beside the OTA and VSENSE left of its own riser
     if ldo.cff is not None:
+        # Over a tall divider whose wires rise above the decap, LVS found VSENSE shorted to VFB with these
+        # crossings (CFF of 1 and 3 units beside a 3:6 divider of 5.73 x 27.4 um units), so such a block is refused.
+        if rise_y + SIGNAL / 2 + SPACE > decap.box[3]:
+            raise LayoutError(f"CFF's crossings need the decap to reach above the VFB and VSENSE wires at "
+                              f"{rise_y:g} um, and it ends at {decap.box[3]:g} um")
         _, plate_tab = decap.ports["VSENSE"]
         _, top_tab = decap.ports["VFB"]
         low = snap(kit, decap.box[3] + SPACE + SIGNAL / 2)

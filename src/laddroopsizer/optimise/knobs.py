@@ -2,6 +2,7 @@ import math
 from dataclasses import astuple, dataclass, replace
 
 from .. import kits
+from ..kits.sky130 import GRID
 from ..block import Divider, Ldo, Ota, starting_design
 from ..devices import MimCap, Mosfet, Resistor
 from ..errors import DeviceError, LadderError
@@ -11,7 +12,9 @@ P_KIND = "pfet_g5v0d10v5"
 OTA_LENGTH = 2.0  # um, pair, mirror, tail and bias diode
 PASS_FINGER = 50.0  # um
 PASS_LENGTH = 0.5  # um
-BIAS_WIDTH = 2.5  # um, the diode that IBIAS flows into; each tail finger is one of it
+BIAS_WIDTH = 2.5  # um, the diode that IBIAS flows into
+TAIL_FINGER = 10.0  # um at most
+TAIL_FINGERS = 8  # at most, as the OTA cell draws it
 DIVIDER_KIND = "res_xhigh_po"
 DIVIDER_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)  # um, the widths the kit draws
 WIDTH_STEP = 0.5  # um, finger widths of the pair and the mirror
@@ -38,10 +41,10 @@ class Knob:
 KNOBS = (
     Knob("pass_mult", 2, 8, True),
     Knob("pass_nf", 10, 20, True),  # fingers of PASS_FINGER each
-    Knob("tail_nf", 1, 32, True),  # fingers of the bias diode's width, so the tail-to-bias ratio
+    Knob("tail_ratio", 1, 32, True),  # tail width over the bias diode's, so the tail current in uA
     Knob("pair_finger", 5.0, 20.0, False),  # um
     Knob("pair_half_nf", 1, 8, True),  # the pair's nf is twice this, for the A B B A blocks
-    Knob("mirror_finger", 2.5, 20.0, False),  # um
+    Knob("mirror_finger", 2.5, 10.0, False),  # um, the widest that the range cells were signed off with
     Knob("mirror_nf", 1, 8, True),
     Knob("divider_width", 0, len(DIVIDER_WIDTHS) - 1, True),  # index into DIVIDER_WIDTHS
     Knob("divider_length", 1.3, 30.0, False),  # um of one unit
@@ -57,7 +60,7 @@ STEPS = {"pair_finger": WIDTH_STEP, "mirror_finger": WIDTH_STEP, "divider_length
 class Knobs:
     pass_mult: int
     pass_nf: int
-    tail_nf: int
+    tail_ratio: int
     pair_finger: float
     pair_half_nf: int
     mirror_finger: float
@@ -83,7 +86,7 @@ class Knobs:
         return [float(value) for value in astuple(self)]
 
     def label(self):
-        return (f"pass {self.pass_mult}x{self.pass_nf}, tail {self.tail_nf}, pair {self.pair_finger:g}x{2 * self.pair_half_nf}, "
+        return (f"pass {self.pass_mult}x{self.pass_nf}, tail {self.tail_ratio}, pair {self.pair_finger:g}x{2 * self.pair_half_nf}, "
                 f"mirror {self.mirror_finger:g}x{self.mirror_nf}, divider {self.divider_units}:{2 * self.divider_units} "
                 f"of {DIVIDER_WIDTHS[self.divider_width]:g}/{self.divider_length:g}, CC {self.cc_units}, "
                 f"C_VRM {self.decap_units}, CFF {self.cff_units}")
@@ -137,7 +140,7 @@ def of_design(ldo):
     return Knobs(
         pass_mult=ldo.pass_device.mult,
         pass_nf=ldo.pass_device.nf,
-        tail_nf=int(ratio),
+        tail_ratio=int(ratio),
         pair_finger=ota.input_pair.finger_width,
         pair_half_nf=ota.input_pair.nf // 2,
         mirror_finger=ota.mirror.finger_width,
@@ -149,6 +152,21 @@ def of_design(ldo):
         decap_units=ldo.decap.units if ldo.decap is not None else 0,
         cff_units=ldo.cff.units if ldo.cff is not None else 0,
     )
+
+
+def tail(ratio):
+    """(width, fingers) of a tail RATIO times the bias diode's width, in the fewest fingers of at most TAIL_FINGER.
+
+    Where no count up to TAIL_FINGERS divides the width on the grid, the fingers of the fewest are taken down to
+    the grid, which leaves the ratio less than a grid step per finger short.
+    """
+    width = BIAS_WIDTH * ratio
+    fewest = max(1, math.ceil(width / TAIL_FINGER - 1e-9))
+    for count in range(fewest, TAIL_FINGERS + 1):
+        steps = width / count / GRID
+        if abs(steps - round(steps)) < 1e-6:
+            return round(width, 6), count
+    return round(math.floor(width / fewest / GRID) * GRID * fewest, 6), fewest
 
 
 def design(knobs, kit="sky130"):
@@ -163,7 +181,7 @@ def design(knobs, kit="sky130"):
         ota = Ota(
             input_pair=Mosfet(N_KIND, w=round(knobs.pair_finger * pair_nf, 6), l=OTA_LENGTH, nf=pair_nf, kit=kit),
             mirror=Mosfet(P_KIND, w=round(knobs.mirror_finger * knobs.mirror_nf, 6), l=OTA_LENGTH, nf=knobs.mirror_nf, kit=kit),
-            tail=Mosfet(N_KIND, w=round(BIAS_WIDTH * knobs.tail_nf, 6), l=OTA_LENGTH, nf=knobs.tail_nf, kit=kit),
+            tail=Mosfet(N_KIND, *tail(knobs.tail_ratio)[:1], l=OTA_LENGTH, nf=tail(knobs.tail_ratio)[1], kit=kit),
             bias=Mosfet(N_KIND, w=BIAS_WIDTH, l=OTA_LENGTH, kit=kit),
             pullup=start.ota.pullup,
         )
