@@ -298,6 +298,14 @@ def test_cost_ranks_rows_missed_before_area_in_both_orders(order):
     assert sorted([("few", few), ("many", many)][::order], key=lambda pair: pair[1])[0][0] == "few"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_cost_ranks_a_lost_row_of_the_start_last_in_both_orders(order):
+    # B2 lost for R1 and R2 met must not rank before R1 and R2 missed with B2 kept
+    lost = optimiser.cost(13, 14, [-12.0], 50000, lost=1)
+    kept = optimiser.cost(12, 14, [-0.2, -1.3], 80000)
+    assert sorted([("lost", lost), ("kept", kept)][::order], key=lambda pair: pair[1])[0][0] == "kept"
+
+
 def test_design_file_reads_back_equal(tmp_path):
     ldo = knobs.design(KNOWN)
     path = tmp_path / "point.toml"

@@ -62,18 +62,17 @@ def population(seed, given, size=POPULATION):
     return np.array([point.vector() for point in given] + [list(row) for row in drawn])
 
 
-def cost(candidate_met, rows, margins, area):
-    """A number to minimise that keeps the ranking: rows missed first, then how far, then the area."""
+def cost(candidate_met, rows, margins, area, lost=0):
+    """A number to minimise that keeps the ranking: rows of the starting design lost first, then rows missed, then
+    how far, then the area."""
     misses = sum(min(0.0, margin) for margin in margins)
-    return MISSED * (rows - candidate_met) - MISSED_SHARE * misses + area
+    return MISSED * ((rows + 1) * lost + rows - candidate_met) - MISSED_SHARE * misses + area
 
 
 def screened_margins(targets, figures):
-    margins = []
-    for target in targets:
-        if target.name in figures:
-            margins.append(target.margin(figures[target.name]) / target.scale())
-    return margins
+    """{row: margin relative to its bound} of the rows that FIGURES holds."""
+    return {target.name: target.margin(figures[target.name]) / target.scale() for target in targets
+            if target.name in figures}
 
 
 class Search:
@@ -172,8 +171,9 @@ class ScreenedSearch(Search):
         figures = self.offsets.corrected(found)
         figures.update({name: value for name, value in self.mismatch(point).items()})
         margins = screened_margins(self.targets, figures)
-        met = sum(margin >= 0 for margin in margins) + len(self.targets) - len(margins)
-        return cost(met, len(self.targets), margins, area)
+        met = sum(margin >= 0 for margin in margins.values()) + len(self.targets) - len(margins)
+        lost = sum(margins[name] < 0 for name in self.evaluator.kept if name in margins)
+        return cost(met, len(self.targets), margins.values(), area, lost)
 
     def mismatch(self, point):
         from .evaluate import mismatch_figures
@@ -261,7 +261,8 @@ class PeerSearch(Search):
         if candidate.voided or candidate.refused:
             return MISSED * (len(self.targets) + 1)
         margins = [verdict.margin / verdict.target.scale() for verdict in candidate.verdicts]
-        return cost(candidate.met, len(self.targets), margins, candidate.area)
+        lost = sum(not verdict.passed for verdict in candidate.verdicts if verdict.target.name in self.evaluator.kept)
+        return cost(candidate.met, len(self.targets), margins, candidate.area, lost)
 
     def run(self):
         start = self.bench_start()
