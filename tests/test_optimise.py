@@ -228,8 +228,10 @@ def test_a_meas_line_reads_without_its_time():
 def test_plan_follows_the_target_set():
     without = [target for target in TARGETS if target.name not in ("R1_release_peak", "R2_return_droop")]
     jobs = evaluate.plan(without)
-    assert len(jobs) == len(evaluate.JOBS) - 1
-    assert all(job.parameters != (("delay", "10u"),) for job in jobs)
+    assert len(jobs) == len(evaluate.JOBS)
+    assert [job.rows for job in jobs if job.parameters == (("delay", "10u"),)] == [("B4_droop",)]
+    jobs = evaluate.plan([target for target in without if target.name != "B4_droop"])
+    assert all(job.bench != "droop" for job in jobs)
     with pytest.raises(EvaluationError, match="no bench run feeds S2_psrr_10meg"):
         evaluate.plan(TARGETS + [targets.Target("S2_psrr_10meg", "psrr.psrr_10meg_db", minimum=15)])
 
@@ -314,6 +316,23 @@ def test_design_file_reads_back_equal(tmp_path):
 
 
 # COMMAND
+
+def test_guard_moves_a_limit_inwards_only():
+    droop = targets.guarded(FOUND["B4_droop"], 3.0)
+    window = targets.guarded(FOUND["regulation_vout_op"], 0.004)
+    assert (droop.maximum, window.minimum, window.maximum) == (197.0, pytest.approx(1.75), pytest.approx(1.85))
+    with pytest.raises(targets.TargetError, match="B4_droop: the room inside its limit must be a number of at least 0"):
+        targets.guarded(FOUND["B4_droop"], -1.0)
+
+
+def test_search_keeps_the_starting_designs_rows_by_their_own_limits(tmp_path):
+    # 198.5 mV misses the search's room of 3 mV but meets B4's own 200 mV, so B4 is kept
+    search = optimiser.PeerSearch(len(evaluate.JOBS), 1, tmp_path, log=lambda line: None, size=5)
+    search.evaluator.run = StandIn({"B4_droop": 198.5})
+    search.bench_start()
+    assert "B4_droop" in search.evaluator.kept
+    assert not search.evaluator.eligible(search.candidates[0])
+
 
 @pytest.mark.parametrize("peer", [False, True])
 def test_optimise_command_with_a_budget_of_three_runs(tmp_path, peer):

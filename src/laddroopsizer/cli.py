@@ -116,7 +116,7 @@ def optimise(args):
     search = kind(args.budget, args.seed, args.runs, log=lambda line: print(line, flush=True), kit=args.kit,
                   size=args.population, generations=args.generations)
     outcome = search.run()
-    print("\n".join(optimiser.summary(outcome, search.targets)))
+    print("\n".join(optimiser.summary(outcome, search.targets, search.limits)))
     history = Path(args.runs) / "history.csv"
     history.write_text(optimiser.history_csv(outcome))
     print(f"wrote {history}")

@@ -40,17 +40,19 @@ class Job:
 # BINDING CORNERS
 # From the sign-off of the starting design and the schematic study of the known point, cheap runs and
 # likely misses first, so that a candidate that cannot win is stopped early.
+# U3 binds at ss_cold for the blocks without C_VRM that the first searches found, and B4 at 3.6 V as often as at 2.4 V.
 JOBS = (
     Job("psrr", "ss_hot", 2.4, ("B5_psrr_10k",)),
     Job("droop", "ss_hot", 2.4, ("B4_droop",)),
     Job("loop", "ss_cold", 2.4, ("P0_pm_no_load",), (("iload", "0"),)),
     Job("startup", "ff_hot", 2.4, ("U1_startup", "U2_startup_peak")),
     Job("startup", "ff_hot", 3.6, ("U3_startup_no_load_peak",), (("rload", "1T"),)),
+    Job("startup", "ss_cold", 2.4, ("U3_startup_no_load_peak",), (("rload", "1T"),)),
     Job("quiescent", "ff_hot", 3.6, ("B2_iq",)),
     Job("loop", "ss_cold", 2.4, ("B3_phase_margin",), (("iload", "50u"),)),
     Job("regulation", "ss_cold", 2.4, ("B1_vout_min", "B1_vout_max")),
     Job("regulation", "ff_hot", 3.6, ("B1_vout_min", "B1_vout_max")),
-    Job("droop", "ss_hot", 3.6, ("R1_release_peak", "R2_return_droop"), (("delay", "10u"),)),
+    Job("droop", "ss_hot", 3.6, ("B4_droop", "R1_release_peak", "R2_return_droop"), (("delay", "10u"),)),
 )
 STATES = ("regulation", "quiescent", "loop", "psrr", "droop")  # benches that print vout_op
 
@@ -217,7 +219,14 @@ class Evaluator:
         return candidate
 
     def decided(self, figures, pending_jobs):
-        """Verdicts of the rows that no pending job feeds any more."""
+        """Verdicts of the rows that no pending job feeds any more, and of those already missed, since a row's
+        verdict is its worst figure."""
         waiting = {row for job in pending_jobs for row in job.rows}
-        return [judge(target, figures[target.name]) for target in self.targets
-                if target.name in figures and target.name not in waiting]
+        found = []
+        for target in self.targets:
+            if target.name not in figures:
+                continue
+            verdict = judge(target, figures[target.name])
+            if target.name not in waiting or not verdict.passed:
+                found.append(verdict)
+        return found

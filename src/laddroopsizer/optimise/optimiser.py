@@ -77,11 +77,13 @@ def screened_margins(targets, figures):
 
 class Search:
     def __init__(self, budget, seed, folder, targets=None, log=print, root=None, kit="sky130", size=POPULATION,
-                 generations=INNER_GENERATIONS):
+                 generations=INNER_GENERATIONS, guards=targets_module.GUARDS):
         self.size = size
         self.generations = generations
+        self.guards = dict(guards)
         found = targets_module.rows()
-        self.targets = targets if targets is not None else targets_module.target_set(targets_module.TARGET_SET, found)
+        self.limits = targets if targets is not None else targets_module.target_set(targets_module.TARGET_SET, found)
+        self.targets = [targets_module.guarded(target, guards.get(target.name, 0.0)) for target in self.limits]
         states = {name: found[name] for name in found if name.endswith("_vout_op")}
         self.budget = Budget(budget)
         self.seed = seed
@@ -92,6 +94,7 @@ class Search:
         self.evaluator = Evaluator(self.targets, states, self.budget, self.folder / "bench", root, kit)
         self.candidates = []
         self.benched = {}  # Knobs -> Candidate
+        self.start = None  # the starting design's Candidate
         self.history = []  # (bench runs used, candidate, best area then)
         self.first_met = None
         self.first_counts = {}  # rows met -> bench runs used when an eligible candidate first met that many
@@ -99,8 +102,12 @@ class Search:
 
     # RANKING
 
+    def acceptable(self, candidate):
+        # the starting design keeps its own rows by definition, although it may miss the search's room
+        return candidate is self.start or self.evaluator.eligible(candidate)
+
     def best(self):
-        eligible = [candidate for candidate in self.candidates if self.evaluator.eligible(candidate)]
+        eligible = [candidate for candidate in self.candidates if self.acceptable(candidate)]
         return min(eligible, key=lambda candidate: candidate.key()) if eligible else None
 
     def bench(self, label, point, note=""):
@@ -117,21 +124,29 @@ class Search:
         self.benched[point] = candidate
         if self.first_met is None and candidate.met == len(self.targets) and not candidate.unrun:
             self.first_met = self.budget.used
-        if self.evaluator.eligible(candidate) and not candidate.stopped:
-            for count in range(1, candidate.met + 1):
-                self.first_counts.setdefault(count, self.budget.used)
+        self.count_rows(candidate)
         best = self.best()
         self.history.append((self.budget.used, candidate, best.area if best is not None else None))
         self.log(candidate.progress(self.budget, best))
         return candidate
+
+    def count_rows(self, candidate):
+        if self.acceptable(candidate) and not candidate.stopped:
+            for count in range(1, candidate.met + 1):
+                self.first_counts.setdefault(count, self.budget.used)
 
     def bench_start(self):
         label, point = start_points(self.kit)[0]
         start = self.bench(label, point)
         if start is None:
             raise OptimiseError("the budget ended before the starting design was judged on any row")
-        self.evaluator.kept = {verdict.target.name for verdict in start.verdicts if verdict.passed}
-        self.log(f"the starting design meets {', '.join(sorted(self.evaluator.kept)) or 'no row'}; the result must too")
+        self.start = start
+        self.count_rows(start)
+        limits = {target.name: target for target in self.limits}
+        self.evaluator.kept = {verdict.target.name for verdict in start.verdicts
+                               if limits[verdict.target.name].margin(verdict.value) >= 0}
+        self.log(f"the starting design meets {', '.join(sorted(self.evaluator.kept)) or 'no row'}; the result must too, "
+                 f"inside the search's room of {', '.join(f'{name} {room:g}' for name, room in sorted(self.guards.items()))}")
         return start
 
     def outcome(self, start, **extra):
@@ -281,7 +296,7 @@ class PeerSearch(Search):
         return self.outcome(start)
 
 
-def summary(outcome, targets):
+def summary(outcome, targets, limits):
     best = outcome.best
     lines = [f"bench runs used: {outcome.budget.used} of {outcome.budget.limit}"]
     if outcome.screen_runs:
@@ -296,8 +311,9 @@ def summary(outcome, targets):
         return lines
     lines.append(f"best {best.label}: area {best.area:.0f} um2, {best.met} of {len(targets)} rows met")
     lines.append(f"  knobs: {best.knobs.label()}")
+    own = {target.name: target for target in limits}
     for verdict in best.verdicts:
-        lines.append(f"  {verdict.line()}")
+        lines.append(f"  {verdict.line()}, {own[verdict.target.name].margin(verdict.value):+.4g} to the row's limit")
     for name in best.unrun:
         lines.append(f"  {name} not run")
     return lines

@@ -18,6 +18,13 @@ TARGET_SET = (
 )
 
 
+# Room that the search keeps inside a limit, from the shift of the first result from its schematic to its extracted
+# layout (B4 +1.9 mV, B5 -0.53 dB, P0 -2.6 deg, U2 +3 mV, U3 +6 mV), rounded up. The rows' own limits are kept
+# for the starting design's rows and in every report.
+GUARDS = {"B4_droop": 3.0, "B5_psrr_10k": 1.0, "P0_pm_no_load": 5.0, "U2_startup_peak": 0.02,
+          "U3_startup_no_load_peak": 0.02}
+
+
 class TargetError(LadderError):
     pass
 
@@ -133,3 +140,14 @@ def target_set(names, found):
     if missing:
         raise TargetError(f"the target set names rows that no file holds: {', '.join(missing)}")
     return [found[name] for name in names]
+
+
+def guarded(target, room):
+    """The target with both bounds moved inwards by ROOM, never outwards."""
+    if isinstance(room, bool) or not isinstance(room, (int, float)) or not math.isfinite(room) or room < 0:
+        raise TargetError(f"{target.name}: the room inside its limit must be a number of at least 0, not {room!r}")
+    return Target(
+        name=target.name, figure=target.figure, samples=target.samples,
+        minimum=None if target.minimum is None else target.minimum + room,
+        maximum=None if target.maximum is None else target.maximum - room,
+    )
