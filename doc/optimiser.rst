@@ -5,6 +5,253 @@ The default design is the known point of a schematic study outside the project (
 
 The optimiser's own search (``python3 -m laddroopsizer optimise``) is built, but its result is not yet drawn clean and signed off, so it is not the default. The sections below give the written bounds that set its target set.
 
+Knobs
+-----
+
+A candidate is a point of thirteen knobs. ``laddroopsizer.optimise.knobs.design`` turns a point into an Ldo in the packed floorplan, with the bias pull-up, VREF and IBIAS of the starting design. Integer knobs are rounded and every knob is held to its bounds before the Ldo is made. A point that the device checks or the drawers refuse is recorded as undrawable and costs no bench run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Knob
+     - Range
+     - Starting design
+     - Known point
+   * - pass device instances (mult)
+     - 2 to 8
+     - 4
+     - 5
+   * - pass device fingers of 50 um, L 0.5 um
+     - 10 to 20
+     - 20
+     - 20
+   * - tail-to-bias ratio (tail current in uA)
+     - 1 to 32
+     - 2
+     - 20
+   * - input pair finger width, L 2 um
+     - 5 to 20 um in steps of 0.5 um
+     - 10
+     - 20
+   * - input pair fingers
+     - 2 to 16, even
+     - 2
+     - 8
+   * - mirror finger width, L 2 um
+     - 2.5 to 10 um in steps of 0.5 um
+     - 5
+     - 10
+   * - mirror fingers
+     - 1 to 8
+     - 1
+     - 4
+   * - divider unit width (res_xhigh_po)
+     - 0.35, 0.69, 1.41, 2.85 or 5.73 um
+     - 0.35
+     - 1.41
+   * - divider unit length
+     - 1.3 to 30 um in steps of 0.1 um
+     - 1.3
+     - 9
+   * - divider units n, RF1:RF2 = n:2n
+     - 1 to 4
+     - 2
+     - 2
+   * - CC units of 30 x 30 um
+     - 4 to 40
+     - 16
+     - 13
+   * - C_VRM units, none at 0
+     - 0 to 120
+     - 82
+     - 50
+   * - CFF units, none at 0
+     - 0 to 10
+     - 0
+     - 5
+
+The tail is drawn in the fewest fingers of at most 10 um that give the ratio on the 5 nm grid, and in at most 8 fingers. Where no count up to 8 divides the width on the grid (ratios 23, 25, 27, 29 and 31), each finger is taken down to the grid, which leaves the ratio short by less than 0.005 um per finger. The knobs give the starting design's tail (5/2, one finger) and the known point's (50/2, five fingers) exactly. RZ is not a knob, because the schematic study saw an RZ of 9.3 kOhm double the droop.
+
+The mirror's finger and the tail's finger count are bounded by what LVS has passed. Two drawer faults were found on the way by ``signoff extract`` of the first result, and each drawer now refuses the case with a LayoutError:
+
+- A tail of 22 fingers of 2.5 um shorted TAIL to the pull-up's ENB inside the OTA cell. The OTA cell refuses more than 8 tail fingers, which is the most that the range cells were signed off with.
+- CFF's met4 crossings over a divider that stands on the IBIAS wire shorted VSENSE to VFB when the decap ended below the divider's wires (CFF of 1 and 3 units beside a 3:6 divider of 5.73 x 27.4 um units and no C_VRM). The top cell refuses a block with CFF whose decap ends below those wires plus a spacing. With 2 and 5 units the decap reached above them and LVS passed.
+
+tests/test_layout_ota.py and tests/test_layout_top.py hold both refusals, with the case of tests/cases/tall_divider_cff.toml.
+
+Evaluation
+----------
+
+A candidate's schematic views are written into its own run folder, and each bench run is taken from the budget before it starts. The runs are the bench decks of benches/ through ``laddroopsizer.benches.deck`` and the project's ngspice harness, one thread each, and the loop bench's margin is read with ``laddroopsizer.loop.report``, the function behind the bench's post. Each run sits at the corner and supply where its rows bound on the starting design's sign-off and the schematic study of the known point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Order
+     - Bench
+     - Corner
+     - VIN (V)
+     - Parameters
+     - Rows
+   * - 1
+     - psrr
+     - ss_hot
+     - 2.4
+     -
+     - B5_psrr_10k
+   * - 2
+     - droop
+     - ss_hot
+     - 2.4
+     -
+     - B4_droop
+   * - 3
+     - loop
+     - ss_cold
+     - 2.4
+     - iload 0
+     - P0_pm_no_load
+   * - 4
+     - startup
+     - ff_hot
+     - 2.4
+     -
+     - U1_startup, U2_startup_peak
+   * - 5
+     - startup
+     - ff_hot
+     - 3.6
+     - rload 1T
+     - U3_startup_no_load_peak
+   * - 6
+     - startup
+     - ss_cold
+     - 2.4
+     - rload 1T
+     - U3_startup_no_load_peak
+   * - 7
+     - quiescent
+     - ff_hot
+     - 3.6
+     -
+     - B2_iq
+   * - 8
+     - loop
+     - ss_cold
+     - 2.4
+     - iload 50u
+     - B3_phase_margin
+   * - 9, 10
+     - regulation
+     - ss_cold and ff_hot
+     - 2.4 and 3.6
+     -
+     - B1_vout_min, B1_vout_max
+   * - 11
+     - droop
+     - ss_hot
+     - 3.6
+     - delay 10u
+     - B4_droop, R1_release_peak, R2_return_droop
+
+The U3 run at ss_cold and B4 at 3.6 V were added after the point of an earlier search met every row at these corners but missed U3 at ss_cold and 2.4 V (2.402 V) in the schematic run at all corners below, and read B4 0.03 mV higher at 3.6 V than at 2.4 V.
+
+A run that fails, prints no figure, or prints a VOUT at its operating point outside 1.746 to 1.854 V (the bench's own vout_op row) voids the candidate, and a voided candidate meets no row. The B1 mismatch rows are screened without a run. Each res_xhigh_po unit has a relative sigma of 0.0464/sqrt(w l), so RF1:RF2 of n:2n units gives VOUT a sigma of (VOUT - VREF) x 0.0464/sqrt(w l) x sqrt(1/n + 1/2n), and the rows read 1.8 V less and plus three of it against the window. The final point is judged by 40 samples of the regulation bench.
+
+The runs of a candidate stop as soon as it cannot become the result. That is when it misses a row that the starting design meets, or when the rows that it can still meet, at its area, cannot beat the best candidate so far. A row is missed as soon as one of its figures misses, since its verdict is the worst of them. The rows not run count as missed. The starting design is run first, in full, and the rows that it meets by their own limits are kept: the result must meet every one of them, and the starting design stands as the result until a candidate does.
+
+The search keeps room inside five limits, ``GUARDS`` in targets.py, because the margins that the schematic leaves are used up by the extraction. On the point of an earlier search the extracted layout moved B4 by +1.9 mV (199.32 to 201.25 mV at ss_hot, 3.6 V), B5 by -0.53 dB, P0 by -2.6 deg, U2 by +3 mV and U3 by +6 mV, and the room is these shifts rounded up: 3 mV on B4, 1 dB on B5, 5 deg on P0 and 20 mV on U2 and U3. The room only tightens a limit. The rows that the starting design meets are judged by the rows' own limits, and the tables below give the margin to the row's own limit.
+
+Candidates are ranked by the rows of the target set that they meet, then by area. The target set is ``TARGET_SET`` in src/laddroopsizer/optimise/targets.py, one list, with every binding row and our own R2 and U3. R1 and R2 stay in it although the bounds below show R2 out of reach within these ranges, so no candidate meets the whole set, and the rows met decide among the rest.
+
+Model screen
+------------
+
+``laddroopsizer.optimise.screen.model_figures`` is the one call from the search into the model. It runs one ngspice deck per candidate at ss_hot and 2.4 V, with four operating points in the same run (5 mA, 0.5 mA, 50 uA and 0 A), and reads from them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Screened figure
+   * - B5_psrr_10k
+     - -20 log \|H_VDD\|/2 at 10 kHz from the model's m1 to m9 at 5 mA
+   * - P0_pm_no_load, B3_phase_margin
+     - margin of the two-pole loop m2/(s (s + m1)), whose closed loop has the model's denominator, at 0 A and at 50 uA
+   * - B4_droop
+     - dVsg/k from 0.5 to 5 mA, as laddroopsizer.model.droop estimates it
+   * - R1_release_peak, R2_return_droop
+     - VOUT at 0 A plus dVsg/k from 0 A to 5 mA, and that dVsg/k
+   * - B2_iq
+     - the VIN current at 0 A
+   * - B1_vout_min, B1_vout_max
+     - VOUT at 0 A and 5 mA
+
+U1, U2 and U3 have no screened figure and count as met on the screen. These op runs are counted apart from the bench runs and are not taken from the budget.
+
+The search was written while the model refused a block with CFF, so candidates with CFF were screened without it, their progress lines say ``screened without CFF``, and CFF stayed a knob that the bench runs judge. The model now holds CFF (doc/model.rst), but ``SCREEN_CFF`` in screen.py is still off, and every run below screened without it. A block without C_VRM is screened with 1 fF in its place, since the model needs a positive C_VRM.
+
+The screen's figures are moved by the measured miss. After each bench run the search records bench against model for every row that both gave, and each screened figure is corrected by the median so far: as a ratio for B2, B4 and R2, which scale with the corner (the divider's current with the res corner, the droop with the gate swing), and as a difference for the others. An additive offset for B2 was tried first. The first large divider (about 770 uA) then moved every candidate's B2 by its own hundreds of uA, every candidate missed B2 on the screen, and the search spent 170 runs on dividers that lose B2.
+
+Search
+------
+
+The search is scipy.optimize.differential_evolution on the screen inside and bench runs outside:
+
+- The starting design is run in full, and the rows that it meets are kept.
+- Each round runs differential evolution on the screened cost for 4 generations of 20 members, seeded with the round number plus the seed. The first population holds the starting design, the known point, the known point without CFF, the best candidate so far and the screen's best points so far, up to half of it, and a Latin hypercube over the bounds for the rest.
+- The two points of lowest screened cost that were not run yet are run on the benches, and the offsets are updated from them.
+- Rounds go on until the budget is spent, or four rounds in a row find nothing new to run.
+
+The cost is a number that keeps the ranking. Each kept row that a point misses adds more than any count of other misses, each missed row adds 10^6, each miss adds 2 x 10^4 per unit of its relative distance from the limit, and the area in um2 is added last. A candidate that loses a kept row therefore never ranks above one that keeps them, and nothing is traded below a limit.
+
+The peer is the same search without the screen: differential_evolution with the same bounds, integrality, target set, seed, budget and early stops, whose cost is that of the bench figures. Its first population is the three starts and a Latin hypercube, as above, and it runs until the budget is spent. Every candidate prints a progress line with the runs used, its area, its rows met and worst row, and the best so far. The command writes the best candidate as a design point file whose first line names the command, and the runs' history as history.csv in the run folder.
+
+tests/test_optimise.py holds the search's own logic with stand-in bench runs: integer knobs, a refused candidate without a run, the budget counted exactly and stopping both searches, a row just past its limit, voided and missing figures, a lost kept row, the mismatch screen just past 54 mV, the tail's fingers, the offsets, the cost's ranking in both orders, the area against the GDS written by the drawers (within 2%), and the command itself with a budget of 3 runs.
+
+Runs
+----
+
+Each search ran with ``python3 -m laddroopsizer optimise --budget 300 --seed 1`` and the same with ``--peer``, on this 8-core machine beside other runs. The first pair ran at commit 55a814d of the optimiser's branch and the second at commit 1ae9f4c, which added U3 at ss_cold, B4 at 3.6 V and the room inside five limits. The commits are read from the times of the logs against those of the commits, and the run folders are not kept in the repository. Neither search found a point that meets the whole target set, which the bound on R2 already rules out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Bench runs
+     - Screen op runs
+     - Candidates run
+     - Best, rows met of 14
+     - Area (um2)
+   * - screened, 55a814d
+     - 300
+     - 1385
+     - 33
+     - 12 (misses R1, R2)
+     - 30,025
+   * - peer, 55a814d
+     - 300
+     -
+     - 95, 83 stopped early
+     - 12 (misses R1, R2)
+     - 78,400
+   * - screened, 1ae9f4c
+     - 300
+     - 1183
+     - 29
+     - 10
+     - 35,470
+   * - peer, 1ae9f4c
+     - 300
+     -
+     - 79, 67 stopped early
+     - 9
+     - 113,587
+
+In the first pair the screened search reached 12 rows at 30,025 um2 and the peer at 78,400 um2, 0.38 times the peer's area for the same runs. Both reached 12 rows within their first 20 to 30 runs, so the runs to the first point of 12 rows tell the two apart by little. The peer's best was the known point without CFF. The screened search's best (pass 7 x 13 fingers, a tail of 25, pair 12.5 um x 8, mirror 5.5 um x 2, a 3:6 divider of 1.41 x 10.7 um, CC 15, no C_VRM, CFF 1) did not survive the extracted layout. On its extracted block, ``signoff sim signoff/ldo18.toml regulation quiescent loop psrr droop startup --samples 0`` landed on a dead state at ss_cold and 2.4 V (VOUT at -24.4 V), and B4 (201.25 mV), U3 (2.413 V at ss_cold) and the loop at ss_cold missed. That led to the runs at ss_cold and the room of the second pair, whose best points meet fewer rows on the schematic. The second pair's results are not checked on an extracted layout.
+
+The known point therefore stays the default design. It meets every row but R1, R2 and N1 on its extracted block, and the search has not yet found a smaller point that does the same after extraction. ``own:optimiser:*`` stays in signoff/pending until it does.
+
 Rows out of reach
 -----------------
 

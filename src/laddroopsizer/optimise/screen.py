@@ -14,7 +14,7 @@ VDD = 2.4  # V
 LOADS = {"high": 5e-3, "low": 0.5e-3, "light": 50e-6, "zero": 0.0}  # A, one op each in the same run
 PSRR_FREQUENCY = 1e4  # Hz
 NO_DECAP = 1e-15  # F, the model's C_VRM for a block without one, which must be positive
-SCREEN_CFF = False  # the model takes no CFF yet, so a candidate with CFF is screened without it
+SCREEN_CFF = False  # the recorded runs screened a candidate with CFF without it, from before the model took CFF
 
 
 class ScreenError(LadderError):

@@ -2,7 +2,7 @@
 
 laddroopsizer sizes, draws and signs off a capless LDO that feeds the 1.8 V periphery of an embedded SRAM on sky130. The regulator is a five-transistor OTA (NMOS input pair, PMOS mirror), a pfet_g5v0d10v5 pass device, a res_xhigh_po divider and a cap_mim_m3_1 decap with a Miller capacitor CC from VOUT to the pass gate. The sizing starts from the closed-form power-noise model of Kim et al.
 
-The sign-off judges every row of the specification but N1: B6 on the drawn top cell, and the others with ngspice on the extracted layout at every corner, both supplies and the 40-sample mismatch, through the bench decks in benches/ The drawn cells are judged by its DRC, LVS, extraction and LEF checks. N1 waits for the SRAM periphery slice, and the rows that the default design misses stand in signoff/pending with their figures. The default design is designs/known_point.toml, the point of a schematic study outside the project, until the optimiser's own result is drawn clean (doc/optimiser.rst). Our own checks run in pytest: the model comparison on the schematic and on the extracted netlist, and the rows met by less than Magic's over-count of the MIM capacitance, run again without it.
+The sign-off judges every row of the specification but N1: B6 on the drawn top cell, and the others with ngspice on the extracted layout at every corner, both supplies and the 40-sample mismatch, through the bench decks in benches/. The drawn cells are judged by its DRC, LVS, extraction and LEF checks. N1 waits for the SRAM periphery slice, and the rows that the default design misses stand in signoff/pending with their figures. The default design is designs/known_point.toml, the point of a schematic study outside the project, until the optimiser's own result is drawn clean (doc/optimiser.rst). Our own checks run in pytest: the model comparison on the schematic and on the extracted netlist, and the rows met by less than Magic's over-count of the MIM capacitance, run again without it.
 
 One Python object (`laddroopsizer.block.Ldo`) holds a design. The SPICE views, the GDS and the LEF are written from it, so the views cannot drift apart. Named design points are TOML files in designs/, read into that object by `laddroopsizer.designs.read`.
 
@@ -35,6 +35,7 @@ Other commands, each from the repository's root:
 | `python3 -m laddroopsizer screen` | the optimiser's screen at each corner: loop crossing and margin, PSRR at 10 kHz and the droop estimate, from the model on one ngspice run of operating points |
 | `python3 -m laddroopsizer droop` | the two-point droop estimate against a transient of the 0.5 to 5 mA step |
 | `python3 -m laddroopsizer trends` | the trends of Kim et al. for the paper's circuit and ours, from the model and ngspice |
+| `python3 -m laddroopsizer optimise --budget N --seed S [--peer] [--runs FOLDER] [--write FILE]` | the smallest drawn block that meets the target set, judged by at most N bench runs on the schematic, with the model as a screen (or without it, `--peer`); doc/optimiser.rst |
 | `python3 -m laddroopsizer.checks.guard_ring GDS CELL` | every gate and resistor body of a cell inside a closed p-tap ring on VSS; it is meant for the OTA and the divider, whose devices must be guarded, and the pass device and the decap are not held to it |
 | `python3 perf/model_speed.py` | model sweeps per ngspice .ac on the schematic and on the extracted netlist, as ratios |
 
