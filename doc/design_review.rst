@@ -46,7 +46,7 @@ The first plan was read by three reviewers, one each for ordinary operation, lim
      - Halving the pass width does not fail B1 at 2.4 V (1.8012, 1.8010 and 1.8008 V for 4, 2 and 1 mm at ss_cold), since the device is sized for droop.
      - serious
      - The fault entry stays and its B1 miss is listed with the figures. The design is never narrowed to catch it.
-     - The fault ``pass_w_halved_b1`` (tests/faults/pass_w_halved_b1.patch) halves the pass device's width and runs B1_vout_min on the extracted block. It moves VOUT at 2.4 V by 0.4 to 0.7 mV and is not caught, so it stands as ``ldo18:faults:pass_w_halved_b1`` with its figures (doc/benches.rst names the run). Its B4 entry waits for B4 to be met with margin (``own:optimiser:*``).
+     - The fault ``pass_w_halved_b1`` (tests/faults/pass_w_halved_b1.patch) halves the pass device's width and runs B1_vout_min on the extracted block. It moves VOUT at 2.4 V by 0.4 to 0.7 mV at the starting sizes (commit 581f191) and by 0.3 to 0.6 mV at the known point (commit 52dcf52), and is not caught, so it stands as ``ldo18:faults:pass_w_halved_b1`` with its figures (doc/benches.rst names the run). Its B4 entry waits for B4 to be met with margin (``own:optimiser:*``).
    * - 8
      - Removing half the MIM array moves the droop by about 5 mV, so B4 cannot catch it.
      - moderate
