@@ -34,6 +34,7 @@ Other commands, each from the repository's root:
 | `python3 -m laddroopsizer compare` | compares the power-noise model with ngspice .ac on the schematic and on build/extracted/ldo18.spice at tt, ss_cold and ff_hot, at 5 mA and 50 uA, printing every point |
 | `python3 -m laddroopsizer droop` | the two-point droop estimate against a transient of the 0.5 to 5 mA step |
 | `python3 -m laddroopsizer trends` | the trends of Kim et al. for the paper's circuit and ours, from the model and ngspice |
+| `python3 -m laddroopsizer optimise --budget N --seed S [--peer] [--runs FOLDER] [--write FILE]` | the smallest drawn block that meets the target set, judged by at most N bench runs on the schematic, with the model as a screen (or without it, `--peer`); doc/optimiser.rst |
 | `python3 -m laddroopsizer.checks.guard_ring GDS CELL` | every gate and resistor body of a cell inside a closed p-tap ring on VSS; it is meant for the OTA and the divider, whose devices must be guarded, and the pass device and the decap are not held to it |
 | `python3 perf/model_speed.py` | model sweeps per ngspice .ac on the schematic and on the extracted netlist, as ratios |
 
