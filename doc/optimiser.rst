@@ -3,7 +3,7 @@ Optimiser
 
 The default design is the known point of a schematic study outside the project (designs/known_point.toml): pass 5 x 1000/0.5 um in 20 fingers, pair 160/2 in 8 fingers, mirror 40/2 in 4, a 20 uA tail, a divider of 2 + 4 res_xhigh_po units of 1.41 x 9 um, CC 13 units, C_VRM 50 units and a 5-unit CFF across RF1. On its extracted block, ``signoff run signoff/ldo18.toml`` at commit 52dcf52 meets every row of the specification but R1, R2 and N1, in 85,002 um2 against the starting design's 129,223 um2. Its margins are thin: 0.02 mV on B4, 0.46 dB on B5, 6.4 deg on P0, 2.4 uA on B2 and 10 mV on U3. B4 misses by 0.4 to 1.2 mV when Magic's double count of the MIM overlap is taken out of the extracted netlist (tests/test_extraction_margins.py, listed).
 
-The optimiser's own search (``python3 -m laddroopsizer optimise``) is built, but its result is not yet drawn clean and signed off, so it is not the default. The sections below give the written bounds that set its target set.
+The optimiser's own search (``python3 -m laddroopsizer optimise``) is built. Its best point, designs/optimised.toml (34,055 um2), meets every row but R1 and R2 on the schematic but misses B4 by 1.81 mV on its extracted netlist, so it is not the default. The sections below give the search, its runs and the written bounds that set its target set.
 
 Knobs
 -----
@@ -154,13 +154,13 @@ A candidate's schematic views are written into its own run folder, and each benc
      - delay 10u
      - B4_droop, R1_release_peak, R2_return_droop
 
-The U3 run at ss_cold and B4 at 3.6 V were added after the point of an earlier search met every row at these corners but missed U3 at ss_cold and 2.4 V (2.402 V) in the schematic run at all corners below, and read B4 0.03 mV higher at 3.6 V than at 2.4 V.
+The U3 run at ss_cold and B4 at 3.6 V were added after the point of an earlier search (commit 55a814d) met every row at these corners but missed U3 at ss_cold and 2.4 V (2.402 V) when ``signoff sim --schematic`` ran it at every corner, and read B4 0.03 mV higher at 3.6 V than at 2.4 V.
 
 A run that fails, prints no figure, or prints a VOUT at its operating point outside 1.746 to 1.854 V (the bench's own vout_op row) voids the candidate, and a voided candidate meets no row. The B1 mismatch rows are screened without a run. Each res_xhigh_po unit has a relative sigma of 0.0464/sqrt(w l), so RF1:RF2 of n:2n units gives VOUT a sigma of (VOUT - VREF) x 0.0464/sqrt(w l) x sqrt(1/n + 1/2n), and the rows read 1.8 V less and plus three of it against the window. The final point is judged by 40 samples of the regulation bench.
 
 The runs of a candidate stop as soon as it cannot become the result. That is when it misses a row that the starting design meets, or when the rows that it can still meet, at its area, cannot beat the best candidate so far. A row is missed as soon as one of its figures misses, since its verdict is the worst of them. The rows not run count as missed. The starting design is run first, in full, and the rows that it meets by their own limits are kept: the result must meet every one of them, and the starting design stands as the result until a candidate does.
 
-The search keeps room inside five limits, ``GUARDS`` in targets.py, because the margins that the schematic leaves are used up by the extraction. On the point of an earlier search the extracted layout moved B4 by +1.9 mV (199.32 to 201.25 mV at ss_hot, 3.6 V), B5 by -0.53 dB, P0 by -2.6 deg, U2 by +3 mV and U3 by +6 mV, and the room is these shifts rounded up: 3 mV on B4, 1 dB on B5, 5 deg on P0 and 20 mV on U2 and U3. The room only tightens a limit. The rows that the starting design meets are judged by the rows' own limits, and the tables below give the margin to the row's own limit.
+The search keeps room inside five limits, ``GUARDS`` in targets.py, because the margins that the schematic leaves are used up by the extraction. On that earlier point the extracted netlist (``signoff extract`` and ``signoff sim`` as below) moved B4 by +1.9 mV (199.32 to 201.25 mV at ss_hot, 3.6 V), B5 by -0.53 dB, P0 by -2.6 deg, U2 by +3 mV and U3 by +6 mV, and the room is these shifts rounded up: 3 mV on B4, 1 dB on B5, 5 deg on P0 and 20 mV on U2 and U3. The room only tightens a limit, and ``--without-room`` leaves it out. The rows that the starting design meets are judged by the rows' own limits, and the tables below give the margin to the row's own limit.
 
 Candidates are ranked by the rows of the target set that they meet, then by area. The target set is ``TARGET_SET`` in src/laddroopsizer/optimise/targets.py, one list, with every binding row and our own R2 and U3. R1 and R2 stay in it although the bounds below show R2 out of reach within these ranges, so no candidate meets the whole set, and the rows met decide among the rest.
 
@@ -207,50 +207,230 @@ The cost is a number that keeps the ranking. Each kept row that a point misses a
 
 The peer is the same search without the screen: differential_evolution with the same bounds, integrality, target set, seed, budget and early stops, whose cost is that of the bench figures. Its first population is the three starts and a Latin hypercube, as above, and it runs until the budget is spent. Every candidate prints a progress line with the runs used, its area, its rows met and worst row, and the best so far. The command writes the best candidate as a design point file whose first line names the command, and the runs' history as history.csv in the run folder.
 
-tests/test_optimise.py holds the search's own logic with stand-in bench runs: integer knobs, a refused candidate without a run, the budget counted exactly and stopping both searches, a row just past its limit, voided and missing figures, a lost kept row, the mismatch screen just past 54 mV, the tail's fingers, the offsets, the cost's ranking in both orders, the area against the GDS written by the drawers (within 2%), and the command itself with a budget of 3 runs.
+tests/test_optimise.py holds the search's own logic with stand-in bench runs: integer knobs, a refused candidate without a run, the budget counted exactly and stopping both searches, a row just past its limit, voided and missing figures, a lost kept row, the room moving a limit inwards only and the starting design's rows kept by their own limits, the mismatch screen just past 54 mV, the tail's fingers, the offsets, the cost's ranking in both orders, the area against the GDS written by the drawers (within 2%), and the command itself with a budget of 3 runs.
 
 Runs
 ----
 
-Each search ran with ``python3 -m laddroopsizer optimise --budget 300 --seed 1`` and the same with ``--peer``, on this 8-core machine beside other runs. The first pair ran at commit 55a814d of the optimiser's branch and the second at commit 1ae9f4c, which added U3 at ss_cold, B4 at 3.6 V and the room inside five limits. The commits are read from the times of the logs against those of the commits, and the run folders are not kept in the repository. Neither search found a point that meets the whole target set, which the bound on R2 already rules out.
+Each search below used 300 bench runs with seed 1, in /work/scratch run folders on the shared 8-core machine, with the optimiser and its peer running side by side. The op runs of the screen are counted apart and not taken from the budget. A candidate is complete when every job ran, and stopped when its runs ended early as described above.
 
 .. list-table::
    :header-rows: 1
 
    * - Search
-     - Bench runs
-     - Screen op runs
+     - Commit
+     - Command
+     - Op runs (points screened)
      - Candidates run
-     - Best, rows met of 14
-     - Area (um2)
-   * - screened, 55a814d
-     - 300
-     - 1385
-     - 33
-     - 12 (misses R1, R2)
-     - 30,025
-   * - peer, 55a814d
-     - 300
-     -
-     - 95, 83 stopped early
-     - 12 (misses R1, R2)
-     - 78,400
-   * - screened, 1ae9f4c
-     - 300
-     - 1183
-     - 29
-     - 10
-     - 35,470
-   * - peer, 1ae9f4c
-     - 300
-     -
-     - 79, 67 stopped early
-     - 9
-     - 113,587
+     - Best
+   * - screened, with room
+     - 1ae9f4c
+     - ``python3 -m laddroopsizer optimise --budget 300 --seed 1``
+     - 1183 (1270)
+     - 29: 27 complete, 2 stopped
+     - 10 of 14 rows at 35470 um2
+   * - peer, with room
+     - 1ae9f4c
+     - the same with ``--peer``
+     - none
+     - 79: 8 complete, 68 stopped, 3 undrawable
+     - 9 of 14 rows at 113587 um2
+   * - screened, without room
+     - 24e2669
+     - ``python3 -m laddroopsizer optimise --budget 300 --seed 1 --without-room``
+     - 1193 (1269)
+     - 29: 26 complete, 3 stopped
+     - 12 of 14 rows at 34055 um2
+   * - peer, without room
+     - 24e2669
+     - the same with ``--peer``
+     - none
+     - 81: 3 complete, 75 stopped, 1 undrawable, 2 voided
+     - 12 of 14 rows at 78400 um2 (the known point without CFF, a start)
 
-In the first pair the screened search reached 12 rows at 30,025 um2 and the peer at 78,400 um2, 0.38 times the peer's area for the same runs. Both reached 12 rows within their first 20 to 30 runs, so the runs to the first point of 12 rows tell the two apart by little. The peer's best was the known point without CFF. The screened search's best (pass 7 x 13 fingers, a tail of 25, pair 12.5 um x 8, mirror 5.5 um x 2, a 3:6 divider of 1.41 x 10.7 um, CC 15, no C_VRM, CFF 1) did not survive the extracted layout. On its extracted block, ``signoff sim signoff/ldo18.toml regulation quiescent loop psrr droop startup --samples 0`` landed on a dead state at ss_cold and 2.4 V (VOUT at -24.4 V), and B4 (201.25 mV), U3 (2.413 V at ss_cold) and the loop at ss_cold missed. That led to the runs at ss_cold and the room of the second pair, whose best points meet fewer rows on the schematic. The second pair's results are not checked on an extracted layout.
+Commit 24e2669 only adds the ``--without-room`` option to 1ae9f4c. No candidate of any search met R1 or R2, so none met the whole target set. Of the candidates that ran the droop bench at 3.6 V, the release peak was 2.132 V at best (the known point) and the return droop 374 mV at best (the starting design), against 1.95 V and 200 mV.
 
-The known point therefore stays the default design. It meets every row but R1, R2 and N1 on its extracted block, and the search has not yet found a smaller point that does the same after extraction. ``own:optimiser:*`` stays in signoff/pending until it does.
+With room inside the limits, no candidate of either search met B5 and B4 together, and the screened search's best misses B5 (30.3 dB) and U3 (2.004 V). Without the room the screened search found 12 rows at 34055 um2 after 276 runs. designs/optimised.toml is that point. It was written by ``python3 -m laddroopsizer optimise --budget 300 --seed 1 --without-room --write designs/optimised.toml`` at commit 24e2669, a second run of the same search, which took the same 29 candidates in the same order.
+
+Four earlier sets of runs are not kept as results. At commit 1820a20 the search reached 12 rows at 33982 um2, but that point failed LVS (the two drawer faults above). At commits 55b0474 and bb3675e the screen's additive B2 offset, and then a cost that let a lost B2 rank first, sent the search into dividers of hundreds of uA, and those runs were stopped. At commit 55a814d the search reached 12 rows at 30025 um2, a point that missed U3 at ss_cold and B4 on the extracted netlist, which led to the U3 run at ss_cold and to the room.
+
+Peer comparison
+---------------
+
+From the two searches without room at commit 24e2669, screened over peer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Screened
+     - Peer
+     - Ratio
+   * - area reached
+     - 34055 um2
+     - 78400 um2
+     - 0.43
+   * - bench runs to the first point meeting the whole target set
+     - none in 300
+     - none in 300
+     - none
+   * - bench runs to the first point meeting its 12 rows met, any point
+     - 276
+     - 22
+     - 12.5
+   * - bench runs to the first point meeting those 12 rows, of the search's own
+     - 276
+     - none in 300
+     - below 0.92
+   * - most rows met by a point of the search's own
+     - 12
+     - 7 (stopped after 8 rows were judged)
+     -
+
+The peer's 12 rows came from its first population, which holds the known point without CFF, so its 22 runs measure the hint and not the search. Its own points met at most 7 rows, because most of them lost B4 or P0 of the starting design within two or three runs and were stopped there. The screened search ranks the starts like any other point, and the screen never put the known points among the two that each round runs. With room, the areas were 35470 um2 (10 rows) against 113587 um2 (9 rows), a ratio of 0.31, and neither reached 11 rows.
+
+Final sizes
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - designs/optimised.toml
+     - Starting design
+   * - pass device
+     - 6 x 1000/0.5 um, 20 fingers
+     - 4 x 1000/0.5 um, 20 fingers
+   * - input pair
+     - 95/2 um, 10 fingers
+     - 20/2 um, 2 fingers
+   * - mirror
+     - 59.5/2 um, 7 fingers
+     - 5/2 um
+   * - tail (current)
+     - 62.475/2 um, 7 fingers (25 uA)
+     - 5/2 um (2 uA)
+   * - divider
+     - 3 + 6 units of 2.85 x 16 um (17.5 uA at ss_hot)
+     - 2 + 4 units of 0.35 x 1.3 um
+   * - CC, C_VRM, CFF
+     - 14, 2 and 1 units of 30 x 30 um
+     - 16, 82 and no units
+   * - top cell
+     - 315.8 x 107.8 um, 34055 um2
+     - 129223 um2 (channel floorplan)
+
+The screen puts this point's loop crossing at 667 kHz at ss_hot, 2.4 V and 5 mA, and its divider's three-sigma mismatch at 8.7 mV.
+
+Rows and margins
+----------------
+
+The search judged the point at the binding corners above. To check those corners, a copy of the worktree at commit 24e2669 with this point as designs/optimised.toml was built with ``make views DESIGN=designs/optimised.toml`` and run with signoff as it is:
+
+- ``signoff run signoff/ldo18.toml --only drc,lvs,lef`` passed drc, lvs and lef for all five cells and reported ldo18.area_um2 = 34055.
+- ``signoff sim signoff/ldo18.toml regulation quiescent loop psrr droop startup --schematic --samples 0 -j 2`` ran every row on the schematic at all four corners and both supplies.
+- ``signoff sim signoff/ldo18.toml regulation --schematic --samples 40 -j 2`` ran the B1 mismatch rows.
+- ``signoff extract signoff/ldo18.toml ldo18`` and then the same sim without ``--schematic`` ran every row on the extracted netlist, without the mismatch samples.
+
+This is not the sign-off. Neither ``signoff run`` of spec, pex, rebuilt and faults nor the extracted mismatch samples were run, and the block's default is the known point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Search, binding corners
+     - Schematic, every corner (worst at)
+     - Margin
+     - Extracted, every corner (worst at)
+   * - B1_vout_min
+     - 1.746 V at least
+     - 1.8003 V
+     - 1.8003 V (ss_cold, 2.4 V)
+     - 54.3 mV
+     - 1.8003 V
+   * - B1_vout_max
+     - 1.854 V at most
+     - 1.8043 V
+     - 1.8043 V (ff_hot, 3.6 V)
+     - 49.7 mV
+     - 1.8043 V
+   * - B1_mc_vout_min, 40 samples
+     - 1.746 V at least
+     - 1.7913 V (three sigma)
+     - 1.7929 V (tt, 2.4 V, sample 5)
+     - 46.9 mV
+     - not run
+   * - B1_mc_vout_max, 40 samples
+     - 1.854 V at most
+     - 1.8087 V (three sigma)
+     - 1.8072 V (tt, 2.4 V, sample 6)
+     - 46.8 mV
+     - not run
+   * - B2_iq
+     - 50 uA at most
+     - 46.28 uA
+     - 46.28 uA (ff_hot, 3.6 V)
+     - 3.72 uA
+     - 46.47 uA
+   * - B3_phase_margin
+     - 45 deg at least
+     - 85.61 deg
+     - 83.94 deg (ff_hot, 50 uA, 2.4 V)
+     - 38.9 deg
+     - 83.21 deg
+   * - P0_pm_no_load
+     - 30 deg at least
+     - 58.39 deg
+     - 58.39 deg (ss_cold, 2.4 V)
+     - 28.4 deg
+     - 56.77 deg
+   * - B4_droop
+     - 200 mV at most
+     - 199.85 mV
+     - 199.85 mV (ss_hot, 3.6 V)
+     - 0.15 mV
+     - 201.81 mV, missed
+   * - R1_release_peak
+     - 1.95 V at most
+     - 2.312 V, missed
+     - 2.403 V (ss_cold, 2.4 V), missed
+     - -453 mV
+     - 2.355 V, missed
+   * - B5_psrr_10k
+     - 35 dB at least
+     - 36.49 dB
+     - 36.49 dB (ss_hot, 2.4 V)
+     - 1.49 dB
+     - 35.94 dB
+   * - U1_startup
+     - 50 us at most
+     - 0 us
+     - 0 us
+     - 50 us
+     - 0 us
+   * - U2_startup_peak
+     - 1.95 V at most
+     - 1.8732 V
+     - 1.8732 V (ff_hot, 2.4 V)
+     - 76.8 mV
+     - 1.8761 V
+   * - R2_return_droop
+     - 200 mV at most
+     - 448.5 mV, missed
+     - 1006 mV (ss_cold, 2 us, 2.4 V), missed
+     - -806 mV
+     - 1156 mV, missed
+   * - U3_startup_no_load_peak
+     - 1.95 V at most
+     - 1.9400 V
+     - 1.9400 V (ff_hot, 2.4 V)
+     - 10.0 mV
+     - 1.9450 V
+
+On the schematic the point meets every row of the target set at every corner and supply but R1 and R2, and it keeps every row that the starting design meets. The binding corners of the search agree with the runs at every corner for all rows but R1 and R2, whose worst corner is ss_cold at 2.4 V (the search reads them at ss_hot, 3.6 V) and which miss at every corner. The 40 mismatch samples lie within 1.7929 to 1.8072 V, a spread of about 7 mV against the 2.9 mV sigma of the divider alone, so the input pair's offset adds to it.
+
+B4 meets its limit by 0.15 mV on the schematic and misses it by 1.81 mV on the extracted netlist (at ss_hot, 3.6 V and at three more of the eight corners and supplies), so this point does not pass the sign-off as it stands. The room of the default search was meant for exactly this, and with it the search found no point that meets B5 and B4 together within 300 runs. U3 keeps 5 mV on the extracted netlist and B5 0.94 dB. The startup_late_bias and startup_no_bias rows of our own are met on both netlists (1.8043 V and 0.79 V at most).
 
 Rows out of reach
 -----------------
