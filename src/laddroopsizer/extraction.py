@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import benches, corners, designs, loop, pending
 from .errors import LadderError
-from .magic import ExtractError, capacitance
+from .magic import ExtractError, capacitor
 from .optimise import targets
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -73,15 +73,8 @@ def c_elements(lines, path):
     found = {}
     for index, line in enumerate(lines):
         words = line.split()
-        if not words or words[0][0] not in "cC":
-            continue
-        if len(words) < 4:
-            raise ExtractError(f"{path}:{index + 1}: a capacitor needs two nets and a value, not {line.strip()!r}")
-        try:
-            value = capacitance(words[3])
-        except ExtractError as error:
-            raise ExtractError(f"{path}:{index + 1}: {error}") from None
-        found[index] = (words[0], words[1], words[2], value)
+        if words and words[0][0] in "cC":
+            found[index] = capacitor(words, f"{path}:{index + 1}")
     return found
 
 

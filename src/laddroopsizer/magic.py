@@ -98,18 +98,20 @@ def elements(path, letters):
             yield number, line, words
 
 
+def capacitor(words, where):
+    """(name, net, net, F) of one C element line split into WORDS; WHERE names the line in an error."""
+    if len(words) < 4:
+        raise ExtractError(f"{where}: a capacitor needs two nets and a value, not {' '.join(words)!r}")
+    try:
+        value = capacitance(words[3])
+    except ExtractError as error:
+        raise ExtractError(f"{where}: {error}") from None
+    return words[0], words[1], words[2], value
+
+
 def capacitors(path):
     """(net, net, F) of every C element in a SPICE netlist."""
-    found = []
-    for number, line, words in elements(path, "cC"):
-        if len(words) < 4:
-            raise ExtractError(f"{path}:{number}: a capacitor needs two nets and a value")
-        try:
-            value = capacitance(words[3])
-        except ExtractError as error:
-            raise ExtractError(f"{path}:{number}: {error}") from None
-        found.append((words[1], words[2], value))
-    return found
+    return [capacitor(words, f"{path}:{number}")[1:] for number, _, words in elements(path, "cC")]
 
 
 def net_capacitance(path, net):
