@@ -82,6 +82,22 @@ def test_knobs_refuse_a_garbled_or_outside_value(change, message):
         replace(START, **change)
 
 
+def test_a_tail_taken_down_to_the_grid_reads_back_as_its_ratio():
+    # 25 times the bias diode is 62.5 um, which no count of fingers up to 8 splits on the grid
+    point = replace(KNOWN, tail_ratio=25)
+    ldo = knobs.design(point)
+    assert (ldo.ota.tail.w, ldo.ota.tail.nf) == (62.475, 7)
+    assert knobs.of_design(ldo).tail_ratio == 25
+    assert knobs.of_design(knobs.design(replace(KNOWN, tail_ratio=24))).tail_ratio == 24
+
+
+def test_a_tail_that_no_ratio_draws_fails():
+    ldo = knobs.design(KNOWN)
+    odd = replace(ldo, ota=replace(ldo.ota, tail=replace(ldo.ota.tail, w=51.0)))
+    with pytest.raises(knobs.KnobError, match="cannot express the tail"):
+        knobs.of_design(odd)
+
+
 def test_garbled_point_fails():
     with pytest.raises(knobs.KnobError, match="13 values, not 2"):
         knobs.from_vector([1, 2])
@@ -316,6 +332,39 @@ def test_design_file_reads_back_equal(tmp_path):
 
 
 # COMMAND
+
+def test_a_given_start_is_benched_after_the_starting_design(tmp_path):
+    given = tmp_path / "given.toml"
+    given.write_text(designs.dumps(knobs.design(KNOWN), "# a start for this test"))
+    run = StandIn()
+    search = optimiser.PeerSearch(2 * len(evaluate.JOBS), 1, tmp_path / "runs", log=lambda line: None, size=5,
+                                  starts=[given])
+    search.evaluator.run = run
+    outcome = search.run()
+    assert [candidate.label for candidate in outcome.candidates][:2] == ["start", "given"]
+    assert outcome.candidates[1].knobs == KNOWN and outcome.candidates[1].note == "a given start"
+    assert outcome.budget.used == len(run.calls) == 2 * len(evaluate.JOBS)
+
+
+def test_a_given_start_is_benched_by_the_screened_search_too(tmp_path):
+    given = tmp_path / "given.toml"
+    given.write_text(designs.dumps(knobs.design(KNOWN), "# a start for this test"))
+    search = optimiser.ScreenedSearch(2 * len(evaluate.JOBS), 1, tmp_path / "runs", log=lambda line: None, size=5,
+                                      generations=1, starts=[given])
+    search.evaluator.run = StandIn()
+    outcome = search.run()
+    assert [candidate.label for candidate in outcome.candidates][:2] == ["start", "given"]
+
+
+def test_a_start_that_the_knobs_cannot_express_fails(tmp_path):
+    ldo = knobs.design(KNOWN)
+    given = tmp_path / "odd.toml"
+    given.write_text(designs.dumps(replace(ldo, ota=replace(ldo.ota, tail=replace(ldo.ota.tail, w=51.0))), "# odd"))
+    with pytest.raises(optimiser.OptimiseError, match="odd.toml cannot be a start: the knobs cannot express the tail"):
+        optimiser.start_points(extra=[given])
+    with pytest.raises(Exception, match="does not exist"):
+        optimiser.start_points(extra=[tmp_path / "missing.toml"])
+
 
 def test_guard_moves_a_limit_inwards_only():
     droop = targets.guarded(FOUND["B4_droop"], 3.0)

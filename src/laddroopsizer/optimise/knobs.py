@@ -53,6 +53,7 @@ KNOBS = (
     Knob("decap_units", 0, 120, True),  # C_VRM, none at 0
     Knob("cff_units", 0, 10, True),  # feed-forward across RF1, none at 0
 )
+KNOBS_BY_NAME = {knob.name: knob for knob in KNOBS}
 STEPS = {"pair_finger": WIDTH_STEP, "mirror_finger": WIDTH_STEP, "divider_length": LENGTH_STEP}
 
 
@@ -132,8 +133,10 @@ def of_design(ldo):
     need(ldo.pass_device.finger_width == PASS_FINGER and ldo.pass_device.l == PASS_LENGTH, "the pass device's fingers")
     need(ota.bias.total_width == BIAS_WIDTH and ota.bias.l == OTA_LENGTH, "the bias diode")
     need(all(device.l == OTA_LENGTH for device in (ota.input_pair, ota.mirror, ota.tail)), "the OTA's lengths")
-    ratio = ota.tail.total_width / BIAS_WIDTH
-    need(ratio == int(ratio), "the tail-to-bias ratio")
+    ratios = [ratio for ratio in range(KNOBS_BY_NAME["tail_ratio"].low, KNOBS_BY_NAME["tail_ratio"].high + 1)
+              if tail(ratio) == (ota.tail.total_width, ota.tail.nf)]
+    need(len(ratios) == 1, "the tail")
+    ratio = ratios[0]
     need(ldo.divider.upper.w in DIVIDER_WIDTHS and ldo.divider.upper.kind == DIVIDER_KIND, "the divider unit")
     need(ldo.divider.lower.units == 2 * ldo.divider.upper.units, "the divider ratio")
     need(ldo.rz is None, "RZ")

@@ -44,11 +44,15 @@ class Outcome:
     history: list = field(default_factory=list)
 
 
-def start_points(kit="sky130"):
-    """(label, Knobs) of the starting design and the design points that the search starts from."""
+def start_points(kit="sky130", extra=()):
+    """(label, Knobs) of the starting design and the design points that the search starts from, then the design
+    point files EXTRA."""
     points = [("start", knobs_module.of_design(starting_design(kit)))]
-    for name in STARTS:
-        points.append((Path(name).stem, knobs_module.of_design(designs.read(DESIGNS / name, kit))))
+    for path in [DESIGNS / name for name in STARTS] + [Path(name) for name in extra]:
+        try:
+            points.append((path.stem, knobs_module.of_design(designs.read(path, kit))))
+        except knobs_module.KnobError as error:
+            raise OptimiseError(f"{path} cannot be a start: {error}") from None
     return points
 
 
@@ -77,8 +81,9 @@ def screened_margins(targets, figures):
 
 class Search:
     def __init__(self, budget, seed, folder, targets=None, log=print, root=None, kit="sky130", size=POPULATION,
-                 generations=INNER_GENERATIONS, guards=targets_module.GUARDS):
+                 generations=INNER_GENERATIONS, guards=targets_module.GUARDS, starts=()):
         self.size = size
+        self.starts = tuple(starts)  # design point files started from besides STARTS
         self.generations = generations
         self.guards = dict(guards)
         found = targets_module.rows()
@@ -148,6 +153,15 @@ class Search:
         self.log(f"the starting design meets {', '.join(sorted(self.evaluator.kept)) or 'no row'}; the result must too, "
                  f"inside the search's room of {', '.join(f'{name} {room:g}' for name, room in sorted(self.guards.items()))}")
         return start
+
+    def bench_given(self):
+        """Bench the points of the --start files after the starting design, so that a given start is judged
+        whether or not the search would run it."""
+        for label, point in start_points(self.kit, self.starts)[1 + len(STARTS):]:
+            if self.spent or self.budget.left <= 0:
+                break
+            if point not in self.benched:
+                self.bench(label, point, "a given start")
 
     def outcome(self, start, **extra):
         return Outcome(candidates=self.candidates, best=self.best(), budget=self.budget, start=start,
@@ -241,7 +255,12 @@ class ScreenedSearch(Search):
         start = self.bench_start()
         self.screen(start.knobs)
         self.learn(start.knobs, start)
-        given = [point for _, point in start_points(self.kit)]
+        self.bench_given()
+        for label, point in start_points(self.kit, self.starts)[1 + len(STARTS):]:
+            if point in self.benched:
+                self.screen(point)
+                self.learn(point, self.benched[point])
+        given = [point for _, point in start_points(self.kit, self.starts)]
         idle = 0
         round_number = 0
         while not self.spent and self.budget.left > 0 and idle < IDLE_ROUNDS:
@@ -281,7 +300,8 @@ class PeerSearch(Search):
 
     def run(self):
         start = self.bench_start()
-        given = [point for _, point in start_points(self.kit)]
+        self.bench_given()
+        given = [point for _, point in start_points(self.kit, self.starts)]
 
         def objective(vector):
             return self.bench_cost(knobs_module.from_vector(vector))

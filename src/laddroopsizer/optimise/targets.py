@@ -18,11 +18,13 @@ TARGET_SET = (
 )
 
 
-# Room that the search keeps inside a limit, from the shift of the first result from its schematic to its extracted
-# layout (B4 +1.9 mV, B5 -0.53 dB, P0 -2.6 deg, U2 +3 mV, U3 +6 mV), rounded up. The rows' own limits are kept
-# for the starting design's rows and in every report.
-GUARDS = {"B4_droop": 3.0, "B5_psrr_10k": 1.0, "P0_pm_no_load": 5.0, "U2_startup_peak": 0.02,
-          "U3_startup_no_load_peak": 0.02}
+# Room that the search keeps inside a limit: the larger shift of two results from their schematic to their
+# extracted layout (B4 +1.9 and +1.96 mV, B5 -0.53 and -0.55 dB, P0 -2.6 and -1.6 deg, U2 +3 and +2.9 mV, U3 +6
+# and +5 mV), with B4's share of the MIM overlap that the extraction counts twice (+1.18 mV on the known point)
+# added, rounded up to a whole mV, dB or degree, and to 10 mV for U2 and U3. The rows' own limits are kept for the
+# starting design's rows and in every report.
+GUARDS = {"B4_droop": 4.0, "B5_psrr_10k": 1.0, "P0_pm_no_load": 3.0, "U2_startup_peak": 0.01,
+          "U3_startup_no_load_peak": 0.01}
 
 
 class TargetError(LadderError):
