@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIG := signoff/ldo18.toml
-# a design point file, such as designs/known_point.toml; the starting design when empty
+# a design point file, such as designs/known_point.toml; the default design (designs.DEFAULT) when empty
 DESIGN ?=
 POINT := $(if $(DESIGN),--design $(DESIGN))
 

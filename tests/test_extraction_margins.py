@@ -3,8 +3,8 @@ import pytest
 from laddroopsizer import benches, extraction, pending
 from laddroopsizer.designs import default
 
-# Rows that the default design meets by less than the 4 to 5% over-count of CC and C_VRM can move them, each run
-# again on the extracted netlist with the overlap under the MIM units removed.
+# B4 where it binds, which the 4 to 5% over-count of CC and C_VRM flatters, run again on the extracted netlist with the
+# overlap under the MIM units removed.
 THIN = [
     ("B4_droop", "ss_hot", 3.6, {"delay": "10u"}),
     ("B4_droop", "ss_hot", 2.4, {"delay": "10u"}),

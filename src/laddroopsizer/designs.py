@@ -20,7 +20,7 @@ LDO = {"name": (str, False), "floorplan": (str, False), "vref": (float, False), 
        "decap": (MimCap, False), "cff": (MimCap, False), "rz": (Resistor, False)}
 TABLES = {Mosfet: MOSFET, Resistor: RESISTOR, MimCap: MIMCAP, BiasPullup: PULLUP, Ota: OTA, Divider: DIVIDER, Ldo: LDO}
 DEVICES = (Mosfet, Resistor, MimCap)  # take the kit
-DEFAULT = Path(__file__).resolve().parents[2] / "designs" / "known_point.toml"  # the block that is built and signed off
+DEFAULT = Path(__file__).resolve().parents[2] / "designs" / "optimised.toml"  # the block that is built and signed off
 
 
 class DesignError(LadderError):

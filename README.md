@@ -2,7 +2,7 @@
 
 laddroopsizer sizes, draws and signs off a capless LDO that feeds the 1.8 V periphery of an embedded SRAM on sky130. The regulator is a five-transistor OTA (NMOS input pair, PMOS mirror), a pfet_g5v0d10v5 pass device, a res_xhigh_po divider and a cap_mim_m3_1 decap with a Miller capacitor CC from VOUT to the pass gate. The sizing starts from the closed-form power-noise model of Kim et al.
 
-The sign-off judges every row of the specification but N1: B6 on the drawn top cell, and the others with ngspice on the extracted layout at every corner, both supplies and the 40-sample mismatch, through the bench decks in benches/. The drawn cells are judged by its DRC, LVS, extraction and LEF checks. N1 waits for the SRAM periphery slice, and the rows that the default design misses stand in signoff/pending with their figures. The default design is designs/known_point.toml, the point of a schematic study outside the project, until the optimiser's own result is drawn clean (doc/optimiser.rst). Our own checks run in pytest: the model comparison on the schematic and on the extracted netlist, and the rows met by less than Magic's over-count of the MIM capacitance, run again without it.
+The sign-off judges every row of the specification but N1: B6 on the drawn top cell, and the others with ngspice on the extracted layout at every corner, both supplies and the 40-sample mismatch, through the bench decks in benches/. The drawn cells are judged by its DRC, LVS, extraction and LEF checks. N1 waits for the SRAM periphery slice, and the rows that the default design misses stand in signoff/pending with their figures. The default design is designs/optimised.toml, the result of the optimiser's search (doc/optimiser.rst). Our own checks run in pytest: the model comparison on the schematic and on the extracted netlist, and B4, which Magic's over-count of the MIM capacitance flatters, run again without it.
 
 One Python object (`laddroopsizer.block.Ldo`) holds a design. The SPICE views, the GDS and the LEF are written from it, so the views cannot drift apart. Named design points are TOML files in designs/, read into that object by `laddroopsizer.designs.read`.
 
@@ -22,7 +22,7 @@ On a fresh machine with the tools below:
     make        # builds every view and runs the sign-off of the default design
     make test   # writes the extracted netlist, runs the tests and ends with signoff run signoff/ldo18.toml
 
-`make views` copies freshly built SPICE, LEF and extraction Tcl views over the committed ones in views/ after a design change. The sign-off compares the committed views with a fresh build. `make views DESIGN=designs/known_point.toml` builds another design point instead of the starting design.
+`make views` copies freshly built SPICE, LEF and extraction Tcl views over the committed ones in views/ after a design change. The sign-off compares the committed views with a fresh build. `make views DESIGN=designs/known_point.toml` builds another design point instead of the default design.
 
 Other commands, each from the repository's root:
 
@@ -52,7 +52,7 @@ It also needs Python 3.11 with numpy, scipy, sympy, gdstk and pytest (`pip insta
 | src/laddroopsizer/ | kit module, devices, block, netlist, layout, LEF, Magic extraction, model, own checks |
 | signoff/ | sign-off configuration, the locked limits copy, the pending list |
 | views/ | committed SPICE, LEF and extraction Tcl views, generated |
-| designs/ | design points in TOML: the starting design and the known point of the schematic study, with variants |
+| designs/ | design points in TOML: the starting design, the known point of the schematic study with variants, and the optimiser's results |
 | benches/ | ngspice decks of the specification's benches and of our own sign-off rows, which signoff runs on the extracted netlist |
 | perf/ | scripts that measure the tool itself |
 | studies/ | schematic studies with their decks |
