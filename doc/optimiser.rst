@@ -1,9 +1,9 @@
 Optimiser
 =========
 
-The default design is the known point of a schematic study outside the project (designs/known_point.toml): pass 5 x 1000/0.5 um in 20 fingers, pair 160/2 in 8 fingers, mirror 40/2 in 4, a 20 uA tail, a divider of 2 + 4 res_xhigh_po units of 1.41 x 9 um, CC 13 units, C_VRM 50 units and a 5-unit CFF across RF1. On its extracted block, ``signoff run signoff/ldo18.toml`` at commit 52dcf52 meets every row of the specification but R1, R2 and N1, in 85,002 um2 against the starting design's 129,223 um2. Its margins are thin: 0.02 mV on B4, 0.46 dB on B5, 6.4 deg on P0, 2.4 uA on B2 and 10 mV on U3. B4 misses by 0.4 to 1.2 mV when Magic's double count of the MIM overlap is taken out of the extracted netlist (tests/test_extraction_margins.py, listed).
+The default design is designs/optimised.toml, the result of the optimiser's search with room (``python3 -m laddroopsizer optimise --budget 300 --seed 1 --start designs/optimised_without_room.toml --start designs/neighbour.toml``, commit 322d660): pass 5 x 1000/0.5 um in 20 fingers, pair 95/2 um in 10 fingers, mirror 59.5/2 um in 7, a 27 uA tail, a divider of 3 + 6 res_xhigh_po units of 2.85 x 16 um, CC 16 units, C_VRM 28 units and a 2-unit CFF across RF1. On its extracted block ``signoff run signoff/ldo18.toml`` at commit d460879 meets every row of the specification but R1, R2 and N1, in 66,083 um2 against the starting design's 129,223 um2 and the known point's 85,002 um2. B4 is met by 2.93 mV as extracted and by 2.0 mV with Magic's double count of the MIM overlap taken out. The thinnest margins are 0.47 dB on B5, 1.6 uA on B2, 3.8 mV on U3 and 4.1 deg on P0.
 
-The optimiser's own search (``python3 -m laddroopsizer optimise``) is built. Its best point, designs/optimised.toml (34,055 um2), meets every row but R1 and R2 on the schematic but misses B4 by 1.81 mV on its extracted netlist, so it is not the default. The sections below give the search, its runs and the written bounds that set its target set.
+That point was not found by the search on its own. The search without room found designs/optimised_without_room.toml (34,055 um2), which meets every row but R1 and R2 on the schematic and misses B4 by 1.81 mV on its extracted netlist. With the room, the searches from the usual starts (seeds 1 and 2) met at most 10 of the 14 rows, each missing B5 and U3 (`Attempts with room`_). Hand probes of the first result's neighbourhood found designs/neighbour.toml, which meets every row but R1 and R2 inside the room. Given as a start, it was run first, and neither the screened search nor its peer found a smaller point that meets as many rows within 300 runs, so the search's result is that point. The sections below give the search, its runs, the attempts and the written bounds that set its target set.
 
 Knobs
 -----
@@ -160,7 +160,37 @@ A run that fails, prints no figure, or prints a VOUT at its operating point outs
 
 The runs of a candidate stop as soon as it cannot become the result. That is when it misses a row that the starting design meets, or when the rows that it can still meet, at its area, cannot beat the best candidate so far. A row is missed as soon as one of its figures misses, since its verdict is the worst of them. The rows not run count as missed. The starting design is run first, in full, and the rows that it meets by their own limits are kept: the result must meet every one of them, and the starting design stands as the result until a candidate does.
 
-The search keeps room inside five limits, ``GUARDS`` in targets.py, because the margins that the schematic leaves are used up by the extraction. On that earlier point the extracted netlist (``signoff extract`` and ``signoff sim`` as below) moved B4 by +1.9 mV (199.32 to 201.25 mV at ss_hot, 3.6 V), B5 by -0.53 dB, P0 by -2.6 deg, U2 by +3 mV and U3 by +6 mV, and the room is these shifts rounded up: 3 mV on B4, 1 dB on B5, 5 deg on P0 and 20 mV on U2 and U3. The room only tightens a limit, and ``--without-room`` leaves it out. The rows that the starting design meets are judged by the rows' own limits, and the tables below give the margin to the row's own limit.
+The search keeps room inside five limits, ``GUARDS`` in targets.py, because the margins that the schematic leaves are used up by the extraction. The room is the larger of two measured shifts from a result's schematic to its extracted netlist (``signoff extract`` and ``signoff sim`` as in the tables below), rounded up to a whole mV, dB or degree, and to 10 mV for U2 and U3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Shift, point of commit 55a814d
+     - Shift, designs/optimised_without_room.toml
+     - Room
+   * - B4_droop
+     - +1.9 mV (199.32 to 201.25 mV at ss_hot, 3.6 V)
+     - +1.96 mV (199.85 to 201.81 mV), and +1.18 mV more at the known point when the MIM overlap that Magic counts twice is taken out
+     - 4 mV
+   * - B5_psrr_10k
+     - -0.53 dB
+     - -0.55 dB
+     - 1 dB
+   * - P0_pm_no_load
+     - -2.6 deg
+     - -1.6 deg
+     - 3 deg
+   * - U2_startup_peak
+     - +3 mV
+     - +2.9 mV
+     - 10 mV
+   * - U3_startup_no_load_peak
+     - +6 mV
+     - +5 mV
+     - 10 mV
+
+Before commit 322d660 the room was 3 mV on B4, 1 dB on B5, 5 deg on P0 and 20 mV on U2 and U3, from the first point alone and without the over-count. The room only tightens a limit, and ``--without-room`` leaves it out. The rows that the starting design meets are judged by the rows' own limits, and the tables below give the margin to the row's own limit.
 
 Candidates are ranked by the rows of the target set that they meet, then by area. The target set is ``TARGET_SET`` in src/laddroopsizer/optimise/targets.py, one list, with every binding row and our own R2 and U3. R1 and R2 stay in it although the bounds below show R2 out of reach within these ranges, so no candidate meets the whole set, and the rows met decide among the rest.
 
@@ -189,7 +219,7 @@ Model screen
 
 U1, U2 and U3 have no screened figure and count as met on the screen. These op runs are counted apart from the bench runs and are not taken from the budget.
 
-The search was written while the model refused a block with CFF, so candidates with CFF were screened without it, their progress lines say ``screened without CFF``, and CFF stayed a knob that the bench runs judge. The model now holds CFF (doc/model.rst), but ``SCREEN_CFF`` in screen.py is still off, and every run below screened without it. A block without C_VRM is screened with 1 fF in its place, since the model needs a positive C_VRM.
+The search was written while the model refused a block with CFF, so candidates with CFF were screened without it, their progress lines say ``screened without CFF``, and CFF stayed a knob that the bench runs judge. The model now holds CFF (doc/model.rst), but ``SCREEN_CFF`` in screen.py is still off, and every kept run below screened without it. A block without C_VRM is screened with 1 fF in its place, since the model needs a positive C_VRM.
 
 The screen's figures are moved by the measured miss. After each bench run the search records bench against model for every row that both gave, and each screened figure is corrected by the median so far: as a ratio for B2, B4 and R2, which scale with the corner (the divider's current with the res corner, the droop with the gate swing), and as a difference for the others. An additive offset for B2 was tried first. The first large divider (about 770 uA) then moved every candidate's B2 by its own hundreds of uA, every candidate missed B2 on the screen, and the search spent 170 runs on dividers that lose B2.
 
@@ -199,6 +229,7 @@ Search
 The search is scipy.optimize.differential_evolution on the screen inside and bench runs outside:
 
 - The starting design is run in full, and the rows that it meets are kept.
+- Each design point file given with ``--start FILE`` is then run in full as well, whether or not the screen would rank it, and joins the first population of every round. The knobs must express it, or the command fails before any run.
 - Each round runs differential evolution on the screened cost for 4 generations of 20 members, seeded with the round number plus the seed. The first population holds the starting design, the known point, the known point without CFF, the best candidate so far and the screen's best points so far, up to half of it, and a Latin hypercube over the bounds for the rest.
 - The two points of lowest screened cost that were not run yet are run on the benches, and the offsets are updated from them.
 - Rounds go on until the budget is spent, or four rounds in a row find nothing new to run.
@@ -207,12 +238,12 @@ The cost is a number that keeps the ranking. Each kept row that a point misses a
 
 The peer is the same search without the screen: differential_evolution with the same bounds, integrality, target set, seed, budget and early stops, whose cost is that of the bench figures. Its first population is the three starts and a Latin hypercube, as above, and it runs until the budget is spent. Every candidate prints a progress line with the runs used, its area, its rows met and worst row, and the best so far. The command writes the best candidate as a design point file whose first line names the command, and the runs' history as history.csv in the run folder.
 
-tests/test_optimise.py holds the search's own logic with stand-in bench runs: integer knobs, a refused candidate without a run, the budget counted exactly and stopping both searches, a row just past its limit, voided and missing figures, a lost kept row, the room moving a limit inwards only and the starting design's rows kept by their own limits, the mismatch screen just past 54 mV, the tail's fingers, the offsets, the cost's ranking in both orders, the area against the GDS written by the drawers (within 2%), and the command itself with a budget of 3 runs.
+tests/test_optimise.py holds the search's own logic with stand-in bench runs: integer knobs, a refused candidate without a run, the budget counted exactly and stopping both searches, a row just past its limit, voided and missing figures, a lost kept row, the room moving a limit inwards only and the starting design's rows kept by their own limits, the mismatch screen just past 54 mV, the tail's fingers and a tail taken down to the grid read back as its ratio, a given start run right after the starting design by both searches and a start that the knobs cannot express, the offsets, the cost's ranking in both orders, the area against the GDS written by the drawers (within 2%), and the command itself with a budget of 3 runs.
 
 Runs
 ----
 
-Each search below used 300 bench runs with seed 1, in /work/scratch run folders on the shared 8-core machine, with the optimiser and its peer running side by side. The op runs of the screen are counted apart and not taken from the budget. A candidate is complete when every job ran, and stopped when its runs ended early as described above.
+Each search below used 300 bench runs, in /work/scratch run folders on the shared 8-core machine, with several searches running side by side. The seed is 1 unless the command names another. The op runs of the screen are counted apart and not taken from the budget. A candidate is complete when every job ran, and stopped when its runs ended early as described above.
 
 .. list-table::
    :header-rows: 1
@@ -247,12 +278,305 @@ Each search below used 300 bench runs with seed 1, in /work/scratch run folders 
      - none
      - 81: 3 complete, 75 stopped, 1 undrawable, 2 voided
      - 12 of 14 rows at 78400 um2 (the known point without CFF, a start)
+   * - screened, without room
+     - 322d660
+     - ``python3 -m laddroopsizer optimise --budget 300 --seed 1 --without-room --population 20 --generations 4 --write designs/optimised_without_room.toml``
+     - 1193 (1269)
+     - 29: 26 complete, 3 stopped
+     - 12 of 14 rows at 34055 um2, after 276 runs
+   * - screened, with room (attempt 1)
+     - 322d660
+     - ``python3 -m laddroopsizer optimise --budget 300 --seed 1``
+     - 1159 (1269)
+     - 29: 26 complete, 3 stopped
+     - 10 of 14 rows at 39137 um2
+   * - screened, with room (attempt 2)
+     - 322d660
+     - the same with ``--seed 2``
+     - 1207 (1270)
+     - 28: 25 complete, 1 stopped, 2 voided
+     - 10 of 14 rows at 41995 um2
+   * - screened, with room, given starts
+     - 322d660
+     - ``python3 -m laddroopsizer optimise --budget 300 --seed 1 --start designs/optimised_without_room.toml --start designs/neighbour.toml --write designs/optimised.toml``
+     - 1397 (1540)
+     - 37: 21 complete, 16 stopped
+     - 12 of 14 rows at 66083 um2 (designs/neighbour.toml, a given start)
+   * - peer, with room, given starts
+     - 322d660
+     - the same with ``--peer``
+     - none
+     - 89: 2 complete, 82 stopped, 3 undrawable, 2 voided
+     - 12 of 14 rows at 66083 um2 (designs/neighbour.toml, a given start)
 
 Commit 24e2669 only adds the ``--without-room`` option to 1ae9f4c. No candidate of any search met R1 or R2, so none met the whole target set. Of the candidates that ran the droop bench at 3.6 V, the release peak was 2.132 V at best (the known point) and the return droop 374 mV at best (the starting design), against 1.95 V and 200 mV.
 
-With room inside the limits, no candidate of either search met B5 and B4 together, and the screened search's best misses B5 (30.3 dB) and U3 (2.004 V). Without the room the screened search found 12 rows at 34055 um2 after 276 runs. designs/optimised.toml is that point. It was written by ``python3 -m laddroopsizer optimise --budget 300 --seed 1 --without-room --write designs/optimised.toml`` at commit 24e2669, a second run of the same search, which took the same 29 candidates in the same order.
+With room inside the limits, no candidate of either search met B5 and B4 together, and the screened search's best misses B5 (30.3 dB) and U3 (2.004 V). Without the room the screened search found 12 rows at 34055 um2 after 276 runs. designs/optimised_without_room.toml is that point. It was first written as designs/optimised.toml at commit 24e2669 by a second run of the same search, which took the same 29 candidates in the same order, and it was written again under its present name at commit 322d660 by the command in the table, with the same candidates in the same order and the same file. Commit 322d660 adds ``--start``, the room of two results and a tail read back from its drawn width, none of which changes a search without room or given starts.
 
 Four earlier sets of runs are not kept as results. At commit 1820a20 the search reached 12 rows at 33982 um2, but that point failed LVS (the two drawer faults above). At commits 55b0474 and bb3675e the screen's additive B2 offset, and then a cost that let a lost B2 rank first, sent the search into dividers of hundreds of uA, and those runs were stopped. At commit 55a814d the search reached 12 rows at 30025 um2, a point that missed U3 at ss_cold and B4 on the extracted netlist, which led to the U3 run at ss_cold and to the room.
+
+Attempts with room
+------------------
+
+The first result misses B4 on its extracted netlist, so the search was run with the room of two results (B4 4 mV, B5 1 dB, P0 3 deg, U2 and U3 10 mV). The runs are those of the table above at commit 322d660.
+
+**Attempts 1 and 2: the search alone, seeds 1 and 2.** Both met 10 of the 14 rows and missed B5 and U3 besides R1 and R2. Their best candidates, with each row's figure at the search's corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Attempt 1 (seed 1), 39137 um2
+     - Attempt 2 (seed 2), 41995 um2
+   * - knobs
+     - pass 6 x 16 fingers, tail 14, pair 18 x 6, mirror 9 x 5, divider 2:4 of 1.41/17.1 um, CC 19, C_VRM 4, CFF 1
+     - pass 5 x 17 fingers, tail 17, pair 20 x 10, mirror 10 x 3, divider 1:2 of 0.69/8.8 um, CC 20, C_VRM 7, CFF 1
+   * - B1_vout_min, B1_vout_max
+     - 1.8 and 1.804 V, met
+     - 1.8 and 1.804 V, met
+   * - B1_mc_vout_min, B1_mc_vout_max (three sigma)
+     - 1.785 and 1.815 V, met
+     - 1.758 and 1.842 V, met
+   * - B2_iq
+     - 29.1 uA, met
+     - 43.57 uA, met
+   * - B3_phase_margin
+     - 87.36 deg, met
+     - 83.67 deg, met
+   * - P0_pm_no_load
+     - 61.88 deg, met
+     - 66.66 deg, met
+   * - B4_droop
+     - 194.9 mV, met
+     - 194.8 mV, met
+   * - R1_release_peak
+     - 2.286 V, missed
+     - 2.215 V, missed
+   * - B5_psrr_10k
+     - 29.72 dB, missed
+     - 31.18 dB, missed
+   * - U1_startup
+     - 0 us, met
+     - 0 us, met
+   * - U2_startup_peak
+     - 1.909 V, met
+     - 1.892 V, met
+   * - R2_return_droop
+     - 457.2 mV, missed
+     - 416.5 mV, missed
+   * - U3_startup_no_load_peak
+     - 2.154 V (ss_cold), missed
+     - 1.980 V (ff_hot, 3.6 V), missed
+
+Over all their complete candidates (26 and 25), the best B5 was 32.10 and 32.35 dB and the best U3 1.969 and 1.970 V, so neither search came near B5 inside the room. Every complete candidate of theirs but the starting design met B4 inside its room (25 of 25 and 24 of 24), with 17 to 36 units of CC and tails of 4 to 27 uA, and none of them reached B5's 36 dB. Two runs of the same searches before commit 322d660, with 5 deg of room on P0, met 10 rows as well (38724 and 34817 um2, missing B5 and U3) and are not kept.
+
+**Attempt 3: probes by hand around the first result.** ``studies/optimiser/neighbour.py`` judges one point as the search judges a candidate, at the eleven binding corners, and prints each row's margin to the room and to its own limit. studies/optimiser/probes.txt holds the probes around designs/optimised_without_room.toml, and each was run at commit 322d660 with ``PYTHONPATH=src python3 studies/optimiser/neighbour.py designs/optimised_without_room.toml LINE``. Figures are the worst at those corners; the last column leaves out R1 and R2, which every probe misses:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Probe
+     - Knobs changed
+     - Area (um2)
+     - B2 (uA)
+     - P0 (deg)
+     - B4 (mV)
+     - B5 (dB)
+     - U3 (V)
+     - Rows missed inside the room
+   * - base
+     - none
+     - 34055
+     - 46.28
+     - 58.39
+     - 199.9
+     - 36.49
+     - 1.9400
+     - B4, U3
+   * - cc15
+     - cc 15
+     - 37456
+     - 46.28
+     - 58.94
+     - 198.0
+     - 35.92
+     - 1.9450
+     - B4, B5, U3
+   * - cc16
+     - cc 16
+     - 37450
+     - 46.28
+     - 59.40
+     - 196.4
+     - 35.39
+     - 2.2760
+     - B4, B5, U3
+   * - decap4
+     - decap 4
+     - 37450
+     - 46.28
+     - 54.85
+     - 199.7
+     - 36.49
+     - 1.9400
+     - B4
+   * - decap10
+     - decap 10
+     - 44238
+     - 46.28
+     - 46.59
+     - 199.5
+     - 36.49
+     - 1.9400
+     - B4
+   * - pass5
+     - pass_mult 5
+     - 33729
+     - 46.28
+     - 58.55
+     - 199.8
+     - 36.56
+     - 1.9350
+     - B4
+   * - pass7
+     - pass_mult 7
+     - 35867
+     - 46.28
+     - 58.28
+     - 200.7
+     - 36.43
+     - 1.9440
+     - B4, U3
+   * - cff3
+     - cff 3
+     - 37450
+     - 46.28
+     - 50.78
+     - 199.7
+     - 36.50
+     - 1.9380
+     - B4
+   * - tail28
+     - tail_ratio 28
+     - 34392
+     - 49.16
+     - 54.47
+     - 199.7
+     - 37.31
+     - 2.3090
+     - B4, U3
+   * - pair12
+     - cc 16 pair_finger 12 pair_half_nf 6 decap 4
+     - 39306
+     - 46.32
+     - 52.08
+     - 196.5
+     - 35.91
+     - 2.1970
+     - B4, B5, U3
+   * - cc16_decap12
+     - cc 16 decap 12
+     - 47633
+     - 46.28
+     - 46.42
+     - 195.9
+     - 35.39
+     - 1.9490
+     - B5, U3
+   * - cc16_pass5_decap12
+     - cc 16 pass_mult 5 decap 12
+     - 47307
+     - 46.28
+     - 46.34
+     - 196.4
+     - 35.45
+     - 1.9440
+     - B4, B5, U3
+   * - cc16_tail27_decap20
+     - cc 16 tail_ratio 27 decap 20
+     - 58189
+     - 48.20
+     - 37.55
+     - 195.3
+     - 35.94
+     - 1.9940
+     - B5, U3
+   * - cc16_tail27_decap28
+     - cc 16 tail_ratio 27 decap 28
+     - 65027
+     - 48.20
+     - 33.40
+     - 194.7
+     - 35.94
+     - 1.9470
+     - B5, U3
+   * - cc16_tail27_pass5_decap24
+     - cc 16 tail_ratio 27 pass_mult 5 decap 24
+     - 61282
+     - 48.20
+     - 35.10
+     - 195.4
+     - 36.00
+     - 1.9650
+     - U3
+   * - cc16_tail27_pass5_decap28
+     - cc 16 tail_ratio 27 pass_mult 5 decap 28
+     - 64699
+     - 48.20
+     - 33.21
+     - 195.1
+     - 36.00
+     - 1.9430
+     - U3
+   * - neighbour
+     - cc 16 tail_ratio 27 pass_mult 5 decap 28 cff 2
+     - 66083
+     - 48.20
+     - 34.24
+     - 194.9
+     - 36.00
+     - 1.9390
+     - none
+   * - neighbour_decap26
+     - cc 16 tail_ratio 27 pass_mult 5 decap 26 cff 2
+     - 61937
+     - 48.20
+     - 34.95
+     - 195.1
+     - 36.00
+     - 1.9450
+     - U3
+   * - neighbour_cff3
+     - cc 16 tail_ratio 27 pass_mult 5 decap 28 cff 3
+     - 66083
+     - 48.20
+     - 31.92
+     - 194.8
+     - 36.00
+     - 1.9380
+     - P0
+   * - neighbour_pair12
+     - cc 16 tail_ratio 27 pass_mult 5 decap 28 cff 2 pair_half_nf 6
+     - 67686
+     - 48.22
+     - 32.44
+     - 194.9
+     - 36.27
+     - 1.9480
+     - P0, U3
+
+What the probes show:
+
+- B4 is set within the 5 ns edge of the load step. The minimum of VOUT comes 0.56 ns after the edge ends (1.005563 us in the base probe's droop run at ss_hot and 3.6 V), so the droop is dVsg/k with k the share of the gate's capacitance that CC holds. C_VRM counts little (2 to 10 units: 0.35 mV), the pass width trades dVsg against the gate's capacitance (5 to 7 instances: 199.8 to 200.7 mV), and each unit of CC takes 1.7 to 1.9 mV off.
+- Each unit of CC costs about 0.55 dB of B5, since the loop gain at 10 kHz is gm1 beta/(2 pi 10 kHz CC). The tail buys it back (25 to 28 uA: +0.8 dB) until B2 runs out.
+- A faster OTA or a larger CC breaks U3 at ss_cold. During the ramp the OTA holds GATE low until VOUT passes 1.8 V, then slews GATE up at the tail's current. The tail28 probe's start-up deck at ss_cold, run again by hand with its waveforms saved (not committed), shows VOUT following VIN to 1.897 V at 37.95 us; as the pass device turned off, GATE's rise through CC lifted VOUT above VIN, and the bench read 2.309 V at 38.65 us while VIN was 1.93 V. With no load only the divider discharges VOUT, and VFB rising with it keeps the OTA driving GATE up. C_VRM divides that kick, and with 28 units the neighbour point below meets U3 (1.939 V).
+- C_VRM lowers the output pole at no load and costs P0 (2, 4 and 10 units: 58.4, 54.9 and 46.6 deg), and so does more CFF (1 to 3 units: 58.4 to 50.8 deg).
+
+The point named neighbour meets every row but R1 and R2 inside the room, at 66083 um2. ``PYTHONPATH=src python3 studies/optimiser/neighbour.py designs/optimised_without_room.toml neighbour cc_units=16 tail_ratio=27 pass_mult=5 decap_units=28 cff_units=2 --write designs/neighbour.toml`` wrote it at commit 322d660.
+
+**Attempt 4: the search from that point.** ``--start`` runs a given design point file after the starting design, and puts it in the first population of every round. From designs/optimised_without_room.toml and designs/neighbour.toml the screened search ran 34 candidates of its own after the two starts. Its own best met 10 rows (42836 um2, missing B5 with 31.06 dB and U3 with 1.995 V), and none of its own candidates met 11, so the result is designs/neighbour.toml, written as designs/optimised.toml. The first result, as a start, missed B4 inside its room at 2.4 V (198.6 mV) and was stopped after 2 runs.
+
+A search with the model screen's CFF on (``SCREEN_CFF`` in screen.py) was not part of these attempts. Its runs are below when they are kept.
 
 Peer comparison
 ---------------
@@ -289,14 +613,48 @@ From the two searches without room at commit 24e2669, screened over peer:
 
 The peer's 12 rows came from its first population, which holds the known point without CFF, so its 22 runs measure the hint and not the search. Its own points met at most 7 rows, because most of them lost B4 or P0 of the starting design within two or three runs and were stopped there. The screened search ranks the starts like any other point, and the screen never put the known points among the two that each round runs. With room, the areas were 35470 um2 (10 rows) against 113587 um2 (9 rows), a ratio of 0.31, and neither reached 11 rows.
 
-Final sizes
------------
+With room and the two given starts (commit 322d660), screened over peer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Screened
+     - Peer
+     - Ratio
+   * - area reached
+     - 66083 um2
+     - 66083 um2
+     - 1.00
+   * - bench runs to the first point meeting the whole target set
+     - none in 300
+     - none in 300
+     - none
+   * - bench runs to the first point meeting its 12 rows, any point
+     - 24
+     - 24
+     - 1.00
+   * - candidates of the search's own (complete)
+     - 34 (19)
+     - 86 (0)
+     -
+   * - most rows met by a complete candidate of the search's own
+     - 10, first after 65 runs
+     - none complete; 7 at most, stopped
+     -
+
+Both reached the same point after the same 24 runs, because it is a given start, so these ratios measure the probes by hand and not the searches. Of their own candidates, the screened search completed 19 and reached 10 rows, and the peer completed none: of its 86 candidates, 81 lost a row of the starting design or could no longer beat the best within 2 to 7 runs, one was cut short by the end of the budget, 3 were refused by the drawers and 2 voided.
+
+The first result, without room
+------------------------------
+
+The sizes of designs/optimised_without_room.toml, which was named designs/optimised.toml until commit 322d660:
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - designs/optimised.toml
+     - designs/optimised_without_room.toml
      - Starting design
    * - pass device
      - 6 x 1000/0.5 um, 20 fingers
@@ -322,17 +680,17 @@ Final sizes
 
 The screen puts this point's loop crossing at 667 kHz at ss_hot, 2.4 V and 5 mA, and its divider's three-sigma mismatch at 8.7 mV.
 
-Rows and margins
-----------------
+Its rows and margins
+~~~~~~~~~~~~~~~~~~~~
 
-The search judged the point at the binding corners above. To check those corners, a copy of the worktree at commit 24e2669 with this point as designs/optimised.toml was built with ``make views DESIGN=designs/optimised.toml`` and run with signoff as it is:
+The search judged the point at the binding corners above. To check those corners, a copy of the worktree at commit 24e2669 with this point as designs/optimised.toml (its name then) was built with ``make views DESIGN=designs/optimised.toml`` and run with signoff as it is:
 
 - ``signoff run signoff/ldo18.toml --only drc,lvs,lef`` passed drc, lvs and lef for all five cells and reported ldo18.area_um2 = 34055.
 - ``signoff sim signoff/ldo18.toml regulation quiescent loop psrr droop startup --schematic --samples 0 -j 2`` ran every row on the schematic at all four corners and both supplies.
 - ``signoff sim signoff/ldo18.toml regulation --schematic --samples 40 -j 2`` ran the B1 mismatch rows.
 - ``signoff extract signoff/ldo18.toml ldo18`` and then the same sim without ``--schematic`` ran every row on the extracted netlist, without the mismatch samples.
 
-This is not the sign-off. Neither ``signoff run`` of spec, pex, rebuilt and faults nor the extracted mismatch samples were run, and the block's default is the known point.
+This is not the sign-off. Neither ``signoff run`` of spec, pex, rebuilt and faults nor the extracted mismatch samples were run, and the block's default was then the known point.
 
 .. list-table::
    :header-rows: 1
@@ -430,7 +788,158 @@ This is not the sign-off. Neither ``signoff run`` of spec, pex, rebuilt and faul
 
 On the schematic the point meets every row of the target set at every corner and supply but R1 and R2, and it keeps every row that the starting design meets. The binding corners of the search agree with the runs at every corner for all rows but R1 and R2, whose worst corner is ss_cold at 2.4 V (the search reads them at ss_hot, 3.6 V) and which miss at every corner. The 40 mismatch samples lie within 1.7929 to 1.8072 V, a spread of about 7 mV against the 2.9 mV sigma of the divider alone, so the input pair's offset adds to it.
 
-B4 meets its limit by 0.15 mV on the schematic and misses it by 1.81 mV on the extracted netlist (at ss_hot, 3.6 V and at three more of the eight corners and supplies), so this point does not pass the sign-off as it stands. The room of the default search was meant for exactly this, and with it the search found no point that meets B5 and B4 together within 300 runs. U3 keeps 5 mV on the extracted netlist and B5 0.94 dB. The startup_late_bias and startup_no_bias rows of our own are met on both netlists (1.8043 V and 0.79 V at most).
+B4 meets its limit by 0.15 mV on the schematic and misses it by 1.81 mV on the extracted netlist (at ss_hot, 3.6 V and at three more of the eight corners and supplies), so this point does not pass the sign-off as it stands. The room was meant for exactly this. With the room of commit 1ae9f4c the search found no point that meets B5 and B4 together within 300 runs, and with the room of two results it met both only from a start found by hand (`Attempts with room`_). U3 keeps 5 mV on the extracted netlist and B5 0.94 dB. The startup_late_bias and startup_no_bias rows of our own are met on both netlists (1.8043 V and 0.79 V at most).
+
+The result
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - designs/optimised.toml, the default
+     - designs/optimised_without_room.toml
+     - Known point
+   * - pass device
+     - 5 x 1000/0.5 um, 20 fingers
+     - 6 x 1000/0.5 um, 20 fingers
+     - 5 x 1000/0.5 um, 20 fingers
+   * - input pair
+     - 95/2 um, 10 fingers
+     - 95/2 um, 10 fingers
+     - 160/2 um, 8 fingers
+   * - mirror
+     - 59.5/2 um, 7 fingers
+     - 59.5/2 um, 7 fingers
+     - 40/2 um, 4 fingers
+   * - tail (current)
+     - 67.48/2 um, 7 fingers (27 uA)
+     - 62.475/2 um, 7 fingers (25 uA)
+     - 50/2 um, 5 fingers (20 uA)
+   * - divider
+     - 3 + 6 units of 2.85 x 16 um
+     - 3 + 6 units of 2.85 x 16 um
+     - 2 + 4 units of 1.41 x 9 um
+   * - CC, C_VRM, CFF
+     - 16, 28 and 2 units of 30 x 30 um
+     - 14, 2 and 1 units
+     - 13, 50 and 5 units
+   * - top cell
+     - 66083 um2
+     - 34055 um2
+     - 85002 um2
+
+Against the first result, the result has one pass instance less, two more units of CC and 2 uA more tail for B4 and B5, 26 more units of C_VRM for U3 at ss_cold and one more unit of CFF. These are the changes that the probes above single out.
+
+The columns of the table below come from these runs:
+
+- Search: the summary of the search with the given starts at commit 322d660, at its eleven binding corners, with the divider's three-sigma screen for the mismatch rows.
+- Schematic: ``signoff sim signoff/ldo18.toml regulation quiescent loop psrr droop startup --schematic --samples 0 -j 2``, and ``signoff sim signoff/ldo18.toml regulation --schematic --samples 40 -j 2`` for the mismatch rows, at commit d460879.
+- Extracted: ``signoff run signoff/ldo18.toml`` at commit d460879, which ended SIGNOFF OPEN with drc, lvs, pex, lef, lock and rebuilt passed for all five cells, spec open only on R1, R2 and N1, and faults open only on the listed pass_w_halved_b1 and half_mim_removed_b4. The B4 figure with the overlap taken out is ``PYTHONPATH=src python3 -m laddroopsizer.extraction B4_droop ss_hot --vdd 3.6`` on the same extracted netlist (197.48 mV at 2.4 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Search, binding corners
+     - Schematic, every corner (worst at)
+     - Extracted, every corner (worst at)
+     - Margin, extracted
+   * - B1_vout_min
+     - 1.746 V at least
+     - 1.8002 V
+     - 1.8002 V (ss_cold, 2.4 V)
+     - 1.8002 V (ss_cold, 2.4 V)
+     - 54.2 mV
+   * - B1_vout_max
+     - 1.854 V at most
+     - 1.8042 V
+     - 1.8042 V (ff_hot, 3.6 V)
+     - 1.8042 V (ff_hot, 3.6 V)
+     - 49.8 mV
+   * - B1_mc_vout_min, 40 samples
+     - 1.746 V at least
+     - 1.7913 V (three sigma)
+     - 1.7923 V (tt, 2.4 V, sample 21)
+     - 1.7933 V (tt, 2.4 V, sample 10)
+     - 47.3 mV
+   * - B1_mc_vout_max, 40 samples
+     - 1.854 V at most
+     - 1.8088 V (three sigma)
+     - 1.8094 V (tt, 2.4 V, sample 25)
+     - 1.8120 V (tt, 2.4 V, sample 31)
+     - 42.0 mV
+   * - B2_iq
+     - 50 uA at most
+     - 48.20 uA
+     - 48.20 uA (ff_hot, 3.6 V)
+     - 48.38 uA (ff_hot, 3.6 V)
+     - 1.62 uA
+   * - B3_phase_margin
+     - 45 deg at least
+     - 76.07 deg
+     - 76.04 deg (ss_cold, 50 uA, 3.6 V)
+     - 75.64 deg (ss_cold, 50 uA, 3.6 V)
+     - 30.6 deg
+   * - P0_pm_no_load
+     - 30 deg at least
+     - 34.24 deg
+     - 34.24 deg (ss_cold, 2.4 V)
+     - 34.12 deg (ss_cold, 2.4 V)
+     - 4.1 deg
+   * - B4_droop
+     - 200 mV at most
+     - 194.9 mV
+     - 194.90 mV (ss_hot, 3.6 V)
+     - 197.07 mV (ss_hot, 3.6 V); 198.01 mV with the overlap taken out
+     - 2.93 mV; 1.99 mV
+   * - R1_release_peak
+     - 1.95 V at most
+     - 2.193 V, missed
+     - 2.193 V (ss_hot, 3.6 V), missed
+     - 2.193 V (ss_hot, 3.6 V), missed
+     - -243 mV
+   * - B5_psrr_10k
+     - 35 dB at least
+     - 36.00 dB
+     - 36.00 dB (ss_hot, 2.4 V)
+     - 35.47 dB (ss_hot, 2.4 V)
+     - 0.47 dB
+   * - B6 area
+     - 220000 um2 at most
+     - 66083 um2
+     - 
+     - 66083 um2 (drawn)
+     - 153917 um2
+   * - U1_startup
+     - 50 us at most
+     - 0 us
+     - 0 us
+     - 0 us
+     - 50 us
+   * - U2_startup_peak
+     - 1.95 V at most
+     - 1.869 V
+     - 1.8693 V (ff_hot, 2.4 V)
+     - 1.8722 V (ff_hot, 2.4 V)
+     - 77.8 mV
+   * - R2_return_droop
+     - 200 mV at most
+     - 434.8 mV, missed
+     - 1176 mV (ss_cold, 3 us, 2.4 V), missed
+     - 1193 mV (ss_cold, 3 us, 2.4 V), missed
+     - -993 mV
+   * - U3_startup_no_load_peak
+     - 1.95 V at most
+     - 1.939 V
+     - 1.9386 V (ff_hot, 2.4 V)
+     - 1.9462 V (ss_cold, 2.4 V)
+     - 3.8 mV
+
+The search's corners agree with every corner for all rows. The worst corner moves only for B3 (3.6 V instead of 2.4 V, 0.03 deg apart) and for U3 (2.4 V instead of 3.6 V at ff_hot, where both supplies give the same peak, and ss_cold on the extracted netlist). At each row's worst corner the extraction moved B4 by +2.17 mV, B5 by -0.53 dB, P0 by -0.12 deg and U2 by +2.9 mV, each inside its room. U3 moved by +4.9 mV at ff_hot and 2.4 V but by +12.7 mV at ss_cold (1.9335 to 1.9462 V), more than its 10 mV room, so its worst corner moved to ss_cold, where 3.8 mV are left. The rows of our own are met on the extracted netlist: startup_late_bias_peak 1.8156 V, startup_late_bias_settle 4.64 us and startup_no_bias_peak 0.629 V at most, and every bench's vout_op inside the B1 window.
+
+Of the B4 faults, pass_w_halved_b4 is caught (B4 reads 213.3 mV at ss_hot and 2.4 V, and misses at four of the eight corners and supplies) and half_mim_removed_b4 is not: B4 moves from 197.07 to 198.10 mV at ss_hot and 3.6 V. B1's pass_w_halved_b1 moves VOUT at 2.4 V by 0.4 to 0.7 mV and is not caught either. Both stand in signoff/pending with their figures (doc/design_review.rst, findings 7, 8 and 17).
 
 Rows out of reach
 -----------------
