@@ -1,12 +1,3 @@
-"""Bench runs of a design point and of its neighbours at the optimiser's binding corners, with no search.
-
-    PYTHONPATH=src python3 studies/optimiser/neighbour.py BASE LABEL [KNOB=VALUE ...] [--runs FOLDER] [--write FILE]
-
-BASE is a design point file that the knobs can express. Each KNOB=VALUE changes one knob of it (the names of
-laddroopsizer.optimise.knobs.KNOBS). The point is judged as the optimiser judges a candidate, by the eleven bench
-runs of laddroopsizer.optimise.evaluate.JOBS on its schematic, and each row of the target set is printed with its
-margin to the search's room and to its own limit. --write writes the point as a design point file.
-"""
 import argparse
 import dataclasses
 import sys
@@ -29,7 +20,8 @@ def changed(point, changes):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Judge a design point as the optimiser judges a candidate, at its eleven "
+                                     "binding corners, with no search. Each KNOB=VALUE changes one knob of BASE.")
     parser.add_argument("base")
     parser.add_argument("label")
     parser.add_argument("changes", nargs="*", metavar="KNOB=VALUE")

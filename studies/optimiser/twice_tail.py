@@ -1,12 +1,3 @@
-"""B3 of the default design with its OTA tail at twice its width, on the schematic (design review, finding 12).
-
-    PYTHONPATH=src python3 studies/optimiser/twice_tail.py [--runs FOLDER]
-
-The tail keeps its finger width and doubles its fingers, so that it carries twice the current from the same bias
-diode. The loop bench runs at every corner, at VIN 2.4 and 3.6 V and at 50 uA and 5 mA, as B3 asks, and the margin
-is read with laddroopsizer.loop.report, as the bench's post reads it. The doubled tail is only netlisted here: the
-OTA cell draws at most 8 tail fingers, so it is not drawn.
-"""
 import argparse
 import dataclasses
 from concurrent.futures import ThreadPoolExecutor
@@ -26,9 +17,12 @@ def margin(cells, folder, corner, vdd, iload):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="B3 of the default design with its tail at twice its width, on the "
+                                     "schematic")
     parser.add_argument("--runs", default="build/twice_tail")
     args = parser.parse_args(argv)
+    # twice the fingers, so twice the current from the same bias diode; the OTA cell draws at most 8, so the
+    # doubled tail is netlisted only
     ldo = default()
     tail = ldo.ota.tail
     doubled = dataclasses.replace(ldo, ota=dataclasses.replace(ldo.ota, tail=dataclasses.replace(
