@@ -237,10 +237,6 @@ def test_missing_figure_or_dead_state_voids_the_run(tmp_path, monkeypatch):
     assert evaluate.run_job(job, ldo, [], tmp_path, TARGETS, STATES) == {"B5_psrr_10k": ("ss_hot vdd=2.4", 40.0)}
 
 
-def test_a_meas_line_reads_without_its_time():
-    assert evaluate.measured("vout_peak           =  2.171465e+00 at=  4.695000e-05") == "vout_peak           =  2.171465e+00"
-
-
 def test_plan_follows_the_target_set():
     without = [target for target in TARGETS if target.name not in ("R1_release_peak", "R2_return_droop")]
     jobs = evaluate.plan(without)

@@ -149,3 +149,12 @@ def test_endless_run_is_stopped(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, 'while true; do echo "Note: still going"; done')
     with pytest.raises(SpiceError, match="more than 50 lines"):
         spice.run("title\n.end\n", tmp_path / "run", spice.Limits(log_lines=50))
+
+
+def test_a_meas_line_reads_once_its_time_is_dropped():
+    line = "vout_peak           =  2.171465e+00 at=  4.695000e-05"
+    assert spice.measured(line) == "vout_peak           =  2.171465e+00"
+    assert spice.parse(spice.measured(line), ["vout_peak"]) == {"vout_peak": pytest.approx(2.171465)}
+    with pytest.raises(spice.SpiceError, match="the log lacks vout_peak"):
+        spice.parse(line, ["vout_peak"])
+    assert spice.measured("droop_mv = 199.852") == "droop_mv = 199.852"

@@ -30,6 +30,7 @@ ERROR_PATTERNS = (
 )
 ERROR = re.compile("|".join(ERROR_PATTERNS), re.I)
 NAMED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+MEASURED = re.compile(r"^(\s*[A-Za-z_]\w*\s*=\s*\S+)\s+at\s*=\s*\S+\s*$")  # a meas line with the time it found
 
 
 class SpiceError(LadderError):
@@ -103,6 +104,11 @@ def number(text, name="value"):
     if not math.isfinite(value):
         raise SpiceError(f"{name} = {text} is not finite")
     return value
+
+
+def measured(log):
+    """The log with the time of each meas line dropped, so that its value reads as name = number."""
+    return "\n".join(MEASURED.sub(r"\1", line) for line in log.splitlines())
 
 
 def parse(log, names):

@@ -1,5 +1,4 @@
 import math
-import re
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -13,7 +12,6 @@ UNIT_MISMATCH = 0.0464  # relative sigma of one res_xhigh_po body times sqrt(w l
 SIGMAS = 3
 MISMATCH_ROWS = ("B1_mc_vout_min", "B1_mc_vout_max")
 MISMATCH_WHERE = f"{SIGMAS} sigma of the divider's mismatch"
-MEASURED = re.compile(r"^(\s*[A-Za-z_]\w*\s*=\s*\S+)\s+at\s*=\s*\S+\s*$")  # a meas line with the time it found
 STATE_ROW = "{bench}_vout_op"  # the row that holds a bench's operating point in the B1 window
 
 
@@ -90,11 +88,6 @@ def mismatch_figures(ldo):
             "B1_mc_vout_max": [(MISMATCH_WHERE, ldo.vout_target + spread)]}
 
 
-def measured(log):
-    """The log with the time of each meas line dropped, so that its value reads as name = number."""
-    return "\n".join(MEASURED.sub(r"\1", line) for line in log.splitlines())
-
-
 def run_job(job, ldo, cells, folder, targets, states, root=None):
     """{row: (where, value)} of one job; a failed run, a missing figure or a dead state raises EvaluationError."""
     figures = {target.name: target.figure.split(".", 1)[1] for target in targets if target.name in job.rows}
@@ -106,7 +99,7 @@ def run_job(job, ldo, cells, folder, targets, states, root=None):
     try:
         text = benches.deck(job.bench, corners.corner(job.corner), cells, parameters, root=root)
         log = spice.run(text, run_folder)
-        values = spice.parse(measured(log), names)
+        values = spice.parse(spice.measured(log), names)
         if job.bench == "loop":
             values.update(spice.parse("\n".join(loop.report(run_folder)), ["pm_deg"]))
     except (benches.BenchError, spice.SpiceError, loop.LoopError) as error:
