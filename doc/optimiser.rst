@@ -939,6 +939,29 @@ The columns of the table below come from these runs:
 
 The search's corners agree with every corner for all rows. The worst corner moves only for B3 (3.6 V instead of 2.4 V, 0.03 deg apart) and for U3 (2.4 V instead of 3.6 V at ff_hot, where both supplies give the same peak, and ss_cold on the extracted netlist). At each row's worst corner the extraction moved B4 by +2.17 mV, B5 by -0.53 dB, P0 by -0.12 deg and U2 by +2.9 mV, each inside its room. U3 moved by +4.9 mV at ff_hot and 2.4 V but by +12.7 mV at ss_cold (1.9335 to 1.9462 V), more than its 10 mV room, so its worst corner moved to ss_cold, where 3.8 mV are left. The rows of our own are met on the extracted netlist: startup_late_bias_peak 1.8156 V, startup_late_bias_settle 4.64 us and startup_no_bias_peak 0.629 V at most, and every bench's vout_op inside the B1 window.
 
+Magic's double count of the MIM overlap raises CC and C_VRM on the extracted netlist by 4 to 5%, which flatters B4 and burdens U3. ``PYTHONPATH=src python3 -m laddroopsizer.extraction ROW CORNER --vdd VIN`` ran the three rows with the least margin both ways on the extracted netlist of commit d460879, at commit fe6f7d5, which lets it read a figure from a meas line:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, corner, VIN
+     - As extracted
+     - Overlap taken out
+   * - B4_droop, ss_hot, 2.4 V
+     - 196.55 mV
+     - 197.48 mV
+   * - B4_droop, ss_hot, 3.6 V
+     - 197.07 mV
+     - 198.01 mV
+   * - P0_pm_no_load, ss_cold, 2.4 V (iload 0)
+     - 34.12 deg
+     - 33.99 deg
+   * - U3_startup_no_load_peak, ss_cold, 2.4 V (rload 1T)
+     - 1.9462 V
+     - 1.9192 V
+
+Every one is met both ways. B4 is the row of our own ``own:extraction:B4_droop:ss_hot:*`` in pytest (tests/test_extraction_margins.py). The P0 and U3 runs were made by hand and are not held by a test. The overlap moves P0 by 0.13 deg against its 4.1 deg of margin, and taking it out lowers U3 by 27 mV.
+
 Of the B4 faults, pass_w_halved_b4 is caught (B4 reads 213.3 mV at ss_hot and 2.4 V, and misses at four of the eight corners and supplies) and half_mim_removed_b4 is not: B4 moves from 197.07 to 198.10 mV at ss_hot and 3.6 V. B1's pass_w_halved_b1 moves VOUT at 2.4 V by 0.4 to 0.7 mV and is not caught either. Both stand in signoff/pending with their figures (doc/design_review.rst, findings 7, 8 and 17).
 
 Rows out of reach
