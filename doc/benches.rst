@@ -65,42 +65,42 @@ The table that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/sp
 Sign-off table of the default design
 ------------------------------------
 
-The default design is now the optimiser's result (designs/optimised.toml, doc/optimiser.rst). The table that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/spec/table.md at commit d460879, on its extracted block, follows. The run ended OPEN: R1, R2 and N1 miss and are listed. B4 is met by 2.93 mV, and by 1.99 mV with Magic's double count of the MIM overlap taken out (``own:extraction:B4_droop:ss_hot:*``, tests/test_extraction_margins.py).
+The default design is now the optimiser's result (designs/optimised.toml, doc/optimiser.rst). The table that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/spec/table.md at commit 60477ae, on its extracted block, follows. The run ended OPEN: R1, R2 and N1 miss and are listed. B4 is met by 2.59 mV, and by 1.68 mV with Magic's double count of the MIM overlap taken out (``own:extraction:B4_droop:ss_hot:*``, tests/test_extraction_margins.py). From commit d460879 until then the default was designs/neighbour.toml, whose run met the same rows (B4 by 2.93 mV, doc/optimiser.rst).
 
 .. code-block:: text
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
    | B1 lowest VOUT, load 0 to 5 mA | at least 1.746 | 1.8002 | V | ss_cold vdd=2.4 | 1.8002 | 1.8007 | met |
-   | B1 highest VOUT, load 0 to 5 mA | at most 1.854 | 1.8042 | V | ff_hot vdd=3.6 | 1.8021 | 1.8042 | met |
-   | B1 lowest VOUT in every mismatch sample, VIN 2.4 V | at least 1.746 | 1.7933 | V | tt vdd=2.4 sample 10 | 1.7933 | 1.8099 | met |
-   | B1 highest VOUT in every mismatch sample, VIN 2.4 V | at most 1.854 | 1.812 | V | tt vdd=2.4 sample 31 | 1.7954 | 1.812 | met |
-   | B2 quiescent current at no load, bias input included | at most 50 | 48.385 | uA | ff_hot vdd=3.6 | 44.455 | 48.385 | met |
-   | B3 loop phase margin from the loop probe | at least 45 | 75.637 | deg | ss_cold iload=50u vdd=3.6 | 75.637 | 97.456 | met |
-   | loop phase margin at no load, so that the block is stable over its whole load range | at least 30 | 34.118 | deg | ss_cold iload=0 vdd=2.4 | 34.118 | 46.178 | met |
-   | B4 droop for a 0.5 to 5 mA step with a 5 ns edge | at most 200 | 197.07 | mV | ss_hot vdd=3.6 | 133.69 | 197.07 | met |
-   | highest VOUT after a 5 mA to 0 A release with a 5 ns edge, the periphery's highest characterised supply | at most 1.95 | 2.1927 | V | ss_hot vdd=3.6 | 2.1259 | 2.1927 | missed |
-   | B5 PSRR at 10 kHz and 5 mA | at least 35 | 35.467 | dB | ss_hot vdd=2.4 | 35.467 | 38.979 | met |
-   | B6 bounding box, decap included | at most 220000 | 66083 | um2 | the bounding box of ldo18 | 66083 | 66083 | met |
+   | B1 highest VOUT, load 0 to 5 mA | at most 1.854 | 1.8041 | V | ff_hot vdd=3.6 | 1.802 | 1.8041 | met |
+   | B1 lowest VOUT in every mismatch sample, VIN 2.4 V | at least 1.746 | 1.7942 | V | tt vdd=2.4 sample 29 | 1.7942 | 1.8084 | met |
+   | B1 highest VOUT in every mismatch sample, VIN 2.4 V | at most 1.854 | 1.8105 | V | tt vdd=2.4 sample 23 | 1.7962 | 1.8105 | met |
+   | B2 quiescent current at no load, bias input included | at most 50 | 47.523 | uA | ff_hot vdd=3.6 | 43.486 | 47.523 | met |
+   | B3 loop phase margin from the loop probe | at least 45 | 76.549 | deg | ss_cold iload=50u vdd=2.4 | 76.549 | 96.838 | met |
+   | loop phase margin at no load, so that the block is stable over its whole load range | at least 30 | 34.691 | deg | ss_cold iload=0 vdd=2.4 | 34.691 | 47.819 | met |
+   | B4 droop for a 0.5 to 5 mA step with a 5 ns edge | at most 200 | 197.41 | mV | ss_hot vdd=3.6 | 133.87 | 197.41 | met |
+   | highest VOUT after a 5 mA to 0 A release with a 5 ns edge, the periphery's highest characterised supply | at most 1.95 | 2.1999 | V | ss_hot vdd=3.6 | 2.1289 | 2.1999 | missed |
+   | B5 PSRR at 10 kHz and 5 mA | at least 35 | 35.516 | dB | ss_hot vdd=2.4 | 35.516 | 39.099 | met |
+   | B6 bounding box, decap included | at most 220000 | 62020 | um2 | the bounding box of ldo18 | 62020 | 62020 | met |
    | VOUT inside 1.746 to 1.854 V for good, counted from the end of a 20 us/V VIN ramp from 0, 360 Ohm load | at most 50 | 0 | us | tt vdd=2.4 | 0 | 0 | met |
-   | highest VOUT during that start-up | at most 1.95 | 1.8722 | V | ff_hot vdd=2.4 | 1.8452 | 1.8722 | met |
+   | highest VOUT during that start-up | at most 1.95 | 1.8714 | V | ff_hot vdd=2.4 | 1.8446 | 1.8714 | met |
    | bitlines of the 16-column slice within 10% of VOUT, 5 ns (half of a 100 MHz cycle) after precharge starts at the droop minimum | at most 5 |  | ns |  |  |  | not measured |
    | the same at every corner | at most 5 |  | ns |  |  |  | not measured |
-   | peak \|Z11\| up to 500 MHz | at most 2 | 1112.8 | ohm | ss_hot iload=50u vdd=2.4 | 15.511 | 1112.8 | missed (stretch) |
-   | PSRR at 10 MHz and 5 mA | at least 15 | -0.19172 | dB | tt vdd=2.4 | -0.19172 | -0.18584 | missed (stretch) |
-   | output noise, 10 Hz to 100 kHz, 5 mA | no limit | 15.681 | uV | tt | 13.406 | 18.744 | measured (stretch) |
-   | VOUT at the start of the regulation transient, 0 A | at least 1.746, at most 1.854 | 1.8042 | V | ff_hot vdd=3.6 | 1.8021 | 1.8042 | met |
-   | VOUT at the operating point of the quiescent bench, 0 A | at least 1.746, at most 1.854 | 1.8042 | V | ff_hot vdd=3.6 | 1.8021 | 1.8042 | met |
-   | VOUT at the operating point of the loop bench | at least 1.746, at most 1.854 | 1.8042 | V | ff_hot iload=0 vdd=3.6 | 1.8002 | 1.8042 | met |
+   | peak \|Z11\| up to 500 MHz | at most 2 | 1128.6 | ohm | ss_hot iload=50u vdd=2.4 | 15.542 | 1128.6 | missed (stretch) |
+   | PSRR at 10 MHz and 5 mA | at least 15 | -0.20575 | dB | ff_hot vdd=3.6 | -0.20575 | -0.19754 | missed (stretch) |
+   | output noise, 10 Hz to 100 kHz, 5 mA | no limit | 14.366 | uV | tt | 12.203 | 17.307 | measured (stretch) |
+   | VOUT at the start of the regulation transient, 0 A | at least 1.746, at most 1.854 | 1.8041 | V | ff_hot vdd=3.6 | 1.802 | 1.8041 | met |
+   | VOUT at the operating point of the quiescent bench, 0 A | at least 1.746, at most 1.854 | 1.8041 | V | ff_hot vdd=3.6 | 1.802 | 1.8041 | met |
+   | VOUT at the operating point of the loop bench | at least 1.746, at most 1.854 | 1.8041 | V | ff_hot iload=0 vdd=3.6 | 1.8002 | 1.8041 | met |
    | VOUT at the operating point of the supply rejection bench, 5 mA | at least 1.746, at most 1.854 | 1.8007 | V | ff_hot vdd=3.6 | 1.8002 | 1.8007 | met |
-   | VOUT at the operating point of the output impedance bench | at least 1.746, at most 1.854 | 1.8034 | V | ff_hot iload=50u vdd=3.6 | 1.8002 | 1.8034 | met |
+   | VOUT at the operating point of the output impedance bench | at least 1.746, at most 1.854 | 1.8033 | V | ff_hot iload=50u vdd=3.6 | 1.8002 | 1.8033 | met |
    | VOUT at the operating point of the noise bench, 5 mA | at least 1.746, at most 1.854 | 1.8007 | V | ff_hot | 1.8002 | 1.8007 | met |
-   | VOUT at the operating point of the load step bench, 0.5 mA, so that a dead state fails as one | at least 1.746, at most 1.854 | 1.8021 | V | ff_hot vdd=3.6 | 1.8011 | 1.8021 | met |
-   | droop when 5 mA returns 0.1 to 10 us after a 5 mA to 0 A release, from VOUT settled at 5 mA | at most 200 | 1193 | mV | ss_cold delay=3u vdd=2.4 | 84.091 | 1193 | missed |
-   | highest VOUT during the 20 us/V start-up at no load | at most 1.95 | 1.9462 | V | ss_cold rload=1T vdd=2.4 | 1.9205 | 1.9462 | met |
-   | highest VOUT at no load when VREF and IBIAS arrive 30 us after the VIN ramp ends | at most 1.95 | 1.8156 | V | ss_hot bias_late=30u rload=1T vdd=3.6 | 1.8033 | 1.8156 | met |
-   | VOUT inside 1.746 to 1.854 V for good, counted from the arrival of the late VREF and IBIAS, no load | at most 50 | 4.6401 | us | ss_cold bias_late=30u rload=1T vdd=2.4 | 3.4447 | 4.6401 | met |
-   | highest VOUT at no load when VREF and IBIAS never arrive | at most 1.95 | 0.62912 | V | ss_hot bias=0 rload=1T vdd=2.4 | 0.57427 | 0.62912 | met |
+   | VOUT at the operating point of the load step bench, 0.5 mA, so that a dead state fails as one | at least 1.746, at most 1.854 | 1.802 | V | ff_hot vdd=3.6 | 1.801 | 1.802 | met |
+   | droop when 5 mA returns 0.1 to 10 us after a 5 mA to 0 A release, from VOUT settled at 5 mA | at most 200 | 1195.4 | mV | ss_cold delay=3u vdd=2.4 | 81.614 | 1195.4 | missed |
+   | highest VOUT during the 20 us/V start-up at no load | at most 1.95 | 1.9438 | V | ss_cold rload=1T vdd=2.4 | 1.92 | 1.9438 | met |
+   | highest VOUT at no load when VREF and IBIAS arrive 30 us after the VIN ramp ends | at most 1.95 | 1.8139 | V | ss_hot bias_late=30u rload=1T vdd=3.6 | 1.8026 | 1.8139 | met |
+   | VOUT inside 1.746 to 1.854 V for good, counted from the arrival of the late VREF and IBIAS, no load | at most 50 | 4.7454 | us | ss_cold bias_late=30u rload=1T vdd=2.4 | 3.5579 | 4.7454 | met |
+   | highest VOUT at no load when VREF and IBIAS never arrive | at most 1.95 | 0.63867 | V | ss_hot bias=0 rload=1T vdd=2.4 | 0.5899 | 0.63867 | met |
 
 Sign-off table of the known point
 ---------------------------------
@@ -669,7 +669,7 @@ tests/faults/pass_w_halved_b1.patch and tests/faults/divider_upper_long.patch ar
 
 Halving the pass device moves VOUT at 2.4 V by 0.4 to 0.7 mV, because the device is sized for the droop and not for dropout (finding 7 of the design review). The entry stays as a listed miss.
 
-The B4 entries waited for a default design that meets B4 with margin. With the optimiser's result, ``pass_w_halved_b4`` applies the same pass patch against B4, and ``half_mim_removed_b4`` (tests/faults/half_mim_removed_b4.patch) leaves half of the C_VRM units out of the netlist writer and the decap drawer alike, so that the faulted block passes LVS and B4 reads its extracted netlist. In ``signoff run signoff/ldo18.toml`` at commit d460879, at every corner and supply:
+The B4 entries waited for a default design that meets B4 with margin. With the optimiser's result, ``pass_w_halved_b4`` applies the same pass patch against B4, and ``half_mim_removed_b4`` (tests/faults/half_mim_removed_b4.patch) leaves half of the C_VRM units out of the netlist writer and the decap drawer alike, so that the faulted block passes LVS and B4 reads its extracted netlist. In ``signoff run signoff/ldo18.toml`` at commit 60477ae, at every corner and supply:
 
 .. list-table::
    :header-rows: 1
@@ -681,23 +681,23 @@ The B4 entries waited for a default design that meets B4 with margin. With the o
      - Caught
    * - divider_upper_long
      - B1_vout_max
-     - 1.8021 to 1.8042 V
-     - 1.9217 to 1.9241 V
+     - 1.8020 to 1.8041 V
+     - 1.9216 to 1.9239 V
      - yes
    * - pass_w_halved_b1
      - B1_vout_min at 2.4 V
-     - 1.80021 to 1.80047 V
-     - 1.79973 to 1.79987 V
+     - 1.80018 to 1.80043 V
+     - 1.79970 to 1.79984 V
      - no, listed as ``ldo18:faults:pass_w_halved_b1``
    * - pass_w_halved_b4
      - B4_droop
-     - 133.69 to 197.07 mV
-     - 148.81 to 213.31 mV
+     - 133.87 to 197.41 mV
+     - 149.22 to 213.90 mV
      - yes, at four of the eight corners and supplies
    * - half_mim_removed_b4
      - B4_droop
-     - 133.69 to 197.07 mV
-     - 134.23 to 198.10 mV
+     - 133.87 to 197.41 mV
+     - 134.44 to 198.39 mV
      - no, listed as ``ldo18:faults:half_mim_removed_b4``
 
 Half of C_VRM moves B4 by 0.4 to 1.0 mV, because the droop is set within the 5 ns edge by the share of the gate's capacitance that CC holds (finding 1 of the design review, and the probes of doc/optimiser.rst).

@@ -97,7 +97,7 @@ This is the channel floorplan, which the starting design keeps, so that its comm
 Design points
 -------------
 
-Named design points are TOML files in designs/. ``designs/start.toml`` is the starting design (a test holds it equal to ``block.starting_design()``), ``designs/known_point.toml`` is the known point of the schematic study outside the project, and ``known_point_no_cff.toml`` and ``known_point_no_decap.toml`` are the same point without CFF (CC 14 units) and without C_VRM. ``designs/optimised.toml``, the block's default, and ``optimised_without_room.toml`` are the optimiser's results, and ``neighbour.toml`` is a probe by hand that the search started from (doc/optimiser.rst). tests/cases/range_low.toml and range_high.toml are the two corners of the ranges that the optimiser searches (pass mult 2 to 8, pair nf 2 to 16, mirror and tail nf 1 to 8, a divider of 1:2 to 4:8 units, CC 4 to 40, C_VRM 0 to 120 and CFF 0 to 10 units).
+Named design points are TOML files in designs/. ``designs/start.toml`` is the starting design (a test holds it equal to ``block.starting_design()``), ``designs/known_point.toml`` is the known point of the schematic study outside the project, and ``known_point_no_cff.toml`` and ``known_point_no_decap.toml`` are the same point without CFF (CC 14 units) and without C_VRM. ``designs/optimised.toml``, the block's default, and ``optimised_without_room.toml`` are the optimiser's results, and ``neighbour.toml`` and ``neighbour_2.toml`` are probes by hand that the search started from (doc/optimiser.rst). tests/cases/range_low.toml and range_high.toml are the two corners of the ranges that the optimiser searches (pass mult 2 to 8, pair nf 2 to 16, mirror and tail nf 1 to 8, a divider of 1:2 to 4:8 units, CC 4 to 40, C_VRM 0 to 120 and CFF 0 to 10 units).
 
 Each table of a file is one part of the Ldo object under its field name (pass_device, ota.input_pair, divider.upper, cc, decap for C_VRM, cff), with the sizes as the part's own fields. ``laddroopsizer.designs.read`` refuses an unknown key, a missing size, a value of the wrong type and any size that the device checks refuse, each with a DesignError that names the file and the key. A part without a table (decap, cff, rz) is left out of the block.
 

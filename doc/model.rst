@@ -380,7 +380,7 @@ A coupling between two OTA nodes, or from one of them to VIN, has no branch of i
 
 Wiring on VFB, D1 and TAIL makes those nodes dynamic, so sympy applies Cramer's rule to all six nodes and the determinant is of sixth order. Before the polynomials are cut after s^2, numerator and denominator are both divided by (1 + tau s) with tau = a3/a2, the lumped time constant of the fast poles, which leaves the denominator an error of second order in it. A plain cut leaves one of first order. With it, ``python3 -m laddroopsizer compare`` at commit 8fb0bff put the model's 5 mA peak on the extracted netlist 15.9% below ngspice's at every corner, three sweep points on a plateau that is flat within 0.01 dB. The paper's circuit, and ours without RZ and that wiring, have no fast pole and are exact. tests/test_model_ours.py holds the reduced model to a nodal solve of the same circuit within 0.1% up to a hundredth of the lumped pole and within 1% up to a tenth.
 
-Without the wiring the model lies 0.47 to 0.56 dB below ngspice's \|Z11\| on the extracted netlist near 5 kHz at 5 mA. With it the worst point is 0.05 to 0.06 dB below, near the end of the band (test_wiring_brings_the_model_to_the_extracted_netlist). Below the plateau \|Z11\| rises as the loop gain falls, and the loop gain falls with the capacitance on the gate. On the optimiser's result, the default design since commit d460879, the same test reads both models where the bare model is furthest off: 0.60 dB bare against 0.22 dB with the wiring at 1.33 MHz at tt (2.7 times), 0.71 against 0.28 dB at 1.26 MHz at ss_cold (2.5 times) and 0.54 against 0.00 dB at 84 kHz at ff_hot. The first two are under the factor 4 that the starting design gave and stay listed as ``own:model:tt:extracted:wiring_gain`` and ``own:model:ss_cold:extracted:wiring_gain``.
+Without the wiring the model lies 0.47 to 0.56 dB below ngspice's \|Z11\| on the extracted netlist near 5 kHz at 5 mA. With it the worst point is 0.05 to 0.06 dB below, near the end of the band (test_wiring_brings_the_model_to_the_extracted_netlist). Below the plateau \|Z11\| rises as the loop gain falls, and the loop gain falls with the capacitance on the gate. On the optimiser's result, the default design since commit 60477ae, the same test reads both models where the bare model is furthest off: 0.68 dB bare against 0.30 dB with the wiring at 1.41 MHz at tt (2.3 times), 0.81 against 0.37 dB at 1.26 MHz at ss_cold (2.2 times) and 0.57 against 0.23 dB at 1.41 MHz at ff_hot (2.4 times). Each is under the factor 4 that the starting design gave, and ``own:model:*:extracted:wiring_gain`` lists them.
 
 The extraction moved two figures. ``python3 -m pytest -s tests/test_model_extracted.py`` (test_what_the_extraction_moves, commit 4a292b0) prints them from both ngspice runs, and from the model on 1000 points per decade with each group of wiring alone:
 

@@ -1,9 +1,9 @@
 Optimiser
 =========
 
-The default design is designs/optimised.toml, the result of the optimiser's search with room (``python3 -m laddroopsizer optimise --budget 300 --seed 1 --start designs/optimised_without_room.toml --start designs/neighbour.toml``, commit 322d660): pass 5 x 1000/0.5 um in 20 fingers, pair 95/2 um in 10 fingers, mirror 59.5/2 um in 7, a 27 uA tail, a divider of 3 + 6 res_xhigh_po units of 2.85 x 16 um, CC 16 units, C_VRM 28 units and a 2-unit CFF across RF1. On its extracted block ``signoff run signoff/ldo18.toml`` at commit d460879 meets every row of the specification but R1, R2 and N1, in 66,083 um2 against the starting design's 129,223 um2 and the known point's 85,002 um2. B4 is met by 2.93 mV as extracted and by 2.0 mV with Magic's double count of the MIM overlap taken out. The thinnest margins are 0.47 dB on B5, 1.6 uA on B2, 3.8 mV on U3 and 4.1 deg on P0.
+The default design is designs/optimised.toml, the result of the optimiser's search with room (``python3 -m laddroopsizer optimise --budget 300 --seed 1 --start designs/optimised_without_room.toml --start designs/neighbour.toml --start designs/neighbour_2.toml``, commit 0375550): pass 5 x 1000/0.5 um in 20 fingers, pair 120/2 um in 12 fingers, mirror 59.5/2 um in 7, a 26 uA tail, a divider of 3 + 6 res_xhigh_po units of 2.85 x 16 um, CC 16 units, C_VRM 24 units and a 2-unit CFF across RF1. On its extracted block ``signoff run signoff/ldo18.toml`` at commit 60477ae meets every row of the specification but R1, R2 and N1, in 62,020 um2 against the starting design's 129,223 um2 and the known point's 85,002 um2. B4 is met by 2.59 mV as extracted and by 1.68 mV with Magic's double count of the MIM overlap taken out. The thinnest margins are 0.52 dB on B5, 2.5 uA on B2, 4.7 deg on P0 and 6.2 mV on U3.
 
-That point was not found by the search on its own. The search without room found designs/optimised_without_room.toml (34,055 um2), which meets every row but R1 and R2 on the schematic and misses B4 by 1.81 mV on its extracted netlist. With the room, the searches from the usual starts (seeds 1 and 2) met at most 10 of the 14 rows, each missing B5 and U3 (`Attempts with room`_). Hand probes of the first result's neighbourhood found designs/neighbour.toml, which meets every row but R1 and R2 inside the room. Given as a start, it was run first, and neither the screened search nor its peer found a smaller point that meets as many rows within 300 runs, so the search's result is that point. The sections below give the search, its runs, the attempts and the written bounds that set its target set.
+That point was not found by the search on its own. The search without room found designs/optimised_without_room.toml (34,055 um2), which meets every row but R1 and R2 on the schematic and misses B4 by 1.81 mV on its extracted netlist. With the room, the searches from the usual starts (seeds 1 and 2, and with the screen's CFF) met at most 10 of the 14 rows, each missing B5 and U3 (`Attempts with room`_). Two rounds of hand probes around the first result found designs/neighbour.toml and then designs/neighbour_2.toml, which meet every row but R1 and R2 inside the room. Given as starts, they were run first, and neither the screened search nor its peer found a point of its own that meets as many rows within 300 runs, so the search's result is the smaller of the two. The sections below give the search, its runs, the attempts and the written bounds that set its target set.
 
 Knobs
 -----
@@ -308,6 +308,18 @@ Each search below used 300 bench runs, in /work/scratch run folders on the share
      - none
      - 89: 2 complete, 82 stopped, 3 undrawable, 2 voided
      - 12 of 14 rows at 66083 um2 (designs/neighbour.toml, a given start)
+   * - screened, with room, three given starts
+     - 0375550
+     - ``python3 -m laddroopsizer optimise --budget 300 --seed 1 --start designs/optimised_without_room.toml --start designs/neighbour.toml --start designs/neighbour_2.toml --write designs/optimised.toml``
+     - 1466 (1540)
+     - 37: 21 complete, 16 stopped
+     - 12 of 14 rows at 62020 um2 (designs/neighbour_2.toml, a given start)
+   * - peer, with room, three given starts
+     - 0375550
+     - the same with ``--peer``
+     - none
+     - 101: 3 complete, 89 stopped, 9 undrawable
+     - 12 of 14 rows at 62020 um2 (designs/neighbour_2.toml, a given start)
 
 Commit 24e2669 only adds the ``--without-room`` option to 1ae9f4c. No candidate of any search met R1 or R2, so none met the whole target set. Of the candidates that ran the droop bench at 3.6 V, the release peak was 2.132 V at best (the known point) and the return droop 374 mV at best (the starting design), against 1.95 V and 200 mV.
 
@@ -318,7 +330,7 @@ Four earlier sets of runs are not kept as results. At commit 1820a20 the search 
 Attempts with room
 ------------------
 
-The first result misses B4 on its extracted netlist, so the search was run with the room of two results (B4 4 mV, B5 1 dB, P0 3 deg, U2 and U3 10 mV). The runs are those of the table above at commit 322d660.
+The first result misses B4 on its extracted netlist, so the search was run with the room of two results (B4 4 mV, B5 1 dB, P0 3 deg, U2 and U3 10 mV). Attempts 1 to 4 are runs of the table above at commit 322d660.
 
 **Attempts 1 and 2: the search alone, seeds 1 and 2.** Both met 10 of the 14 rows and missed B5 and U3 besides R1 and R2. Their best candidates, with each row's figure at the search's corners:
 
@@ -368,7 +380,7 @@ The first result misses B4 on its extracted netlist, so the search was run with 
      - 2.154 V (ss_cold), missed
      - 1.980 V (ff_hot, 3.6 V), missed
 
-Over all their complete candidates (26 and 25), the best B5 was 32.10 and 32.35 dB and the best U3 1.969 and 1.970 V, so neither search came near B5 inside the room. Every complete candidate of theirs but the starting design met B4 inside its room (25 of 25 and 24 of 24), with 17 to 36 units of CC and tails of 4 to 27 uA, and none of them reached B5's 36 dB. Two runs of the same searches before commit 322d660, with 5 deg of room on P0, met 10 rows as well (38724 and 34817 um2, missing B5 and U3) and are not kept.
+Over all their own complete candidates (25 and 24), the best B5 was 32.10 and 32.35 dB and the best U3 1.969 and 1.970 V, so neither search came near B5 inside the room. Every complete candidate of theirs but the starting design met B4 inside its room (25 of 25 and 24 of 24), with 17 to 36 units of CC and tails of 4 to 27 uA, and none of them reached B5's 36 dB. Two runs of the same searches before commit 322d660, with 5 deg of room on P0, met 10 rows as well (38724 and 34817 um2, missing B5 and U3) and are not kept.
 
 **Attempt 3: probes by hand around the first result.** ``studies/optimiser/neighbour.py`` judges one point as the search judges a candidate, at the eleven binding corners, and prints each row's margin to the room and to its own limit. studies/optimiser/probes.txt holds the probes around designs/optimised_without_room.toml, and each was run at commit 322d660 with ``PYTHONPATH=src python3 studies/optimiser/neighbour.py designs/optimised_without_room.toml LINE``. Figures are the worst at those corners; the last column leaves out R1 and R2, which every probe misses:
 
@@ -569,14 +581,177 @@ What the probes show:
 
 - B4 is set within the 5 ns edge of the load step. The minimum of VOUT comes 0.56 ns after the edge ends (1.005563 us in the base probe's droop run at ss_hot and 3.6 V), so the droop is dVsg/k with k the share of the gate's capacitance that CC holds. C_VRM counts little (2 to 10 units: 0.35 mV), the pass width trades dVsg against the gate's capacitance (5 to 7 instances: 199.8 to 200.7 mV), and each unit of CC takes 1.7 to 1.9 mV off.
 - Each unit of CC costs about 0.55 dB of B5, since the loop gain at 10 kHz is gm1 beta/(2 pi 10 kHz CC). The tail buys it back (25 to 28 uA: +0.8 dB) until B2 runs out.
-- A faster OTA or a larger CC breaks U3 at ss_cold. During the ramp the OTA holds GATE low until VOUT passes 1.8 V, then slews GATE up at the tail's current. The tail28 probe's start-up deck at ss_cold, run again by hand with its waveforms saved (not committed), shows VOUT following VIN to 1.897 V at 37.95 us; as the pass device turned off, GATE's rise through CC lifted VOUT above VIN, and the bench read 2.309 V at 38.65 us while VIN was 1.93 V. With no load only the divider discharges VOUT, and VFB rising with it keeps the OTA driving GATE up. C_VRM divides that kick, and with 28 units the neighbour point below meets U3 (1.939 V).
+- A faster OTA or a larger CC breaks U3 at ss_cold. During the ramp the OTA holds GATE low until VOUT passes 1.8 V, then slews GATE up at the tail's current. The tail28 probe's start-up deck at ss_cold, run again by hand with its waveforms saved (not committed), shows VOUT following VIN to 1.897 V at 37.95 us. As the pass device turned off, GATE's rise through CC lifted VOUT above VIN, and the bench read 2.309 V at 38.65 us while VIN was 1.93 V. With no load only the divider discharges VOUT, and VFB rising with it keeps the OTA driving GATE up. C_VRM divides that kick, and with 28 units the neighbour point below meets U3 (1.939 V).
 - C_VRM lowers the output pole at no load and costs P0 (2, 4 and 10 units: 58.4, 54.9 and 46.6 deg), and so does more CFF (1 to 3 units: 58.4 to 50.8 deg).
 
 The point named neighbour meets every row but R1 and R2 inside the room, at 66083 um2. ``PYTHONPATH=src python3 studies/optimiser/neighbour.py designs/optimised_without_room.toml neighbour cc_units=16 tail_ratio=27 pass_mult=5 decap_units=28 cff_units=2 --write designs/neighbour.toml`` wrote it at commit 322d660.
 
-**Attempt 4: the search from that point.** ``--start`` runs a given design point file after the starting design, and puts it in the first population of every round. From designs/optimised_without_room.toml and designs/neighbour.toml the screened search ran 34 candidates of its own after the two starts. Its own best met 10 rows (42836 um2, missing B5 with 31.06 dB and U3 with 1.995 V), and none of its own candidates met 11, so the result is designs/neighbour.toml, written as designs/optimised.toml. The first result, as a start, missed B4 inside its room at 2.4 V (198.6 mV) and was stopped after 2 runs.
+**Attempt 4: the search from that point.** ``--start`` runs a given design point file after the starting design, and puts it in the first population of every round. From designs/optimised_without_room.toml and designs/neighbour.toml the screened search ran 34 candidates of its own after the two starts. Its own best met 10 rows (42836 um2, missing B5 with 31.06 dB and U3 with 1.995 V), and none of its own candidates met 11, so its result was designs/neighbour.toml, which was the default design from commit d460879 until commit 60477ae. The first result, as a start, missed B4 inside its room at 2.4 V (198.6 mV) and was stopped after 2 runs.
 
-A search with the model screen's CFF on (``SCREEN_CFF`` in screen.py) was not part of these attempts. Its runs are below when they are kept.
+**Attempt 5: the screen with CFF.** ``SCREEN_CFF`` in screen.py was set on by hand in a copy of commit d460879, not committed, and the search with room was run there with seed 1, from the usual starts and from the two given starts. From the usual starts it met 10 rows at best (40135 um2, missing B5 with 28.61 dB and U3 with 2.019 V besides R1 and R2), in 34 candidates and 1313 op runs. Over its 24 complete candidates the best B5 was 30.19 dB and the best U3 2.01 V, so the screen with CFF led no nearer to B5 and U3 together. From the given starts, 42 candidates of its own met 10 rows at best (47711 um2), and the result was designs/neighbour.toml again. ``SCREEN_CFF`` stays off.
+
+**Attempt 6: a second round of probes, and the search from it.** studies/optimiser/probes_2.txt holds probes around designs/neighbour.toml, run at commit 0375550 with ``PYTHONPATH=src python3 studies/optimiser/neighbour.py designs/neighbour.toml LINE``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Probe
+     - Knobs changed
+     - Area (um2)
+     - B2 (uA)
+     - P0 (deg)
+     - B4 (mV)
+     - B5 (dB)
+     - U3 (V)
+     - Rows missed inside the room
+   * - decap24_pair12
+     - decap 24 pair half nf 6
+     - 62603
+     - 48.22
+     - 33.83
+     - 195.3
+     - 36.27
+     - 1.9710
+     - U3
+   * - decap24_passnf18
+     - decap 24 pass_nf 18
+     - 61282
+     - 48.20
+     - 35.60
+     - 196.1
+     - 36.03
+     - 1.9550
+     - B4, U3
+   * - decap22_pass6x16
+     - decap 22 pass_nf 16 pass_mult 6
+     - 57790
+     - 48.20
+     - 36.51
+     - 195.7
+     - 36.01
+     - 1.9720
+     - U3
+   * - decap24_pass4
+     - decap 24 pass_mult 4
+     - 61282
+     - 48.19
+     - 35.47
+     - 198.0
+     - 36.05
+     - 1.9510
+     - B4, U3
+   * - decap24_mirror8
+     - decap 24 mirror_nf 8
+     - 61282
+     - 48.20
+     - 35.71
+     - 195.3
+     - 36.00
+     - 1.9560
+     - U3
+   * - decap24_cff1
+     - decap 24 cff 1
+     - 61282
+     - 48.20
+     - 35.10
+     - 195.4
+     - 36.00
+     - 1.9650
+     - U3
+   * - decap26_passnf18
+     - decap 26 pass_nf 18
+     - 61937
+     - 48.20
+     - 34.82
+     - 196.0
+     - 36.03
+     - 1.9420
+     - B4, U3
+   * - decap22_passnf18_pair12
+     - decap 22 pass_nf 18 pair half nf 6
+     - 59393
+     - 48.22
+     - 34.49
+     - 196.3
+     - 36.30
+     - 1.9850
+     - B4, U3
+   * - decap20_passnf16
+     - decap 20 pass_nf 16
+     - 57790
+     - 48.19
+     - 37.22
+     - 198.4
+     - 36.05
+     - 1.9870
+     - B4, U3
+   * - decap24_tail26_pair12
+     - decap 24 tail 26 pair half nf 6
+     - 61769
+     - 47.30
+     - 35.23
+     - 195.4
+     - 35.99
+     - 1.9390
+     - B5
+   * - decap24_tail26_pair14
+     - decap 24 tail 26 pair half nf 7
+     - 63073
+     - 47.31
+     - 33.82
+     - 195.4
+     - 36.18
+     - 1.9430
+     - U3
+   * - decap22_tail26_pair14
+     - decap 22 tail 26 pair half nf 7
+     - 60996
+     - 47.31
+     - 34.62
+     - 195.6
+     - 36.18
+     - 1.9570
+     - U3
+   * - decap20_tail26_pair14
+     - decap 20 tail 26 pair half nf 7
+     - 59701
+     - 47.31
+     - 35.51
+     - 195.7
+     - 36.18
+     - 1.9740
+     - U3
+   * - decap24_tail26_pair16
+     - decap 24 tail 26 pair half nf 8
+     - 64376
+     - 47.33
+     - 32.70
+     - 195.5
+     - 36.32
+     - 1.9500
+     - P0, U3
+   * - decap22_tail26_pair12x11
+     - decap 22 tail 26 pair half nf 6 pair finger 11
+     - 59393
+     - 47.31
+     - 34.68
+     - 195.6
+     - 36.17
+     - 1.9560
+     - U3
+   * - neighbour_2
+     - decap 24 tail 26 pair half nf 6 pair finger 10
+     - 62020
+     - 47.30
+     - 34.74
+     - 195.4
+     - 36.06
+     - 1.9380
+     - none
+
+Fewer units of C_VRM break U3 unless the tail comes down too, and a tail of 26 uA needs a wider pair to keep B5 inside its room. The probe neighbour_2 (C_VRM 24 units, a 26 uA tail and a pair of 12 fingers of 10 um) meets every row but R1 and R2 inside the room at 62020 um2, 6% less than neighbour, with more margin on B2, P0 and U3 and 0.5 mV less on B4. The same command with ``--write designs/neighbour_2.toml`` wrote it at commit 0375550.
+
+From the three files as given starts the screened search ran 33 candidates of its own. They met 10 rows at most (the smallest at 34039 um2, first after 56 runs), so the search's result is designs/neighbour_2.toml, and ``python3 -m laddroopsizer optimise --budget 300 --seed 1 --start designs/optimised_without_room.toml --start designs/neighbour.toml --start designs/neighbour_2.toml --write designs/optimised.toml`` at commit 0375550 wrote it as designs/optimised.toml, the default design.
 
 Peer comparison
 ---------------
@@ -613,7 +788,7 @@ From the two searches without room at commit 24e2669, screened over peer:
 
 The peer's 12 rows came from its first population, which holds the known point without CFF, so its 22 runs measure the hint and not the search. Its own points met at most 7 rows, because most of them lost B4 or P0 of the starting design within two or three runs and were stopped there. The screened search ranks the starts like any other point, and the screen never put the known points among the two that each round runs. With room, the areas were 35470 um2 (10 rows) against 113587 um2 (9 rows), a ratio of 0.31, and neither reached 11 rows.
 
-With room and the two given starts (commit 322d660), screened over peer:
+With room and the three given starts (commit 0375550), screened over peer:
 
 .. list-table::
    :header-rows: 1
@@ -623,27 +798,27 @@ With room and the two given starts (commit 322d660), screened over peer:
      - Peer
      - Ratio
    * - area reached
-     - 66083 um2
-     - 66083 um2
+     - 62020 um2
+     - 62020 um2
      - 1.00
    * - bench runs to the first point meeting the whole target set
      - none in 300
      - none in 300
      - none
    * - bench runs to the first point meeting its 12 rows, any point
-     - 24
-     - 24
+     - 24 (designs/neighbour.toml)
+     - 24 (designs/neighbour.toml)
      - 1.00
    * - candidates of the search's own (complete)
-     - 34 (19)
-     - 86 (0)
+     - 33 (18)
+     - 97 (0)
      -
    * - most rows met by a complete candidate of the search's own
-     - 10, first after 65 runs
+     - 10, first after 56 runs
      - none complete; 7 at most, stopped
      -
 
-Both reached the same point after the same 24 runs, because it is a given start, so these ratios measure the probes by hand and not the searches. Of their own candidates, the screened search completed 19 and reached 10 rows, and the peer completed none: of its 86 candidates, 81 lost a row of the starting design or could no longer beat the best within 2 to 7 runs, one was cut short by the end of the budget, 3 were refused by the drawers and 2 voided.
+Both reached the same points after the same runs, because they are given starts, so these ratios measure the probes by hand and not the searches. Of their own candidates, the screened search completed 18 and reached 10 rows. The peer completed none of its 97: 88 lost a row of the starting design or could no longer beat the best within 0 to 7 runs or were cut short by the end of the budget, and 9 were refused by the drawers. The runs with two given starts at commit 322d660 compare the same way: 34 candidates of the screened search's own, 19 complete, 10 rows at most, against 86 of the peer's, none complete.
 
 The first result, without room
 ------------------------------
@@ -805,7 +980,7 @@ The result
      - 6 x 1000/0.5 um, 20 fingers
      - 5 x 1000/0.5 um, 20 fingers
    * - input pair
-     - 95/2 um, 10 fingers
+     - 120/2 um, 12 fingers
      - 95/2 um, 10 fingers
      - 160/2 um, 8 fingers
    * - mirror
@@ -813,7 +988,7 @@ The result
      - 59.5/2 um, 7 fingers
      - 40/2 um, 4 fingers
    * - tail (current)
-     - 67.48/2 um, 7 fingers (27 uA)
+     - 65/2 um, 8 fingers (26 uA)
      - 62.475/2 um, 7 fingers (25 uA)
      - 50/2 um, 5 fingers (20 uA)
    * - divider
@@ -821,21 +996,21 @@ The result
      - 3 + 6 units of 2.85 x 16 um
      - 2 + 4 units of 1.41 x 9 um
    * - CC, C_VRM, CFF
-     - 16, 28 and 2 units of 30 x 30 um
+     - 16, 24 and 2 units of 30 x 30 um
      - 14, 2 and 1 units
      - 13, 50 and 5 units
    * - top cell
-     - 66083 um2
+     - 62020 um2
      - 34055 um2
      - 85002 um2
 
-Against the first result, the result has one pass instance less, two more units of CC and 2 uA more tail for B4 and B5, 26 more units of C_VRM for U3 at ss_cold and one more unit of CFF. These are the changes that the probes above single out.
+Against the first result, the result has one pass instance less, two more units of CC for B4, a wider pair and 1 uA more tail for B5, 22 more units of C_VRM for U3 at ss_cold and one more unit of CFF. These are the changes that the probes above single out.
 
 The columns of the table below come from these runs:
 
-- Search: the summary of the search with the given starts at commit 322d660, at its eleven binding corners, with the divider's three-sigma screen for the mismatch rows.
-- Schematic: ``signoff sim signoff/ldo18.toml regulation quiescent loop psrr droop startup --schematic --samples 0 -j 2``, and ``signoff sim signoff/ldo18.toml regulation --schematic --samples 40 -j 2`` for the mismatch rows, at commit d460879.
-- Extracted: ``signoff run signoff/ldo18.toml`` at commit d460879, which ended SIGNOFF OPEN with drc, lvs, pex, lef, lock and rebuilt passed for all five cells, spec open only on R1, R2 and N1, and faults open only on the listed pass_w_halved_b1 and half_mim_removed_b4. The B4 figure with the overlap taken out is ``PYTHONPATH=src python3 -m laddroopsizer.extraction B4_droop ss_hot --vdd 3.6`` on the same extracted netlist (197.48 mV at 2.4 V).
+- Search: the summary of the search with the three given starts at commit 0375550, at its eleven binding corners, with the divider's three-sigma screen for the mismatch rows.
+- Schematic: ``signoff sim signoff/ldo18.toml regulation quiescent loop psrr droop startup --schematic --samples 0 -j 2``, and ``signoff sim signoff/ldo18.toml regulation --schematic --samples 40 -j 2`` for the mismatch rows, at commit 60477ae.
+- Extracted: ``signoff run signoff/ldo18.toml`` at commit 60477ae, which ended SIGNOFF OPEN with drc, lvs, pex, lef, lock and rebuilt passed for all five cells, spec open only on R1, R2 and N1, and faults open only on the listed pass_w_halved_b1 and half_mim_removed_b4. The B4 figure with the overlap taken out is ``PYTHONPATH=src python3 -m laddroopsizer.extraction B4_droop ss_hot --vdd 3.6`` on the same extracted netlist.
 
 .. list-table::
    :header-rows: 1
@@ -854,64 +1029,64 @@ The columns of the table below come from these runs:
      - 54.2 mV
    * - B1_vout_max
      - 1.854 V at most
-     - 1.8042 V
-     - 1.8042 V (ff_hot, 3.6 V)
-     - 1.8042 V (ff_hot, 3.6 V)
-     - 49.8 mV
+     - 1.8041 V
+     - 1.8041 V (ff_hot, 3.6 V)
+     - 1.8041 V (ff_hot, 3.6 V)
+     - 49.9 mV
    * - B1_mc_vout_min, 40 samples
      - 1.746 V at least
      - 1.7913 V (three sigma)
-     - 1.7923 V (tt, 2.4 V, sample 21)
-     - 1.7933 V (tt, 2.4 V, sample 10)
-     - 47.3 mV
+     - 1.7921 V (tt, 2.4 V, sample 4)
+     - 1.7942 V (tt, 2.4 V, sample 29)
+     - 48.2 mV
    * - B1_mc_vout_max, 40 samples
      - 1.854 V at most
      - 1.8088 V (three sigma)
-     - 1.8094 V (tt, 2.4 V, sample 25)
-     - 1.8120 V (tt, 2.4 V, sample 31)
-     - 42.0 mV
+     - 1.8106 V (tt, 2.4 V, sample 10)
+     - 1.8105 V (tt, 2.4 V, sample 23)
+     - 43.5 mV
    * - B2_iq
      - 50 uA at most
-     - 48.20 uA
-     - 48.20 uA (ff_hot, 3.6 V)
-     - 48.38 uA (ff_hot, 3.6 V)
-     - 1.62 uA
+     - 47.30 uA
+     - 47.30 uA (ff_hot, 3.6 V)
+     - 47.52 uA (ff_hot, 3.6 V)
+     - 2.48 uA
    * - B3_phase_margin
      - 45 deg at least
-     - 76.07 deg
-     - 76.04 deg (ss_cold, 50 uA, 3.6 V)
-     - 75.64 deg (ss_cold, 50 uA, 3.6 V)
-     - 30.6 deg
+     - 76.97 deg
+     - 76.97 deg (ss_cold, 50 uA, 2.4 V)
+     - 76.55 deg (ss_cold, 50 uA, 2.4 V)
+     - 31.5 deg
    * - P0_pm_no_load
      - 30 deg at least
-     - 34.24 deg
-     - 34.24 deg (ss_cold, 2.4 V)
-     - 34.12 deg (ss_cold, 2.4 V)
-     - 4.1 deg
+     - 34.74 deg
+     - 34.74 deg (ss_cold, 2.4 V)
+     - 34.69 deg (ss_cold, 2.4 V)
+     - 4.7 deg
    * - B4_droop
      - 200 mV at most
-     - 194.9 mV
-     - 194.90 mV (ss_hot, 3.6 V)
-     - 197.07 mV (ss_hot, 3.6 V); 198.01 mV with the overlap taken out
-     - 2.93 mV; 1.99 mV
+     - 195.4 mV
+     - 195.41 mV (ss_hot, 3.6 V)
+     - 197.41 mV (ss_hot, 3.6 V), and 198.32 mV with the overlap taken out
+     - 2.59 mV, and 1.68 mV
    * - R1_release_peak
      - 1.95 V at most
-     - 2.193 V, missed
-     - 2.193 V (ss_hot, 3.6 V), missed
-     - 2.193 V (ss_hot, 3.6 V), missed
-     - -243 mV
+     - 2.201 V, missed
+     - 2.201 V (ss_hot, 3.6 V), missed
+     - 2.200 V (ss_hot, 3.6 V), missed
+     - -250 mV
    * - B5_psrr_10k
      - 35 dB at least
-     - 36.00 dB
-     - 36.00 dB (ss_hot, 2.4 V)
-     - 35.47 dB (ss_hot, 2.4 V)
-     - 0.47 dB
+     - 36.06 dB
+     - 36.06 dB (ss_hot, 2.4 V)
+     - 35.52 dB (ss_hot, 2.4 V)
+     - 0.52 dB
    * - B6 area
      - 220000 um2 at most
-     - 66083 um2
+     - 62020 um2
      - 
-     - 66083 um2 (drawn)
-     - 153917 um2
+     - 62020 um2 (drawn)
+     - 157980 um2
    * - U1_startup
      - 50 us at most
      - 0 us
@@ -921,25 +1096,27 @@ The columns of the table below come from these runs:
    * - U2_startup_peak
      - 1.95 V at most
      - 1.869 V
-     - 1.8693 V (ff_hot, 2.4 V)
-     - 1.8722 V (ff_hot, 2.4 V)
-     - 77.8 mV
+     - 1.8686 V (ff_hot, 2.4 V)
+     - 1.8714 V (ff_hot, 2.4 V)
+     - 78.6 mV
    * - R2_return_droop
      - 200 mV at most
-     - 434.8 mV, missed
-     - 1176 mV (ss_cold, 3 us, 2.4 V), missed
-     - 1193 mV (ss_cold, 3 us, 2.4 V), missed
-     - -993 mV
+     - 435.7 mV, missed
+     - 1158 mV (ss_cold, 3 us, 2.4 V), missed
+     - 1195 mV (ss_cold, 3 us, 2.4 V), missed
+     - -995 mV
    * - U3_startup_no_load_peak
      - 1.95 V at most
-     - 1.939 V
-     - 1.9386 V (ff_hot, 2.4 V)
-     - 1.9462 V (ss_cold, 2.4 V)
-     - 3.8 mV
+     - 1.938 V
+     - 1.9382 V (ff_hot, 2.4 V)
+     - 1.9438 V (ss_cold, 2.4 V)
+     - 6.2 mV
 
-The search's corners agree with every corner for all rows. The worst corner moves only for B3 (3.6 V instead of 2.4 V, 0.03 deg apart) and for U3 (2.4 V instead of 3.6 V at ff_hot, where both supplies give the same peak, and ss_cold on the extracted netlist). At each row's worst corner the extraction moved B4 by +2.17 mV, B5 by -0.53 dB, P0 by -0.12 deg and U2 by +2.9 mV, each inside its room. U3 moved by +4.9 mV at ff_hot and 2.4 V but by +12.7 mV at ss_cold (1.9335 to 1.9462 V), more than its 10 mV room, so its worst corner moved to ss_cold, where 3.8 mV are left. The rows of our own are met on the extracted netlist: startup_late_bias_peak 1.8156 V, startup_late_bias_settle 4.64 us and startup_no_bias_peak 0.629 V at most, and every bench's vout_op inside the B1 window.
+The search's corners agree with every corner for all rows. The worst corner differs only for U3, which peaks at the same value at both supplies at ff_hot and moves to ss_cold on the extracted netlist. At each row's worst corner the extraction moved B4 by +2.00 mV, B5 by -0.54 dB, P0 by -0.05 deg and U2 by +2.8 mV, each inside its room. U3 moved by +4.8 mV at ff_hot and 2.4 V but by +10.3 mV at ss_cold (1.9335 to 1.9438 V), a little more than its 10 mV room, so its worst corner moved to ss_cold, where 6.2 mV are left. The rows of our own are met on the extracted netlist: startup_late_bias_peak 1.8139 V, startup_late_bias_settle 4.75 us and startup_no_bias_peak 0.639 V at most, and every bench's vout_op inside the B1 window.
 
-Magic's double count of the MIM overlap raises CC and C_VRM on the extracted netlist by 4 to 5%, which flatters B4 and burdens U3. ``PYTHONPATH=src python3 -m laddroopsizer.extraction ROW CORNER --vdd VIN`` ran the three rows with the least margin both ways on the extracted netlist of commit d460879, at commit fe6f7d5, which lets it read a figure from a meas line:
+From commit d460879 until commit 60477ae the default was designs/neighbour.toml (66083 um2). Its ``signoff run`` at commit d460879 met the same rows, with B4 197.07 mV, B5 35.47 dB, P0 34.12 deg, B2 48.38 uA and U3 1.9462 V at worst on the extracted block.
+
+Magic's double count of the MIM overlap raises CC and C_VRM on the extracted netlist by 4 to 5%, which flatters B4 and burdens U3. ``PYTHONPATH=src python3 -m laddroopsizer.extraction ROW CORNER --vdd VIN``, which reads a figure from a meas line since commit fe6f7d5, ran the three rows with the least margin both ways on the extracted netlist of commit 60477ae:
 
 .. list-table::
    :header-rows: 1
@@ -948,21 +1125,21 @@ Magic's double count of the MIM overlap raises CC and C_VRM on the extracted net
      - As extracted
      - Overlap taken out
    * - B4_droop, ss_hot, 2.4 V
-     - 196.55 mV
-     - 197.48 mV
+     - 196.92 mV
+     - 197.83 mV
    * - B4_droop, ss_hot, 3.6 V
-     - 197.07 mV
-     - 198.01 mV
+     - 197.41 mV
+     - 198.32 mV
    * - P0_pm_no_load, ss_cold, 2.4 V (iload 0)
-     - 34.12 deg
-     - 33.99 deg
+     - 34.69 deg
+     - 34.55 deg
    * - U3_startup_no_load_peak, ss_cold, 2.4 V (rload 1T)
-     - 1.9462 V
-     - 1.9192 V
+     - 1.9438 V
+     - 1.9106 V
 
-Every one is met both ways. B4 is the row of our own ``own:extraction:B4_droop:ss_hot:*`` in pytest (tests/test_extraction_margins.py). The P0 and U3 runs were made by hand and are not held by a test. The overlap moves P0 by 0.13 deg against its 4.1 deg of margin, and taking it out lowers U3 by 27 mV.
+Every one is met both ways. B4 is the row of our own ``own:extraction:B4_droop:ss_hot:*`` in pytest (tests/test_extraction_margins.py). The P0 and U3 runs were made by hand and are not held by a test. The overlap moves P0 by 0.14 deg against its 4.7 deg of margin, and taking it out lowers U3 by 33 mV.
 
-Of the B4 faults, pass_w_halved_b4 is caught (B4 reads 213.3 mV at ss_hot and 2.4 V, and misses at four of the eight corners and supplies) and half_mim_removed_b4 is not: B4 moves from 197.07 to 198.10 mV at ss_hot and 3.6 V. B1's pass_w_halved_b1 moves VOUT at 2.4 V by 0.4 to 0.7 mV and is not caught either. Both stand in signoff/pending with their figures (doc/design_review.rst, findings 7, 8 and 17).
+Of the B4 faults, pass_w_halved_b4 is caught (B4 reads 213.9 mV at ss_hot and 2.4 V, and misses at four of the eight corners and supplies) and half_mim_removed_b4 is not: B4 moves from 197.41 to 198.39 mV at ss_hot and 3.6 V. B1's pass_w_halved_b1 moves VOUT at 2.4 V by 0.4 to 0.7 mV and is not caught either. Both stand in signoff/pending with their figures (doc/design_review.rst, findings 7, 8 and 17).
 
 Rows out of reach
 -----------------
