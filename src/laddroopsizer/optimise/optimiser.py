@@ -84,6 +84,7 @@ class Search:
                  generations=INNER_GENERATIONS, guards=targets_module.GUARDS, starts=()):
         self.size = size
         self.starts = tuple(starts)  # design point files started from besides STARTS
+        self.given = start_points(kit, self.starts)[1 + len(STARTS):]  # read now, so that a bad file costs no run
         self.generations = generations
         self.guards = dict(guards)
         found = targets_module.rows()
@@ -157,7 +158,7 @@ class Search:
     def bench_given(self):
         """Bench the points of the --start files after the starting design, so that a given start is judged
         whether or not the search would run it."""
-        for label, point in start_points(self.kit, self.starts)[1 + len(STARTS):]:
+        for label, point in self.given:
             if self.spent or self.budget.left <= 0:
                 break
             if point not in self.benched:
@@ -256,7 +257,7 @@ class ScreenedSearch(Search):
         self.screen(start.knobs)
         self.learn(start.knobs, start)
         self.bench_given()
-        for label, point in start_points(self.kit, self.starts)[1 + len(STARTS):]:
+        for label, point in self.given:
             if point in self.benched:
                 self.screen(point)
                 self.learn(point, self.benched[point])
