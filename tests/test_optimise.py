@@ -329,27 +329,17 @@ def test_design_file_reads_back_equal(tmp_path):
 
 # COMMAND
 
-def test_a_given_start_is_benched_after_the_starting_design(tmp_path):
+@pytest.mark.parametrize("kind, extra", [(optimiser.PeerSearch, {}), (optimiser.ScreenedSearch, {"generations": 1})])
+def test_a_given_start_is_benched_after_the_starting_design(tmp_path, kind, extra):
     given = tmp_path / "given.toml"
     given.write_text(designs.dumps(knobs.design(KNOWN), "# a start for this test"))
     run = StandIn()
-    search = optimiser.PeerSearch(2 * len(evaluate.JOBS), 1, tmp_path / "runs", log=lambda line: None, size=5,
-                                  starts=[given])
+    search = kind(2 * len(evaluate.JOBS), 1, tmp_path / "runs", log=lambda line: None, size=5, starts=[given], **extra)
     search.evaluator.run = run
     outcome = search.run()
     assert [candidate.label for candidate in outcome.candidates][:2] == ["start", "given"]
     assert outcome.candidates[1].knobs == KNOWN and outcome.candidates[1].note == "a given start"
     assert outcome.budget.used == len(run.calls) == 2 * len(evaluate.JOBS)
-
-
-def test_a_given_start_is_benched_by_the_screened_search_too(tmp_path):
-    given = tmp_path / "given.toml"
-    given.write_text(designs.dumps(knobs.design(KNOWN), "# a start for this test"))
-    search = optimiser.ScreenedSearch(2 * len(evaluate.JOBS), 1, tmp_path / "runs", log=lambda line: None, size=5,
-                                      generations=1, starts=[given])
-    search.evaluator.run = StandIn()
-    outcome = search.run()
-    assert [candidate.label for candidate in outcome.candidates][:2] == ["start", "given"]
 
 
 def test_a_start_that_the_knobs_cannot_express_fails(tmp_path):

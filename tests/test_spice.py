@@ -151,10 +151,11 @@ def test_endless_run_is_stopped(tmp_path, monkeypatch):
         spice.run("title\n.end\n", tmp_path / "run", spice.Limits(log_lines=50))
 
 
-def test_a_meas_line_reads_once_its_time_is_dropped():
-    line = "vout_peak           =  2.171465e+00 at=  4.695000e-05"
-    assert spice.measured(line) == "vout_peak           =  2.171465e+00"
-    assert spice.parse(spice.measured(line), ["vout_peak"]) == {"vout_peak": pytest.approx(2.171465)}
+def test_a_meas_line_reads_without_its_time():
+    assert spice.parse("vout_peak           =  2.171465e+00 at=  4.695000e-05", ["vout_peak"]) == {
+        "vout_peak": pytest.approx(2.171465)}
+    assert spice.parse("droop_mv = 199.852", ["droop_mv"]) == {"droop_mv": pytest.approx(199.852)}
+    with pytest.raises(spice.SpiceError, match="vout_peak = 2.1x is not a number"):
+        spice.parse("vout_peak = 2.1x at= 4.7e-05", ["vout_peak"])
     with pytest.raises(spice.SpiceError, match="the log lacks vout_peak"):
-        spice.parse(line, ["vout_peak"])
-    assert spice.measured("droop_mv = 199.852") == "droop_mv = 199.852"
+        spice.parse("vout_peak = 2.17 at= 4.7e-05 more", ["vout_peak"])

@@ -77,7 +77,7 @@ def run(name, corner, cells, folder, names, parameters=None, control=(), benches
     text = deck(name, corner, cells, parameters, control, benches, root)
     log = spice.run(text, folder)
     try:
-        return log, spice.parse(spice.measured(log), names)
+        return log, spice.parse(log, names)
     except spice.SpiceError as error:
         raise BenchError(f"{name} at {corner.name}: {error}") from None
 

@@ -29,8 +29,7 @@ ERROR_PATTERNS = (
     r"can't find",
 )
 ERROR = re.compile("|".join(ERROR_PATTERNS), re.I)
-NAMED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
-MEASURED = re.compile(r"^(\s*[A-Za-z_]\w*\s*=\s*\S+)\s+at\s*=\s*\S+\s*$")  # a meas line with the time it found
+NAMED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)(?:\s+at\s*=\s*\S+)?\s*$")  # a meas line ends at= time
 
 
 class SpiceError(LadderError):
@@ -106,13 +105,8 @@ def number(text, name="value"):
     return value
 
 
-def measured(log):
-    """The log with the time of each meas line dropped, so that its value reads as name = number."""
-    return "\n".join(MEASURED.sub(r"\1", line) for line in log.splitlines())
-
-
 def parse(log, names):
-    """The named numbers of a log, each printed exactly once as 'name = number'."""
+    """The named numbers of a log, each printed exactly once as 'name = number', or by meas with ' at= time'."""
     errors = error_lines(log)
     if errors:
         raise SpiceError(f"ngspice reported an error: {errors[0]}")

@@ -3,7 +3,7 @@ import dataclasses
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from laddroopsizer import benches, corners, loop, spice
+from laddroopsizer import benches, corners, loop
 from laddroopsizer.designs import default
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
@@ -11,9 +11,8 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 
 def margin(cells, folder, corner, vdd, iload):
     run_folder = Path(folder) / f"{corner}_{vdd:g}_{iload}"
-    text = benches.deck("loop", corners.corner(corner), cells, {"vdd": vdd, "iload": iload})
-    spice.run(text, run_folder)
-    return spice.parse("\n".join(loop.report(run_folder)), ["pm_deg"])["pm_deg"]
+    benches.run("loop", corners.corner(corner), cells, run_folder, [], {"vdd": vdd, "iload": iload})
+    return loop.phase_margin(*loop.read_loop_gain(run_folder / loop.TABLE))[0]
 
 
 def main(argv=None):

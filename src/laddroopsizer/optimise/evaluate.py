@@ -99,7 +99,7 @@ def run_job(job, ldo, cells, folder, targets, states, root=None):
     try:
         text = benches.deck(job.bench, corners.corner(job.corner), cells, parameters, root=root)
         log = spice.run(text, run_folder)
-        values = spice.parse(spice.measured(log), names)
+        values = spice.parse(log, names)
         if job.bench == "loop":
             values.update(spice.parse("\n".join(loop.report(run_folder)), ["pm_deg"]))
     except (benches.BenchError, spice.SpiceError, loop.LoopError) as error:

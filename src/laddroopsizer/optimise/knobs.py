@@ -136,14 +136,14 @@ def of_design(ldo):
     ratios = [ratio for ratio in range(KNOBS_BY_NAME["tail_ratio"].low, KNOBS_BY_NAME["tail_ratio"].high + 1)
               if tail(ratio) == (ota.tail.total_width, ota.tail.nf)]
     need(len(ratios) == 1, "the tail")
-    ratio = ratios[0]
+    ratio, = ratios
     need(ldo.divider.upper.w in DIVIDER_WIDTHS and ldo.divider.upper.kind == DIVIDER_KIND, "the divider unit")
     need(ldo.divider.lower.units == 2 * ldo.divider.upper.units, "the divider ratio")
     need(ldo.rz is None, "RZ")
     return Knobs(
         pass_mult=ldo.pass_device.mult,
         pass_nf=ldo.pass_device.nf,
-        tail_ratio=int(ratio),
+        tail_ratio=ratio,
         pair_finger=ota.input_pair.finger_width,
         pair_half_nf=ota.input_pair.nf // 2,
         mirror_finger=ota.mirror.finger_width,
@@ -181,10 +181,11 @@ def design(knobs, kit="sky130"):
     try:
         unit = dict(kind=DIVIDER_KIND, w=DIVIDER_WIDTHS[knobs.divider_width], l=knobs.divider_length, kit=kit)
         pair_nf = 2 * knobs.pair_half_nf
+        tail_width, tail_fingers = tail(knobs.tail_ratio)
         ota = Ota(
             input_pair=Mosfet(N_KIND, w=round(knobs.pair_finger * pair_nf, 6), l=OTA_LENGTH, nf=pair_nf, kit=kit),
             mirror=Mosfet(P_KIND, w=round(knobs.mirror_finger * knobs.mirror_nf, 6), l=OTA_LENGTH, nf=knobs.mirror_nf, kit=kit),
-            tail=Mosfet(N_KIND, *tail(knobs.tail_ratio)[:1], l=OTA_LENGTH, nf=tail(knobs.tail_ratio)[1], kit=kit),
+            tail=Mosfet(N_KIND, w=tail_width, l=OTA_LENGTH, nf=tail_fingers, kit=kit),
             bias=Mosfet(N_KIND, w=BIAS_WIDTH, l=OTA_LENGTH, kit=kit),
             pullup=start.ota.pullup,
         )

@@ -84,7 +84,8 @@ class Search:
                  generations=INNER_GENERATIONS, guards=targets_module.GUARDS, starts=()):
         self.size = size
         self.starts = tuple(starts)  # design point files started from besides STARTS
-        self.given = start_points(kit, self.starts)[1 + len(STARTS):]  # read now, so that a bad file costs no run
+        self.points = start_points(kit, self.starts)  # read now, so that a bad file costs no run
+        self.given = self.points[1 + len(STARTS):]
         self.generations = generations
         self.guards = dict(guards)
         found = targets_module.rows()
@@ -142,7 +143,7 @@ class Search:
                 self.first_counts.setdefault(count, self.budget.used)
 
     def bench_start(self):
-        label, point = start_points(self.kit)[0]
+        label, point = self.points[0]
         start = self.bench(label, point)
         if start is None:
             raise OptimiseError("the budget ended before the starting design was judged on any row")
@@ -261,7 +262,7 @@ class ScreenedSearch(Search):
             if point in self.benched:
                 self.screen(point)
                 self.learn(point, self.benched[point])
-        given = [point for _, point in start_points(self.kit, self.starts)]
+        given = [point for _, point in self.points]
         idle = 0
         round_number = 0
         while not self.spent and self.budget.left > 0 and idle < IDLE_ROUNDS:
@@ -302,7 +303,7 @@ class PeerSearch(Search):
     def run(self):
         start = self.bench_start()
         self.bench_given()
-        given = [point for _, point in start_points(self.kit, self.starts)]
+        given = [point for _, point in self.points]
 
         def objective(vector):
             return self.bench_cost(knobs_module.from_vector(vector))
