@@ -89,7 +89,7 @@ def test_cff_sits_across_rf1_in_the_decap_cell():
 
 
 def test_a_block_without_c_vrm_has_no_vss_in_its_decap():
-    ldo = dataclasses.replace(starting_design(), decap=None, floorplan="packed")
+    ldo = dataclasses.replace(starting_design(), c_vrm=None, floorplan="packed")
     ports, instances = connections(netlist.decap_cell(ldo), "ldo18_decap")
     assert ports == ["VOUT", "GATE"] and len(instances) == 16
     _, top = connections(netlist.top_cell(ldo), "ldo18")
@@ -104,7 +104,7 @@ def test_starting_design_keeps_its_floorplan_and_pins():
 @pytest.mark.parametrize("changes, message", [
     ({"floorplan": "folded"}, "the floorplan is one of channel, packed, not 'folded'"),
     ({"cff": Resistor("res_xhigh_po", 0.35, 1.3, 2)}, "CFF must be a MimCap, not a Resistor"),
-    ({"decap": Mosfet("pfet_g5v0d10v5", w=2, l=0.5)}, "C_VRM must be a MimCap, not a Mosfet"),
+    ({"c_vrm": Mosfet("pfet_g5v0d10v5", w=2, l=0.5)}, "C_VRM must be a MimCap, not a Mosfet"),
 ])
 def test_a_block_of_the_wrong_parts_fails(changes, message):
     with pytest.raises(DeviceError, match=message):

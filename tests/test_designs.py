@@ -28,7 +28,7 @@ def test_known_point_holds_the_sizes_of_the_issue():
     assert ldo.ota.tail.w == 50 and ldo.tail_current == pytest.approx(20e-6)
     assert (ldo.divider.upper.w, ldo.divider.upper.l, ldo.divider.upper.units, ldo.divider.lower.units) == (1.41, 9, 2, 4)
     assert ldo.vout_target == pytest.approx(1.8)
-    assert (ldo.cc.units, ldo.decap.units, ldo.cff.units) == (13, 50, 5)
+    assert (ldo.cc.units, ldo.c_vrm.units, ldo.cff.units) == (13, 50, 5)
     assert ldo.floorplan == "packed"
 
 
@@ -36,12 +36,12 @@ def test_known_point_without_cff_has_one_more_cc_unit():
     ldo = designs.read(ROOT / "designs/known_point_no_cff.toml")
     known = designs.read(KNOWN)
     assert ldo.cff is None and ldo.cc.units == 14
-    assert ldo.ota == known.ota and ldo.divider == known.divider and ldo.decap == known.decap
+    assert ldo.ota == known.ota and ldo.divider == known.divider and ldo.c_vrm == known.c_vrm
 
 
 def test_a_point_without_c_vrm_leaves_the_table_out():
     ldo = designs.read(ROOT / "designs/known_point_no_decap.toml")
-    assert ldo.decap is None and ldo.decap_pins == ("VOUT", "GATE", "VSENSE", "VFB")
+    assert ldo.c_vrm is None and ldo.decap_pins == ("VOUT", "GATE", "VSENSE", "VFB")
 
 
 @pytest.mark.parametrize("old, new, message", [

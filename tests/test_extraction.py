@@ -30,7 +30,7 @@ Cw3 VIN gate 1.8142e-13
 def design():
     """Two CC units and three C_VRM units, as NETLIST holds."""
     ldo = starting_design()
-    return replace(ldo, cc=MimCap(w=30, l=30, units=2), decap=MimCap(w=30, l=30, units=3))
+    return replace(ldo, cc=MimCap(w=30, l=30, units=2), c_vrm=MimCap(w=30, l=30, units=3))
 
 
 @pytest.fixture
@@ -83,7 +83,7 @@ def test_garbled_line_fails(design, tmp_path, old, new, message):
 
 @pytest.mark.parametrize("cc, vrm, cff", [(1, 3, 0), (3, 3, 0), (2, 2, 0), (2, 4, 0), (2, 3, 5)])
 def test_unit_count_other_than_the_design_fails(design, source, tmp_path, cc, vrm, cff):
-    other = replace(design, cc=MimCap(w=30, l=30, units=cc), decap=MimCap(w=30, l=30, units=vrm),
+    other = replace(design, cc=MimCap(w=30, l=30, units=cc), c_vrm=MimCap(w=30, l=30, units=vrm),
                     cff=MimCap(w=30, l=30, units=cff) if cff else None)
     with pytest.raises(ExtractError, match=f"holds MIM units CC 2, C_VRM 3, CFF 0, and the design has CC {cc}, C_VRM {vrm}, CFF {cff}"):
         extraction.scaled_copy(source, other, tmp_path / "out.spice")
@@ -151,7 +151,7 @@ def test_the_extracted_block(tmp_path):
     ldo = default()
     source = benches.EXTRACTED / f"{ldo.name}.spice"
     removals = extraction.scaled_copy(source, ldo, tmp_path / "ldo18.spice")
-    arrays = [("CC", ldo.cc)] + ([("C_VRM", ldo.decap)] if ldo.decap else []) + ([("CFF", ldo.cff)] if ldo.cff else [])
+    arrays = [("CC", ldo.cc)] + ([("C_VRM", ldo.c_vrm)] if ldo.c_vrm else []) + ([("CFF", ldo.cff)] if ldo.cff else [])
     assert [(removal.array, removal.units) for removal in removals] == [(name, cap.units) for name, cap in arrays]
     for removal in removals:
         assert removal.before - removal.after == pytest.approx(removal.units * extraction.OVERLAP)

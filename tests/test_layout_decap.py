@@ -91,7 +91,7 @@ def test_each_array_has_its_own_bottom_plate(kit, decap):
 @pytest.mark.parametrize("cc_side, decap_side", [(20, 30), (30, 20)])
 def test_unequal_units_keep_the_gap(kit, cc_side, decap_side):
     ldo = dataclasses.replace(starting_design(), cc=MimCap(w=cc_side, l=cc_side, units=16),
-                              decap=MimCap(w=decap_side, l=decap_side, units=82))
+                              c_vrm=MimCap(w=decap_side, l=decap_side, units=82))
     capm = boxes(on(kit, draw_decap(ldo, kit), "capm"))
     assert len(capm) == 98
     for index, (x0, y0, x1, y1) in enumerate(capm):
@@ -111,7 +111,7 @@ def test_missing_cc_or_an_rz_fails(kit):
 # PACKED ARRAY
 def packed(cc, vrm, cff):
     design = designs.read(KNOWN)
-    return dataclasses.replace(design, cc=MimCap(30, 30, cc), decap=MimCap(30, 30, vrm) if vrm else None,
+    return dataclasses.replace(design, cc=MimCap(30, 30, cc), c_vrm=MimCap(30, 30, vrm) if vrm else None,
                                cff=MimCap(30, 30, cff) if cff else None)
 
 
@@ -123,7 +123,7 @@ def test_packed_slots_put_cff_on_top_and_cc_up_from_the_corner():
     cc = sorted(slot for slot, array in placed.items() if array == "CC")
     assert cc[:3] == [(0, 0), (0, 1), (0, 2)] and (0, 3) not in cc and len(cc) == 13
     assert max(column for column, _ in placed) == columns - 1
-    for array in ("CC", "CVRM", "CFF"):
+    for array in ("CC", "C_VRM", "CFF"):
         assert joined(placed, array)
 
 
@@ -134,8 +134,8 @@ def test_cff_reaching_cc_corner_fails():
 
 
 def test_a_split_array_is_seen():
-    placed = {(0, 0): "CC", (1, 0): "CVRM", (2, 0): "CC"}
-    assert not joined(placed, "CC") and joined(placed, "CVRM") and joined(placed, "CFF")
+    placed = {(0, 0): "CC", (1, 0): "C_VRM", (2, 0): "CC"}
+    assert not joined(placed, "CC") and joined(placed, "C_VRM") and joined(placed, "CFF")
 
 
 @pytest.mark.parametrize("cc, vrm, cff", [(4, 0, 0), (13, 50, 5), (4, 0, 10), (40, 120, 10), (14, 50, 0)])
@@ -164,4 +164,4 @@ def test_channel_floorplan_keeps_its_two_arrays(kit):
     with pytest.raises(LayoutError, match="channel floorplan draws CC and C_VRM only"):
         draw_decap(dataclasses.replace(design, cff=MimCap(30, 30, 5)), kit)
     with pytest.raises(LayoutError, match="channel floorplan draws CC and C_VRM only"):
-        draw_decap(dataclasses.replace(design, decap=None), kit)
+        draw_decap(dataclasses.replace(design, c_vrm=None), kit)

@@ -57,7 +57,7 @@ def test_integer_knobs_stay_integer():
     for knob in knobs.KNOBS:
         value = getattr(point, knob.name)
         assert isinstance(value, int) is knob.integer, knob.name
-    assert (point.pass_mult, point.pair_half_nf, point.decap_units, point.cff_units) == (3, 3, 50, 0)
+    assert (point.pass_mult, point.pair_half_nf, point.c_vrm_units, point.cff_units) == (3, 3, 50, 0)
     assert (point.pair_finger, point.divider_length) == (12.5, 9.0)
     ldo = knobs.design(point)
     assert ldo.ota.input_pair.nf == 6 and ldo.cff is None and ldo.floorplan == "packed"
@@ -67,7 +67,7 @@ def test_integer_knobs_stay_integer():
 def test_points_past_the_bounds_are_held_to_them():
     point = knobs.from_vector([-5, 99, 0, 100.0, 9, 0.0, 0, 9, 0.0, 7, 1, 999, -1])
     assert (point.pass_mult, point.pass_nf, point.tail_ratio, point.pair_finger) == (2, 20, 1, 20.0)
-    assert (point.divider_width, point.divider_length, point.decap_units, point.cff_units) == (4, 1.3, 120, 0)
+    assert (point.divider_width, point.divider_length, point.c_vrm_units, point.cff_units) == (4, 1.3, 120, 0)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -109,8 +109,8 @@ def test_the_starts_are_expressed_by_the_knobs():
     assert KNOWN.label() == ("pass 5x20, tail 20, pair 20x8, mirror 10x4, divider 2:4 of 1.41/9, CC 13, C_VRM 50, CFF 5")
     ldo = knobs.design(KNOWN)
     known = designs.read(ROOT / "designs" / "known_point.toml")
-    assert (ldo.pass_device, ldo.ota.tail, ldo.divider, ldo.cc, ldo.decap, ldo.cff) == (
-        known.pass_device, known.ota.tail, known.divider, known.cc, known.decap, known.cff)
+    assert (ldo.pass_device, ldo.ota.tail, ldo.divider, ldo.cc, ldo.c_vrm, ldo.cff) == (
+        known.pass_device, known.ota.tail, known.divider, known.cc, known.c_vrm, known.cff)
     assert knobs.design(START).ota.tail == starting_design().ota.tail
     assert START.tail_ratio == 2 and START.divider_width == 0
 

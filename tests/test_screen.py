@@ -137,7 +137,7 @@ def test_least_margin_in_both_orders(order):
 
 def test_block_without_decap_fails(tmp_path):
     with pytest.raises(SpiceError, match="needs a block with its divider, CC and decap"):
-        screen.screen(dataclasses.replace(starting_design(), decap=None), "tt", tmp_path)
+        screen.screen(dataclasses.replace(starting_design(), c_vrm=None), "tt", tmp_path)
 
 
 def test_no_load_fails(tmp_path):

@@ -94,7 +94,7 @@ def test_departures_are_said_plainly(h_vref, said):
 # OUR CIRCUIT ON NGSPICE
 
 def test_design_without_decap_fails(tmp_path):
-    ldo = replace(starting_design(), decap=None)
+    ldo = replace(starting_design(), c_vrm=None)
     with pytest.raises(SpiceError, match="decap"):
         trends.schematic(ldo, corners.corner("tt"), 5e-3, tmp_path)
     assert not (tmp_path / "deck.sp").exists()

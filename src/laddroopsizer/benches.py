@@ -3,10 +3,8 @@ from pathlib import Path
 
 from . import corners, netlist, spice
 from .errors import LadderError
+from .paths import BENCHES, EXTRACTED
 
-ROOT = Path(__file__).resolve().parents[2]
-BENCHES = ROOT / "benches"
-EXTRACTED = ROOT / "build" / "extracted"  # signoff extract writes the flat netlists here
 ASSIGNMENT = re.compile(r"(\b(\w+)\s*=\s*)(\{[^}]*\}|[^\s{}]+)")  # name=value in a .param line
 NOISE_LINE = re.compile(r"^\s*onoise_total[._](\S+)\s*=\s*(\S+)\s*$", re.I)  # one generator or device
 

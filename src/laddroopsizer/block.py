@@ -9,7 +9,19 @@ OTA_PINS = ("VIN", "VSS", "VFB", "VREF", "GATE", "IBIAS")
 DIVIDER_PINS = ("VSENSE", "VFB", "VSS")
 DECAP_PINS = ("VOUT", "GATE", "VSS")
 FEEDFORWARD_PINS = ("VSENSE", "VFB")  # CFF's plates, in the decap cell
+# top and bottom plate of each MIM array; CFF has VFB on top, so that the bottom plate's capacitance to the
+# substrate loads VSENSE instead
+MIM_PLATES = {"CC": ("VOUT", "GATE"), "C_VRM": ("VOUT", "VSS"), "CFF": ("VFB", "VSENSE")}
 FLOORPLANS = ("channel", "packed")
+
+
+def mim_array(first, second):
+    """The MIM array whose plates are the nets FIRST and SECOND, in either order and any case, or None."""
+    pair = {first.upper(), second.upper()}
+    for array, plates in MIM_PLATES.items():
+        if pair == set(plates):
+            return array
+    return None
 
 
 def kind_of(name, device, kind):
@@ -84,7 +96,7 @@ class Ldo:
     ota: Ota
     divider: Divider | None = None
     cc: MimCap | None = None
-    decap: MimCap | None = None  # C_VRM, none for a block without
+    c_vrm: MimCap | None = None  # none for a block without
     cff: MimCap | None = None  # feed-forward across RF1, VSENSE to VFB
     rz: Resistor | None = None
     vref: float = 1.2
@@ -95,13 +107,18 @@ class Ldo:
 
     def __post_init__(self):
         kind_of("pass device", self.pass_device, "pfet_g5v0d10v5")
-        for name, part in (("CC", self.cc), ("C_VRM", self.decap), ("CFF", self.cff)):
+        for name, part in self.mims.items():
             if part is not None and not isinstance(part, MimCap):
                 raise DeviceError(f"{name} must be a MimCap, not a {type(part).__name__}")
         if self.pins != PINS:
             raise DeviceError(f"the block's pins are {' '.join(PINS)}")
         if self.floorplan not in FLOORPLANS:
             raise DeviceError(f"the floorplan is one of {', '.join(FLOORPLANS)}, not {self.floorplan!r}")
+
+    @property
+    def mims(self):
+        """{array: MimCap or None} for every array of MIM_PLATES."""
+        return {"CC": self.cc, "C_VRM": self.c_vrm, "CFF": self.cff}
 
     @property
     def cells(self):
@@ -111,7 +128,7 @@ class Ldo:
     @property
     def decap_pins(self):
         """Pins of the decap cell: VSS only with C_VRM, VSENSE and VFB only with CFF."""
-        pins = DECAP_PINS if self.decap is not None else DECAP_PINS[:2]
+        pins = DECAP_PINS if self.c_vrm is not None else DECAP_PINS[:2]
         return pins + (FEEDFORWARD_PINS if self.cff is not None else ())
 
     @property
@@ -151,6 +168,6 @@ def starting_design(kit="sky130"):
             lower=Resistor(unit.kind, unit.w, unit.l, units=4, kit=kit),
         ),
         cc=MimCap(w=30, l=30, units=16, kit=kit),
-        decap=MimCap(w=30, l=30, units=82, kit=kit),
+        c_vrm=MimCap(w=30, l=30, units=82, kit=kit),
         floorplan="channel",
     )

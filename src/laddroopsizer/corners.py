@@ -5,8 +5,8 @@ from pathlib import Path
 
 from .errors import LadderError
 from .kits import sky130
+from .paths import LIMITS
 
-LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "ldo18.limits.toml"
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
 PASSIVES = ("nom", "high", "low")
 

@@ -4,6 +4,7 @@ from pathlib import Path
 from .block import BiasPullup, Divider, Ldo, Ota
 from .devices import MimCap, Mosfet, Resistor
 from .errors import DeviceError, LadderError
+from .paths import DESIGNS
 
 # SCHEMA
 # each table: {key: (part type or value type, required)}; a part type is read as a table of its own
@@ -17,10 +18,10 @@ OTA = {"input_pair": (Mosfet, True), "mirror": (Mosfet, True), "tail": (Mosfet, 
 DIVIDER = {"upper": (Resistor, True), "lower": (Resistor, True)}
 LDO = {"name": (str, False), "floorplan": (str, False), "vref": (float, False), "ibias": (float, False),
        "pass_device": (Mosfet, True), "ota": (Ota, True), "divider": (Divider, True), "cc": (MimCap, True),
-       "decap": (MimCap, False), "cff": (MimCap, False), "rz": (Resistor, False)}
+       "c_vrm": (MimCap, False), "cff": (MimCap, False), "rz": (Resistor, False)}
 TABLES = {Mosfet: MOSFET, Resistor: RESISTOR, MimCap: MIMCAP, BiasPullup: PULLUP, Ota: OTA, Divider: DIVIDER, Ldo: LDO}
 DEVICES = (Mosfet, Resistor, MimCap)  # take the kit
-DEFAULT = Path(__file__).resolve().parents[2] / "designs" / "optimised.toml"  # the block that is built and signed off
+DEFAULT = DESIGNS / "optimised.toml"  # the block that is built and signed off
 
 
 class DesignError(LadderError):
@@ -109,7 +110,7 @@ def dumps(ldo, first_line):
             part(f"ota.pullup.{role}", getattr(ldo.ota.pullup, role), MOSFET)
     part("divider.upper", ldo.divider.upper, RESISTOR)
     part("divider.lower", ldo.divider.lower, RESISTOR)
-    for name in ("cc", "decap", "cff"):
+    for name in ("cc", "c_vrm", "cff"):
         if getattr(ldo, name) is not None:
             part(name, getattr(ldo, name), MIMCAP)
     return "\n".join(lines).rstrip() + "\n"

@@ -4,13 +4,13 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 
 from . import benches, corners, designs, loop, pending
+from .block import MIM_PLATES, mim_array
 from .errors import LadderError
 from .magic import ExtractError, capacitor
 from .optimise import targets
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 UNIT = (30.0, 30.0)  # um, w and l of the unit whose overlap was measured
-PLATES = {"CC": ("vout", "gate"), "C_VRM": ("vout", "vss"), "CFF": ("vfb", "vsense")}  # top and bottom plate
 
 # Magic's met4-to-met3 capacitance between the plates of one lone unit, which it writes beside the MIM
 # device although capm lies between the two metals. From studies/bounds/bounds.py mim (doc/optimiser.rst).
@@ -27,24 +27,12 @@ class Removal:
 
 
 def design_units(ldo):
-    return {
-        "CC": ldo.cc.units if ldo.cc is not None else 0,
-        "C_VRM": ldo.decap.units if ldo.decap is not None else 0,
-        "CFF": ldo.cff.units if ldo.cff is not None else 0,
-    }
-
-
-def array_of(first, second):
-    pair = {first.lower(), second.lower()}
-    for array, plates in PLATES.items():
-        if pair == set(plates):
-            return array
-    return None
+    return {array: cap.units if cap is not None else 0 for array, cap in ldo.mims.items()}
 
 
 def mim_units(lines, path):
     """{array: units} of the MIM devices in the netlist's lines, each of the measured unit size."""
-    counts = dict.fromkeys(PLATES, 0)
+    counts = dict.fromkeys(MIM_PLATES, 0)
     for number, line in enumerate(lines, 1):
         words = line.split()
         if not words or words[0][0] not in "xX" or MIM not in line.lower():
@@ -60,10 +48,10 @@ def mim_units(lines, path):
         if size != UNIT:
             raise ExtractError(f"{path}:{number}: a {size[0]:g} x {size[1]:g} um MIM unit, and the overlap is measured "
                                f"for {UNIT[0]:g} x {UNIT[1]:g} um only")
-        array = array_of(*positional[:2])
+        array = mim_array(*positional[:2])
         if array is None:
             raise ExtractError(f"{path}:{number}: a MIM unit from {positional[0]} to {positional[1]} is none of "
-                               f"{', '.join(PLATES)}")
+                               f"{', '.join(MIM_PLATES)}")
         counts[array] += 1
     return counts
 
@@ -99,9 +87,9 @@ def scaled_copy(source, ldo, destination, overlap=OVERLAP):
     for array, units in found.items():
         if not units:
             continue
-        between = [index for index, (_, first, second, _) in elements.items() if array_of(first, second) == array]
+        between = [index for index, (_, first, second, _) in elements.items() if mim_array(first, second) == array]
         if len(between) != 1:
-            top, bottom = PLATES[array]
+            top, bottom = (net.lower() for net in MIM_PLATES[array])
             raise ExtractError(f"{source} holds {len(between)} C elements between {top} and {bottom}, expected one")
         index = between[0]
         name, first, second, value = elements[index]

@@ -3,8 +3,8 @@ import re
 from pathlib import Path
 
 from .errors import LadderError
+from .paths import PENDING
 
-PENDING = Path(__file__).resolve().parents[2] / "signoff" / "pending"
 KEY = re.compile(r"^[\w.*?/+-]+(:[\w.*?/+-]+)+$")  # NAME:CHECK[:ITEM], every part named
 
 

@@ -84,7 +84,7 @@ w = 30
 l = 30
 units = 40
 
-[decap]
+[c_vrm]
 w = 30
 l = 30
 units = 120

@@ -2,11 +2,11 @@ import math
 
 import gdstk
 
+from ..block import MIM_PLATES
 from .mim import draw_mim
 from .shapes import LayoutError, label, rect, shift, snap
 
 PORT = 2.0  # um, side of each port tab
-PLATES = {"CC": ("VOUT", "GATE"), "CVRM": ("VOUT", "VSS"), "CFF": ("VFB", "VSENSE")}  # top and bottom plate
 
 
 def slots(cc_units, vrm_units):
@@ -20,7 +20,7 @@ def slots(cc_units, vrm_units):
                           f"which leaves C_VRM no slot on the bottom row")
     placed = {(index % cc_columns, index // cc_columns): "CC" for index in range(cc_units)}
     free = [(column, row) for row in range(rows) for column in range(columns) if (column, row) not in placed]
-    placed.update(dict.fromkeys(free[:vrm_units], "CVRM"))
+    placed.update(dict.fromkeys(free[:vrm_units], "C_VRM"))
     return placed
 
 
@@ -35,7 +35,7 @@ def packed_slots(cc_units, vrm_units, cff_units, rows):
     free = [(column, row) for column in range(columns) for row in range(rows) if (column, row) not in placed]
     placed.update(dict.fromkeys(free[:cc_units], "CC"))
     free = [(column, row) for row in range(rows) for column in range(columns) if (column, row) not in placed]
-    placed.update(dict.fromkeys(free[:vrm_units], "CVRM"))
+    placed.update(dict.fromkeys(free[:vrm_units], "C_VRM"))
     return placed
 
 
@@ -80,10 +80,10 @@ def port(cell, kit, metal, text, box):
 
 def arrangement(ldo, rows=None):
     """The slots of the decap cell: the first floorplan's square array, or rows rows for the packed one."""
-    vrm = ldo.decap.units if ldo.decap is not None else 0
+    vrm = ldo.c_vrm.units if ldo.c_vrm is not None else 0
     cff = ldo.cff.units if ldo.cff is not None else 0
     if ldo.floorplan == "channel":
-        if ldo.decap is None or ldo.cff is not None:
+        if ldo.c_vrm is None or ldo.cff is not None:
             raise LayoutError("the channel floorplan draws CC and C_VRM only, with neither CFF nor a missing C_VRM")
         placed = slots(ldo.cc.units, vrm)
     else:
@@ -92,10 +92,10 @@ def arrangement(ldo, rows=None):
             from .top_cell import decap_rows
             rows = decap_rows(ldo)
         placed = packed_slots(ldo.cc.units, vrm, cff, rows)
-    for array in PLATES:
+    for array in MIM_PLATES:
         if not joined(placed, array):
             raise LayoutError(f"the {array} units of this arrangement do not form one group")
-    if vrm and not any(array == "CVRM" and row == 0 for (_, row), array in placed.items()):
+    if vrm and not any(array == "C_VRM" and row == 0 for (_, row), array in placed.items()):
         raise LayoutError("CC takes every slot of the bottom row, so C_VRM has no VSS tab there")
     return placed
 
@@ -111,7 +111,7 @@ def draw_decap(ldo, kit, rows=None):
     top = gdstk.Cell(name)
 
     # UNITS
-    caps = {array: cap for array, cap in (("CC", ldo.cc), ("CVRM", ldo.decap), ("CFF", ldo.cff)) if cap is not None}
+    caps = {array: cap for array, cap in ldo.mims.items() if cap is not None}
     units = {}
     for array, cap in caps.items():
         size = (cap.w, cap.l)
@@ -136,7 +136,7 @@ def draw_decap(ldo, kit, rows=None):
             if neighbour not in placed:
                 continue
             other, other_capm, other_plate = placed[neighbour]
-            if PLATES[other][0] == PLATES[array][0]:
+            if MIM_PLATES[other][0] == MIM_PLATES[array][0]:
                 rect(top, kit, "met4", *bridge(capm, other_capm))
             if other == array:
                 rect(top, kit, "met3", *bridge(plate, other_plate))
@@ -149,8 +149,8 @@ def draw_decap(ldo, kit, rows=None):
     vout_y = snap(kit, capm[1] + 3 * height / 4)
     port(top, kit, "met3", "GATE", (plate[0] - PORT, gate_y - PORT / 2, plate[0], gate_y + PORT / 2))
     port(top, kit, "met4", "VOUT", (capm[0] - PORT, vout_y - PORT / 2, capm[0], vout_y + PORT / 2))
-    if "CVRM" in caps:
-        first = min(column for (column, row), (array, _, _) in placed.items() if row == 0 and array == "CVRM")
+    if "C_VRM" in caps:
+        first = min(column for (column, row), (array, _, _) in placed.items() if row == 0 and array == "C_VRM")
         _, capm, plate = placed[(first, 0)]
         vss_x = snap(kit, (capm[0] + capm[2]) / 2)
         port(top, kit, "met3", "VSS", (vss_x - PORT / 2, plate[1] - PORT, vss_x + PORT / 2, plate[1]))

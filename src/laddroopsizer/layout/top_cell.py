@@ -159,7 +159,7 @@ def draw_column(top, kit, ldo):
 def decap_box(ldo, kit, rows):
     """Width and height of the decap array of rows rows, from the unit pitch, tabs left out."""
     from .decap_cell import gap
-    caps = [cap for cap in (ldo.cc, ldo.decap, ldo.cff) if cap is not None]
+    caps = [cap for cap in (ldo.cc, ldo.c_vrm, ldo.cff) if cap is not None]
     units = sum(cap.units for cap in caps)
     pitch_x = max(cap.w for cap in caps) + gap(kit)
     pitch_y = max(cap.l for cap in caps) + gap(kit)
@@ -171,7 +171,7 @@ def choose_rows(ldo, kit, column):
     from .decap_cell import arrangement
     decap_x = column.gate_x[1] + CLEARANCE
     strip = 2 * (SIGNAL + SPACE) + PORT_TAB if ldo.cff is not None else 0.0
-    units = sum(cap.units for cap in (ldo.cc, ldo.decap, ldo.cff) if cap is not None)
+    units = sum(cap.units for cap in (ldo.cc, ldo.c_vrm, ldo.cff) if cap is not None)
     best = None
     for rows in range(1, units + 1):
         try:

@@ -159,7 +159,7 @@ def probe_print_lines(ldo, tag):
 
 def mim_arrays(ldo):
     """(label, MimCap) of the block's MIM arrays, as decap_cell names their units."""
-    arrays = [("cc", ldo.cc), ("cvrm", ldo.decap)]
+    arrays = [("cc", ldo.cc), ("cvrm", ldo.c_vrm)]
     if ldo.cff is not None:
         arrays.append(("cff", ldo.cff))
     return arrays
@@ -379,7 +379,7 @@ def read_sweep(folder, supply=False):
 # RUNS
 
 def check_design(ldo):
-    if ldo.divider is None or ldo.cc is None or ldo.decap is None:
+    if ldo.divider is None or ldo.cc is None or ldo.c_vrm is None:
         raise SpiceError("the comparison needs a block with its divider, CC and decap")
     if ldo.rz is not None:
         raise SpiceError("the comparison does not read RZ from the schematic yet")
@@ -461,7 +461,7 @@ def extracted_signal(ldo, corner, load, folder, path, root=None):
     """
     check_design(ldo)
     units = wiring.mims(path)
-    for part, cap in (("CC", ldo.cc), ("C_VRM", ldo.decap), ("CFF", ldo.cff)):
+    for part, cap in (("CC", ldo.cc), ("C_VRM", ldo.c_vrm), ("CFF", ldo.cff)):
         count = 0 if cap is None else cap.units
         if len(units[part]) != count:
             raise SpiceError(f"{path} holds {len(units[part])} {part} units, the design {count}")

@@ -115,7 +115,7 @@ def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, wiring=None, cff=0.0):
         raise ModelError(f"{', '.join(unknown)} is not a wiring capacitance of the model")
 
     # block and arguments agree
-    for name, part in (("divider", ldo.divider), ("cc", ldo.cc), ("decap", ldo.decap)):
+    for name, part in (("divider", ldo.divider), ("cc", ldo.cc), ("C_VRM", ldo.c_vrm)):
         if part is None:
             raise ModelError(f"the block has no {name} yet")
     if ldo.rz is None and rz != 0:

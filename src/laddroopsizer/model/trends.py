@@ -204,8 +204,8 @@ def our_variants(ldo, scales=SCALES):
     """The designs of both studies by knob and label. The middle scale of each is LDO itself."""
     decaps, passes = {}, {}
     for scale in scales:
-        units = max(1, round(ldo.decap.units * scale))
-        decaps[f"{units} decap units"] = replace(ldo, decap=replace(ldo.decap, units=units))
+        units = max(1, round(ldo.c_vrm.units * scale))
+        decaps[f"{units} decap units"] = replace(ldo, c_vrm=replace(ldo.c_vrm, units=units))
         instances = max(1, round(ldo.pass_device.mult * scale))
         passes[f"{instances} pass instances"] = replace(ldo, pass_device=replace(ldo.pass_device, mult=instances))
     return {"decap": decaps, "pass": passes}
@@ -217,7 +217,7 @@ def our_studies(ldo, folder, scales=SCALES, corner_name=CORNER, load=LOAD):
     runs = {}
 
     def run(design):
-        key = (design.decap.units, design.pass_device.mult)
+        key = (design.c_vrm.units, design.pass_device.mult)
         if key not in runs:
             name = f"decap{key[0]}_pass{key[1]}"
             point, measured = schematic(design, corner, load, Path(folder) / name)

@@ -2,6 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import magic
+from ..block import MIM_PLATES, mim_array
 from ..magic import ExtractError
 
 EXTRACTED = Path("build/extracted/ldo18.spice")  # written by signoff extract signoff/ldo18.toml ldo18
@@ -23,7 +24,6 @@ COUPLINGS = {
     frozenset(("VOUT", "VIN")): "c_vout_vin",
 }
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-MIM_NETS = {frozenset(("vout", "gate")): "CC", frozenset(("vout", "vss")): "C_VRM", frozenset(("vfb", "vsense")): "CFF"}
 
 
 @dataclass(frozen=True)
@@ -78,7 +78,7 @@ def mims(path):
     path = Path(path)
     if not path.is_file():
         raise ExtractError(f"{path} was not written; run signoff extract signoff/ldo18.toml ldo18")
-    found = {"CC": [], "C_VRM": [], "CFF": []}
+    found = {array: [] for array in MIM_PLATES}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         words = line.split()
         if not words or words[0][0] not in "xX" or MIM not in line:
@@ -86,7 +86,7 @@ def mims(path):
         nets = [word for word in words[1:] if "=" not in word][:-1]
         if len(nets) != 2:
             raise ExtractError(f"{path}:{number}: a MIM unit needs two nets, not {' '.join(nets) or 'none'}")
-        part = MIM_NETS.get(frozenset(net.lower() for net in nets))
+        part = mim_array(*nets)
         if part is None:
             raise ExtractError(f"{path}:{number}: a MIM unit from {nets[0]} to {nets[1]} is neither CC, the decap nor CFF")
         found[part].append(words[0].lower())

@@ -6,6 +6,7 @@ from ..kits.sky130 import GRID
 from ..block import Divider, Ldo, Ota, starting_design
 from ..devices import MimCap, Mosfet, Resistor
 from ..errors import DeviceError, LadderError
+from ..layout.ota_cell import TAIL_FINGERS
 
 N_KIND = "nfet_g5v0d10v5"
 P_KIND = "pfet_g5v0d10v5"
@@ -14,7 +15,6 @@ PASS_FINGER = 50.0  # um
 PASS_LENGTH = 0.5  # um
 BIAS_WIDTH = 2.5  # um, the diode that IBIAS flows into
 TAIL_FINGER = 10.0  # um at most
-TAIL_FINGERS = 8  # at most, as the OTA cell draws it
 DIVIDER_KIND = "res_xhigh_po"
 DIVIDER_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)  # um, the widths the kit draws
 WIDTH_STEP = 0.5  # um, finger widths of the pair and the mirror
@@ -50,7 +50,7 @@ KNOBS = (
     Knob("divider_length", 1.3, 30.0, False),  # um of one unit
     Knob("divider_units", 1, 4, True),  # RF1 of this many units, RF2 of twice as many
     Knob("cc_units", 4, 40, True),
-    Knob("decap_units", 0, 120, True),  # C_VRM, none at 0
+    Knob("c_vrm_units", 0, 120, True),  # C_VRM, none at 0
     Knob("cff_units", 0, 10, True),  # feed-forward across RF1, none at 0
 )
 KNOBS_BY_NAME = {knob.name: knob for knob in KNOBS}
@@ -70,7 +70,7 @@ class Knobs:
     divider_length: float
     divider_units: int
     cc_units: int
-    decap_units: int
+    c_vrm_units: int
     cff_units: int
 
     def __post_init__(self):
@@ -90,7 +90,7 @@ class Knobs:
         return (f"pass {self.pass_mult}x{self.pass_nf}, tail {self.tail_ratio}, pair {self.pair_finger:g}x{2 * self.pair_half_nf}, "
                 f"mirror {self.mirror_finger:g}x{self.mirror_nf}, divider {self.divider_units}:{2 * self.divider_units} "
                 f"of {DIVIDER_WIDTHS[self.divider_width]:g}/{self.divider_length:g}, CC {self.cc_units}, "
-                f"C_VRM {self.decap_units}, CFF {self.cff_units}")
+                f"C_VRM {self.c_vrm_units}, CFF {self.cff_units}")
 
 
 
@@ -152,7 +152,7 @@ def of_design(ldo):
         divider_length=ldo.divider.upper.l,
         divider_units=ldo.divider.upper.units,
         cc_units=ldo.cc.units,
-        decap_units=ldo.decap.units if ldo.decap is not None else 0,
+        c_vrm_units=ldo.c_vrm.units if ldo.c_vrm is not None else 0,
         cff_units=ldo.cff.units if ldo.cff is not None else 0,
     )
 
@@ -197,7 +197,7 @@ def design(knobs, kit="sky130"):
             divider=Divider(upper=Resistor(units=knobs.divider_units, **unit),
                             lower=Resistor(units=2 * knobs.divider_units, **unit)),
             cc=MimCap(w=MIM_SIDE, l=MIM_SIDE, units=knobs.cc_units, kit=kit),
-            decap=MimCap(w=MIM_SIDE, l=MIM_SIDE, units=knobs.decap_units, kit=kit) if knobs.decap_units else None,
+            c_vrm=MimCap(w=MIM_SIDE, l=MIM_SIDE, units=knobs.c_vrm_units, kit=kit) if knobs.c_vrm_units else None,
             cff=MimCap(w=MIM_SIDE, l=MIM_SIDE, units=knobs.cff_units, kit=kit) if knobs.cff_units else None,
             floorplan="packed",
         )

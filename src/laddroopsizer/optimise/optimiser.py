@@ -8,13 +8,13 @@ from scipy.stats import qmc
 from .. import designs
 from ..block import starting_design
 from ..errors import LadderError
+from ..paths import DESIGNS
 from . import knobs as knobs_module
 from . import screen as screen_module
 from . import targets as targets_module
 from .evaluate import Evaluator
 from .search import Budget, BudgetSpent
 
-DESIGNS = Path(__file__).resolve().parents[3] / "designs"
 STARTS = ("known_point.toml", "known_point_no_cff.toml")  # besides the starting design
 POPULATION = 20  # members of each differential evolution, starts included
 INNER_GENERATIONS = 4  # of the search on the model between two rounds of bench runs

@@ -81,7 +81,7 @@ def control_lines(ldo):
             lines.append(f"alter iload dc={load:g}")
         lines += ["op", *ngspice.operating_point_lines(ldo, tag)]
     lines += ["let iq_ua = -i(vin) * 1e6", "print iq_ua"]
-    for label, cap in (("cc", ldo.cc), ("cvrm", ldo.decap)):
+    for label, cap in (("cc", ldo.cc), ("cvrm", ldo.c_vrm)):
         if cap is None:
             continue
         for index, path in enumerate(ngspice.capacitor_paths(label, cap), 1):
@@ -90,7 +90,7 @@ def control_lines(ldo):
 
 
 def capacitor_names(ldo):
-    return [f"c_{label}_{index}" for label, cap in (("cc", ldo.cc), ("cvrm", ldo.decap)) if cap is not None
+    return [f"c_{label}_{index}" for label, cap in (("cc", ldo.cc), ("cvrm", ldo.c_vrm)) if cap is not None
             for index in range(1, cap.units + 1)]
 
 
@@ -114,7 +114,7 @@ def model_figures(ldo, folder, root=None):
         wanted = [name for tag in LOADS for name in ngspice.names(ldo, tag)] + ["iq_ua"] + capacitor_names(ldo)
         values = spice.parse(log, wanted)
         cc = sum(values[f"c_cc_{index}"] for index in range(1, ldo.cc.units + 1))
-        c_vrm = sum(values[f"c_cvrm_{index}"] for index in range(1, ldo.decap.units + 1)) if ldo.decap else NO_DECAP
+        c_vrm = sum(values[f"c_cvrm_{index}"] for index in range(1, ldo.c_vrm.units + 1)) if ldo.c_vrm else NO_DECAP
         found = {"CC": cc, "C_VRM": c_vrm}
         points = {tag: ngspice.operating_point(ldo, corner, load, values, tag, found) for tag, load in LOADS.items()}
     except spice.SpiceError as error:
@@ -122,7 +122,7 @@ def model_figures(ldo, folder, root=None):
 
     def coefficients(tag):
         point = points[tag]
-        modelled = ldo if ldo.decap is not None else replace(ldo, decap=MimCap(w=30, l=30, units=1, kit=ldo.cc.kit))
+        modelled = ldo if ldo.c_vrm is not None else replace(ldo, c_vrm=MimCap(w=30, l=30, units=1, kit=ldo.cc.kit))
         parameters = ours.parameters(modelled, point, point.passives["RF1"], point.passives["RF2"], cc, c_vrm)
         return ours.coefficients(parameters)
 

@@ -4,10 +4,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..errors import LadderError
+from ..paths import CONFIG, LIMITS
 
-ROOT = Path(__file__).resolve().parents[3]
-LIMITS = ROOT / "signoff" / "ldo18.limits.toml"
-CONFIG = ROOT / "signoff" / "ldo18.toml"
 
 
 # The rows that the optimiser must meet, the one place to change them.
