@@ -128,7 +128,21 @@ def test_the_command_writes_the_default_design(tmp_path):
         assert (tmp_path / f"{cell}.spice").read_text() == f"{netlist.HEADER}\n{text}\n"
 
 
-def test_default_design_is_the_point_that_is_signed_off():
-    from laddroopsizer import designs
-    assert designs.DEFAULT.parent.name == "designs" and designs.DEFAULT.is_file()
-    assert designs.default() == designs.read(designs.DEFAULT)
+def built_views(ldo, folder):
+    from laddroopsizer import layout, lef
+    layout.write_gds(ldo, folder / "gds")
+    return netlist.write_views(ldo, folder) + lef.write_lefs(ldo, folder / "gds", folder)
+
+
+def test_default_design_gives_the_committed_views(tmp_path):
+    written = built_views(designs.default(), tmp_path)
+    assert sorted(path.name for path in written) == sorted(path.name for path in (ROOT / "views").glob("*.*")
+                                                           if path.suffix in (".spice", ".lef"))
+    for path in written:
+        assert path.read_text() == (ROOT / "views" / path.name).read_text(), path.name
+
+
+def test_another_design_does_not_give_the_committed_views(tmp_path):
+    written = built_views(designs.read(KNOWN), tmp_path)
+    differ = [path.name for path in written if path.read_text() != (ROOT / "views" / path.name).read_text()]
+    assert "ldo18_ota.spice" in differ and "ldo18.lef" in differ

@@ -19,8 +19,8 @@ One Python object (`laddroopsizer.block.Ldo`) holds a design. The SPICE views, t
 
 On a fresh machine with the tools below:
 
-    make        # builds every view and runs the sign-off of the default design
-    make test   # writes the extracted netlist, runs the tests and ends with signoff run signoff/ldo18.toml
+    make        # installs the package, builds every view and runs the sign-off of the default design
+    make test   # installs the package with its test extras, writes the extracted netlist, runs the tests and ends with signoff run signoff/ldo18.toml
 
 `make views` copies freshly built SPICE, LEF and extraction Tcl views over the committed ones in views/ after a design change. The sign-off compares the committed views with a fresh build. `make views DESIGN=designs/known_point.toml` builds another design point instead of the default design.
 
@@ -43,7 +43,7 @@ Other commands, each from the repository's root:
 
 The project needs the machine's `signoff` command, which is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which also holds every part of the specification that is not built yet.
 
-It also needs Python 3.11 with numpy, scipy, sympy, gdstk and pytest (`pip install -e '.[test]'`), ngspice, Magic, Netgen and KLayout on the PATH, and the sky130A PDK under $PDK_ROOT. `python3 -m laddroopsizer tools` names any that are missing.
+It also needs Python 3.11, whose packages (numpy, scipy, sympy, gdstk and pytest) both commands install with pip, ngspice, Magic, Netgen and KLayout on the PATH, and the sky130A PDK under $PDK_ROOT. `python3 -m laddroopsizer tools` names any that are missing.
 
 ## Layout of the repository
 
