@@ -352,12 +352,12 @@ def test_a_start_that_the_knobs_cannot_express_fails(tmp_path):
         optimiser.start_points(extra=[tmp_path / "missing.toml"])
 
 
-def test_guard_moves_a_limit_inwards_only():
-    droop = targets.guarded(FOUND["B4_droop"], 3.0)
-    window = targets.guarded(FOUND["regulation_vout_op"], 0.004)
+def test_room_moves_a_limit_inwards_only():
+    droop = targets.with_room(FOUND["B4_droop"], 3.0)
+    window = targets.with_room(FOUND["regulation_vout_op"], 0.004)
     assert (droop.maximum, window.minimum, window.maximum) == (197.0, pytest.approx(1.75), pytest.approx(1.85))
     with pytest.raises(targets.TargetError, match="B4_droop: the room inside its limit must be a number of at least 0"):
-        targets.guarded(FOUND["B4_droop"], -1.0)
+        targets.with_room(FOUND["B4_droop"], -1.0)
 
 
 def test_search_keeps_the_starting_designs_rows_by_their_own_limits(tmp_path):

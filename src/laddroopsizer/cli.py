@@ -127,11 +127,11 @@ def print_trends(args):
 
 def optimise(args):
     from .optimise import knobs, optimiser
-    from .optimise.targets import GUARDS
+    from .optimise.targets import ROOM
 
     kind = optimiser.PeerSearch if args.peer else optimiser.ScreenedSearch
     search = kind(args.budget, args.seed, args.runs, log=lambda line: print(line, flush=True), kit=args.kit,
-                  size=args.population, generations=args.generations, guards={} if args.without_room else GUARDS,
+                  size=args.population, generations=args.generations, room={} if args.without_room else ROOM,
                   starts=args.start)
     outcome = search.run()
     print("\n".join(optimiser.summary(outcome, search.targets, search.limits)))

@@ -32,9 +32,9 @@ def main(argv=None):
     point = changed(knobs.of_design(designs.read(args.base)), args.changes)
     found = targets.rows()
     limits = targets.target_set(targets.TARGET_SET, found)
-    guarded = [targets.guarded(target, targets.GUARDS.get(target.name, 0.0)) for target in limits]
+    inside = [targets.with_room(target, targets.ROOM.get(target.name, 0.0)) for target in limits]
     states = {name: found[name] for name in found if name.endswith("_vout_op")}
-    judge = Evaluator(guarded, states, Budget(len(JOBS)), Path(args.runs))
+    judge = Evaluator(inside, states, Budget(len(JOBS)), Path(args.runs))
     candidate = judge.evaluate(args.label, point)
     print(f"{args.label}: {point.label()}, area {candidate.area:.0f} um2")
     if candidate.refused or candidate.voided:

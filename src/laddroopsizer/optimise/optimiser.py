@@ -81,16 +81,16 @@ def screened_margins(targets, figures):
 
 class Search:
     def __init__(self, budget, seed, folder, targets=None, log=print, root=None, kit="sky130", size=POPULATION,
-                 generations=INNER_GENERATIONS, guards=targets_module.GUARDS, starts=()):
+                 generations=INNER_GENERATIONS, room=targets_module.ROOM, starts=()):
         self.size = size
         self.starts = tuple(starts)  # design point files started from besides STARTS
         self.points = start_points(kit, self.starts)  # read now, so that a bad file costs no run
         self.given = self.points[1 + len(STARTS):]
         self.generations = generations
-        self.guards = dict(guards)
+        self.room = dict(room)
         found = targets_module.rows()
         self.limits = targets if targets is not None else targets_module.target_set(targets_module.TARGET_SET, found)
-        self.targets = [targets_module.guarded(target, guards.get(target.name, 0.0)) for target in self.limits]
+        self.targets = [targets_module.with_room(target, self.room.get(target.name, 0.0)) for target in self.limits]
         states = {name: found[name] for name in found if name.endswith("_vout_op")}
         self.budget = Budget(budget)
         self.seed = seed
@@ -153,7 +153,7 @@ class Search:
         self.evaluator.kept = {verdict.target.name for verdict in start.verdicts
                                if limits[verdict.target.name].margin(verdict.value) >= 0}
         self.log(f"the starting design meets {', '.join(sorted(self.evaluator.kept)) or 'no row'}; the result must too, "
-                 f"inside the search's room of {', '.join(f'{name} {room:g}' for name, room in sorted(self.guards.items()))}")
+                 f"inside the search's room of {', '.join(f'{name} {room:g}' for name, room in sorted(self.room.items()))}")
         return start
 
     def bench_given(self):

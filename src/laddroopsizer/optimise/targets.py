@@ -21,8 +21,8 @@ TARGET_SET = (
 # and +5 mV), with B4's share of the MIM overlap that the extraction counts twice (+1.18 mV on the known point)
 # added, rounded up to a whole mV, dB or degree, and to 10 mV for U2 and U3. The rows' own limits are kept for the
 # starting design's rows and in every report.
-GUARDS = {"B4_droop": 4.0, "B5_psrr_10k": 1.0, "P0_pm_no_load": 3.0, "U2_startup_peak": 0.01,
-          "U3_startup_no_load_peak": 0.01}
+ROOM = {"B4_droop": 4.0, "B5_psrr_10k": 1.0, "P0_pm_no_load": 3.0, "U2_startup_peak": 0.01,
+        "U3_startup_no_load_peak": 0.01}
 
 
 class TargetError(LadderError):
@@ -142,7 +142,7 @@ def target_set(names, found):
     return [found[name] for name in names]
 
 
-def guarded(target, room):
+def with_room(target, room):
     """The target with both bounds moved inwards by ROOM, never outwards."""
     if isinstance(room, bool) or not isinstance(room, (int, float)) or not math.isfinite(room) or room < 0:
         raise TargetError(f"{target.name}: the room inside its limit must be a number of at least 0, not {room!r}")
