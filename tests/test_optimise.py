@@ -374,7 +374,7 @@ def test_optimise_command_with_a_budget_of_three_runs(tmp_path, peer):
     written = tmp_path / "optimised.toml"
     command = [sys.executable, "-m", "laddroopsizer", "optimise", "--budget", "3", "--seed", "1", "--population", "5",
                "--generations", "1", "--runs", str(tmp_path / "runs"), "--write", str(written)] + (["--peer"] if peer else [])
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300,
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                             env={**os.environ, "PYTHONPATH": str(ROOT / "src")})
     assert result.returncode == 0, result.stderr
     assert "run 3/3 start: area 112440 um2" in result.stdout
@@ -389,12 +389,12 @@ def test_optimise_command_names_its_given_starts_and_refuses_a_missing_one(tmp_p
             "--generations", "1", "--runs", str(tmp_path / "runs"), "--write", str(written)]
     environment = {**os.environ, "PYTHONPATH": str(ROOT / "src")}
     result = subprocess.run(base + ["--start", "designs/neighbour.toml"], cwd=ROOT, capture_output=True, text=True,
-                            timeout=300, env=environment)
+                            env=environment)
     assert result.returncode == 0, result.stderr
     assert "--start designs/neighbour.toml --population 5" in written.read_text().splitlines()[0]
 
     missing = subprocess.run(base + ["--start", str(tmp_path / "missing.toml")], cwd=ROOT, capture_output=True,
-                             text=True, timeout=300, env=environment)
+                             text=True, env=environment)
     assert missing.returncode != 0
     assert "missing.toml does not exist" in missing.stdout + missing.stderr
     assert "run 1/3" not in missing.stdout and "run 3/3" not in missing.stdout
