@@ -5,6 +5,7 @@ import pytest
 
 from laddroopsizer import corners
 from laddroopsizer.corners import CornerError
+from laddroopsizer.spec import SpecError
 
 LIMITS = """
 [[corner]]
@@ -70,27 +71,34 @@ def test_unknown_process_fails(tmp_path):
 def test_unknown_passive_corner_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text(LIMITS + 'res = "medium"\n')
-    with pytest.raises(CornerError, match="res must be one of"):
+    with pytest.raises(SpecError, match="limits.toml: corner tt: res must be one of"):
         corners.read(path)
 
 
 def test_corner_without_supply_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text(LIMITS.replace("vdd = 3.0\n", ""))
-    with pytest.raises(CornerError, match="lacks 'vdd'"):
+    with pytest.raises(SpecError, match="a corner lacks vdd"):
         corners.read(path)
 
 
 def test_garbled_limits_fail(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text(LIMITS.replace("[[corner]]", "[[corner"))
-    with pytest.raises(CornerError):
+    with pytest.raises(SpecError, match="is not TOML"):
         corners.read(path)
 
 
 def test_missing_limits_fail(tmp_path):
-    with pytest.raises(CornerError, match="missing"):
+    with pytest.raises(SpecError, match="limits.toml is missing"):
         corners.read(tmp_path / "limits.toml")
+
+
+def test_limits_without_a_corner_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "analog"\n')
+    with pytest.raises(CornerError, match="names no corner"):
+        corners.read(path)
 
 
 def test_missing_model_library_fails(tmp_path):

@@ -8,6 +8,7 @@ from laddroopsizer.designs import default
 from laddroopsizer.devices import MimCap
 from laddroopsizer.errors import LadderError
 from laddroopsizer.magic import ExtractError
+from laddroopsizer.spec import SpecError
 
 UNIT = "sky130_fd_pr__cap_mim_m3_1 l=30 w=30"
 NETLIST = f"""* ldo18, extracted by Magic
@@ -139,6 +140,17 @@ def test_row_key_and_unknown_row(design, source, tmp_path):
 def test_mismatch_row_is_refused(design, source, tmp_path):
     with pytest.raises(LadderError, match="B1_mc_vout_min is a mismatch row"):
         extraction.run_row("B1_mc_vout_min", "tt", 2.4, design, source, tmp_path)
+
+
+@pytest.mark.parametrize("vdd, parameters, message", [
+    (3.0, {}, "B4_droop at ss_hot: vdd 3 is not one that the row runs at"),
+    (3.6, {"delay": "1u"}, "delay 1u is not the droop deck's default 10u"),
+])
+def test_conditions_that_the_row_is_not_run_at_are_refused_before_a_run(design, source, tmp_path, vdd, parameters,
+                                                                          message):
+    with pytest.raises(SpecError, match=message):
+        extraction.run_row("B4_droop", "ss_hot", vdd, design, source, tmp_path / "runs", parameters)
+    assert not (tmp_path / "runs").exists()
 
 
 def test_command_refuses_a_bare_parameter(capsys):

@@ -13,11 +13,12 @@ from laddroopsizer.block import starting_design
 from laddroopsizer.layout import top_cell
 from laddroopsizer.layout.shapes import LayoutError
 from laddroopsizer.optimise import evaluate, knobs, optimiser, screen, targets
-from laddroopsizer.optimise.evaluate import EvaluationError, Evaluator
+from laddroopsizer.optimise.evaluate import EvaluationError, Evaluator, Job
 from laddroopsizer.optimise.search import Budget, BudgetSpent
 
 ROOT = Path(__file__).resolve().parents[1]
 FOUND = targets.rows()
+JOBS = evaluate.jobs()
 TARGETS = targets.target_set(targets.TARGET_SET, FOUND)
 STATES = {name: FOUND[name] for name in FOUND if name.endswith("_vout_op")}
 START = knobs.of_design(starting_design())
@@ -156,7 +157,7 @@ def test_every_row_met_takes_every_job(tmp_path):
     judge = evaluator(tmp_path, run=run)
     candidate = judge.evaluate("c1", KNOWN)
     assert candidate.met == len(TARGETS) and not candidate.unrun and not candidate.stopped
-    assert judge.budget.used == len(run.calls) == len(evaluate.JOBS) == candidate.runs
+    assert judge.budget.used == len(run.calls) == len(JOBS) == candidate.runs
 
 
 def test_budget_is_counted_exactly_and_stops_the_runs(tmp_path):
@@ -177,7 +178,7 @@ def test_peer_search_stops_at_the_budget(tmp_path):
     search.evaluator.run = run
     outcome = search.run()
     assert outcome.budget.used == len(run.calls) <= 25
-    assert outcome.budget.left < len(evaluate.JOBS)
+    assert outcome.budget.left < len(JOBS)
     assert outcome.start.label == "start" and outcome.best is not None
 
 
@@ -225,7 +226,7 @@ def test_candidate_with_a_voided_run_is_rejected(tmp_path, fail):
 
 
 def test_missing_figure_or_dead_state_voids_the_run(tmp_path, monkeypatch):
-    job = evaluate.JOBS[0]
+    job = JOBS[0]
     ldo = knobs.design(KNOWN)
     monkeypatch.setattr(evaluate.spice, "run", lambda text, folder: "vout_op = 1.8\n")
     with pytest.raises(EvaluationError, match="psrr at ss_hot vdd=2.4: .*lacks psrr_10k_db"):
@@ -240,12 +241,66 @@ def test_missing_figure_or_dead_state_voids_the_run(tmp_path, monkeypatch):
 def test_plan_follows_the_target_set():
     without = [target for target in TARGETS if target.name not in ("R1_release_peak", "R2_return_droop")]
     jobs = evaluate.plan(without)
-    assert len(jobs) == len(evaluate.JOBS)
+    assert len(jobs) == len(JOBS)
     assert [job.rows for job in jobs if job.parameters == (("delay", "10u"),)] == [("B4_droop",)]
     jobs = evaluate.plan([target for target in without if target.name != "B4_droop"])
     assert all(job.bench != "droop" for job in jobs)
     with pytest.raises(EvaluationError, match="no bench run feeds S2_psrr_10meg"):
         evaluate.plan(TARGETS + [targets.Target("S2_psrr_10meg", "psrr.psrr_10meg_db", minimum=15)])
+
+
+# The hand-written list of runs that the binding conditions replaced, at commit 1229b45.
+HAND_WRITTEN = (
+    Job("psrr", "ss_hot", 2.4, ("B5_psrr_10k",)),
+    Job("droop", "ss_hot", 2.4, ("B4_droop",)),
+    Job("loop", "ss_cold", 2.4, ("P0_pm_no_load",), (("iload", "0"),)),
+    Job("startup", "ff_hot", 2.4, ("U1_startup", "U2_startup_peak")),
+    Job("startup", "ff_hot", 3.6, ("U3_startup_no_load_peak",), (("rload", "1T"),)),
+    Job("startup", "ss_cold", 2.4, ("U3_startup_no_load_peak",), (("rload", "1T"),)),
+    Job("quiescent", "ff_hot", 3.6, ("B2_iq",)),
+    Job("loop", "ss_cold", 2.4, ("B3_phase_margin",), (("iload", "50u"),)),
+    Job("regulation", "ss_cold", 2.4, ("B1_vout_min", "B1_vout_max")),
+    Job("regulation", "ff_hot", 3.6, ("B1_vout_min", "B1_vout_max")),
+    Job("droop", "ss_hot", 3.6, ("B4_droop", "R1_release_peak", "R2_return_droop"), (("delay", "10u"),)),
+)
+
+
+def test_binding_conditions_give_the_hand_written_runs():
+    assert JOBS == list(HAND_WRITTEN)
+    assert [job.folder for job in JOBS][-1] == "droop_ss_hot_3.6_delay_10u"
+    assert evaluate.plan(TARGETS) == list(HAND_WRITTEN)
+
+
+def test_rows_share_a_run_in_the_order_of_its_first_row():
+    binding = (("R2_return_droop", "ss_hot", 3.6, {"delay": "10u"}), ("B4_droop", "ss_hot", 2.4),
+               ("B4_droop", "ss_hot", 3.6, {"delay": "10u"}), ("B3_phase_margin", "ss_cold", 2.4, {"iload": "5m"}),
+               ("P0_pm_no_load", "ss_cold", 2.4))
+    assert evaluate.jobs(binding) == [
+        Job("droop", "ss_hot", 3.6, ("R2_return_droop", "B4_droop"), (("delay", "10u"),)),
+        Job("droop", "ss_hot", 2.4, ("B4_droop",)),
+        Job("loop", "ss_cold", 2.4, ("B3_phase_margin",), (("iload", "5m"),)),
+        Job("loop", "ss_cold", 2.4, ("P0_pm_no_load",), (("iload", "0"),)),
+    ]
+
+
+@pytest.mark.parametrize("entry, message", [
+    (("B5_psrr_10k", "ss_hot", 3.0), "vdd 3 is not one that the row runs at"),
+    (("R2_return_droop", "ss_hot", 3.6, {"delay": "5u"}), "delay 5u is not one that the row runs at"),
+    (("R2_return_droop", "ss_hot", 3.6), "runs at delay .*, so the binding one must be named"),
+    (("R1_release_peak", "ss_hot", 3.6, {"delay": "1u"}), "delay 1u is not the droop deck's default 10u"),
+    (("P0_pm_no_load", "ss_cold", 2.4, {"iload": "50u"}), "iload 50u is not one that the row runs at"),
+    (("B5_psrr_10k", "xx_cold", 2.4), "unknown corner 'xx_cold'"),
+    (("B9_nothing", "ss_hot", 2.4), "no row B9_nothing"),
+    (("B5_psrr_10k", "ss_hot"), "is not \\(row, corner, vdd\\)"),
+])
+def test_binding_that_the_row_does_not_allow_fails(entry, message):
+    with pytest.raises(EvaluationError, match=message):
+        evaluate.jobs((("B4_droop", "ss_hot", 2.4), entry))
+
+
+def test_row_bound_twice_to_one_run_fails():
+    with pytest.raises(EvaluationError, match="B4_droop is bound twice to droop at ss_hot vdd=3.6"):
+        evaluate.jobs((("B4_droop", "ss_hot", 3.6), ("B4_droop", "ss_hot", 3.6)))
 
 
 @pytest.mark.parametrize("width, length, passed", [(0.35, 1.3, False), (1.41, 9.0, True)])
@@ -334,12 +389,12 @@ def test_a_given_start_is_benched_after_the_starting_design(tmp_path, kind, extr
     given = tmp_path / "given.toml"
     given.write_text(designs.dumps(knobs.design(KNOWN), "# a start for this test"))
     run = StandIn()
-    search = kind(2 * len(evaluate.JOBS), 1, tmp_path / "runs", log=lambda line: None, size=5, starts=[given], **extra)
+    search = kind(2 * len(JOBS), 1, tmp_path / "runs", log=lambda line: None, size=5, starts=[given], **extra)
     search.evaluator.run = run
     outcome = search.run()
     assert [candidate.label for candidate in outcome.candidates][:2] == ["start", "given"]
     assert outcome.candidates[1].knobs == KNOWN and outcome.candidates[1].note == "a given start"
-    assert outcome.budget.used == len(run.calls) == 2 * len(evaluate.JOBS)
+    assert outcome.budget.used == len(run.calls) == 2 * len(JOBS)
 
 
 def test_a_start_that_the_knobs_cannot_express_fails(tmp_path):
@@ -362,7 +417,7 @@ def test_room_moves_a_limit_inwards_only():
 
 def test_search_keeps_the_starting_designs_rows_by_their_own_limits(tmp_path):
     # 198.5 mV misses the search's room of 3 mV but meets B4's own 200 mV, so B4 is kept
-    search = optimiser.PeerSearch(len(evaluate.JOBS), 1, tmp_path, log=lambda line: None, size=5)
+    search = optimiser.PeerSearch(len(JOBS), 1, tmp_path, log=lambda line: None, size=5)
     search.evaluator.run = StandIn({"B4_droop": 198.5})
     search.bench_start()
     assert "B4_droop" in search.evaluator.kept

@@ -6,6 +6,7 @@ from laddroopsizer.errors import LadderError
 from laddroopsizer.optimise import search, targets
 from laddroopsizer.optimise.search import Budget, BudgetSpent
 from laddroopsizer.optimise.targets import Target, TargetError
+from laddroopsizer.spec import SpecError
 
 DROOP = Target("B4_droop", "droop.droop_mv", maximum=200)
 PSRR = Target("B5_psrr_10k", "psrr.psrr_10k_db", minimum=35)
@@ -69,7 +70,8 @@ def test_rows_of_the_project():
     found = targets.rows()
     assert found["B4_droop"] == Target("B4_droop", "droop.droop_mv", maximum=200)
     assert found["B1_mc_vout_min"].samples == 40
-    assert "S1_z11_peak" not in found and "B6_area" in found
+    assert "S1_z11_peak" not in found and "S3_noise" not in found and "B6_area" in found
+    assert list(found)[:2] == ["B1_vout_min", "B1_vout_max"] and "R2_return_droop" in found
 
 
 def test_target_set_names_known_rows():
@@ -79,11 +81,19 @@ def test_target_set_names_known_rows():
         targets.target_set(["B2_iq", "B9"], found)
 
 
+def test_rows_of_a_configuration_and_its_include(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "A"\nfigure = "b.c"\nmin = 1\n')
+    path = tmp_path / "config.toml"
+    path.write_text(f'include = "{tmp_path / "limits.toml"}"\n[[spec]]\nname = "B"\nfigure = "b.d"\nmax = 2\n'
+                    '[[spec]]\nname = "S"\nfigure = "b.e"\nmax = 2\nstretch = true\n')
+    assert targets.rows(path) == {"A": Target("A", "b.c", minimum=1), "B": Target("B", "b.d", maximum=2)}
+
+
 def test_row_written_twice_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[spec]]\nname = "A"\nfigure = "b.c"\nmax = 1\n[[spec]]\nname = "A"\nfigure = "b.d"\nmax = 2\n')
-    with pytest.raises(TargetError, match="row A is written twice"):
-        targets.rows([path])
+    with pytest.raises(SpecError, match="row A is written twice"):
+        targets.rows(path)
 
 
 @pytest.mark.parametrize("text, message", [(None, "is missing"), ("[[spec]\nname =", "is not TOML")])
@@ -91,8 +101,8 @@ def test_missing_or_garbled_rows_fail(tmp_path, text, message):
     path = tmp_path / "limits.toml"
     if text is not None:
         path.write_text(text)
-    with pytest.raises(TargetError, match=message):
-        targets.rows([path])
+    with pytest.raises(SpecError, match=message):
+        targets.rows(path)
 
 
 # BUDGET

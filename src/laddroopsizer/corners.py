@@ -1,11 +1,11 @@
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import spec
 from .errors import LadderError
 from .kits import sky130
-from .paths import LIMITS
+from .paths import CONFIG
 
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
 PASSIVES = ("nom", "high", "low")
@@ -30,39 +30,16 @@ class Corner:
                 raise CornerError(f"corner {self.name}: {label} must be one of {', '.join(PASSIVES)}, not {value!r}")
 
 
-def read(path=LIMITS):
+def read(path=CONFIG):
     """The corners of the specification, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise CornerError(f"limits file {path} is missing")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path}: {error}") from None
-    corners = {}
-    for row in table.get("corner", []):
-        try:
-            corner = Corner(
-                name=row["name"],
-                process=row["process"],
-                vdd=float(row["vdd"]),
-                temp=float(row["temp"]),
-                res=row.get("res", "nom"),
-                cap=row.get("cap", "nom"),
-            )
-        except KeyError as error:
-            raise CornerError(f"{path}: a corner lacks {error}") from None
-        corners[corner.name] = corner
-    if not corners:
+    found = spec.read(path).corners
+    if not found:
         raise CornerError(f"{path} names no corner")
-    return corners
+    return found
 
 
-def corner(name, path=LIMITS):
-    corners = read(path)
-    if name not in corners:
-        raise CornerError(f"unknown corner '{name}': the specification has {', '.join(corners)}")
-    return corners[name]
+def corner(name, path=CONFIG):
+    return spec.read(path).corner(name)
 
 
 def library_section(text, section):

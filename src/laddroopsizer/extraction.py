@@ -3,7 +3,7 @@ import sys
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from . import benches, corners, designs, loop, pending
+from . import benches, corners, designs, loop, pending, spec
 from .block import MIM_PLATES, mim_array
 from .errors import LadderError
 from .magic import ExtractError, capacitor
@@ -123,18 +123,23 @@ def key(row, corner, vdd):
 
 
 def run_row(row, corner_name, vdd, ldo, source, folder, parameters=None):
-    """The row's figure on the extracted netlist as it is and with the overlap removed, as (as is, scaled, target)."""
+    """The row's figure on the extracted netlist as it is and with the overlap removed, as (as is, scaled, target).
+
+    The corner, VDD and PARAMETERS must be conditions that the row is run at, and the row's own single-valued
+    conditions are added to PARAMETERS.
+    """
     found = targets.rows()
     if row not in found:
         raise LadderError(f"no row {row} in the sign-off configuration")
     target = found[row]
     if target.samples:
         raise LadderError(f"{row} is a mismatch row, which this runs only at the corners")
-    corner = replace(corners.corner(corner_name), vdd=vdd)
+    binding = spec.read().binding(row, corner_name, vdd, parameters)
+    corner = replace(corners.corner(corner_name), vdd=binding.vdd)
     folder = Path(folder)
     scaled = folder / f"{ldo.name}.spice"
     removals = scaled_copy(source, ldo, scaled)
-    values = {"vdd": vdd, **(parameters or {})}
+    values = {"vdd": binding.vdd, **dict(binding.parameters)}
     as_is = figure(target, corner, [source], folder / "extracted", values)
     less = figure(target, corner, [scaled], folder / "scaled", values)
     return as_is, less, target, removals

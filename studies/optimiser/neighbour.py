@@ -5,7 +5,7 @@ from pathlib import Path
 
 from laddroopsizer import designs
 from laddroopsizer.optimise import knobs, targets
-from laddroopsizer.optimise.evaluate import JOBS, Evaluator
+from laddroopsizer.optimise.evaluate import Evaluator, jobs
 from laddroopsizer.optimise.search import Budget
 
 
@@ -34,7 +34,7 @@ def main(argv=None):
     limits = targets.target_set(targets.TARGET_SET, found)
     inside = [targets.with_room(target, targets.ROOM.get(target.name, 0.0)) for target in limits]
     states = {name: found[name] for name in found if name.endswith("_vout_op")}
-    judge = Evaluator(inside, states, Budget(len(JOBS)), Path(args.runs))
+    judge = Evaluator(inside, states, Budget(len(jobs())), Path(args.runs))
     candidate = judge.evaluate(args.label, point)
     print(f"{args.label}: {point.label()}, area {candidate.area:.0f} um2")
     if candidate.refused or candidate.voided:

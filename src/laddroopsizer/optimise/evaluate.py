@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from .. import benches, corners, loop, spice
+from .. import benches, corners, loop, spec, spice
 from ..errors import LadderError
 from . import knobs as knobs_module
 from .search import BudgetSpent, Candidate
@@ -35,22 +35,28 @@ class Job:
         return f"{self.bench}_{self.corner}_{self.vdd:g}{extra}"
 
 
-# BINDING CORNERS
+# BINDING CONDITIONS
 # From the sign-off of the starting design and the schematic study of the known point, cheap runs and
 # likely misses first, so that a candidate that cannot win is stopped early.
 # U3 binds at ss_cold for the blocks without C_VRM that the first searches found, and B4 at 3.6 V as often as at 2.4 V.
-JOBS = (
-    Job("psrr", "ss_hot", 2.4, ("B5_psrr_10k",)),
-    Job("droop", "ss_hot", 2.4, ("B4_droop",)),
-    Job("loop", "ss_cold", 2.4, ("P0_pm_no_load",), (("iload", "0"),)),
-    Job("startup", "ff_hot", 2.4, ("U1_startup", "U2_startup_peak")),
-    Job("startup", "ff_hot", 3.6, ("U3_startup_no_load_peak",), (("rload", "1T"),)),
-    Job("startup", "ss_cold", 2.4, ("U3_startup_no_load_peak",), (("rload", "1T"),)),
-    Job("quiescent", "ff_hot", 3.6, ("B2_iq",)),
-    Job("loop", "ss_cold", 2.4, ("B3_phase_margin",), (("iload", "50u"),)),
-    Job("regulation", "ss_cold", 2.4, ("B1_vout_min", "B1_vout_max")),
-    Job("regulation", "ff_hot", 3.6, ("B1_vout_min", "B1_vout_max")),
-    Job("droop", "ss_hot", 3.6, ("B4_droop", "R1_release_peak", "R2_return_droop"), (("delay", "10u"),)),
+# B4 and R1 name the droop deck's default delay, so that they share R2's run.
+BINDING = (
+    ("B5_psrr_10k", "ss_hot", 2.4),
+    ("B4_droop", "ss_hot", 2.4),
+    ("P0_pm_no_load", "ss_cold", 2.4),
+    ("U1_startup", "ff_hot", 2.4),
+    ("U2_startup_peak", "ff_hot", 2.4),
+    ("U3_startup_no_load_peak", "ff_hot", 3.6),
+    ("U3_startup_no_load_peak", "ss_cold", 2.4),
+    ("B2_iq", "ff_hot", 3.6),
+    ("B3_phase_margin", "ss_cold", 2.4, {"iload": "50u"}),
+    ("B1_vout_min", "ss_cold", 2.4),
+    ("B1_vout_max", "ss_cold", 2.4),
+    ("B1_vout_min", "ff_hot", 3.6),
+    ("B1_vout_max", "ff_hot", 3.6),
+    ("B4_droop", "ss_hot", 3.6, {"delay": "10u"}),
+    ("R1_release_peak", "ss_hot", 3.6, {"delay": "10u"}),
+    ("R2_return_droop", "ss_hot", 3.6, {"delay": "10u"}),
 )
 STATES = ("regulation", "quiescent", "loop", "psrr", "droop")  # benches that print vout_op
 
@@ -59,15 +65,40 @@ class EvaluationError(LadderError):
     pass
 
 
-def plan(targets, jobs=JOBS):
+def jobs(binding=BINDING, found=None):
+    """The bench runs of the rows at their binding conditions, in the order of each run's first row.
+
+    Rows of one bench at the same corner, supply and parameters share a run.
+    """
+    found = spec.read() if found is None else found
+    runs = {}
+    for entry in binding:
+        if len(entry) not in (3, 4):
+            raise EvaluationError(f"binding {entry} is not (row, corner, vdd) with an optional table of parameters")
+        name, corner, vdd = entry[:3]
+        named = entry[3] if len(entry) == 4 else {}
+        try:
+            bound = found.binding(name, corner, vdd, named)
+        except (spec.SpecError, corners.CornerError) as error:
+            raise EvaluationError(f"the binding conditions: {error}") from None
+        key = (bound.row.bench, bound.corner, bound.vdd, bound.parameters)
+        rows = runs.setdefault(key, [])
+        if name in rows:
+            raise EvaluationError(f"{name} is bound twice to {bound.row.bench} at {corner} vdd={bound.vdd:g}")
+        rows.append(name)
+    return [Job(bench, corner, vdd, tuple(rows), parameters) for (bench, corner, vdd, parameters), rows in runs.items()]
+
+
+def plan(targets, runs=None):
     """The jobs that feed at least one row of the target set, each with only those rows."""
+    runs = jobs() if runs is None else runs
     names = {target.name for target in targets}
-    fed = {row for job in jobs for row in job.rows} | set(MISMATCH_ROWS)
+    fed = {row for job in runs for row in job.rows} | set(MISMATCH_ROWS)
     unfed = sorted(names - fed)
     if unfed:
         raise EvaluationError(f"no bench run feeds {', '.join(unfed)}")
     chosen = []
-    for job in jobs:
+    for job in runs:
         rows = tuple(row for row in job.rows if row in names)
         if rows:
             chosen.append(replace(job, rows=rows))

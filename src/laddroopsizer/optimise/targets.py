@@ -1,12 +1,9 @@
 import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
+from .. import spec
 from ..errors import LadderError
-from ..paths import CONFIG, LIMITS
-
-
+from ..paths import CONFIG
 
 # The rows that the optimiser must meet, the one place to change them.
 TARGET_SET = (
@@ -112,26 +109,13 @@ def worst(verdicts):
 
 # ROWS OF THE CONFIGURATION
 
-def rows(paths=(LIMITS, CONFIG)):
-    """{name: Target} of every [[spec]] row with a bound that is not a stretch row, from the files in order."""
+def rows(path=CONFIG):
+    """{name: Target} of every row of the specification with a bound that is not a stretch row, in its order."""
     found = {}
-    for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise TargetError(f"{path} is missing")
-        try:
-            data = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise TargetError(f"{path} is not TOML: {error}") from None
-        for row in data.get("spec", []):
-            if row.get("stretch") or ("min" not in row and "max" not in row):
-                continue
-            if row["name"] in found:
-                raise TargetError(f"{path}: row {row['name']} is written twice")
-            found[row["name"]] = Target(
-                name=row["name"], figure=row["figure"], minimum=row.get("min"), maximum=row.get("max"),
-                samples=row.get("samples", 0),
-            )
+    for row in spec.read(path).rows.values():
+        if not row.stretch and (row.minimum is not None or row.maximum is not None):
+            found[row.name] = Target(name=row.name, figure=row.figure, minimum=row.minimum, maximum=row.maximum,
+                                     samples=row.samples)
     return found
 
 
