@@ -3,8 +3,8 @@ import math
 import pytest
 
 from laddroopsizer.errors import LadderError
-from laddroopsizer.optimise import search, targets
-from laddroopsizer.optimise.search import Budget, BudgetSpent
+from laddroopsizer.optimise import targets
+from laddroopsizer.optimise.search import Budget, BudgetSpent, Candidate
 from laddroopsizer.optimise.targets import Target, TargetError
 from laddroopsizer.spec import SpecError
 
@@ -137,24 +137,12 @@ def test_garbled_spend_fails(runs):
         Budget(3).spend(runs)
 
 
-# RANKING
+# CANDIDATES
 
 def candidate(label, area, droop, psrr):
-    return search.assess(label, area, [DROOP, PSRR], {"B4_droop": [("tt", droop)], "B5_psrr_10k": [("tt", psrr)]})
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_more_rows_met_beats_a_smaller_area_in_both_orders(order):
-    both = candidate("both", 150000, 190, 36)
-    one = candidate("one", 90000, 190, 30)
-    assert search.best([both, one][::order]).label == "both"
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_smaller_area_wins_among_equals_in_both_orders(order):
-    large = candidate("large", 150000, 190, 36)
-    small = candidate("small", 140000, 199, 35.5)
-    assert search.best([large, small][::order]).label == "small"
+    found = Candidate(label, area)
+    found.verdicts = [targets.judge(DROOP, [("tt", droop)]), targets.judge(PSRR, [("tt", psrr)])]
+    return found
 
 
 def test_candidate_just_past_one_limit_meets_one_row_less():
@@ -162,13 +150,12 @@ def test_candidate_just_past_one_limit_meets_one_row_less():
     assert candidate("past", 1, 200.01, 35.0).met == 1
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_candidate_with_a_missing_figure_is_voided_and_ranked_last(order):
-    voided = search.assess("voided", 1000, [DROOP, PSRR], {"B4_droop": [("tt", 100.0)]})
-    assert voided.voided and "B5_psrr_10k: no figure" in voided.voided
-    assert voided.met == 0
-    missing_all = candidate("none", 200000, 250, 20)
-    assert search.best([voided, missing_all][::order]).label == "none"
+def test_voided_or_refused_candidate_meets_nothing():
+    voided = candidate("voided", 1, 100.0, 40.0)
+    voided.voided = "psrr at tt: the log lacks psrr_10k_db"
+    refused = candidate("refused", 1, 100.0, 40.0)
+    refused.refused = "no 2 um stripe fits"
+    assert (voided.met, refused.met) == (0, 0)
 
 
 def test_progress_line_names_the_runs_area_and_worst_row():
@@ -177,8 +164,3 @@ def test_progress_line_names_the_runs_area_and_worst_row():
     one = candidate("c3", 150000, 210, 36)
     line = one.progress(budget, one)
     assert line.startswith("run 12/300 c3: area 150000 um2, met 1/2, worst B4_droop MISS: 210 at tt")
-
-
-def test_no_candidate_fails():
-    with pytest.raises(LadderError, match="no candidate"):
-        search.best([])

@@ -1,7 +1,7 @@
 from dataclasses import dataclass, field
 
 from ..errors import LadderError
-from .targets import TargetError, judge, worst
+from .targets import worst
 
 
 class BudgetSpent(LadderError):
@@ -68,20 +68,3 @@ class Candidate:
         lead = "none yet" if best is None else f"{best.label} at {best.area:.0f} um2 with {best.met} met"
         return f"run {budget.used}/{budget.limit} {self.label}: area {self.area:.0f} um2, {state}; best {lead}"
 
-
-def assess(label, area, targets, figures):
-    """A Candidate from the figures {row name: [(where, value)]}; a row without figures voids it."""
-    candidate = Candidate(label, area)
-    try:
-        candidate.verdicts = [judge(target, figures.get(target.name, [])) for target in targets]
-    except TargetError as error:
-        candidate.voided = str(error)
-        candidate.verdicts = []
-    return candidate
-
-
-def best(candidates):
-    """The candidate that meets the most rows, then the smallest; the first of equals."""
-    if not candidates:
-        raise LadderError("no candidate to rank")
-    return min(candidates, key=Candidate.key)
