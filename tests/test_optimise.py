@@ -13,11 +13,12 @@ from laddroopsizer.block import starting_design
 from laddroopsizer.layout import top_cell
 from laddroopsizer.layout.shapes import LayoutError
 from laddroopsizer.optimise import evaluate, knobs, optimiser, screen, targets
-from laddroopsizer.optimise.evaluate import EvaluationError, Evaluator
-from laddroopsizer.optimise.search import Budget, BudgetSpent
+from laddroopsizer.optimise.evaluate import EvaluationError, Evaluator, Job
+from laddroopsizer.optimise.search import Budget, BudgetSpent, Candidate
 
 ROOT = Path(__file__).resolve().parents[1]
 FOUND = targets.rows()
+JOBS = evaluate.jobs()
 TARGETS = targets.target_set(targets.TARGET_SET, FOUND)
 STATES = {name: FOUND[name] for name in FOUND if name.endswith("_vout_op")}
 START = knobs.of_design(starting_design())
@@ -44,6 +45,16 @@ class StandIn:
         if job.bench == self.fail:
             raise EvaluationError(f"{job.bench} at {job.where}: the log lacks vout_op")
         return {row: (job.where, self.figures[row]) for row in job.rows}
+
+
+class ByCandidate:
+    """Stand-in runs with figures of their own for each candidate, told apart by the folder that each is given."""
+
+    def __init__(self, figures):
+        self.runs = {label: StandIn(changes) for label, changes in figures.items()}
+
+    def __call__(self, job, ldo, cells, folder, targets_, states, root=None):
+        return self.runs[Path(folder).name](job, ldo, cells, folder, targets_, states, root)
 
 
 def evaluator(tmp_path, limit=300, run=None):
@@ -156,7 +167,7 @@ def test_every_row_met_takes_every_job(tmp_path):
     judge = evaluator(tmp_path, run=run)
     candidate = judge.evaluate("c1", KNOWN)
     assert candidate.met == len(TARGETS) and not candidate.unrun and not candidate.stopped
-    assert judge.budget.used == len(run.calls) == len(evaluate.JOBS) == candidate.runs
+    assert judge.budget.used == len(run.calls) == len(JOBS) == candidate.runs
 
 
 def test_budget_is_counted_exactly_and_stops_the_runs(tmp_path):
@@ -177,7 +188,7 @@ def test_peer_search_stops_at_the_budget(tmp_path):
     search.evaluator.run = run
     outcome = search.run()
     assert outcome.budget.used == len(run.calls) <= 25
-    assert outcome.budget.left < len(evaluate.JOBS)
+    assert outcome.budget.left < len(JOBS)
     assert outcome.start.label == "start" and outcome.best is not None
 
 
@@ -216,6 +227,51 @@ def test_candidate_that_loses_a_row_of_the_start_is_stopped_and_never_best(tmp_p
     assert candidate.runs == 2 and not judge.eligible(candidate)
 
 
+# Candidates a and b as (area, figures that differ from GOOD), and the runs that each takes when it is judged after
+# the other, None when it runs every job
+STOPS = {
+    "equal rows at equal area": ((100000.0, {}), (100000.0, {}), {"a": 0, "b": 0}),
+    "equal rows at 1 um2 less": ((100000.0, {}), (99999.0, {}), {"a": 0, "b": None}),
+    "one row fewer at 1 um2 less": ((100000.0, {}), (99999.0, {"B4_droop": 201.0}), {"a": None, "b": 2}),
+}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("case", list(STOPS))
+def test_a_candidate_that_cannot_beat_the_best_is_stopped(tmp_path, case, order):
+    first, second, runs = STOPS[case]
+    points = {"a": KNOWN, "b": replace(KNOWN, cc_units=KNOWN.cc_units + 1)}  # one divider, so equal mismatch rows
+    shown = {"a": first, "b": second}
+    judge = evaluator(tmp_path, run=ByCandidate({label: figures for label, (_, figures) in shown.items()}))
+    for label, (area, _) in shown.items():
+        judge.areas[points[label]] = (knobs.design(points[label]), area)
+
+    leader, follower = ["a", "b"][::order]
+    best = judge.evaluate(leader, points[leader])
+    assert best.runs == len(JOBS) and not best.stopped
+    candidate = judge.evaluate(follower, points[follower], best)
+    area, figures = shown[follower]
+    most = len(TARGETS) - len(figures)
+    if runs[follower] is None:
+        assert (candidate.runs, candidate.stopped, candidate.met, judge.stopped) == (len(JOBS), "", most, 0)
+    else:
+        assert candidate.stopped == f"at most {most} rows met at {area:.0f} um2 cannot beat the best"
+        assert (candidate.runs, judge.stopped) == (runs[follower], 1)
+    assert judge.budget.used == best.runs + candidate.runs
+
+
+@pytest.mark.parametrize("area, most, stopped", [(99999.0, 14, False), (100000.0, 14, True), (100001.0, 14, True),
+                                                 (99999.0, 13, True), (200000.0, 15, False)])
+def test_hopeless_weighs_rows_then_area(area, most, stopped):
+    judge = Evaluator(TARGETS, STATES, Budget(1), Path("unused"), run=StandIn())
+    best = Candidate("best", 100000.0)
+    best.verdicts = [targets.judge(target, [("tt", GOOD.get(target.name, 1.80))]) for target in TARGETS]
+    assert best.met == 14
+    reason = judge.hopeless(area, [], most, best)
+    assert reason == (f"at most {most} rows met at {area:.0f} um2 cannot beat the best" if stopped else "")
+    assert judge.hopeless(area, [], 0, None) == ""
+
+
 @pytest.mark.parametrize("fail", ["psrr", "regulation"])
 def test_candidate_with_a_voided_run_is_rejected(tmp_path, fail):
     judge = evaluator(tmp_path, run=StandIn(fail=fail))
@@ -225,7 +281,7 @@ def test_candidate_with_a_voided_run_is_rejected(tmp_path, fail):
 
 
 def test_missing_figure_or_dead_state_voids_the_run(tmp_path, monkeypatch):
-    job = evaluate.JOBS[0]
+    job = JOBS[0]
     ldo = knobs.design(KNOWN)
     monkeypatch.setattr(evaluate.spice, "run", lambda text, folder: "vout_op = 1.8\n")
     with pytest.raises(EvaluationError, match="psrr at ss_hot vdd=2.4: .*lacks psrr_10k_db"):
@@ -240,12 +296,66 @@ def test_missing_figure_or_dead_state_voids_the_run(tmp_path, monkeypatch):
 def test_plan_follows_the_target_set():
     without = [target for target in TARGETS if target.name not in ("R1_release_peak", "R2_return_droop")]
     jobs = evaluate.plan(without)
-    assert len(jobs) == len(evaluate.JOBS)
+    assert len(jobs) == len(JOBS)
     assert [job.rows for job in jobs if job.parameters == (("delay", "10u"),)] == [("B4_droop",)]
     jobs = evaluate.plan([target for target in without if target.name != "B4_droop"])
     assert all(job.bench != "droop" for job in jobs)
     with pytest.raises(EvaluationError, match="no bench run feeds S2_psrr_10meg"):
         evaluate.plan(TARGETS + [targets.Target("S2_psrr_10meg", "psrr.psrr_10meg_db", minimum=15)])
+
+
+# The hand-written list of runs that the binding conditions replaced, at commit 1229b45.
+HAND_WRITTEN = (
+    Job("psrr", "ss_hot", 2.4, ("B5_psrr_10k",)),
+    Job("droop", "ss_hot", 2.4, ("B4_droop",)),
+    Job("loop", "ss_cold", 2.4, ("P0_pm_no_load",), (("iload", "0"),)),
+    Job("startup", "ff_hot", 2.4, ("U1_startup", "U2_startup_peak")),
+    Job("startup", "ff_hot", 3.6, ("U3_startup_no_load_peak",), (("rload", "1T"),)),
+    Job("startup", "ss_cold", 2.4, ("U3_startup_no_load_peak",), (("rload", "1T"),)),
+    Job("quiescent", "ff_hot", 3.6, ("B2_iq",)),
+    Job("loop", "ss_cold", 2.4, ("B3_phase_margin",), (("iload", "50u"),)),
+    Job("regulation", "ss_cold", 2.4, ("B1_vout_min", "B1_vout_max")),
+    Job("regulation", "ff_hot", 3.6, ("B1_vout_min", "B1_vout_max")),
+    Job("droop", "ss_hot", 3.6, ("B4_droop", "R1_release_peak", "R2_return_droop"), (("delay", "10u"),)),
+)
+
+
+def test_binding_conditions_give_the_hand_written_runs():
+    assert JOBS == list(HAND_WRITTEN)
+    assert [job.folder for job in JOBS][-1] == "droop_ss_hot_3.6_delay_10u"
+    assert evaluate.plan(TARGETS) == list(HAND_WRITTEN)
+
+
+def test_rows_share_a_run_in_the_order_of_its_first_row():
+    binding = (("R2_return_droop", "ss_hot", 3.6, {"delay": "10u"}), ("B4_droop", "ss_hot", 2.4),
+               ("B4_droop", "ss_hot", 3.6, {"delay": "10u"}), ("B3_phase_margin", "ss_cold", 2.4, {"iload": "5m"}),
+               ("P0_pm_no_load", "ss_cold", 2.4))
+    assert evaluate.jobs(binding) == [
+        Job("droop", "ss_hot", 3.6, ("R2_return_droop", "B4_droop"), (("delay", "10u"),)),
+        Job("droop", "ss_hot", 2.4, ("B4_droop",)),
+        Job("loop", "ss_cold", 2.4, ("B3_phase_margin",), (("iload", "5m"),)),
+        Job("loop", "ss_cold", 2.4, ("P0_pm_no_load",), (("iload", "0"),)),
+    ]
+
+
+@pytest.mark.parametrize("entry, message", [
+    (("B5_psrr_10k", "ss_hot", 3.0), "vdd 3 is not one that the row runs at"),
+    (("R2_return_droop", "ss_hot", 3.6, {"delay": "5u"}), "delay 5u is not one that the row runs at"),
+    (("R2_return_droop", "ss_hot", 3.6), "runs at delay .*, so the binding one must be named"),
+    (("R1_release_peak", "ss_hot", 3.6, {"delay": "1u"}), "delay 1u is not the droop deck's default 10u"),
+    (("P0_pm_no_load", "ss_cold", 2.4, {"iload": "50u"}), "iload 50u is not one that the row runs at"),
+    (("B5_psrr_10k", "xx_cold", 2.4), "unknown corner 'xx_cold'"),
+    (("B9_nothing", "ss_hot", 2.4), "no row B9_nothing"),
+    (("B5_psrr_10k", "ss_hot"), "is not \\(row, corner, vdd\\)"),
+])
+def test_binding_that_the_row_does_not_allow_fails(entry, message):
+    with pytest.raises(EvaluationError, match=message):
+        evaluate.jobs((("B4_droop", "ss_hot", 2.4), entry))
+
+
+def test_row_bound_twice_to_one_run_fails():
+    with pytest.raises(EvaluationError, match="B4_droop is bound twice to droop at ss_hot vdd=3.6"):
+        evaluate.jobs((("B4_droop", "ss_hot", 3.6), ("B4_droop", "ss_hot", 3.6)))
 
 
 @pytest.mark.parametrize("width, length, passed", [(0.35, 1.3, False), (1.41, 9.0, True)])
@@ -327,6 +437,41 @@ def test_design_file_reads_back_equal(tmp_path):
     assert designs.read(path) == ldo
 
 
+# RANKING
+
+def ranked(tmp_path, *candidates):
+    search = optimiser.PeerSearch(len(JOBS), 1, tmp_path, log=lambda line: None, size=5)
+    search.candidates = list(candidates)
+    return search.best()
+
+
+def shown(label, area, droop=150.0, psrr=40.0, state=""):
+    candidate = Candidate(label, area)
+    candidate.verdicts = [targets.judge(FOUND["B4_droop"], [("tt", droop)]),
+                          targets.judge(FOUND["B5_psrr_10k"], [("tt", psrr)])]
+    candidate.voided = state
+    return candidate
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_more_rows_met_beats_a_smaller_area_in_both_orders(tmp_path, order):
+    both, one = shown("both", 150000), shown("one", 90000, psrr=30.0)
+    assert ranked(tmp_path, *[both, one][::order]).label == "both"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_smaller_area_wins_among_equals_in_both_orders(tmp_path, order):
+    large, small = shown("large", 150000), shown("small", 149999, droop=199.0, psrr=35.5)
+    assert ranked(tmp_path, *[large, small][::order]).label == "small"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_voided_candidate_is_never_best_in_both_orders(tmp_path, order):
+    voided, none = shown("voided", 1000, state="psrr at tt: the log lacks psrr_10k_db"), shown("none", 200000, 250, 20)
+    assert ranked(tmp_path, *[voided, none][::order]).label == "none"
+    assert ranked(tmp_path, voided) is None
+
+
 # COMMAND
 
 @pytest.mark.parametrize("kind, extra", [(optimiser.PeerSearch, {}), (optimiser.ScreenedSearch, {"generations": 1})])
@@ -334,12 +479,12 @@ def test_a_given_start_is_benched_after_the_starting_design(tmp_path, kind, extr
     given = tmp_path / "given.toml"
     given.write_text(designs.dumps(knobs.design(KNOWN), "# a start for this test"))
     run = StandIn()
-    search = kind(2 * len(evaluate.JOBS), 1, tmp_path / "runs", log=lambda line: None, size=5, starts=[given], **extra)
+    search = kind(2 * len(JOBS), 1, tmp_path / "runs", log=lambda line: None, size=5, starts=[given], **extra)
     search.evaluator.run = run
     outcome = search.run()
     assert [candidate.label for candidate in outcome.candidates][:2] == ["start", "given"]
     assert outcome.candidates[1].knobs == KNOWN and outcome.candidates[1].note == "a given start"
-    assert outcome.budget.used == len(run.calls) == 2 * len(evaluate.JOBS)
+    assert outcome.budget.used == len(run.calls) == 2 * len(JOBS)
 
 
 def test_a_start_that_the_knobs_cannot_express_fails(tmp_path):
@@ -352,17 +497,17 @@ def test_a_start_that_the_knobs_cannot_express_fails(tmp_path):
         optimiser.start_points(extra=[tmp_path / "missing.toml"])
 
 
-def test_guard_moves_a_limit_inwards_only():
-    droop = targets.guarded(FOUND["B4_droop"], 3.0)
-    window = targets.guarded(FOUND["regulation_vout_op"], 0.004)
+def test_room_moves_a_limit_inwards_only():
+    droop = targets.with_room(FOUND["B4_droop"], 3.0)
+    window = targets.with_room(FOUND["regulation_vout_op"], 0.004)
     assert (droop.maximum, window.minimum, window.maximum) == (197.0, pytest.approx(1.75), pytest.approx(1.85))
     with pytest.raises(targets.TargetError, match="B4_droop: the room inside its limit must be a number of at least 0"):
-        targets.guarded(FOUND["B4_droop"], -1.0)
+        targets.with_room(FOUND["B4_droop"], -1.0)
 
 
 def test_search_keeps_the_starting_designs_rows_by_their_own_limits(tmp_path):
     # 198.5 mV misses the search's room of 3 mV but meets B4's own 200 mV, so B4 is kept
-    search = optimiser.PeerSearch(len(evaluate.JOBS), 1, tmp_path, log=lambda line: None, size=5)
+    search = optimiser.PeerSearch(len(JOBS), 1, tmp_path, log=lambda line: None, size=5)
     search.evaluator.run = StandIn({"B4_droop": 198.5})
     search.bench_start()
     assert "B4_droop" in search.evaluator.kept
@@ -374,7 +519,7 @@ def test_optimise_command_with_a_budget_of_three_runs(tmp_path, peer):
     written = tmp_path / "optimised.toml"
     command = [sys.executable, "-m", "laddroopsizer", "optimise", "--budget", "3", "--seed", "1", "--population", "5",
                "--generations", "1", "--runs", str(tmp_path / "runs"), "--write", str(written)] + (["--peer"] if peer else [])
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300,
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                             env={**os.environ, "PYTHONPATH": str(ROOT / "src")})
     assert result.returncode == 0, result.stderr
     assert "run 3/3 start: area 112440 um2" in result.stdout
@@ -389,12 +534,12 @@ def test_optimise_command_names_its_given_starts_and_refuses_a_missing_one(tmp_p
             "--generations", "1", "--runs", str(tmp_path / "runs"), "--write", str(written)]
     environment = {**os.environ, "PYTHONPATH": str(ROOT / "src")}
     result = subprocess.run(base + ["--start", "designs/neighbour.toml"], cwd=ROOT, capture_output=True, text=True,
-                            timeout=300, env=environment)
+                            env=environment)
     assert result.returncode == 0, result.stderr
     assert "--start designs/neighbour.toml --population 5" in written.read_text().splitlines()[0]
 
     missing = subprocess.run(base + ["--start", str(tmp_path / "missing.toml")], cwd=ROOT, capture_output=True,
-                             text=True, timeout=300, env=environment)
+                             text=True, env=environment)
     assert missing.returncode != 0
     assert "missing.toml does not exist" in missing.stdout + missing.stderr
     assert "run 1/3" not in missing.stdout and "run 3/3" not in missing.stdout

@@ -3,9 +3,10 @@ import math
 import pytest
 
 from laddroopsizer.errors import LadderError
-from laddroopsizer.optimise import search, targets
-from laddroopsizer.optimise.search import Budget, BudgetSpent
+from laddroopsizer.optimise import targets
+from laddroopsizer.optimise.search import Budget, BudgetSpent, Candidate
 from laddroopsizer.optimise.targets import Target, TargetError
+from laddroopsizer.spec import SpecError
 
 DROOP = Target("B4_droop", "droop.droop_mv", maximum=200)
 PSRR = Target("B5_psrr_10k", "psrr.psrr_10k_db", minimum=35)
@@ -69,7 +70,8 @@ def test_rows_of_the_project():
     found = targets.rows()
     assert found["B4_droop"] == Target("B4_droop", "droop.droop_mv", maximum=200)
     assert found["B1_mc_vout_min"].samples == 40
-    assert "S1_z11_peak" not in found and "B6_area" in found
+    assert "S1_z11_peak" not in found and "S3_noise" not in found and "B6_area" in found
+    assert list(found)[:2] == ["B1_vout_min", "B1_vout_max"] and "R2_return_droop" in found
 
 
 def test_target_set_names_known_rows():
@@ -79,11 +81,19 @@ def test_target_set_names_known_rows():
         targets.target_set(["B2_iq", "B9"], found)
 
 
+def test_rows_of_a_configuration_and_its_include(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "A"\nfigure = "b.c"\nmin = 1\n')
+    path = tmp_path / "config.toml"
+    path.write_text(f'include = "{tmp_path / "limits.toml"}"\n[[spec]]\nname = "B"\nfigure = "b.d"\nmax = 2\n'
+                    '[[spec]]\nname = "S"\nfigure = "b.e"\nmax = 2\nstretch = true\n')
+    assert targets.rows(path) == {"A": Target("A", "b.c", minimum=1), "B": Target("B", "b.d", maximum=2)}
+
+
 def test_row_written_twice_fails(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[spec]]\nname = "A"\nfigure = "b.c"\nmax = 1\n[[spec]]\nname = "A"\nfigure = "b.d"\nmax = 2\n')
-    with pytest.raises(TargetError, match="row A is written twice"):
-        targets.rows([path])
+    with pytest.raises(SpecError, match="row A is written twice"):
+        targets.rows(path)
 
 
 @pytest.mark.parametrize("text, message", [(None, "is missing"), ("[[spec]\nname =", "is not TOML")])
@@ -91,8 +101,8 @@ def test_missing_or_garbled_rows_fail(tmp_path, text, message):
     path = tmp_path / "limits.toml"
     if text is not None:
         path.write_text(text)
-    with pytest.raises(TargetError, match=message):
-        targets.rows([path])
+    with pytest.raises(SpecError, match=message):
+        targets.rows(path)
 
 
 # BUDGET
@@ -127,24 +137,12 @@ def test_garbled_spend_fails(runs):
         Budget(3).spend(runs)
 
 
-# RANKING
+# CANDIDATES
 
 def candidate(label, area, droop, psrr):
-    return search.assess(label, area, [DROOP, PSRR], {"B4_droop": [("tt", droop)], "B5_psrr_10k": [("tt", psrr)]})
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_more_rows_met_beats_a_smaller_area_in_both_orders(order):
-    both = candidate("both", 150000, 190, 36)
-    one = candidate("one", 90000, 190, 30)
-    assert search.best([both, one][::order]).label == "both"
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_smaller_area_wins_among_equals_in_both_orders(order):
-    large = candidate("large", 150000, 190, 36)
-    small = candidate("small", 140000, 199, 35.5)
-    assert search.best([large, small][::order]).label == "small"
+    found = Candidate(label, area)
+    found.verdicts = [targets.judge(DROOP, [("tt", droop)]), targets.judge(PSRR, [("tt", psrr)])]
+    return found
 
 
 def test_candidate_just_past_one_limit_meets_one_row_less():
@@ -152,13 +150,12 @@ def test_candidate_just_past_one_limit_meets_one_row_less():
     assert candidate("past", 1, 200.01, 35.0).met == 1
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_candidate_with_a_missing_figure_is_voided_and_ranked_last(order):
-    voided = search.assess("voided", 1000, [DROOP, PSRR], {"B4_droop": [("tt", 100.0)]})
-    assert voided.voided and "B5_psrr_10k: no figure" in voided.voided
-    assert voided.met == 0
-    missing_all = candidate("none", 200000, 250, 20)
-    assert search.best([voided, missing_all][::order]).label == "none"
+def test_voided_or_refused_candidate_meets_nothing():
+    voided = candidate("voided", 1, 100.0, 40.0)
+    voided.voided = "psrr at tt: the log lacks psrr_10k_db"
+    refused = candidate("refused", 1, 100.0, 40.0)
+    refused.refused = "no 2 um stripe fits"
+    assert (voided.met, refused.met) == (0, 0)
 
 
 def test_progress_line_names_the_runs_area_and_worst_row():
@@ -167,8 +164,3 @@ def test_progress_line_names_the_runs_area_and_worst_row():
     one = candidate("c3", 150000, 210, 36)
     line = one.progress(budget, one)
     assert line.startswith("run 12/300 c3: area 150000 um2, met 1/2, worst B4_droop MISS: 210 at tt")
-
-
-def test_no_candidate_fails():
-    with pytest.raises(LadderError, match="no candidate"):
-        search.best([])

@@ -1,12 +1,9 @@
 import math
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
+from .. import spec
 from ..errors import LadderError
-from ..paths import CONFIG, LIMITS
-
-
+from ..paths import CONFIG
 
 # The rows that the optimiser must meet, the one place to change them.
 TARGET_SET = (
@@ -21,8 +18,8 @@ TARGET_SET = (
 # and +5 mV), with B4's share of the MIM overlap that the extraction counts twice (+1.18 mV on the known point)
 # added, rounded up to a whole mV, dB or degree, and to 10 mV for U2 and U3. The rows' own limits are kept for the
 # starting design's rows and in every report.
-GUARDS = {"B4_droop": 4.0, "B5_psrr_10k": 1.0, "P0_pm_no_load": 3.0, "U2_startup_peak": 0.01,
-          "U3_startup_no_load_peak": 0.01}
+ROOM = {"B4_droop": 4.0, "B5_psrr_10k": 1.0, "P0_pm_no_load": 3.0, "U2_startup_peak": 0.01,
+        "U3_startup_no_load_peak": 0.01}
 
 
 class TargetError(LadderError):
@@ -112,26 +109,13 @@ def worst(verdicts):
 
 # ROWS OF THE CONFIGURATION
 
-def rows(paths=(LIMITS, CONFIG)):
-    """{name: Target} of every [[spec]] row with a bound that is not a stretch row, from the files in order."""
+def rows(path=CONFIG):
+    """{name: Target} of every row of the specification with a bound that is not a stretch row, in its order."""
     found = {}
-    for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise TargetError(f"{path} is missing")
-        try:
-            data = tomllib.loads(path.read_text())
-        except tomllib.TOMLDecodeError as error:
-            raise TargetError(f"{path} is not TOML: {error}") from None
-        for row in data.get("spec", []):
-            if row.get("stretch") or ("min" not in row and "max" not in row):
-                continue
-            if row["name"] in found:
-                raise TargetError(f"{path}: row {row['name']} is written twice")
-            found[row["name"]] = Target(
-                name=row["name"], figure=row["figure"], minimum=row.get("min"), maximum=row.get("max"),
-                samples=row.get("samples", 0),
-            )
+    for row in spec.read(path).rows.values():
+        if not row.stretch and (row.minimum is not None or row.maximum is not None):
+            found[row.name] = Target(name=row.name, figure=row.figure, minimum=row.minimum, maximum=row.maximum,
+                                     samples=row.samples)
     return found
 
 
@@ -142,7 +126,7 @@ def target_set(names, found):
     return [found[name] for name in names]
 
 
-def guarded(target, room):
+def with_room(target, room):
     """The target with both bounds moved inwards by ROOM, never outwards."""
     if isinstance(room, bool) or not isinstance(room, (int, float)) or not math.isfinite(room) or room < 0:
         raise TargetError(f"{target.name}: the room inside its limit must be a number of at least 0, not {room!r}")
