@@ -62,50 +62,15 @@ The table that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/sp
    | highest VOUT at no load when VREF and IBIAS arrive 30 us after the VIN ramp ends | at most 1.95 | 1.8032 | V | ff_hot bias_late=30u rload=1T vdd=3.6 | 1.8008 | 1.8032 | met |
    | highest VOUT at no load when VREF and IBIAS never arrive | at most 1.95 | 0.52668 | V | ff_hot bias=0 rload=1T vdd=2.4 | 0.39893 | 0.52668 | met |
 
-Sign-off table of the default design
-------------------------------------
+Sign-off of the default design
+------------------------------
 
-The default design is now the optimiser's result (designs/optimised.toml, doc/optimiser.rst). The table that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/spec/table.md at commit 60477ae, on its extracted block, follows. The run ended OPEN: R1, R2 and N1 miss and are listed. B4 is met by 2.59 mV, and by 1.68 mV with Magic's double count of the MIM overlap taken out (``own:extraction:B4_droop:ss_hot:*``, tests/test_extraction_margins.py). From commit d460879 until then the default was designs/neighbour.toml, whose run met the same rows (B4 by 2.93 mV, doc/optimiser.rst).
-
-.. code-block:: text
-
-   | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-   |---|---|---|---|---|---|---|---|
-   | B1 lowest VOUT, load 0 to 5 mA | at least 1.746 | 1.8002 | V | ss_cold vdd=2.4 | 1.8002 | 1.8007 | met |
-   | B1 highest VOUT, load 0 to 5 mA | at most 1.854 | 1.8041 | V | ff_hot vdd=3.6 | 1.802 | 1.8041 | met |
-   | B1 lowest VOUT in every mismatch sample, VIN 2.4 V | at least 1.746 | 1.7942 | V | tt vdd=2.4 sample 29 | 1.7942 | 1.8084 | met |
-   | B1 highest VOUT in every mismatch sample, VIN 2.4 V | at most 1.854 | 1.8105 | V | tt vdd=2.4 sample 23 | 1.7962 | 1.8105 | met |
-   | B2 quiescent current at no load, bias input included | at most 50 | 47.523 | uA | ff_hot vdd=3.6 | 43.486 | 47.523 | met |
-   | B3 loop phase margin from the loop probe | at least 45 | 76.549 | deg | ss_cold iload=50u vdd=2.4 | 76.549 | 96.838 | met |
-   | loop phase margin at no load, so that the block is stable over its whole load range | at least 30 | 34.691 | deg | ss_cold iload=0 vdd=2.4 | 34.691 | 47.819 | met |
-   | B4 droop for a 0.5 to 5 mA step with a 5 ns edge | at most 200 | 197.41 | mV | ss_hot vdd=3.6 | 133.87 | 197.41 | met |
-   | highest VOUT after a 5 mA to 0 A release with a 5 ns edge, the periphery's highest characterised supply | at most 1.95 | 2.1999 | V | ss_hot vdd=3.6 | 2.1289 | 2.1999 | missed |
-   | B5 PSRR at 10 kHz and 5 mA | at least 35 | 35.516 | dB | ss_hot vdd=2.4 | 35.516 | 39.099 | met |
-   | B6 bounding box, decap included | at most 220000 | 62020 | um2 | the bounding box of ldo18 | 62020 | 62020 | met |
-   | VOUT inside 1.746 to 1.854 V for good, counted from the end of a 20 us/V VIN ramp from 0, 360 Ohm load | at most 50 | 0 | us | tt vdd=2.4 | 0 | 0 | met |
-   | highest VOUT during that start-up | at most 1.95 | 1.8714 | V | ff_hot vdd=2.4 | 1.8446 | 1.8714 | met |
-   | bitlines of the 16-column slice within 10% of VOUT, 5 ns (half of a 100 MHz cycle) after precharge starts at the droop minimum | at most 5 |  | ns |  |  |  | not measured |
-   | the same at every corner | at most 5 |  | ns |  |  |  | not measured |
-   | peak \|Z11\| up to 500 MHz | at most 2 | 1128.6 | ohm | ss_hot iload=50u vdd=2.4 | 15.542 | 1128.6 | missed (stretch) |
-   | PSRR at 10 MHz and 5 mA | at least 15 | -0.20575 | dB | ff_hot vdd=3.6 | -0.20575 | -0.19754 | missed (stretch) |
-   | output noise, 10 Hz to 100 kHz, 5 mA | no limit | 14.366 | uV | tt | 12.203 | 17.307 | measured (stretch) |
-   | VOUT at the start of the regulation transient, 0 A | at least 1.746, at most 1.854 | 1.8041 | V | ff_hot vdd=3.6 | 1.802 | 1.8041 | met |
-   | VOUT at the operating point of the quiescent bench, 0 A | at least 1.746, at most 1.854 | 1.8041 | V | ff_hot vdd=3.6 | 1.802 | 1.8041 | met |
-   | VOUT at the operating point of the loop bench | at least 1.746, at most 1.854 | 1.8041 | V | ff_hot iload=0 vdd=3.6 | 1.8002 | 1.8041 | met |
-   | VOUT at the operating point of the supply rejection bench, 5 mA | at least 1.746, at most 1.854 | 1.8007 | V | ff_hot vdd=3.6 | 1.8002 | 1.8007 | met |
-   | VOUT at the operating point of the output impedance bench | at least 1.746, at most 1.854 | 1.8033 | V | ff_hot iload=50u vdd=3.6 | 1.8002 | 1.8033 | met |
-   | VOUT at the operating point of the noise bench, 5 mA | at least 1.746, at most 1.854 | 1.8007 | V | ff_hot | 1.8002 | 1.8007 | met |
-   | VOUT at the operating point of the load step bench, 0.5 mA, so that a dead state fails as one | at least 1.746, at most 1.854 | 1.802 | V | ff_hot vdd=3.6 | 1.801 | 1.802 | met |
-   | droop when 5 mA returns 0.1 to 10 us after a 5 mA to 0 A release, from VOUT settled at 5 mA | at most 200 | 1195.4 | mV | ss_cold delay=3u vdd=2.4 | 81.614 | 1195.4 | missed |
-   | highest VOUT during the 20 us/V start-up at no load | at most 1.95 | 1.9438 | V | ss_cold rload=1T vdd=2.4 | 1.92 | 1.9438 | met |
-   | highest VOUT at no load when VREF and IBIAS arrive 30 us after the VIN ramp ends | at most 1.95 | 1.8139 | V | ss_hot bias_late=30u rload=1T vdd=3.6 | 1.8026 | 1.8139 | met |
-   | VOUT inside 1.746 to 1.854 V for good, counted from the arrival of the late VREF and IBIAS, no load | at most 50 | 4.7454 | us | ss_cold bias_late=30u rload=1T vdd=2.4 | 3.5579 | 4.7454 | met |
-   | highest VOUT at no load when VREF and IBIAS never arrive | at most 1.95 | 0.63867 | V | ss_hot bias=0 rload=1T vdd=2.4 | 0.5899 | 0.63867 | met |
+The default design is designs/optimised.toml, the second probe of studies/optimiser/README.md, which the search kept as its result when it was given as a start (doc/optimiser.rst). Its sign-off figures, from ``signoff run signoff/ldo18.toml`` at commit 60477ae, are the table under Result in doc/optimiser.rst, and they are not repeated here. From commit d460879 until then the default was designs/neighbour.toml, whose run is recorded in studies/optimiser/README.md.
 
 Sign-off table of the known point
 ---------------------------------
 
-The known point (designs/known_point.toml) was the default design from commit 52dcf52 until commit d460879. The table that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/spec/table.md at commit 52dcf52, on its extracted block, follows. The run ended OPEN: R1, R2 and N1 miss and are listed. B4 is met by 0.02 mV and misses when Magic's double count of the MIM overlap is taken out (``own:extraction:B4_droop:ss_hot:*``, listed). The first table of this note and the figures in the sections below are of the starting design, which was the default until then.
+The known point (designs/known_point.toml) was the default design from commit 52dcf52 until commit d460879. The table that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/spec/table.md at commit 52dcf52, on its extracted block, follows. The run ended OPEN: R1, R2 and N1 miss and are listed. B4 is met by 0.02 mV and misses by 0.4 to 1.2 mV when Magic's double count of the MIM overlap is taken out (``own:extraction:B4_droop:ss_hot:*``, listed then). The first table of this note and the figures in the sections below are of the starting design, which was the default until then.
 
 .. code-block:: text
 
@@ -322,41 +287,7 @@ MEN's power is positive at this operating point, and no generator of the block h
 Run times
 ---------
 
-Seconds per ngspice run, timed one run at a time with ``ngspice -b run.sp`` in the tt folders that ``signoff sim --corner tt`` left at commit b7dd80f. The timing loop itself is not committed.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs per sign-off
-     - Schematic (s)
-     - Extracted (s)
-   * - regulation
-     - 8 and 40 samples
-     - 0.71
-     - 1.47
-   * - quiescent
-     - 8
-     - 0.51
-     - 1.05
-   * - loop
-     - 24
-     - 0.46
-     - 1.17
-   * - psrr
-     - 8
-     - 0.46
-     - 1.06
-   * - zout
-     - 16
-     - 0.42
-     - 1.15
-   * - noise
-     - 4
-     - 0.41
-     - 1.23
-
-The loop's post adds about 0.4 s per run. The spec check took 60 s for these 108 runs in the run above on two cores.
+The spec check took 60 s for these 108 runs in the run above on two cores. Seconds per ngspice run were also timed in the tt folders that ``signoff sim --corner tt`` left at commit b7dd80f, but the timing loop was not kept, so those figures are not given here.
 
 Transient benches
 -----------------
@@ -389,27 +320,24 @@ benches/droop.sp starts from the operating point at 0.5 mA, with nodesets of 1.8
 
 The run ends 5 us after the return. The parameter delay is 10 us unless a row sets it. B4, R1 and droop_vout_op read the runs at 10 us, and R2 runs the bench once at each of its six delays.
 
-The release comes 20 us after the step. In trial runs of the same circuit with the release moved to 41 us (not committed), VOUT came within 1 mV of its final 5 mA value 12 to 19 us after the step at every corner, so the release starts from a settled point. In the runs of the results below, the droop's minimum comes 20 to 27 ns after the step begins, the return's 27 to 37 ns after its edge and the release peak 0.41 to 0.55 us after the release.
+The release comes 20 us after the step. ``PYTHONPATH=src python3 studies/benches/settings.py`` at commit 0c6370d runs the bench with the release moved to 41 us on the extracted default design, and there VOUT stays within 1 mV of its value at 41 us from 1.10 to 1.61 us after the step at every corner and supply, so the release starts from a settled point. The same check on the starting design, with its 2 uA tail, was made in runs that were not kept. In the runs of the results below, the droop's minimum comes 20 to 27 ns after the step begins, the return's 27 to 37 ns after its edge and the release peak 0.41 to 0.55 us after the release.
 
-The time step is bounded at 50 ns, and the deck sets reltol to 1e-4. At ngspice's default of 1e-3, VOUT jumps up to 2 mV away from the operating point in the first 60 ns of the transient, and the droop's reference moves with it. B4 at ss_hot and 2.4 V shows how much this matters, because it is the closest row:
+The time step is bounded at 50 ns, and the deck sets reltol to 1e-4. At ngspice's default of 1e-3, VOUT jumps up to 2 mV away from the operating point in the first 60 ns of the transient, and the droop's reference moves with it. ``PYTHONPATH=src python3 studies/benches/settings.py`` at commit 0c6370d runs the bench on the extracted default design at ss_hot, where B4 is closest to its limit, with the deck's settings and with two others. The bench's own figures equal the sign-off's (doc/optimiser.rst, Result):
 
 .. list-table::
    :header-rows: 1
 
-   * - ss_hot, 2.4 V
-     - B4 droop (mV)
-     - R2 at 10 us (mV)
-   * - the bench, 50 ns and reltol 1e-4
-     - 199.40
-     - 368.32
+   * - Setting
+     - B4 at 2.4 and 3.6 V (mV)
+     - R2 at 10 us, 2.4 and 3.6 V (mV)
    * - 2 ns and reltol 1e-5
-     - 199.24
-     - 368.58
+     - 196.75 and 197.24
+     - 436.63 and 440.06
    * - 50 ns and reltol 1e-3
-     - 200.56
-     - 368.85
+     - 197.58 and 198.00
+     - 442.08 and 445.69
 
-The first row is ``signoff run signoff/ldo18.toml --only spec -j 2`` at commit db5930c. The other two are its run deck for that point (build/signoff/ldo18/spec/droop/ss_hot_vdd_2.4/run.sp) run again by hand with ``ngspice -b`` after editing the tran line or the option. The bench reads B4 0.16 mV above the finer run, and at the default reltol B4 would fail by 0.56 mV.
+The bench reads B4 0.17 mV above the finer run, and at the default reltol it would read 0.59 to 0.66 mV more. An earlier version of this table, for the starting design, came from run decks edited outside the repository and is not kept.
 
 Start-up
 ~~~~~~~~
@@ -432,7 +360,7 @@ benches/startup.sp ramps VIN from 0 at 20 us/V to {vdd}. Three parameters set th
      - 0
      - 0 has VREF and IBIAS present from the start; otherwise they arrive with a 1 us edge this long after the ramp ends
 
-vout_peak is the highest VOUT of the run. t_settle_us counts from the end of the ramp, or from the start of the bias edge when the bias arrives later, to the first time point after VOUT last left 1.746 to 1.854 V. It is 0 when VOUT never leaves the window after that start. The run ends 60 us after the start, and a run that ends outside the window prints the whole 60 us, so a run that never settles fails the 50 us limit rather than reading 0. The time step is bounded at 100 ns, which is the resolution of t_settle_us. A 10 ns bound moved the no-load figures at tt and ff_hot, 3.6 V, by less than 0.1 us and 0.1 mV in trial runs.
+vout_peak is the highest VOUT of the run. t_settle_us counts from the end of the ramp, or from the start of the bias edge when the bias arrives later, to the first time point after VOUT last left 1.746 to 1.854 V. It is 0 when VOUT never leaves the window after that start. The run ends 60 us after the start, and a run that ends outside the window prints the whole 60 us, so a run that never settles fails the 50 us limit rather than reading 0. The time step is bounded at 100 ns, which is the resolution of t_settle_us. With a 10 ns bound the no-load peak of the extracted default design at 3.6 V moves by 0.3 mV at tt and by less than 0.1 mV at ff_hot, and t_settle_us stays 0 (``PYTHONPATH=src python3 studies/benches/settings.py`` at commit 0c6370d).
 
 The bench starts from VIN at 0, where every node is at 0 V, so it needs no nodeset and prints no vout_op.
 
@@ -607,46 +535,12 @@ tests/test_droop.py runs the bench on the extracted block through ``signoff sim`
 Run times
 ~~~~~~~~~
 
-Seconds of one ngspice run, each run deck that signoff left run again alone with ``ngspice -b`` two at a time on the shared 8-core machine, at commit db5930c:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Runs
-     - Count
-     - Extracted, mean and most
-     - Schematic, mean and most
-   * - droop, B4 and R1
-     - 8
-     - 2.1 s, 2.9 s
-     - 0.8 s, 0.8 s
-   * - droop, R2
-     - 48
-     - 1.9 s, 2.9 s
-     - 0.7 s, 0.9 s
-   * - startup, 360 Ohm
-     - 8
-     - 2.2 s, 2.4 s
-     - 1.2 s, 1.6 s
-   * - startup, no load
-     - 8
-     - 2.3 s, 2.5 s
-     - 1.1 s, 1.5 s
-   * - startup, late bias
-     - 8
-     - 2.4 s, 2.5 s
-     - 7.1 s, 13.8 s
-   * - startup, no bias
-     - 8
-     - 2.2 s, 2.4 s
-     - 7.2 s, 15.6 s
-
-The 88 runs take 180 s of ngspice on the extracted block, and ``signoff run signoff/ldo18.toml --only spec -j 2`` of these rows took 90 s with the extraction. On the schematic the late-bias and no-bias runs at the hot corners take 10 to 16 s, because the schematic takes about five times as many time points there as the extracted block does. signoff runs only the extracted block.
+``signoff run signoff/ldo18.toml --only spec -j 2`` of these 88 runs took 90 s with the extraction at commit db5930c. The run decks that it left were also timed alone with ``ngspice -b``, but the timing loop was not kept, so the seconds per run are not given here.
 
 Faults
 ~~~~~~
 
-tests/faults/pass_w_halved_b1.patch and tests/faults/divider_upper_long.patch are relative edits of the generator. Each changes the netlist writer and the layout drawer alike, because signoff extracts the faulted layout only when it matches ``views/*.spice``, so a fault's build must write the netlists into views/ as well as the GDS. The first halves the pass device's width, by halving its fingers where they split evenly and its instances otherwise. The second draws and writes every RF1 unit 20% longer than RF2's, with the other units' top terminals stretched on met1 to meet the wiring at the raised heads. Both stand as [[fault]] entries against B1 in signoff/ldo18.toml. In ``signoff run signoff/ldo18.toml`` at commit 581f191:
+tests/faults/pass_w_halved_b1.patch and tests/faults/divider_upper_long.patch are relative edits of the generator. Each changes the netlist writer and the layout drawer alike, because signoff extracts the faulted layout only when it matches ``views/*.spice``, so a fault's build must write the netlists into views/ as well as the GDS. The first halves the pass device's width, by halving its fingers where they split evenly and its instances otherwise. The second draws and writes every RF1 unit 20% longer than RF2's, with the other units' top terminals stretched on met1 to meet the wiring at the raised heads. Both were rewritten for the drawers of the optimiser's ranges, and both stand as [[fault]] entries against B1 in signoff/ldo18.toml. In ``signoff run signoff/ldo18.toml`` at commit 581f191:
 
 .. list-table::
    :header-rows: 1
@@ -667,9 +561,9 @@ tests/faults/pass_w_halved_b1.patch and tests/faults/divider_upper_long.patch ar
      - 1.79926 to 1.79951 V
      - no, listed as ``ldo18:faults:pass_w_halved_b1``
 
-Halving the pass device moves VOUT at 2.4 V by 0.4 to 0.7 mV, because the device is sized for the droop and not for dropout (finding 7 of the design review). The entry stays as a listed miss.
+Halving the pass device moves VOUT at 2.4 V by 0.4 to 0.7 mV, because the device is sized for the droop and not for dropout (finding 7 of the design review). At the known point it moved VOUT by 0.3 to 0.6 mV (commit 52dcf52) and was not caught either. The entry stays as a listed miss, and the design is never narrowed to catch it.
 
-The B4 entries waited for a default design that meets B4 with margin. With the optimiser's result, ``pass_w_halved_b4`` applies the same pass patch against B4, and ``half_mim_removed_b4`` (tests/faults/half_mim_removed_b4.patch) leaves half of the C_VRM units out of the netlist writer and the decap drawer alike, so that the faulted block passes LVS and B4 reads its extracted netlist. In ``signoff run signoff/ldo18.toml`` at commit 60477ae, at every corner and supply:
+The B4 entries waited for a default design that meets B4 with margin, so that a caught fault is not caught only because the baseline already fails (finding 17). With the default design, ``pass_w_halved_b4`` applies the same pass patch against B4, and ``half_mim_removed_b4`` (tests/faults/half_mim_removed_b4.patch) leaves half of the C_VRM units out of the netlist writer and the decap drawer alike, so that the faulted block passes LVS and B4 reads its extracted netlist. In ``signoff run signoff/ldo18.toml`` at commit 60477ae, at every corner and supply, against the baseline of the table under Result in doc/optimiser.rst:
 
 .. list-table::
    :header-rows: 1
@@ -681,7 +575,7 @@ The B4 entries waited for a default design that meets B4 with margin. With the o
      - Caught
    * - divider_upper_long
      - B1_vout_max
-     - 1.8020 to 1.8041 V
+     - the range of the result table
      - 1.9216 to 1.9239 V
      - yes
    * - pass_w_halved_b1
@@ -691,16 +585,16 @@ The B4 entries waited for a default design that meets B4 with margin. With the o
      - no, listed as ``ldo18:faults:pass_w_halved_b1``
    * - pass_w_halved_b4
      - B4_droop
-     - 133.87 to 197.41 mV
+     - the range of the result table
      - 149.22 to 213.90 mV
      - yes, at four of the eight corners and supplies
    * - half_mim_removed_b4
      - B4_droop
-     - 133.87 to 197.41 mV
+     - the range of the result table
      - 134.44 to 198.39 mV
      - no, listed as ``ldo18:faults:half_mim_removed_b4``
 
-Half of C_VRM moves B4 by 0.4 to 1.0 mV, because the droop is set within the 5 ns edge by the share of the gate's capacitance that CC holds (finding 1 of the design review, and the probes of doc/optimiser.rst).
+Half of C_VRM moves B4 by 0.4 to 1.0 mV, because the droop is set within the 5 ns edge by the share of the gate's capacitance that CC holds (finding 1 of the design review, and the probes of studies/optimiser/README.md). The fault half_mim_removed, which places only half of the C_VRM units in the layout, fails ``lvs:ldo18_decap`` instead.
 
 Not run
 -------

@@ -78,7 +78,7 @@ For every other point the decap cell holds CC, C_VRM and the feed-forward capaci
 
 CFF lies across RF1, from VSENSE to VFB, and is drawn in the decap cell, not in the divider. It is a MIM array of the same 30 x 30 um unit, so in the decap it takes slots of the one array at its pitch, while in the divider it would widen the guarded region by whole units. VFB is on its top plate, so that the bottom plate's capacitance to the substrate loads VSENSE, which VOUT drives, and not VFB. Its tabs leave the top edge of its first unit, VSENSE on met3 and VFB on met4. The cost is two met4 wires from the array to the divider, 4 um of height above the array. The model holds CFF with a third-order equation (doc/model.rst), and the model comparison still refuses RZ.
 
-Note that Magic adds its met4-to-met3 overlap capacitance under each unit on top of the MIM device, although capm lies between the two plates. The extracted netlist therefore carries about 1.31 pF more between VOUT and GATE and 6.77 pF more between VOUT and VSS than the silicon will have, about 4.5% of CC and C_VRM. These two figures were not recorded with the run that made them, and the extracted wiring of the top cell, with its run, closes this note. The extra part is Magic's met4-to-met3 area term, so it grows with the met4 drawn over each unit. An earlier trial with met4 over only a strip of the top plate was not kept, so its figure is not given here. We keep the full met4 and read the extracted CC and C_VRM as 4.5% high.
+Note that Magic adds its met4-to-met3 overlap capacitance under each unit on top of the MIM device, although capm lies between the two plates. The extracted netlist therefore carries more capacitance between VOUT and GATE and between VOUT and VSS than the silicon will have, about 4.5% of CC and C_VRM. studies/bounds/README.md (Margins that the extraction flatters) gives the extraction of a lone unit and of the decap cell that measure it, and the extracted wiring of the top cell, with its run, closes this note. The extra part is Magic's met4-to-met3 area term, so it grows with the met4 drawn over each unit. An earlier trial with met4 over only a strip of the top plate was not kept, so its figure is not given here. We keep the full met4 and read the extracted CC and C_VRM as 4.5% high.
 
 Block
 -----
@@ -86,6 +86,8 @@ Block
 The top cell ldo18 places the pass device at the lower left, with its VIN trunk as the VIN pin on the left edge and its VOUT trunk running down to the VOUT pin on the bottom edge. The OTA and the divider sit together above it inside a second shared p-tap ring on VSS, so VFB is about 5 um of met3. VREF, IBIAS and VSENSE leave on met3 to the left edge, and VSS is a met2 pin on the bottom edge beside VOUT. VSENSE is never joined to VOUT inside the cell, because the loop probe sits between them one level up.
 
 GATE and VSS run up a channel between the pass device and the decap, with VSS between GATE and the VOUT trunk, and GATE reaches CC's bottom plates and the pass device's gate bus. VOUT climbs to the decap's met4 top plates on a via stack. The decap is placed beside the rest, with CC next to the pass device. It does not cover the active devices, which leaves about 120 x 200 um empty above the OTA in the starting design.
+
+``laddroopsizer.layout.floorplan`` computes the decap's row count and the origins of the subcells, and the top cell draws each subcell once at its origin.
 
 This is the channel floorplan, which the starting design keeps, so that its committed views do not change. Every other point uses the packed floorplan (``floorplan = "packed"``, the Ldo's default), which the optimiser's area objective wants:
 
@@ -97,9 +99,9 @@ This is the channel floorplan, which the starting design keeps, so that its comm
 Design points
 -------------
 
-Named design points are TOML files in designs/. ``designs/start.toml`` is the starting design (a test holds it equal to ``block.starting_design()``), ``designs/known_point.toml`` is the known point of the schematic study outside the project, and ``known_point_no_cff.toml`` and ``known_point_no_decap.toml`` are the same point without CFF (CC 14 units) and without C_VRM. ``designs/optimised.toml``, the block's default, and ``optimised_without_room.toml`` are the optimiser's results, and ``neighbour.toml`` and ``neighbour_2.toml`` are probes by hand that the search started from (doc/optimiser.rst). tests/cases/range_low.toml and range_high.toml are the two corners of the ranges that the optimiser searches (pass mult 2 to 8, pair nf 2 to 16, mirror and tail nf 1 to 8, a divider of 1:2 to 4:8 units, CC 4 to 40, C_VRM 0 to 120 and CFF 0 to 10 units).
+Named design points are TOML files in designs/. ``designs/start.toml`` is the starting design (a test holds it equal to ``block.starting_design()``), ``designs/known_point.toml`` is the known point of the schematic study outside the project, and ``known_point_no_cff.toml`` and ``known_point_no_decap.toml`` are the same point without CFF (CC 14 units) and without C_VRM. ``optimised_without_room.toml`` is the search's first result, without room, and ``neighbour.toml`` and ``neighbour_2.toml`` are probes around it that studies/optimiser/neighbour.py made. ``designs/optimised.toml``, the block's default, is ``neighbour_2.toml`` line for line: the search kept that probe when it was given as a start and wrote it under this name (doc/optimiser.rst, studies/optimiser/README.md). tests/cases/range_low.toml and range_high.toml are the two corners of the ranges that the optimiser searches (pass mult 2 to 8, pair nf 2 to 16, mirror and tail nf 1 to 8, a divider of 1:2 to 4:8 units, CC 4 to 40, C_VRM 0 to 120 and CFF 0 to 10 units).
 
-Each table of a file is one part of the Ldo object under its field name (pass_device, ota.input_pair, divider.upper, cc, decap for C_VRM, cff), with the sizes as the part's own fields. ``laddroopsizer.designs.read`` refuses an unknown key, a missing size, a value of the wrong type and any size that the device checks refuse, each with a DesignError that names the file and the key. A part without a table (decap, cff, rz) is left out of the block.
+Each table of a file is one part of the Ldo object under its field name (pass_device, ota.input_pair, divider.upper, cc, c_vrm, cff), with the sizes as the part's own fields. ``laddroopsizer.designs.read`` refuses an unknown key, a missing size, a value of the wrong type and any size that the device checks refuse (a device outside the kit's model bins among them), each with a DesignError that names the file and the key. A part without a table (c_vrm, cff, rz) is left out of the block.
 
 ``python3 -m laddroopsizer netlists --design FILE`` and ``layouts --design FILE`` build a point, and ``make views DESIGN=FILE`` copies its views over views/. Without a design they build the starting design.
 

@@ -274,7 +274,7 @@ Result
 
 CC is set for B4, the tail and the pair for B5 within B2, and C_VRM for U3 at ss_cold, which costs P0 at no load. The probes that single out these trades are in studies/optimiser/README.md.
 
-The table below is the one that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/spec/table.md at commit 60477ae, on the extracted block of the default design at every corner, supply and load that each row names, with the margin to each row's own limit. The run ended SIGNOFF OPEN, with drc, lvs, pex, lef, lock and rebuilt passed for all five cells, spec open only on R1, R2 and N1, which are listed, and faults open only on the listed pass_w_halved_b1 and half_mim_removed_b4 (doc/benches.rst, Faults). The last column is ``PYTHONPATH=src python3 -m laddroopsizer.extraction ROW CORNER --vdd VIN`` at the row's worst corner and supply, on the same extracted netlist at commit 60477ae, with the MIM overlap that Magic counts twice taken out. The P0 and U3 runs of that command are not held by a test. The rows from regulation_vout_op on are our own.
+The table below gives the figures that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/spec/table.md at commit 60477ae, on the extracted block of the default design at every corner, supply and load that each row names, with the margin to each row's own limit. The run ended SIGNOFF OPEN, with drc, lvs, pex, lef, lock and rebuilt passed for all five cells, spec open only on R1, R2 and N1, which are listed, and faults open only on the listed pass_w_halved_b1 and half_mim_removed_b4 (doc/benches.rst, Faults). The last column is ``PYTHONPATH=src python3 -m laddroopsizer.extraction ROW CORNER --vdd VIN`` at the row's worst corner and supply, on the same extracted netlist at commit 60477ae, with the MIM overlap that Magic counts twice taken out. The P0 and U3 runs of that command are not held by a test. The rows from regulation_vout_op on are our own.
 
 .. list-table::
    :header-rows: 1

@@ -2,7 +2,7 @@
 
 laddroopsizer sizes, draws and signs off a capless LDO that feeds the 1.8 V periphery of an embedded SRAM on sky130. The regulator is a five-transistor OTA (NMOS input pair, PMOS mirror), a pfet_g5v0d10v5 pass device, a res_xhigh_po divider and a cap_mim_m3_1 decap with a Miller capacitor CC from VOUT to the pass gate. The sizing starts from the closed-form power-noise model of Kim et al.
 
-The sign-off judges every row of the specification but N1: B6 on the drawn top cell, and the others with ngspice on the extracted layout at every corner, both supplies and the 40-sample mismatch, through the bench decks in benches/. The drawn cells are judged by its DRC, LVS, extraction and LEF checks. N1 waits for the SRAM periphery slice, and the rows that the default design misses stand in signoff/pending with their figures. The default design is designs/optimised.toml, the result of the optimiser's search (doc/optimiser.rst). Our own checks run in pytest: the model comparison on the schematic and on the extracted netlist, and B4, which Magic's over-count of the MIM capacitance flatters, run again without it.
+The sign-off judges every row of the specification but N1: B6 on the drawn top cell, and the others with ngspice on the extracted layout at every corner, both supplies and the 40-sample mismatch, through the bench decks in benches/. The drawn cells are judged by its DRC, LVS, extraction and LEF checks. N1 waits for the SRAM periphery slice, and the rows that the default design misses stand in signoff/pending with their figures. The default design is designs/optimised.toml, which is designs/neighbour_2.toml line for line: a probe around the optimiser's first result that the search kept when it was given as a start (doc/optimiser.rst). Its sign-off figures are the table under Result in doc/optimiser.rst. Our own checks run in pytest: the model comparison on the schematic and on the extracted netlist, and B4, which Magic's over-count of the MIM capacitance flatters, run again without it.
 
 One Python object (`laddroopsizer.block.Ldo`) holds a design. The SPICE views, the GDS and the LEF are written from it, so the views cannot drift apart. Named design points are TOML files in designs/, read into that object by `laddroopsizer.designs.read`.
 
@@ -32,10 +32,10 @@ Other commands, each from the repository's root:
 | `make extracted` | writes build/extracted/ldo18.spice with `signoff extract signoff/ldo18.toml ldo18`, the flat netlist that the sign-off simulates |
 | `python3 -m laddroopsizer netlists --design FILE` | writes the SPICE views of a design point (`layouts --design FILE` its GDS, LEF and Tcl) |
 | `python3 -m laddroopsizer compare` | compares the power-noise model with ngspice .ac on the schematic and on build/extracted/ldo18.spice at tt, ss_cold and ff_hot, at 5 mA and 50 uA, printing every point; `--design FILE` compares a design point's schematic |
-| `python3 -m laddroopsizer screen` | the optimiser's screen at each corner: loop crossing and margin, PSRR at 10 kHz and the droop estimate, from the model on one ngspice run of operating points |
+| `python3 -m laddroopsizer screen` | the optimiser's screen: a figure for each row that the model can give, from one ngspice run of operating points |
 | `python3 -m laddroopsizer droop` | the two-point droop estimate against a transient of the 0.5 to 5 mA step |
 | `python3 -m laddroopsizer trends` | the trends of Kim et al. for the paper's circuit and ours, from the model and ngspice |
-| `python3 -m laddroopsizer optimise --budget N --seed S [--peer] [--runs FOLDER] [--write FILE]` | the smallest drawn block that meets the target set, judged by at most N bench runs on the schematic, with the model as a screen (or without it, `--peer`); doc/optimiser.rst |
+| `python3 -m laddroopsizer optimise --budget N --seed S [--start FILE ...] [--without-room] [--peer] [--runs FOLDER] [--write FILE]` | the smallest drawn block that meets the target set, judged by at most N bench runs on the schematic, with the model as a screen (or without it, `--peer`); doc/optimiser.rst |
 | `python3 -m laddroopsizer.checks.guard_ring GDS CELL` | every gate and resistor body of a cell inside a closed p-tap ring on VSS; it is meant for the OTA and the divider, whose devices must be guarded, and the pass device and the decap are not held to it |
 | `python3 perf/model_speed.py` | model sweeps per ngspice .ac on the schematic and on the extracted netlist, as ratios |
 
@@ -52,9 +52,9 @@ It also needs Python 3.11 with numpy, scipy, sympy, gdstk and pytest (`pip insta
 | src/laddroopsizer/ | kit module, devices, block, netlist, layout, LEF, Magic extraction, model, own checks |
 | signoff/ | sign-off configuration, the locked limits copy, the pending list |
 | views/ | committed SPICE, LEF and extraction Tcl views, generated |
-| designs/ | design points in TOML: the starting design, the known point of the schematic study with variants, and the optimiser's results |
+| designs/ | design points in TOML: the starting design, the known point of the schematic study with variants, the optimiser's first result and its probes, and the default |
 | benches/ | ngspice decks of the specification's benches and of our own sign-off rows, which signoff runs on the extracted netlist |
 | perf/ | scripts that measure the tool itself |
-| studies/ | schematic studies with their decks |
+| studies/ | studies and run records with their decks and scripts |
 | doc/ | design notes and the design review table |
 | tests/ | pytest, with tests/cases/, tests/fixtures/ and tests/faults/ |
