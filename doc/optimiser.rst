@@ -268,7 +268,7 @@ Result
      - 16, 82 and no units
      - 13, 50 and 5 units
    * - top cell
-     - 62020 um2
+     - B6 in the table below
      - 129223 um2 (channel floorplan)
      - 85002 um2
 

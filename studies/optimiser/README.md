@@ -1,6 +1,6 @@
 # Optimiser runs
 
-The default design, designs/optimised.toml, is designs/neighbour_2.toml line for line. Only the first line differs, which names the command that wrote each file. neighbour_2 is a probe made by `studies/optimiser/neighbour.py` around designs/neighbour.toml, itself a probe around the search's first result, designs/optimised_without_room.toml (Attempts 3 and 6 below). Given as starts, the probes are run first, and the search with room and three given starts found no candidate of its own that met as many rows within 300 runs, so it kept neighbour_2 and wrote it as designs/optimised.toml. With room and from the usual starts, the search alone met at most 10 of the 14 rows.
+The default design, designs/optimised.toml, is designs/neighbour_2.toml line for line. Only the first line, which names the command that wrote each file, differs. neighbour_2 is a probe made by `studies/optimiser/neighbour.py` around designs/neighbour.toml, itself a probe around the search's first result, designs/optimised_without_room.toml (Attempts 3 and 6 below). Given as starts, the probes are run first, and the search with room and three given starts found no candidate of its own that met as many rows within 300 runs, so it kept neighbour_2 and wrote it as designs/optimised.toml. With room and from the usual starts, the search alone met at most 10 of the 14 rows.
 
 This record holds the searches, the attempts and the probes that led there. The search itself is described in doc/optimiser.rst, and the sign-off figures of the default design are the table under Result in that note.
 
@@ -239,7 +239,7 @@ The extracted figures of the default design, its margins and the rows with the M
 | R2_return_droop | 200 mV at most | 435.7 mV, missed | 1158 mV (ss_cold, 3 us, 2.4 V), missed |
 | U3_startup_no_load_peak | 1.95 V at most | 1.938 V | 1.9382 V (ff_hot, 2.4 V) |
 
-The search's corners agree with every corner for all rows. The worst corner differs only for U3, which peaks at the same value at both supplies at ff_hot and moves to ss_cold on the extracted netlist. At each row's worst corner the extraction moved B4 by +2.00 mV, B5 by -0.54 dB, P0 by -0.05 deg and U2 by +2.8 mV, each inside its room. U3 moved by +4.8 mV at ff_hot and 2.4 V but by +10.3 mV at ss_cold (1.9335 to 1.9438 V), a little more than its 10 mV room, so its worst corner moved to ss_cold.
+The search's corners agree with every corner for all rows. The worst corner differs only for U3, which peaks at the same value at both supplies at ff_hot and moves to ss_cold on the extracted netlist. At each row's worst corner the extraction moved B4 by +2.00 mV, B5 by -0.54 dB, P0 by -0.05 deg and U2 by +2.8 mV, each inside its room. U3 moved by +4.8 mV at ff_hot and 2.4 V but by +10.3 mV at ss_cold (from 1.9335 V on the schematic), a little more than its 10 mV room, so its worst corner moved to ss_cold.
 
 Magic's double count of the MIM overlap raises CC and C_VRM on the extracted netlist by 4 to 5%, which flatters B4 and burdens U3. `PYTHONPATH=src python3 -m laddroopsizer.extraction B4_droop ss_hot --vdd 2.4` on the extracted netlist of commit 60477ae gives B4 at 2.4 V both ways, beside the worst figures of the design note's table:
 
