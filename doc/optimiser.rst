@@ -224,7 +224,7 @@ tests/test_optimise.py holds the search's own logic with stand-in bench runs: in
 Rows out of reach
 -----------------
 
-The written bounds are in studies/bounds/README.md, with the script studies/bounds/bounds.py and the commits of its runs. In brief:
+The written bounds are in studies/bounds/README.md. Their figures come from ``PYTHONPATH=src python3 studies/bounds/bounds.py STUDY`` at commit 12de13a, with STUDY one of the studies that the record names. In brief:
 
 - R2 (return droop). A charge bound, with the OTA's whole tail pulling GATE from the first instant, asks the tail to carry at least 2.39 times the current that B2 leaves it, at every pass width and divider of the search's ranges, with CC of 4 to 40 units and all of B6 as C_VRM. R2 is out of reach for this topology within those ranges. It stays in the target set, no candidate meets it, and it is listed in signoff/pending.
 - R1 (release peak). The same charge bound holds against every run, but it rules R1 out only from 33 units of CC (at ss_hot and 3.6 V), and the default design has 16. R1 is therefore not shown out of reach, and it stays in the target set. The simpler estimate dVsg/k lies above the runs and is no bound. What holds the peak up appears to be the OTA's response, which no bound here covers.
