@@ -26,6 +26,9 @@ COUPLED = dataclasses.replace(
 OTA_WIRING = dict(c_vfb=8.3e-15, c_d1=11.1e-15, c_tail=6.7e-15)
 # five CFF units, whose zero and pole near 700 kHz and 1 MHz sit among the loop's own
 FEEDFORWARD = dataclasses.replace(COUPLED, cff=9e-12)
+# a block without C_VRM on the schematic, where VOUT has no capacitance to VSS at all
+NO_DECAP = dataclasses.replace(COUPLED, c_vrm=0.0, c_vout=0.0)
+NO_DECAP_FEEDFORWARD = dataclasses.replace(FEEDFORWARD, c_vrm=0.0, c_vout=0.0)
 SWEEP = np.logspace(2, 9, 701)
 NODES = ("D1", "TAIL", "VFB", "GATE", "VOUT", "X", "VIN", "VREF", "VT")
 
@@ -94,8 +97,9 @@ def nodal(p, frequency, vin=0.0, vref=0.0, injected=0.0, node="VOUT", opened=Fal
     return np.linalg.solve(y[unknown, unknown], current)[index[node]]
 
 
-@pytest.mark.parametrize("p, tolerance", [(POINT, 1e-9), (COUPLED, 1e-9), (FEEDFORWARD, 1e-9)],
-                         ids=["plain", "coupled", "feedforward"])
+@pytest.mark.parametrize("p, tolerance", [(POINT, 1e-9), (COUPLED, 1e-9), (FEEDFORWARD, 1e-9), (NO_DECAP, 1e-9),
+                                          (NO_DECAP_FEEDFORWARD, 1e-9)],
+                         ids=["plain", "coupled", "feedforward", "no_decap", "no_decap_feedforward"])
 def test_coefficients_match_a_nodal_solve(p, tolerance):
     c = ours.coefficients(p)
     for frequency in SWEEP[::50]:
@@ -151,7 +155,8 @@ def test_third_order_meets_the_second_as_cff_vanishes():
 
 # LOOP GAIN
 
-@pytest.mark.parametrize("p", [POINT, COUPLED, FEEDFORWARD], ids=["plain", "coupled", "feedforward"])
+@pytest.mark.parametrize("p", [POINT, COUPLED, FEEDFORWARD, NO_DECAP, NO_DECAP_FEEDFORWARD],
+                         ids=["plain", "coupled", "feedforward", "no_decap", "no_decap_feedforward"])
 def test_loop_gain_matches_a_nodal_solve_and_closes_into_z11(p):
     gains = screen.loop_gain(p, SWEEP[::50])
     for frequency, gain in zip(SWEEP[::50], gains):
@@ -266,6 +271,16 @@ def test_parameters_take_cff_on_a_block_with_one():
     p = ours.parameters(ldo, operating_point(), 24e3, 48e3, 30e-12, 150e-12, cff=9e-12,
                         wiring={"c_vout": 0.3e-12, "c_gate": 0.1e-12})
     assert p == dataclasses.replace(POINT, cff=9e-12)
+
+
+def test_parameters_take_no_c_vrm_on_a_block_without_one():
+    ldo = dataclasses.replace(starting_design(), c_vrm=None)
+    p = ours.parameters(ldo, operating_point(), 24e3, 48e3, 30e-12, 0.0)
+    assert p.c_vrm == 0.0
+    with pytest.raises(ModelError, match="the block has no C_VRM, but c_vrm = 1.5e-10 was given"):
+        ours.parameters(ldo, operating_point(), 24e3, 48e3, 30e-12, 150e-12)
+    with pytest.raises(ModelError, match="the block has a C_VRM, so its capacitance must be given"):
+        ours.parameters(starting_design(), operating_point(), 24e3, 48e3, 30e-12, 0.0)
 
 
 def test_unknown_wiring_fails():

@@ -12,7 +12,7 @@ from laddroopsizer import designs, layout
 from laddroopsizer.block import starting_design
 from laddroopsizer.layout import top_cell
 from laddroopsizer.layout.shapes import LayoutError
-from laddroopsizer.optimise import evaluate, knobs, optimiser, screen, targets
+from laddroopsizer.optimise import evaluate, knobs, optimiser, targets
 from laddroopsizer.optimise.evaluate import EvaluationError, Evaluator
 from laddroopsizer.optimise.search import Budget, BudgetSpent
 
@@ -269,41 +269,7 @@ def test_mismatch_bound_just_past_the_half_window(length, passed):
         assert targets.judge(FOUND[row], evaluate.mismatch_figures(ldo)[row]).passed is passed
 
 
-# SCREEN
-
-def test_loop_margin_of_the_two_pole_loop():
-    coefficients = screen.responses.Coefficients(m1=2e6, m2=4e12, m3=-1, m4=-1, m5=0, m6=0, m7=1, m8=0, m9=1)
-    crossing, margin = screen.loop_margin(coefficients)
-    omega = 2 * math.pi * crossing
-    assert 4e12 / (omega * math.hypot(omega, 2e6)) == pytest.approx(1)
-    assert margin == pytest.approx(math.degrees(math.atan2(2e6, omega)))
-    with pytest.raises(screen.ScreenError, match="unstable"):
-        screen.loop_margin(replace(coefficients, m1=-1.0))
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_offsets_take_the_median_miss_in_both_orders(order):
-    offsets = screen.Offsets()
-    for model, bench in [(30.0, 31.0), (30.0, 27.0), (30.0, 30.5)][::order]:
-        offsets.add("B5_psrr_10k", model, bench)
-    assert offsets.offset("B5_psrr_10k") == pytest.approx(0.5)
-    assert offsets.offset("P0_pm_no_load") == 0
-    assert offsets.corrected(screen.Screened({"B5_psrr_10k": 34.6}, 1e5)) == {"B5_psrr_10k": pytest.approx(35.1)}
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_scaled_rows_take_the_median_ratio_in_both_orders(order):
-    # one large divider must not move a small one's quiescent current by its own hundreds of uA
-    offsets = screen.Offsets()
-    for model, bench in [(627.0, 730.0), (40.0, 44.0), (45.0, 49.5)][::order]:
-        offsets.add("B2_iq", model, bench)
-    assert offsets.offset("B2_iq") == pytest.approx(1.1)
-    assert offsets.offset("B4_droop") == 1.0
-    corrected = offsets.corrected(screen.Screened({"B2_iq": 44.0, "B4_droop": 190.0}, 1e5))
-    assert corrected == {"B2_iq": pytest.approx(48.4), "B4_droop": pytest.approx(190.0)}
-    offsets.add("B2_iq", 0.0, 40.0)
-    assert len(offsets.seen["B2_iq"]) == 3
-
+# COST
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_cost_ranks_rows_missed_before_area_in_both_orders(order):

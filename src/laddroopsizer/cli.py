@@ -191,8 +191,10 @@ def main(argv=None):
     droop_step.add_argument("--runs", default="build/model")
     droop_step.set_defaults(run=estimate_droop)
 
-    screening = commands.add_parser("screen", help="loop, supply rejection and droop from the model, one ngspice run a corner")
-    screening.add_argument("--design", help="a design point file, designs/start.toml by default")
+    screening = commands.add_parser(
+        "screen", help="the figures that the optimiser's screen reads, by row, from the model on one ngspice run a corner",
+    )
+    screening.add_argument("--design", help="a design point file, the default design by default")
     screening.add_argument("--corners", nargs="+", default=["tt", "ss_cold", "ss_hot", "ff_hot"])
     screening.add_argument("--vdd", type=float, help="VIN in V, each corner's own by default")
     screening.add_argument("--runs", default="build/model")

@@ -159,10 +159,8 @@ def probe_print_lines(ldo, tag):
 
 def mim_arrays(ldo):
     """(label, MimCap) of the block's MIM arrays, as decap_cell names their units."""
-    arrays = [("cc", ldo.cc), ("cvrm", ldo.c_vrm)]
-    if ldo.cff is not None:
-        arrays.append(("cff", ldo.cff))
-    return arrays
+    arrays = [("cc", ldo.cc), ("cvrm", ldo.c_vrm), ("cff", ldo.cff)]
+    return [(label, cap) for label, cap in arrays if cap is not None]
 
 
 def passive_lines(ldo):
@@ -343,7 +341,7 @@ def operating_point(ldo, corner, load, values, tag, capacitors, probed=False):
 
 
 def capacitors(ldo, values):
-    """CC, C_VRM and, on a block with one, CFF in F."""
+    """CC, and C_VRM and CFF on a block with them, in F."""
     parts = {"cc": "CC", "cvrm": "C_VRM", "cff": "CFF"}
     return {
         parts[label]: sum(values[f"c_{label}_{index}"] for index in range(1, cap.units + 1))
@@ -378,9 +376,12 @@ def read_sweep(folder, supply=False):
 
 # RUNS
 
-def check_design(ldo):
-    if ldo.divider is None or ldo.cc is None or ldo.c_vrm is None:
+def check_design(ldo, decap=True):
+    """A block that the model reads, with its C_VRM unless not DECAP."""
+    if decap and (ldo.divider is None or ldo.cc is None or ldo.c_vrm is None):
         raise SpiceError("the comparison needs a block with its divider, CC and decap")
+    if ldo.divider is None or ldo.cc is None:
+        raise SpiceError("the model needs a block with its divider and CC")
     if ldo.rz is not None:
         raise SpiceError("the comparison does not read RZ from the schematic yet")
 
@@ -420,11 +421,13 @@ def small_signal(ldo, corner, load, folder, root=None, supply=False):
 
 
 def operating_points(ldo, corner, loads, folder, root=None):
-    """The schematic's operating point at each of LOADS, with the probes' substrate currents, from one ngspice run.
+    """The schematic's operating point at each of LOADS, with the probes' substrate currents and the VIN current,
+    from one ngspice run.
 
     The run holds no sweep, only one op per load, so it takes a fraction of small_signal's time.
+    A block without C_VRM is taken as it is.
     """
-    check_design(ldo)
+    check_design(ldo, decap=False)
     if not loads:
         raise SpiceError("no load to take an operating point at")
     folder = Path(folder)
@@ -438,8 +441,10 @@ def operating_points(ldo, corner, loads, folder, root=None):
         tag = f"op{index}"
         if index:
             control.append(f"alter iextra dc={load - loads[0]:g}")
-        control += ["op", *operating_point_lines(ldo, tag), *probe_print_lines(ldo, tag)]
-        wanted += names(ldo, tag) + probe_names(ldo, tag)
+        supply = vector(tag, "i", "vin")
+        control += ["op", *operating_point_lines(ldo, tag), *probe_print_lines(ldo, tag),
+                    f"let {supply} = -i(vin)", f"print {supply}"]
+        wanted += names(ldo, tag) + probe_names(ldo, tag) + [supply]
     control += passive_lines(ldo)
     loads_text = ", ".join(f"{load * 1e3:g}" for load in loads)
     text = deck(
@@ -449,7 +454,9 @@ def operating_points(ldo, corner, loads, folder, root=None):
     values = spice.parse(spice.run(text, folder), wanted)
     found = capacitors(ldo, values)
     return [
-        operating_point(ldo, corner, load, values, f"op{index}", found, probed=True) for index, load in enumerate(loads)
+        replace(operating_point(ldo, corner, load, values, f"op{index}", found, probed=True),
+                supply=values[vector(f"op{index}", "i", "vin")])
+        for index, load in enumerate(loads)
     ]
 
 

@@ -31,4 +31,5 @@ class OperatingPoint:
     load: float  # A drawn from VOUT
     devices: dict = field(default_factory=dict)  # MP, M1, M2, M3, M4, MT, MB -> DevicePoint
     nodes: dict = field(default_factory=dict)  # VOUT, GATE, VFB, D1, TAIL, VIN -> volts
-    passives: dict = field(default_factory=dict)  # RF1, RF2, RZ (ohm) and CC, C_VRM (F) at the corner
+    passives: dict = field(default_factory=dict)  # RF1, RF2, RZ (ohm) and CC, C_VRM, CFF (F) at the corner
+    supply: float | None = None  # A drawn from VIN, IBIAS and the load included, where the run read it

@@ -35,7 +35,7 @@ class OurParameters:
     cgb_pass: float  # GATE to the n-well on VIN
     cdb_pass: float  # VOUT to VIN
     cc: float
-    c_vrm: float
+    c_vrm: float  # 0 for a block without one
     rf1: float  # VSENSE to VFB
     rf2: float  # VFB to VSS
     rz: float = 0.0  # in series with CC
@@ -61,7 +61,7 @@ class OurParameters:
                 raise ModelError(f"{field.name} must be a finite number, not {value!r}")
             if value < 0 and field.name not in SIGNED:
                 raise ModelError(f"{field.name} must not be negative, not {value!r}")
-        for name in ("gm1", "gm2", "gm3", "gm4", "gm_pass", "cgs_pass", "c_vrm", "rf1", "rf2"):
+        for name in ("gm1", "gm2", "gm3", "gm4", "gm_pass", "cgs_pass", "rf1", "rf2"):
             if getattr(self, name) == 0:
                 raise ModelError(f"{name} must be positive, not 0")
 
@@ -107,7 +107,8 @@ def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, wiring=None, cff=0.0):
     branch capacitances as positive numbers. M1's and M2's substrate current is taken
     where the bench probed it and left out where it did not, as gm and gds of the others
     are. Resistors, capacitors and WIRING ({name in WIRING: F}) are taken as arguments,
-    so that the caller passes the values of the netlist it simulated.
+    so that the caller passes the values of the netlist it simulated. A block without
+    C_VRM takes c_vrm = 0.
     """
     wiring = dict(wiring or {})
     unknown = sorted(set(wiring) - set(WIRING))
@@ -115,9 +116,13 @@ def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, wiring=None, cff=0.0):
         raise ModelError(f"{', '.join(unknown)} is not a wiring capacitance of the model")
 
     # block and arguments agree
-    for name, part in (("divider", ldo.divider), ("cc", ldo.cc), ("C_VRM", ldo.c_vrm)):
+    for name, part in (("divider", ldo.divider), ("cc", ldo.cc)):
         if part is None:
             raise ModelError(f"the block has no {name} yet")
+    if ldo.c_vrm is None and c_vrm != 0:
+        raise ModelError(f"the block has no C_VRM, but c_vrm = {c_vrm!r} was given")
+    if ldo.c_vrm is not None and c_vrm == 0:
+        raise ModelError("the block has a C_VRM, so its capacitance must be given")
     if ldo.rz is None and rz != 0:
         raise ModelError(f"the block has no RZ, but rz = {rz!r} was given")
     if ldo.rz is not None and rz == 0:

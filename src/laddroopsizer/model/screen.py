@@ -9,8 +9,22 @@ from .. import corners, loop, spice
 from ..errors import LadderError
 from . import derive, droop, ngspice, ours, responses
 
-LOOP_LOADS = (50e-6, 5e-3)  # A, the loads of B3
-SUPPLY_LOAD = 5e-3  # A, the load of B5
+ROWS = {  # the rows that the screen gives a figure for, with the rows' units
+    "B1_vout_min": "V",
+    "B1_vout_max": "V",
+    "B2_iq": "uA",
+    "B3_phase_margin": "deg",
+    "P0_pm_no_load": "deg",
+    "B4_droop": "mV",
+    "R1_release_peak": "V",
+    "R2_return_droop": "mV",
+    "B5_psrr_10k": "dB",
+}
+NO_LOAD = 0.0  # A, the load of B2 and P0 and the light end of B1, R1 and R2
+MARGIN_LOADS = (50e-6, 5e-3)  # A, the loads of B3
+LOOP_LOADS = (NO_LOAD, *MARGIN_LOADS)
+FULL_LOAD = 5e-3  # A, the load of B5 and the heavy end of B1, R1 and R2
+LOADS = tuple(sorted({*LOOP_LOADS, FULL_LOAD, droop.LOW, droop.HIGH}))  # one op each in the same run
 PSRR_FREQUENCY = 1e4  # Hz
 GRID = (1.0, 1e9, 40)  # Hz from, Hz to, points per decade
 
@@ -33,14 +47,10 @@ class Loop:
 class Screen:
     corner: str
     vdd: float  # V
+    figures: dict  # row name -> figure in the row's unit, for every name in ROWS
     loops: tuple  # a Loop for each of LOOP_LOADS
-    psrr: float  # dB at PSRR_FREQUENCY and SUPPLY_LOAD, -20 log |VOUT / VIN|
-    droop: droop.Estimate  # dVsg / k from droop.LOW to droop.HIGH
-
-    @property
-    def least_margin(self):
-        """The Loop of the least phase margin, the first of equals."""
-        return min(self.loops, key=lambda found: found.phase_margin)
+    step: droop.Estimate  # droop.LOW to droop.HIGH, B4
+    release: droop.Estimate  # NO_LOAD to FULL_LOAD, R1 and R2
 
 
 # OPENED LOOP
@@ -121,45 +131,80 @@ def loop_figures(p, load, frequencies):
 def parameters(ldo, point):
     passives = point.passives
     return ours.parameters(
-        ldo, point, passives["RF1"], passives["RF2"], passives["CC"], passives["C_VRM"], cff=passives.get("CFF", 0.0),
+        ldo, point, passives["RF1"], passives["RF2"], passives["CC"], passives.get("C_VRM", 0.0),
+        cff=passives.get("CFF", 0.0),
     )
 
 
+def least_margin(loops):
+    """The Loop of the least phase margin among LOOPS at MARGIN_LOADS, the first of equals."""
+    found = [item for item in loops if item.load in MARGIN_LOADS]
+    if not found:
+        raise ScreenError("no loop at the loads of B3")
+    return min(found, key=lambda item: item.phase_margin)
+
+
 def screen(ldo, corner, folder, root=None, vdd=None):
-    """Loop, supply rejection and droop of a design at a corner from one ngspice run of operating points.
+    """The screened figure of every row in ROWS for a design at a corner, from one ngspice run of operating points.
 
     CORNER is a corners.Corner or its name, and VDD a supply other than the corner's own.
-    The small-signal figures come from the model on the schematic's operating points, the
-    droop from droop.estimate.
+    The small-signal figures come from the model on the schematic's operating points, with
+    CFF in its third-order form and a block without C_VRM taken with none. The droops come
+    from droop.estimate, and B1 and B2 from the operating points themselves.
     """
     if isinstance(corner, str):
         corner = corners.corner(corner)
     if vdd is not None:
         corner = replace(corner, vdd=float(vdd))
-    loads = sorted({*LOOP_LOADS, SUPPLY_LOAD, droop.LOW, droop.HIGH})
-    points = ngspice.operating_points(ldo, corner, loads, Path(folder) / f"screen_{corner.name}_{corner.vdd:g}", root)
-    by_load = dict(zip(loads, points))
+    folder = Path(folder) / f"screen_{corner.name}_{corner.vdd:g}"
+    try:
+        points = dict(zip(LOADS, ngspice.operating_points(ldo, corner, list(LOADS), folder, root)))
+    except spice.SpiceError as error:
+        raise ScreenError(f"the operating points at {corner.name}, {corner.vdd:g} V: {error}") from None
+    light, heavy = points[NO_LOAD], points[FULL_LOAD]
 
     start, stop, per_decade = GRID
     frequencies = start * 10 ** (np.arange(spice.sweep_points(*GRID)) / per_decade)
-    loops = tuple(loop_figures(parameters(ldo, by_load[load]), load, frequencies) for load in LOOP_LOADS)
-    supply = responses.h_vdd(ours.coefficients(parameters(ldo, by_load[SUPPLY_LOAD])), [PSRR_FREQUENCY])[0]
-    psrr = -20 * math.log10(abs(supply) / 2)  # h_vdd is peak to peak
-    estimate = droop.estimate(by_load[droop.LOW], by_load[droop.HIGH])
-    return Screen(corner.name, corner.vdd, loops, psrr, estimate)
+    try:
+        loops = tuple(loop_figures(parameters(ldo, points[load]), load, frequencies) for load in LOOP_LOADS)
+        supply = responses.h_vdd(ours.coefficients(parameters(ldo, heavy)), [PSRR_FREQUENCY])[0]
+        step = droop.estimate(points[droop.LOW], points[droop.HIGH])
+        release = droop.estimate(light, heavy)
+    except (responses.ModelError, droop.DroopError) as error:
+        raise ScreenError(f"the model at {corner.name}, {corner.vdd:g} V: {error}") from None
 
+    vout = [light.nodes["VOUT"], heavy.nodes["VOUT"]]
+    found = {
+        "B1_vout_min": min(vout),
+        "B1_vout_max": max(vout),
+        "B2_iq": light.supply * 1e6,
+        "B3_phase_margin": least_margin(loops).phase_margin,
+        "P0_pm_no_load": loops[LOOP_LOADS.index(NO_LOAD)].phase_margin,
+        "B4_droop": step.droop * 1e3,
+        "R1_release_peak": heavy.nodes["VOUT"] + release.droop,  # the release starts from VOUT settled at 5 mA
+        "R2_return_droop": release.droop * 1e3,
+        "B5_psrr_10k": -20 * math.log10(abs(supply) / 2),  # h_vdd is peak to peak
+    }
+    return Screen(corner.name, corner.vdd, found, loops, step, release)
+
+
+# REPORT
 
 def lines(found):
     result = [f"screen at {found.corner}, VIN {found.vdd:g} V"]
+    result += [f"  {row:<16} {found.figures[row]:.6g} {unit}" for row, unit in ROWS.items()]
+    result.append("  detail")
     for item in found.loops:
         where = "never reaches unity" if item.crossing is None else f"crosses unity at {item.crossing / 1e3:.2f} kHz"
         result.append(
-            f"  loop at {item.load * 1e3:g} mA: {where}, phase margin {item.phase_margin:.2f} deg, "
-            f"DC gain {20 * math.log10(item.gain):.1f} dB, dominant pole {item.dominant_pole:.4g} Hz"
+            f"    loop at {item.load * 1e3:g} mA: {where}, {item.crossings} crossing(s), "
+            f"phase margin {item.phase_margin:.2f} deg, DC gain {20 * math.log10(item.gain):.1f} dB, "
+            f"dominant pole {item.dominant_pole:.4g} Hz"
         )
-    result.append(f"  PSRR at {PSRR_FREQUENCY / 1e3:g} kHz and {SUPPLY_LOAD * 1e3:g} mA: {found.psrr:.2f} dB")
-    result.append(
-        f"  droop {droop.LOW * 1e3:g} to {droop.HIGH * 1e3:g} mA: dVsg {found.droop.dvsg * 1e3:.1f} mV, "
-        f"k {found.droop.k:.4f}, dVsg / k {found.droop.droop * 1e3:.1f} mV"
-    )
+    estimates = (("step", found.step, droop.LOW, droop.HIGH), ("release", found.release, NO_LOAD, FULL_LOAD))
+    for name, estimate, low, high in estimates:
+        result.append(
+            f"    {name} {low * 1e3:g} to {high * 1e3:g} mA: dVsg {estimate.dvsg * 1e3:.1f} mV, k {estimate.k:.4f}, "
+            f"dVsg / k {estimate.droop * 1e3:.1f} mV"
+        )
     return result

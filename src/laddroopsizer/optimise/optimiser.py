@@ -8,11 +8,12 @@ from scipy.stats import qmc
 from .. import designs
 from ..block import starting_design
 from ..errors import LadderError
+from ..model import screen as screen_module
 from ..paths import DESIGNS
 from . import knobs as knobs_module
-from . import screen as screen_module
 from . import targets as targets_module
 from .evaluate import Evaluator
+from .offsets import Offsets
 from .search import Budget, BudgetSpent
 
 STARTS = ("known_point.toml", "known_point_no_cff.toml")  # besides the starting design
@@ -174,10 +175,13 @@ class Search:
 class ScreenedSearch(Search):
     """Differential evolution on the model, bench runs on the points that it ranks first."""
 
+    CORNER = "ss_hot"  # where B4 and B5 bind; every screened row is read here and moved by its measured miss
+    VDD = 2.4  # V
+
     def __init__(self, *args, **kwargs):
         super().__init__(*args, **kwargs)
-        self.offsets = screen_module.Offsets()
-        self.screened = {}  # Knobs -> Screened, or the error that voided the screen
+        self.offsets = Offsets()
+        self.screened = {}  # Knobs -> screen_module.Screen, or the error that voided the screen
         self.screen_runs = 0
 
     def screen(self, point):
@@ -189,7 +193,8 @@ class ScreenedSearch(Search):
                 return error
             self.screen_runs += 1
             try:
-                self.screened[point] = screen_module.model_figures(ldo, self.folder / "screen" / "op", self.root)
+                self.screened[point] = screen_module.screen(ldo, self.CORNER, self.folder / "screen", self.root,
+                                                            vdd=self.VDD)
             except screen_module.ScreenError as error:
                 self.screened[point] = error
         return self.screened[point]
@@ -248,7 +253,7 @@ class ScreenedSearch(Search):
 
     def learn(self, point, candidate):
         found = self.screened.get(point)
-        if isinstance(found, screen_module.Screened):
+        if isinstance(found, screen_module.Screen):
             for verdict in candidate.verdicts:
                 if verdict.target.name in found.figures:
                     self.offsets.add(verdict.target.name, found.figures[verdict.target.name], verdict.value)
@@ -276,8 +281,7 @@ class ScreenedSearch(Search):
                 continue
             idle = 0
             for point in waiting[:BATCH]:
-                found = self.screened[point]
-                candidate = self.bench(f"s{len(self.candidates)}", point, found.note)
+                candidate = self.bench(f"s{len(self.candidates)}", point)
                 if candidate is None:
                     break
                 self.learn(point, candidate)

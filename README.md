@@ -32,7 +32,7 @@ Other commands, each from the repository's root:
 | `make extracted` | writes build/extracted/ldo18.spice with `signoff extract signoff/ldo18.toml ldo18`, the flat netlist that the sign-off simulates |
 | `python3 -m laddroopsizer netlists --design FILE` | writes the SPICE views of a design point (`layouts --design FILE` its GDS, LEF and Tcl) |
 | `python3 -m laddroopsizer compare` | compares the power-noise model with ngspice .ac on the schematic and on build/extracted/ldo18.spice at tt, ss_cold and ff_hot, at 5 mA and 50 uA, printing every point; `--design FILE` compares a design point's schematic |
-| `python3 -m laddroopsizer screen` | the optimiser's screen at each corner: loop crossing and margin, PSRR at 10 kHz and the droop estimate, from the model on one ngspice run of operating points |
+| `python3 -m laddroopsizer screen [--design FILE] [--corners ...] [--vdd V]` | the optimiser's screen at each corner: the figure of each row that the search reads (B1, B2, B3, P0, B4, R1, R2, B5), then the loops, gate swings and Miller ratios behind them, from the model on one ngspice run of operating points |
 | `python3 -m laddroopsizer droop` | the two-point droop estimate against a transient of the 0.5 to 5 mA step |
 | `python3 -m laddroopsizer trends` | the trends of Kim et al. for the paper's circuit and ours, from the model and ngspice |
 | `python3 -m laddroopsizer optimise --budget N --seed S [--peer] [--runs FOLDER] [--write FILE]` | the smallest drawn block that meets the target set, judged by at most N bench runs on the schematic, with the model as a screen (or without it, `--peer`); doc/optimiser.rst |
