@@ -41,7 +41,7 @@ class Candidate:
     stopped: str = ""  # why the runs stopped before every row was judged
     runs: int = 0  # bench runs spent on it
     unrun: list = field(default_factory=list)  # rows without a verdict, each counted as missed
-    note: str = ""  # what the screen left out
+    note: str = ""  # how the candidate came to be benched, such as a given start
 
     @property
     def met(self):
