@@ -6,7 +6,7 @@ import gdstk
 
 import pytest
 
-from laddroopsizer import kits
+from laddroopsizer import corners, kits
 from laddroopsizer.kits import sky130
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,11 +25,17 @@ def fresh_kit():
     sky130.kit.cache_clear()
 
 
+def model_files(source):
+    """The combined model library and the files that its loadable process sections include."""
+    paths = {path for section in sky130.section_files(source).values() for path in section}
+    return [corners.LIBRARY, *sorted(str(path.relative_to(source)) for path in paths)]
+
+
 @pytest.fixture
 def copied_pdk(tmp_path, monkeypatch, fresh_kit):
     """A PDK_ROOT holding copies of the kit files that the kit module reads."""
     source = Path(os.environ["PDK_ROOT"]) / sky130.VARIANT
-    for relative in KIT_FILES:
+    for relative in (*KIT_FILES, *model_files(source)):
         target = tmp_path / sky130.VARIANT / relative
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(source / relative, target)

@@ -102,5 +102,5 @@ def test_section_without_passive_files_fails(tmp_path):
     library = tmp_path / corners.LIBRARY
     library.parent.mkdir(parents=True)
     library.write_text(".lib tt\n.param corner_factor=1\n.endl tt\n")
-    with pytest.raises(CornerError, match="does not load"):
+    with pytest.raises(corners.OwnPassives, match="does not load"):
         corners.library_header(corners.corner("tt"), root=tmp_path)

@@ -15,6 +15,10 @@ class CornerError(LadderError):
     pass
 
 
+class OwnPassives(CornerError):
+    """A process section that loads a res and cap corner of its own, so no other can be swapped in."""
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
@@ -72,6 +76,14 @@ def library_section(text, section):
     return match.group(1).strip().splitlines()
 
 
+def included(line):
+    """The file that an .include line of the library names, or None for another line."""
+    words = line.split()
+    if len(words) == 2 and words[0].lower() == ".include":
+        return words[1].strip("\"'")
+    return None
+
+
 def rescap_name(value):
     return "typical" if value == "nom" else value
 
@@ -96,21 +108,18 @@ def library_header(corner, root=None):
         "rescap/res_typical__cap_typical.spice": f"rescap/res_{rescap_name(corner.res)}__cap_{rescap_name(corner.cap)}.spice",
         "rescap/res_typical__cap_typical__lin.spice": f"rescap/res_{rescap_name(corner.res)}__cap_{rescap_name(corner.cap)}__lin.spice",
     }
-    found = set()
+    includes = {included(line) for line in lines} - {None}
+    missing = set(swaps) - includes
+    if missing:
+        raise OwnPassives(f"section '{corner.process}' of {library} does not load {', '.join(sorted(missing))}")
+
     header = []
     for line in lines:
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include":
-            relative = words[1].strip("\"'")
-            if relative in swaps:
-                found.add(relative)
-                relative = swaps[relative]
-            path = library.parent / relative
+        relative = included(line)
+        if relative is not None:
+            path = library.parent / swaps.get(relative, relative)
             if not path.is_file():
                 raise CornerError(f"corner {corner.name}: model file {path} is missing")
             line = f'.include "{path}"'
         header.append(line)
-    missing = set(swaps) - found
-    if missing:
-        raise CornerError(f"section '{corner.process}' of {library} does not load {', '.join(sorted(missing))}")
     return "\n".join(header) + f"\n.temp {corner.temp:g}\n"

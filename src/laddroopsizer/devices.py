@@ -38,8 +38,45 @@ def check_width(kit, device, name, value):
     if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise DeviceError(f"{name} must be a number of um, not {value!r}")
     if not any(abs(value - width) < 1e-9 for width in device.widths):
-        allowed = ", ".join(f"{width:g}" for width in device.widths)
+        allowed = ", ".join(f"{width:.10g}" for width in device.widths)
         raise DeviceError(f"{name} = {value} um is not one of the kit's widths {allowed} um")
+
+
+def check_bins(device, width, length, fingers):
+    """W/nf and L within one of the model's bins.
+
+    With ngbehavior=hsa, which the benches and signoff both set, ngspice picks the bin by
+    W/nf and takes each bin as lmin <= L < lmax and wmin <= W/nf < wmax.
+    """
+    if not device.bins:
+        raise DeviceError(f"kit gives no model bins for {device.kind}")
+    width, length = round(width, 6), round(length, 6)
+    least_width = min(edges[2] for edges in device.bins)
+    most_width = max(edges[3] for edges in device.bins)
+    least_length = min(edges[0] for edges in device.bins)
+    most_length = max(edges[1] for edges in device.bins)
+
+    # OUTER EDGES
+    if width < least_width:
+        raise DeviceError(f"{device.kind} W/nf = {width:.10g} um is below its smallest model bin, which starts at "
+                          f"{least_width:.10g} um")
+    if width >= most_width:
+        raise DeviceError(f"{device.kind} W/nf = {width:.10g} um is past its largest model bin, which holds W/nf "
+                          f"below {most_width:.10g} um")
+    if length < least_length:
+        raise DeviceError(f"{device.kind} L = {length:.10g} um is below its smallest model bin, which starts at "
+                          f"{least_length:.10g} um")
+    if length >= most_length:
+        raise DeviceError(f"{device.kind} L = {length:.10g} um is past its largest model bin, which holds L "
+                          f"below {most_length:.10g} um")
+
+    # A finger exactly on the smallest edge is refused when nf > 1, because ngspice divides W by nf in floating
+    # point and can land just below the edge.
+    if fingers > 1 and width == least_width:
+        raise DeviceError(f"{device.kind} W/nf = {width:.10g} um with nf = {fingers} lies on its smallest model bin "
+                          f"edge, which ngspice may round below; use nf = 1 or a wider finger")
+    if not any(lmin <= length < lmax and wmin <= width < wmax for lmin, lmax, wmin, wmax in device.bins):
+        raise DeviceError(f"no model bin of {device.kind} holds W/nf = {width:.10g} um with L = {length:.10g} um")
 
 
 def check_passive(passive, family):
@@ -64,6 +101,7 @@ class Mosfet:
         check_count("mult", self.mult)
         check_length(kit, f"{self.kind} W per finger", self.w / self.nf, device.wmin, device.wmax)
         check_length(kit, f"{self.kind} L", self.l, device.lmin, device.lmax)
+        check_bins(device, self.w / self.nf, self.l, self.nf)
 
     @property
     def finger_width(self):

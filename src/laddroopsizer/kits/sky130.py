@@ -197,6 +197,7 @@ class DeviceType:
     lmax: float | None = None
     thick_oxide: bool = False
     widths: tuple = ()  # um, the only widths allowed, where the kit has fixed ones
+    bins: tuple = ()  # (lmin, lmax, wmin, wmax) in um of each model bin that every process section has
 
 
 @dataclass(frozen=True)
@@ -276,8 +277,123 @@ def read_fixed_widths(text, kind, procedures):
     return tuple(sorted(widths)), least_lengths[procedures[0]]
 
 
+def section_files(root):
+    """The model files of each process section that corners.library_header can load, by section."""
+    from .. import corners  # corners imports this module, so it is imported here
+
+    library = kit_file(root, corners.LIBRARY)
+    files = {}
+    for section in re.findall(r"^\.lib\s+(\S+)\s*$", library.read_text(), re.M):
+        try:
+            header = corners.library_header(corners.Corner(name=section, process=section, vdd=1.8, temp=27.0), root)
+        except corners.OwnPassives:
+            continue
+        except corners.CornerError as error:
+            raise KitError(str(error)) from None
+        files[section] = [Path(path) for path in re.findall(r'^\.include "(.*)"$', header, re.M)]
+    if not files:
+        raise KitError(f"no process section of {library} can be loaded with the corners' own res and cap files")
+    return files
+
+
+def subcircuits(text, models):
+    """The text of each subcircuit of MODELS that a model file defines, by model."""
+    # a search for a newline runs far faster than ^ in MULTILINE mode over the 2 MB of models_fet.spice
+    text = "\n" + text
+    found = {}
+    pattern = r"\n\.subckt[ \t]+(" + "|".join(re.escape(model) for model in models) + r")\s"
+    for match in re.finditer(pattern, text, re.I):
+        model = match.group(1)
+        end = re.compile(r"\n\.ends\b", re.I).search(text, match.end())
+        if end is None:
+            raise KitError(f"subcircuit {model} has no .ends")
+        found[model] = text[match.start():end.start()]
+    return found
+
+
+BIN_EDGES = {key: re.compile(key + r"\s*=\s*(\S+)") for key in ("lmin", "lmax", "wmin", "wmax")}
+
+
+def card_value(card, key):
+    """The one value of a parameter on a lower-case model card, or None where it is absent or given twice."""
+    values = {match.group(1) for match in BIN_EDGES[key].finditer(card) if card[match.start() - 1] in " \t\n+"}
+    return values.pop() if len(values) == 1 else None
+
+
+def read_bins(model, body):
+    """The (lmin, lmax, wmin, wmax) bins in um of the binned model cards of one MOSFET subcircuit."""
+    instance = re.search(r"\nM\S*[ \t]+(?:\S+[ \t]+){4}(\S+)", body, re.I)
+    if instance is None:
+        raise KitError(f"subcircuit {model} holds no MOSFET")
+    name = instance.group(1)
+    cards = re.findall(rf"\n\.model[ \t]+{re.escape(name)}\.(\d+)[ \t]+\w+([^\n]*(?:\n\+[^\n]*)*)", body, re.I)
+    if not cards:
+        raise KitError(f"subcircuit {model} has no binned model cards {name}.N")
+    bins = set()
+    for number, card in cards:
+        lowered = card.lower()
+        values = [card_value(lowered, key) for key in BIN_EDGES]
+        try:
+            edges = tuple(round(float(value) * 1e6, 6) for value in values)
+        except (TypeError, ValueError):
+            raise KitError(f"model card {name}.{number} of {model} gives no plain lmin, lmax, wmin and wmax") from None
+        if not (edges[0] < edges[1] and edges[2] < edges[3]):
+            raise KitError(f"model card {name}.{number} of {model} has an empty bin {edges} um")
+        bins.add(edges)
+    return frozenset(bins)
+
+
+def common_bins(first, second):
+    """The parts of the bins of FIRST that SECOND covers too."""
+    if first == second:
+        return first
+    parts = set()
+    for one in first:
+        for other in second:
+            lmin, lmax = max(one[0], other[0]), min(one[1], other[1])
+            wmin, wmax = max(one[2], other[2]), min(one[3], other[3])
+            if lmin < lmax and wmin < wmax:
+                parts.add((lmin, lmax, wmin, wmax))
+    return frozenset(parts)
+
+
+def read_model_bins(root, models):
+    """The bins of each MOSFET model that every loadable process section has.
+
+    A section's own includes are read, not the files that they include in turn,
+    which hold only the discrete and special devices.
+    """
+    # every file is read once, as the sections share most of them
+    found = {}
+    bins = {}
+    for section, paths in section_files(root).items():
+        defined = {}
+        for path in paths:
+            if path not in found:
+                bodies = subcircuits(path.read_text(errors="replace"), models)
+                found[path] = {model: read_bins(model, body) for model, body in bodies.items()}
+            for model, section_bins in found[path].items():
+                if model in defined:
+                    raise KitError(f"section '{section}' defines {model} twice, in {defined[model][0]} and {path}")
+                defined[model] = (path, section_bins)
+        for model in models:
+            if model not in defined:
+                raise KitError(f"no model file of section '{section}' defines {model}")
+            section_bins = defined[model][1]
+            bins[model] = common_bins(bins[model], section_bins) if model in bins else section_bins
+    for model, common in bins.items():
+        if not common:
+            raise KitError(f"no size of {model} falls in a model bin of every process section")
+    return {model: tuple(sorted(common)) for model, common in bins.items()}
+
+
 def read_devices(root):
     text = kit_file(root, "libs.tech/magic/sky130A.tcl").read_text()
+
+    # Only the MOSFETs have binned model cards. The subcircuits of res_xhigh_po and cap_mim_m3_1 work R and C
+    # out of w and l, so Magic's limits stay their only ones.
+    mosfets = [model for family, _, model, _ in DEVICE_TABLE.values() if family == "mosfet"]
+    model_bins = read_model_bins(root, mosfets)
     devices = {}
     for kind, (family, polarity, model, procedure) in DEVICE_TABLE.items():
         if isinstance(procedure, tuple):
@@ -296,6 +412,7 @@ def read_devices(root):
             wmax=float(values["wmax"]) if "wmax" in values else None,
             lmax=float(values["lmax"]) if "lmax" in values else None,
             thick_oxide=kind in THICK_OXIDE,
+            bins=model_bins.get(model, ()),
         )
     return devices
 
