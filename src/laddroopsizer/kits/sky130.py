@@ -361,7 +361,7 @@ def read_model_bins(root, models):
     """The bins of each MOSFET model that every loadable process section has.
 
     A section's own includes are read, not the files that they include in turn,
-    which hold only the discrete and special devices.
+    which define none of the MOSFETs that DEVICE_TABLE names.
     """
     # every file is read once, as the sections share most of them
     found = {}
