@@ -120,3 +120,11 @@ def test_the_model_takes_cff_only_with_its_capacitance(tmp_path):
         ours.parameters(ldo, None, 1.0, 2.0, 1e-12, 1e-12)
     with pytest.raises(ModelError, match="the block has no CFF, but cff = 9e-12 was given"):
         ours.parameters(starting_design(), None, 1.0, 2.0, 1e-12, 1e-12, cff=9e-12)
+
+
+def test_netlist_keeps_every_digit_of_a_size():
+    # 1009.995 um written to six digits would be 1010, past the largest model bin
+    device = Mosfet("pfet_g5v0d10v5", w=1009.995, l=0.5)
+    assert netlist.mosfet_lines("MP", device, "D", "G", "S", "B") == [
+        "XMP D G S B sky130_fd_pr__pfet_g5v0d10v5 W=1009.995 L=0.5 nf=1"]
+    assert netlist.number(2.5) == "2.5" and netlist.number(1000.0) == "1000"
