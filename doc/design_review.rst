@@ -15,7 +15,7 @@ First review
      - Covered by
    * - 1
      - The decap does not set the droop, because the gate follows VOUT only through CC.
-     - Row B4 on the extracted block (doc/optimiser.rst, Result). The decap's small share is in the probes of studies/optimiser/README.md and the fault half_mim_removed_b4 (doc/benches.rst, Faults).
+     - Row B4 on the extracted block (doc/optimiser.rst, Result), and ``PYTHONPATH=src python3 studies/finding1/cc_decap.py`` at commit d66a08c, which runs the droop bench on the extracted block with CC and C_VRM at half and double at ss_hot and ff_hot: CC moves B4 6 to 32 times as much as C_VRM (studies/finding1/README.md).
    * - 2
      - B4 and B5 pull against each other at the hot corners.
      - Rows B4 and B5 on the extracted block, both met by the default design (doc/optimiser.rst, Result). The trade is in studies/optimiser/README.md.
@@ -56,8 +56,6 @@ First review
      - The area numbers were off.
      - Row B6 on the drawn block (doc/layout.rst, Figures).
 
-.. Merge: finding 1 gains the study of CC and C_VRM at half and double on the extracted layout in studies/finding1/.
-
 Second review
 -------------
 
@@ -93,7 +91,7 @@ Third review
      - The written bound in studies/bounds/README.md, which does not show R1 out of reach. R1 is listed as ``ldo18:spec:R1_release_peak``.
    * - 16
      - The optimiser has no feasible point while R2 and U3 stand against B4 and B2.
-     - The ranking by rows met and then by area, in tests/test_optimise_core.py and tests/test_optimise.py, and the bound that shows R2 out of reach (doc/optimiser.rst, Rows out of reach).
+     - The ranking by rows met and then by area, in tests/test_optimise_core.py and tests/test_optimise.py, and the bound that shows R2 out of reach (studies/bounds/README.md).
    * - 17
      - The B4 fault entries would be caught only because the baseline fails B4, and literal patches stop applying after a resize.
      - Relative fault patches, and pass_w_halved_b4 and half_mim_removed_b4 on a default that meets B4 (doc/benches.rst, Faults).

@@ -309,20 +309,80 @@ Screen
 
    * - Row
      - Screened figure
-   * - B3_phase_margin, P0_pm_no_load
-     - the phase margin of the model's loop gain at 50 uA and at 0 A, through loop.phase_margin as the loop bench uses it
+   * - B3_phase_margin
+     - the least phase margin of the model's loop gain at 50 uA and 5 mA, through loop.phase_margin as the loop bench uses it
+   * - P0_pm_no_load
+     - the same at 0 A
    * - B5_psrr_10k
      - -20 log \|VOUT/VIN\| at 10 kHz and 5 mA, from the model's H_VDD
    * - B4_droop
      - dVsg / k from 0.5 to 5 mA, as droop.estimate gives it
-   * - R1_release_peak, R2_return_droop
+   * - R2_return_droop
      - the same estimate from 0 A to 5 mA
+   * - R1_release_peak
+     - VOUT at 5 mA plus that estimate, since the release starts from 5 mA
    * - B2_iq
      - the VIN current at 0 A
    * - B1_vout_min, B1_vout_max
-     - VOUT at 0 A and 5 mA
+     - the lower and the higher VOUT of 0 A and 5 mA
 
-.. Merge: check this table against model/screen.py.
+U1, U2 and U3 are transient rows and have no screened figure. ``python3 -m laddroopsizer screen`` at commit cf25d08 gives for the default design, each corner at its own supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt, 3 V
+     - ss_cold, 2.4 V
+     - ss_hot, 2.4 V
+     - ff_hot, 3.6 V
+   * - B1_vout_min (V)
+     - 1.80026
+     - 1.80017
+     - 1.80038
+     - 1.80065
+   * - B1_vout_max (V)
+     - 1.80222
+     - 1.80196
+     - 1.80385
+     - 1.80408
+   * - B2_iq (uA)
+     - 44.96
+     - 43.84
+     - 45.99
+     - 47.30
+   * - B3_phase_margin (deg)
+     - 81.31
+     - 79.91
+     - 80.10
+     - 80.47
+   * - P0_pm_no_load (deg)
+     - 45.50
+     - 37.09
+     - 43.56
+     - 51.10
+   * - B4_droop (mV)
+     - 163.1
+     - 138.6
+     - 204.5
+     - 201.8
+   * - R1_release_peak (V)
+     - 2.156
+     - 2.100
+     - 2.257
+     - 2.246
+   * - R2_return_droop (mV)
+     - 356.0
+     - 299.7
+     - 456.9
+     - 445.3
+   * - B5_psrr_10k (dB)
+     - 38.11
+     - 39.42
+     - 36.02
+     - 36.61
+
+Against the sign-off of the extracted block (doc/optimiser.rst, Result) the screen reads B4 at ss_hot and 2.4 V 3.8% high (204.5 mV against the 196.92 mV of the extracted block in studies/finding1/README.md) and P0 at ss_cold 2.4 deg high. R1 and R2 are the weakest figures, because dVsg/k from 0 A takes no account of how far the OTA has slewed GATE when the load returns. The search moves every figure by the offsets that it measures (doc/optimiser.rst, Model screen). tests/test_screen.py runs the bench decks on the schematic of three designs at ss_hot and 2.4 V (the default, the default without CFF, and designs/known_point_no_decap.toml) and holds each screened figure within a window that a factor of 2 leaves: B1 within 0.5 mV, B2 within 0.25 uA, B3 and P0 within 5 deg, B4, R2 and the R1 overshoot within a factor of the square root of 2, and B5 within 3 dB. It also holds that CFF moves the screened B3 and P0 by the bench's own shift.
 
 A block with CFF is screened with the third-order form, and a block without C_VRM is screened as it is, with no stand-in for the missing capacitor.
 
