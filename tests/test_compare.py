@@ -33,11 +33,11 @@ def second_order(m1, m2, m3, m4, m5, m6, m7, m8, m9):
     )
 
 
-def stub_response(**changes):
+def stub_response(zero_phase=None, **changes):
     coefficients = dict(STUB, **changes)
     z11, h_vref, h_vdd = second_order(**coefficients)
     peak = FREQUENCIES[np.abs(z11).argmax()]
-    return ModelResponse(z11, h_vref, peak, 2 * coefficients["m9"] / coefficients["m2"], h_vdd)
+    return ModelResponse(z11, h_vref, peak, 2 * coefficients["m9"] / coefficients["m2"], h_vdd, zero_phase)
 
 
 def stub_sweep(**changes):
@@ -114,11 +114,105 @@ def test_low_frequency_figure_names_the_worst(order):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_peak_in_both_orders(order):
-    frequencies = [1.0, 2.0, 3.0, 4.0, 5.0]
-    values = [1.0, 4.0, 2.0, 3.0, 1.0]
-    if order < 0:
-        values = [1.0, 3.0, 2.0, 4.0, 1.0]
-    assert compare.peak(frequencies, values) == (2.0 if order > 0 else 4.0)
+    # a decade a step, with the highest point's neighbours equal, so the vertex is on the point
+    frequencies = [1.0, 10.0, 100.0, 1e3, 1e4]
+    values = [1.0, 4.0, 1.0, 3.0, 1.0][::order]
+    assert compare.peak(frequencies, values) == pytest.approx(10.0 if order > 0 else 1e3, rel=1e-12)
+
+
+def plateau(frequencies, top=2.0e7, width=1.5):
+    """|Z11| of a broad parallel resonance at TOP, flat within 0.1 dB over an octave either side."""
+    f = np.asarray(frequencies)
+    return 20.0 / (1 + 1j * (f / top - top / f) / width)
+
+
+def test_peak_between_sweep_points_on_a_plateau():
+    # at 40 points a decade the highest point lies 2.7% below the true peak at 20.5 MHz
+    frequencies = list(np.logspace(6, 8, 81))
+    values = list(plateau(frequencies, top=2.05e7))
+    levels = [abs(value) for value in values]
+    highest = frequencies[levels.index(max(levels))]
+    assert abs(highest / 2.05e7 - 1) > 0.02
+    assert compare.peak(frequencies, values) == pytest.approx(2.05e7, rel=1e-4)
+
+
+@pytest.mark.parametrize("shift", [0.45, 0.55])
+def test_peak_read_just_below_and_above_half_a_step(shift):
+    # a symmetric peak in log frequency, SHIFT of a step above the point below it
+    frequencies = list(np.logspace(5, 7, 81))
+    step = math.log10(frequencies[1] / frequencies[0])
+    top = frequencies[40] * 10 ** (shift * step)
+    values = [10 ** (-((math.log10(f / top)) ** 2)) for f in frequencies]
+    assert compare.peak(frequencies, values) == pytest.approx(top, rel=1e-9)
+
+
+def test_peak_of_two_equal_points_lies_halfway():
+    assert compare.peak([1.0, 2.0, 4.0, 8.0], [1.0, 2.0, 2.0, 1.0]) == pytest.approx(2 ** 1.5)
+
+
+# ZERO PHASE
+
+def falling(crossing, frequencies):
+    """A value whose phase falls through zero at CROSSING, linearly in log frequency."""
+    return [cmath.rect(1.0, math.radians(-10 * math.log10(f / crossing))) for f in frequencies]
+
+
+@pytest.mark.parametrize("offset", [-1e-3, 1e-3, 0.0])
+def test_zero_phase_just_before_and_after_a_sweep_point(offset):
+    frequencies = list(np.logspace(6, 8, 81))
+    crossing = frequencies[40] * 10 ** offset
+    found = compare.zero_phase(frequencies, falling(crossing, frequencies), 2e7)
+    assert found == pytest.approx(crossing, rel=1e-9)
+
+
+def test_zero_phase_of_the_plateau_is_its_resonance():
+    frequencies = list(np.logspace(6, 8, 81))
+    assert compare.zero_phase(frequencies, list(plateau(frequencies)), 2e7) == pytest.approx(2e7, rel=1e-3)
+
+
+def test_no_zero_phase_crossing_is_none():
+    frequencies = [1e6, 2e6, 4e6, 8e6]
+    always_above = [cmath.rect(1.0, math.radians(degrees)) for degrees in (30, 10, 1, 5)]
+    assert compare.zero_phase(frequencies, always_above, 2e6) is None
+
+    # rising through zero, and wrapping from +179 to -179 deg, are not the falling zero of a resonance
+    rising = [cmath.rect(1.0, math.radians(degrees)) for degrees in (-30, -10, 10, 30)]
+    assert compare.zero_phase(frequencies, rising, 2e6) is None
+    wrapped = [cmath.rect(1.0, math.radians(degrees)) for degrees in (170, 179, -179, -170)]
+    assert compare.zero_phase(frequencies, wrapped, 2e6) is None
+
+
+@pytest.mark.parametrize("near, expected", [(1.1e3, 1e3), (0.9e5, 1e5), (1e4, 1e3)])
+def test_zero_phase_nearest_the_peak_in_both_orders(near, expected):
+    # falling through zero at 1 kHz and at 100 kHz, rising in between; equally far picks the first
+    frequencies = list(np.logspace(2, 6, 161))
+    phases = [20 * math.sin(math.pi * math.log10(f / 1e3)) for f in frequencies]
+    values = [cmath.rect(1.0, math.radians(-degrees)) for degrees in phases]
+    assert compare.zero_phase(frequencies, values, near) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("frequencies, values, message", [
+    ([], [], "the sweep is empty"),
+    ([1.0, 2.0], [1.0], "1 values on 2 frequencies"),
+    ([1.0, 1.0, 3.0], [1.0, 2.0, 1.0], "must rise"),
+    ([0.0, 1.0, 3.0], [1.0, 2.0, 1.0], "finite and positive"),
+    ([1.0, float("nan"), 3.0], [1.0, 2.0, 1.0], "finite and positive"),
+    ([1.0, 2.0, 3.0], [1.0, 0j, 1.0], "Z11 at 2 Hz is zero"),
+    ([1.0, 2.0, 3.0], [1.0, complex("nan"), 1.0], "Z11 at 2 Hz is .*not a finite number"),
+])
+@pytest.mark.parametrize("reader", ["peak", "zero_phase"])
+def test_garbled_sweep_fails_both_readers(reader, frequencies, values, message):
+    with pytest.raises(CompareError, match=message):
+        if reader == "peak":
+            compare.peak(frequencies, values)
+        else:
+            compare.zero_phase(frequencies, values, 2.0)
+
+
+@pytest.mark.parametrize("near", [0.0, float("inf")])
+def test_zero_phase_near_nothing_fails(near):
+    with pytest.raises(CompareError, match="the frequency near the zero phase"):
+        compare.zero_phase([1.0, 2.0, 3.0], [1.0, 2.0, 1.0], near)
 
 
 def test_peak_at_the_end_of_the_sweep_fails():
@@ -284,6 +378,24 @@ def test_resonance_figure_gives_the_fall_of_the_peak():
     assert "ngspice |Z11|" in item.figure and "dB down at half" in item.figure
 
 
+def test_resonance_figure_gives_both_zero_phases():
+    item = items_by_quantity(stub_response(zero_phase=1.9e6))["resonance"]
+    measured = compare.zero_phase(list(FREQUENCIES), stub_sweep().z11, 2e6)
+    assert f"zero phase at 1.9e+06 Hz against {measured:.4g} Hz" in item.figure
+
+
+@pytest.mark.parametrize("crossings, text", [
+    ((None, 2e6), "zero phase at no crossing against 2e+06 Hz"),
+    ((2e6, None), "zero phase at 2e+06 Hz against no crossing"),
+])
+def test_missing_zero_phase_is_printed_and_not_judged(crossings, text):
+    item = compare.resonance_item("k", 1e6, 1e6, crossings=crossings)
+    assert item.passed and text in item.figure
+    assert not compare.resonance_item("k", 1.3e6, 1e6, crossings=crossings).passed
+
+
+
+
 def test_flipped_m4_fails_only_on_the_phase():
     items = items_by_quantity(stub_response(m4=-STUB["m4"]))
     assert not items["z11_phase"].passed
@@ -316,39 +428,70 @@ def test_extracted_run_needs_the_schematic_point_of_its_corner_and_load():
 
 # MODEL WIRING
 
-def test_model_response_calls_the_model(monkeypatch):
-    calls = {}
-
+def stub_model(monkeypatch, calls, z11):
     def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, wiring=None, cff=0.0):
         calls["parameters"] = (point.corner, rf1, rf2, cc, c_vrm, rz, wiring)
         calls["cff"] = cff
         return "parameters"
 
+    def grid(c, f):
+        calls.setdefault("grids", []).append(len(f))
+        return z11(np.asarray(f))
+
     ours = types.SimpleNamespace(parameters=parameters, coefficients=lambda p: STUB)
     responses = types.SimpleNamespace(
-        z11=lambda c, f: np.ones(len(f)),
+        z11=grid,
         h_vref=lambda c, f: 3 * np.ones(len(f)),
         h_vdd=lambda c, f: 1e-3 * np.ones(len(f)),
-        resonance=lambda c, f: 2e6,
         low_frequency_h_vref=lambda c: 3.0,
     )
     monkeypatch.setattr(laddroopsizer.model, "ours", ours, raising=False)
     monkeypatch.setattr(laddroopsizer.model, "responses", responses, raising=False)
-    point = OperatingPoint("tt", 5e-3, passives={"RF1": 2e4, "RF2": 4e4, "RZ": 0.0, "CC": 3e-11, "C_VRM": 1.5e-10})
-    response = compare.model_response(None, point, FREQUENCIES[:3])
+
+
+POINT = OperatingPoint("tt", 5e-3, passives={"RF1": 2e4, "RF2": 4e4, "RZ": 0.0, "CC": 3e-11, "C_VRM": 1.5e-10})
+
+
+def test_model_response_reads_peak_and_zero_phase_on_a_finer_grid(monkeypatch):
+    calls = {}
+    stub_model(monkeypatch, calls, plateau)
+    frequencies = list(np.logspace(6, 8, 81))
+    response = compare.model_response(None, POINT, frequencies)
+    assert calls["grids"] == [801, 81]
+    assert response.resonance == pytest.approx(2e7, rel=1e-6)
+    assert response.zero_phase == pytest.approx(2e7, rel=1e-6)
+
+
+def test_model_peak_at_the_end_of_the_sweep_fails(monkeypatch):
+    stub_model(monkeypatch, {}, lambda f: 1 + 1j * f / 1e9)
+    with pytest.raises(CompareError, match="peaks at the end of the sweep"):
+        compare.model_response(None, POINT, list(np.logspace(0, 5, 201)))
+
+
+def test_model_without_a_zero_phase_gives_none(monkeypatch):
+    stub_model(monkeypatch, {}, lambda f: plateau(f) * 1j)
+    assert compare.model_response(None, POINT, list(np.logspace(6, 8, 81))).zero_phase is None
+
+
+def test_model_response_calls_the_model(monkeypatch):
+    calls = {}
+
+    stub_model(monkeypatch, calls, plateau)
+    point = POINT
+    response = compare.model_response(None, point, FREQUENCIES)
     assert calls["parameters"] == ("tt", 2e4, 4e4, 3e-11, 1.5e-10, 0.0, None)
-    assert response.resonance == 2e6 and response.low_frequency_h_vref == 3.0
-    assert list(response.h_vdd) == [1e-3] * 3
+    assert response.resonance == pytest.approx(2e7, rel=1e-6) and response.low_frequency_h_vref == 3.0
+    assert list(response.h_vdd) == [1e-3] * len(FREQUENCIES)
     assert compare.expected_low_frequency(point.passives) == pytest.approx(3.0)
 
     # the extracted netlist's passives and wiring with the schematic's devices
     extracted = {"RF1": 2.1e4, "RF2": 4e4, "CC": 3.1e-11, "C_VRM": 1.6e-10}
-    compare.model_response(None, point, FREQUENCIES[:3], extracted, {"c_vout": 7e-12})
+    compare.model_response(None, point, FREQUENCIES, extracted, {"c_vout": 7e-12})
     assert calls["parameters"] == ("tt", 2.1e4, 4e4, 3.1e-11, 1.6e-10, 0.0, {"c_vout": 7e-12})
     assert calls["cff"] == 0.0
 
     # CFF where the netlist has one
-    compare.model_response(None, point, FREQUENCIES[:3], {**extracted, "CFF": 9e-12})
+    compare.model_response(None, point, FREQUENCIES, {**extracted, "CFF": 9e-12})
     assert calls["cff"] == 9e-12
 
 

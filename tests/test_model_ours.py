@@ -7,7 +7,7 @@ import pytest
 
 from laddroopsizer.block import starting_design
 from laddroopsizer.devices import MimCap
-from laddroopsizer.model import expressions, ours, screen
+from laddroopsizer.model import derive, expressions, ours, screen
 from laddroopsizer.model.operating import DevicePoint, OperatingPoint
 from laddroopsizer.model.responses import ModelError, h_vdd, h_vref, low_frequency_h_vref, low_frequency_z11, z11
 
@@ -26,6 +26,12 @@ COUPLED = dataclasses.replace(
 OTA_WIRING = dict(c_vfb=8.3e-15, c_d1=11.1e-15, c_tail=6.7e-15)
 # five CFF units, whose zero and pole near 700 kHz and 1 MHz sit among the loop's own
 FEEDFORWARD = dataclasses.replace(COUPLED, cff=9e-12)
+# the OTA's device capacitances of the default design at tt and 5 mA, rounded
+DEVICES = dataclasses.replace(
+    FEEDFORWARD, cgs1=436e-15, cgd1=36e-15, cgb1=90e-15, csb1=93e-15, cdb1=61e-15,
+    cgs2=436e-15, cgd2=35e-15, csb2=93e-15, cdb2=60e-15, cgs3=158e-15, cgb3=34e-15, cdb3=27e-15,
+    cgs4=158e-15, cgd4=13e-15, cgb4=34e-15, cdb4=27e-15, cgd_tail=54e-15, cdb_tail=50e-15,
+)
 SWEEP = np.logspace(2, 9, 701)
 NODES = ("D1", "TAIL", "VFB", "GATE", "VOUT", "X", "VIN", "VREF", "VT")
 
@@ -80,6 +86,19 @@ def nodal(p, frequency, vin=0.0, vref=0.0, injected=0.0, node="VOUT", opened=Fal
     admittance("VFB", None, s * p.c_vfb)
     admittance("D1", None, s * p.c_d1)
     admittance("TAIL", None, s * p.c_tail)
+
+    # OTA device capacitances, with IBIAS on VSS and M1's gate on VFB even in the opened loop
+    admittance("VFB", "TAIL", s * p.cgs1)
+    admittance("VFB", "D1", s * p.cgd1)
+    admittance("VFB", None, s * p.cgb1)
+    admittance("D1", None, s * p.cdb1)
+    admittance("TAIL", None, s * (p.csb1 + p.csb2 + p.cgd_tail + p.cdb_tail))
+    admittance("TAIL", "VREF", s * p.cgs2)
+    admittance("GATE", "VREF", s * p.cgd2)
+    admittance("GATE", None, s * p.cdb2)
+    admittance("D1", "VIN", s * (p.cgs3 + p.cgb3 + p.cdb3 + p.cgs4 + p.cgb4))
+    admittance("D1", "GATE", s * p.cgd4)
+    admittance("GATE", "VIN", s * p.cdb4)
     if p.rz:
         admittance("VOUT", "X", 1 / p.rz)
         admittance("X", "GATE", s * p.cc)
@@ -94,8 +113,10 @@ def nodal(p, frequency, vin=0.0, vref=0.0, injected=0.0, node="VOUT", opened=Fal
     return np.linalg.solve(y[unknown, unknown], current)[index[node]]
 
 
-@pytest.mark.parametrize("p, tolerance", [(POINT, 1e-9), (COUPLED, 1e-9), (FEEDFORWARD, 1e-9)],
-                         ids=["plain", "coupled", "feedforward"])
+@pytest.mark.parametrize("p, tolerance", [
+    (POINT, 1e-9), (COUPLED, 1e-9), (FEEDFORWARD, 1e-9), (DEVICES, 1e-9),
+    (dataclasses.replace(DEVICES, **OTA_WIRING), 1e-9), (dataclasses.replace(DEVICES, rz=20.0), 1e-9),
+], ids=["plain", "coupled", "feedforward", "devices", "devices_and_wiring", "devices_and_rz"])
 def test_coefficients_match_a_nodal_solve(p, tolerance):
     c = ours.coefficients(p)
     for frequency in SWEEP[::50]:
@@ -111,11 +132,9 @@ def test_substrate_current_of_m2_moves_the_supply_transfer():
     assert abs(coupled / plain - 1) > 0.05
 
 
-@pytest.mark.parametrize("base", ["coupled", "feedforward"])
-def test_ota_wiring_poles_stay_out_of_the_band(base):
-    plain = {"coupled": COUPLED, "feedforward": FEEDFORWARD}[base]
-    p = dataclasses.replace(plain, **OTA_WIRING)
-    assert ours.third_pole(plain) == math.inf
+def test_ota_wiring_poles_stay_out_of_the_band():
+    p = dataclasses.replace(COUPLED, **OTA_WIRING)
+    assert ours.third_pole(COUPLED) == math.inf
     assert ours.third_pole(p) > 1e8
 
     # the divided-out poles cost under 0.1% up to a hundredth of them and under 1% up to a tenth
@@ -132,13 +151,32 @@ def test_block_without_cff_keeps_the_second_order_of_kim():
     assert "cff" not in inspect.signature(expressions.ours).parameters
     c = ours.coefficients(COUPLED)
     assert (c.m0, c.m10, c.m11, c.m12) == (0.0, 0.0, 0.0, 0.0)
-    terms = expressions.ours(**{name: value for name, value in dataclasses.asdict(COUPLED).items() if name != "cff"})
+    left_out = ("cff", *ours.DEVICE_CAPACITANCES)
+    terms = expressions.ours(**{name: value for name, value in dataclasses.asdict(COUPLED).items() if name not in left_out})
     assert (c.m1, c.m2, c.m3, c.m4, c.m9) == (terms["m1"], terms["m2"], terms["m3"], terms["m4"], terms["m9"])
 
     # the terms in m0 add exact zeros, so the responses are Kim et al.'s to the last bit
     s = 2j * math.pi * SWEEP
     kim = -(c.m3 * s + c.m4) / (s**2 + c.m1 * s + c.m2)
     assert np.array_equal(z11(c, SWEEP), kim)
+
+
+def test_block_with_cff_is_kept_whole():
+    # the OTA's capacitances make the denominator of fifth order, and RZ of sixth, with no pole divided out
+    c = ours.coefficients(DEVICES)
+    assert len(c.higher_vout) == 3 and c.higher_vout[1] != 0 and c.higher_vout[2] == 0
+    assert ours.coefficients(dataclasses.replace(DEVICES, rz=20.0)).higher_vout[2] != 0
+    assert c.higher_load and c.higher_supply and c.higher_reference
+    assert ours.third_pole(DEVICES) == math.inf
+    assert ours.third_pole(dataclasses.replace(DEVICES, **OTA_WIRING)) == math.inf
+
+
+def test_device_capacitances_stay_out_of_the_second_order():
+    # Kim et al.'s form, which the optimiser's screen reads, is the same with or without them
+    with_devices = dataclasses.replace(COUPLED, **{name: getattr(DEVICES, name) for name in ours.DEVICE_CAPACITANCES})
+    assert ours.coefficients(with_devices) == ours.coefficients(COUPLED)
+    assert ours.DEVICE_CAPACITANCES == derive.DEVICE_PARAMETERS
+    assert not set(derive.DEVICE_PARAMETERS) & set(inspect.signature(expressions.ours).parameters)
 
 
 def test_third_order_meets_the_second_as_cff_vanishes():
@@ -150,6 +188,12 @@ def test_third_order_meets_the_second_as_cff_vanishes():
 
 
 # LOOP GAIN
+
+def test_loop_gain_with_the_device_capacitances_matches_a_nodal_solve():
+    gains = screen.loop_gain(DEVICES, SWEEP[::50])
+    for frequency, gain in zip(SWEEP[::50], gains):
+        assert gain == pytest.approx(-nodal(DEVICES, frequency, node="VFB", opened=True, test=1.0), rel=1e-9)
+
 
 @pytest.mark.parametrize("p", [POINT, COUPLED, FEEDFORWARD], ids=["plain", "coupled", "feedforward"])
 def test_loop_gain_matches_a_nodal_solve_and_closes_into_z11(p):
@@ -221,6 +265,8 @@ def test_falling_substrate_current_is_allowed():
     ({"cc": None}, "cc must be a finite number"),
     ({"cff": -1e-12}, "cff must not be negative"),
     ({"cff": float("nan")}, "cff must be a finite number"),
+    ({"cgs1": -1e-15}, "cgs1 must not be negative"),
+    ({"cdb_tail": float("inf")}, "cdb_tail must be a finite number"),
 ])
 def test_garbled_parameters_fail(change, message):
     with pytest.raises(ModelError, match=message):
@@ -266,6 +312,23 @@ def test_parameters_take_cff_on_a_block_with_one():
     p = ours.parameters(ldo, operating_point(), 24e3, 48e3, 30e-12, 150e-12, cff=9e-12,
                         wiring={"c_vout": 0.3e-12, "c_gate": 0.1e-12})
     assert p == dataclasses.replace(POINT, cff=9e-12)
+
+
+def test_parameters_take_the_capacitances_of_the_ota():
+    def with_capacitances(label, **values):
+        return dataclasses.replace(operating_point().devices[label], **values)
+
+    point = operating_point(
+        M1=with_capacitances("M1", cgs=436e-15, cgd=36e-15, cgb=90e-15, csb=93e-15, cdb=61e-15),
+        M2=with_capacitances("M2", cgs=436e-15, cgd=35e-15, cgb=90e-15, csb=93e-15, cdb=60e-15),
+        M3=with_capacitances("M3", cgs=158e-15, cgd=13e-15, cgb=34e-15, cdb=27e-15),
+        M4=with_capacitances("M4", cgs=158e-15, cgd=13e-15, cgb=34e-15, cdb=27e-15),
+        MT=with_capacitances("MT", cgs=232e-15, cgd=54e-15, cgb=46e-15, csb=63e-15, cdb=50e-15),
+    )
+    ldo = dataclasses.replace(starting_design(), cff=MimCap(30, 30, units=5))
+    wiring = {name: getattr(COUPLED, name) for name in ours.WIRING}
+    p = ours.parameters(ldo, point, 24e3, 48e3, 30e-12, 150e-12, wiring=wiring, cff=9e-12)
+    assert p == dataclasses.replace(DEVICES, gm_isub1=0.0, gds_isub1=0.0, gm_isub2=0.0, gds_isub2=0.0)
 
 
 def test_unknown_wiring_fails():

@@ -70,3 +70,27 @@ def test_garbled_coefficient_fails(value):
 def test_zero_m2_fails():
     with pytest.raises(ModelError, match="m2 is zero"):
         Coefficients(1.0, 0.0, -1.0, -1.0, 0.0, 0.0, 0.0, 0.0, 1.0)
+
+
+@pytest.mark.parametrize("value, message", [
+    ([1e-20], "higher_vout must be a tuple"),
+    ((1e-20, math.nan), r"higher_vout\[1\] must be a finite number"),
+    (("1",), r"higher_vout\[0\] must be a finite number"),
+    ((True,), r"higher_vout\[0\] must be a finite number"),
+])
+def test_garbled_higher_terms_fail(value, message):
+    with pytest.raises(ModelError, match=message):
+        Coefficients(1.0, 1.0, -1.0, -1.0, 0.0, 0.0, 0.0, 0.0, 1.0, higher_vout=value)
+
+
+def test_higher_terms_rise_from_the_third_order():
+    c = Coefficients(
+        2.0, 3.0, -4.0, -5.0, 6.0, 7.0, 8.0, 9.0, 10.0, m0=0.5, m10=-0.25, m11=0.125, m12=0.75,
+        higher_vout=(0.1, 0.01), higher_load=(-0.2,), higher_supply=(0.3,), higher_reference=(0.4, 0.04),
+    )
+    frequency = 0.3
+    s = 2j * math.pi * frequency
+    left = 0.01 * s**5 + 0.1 * s**4 + 0.5 * s**3 + s**2 + 2 * s + 3
+    assert z11(c, [frequency])[0] == pytest.approx(-(-0.2 * s**3 - 0.25 * s**2 - 4 * s - 5) / left)
+    assert h_vdd(c, [frequency])[0] == pytest.approx(2 * (0.3 * s**4 + 0.125 * s**3 + 6 * s**2 + 7 * s + 8) / left)
+    assert h_vref(c, [frequency])[0] == pytest.approx(2 * (0.04 * s**4 + 0.4 * s**3 + 0.75 * s**2 + 9 * s + 10) / left)

@@ -20,6 +20,8 @@ MAGNITUDE = 3.0  # dB
 PHASE = 20.0  # deg
 LOW_FREQUENCY = 0.01  # relative to 2 (1 + RF1/RF2)
 
+REFINE = 10  # model points for each step of the sweep, where its peak and zero phase are read
+
 
 class CompareError(LadderError):
     pass
@@ -50,6 +52,7 @@ class ModelResponse:
     resonance: float  # Hz
     low_frequency_h_vref: float
     h_vdd: np.ndarray | None = None  # complex, peak to peak
+    zero_phase: float | None = None  # Hz, None where the phase of Z11 does not fall through zero
 
 
 # PICKING
@@ -74,16 +77,62 @@ def check_values(name, frequencies, values):
         nonzero(value, f"{name} at {frequency:.4g} Hz")
 
 
-def peak(frequencies, values):
-    """Frequency of the largest |value|, which must lie inside the sweep."""
-    if len(values) == 0:
-        raise CompareError("the sweep is empty, so |Z11| has no peak")
-    check_values("the ngspice Z11", frequencies, values)
-    magnitudes = [abs(value) for value in values]
-    index = magnitudes.index(max(magnitudes))
-    if index in (0, len(magnitudes) - 1):
+def check_frequencies(name, frequencies):
+    if len(frequencies) == 0:
+        raise CompareError(f"the sweep is empty, so {name} has no peak")
+    if not all(math.isfinite(frequency) and frequency > 0 for frequency in frequencies):
+        raise CompareError(f"the frequencies of {name} must be finite and positive")
+    if any(after <= before for before, after in zip(frequencies, frequencies[1:])):
+        raise CompareError(f"the frequencies of {name} must rise")
+
+
+def check_sweep(name, frequencies, values):
+    check_frequencies(name, frequencies)
+    if len(frequencies) != len(values):
+        raise CompareError(f"{name} has {len(values)} values on {len(frequencies)} frequencies")
+    check_values(name, frequencies, values)
+
+
+def peak(frequencies, values, name="the ngspice Z11"):
+    """Frequency of the largest |value|, which must lie inside the sweep.
+
+    The sweep's highest point and its two neighbours give a parabola in log frequency and
+    dB, whose vertex is taken. On a plateau a tenth of a dB moves the highest point by
+    several steps, so the point itself is not the peak.
+    """
+    check_sweep(name, frequencies, values)
+    levels = [decibels(value) for value in values]
+    index = levels.index(max(levels))
+    if index in (0, len(levels) - 1):
         raise CompareError(f"|Z11| peaks at the end of the sweep ({frequencies[index]:.3g} Hz)")
-    return frequencies[index]
+
+    # vertex of the parabola through three points, from the divided differences
+    x = [math.log10(frequency) for frequency in frequencies[index - 1:index + 2]]
+    y = levels[index - 1:index + 2]
+    first = (y[1] - y[0]) / (x[1] - x[0])
+    second = ((y[2] - y[1]) / (x[2] - x[1]) - first) / (x[2] - x[0])
+    return 10 ** ((x[0] + x[1]) / 2 - first / (2 * second))
+
+
+def zero_phase(frequencies, values, near, name="the ngspice Z11"):
+    """Frequency where the phase of VALUES falls through zero nearest NEAR in log frequency, or None.
+
+    Each crossing is read linearly in log frequency between the two sweep points around it.
+    A step across 180 deg is a wrap of the phase and not a crossing.
+    """
+    check_sweep(name, frequencies, values)
+    nonzero(near, f"the frequency near the zero phase of {name}")
+    phases = [math.degrees(cmath.phase(value)) for value in values]
+    found = []
+    for index in range(len(values) - 1):
+        before, after = phases[index], phases[index + 1]
+        if before > 0 >= after and before - after < 180:
+            low, high = math.log10(frequencies[index]), math.log10(frequencies[index + 1])
+            found.append(10 ** (low + before / (before - after) * (high - low)))
+    if not found:
+        return None
+    distances = [abs(math.log10(frequency / near)) for frequency in found]
+    return found[distances.index(min(distances))]
 
 
 def sharpness(frequencies, values, resonance):
@@ -157,14 +206,25 @@ def phase_item(name, quantity, frequencies, model, measured):
     return rows_item(name, rows, PHASE, "deg")
 
 
-def resonance_item(name, model_hz, measured_hz, fall=None):
-    """FALL is how far ngspice's |Z11| lies below its peak at half and at twice the resonance, in dB."""
+def crossing_text(frequency):
+    return "no crossing" if frequency is None else f"{frequency:.4g} Hz"
+
+
+def resonance_item(name, model_hz, measured_hz, fall=None, crossings=None):
+    """FALL is how far ngspice's |Z11| lies below its peak at half and at twice the resonance, in dB.
+
+    CROSSINGS are the model's and ngspice's zero phase of Z11 in Hz, None for no crossing,
+    which the figure gives beside the peaks and which are not judged.
+    """
     nonzero(model_hz, "the model's resonance")
     nonzero(measured_hz, "the ngspice resonance")
     difference = model_hz / measured_hz - 1
     passed = abs(difference) <= RESONANCE
     row = Row("resonance", measured_hz, model_hz, measured_hz, 100 * difference, passed)
     figure = f"{model_hz:.4g} Hz against {measured_hz:.4g} Hz, {100 * difference:+.1f}% (limit {100 * RESONANCE:g}%)"
+    if crossings is not None:
+        model_crossing, measured_crossing = crossings
+        figure += f", zero phase at {crossing_text(model_crossing)} against {crossing_text(measured_crossing)}"
     if fall is not None:
         figure += f", ngspice |Z11| {fall[0]:.2f} dB down at half and {fall[1]:.2f} dB at twice"
     return Item(name, passed, figure, (row,))
@@ -204,6 +264,7 @@ def compare(corner, model, sweep, expected_low_frequency, netlist="schematic", l
     for name, values in responses:
         check_values(name, frequencies, values)
     measured_resonance = peak(frequencies, sweep.z11)
+    measured_crossing = zero_phase(frequencies, sweep.z11, measured_resonance)
     fall = sharpness(frequencies, sweep.z11, measured_resonance)
     inside = band(frequencies, measured_resonance)
 
@@ -215,7 +276,9 @@ def compare(corner, model, sweep, expected_low_frequency, netlist="schematic", l
 
     in_band = pick(frequencies)
     return [
-        resonance_item(named("resonance"), model.resonance, measured_resonance, fall),
+        resonance_item(
+            named("resonance"), model.resonance, measured_resonance, fall, (model.zero_phase, measured_crossing),
+        ),
         magnitude_item(named("z11_magnitude"), "z11_ohm", in_band, pick(model.z11), pick(sweep.z11)),
         phase_item(named("z11_phase"), "z11_deg", in_band, pick(model.z11), pick(sweep.z11)),
         magnitude_item(named("h_vref_magnitude"), "h_vref", in_band, pick(model.h_vref), pick(sweep.h_vref)),
@@ -242,13 +305,26 @@ def model_response(ldo, point, frequencies, passives=None, wiring=None):
     )
     coefficients = ours.coefficients(parameters)
     grid = np.asarray(frequencies, dtype=float)
+    fine = refined(grid)
+    fine_z11 = list(responses.z11(coefficients, fine))
+    resonance = peak(fine, fine_z11, "the model's Z11")
     return ModelResponse(
         z11=np.asarray(responses.z11(coefficients, grid), dtype=complex),
         h_vref=np.asarray(responses.h_vref(coefficients, grid), dtype=complex),
-        resonance=float(responses.resonance(coefficients, grid)),
+        resonance=resonance,
         low_frequency_h_vref=float(abs(responses.low_frequency_h_vref(coefficients))),
         h_vdd=np.asarray(responses.h_vdd(coefficients, grid), dtype=complex),
+        zero_phase=zero_phase(fine, fine_z11, resonance, "the model's Z11"),
     )
+
+
+def refined(frequencies):
+    """REFINE points in each step of FREQUENCIES, evenly in log frequency, and the last point."""
+    check_frequencies("the model's Z11", list(frequencies))
+    steps = np.arange(REFINE) / REFINE
+    logarithms = np.log10(frequencies)
+    inner = logarithms[:-1, None] + steps[None, :] * np.diff(logarithms)[:, None]
+    return [float(value) for value in 10 ** np.append(inner.reshape(-1), logarithms[-1])]
 
 
 def expected_low_frequency(passives):

@@ -23,7 +23,11 @@ OUR_PARAMETERS = (
     "gm_isub1", "gds_isub1", "gm_isub2", "gds_isub2",
     "c_vfb", "c_d1", "c_tail", "c_gate_vout", "c_gate_vin", "c_vout_vin",
 )
-FEEDFORWARD_PARAMETERS = OUR_PARAMETERS + ("cff",)
+DEVICE_PARAMETERS = (  # the OTA's device capacitances
+    "cgs1", "cgd1", "cgb1", "csb1", "cdb1", "cgs2", "cgd2", "csb2", "cdb2",
+    "cgs3", "cgb3", "cdb3", "cgs4", "cgd4", "cgb4", "cdb4", "cgd_tail", "cdb_tail",
+)
+FEEDFORWARD_PARAMETERS = OUR_PARAMETERS + ("cff",) + DEVICE_PARAMETERS
 
 
 @dataclass(frozen=True)
@@ -41,7 +45,7 @@ class Circuit:
 @dataclass(frozen=True)
 class SecondOrder:
     abbreviations: tuple  # (symbol, expression) pairs, in order
-    coefficients: dict  # m1 to m9, constant, third_pole_time, and m0, m10 to m12 of a third-order result
+    coefficients: dict  # m1 to m9, constant, third_pole_time, m0 and m10 to m12 from the third order, and above
 
 
 # PAPER CIRCUIT
@@ -79,8 +83,8 @@ def paper_circuit():
 
 # OUR CIRCUIT
 
-def our_circuit(feedforward=False, opened=False):
-    """Our regulator, with CFF across RF1 when FEEDFORWARD.
+def our_circuit(feedforward=False, opened=False, devices=False):
+    """Our regulator, with CFF across RF1 when FEEDFORWARD and the OTA's device capacitances when DEVICES.
 
     OPENED drives M1's gate from OPENING instead of VFB, which breaks the loop for its return ratio.
     """
@@ -119,6 +123,24 @@ def our_circuit(feedforward=False, opened=False):
     # Kim et al.'s VOUT / (RF1 + RF2) holds while VFB follows the divider, which CFF ends
     i_divider = (v_out - v_fb) / p["rf1"] if feedforward else v_out / (p["rf1"] + p["rf2"])
 
+    # OTA device capacitances, each between two nets, with IBIAS taken as VSS. M1's gate
+    # capacitances stay on VFB in the opened loop, so the return ratio is that of gm1 alone.
+    branches = (
+        (p["cgs1"], v_fb, v_tail), (p["cgd1"], v_fb, v_d1), (p["cgb1"], v_fb, 0), (p["cdb1"], v_d1, 0),
+        (p["csb1"] + p["csb2"] + p["cgd_tail"] + p["cdb_tail"], v_tail, 0),
+        (p["cgs2"], v_tail, v_ref), (p["cgd2"], v_gate, v_ref), (p["cdb2"], v_gate, 0),
+        (p["cgs3"] + p["cgb3"] + p["cdb3"] + p["cgs4"] + p["cgb4"], v_d1, v_in),
+        (p["cgd4"], v_d1, v_gate), (p["cdb4"], v_gate, v_in),
+    ) if devices else ()
+
+    def device(node):
+        total = 0
+        for capacitance, first, second in branches:
+            if node in (first, second):
+                other = second if node == first else first
+                total += capacitance * s * (other - node)
+        return total
+
     c_gate_in = p["cgs_pass"] + p["cgb_pass"] + p["c_gate_vin"]
     c_out_in = p["cdb_pass"] + p["c_vout_vin"]
     c_out = p["c_vrm"] + p["c_vout"]
@@ -126,15 +148,16 @@ def our_circuit(feedforward=False, opened=False):
 
     # Wiring on D1, TAIL and VFB makes every node dynamic, so nothing is solved ahead of Cramer's rule.
     equations = (
-        i3 - i1 - i_sub1 - p["c_d1"] * s * v_d1,  # D1
-        i1 + i2 - i_tail - p["c_tail"] * s * v_tail,  # TAIL
-        (v_out - v_fb) / rf1 + i_cff - v_fb / rf2 - p["c_vfb"] * s * v_fb,  # VFB
-        i4 - i2 - i_sub2 + i_cc + i_cgd + c_gate_in * s * (v_in - v_gate) - p["c_gate"] * s * v_gate,  # GATE
+        i3 - i1 - i_sub1 - p["c_d1"] * s * v_d1 + device(v_d1),  # D1
+        i1 + i2 - i_tail - p["c_tail"] * s * v_tail + device(v_tail),  # TAIL
+        (v_out - v_fb) / rf1 + i_cff - v_fb / rf2 - p["c_vfb"] * s * v_fb + device(v_fb),  # VFB
+        i4 - i2 - i_sub2 + i_cc + i_cgd + c_gate_in * s * (v_in - v_gate) - p["c_gate"] * s * v_gate
+        + device(v_gate),  # GATE
         i_pass - i_cc - i_cgd - i_cff - c_out_in * s * (v_out - v_in) - c_out * s * v_out - i_divider - i_l,  # VOUT
         v_out - v_x - p["rz"] * i_cc,  # V_X
     )
     dynamic = (v_out, v_gate, v_x, v_d1, v_tail, v_fb)
-    parameters = FEEDFORWARD_PARAMETERS if feedforward else OUR_PARAMETERS
+    parameters = OUR_PARAMETERS + (("cff",) if feedforward else ()) + (DEVICE_PARAMETERS if devices else ())
     name = "ours_feedforward" if feedforward else "ours"
     return Circuit(name, tuple(p[key] for key in parameters), equations, (), dynamic, i_l, v_in, v_ref)
 
@@ -142,7 +165,7 @@ def our_circuit(feedforward=False, opened=False):
 # ELIMINATION
 
 def second_order(circuit, order=2):
-    """The coefficients of VOUT's equation cut after s^ORDER, 2 for Kim et al.'s form or 3."""
+    """The coefficients of VOUT's equation cut after s^ORDER, 2 for Kim et al.'s form or 3, or whole for None."""
     # algebraic nodes first
     fixed = [e for e in circuit.equations if not e.has(s)]
     moving = [e for e in circuit.equations if e.has(s)]
@@ -183,7 +206,10 @@ def second_order(circuit, order=2):
     # divided by (1 + tau s) with tau = a3/a2 and cut after s^2, which leaves the denominator
     # an error of second order in the fast time constants. A plain cut leaves one of first
     # order, enough to tilt the flat |Z11| of 5 mA. Exact when all are zero.
-    # CFF's pole and zero sit among the loop's own, so its circuit is cut one order higher.
+    # CFF's pole and zero and the OTA's own poles sit near the loop's, so that circuit is kept whole.
+    whole = order is None
+    if whole:
+        order = denominator.degree()
     a = [denominator.coeff_monomial((power,)) for power in range(order + 2)]
     if a[order] == 0:
         raise ValueError(f"{circuit.name}: the denominator has no term in s^{order}")
@@ -195,17 +221,27 @@ def second_order(circuit, order=2):
             series.append(term - tau * series[-1] if series else term)
         return series
 
+    # a whole numerator may reach s^order, one power above a cut one
+    top = order + 1 if whole else order
     b = divided(*a[:order + 1])
-    load = divided(*[part(circuit.load, power) for power in range(order)])
+    load = divided(*[part(circuit.load, power) for power in range(top)])
     supply = divided(*[part(circuit.supply, power) for power in range(order + 1)])
-    reference = divided(*[part(circuit.reference, power) for power in range(order)])
+    reference = divided(*[part(circuit.reference, power) for power in range(top)])
     unscaled = {
         "m1": b[1], "m2": b[0], "m3": load[1], "m4": load[0], "m5": supply[2], "m6": supply[1], "m7": supply[0],
         "m8": reference[1], "m9": reference[0],
         "constant": part(None, 0),  # d/dt of a constant is zero
     }
-    if order == 3:
+    if order >= 3:
         unscaled.update(m0=b[3], m10=load[2], m11=supply[3], m12=reference[2])
+
+    # powers above the third order, named after the signal and the power of s
+    for power in range(4, order + 1):
+        unscaled[f"vout{power}"] = b[power]
+        unscaled[f"supply{power}"] = supply[power]
+    for power in range(3, top):
+        unscaled[f"load{power}"] = load[power]
+        unscaled[f"reference{power}"] = reference[power]
     coefficients = {name: value / b[2] for name, value in unscaled.items()}
     coefficients["third_pole_time"] = tau
     return SecondOrder(tuple(abbreviations), coefficients)
@@ -236,7 +272,7 @@ def render():
     results = (
         (paper_circuit(), 2),
         (our_circuit(), 2),
-        (our_circuit(feedforward=True), 3),
+        (our_circuit(feedforward=True, devices=True), None),
     )
     functions = [render_function(circuit, second_order(circuit, order)) for circuit, order in results]
     return header + "\n\n\n" + "\n\n\n".join(functions) + "\n"

@@ -8,16 +8,26 @@ from .responses import Coefficients, ModelError
 DEVICES = ("MP", "M1", "M2", "M3", "M4", "MT")
 THIRD_ORDER = ("m0", "m10", "m11", "m12")
 SIGNED = ("gm_isub1", "gds_isub1", "gm_isub2", "gds_isub2")  # slopes of isub, which may fall
+OTA_CAPACITANCES = (  # device, suffix in OurParameters, the capacitances the model holds
+    ("M1", "1", ("cgs", "cgd", "cgb", "csb", "cdb")),
+    ("M2", "2", ("cgs", "cgd", "csb", "cdb")),
+    ("M3", "3", ("cgs", "cgb", "cdb")),
+    ("M4", "4", ("cgs", "cgd", "cgb", "cdb")),
+    ("MT", "_tail", ("cgd", "cdb")),
+)
+DEVICE_CAPACITANCES = tuple(f"{name}{suffix}" for _, suffix, names in OTA_CAPACITANCES for name in names)
 
 
 @dataclass(frozen=True)
 class OurParameters:
     """Small-signal values of our regulator, every one but the isub slopes a positive magnitude in SI units.
 
-    M1 is on VFB at the diode side, M2 on VREF at the output side. RZ = 0 with no wiring on
-    VFB, D1 and TAIL is exact. Either adds poles, which the coefficients leave out (see
-    third_pole). CFF puts a pole and a zero among the loop's own, so a block with CFF gets
-    third-order coefficients, and one without keeps Kim et al.'s second order.
+    M1 is on VFB at the diode side, M2 on VREF at the output side. A block without CFF keeps
+    Kim et al.'s second order, which is exact with RZ = 0 and no wiring on VFB, D1 and TAIL.
+    Either adds poles, which its coefficients leave out (see third_pole), and it leaves out
+    the OTA's device capacitances. CFF puts a pole and a zero among the loop's own, and with
+    it the OTA's capacitances put the mirror's and the pair's poles near the 5 mA resonance,
+    so a block with CFF takes them all and its transfer is kept whole.
     """
 
     gm1: float
@@ -54,6 +64,26 @@ class OurParameters:
     c_vout_vin: float = 0.0  # wiring, beside cdb_pass
     cff: float = 0.0  # across RF1, VSENSE to VFB
 
+    # OTA device capacitances
+    cgs1: float = 0.0  # VFB to TAIL
+    cgd1: float = 0.0  # VFB to D1
+    cgb1: float = 0.0  # VFB to VSS
+    csb1: float = 0.0  # TAIL to VSS
+    cdb1: float = 0.0  # D1 to VSS
+    cgs2: float = 0.0  # VREF to TAIL
+    cgd2: float = 0.0  # VREF to GATE
+    csb2: float = 0.0  # TAIL to VSS
+    cdb2: float = 0.0  # GATE to VSS
+    cgs3: float = 0.0  # D1 to VIN
+    cgb3: float = 0.0  # D1 to VIN
+    cdb3: float = 0.0  # D1 to VIN
+    cgs4: float = 0.0  # D1 to VIN
+    cgd4: float = 0.0  # D1 to GATE
+    cgb4: float = 0.0  # D1 to VIN
+    cdb4: float = 0.0  # GATE to VIN
+    cgd_tail: float = 0.0  # TAIL to IBIAS, taken as VSS
+    cdb_tail: float = 0.0  # TAIL to VSS
+
     def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
@@ -67,12 +97,21 @@ class OurParameters:
 
 
 def generated(p):
-    """The generated coefficients, of Kim et al.'s second order or, with CFF, of the third."""
+    """The generated coefficients, of Kim et al.'s second order, or with CFF of the whole circuit."""
     values = asdict(p)
     if p.cff == 0:
-        del values["cff"]
+        for name in ("cff", *DEVICE_CAPACITANCES):
+            del values[name]
         return expressions.ours(**values)
     return expressions.ours_feedforward(**values)
+
+
+def higher(terms, signal, start):
+    """The terms of SIGNAL from s^START up, rising, as the generated names give them."""
+    found = []
+    while f"{signal}{start + len(found)}" in terms:
+        found.append(terms[f"{signal}{start + len(found)}"])
+    return tuple(found)
 
 
 def coefficients(p):
@@ -82,14 +121,17 @@ def coefficients(p):
         m1=terms["m1"], m2=terms["m2"], m3=terms["m3"], m4=m4,
         m5=terms["m5"], m6=terms["m6"], m7=terms["m7"], m8=terms["m8"], m9=terms["m9"],
         **{name: terms[name] for name in THIRD_ORDER if name in terms},
+        higher_vout=higher(terms, "vout", 4), higher_load=higher(terms, "load", 3),
+        higher_supply=higher(terms, "supply", 4), higher_reference=higher(terms, "reference", 3),
     )
 
 
 def third_pole(p):
     """Frequency of the poles that RZ and the wiring on VFB, D1 and TAIL add, lumped into one, in Hz.
 
-    The coefficients leave them out, which holds while this sits well above m1 / 2 pi, the
-    upper bound of their own poles (1 / 2 pi m0 with CFF). RZ = 0 with no such wiring gives infinity.
+    Kim et al.'s coefficients leave them out, which holds while this sits well above m1 / 2 pi,
+    the upper bound of their own poles. RZ = 0 with no such wiring gives infinity, and so does
+    a block with CFF, whose coefficients hold every pole.
     """
     time_constant = generated(p)["third_pole_time"]
     if time_constant <= 0:
@@ -151,4 +193,5 @@ def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, wiring=None, cff=0.0):
         cgb_pass=pass_device.cgb, cdb_pass=pass_device.cdb,
         gm_isub1=gm_isub1, gds_isub1=gds_isub1, gm_isub2=gm_isub2, gds_isub2=gds_isub2,
         cc=cc, rz=rz, c_vrm=c_vrm, rf1=rf1, rf2=rf2, cff=cff, **wiring,
+        **{f"{name}{suffix}": getattr(devices[label], name) for label, suffix, names in OTA_CAPACITANCES for name in names},
     )

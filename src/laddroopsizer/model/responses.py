@@ -16,8 +16,9 @@ class Coefficients:
     """VOUT'' + m1 VOUT' + m2 VOUT = m3 IL' + m4 IL + m5 VDD'' + m6 VDD' + m7 VDD + m8 VREF' + m9 VREF.
 
     IL is drawn out of VOUT, as in Kim et al., so m3 and m4 are negative. A block with CFF
-    is third order: m0 VOUT''' joins the left side, m10 IL'', m11 VDD''' and m12 VREF'' the
-    right. All four are zero in Kim et al.'s form.
+    is third order or above: m0 VOUT''' joins the left side, m10 IL'', m11 VDD''' and m12 VREF'' the
+    right, and the higher tuples hold the powers above those, rising. All are zero or empty in
+    Kim et al.'s form.
     """
 
     m1: float
@@ -33,10 +34,21 @@ class Coefficients:
     m10: float = 0.0
     m11: float = 0.0
     m12: float = 0.0
+    higher_vout: tuple = ()  # from s^4
+    higher_load: tuple = ()  # from s^3
+    higher_supply: tuple = ()  # from s^4
+    higher_reference: tuple = ()  # from s^3
 
     def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
+            if field.name.startswith("higher_"):
+                if not isinstance(value, tuple):
+                    raise ModelError(f"coefficients {field.name} must be a tuple, not {value!r}")
+                for power, term in enumerate(value):
+                    if isinstance(term, bool) or not isinstance(term, Real) or not math.isfinite(term):
+                        raise ModelError(f"coefficient {field.name}[{power}] must be a finite number, not {term!r}")
+                continue
             if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
                 raise ModelError(f"coefficient {field.name} must be a finite number, not {value!r}")
         if self.m2 == 0:
@@ -50,25 +62,30 @@ def laplace(frequencies):
     return 2j * np.pi * f
 
 
+def above(s, terms, power):
+    """TERMS times the powers of S from s^POWER up, and an exact 0 for none, so Kim et al.'s form keeps every bit."""
+    return sum(term * s ** (power + index) for index, term in enumerate(terms))
+
+
 def denominator(c, s):
-    return c.m0 * s**3 + s**2 + c.m1 * s + c.m2
+    return c.m0 * s**3 + s**2 + c.m1 * s + c.m2 + above(s, c.higher_vout, 4)
 
 
 def z11(c, frequencies):
     # voltage over a current injected into VOUT, hence the minus sign
     s = laplace(frequencies)
-    return -(c.m10 * s**2 + c.m3 * s + c.m4) / denominator(c, s)
+    return -(c.m10 * s**2 + c.m3 * s + c.m4 + above(s, c.higher_load, 3)) / denominator(c, s)
 
 
 def h_vref(c, frequencies):
     # peak to peak, as in Kim et al. (27)
     s = laplace(frequencies)
-    return 2 * (c.m12 * s**2 + c.m8 * s + c.m9) / denominator(c, s)
+    return 2 * (c.m12 * s**2 + c.m8 * s + c.m9 + above(s, c.higher_reference, 3)) / denominator(c, s)
 
 
 def h_vdd(c, frequencies):
     s = laplace(frequencies)
-    return 2 * (c.m11 * s**3 + c.m5 * s**2 + c.m6 * s + c.m7) / denominator(c, s)
+    return 2 * (c.m11 * s**3 + c.m5 * s**2 + c.m6 * s + c.m7 + above(s, c.higher_supply, 4)) / denominator(c, s)
 
 
 def resonance(c, frequencies):

@@ -53,7 +53,7 @@ def opened_matrices():
     """
     import sympy as sp
 
-    circuit = derive.our_circuit(feedforward=True, opened=True)
+    circuit = derive.our_circuit(feedforward=True, opened=True, devices=True)
     quiet = {circuit.load: 0, circuit.supply: 0, circuit.reference: 0, derive.OPENING: 1}
     equations = [equation.subs(quiet) for equation in circuit.equations]
     matrix, right = sp.linear_eq_to_matrix(equations, circuit.dynamic)
