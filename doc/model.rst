@@ -78,7 +78,7 @@ Comparison with ngspice
    * - Item
      - Limit
    * - resonance
-     - the highest sweep point of the model's \|Z11\| within 25% of ngspice's
+     - the model's \|Z11\| peak within 25% of ngspice's, each read between sweep points
    * - z11_magnitude, h_vref_magnitude, h_vdd_magnitude
      - within 3 dB at every sweep point from 1 Hz to half of ngspice's resonance
    * - z11_phase
@@ -86,9 +86,9 @@ Comparison with ngspice
    * - h_vref_low_frequency
      - model and ngspice at 1 Hz within 1% of 2 (1 + RF1/RF2) of the netlist's own divider
 
-.. Merge: the resonance is now read on a fine or interpolated grid and the zero-phase crossing is printed; the resonance item, the table below and the steps of 5.9% follow that.
+The keys are own:model:CORNER:NETLIST:ITEM at 5 mA and own:model:CORNER:NETLIST:50uA:ITEM at 50 uA, with NETLIST schematic or extracted. ``compare --design FILE`` runs another design point and keys its items own:model:NAME:CORNER:..., with NAME the file's stem. It compares the schematic only, unless ``--extracted`` names that design's flat netlist. Every point of the band is printed with the model's and ngspice's values, and a miss is judged against signoff/pending like any own item. pytest judges the same items in tests/test_model_schematic.py and tests/test_model_extracted.py. Every item of the default design passes, 72 of 72, in ``python3 -m laddroopsizer compare`` at commit bef4e6a.
 
-The keys are own:model:CORNER:NETLIST:ITEM at 5 mA and own:model:CORNER:NETLIST:50uA:ITEM at 50 uA, with NETLIST schematic or extracted. ``compare --design FILE`` runs another design point and keys its items own:model:NAME:CORNER:..., with NAME the file's stem. It compares the schematic only, unless ``--extracted`` names that design's flat netlist. Every point of the band is printed with the model's and ngspice's values, and a miss is judged against signoff/pending like any own item. pytest judges the same items in tests/test_model_schematic.py and tests/test_model_extracted.py. All 72 items passed at commit 4a292b0, and the twelve runs took 8.9 s together:
+Each peak is the vertex of a parabola through the highest sweep point and its two neighbours, in log frequency and dB, with the model evaluated on a grid ten times finer than ngspice's. On ngspice this agrees with a 400-a-decade sweep within 0.1%, where the highest point alone was up to 2.7% off. The resonance item also prints where the Z11 phase falls through zero for both, the crossing nearest the peak. A parallel resonance has its zero phase at the resonance, and a flat top does not blur it. A missing crossing is printed as such and is not judged, and a peak at either end of the sweep fails.
 
 .. list-table::
    :header-rows: 1
@@ -96,124 +96,100 @@ The keys are own:model:CORNER:NETLIST:ITEM at 5 mA and own:model:CORNER:NETLIST:
    * - Corner
      - Load
      - Netlist
-     - Resonance, model and ngspice
-     - \|Z11\| worst
-     - Z11 phase worst
-     - \|H_VREF\| worst
-     - Low-frequency H_VREF (model, ngspice, netlist)
-     - \|H_VDD\| worst
+     - Peak, model and ngspice
+     - Zero phase, model and ngspice
    * - tt
      - 5 mA
      - schematic
-     - 1.884 MHz, +0.0%
-     - -0.05 dB at 891.3 kHz
-     - -0.05 deg at 66.83 kHz
-     - -0.01 dB at 501.2 kHz
-     - 2.9992, 2.9987, 2.9995
-     - -0.02 dB at 891.3 kHz
+     - 15.16 and 15.09 MHz, +0.5%
+     - 13.88 and 13.87 MHz
    * - tt
      - 5 mA
      - extracted
-     - 1.778 MHz, +0.0%
-     - -0.05 dB at 841.4 kHz
-     - -0.09 deg at 841.4 kHz
-     - -0.01 dB at 398.1 kHz
-     - 2.9992, 2.9987, 2.9995
-     - -0.02 dB at 841.4 kHz
+     - 13.57 and 13.65 MHz, -0.6%
+     - 12.64 and 12.83 MHz
    * - tt
      - 50 uA
      - schematic
-     - 316.2 kHz, +0.0%
-     - -0.02 dB at 149.6 kHz
-     - -0.06 deg at 66.83 kHz
-     - -0.01 dB at 149.6 kHz
-     - 2.9991, 2.9983, 2.9995
-     - +0.02 dB at 1 Hz
+     - 2.259 and 2.248 MHz, +0.5%
+     - 2.030 and 2.031 MHz
    * - tt
      - 50 uA
      - extracted
-     - 298.5 kHz, +0.0%
-     - -0.02 dB at 141.3 kHz
-     - -0.06 deg at 59.57 kHz
-     - -0.01 dB at 141.3 kHz
-     - 2.9991, 2.9983, 2.9995
-     - +0.02 dB at 1 Hz
+     - 2.025 and 2.076 MHz, -2.5%
+     - 1.854 and 1.885 MHz
    * - ss_cold
      - 5 mA
      - schematic
-     - 1.995 MHz, +0.0%
-     - -0.06 dB at 944.1 kHz
-     - -0.06 deg at 74.99 kHz
-     - -0.01 dB at 530.9 kHz
-     - 2.9991, 2.9986, 2.9995
-     - -0.02 dB at 944.1 kHz
+     - 16.07 and 15.99 MHz, +0.5%
+     - 15.12 and 15.09 MHz
    * - ss_cold
      - 5 mA
      - extracted
-     - 1.884 and 1.995 MHz, -5.6%
-     - -0.06 dB at 944.1 kHz
-     - -0.08 deg at 944.1 kHz
-     - -0.01 dB at 421.7 kHz
-     - 2.9991, 2.9986, 2.9995
-     - -0.02 dB at 944.1 kHz
+     - 14.56 and 14.52 MHz, +0.3%
+     - 13.88 and 13.97 MHz
    * - ss_cold
      - 50 uA
      - schematic
-     - 354.8 kHz, +0.0%
-     - -0.02 dB at 167.9 kHz
-     - -0.06 deg at 74.99 kHz
-     - -0.01 dB at 167.9 kHz
-     - 2.9994, 2.9985, 2.9995
-     - -0.05 dB at 1 Hz
+     - 2.583 and 2.567 MHz, +0.6%
+     - 2.355 and 2.350 MHz
    * - ss_cold
      - 50 uA
      - extracted
-     - 335.0 kHz, +0.0%
-     - -0.02 dB at 158.5 kHz
-     - -0.06 deg at 66.83 kHz
-     - -0.01 dB at 158.5 kHz
-     - 2.9994, 2.9985, 2.9995
-     - +0.03 dB at 1 Hz
+     - 2.347 and 2.377 MHz, -1.3%
+     - 2.163 and 2.181 MHz
    * - ff_hot
      - 5 mA
      - schematic
-     - 1.778 MHz, +0.0%
-     - -0.05 dB at 841.4 kHz
-     - -0.05 deg at 56.23 kHz
-     - -0.01 dB at 446.7 kHz
-     - 2.9990, 2.9985, 2.9995
-     - -0.01 dB at 841.4 kHz
+     - 14.10 and 14.01 MHz, +0.7%
+     - 12.31 and 12.32 MHz
    * - ff_hot
      - 5 mA
      - extracted
-     - 1.585 and 1.679 MHz, -5.6%
-     - -0.05 dB at 794.3 kHz
-     - -0.11 deg at 794.3 kHz
-     - -0.02 dB at 375.8 kHz
-     - 2.9990, 2.9985, 2.9995
-     - -0.02 dB at 794.3 kHz
+     - 12.42 and 12.62 MHz, -1.5%
+     - 11.10 and 11.37 MHz
    * - ff_hot
      - 50 uA
      - schematic
-     - 281.8 kHz, +0.0%
-     - -0.02 dB at 133.4 kHz
-     - -0.06 deg at 59.57 kHz
-     - -0.01 dB at 133.4 kHz
-     - 2.9984, 2.9976, 2.9995
-     - -0.01 dB at 133.4 kHz
+     - 1.833 and 1.834 MHz, -0.1%
+     - 1.674 and 1.681 MHz
    * - ff_hot
      - 50 uA
      - extracted
-     - 266.1 kHz, +0.0%
-     - -0.02 dB at 125.9 kHz
-     - -0.06 deg at 53.09 kHz
-     - -0.01 dB at 125.9 kHz
-     - 2.9984, 2.9976, 2.9995
-     - -0.01 dB at 125.9 kHz
+     - 1.632 and 1.688 MHz, -3.3%
+     - 1.526 and 1.557 MHz
 
-The resonance is the highest sweep point of each response, so it moves in steps of 5.9%, and +0.0% means that model and ngspice peak at the same point. Against the figures of commit ee9f2dd the schematic rows at tt and ss_cold are unchanged. At ff_hot the worst \|Z11\| and phase points moved off the lowest frequencies once M1's and M2's isub entered the model, at 50 uA from -0.09 dB and +0.28 deg to -0.02 dB and -0.06 deg.
+Our Z11 has no sharp peak at 5 mA. Above the loop bandwidth the gate follows VOUT through CC, so the pass device looks like a diode of 1/(k gm_pass), and that plateau lasts until the decap takes over. On the default design ngspice's \|Z11\| lies only about 0.1 dB below its top at half and at twice its frequency. Until commit bef4e6a the model's peak sat 16 to 22% above ngspice's at 5 mA on the schematic, and its zero phase 8% above. The model left out the capacitances of M1 to M4 and MT. M1's gate capacitance of about 0.44 pF sits on VFB beside CFF's 3.6 pF, and the mirror's gate capacitance loads D1. With CFF their poles lie near the plateau, where they tilt \|Z11\| by a few hundredths of a dB an octave, and on a top that is flat within 0.1 dB over an octave that tilt moves the peak by about a fifth. The model now takes those capacitances from the operating point. A cut at the third order cannot hold their poles (it put the peak 50 to 54% low), so a block with CFF keeps its whole transfer, a fifth-order denominator without RZ, and a block without CFF keeps the second order of Kim et al. ``python3 studies/model/ota_capacitances.py`` at commit bef4e6a gives the figures of this paragraph:
 
-Note that our Z11 has no sharp peak at 5 mA. Above the loop bandwidth the gate follows VOUT through CC, so the pass device looks like a diode of 1/(k gm_pass), about 18.5 Ohm at tt, and that plateau lasts until C_VRM takes over near 60 MHz. ngspice's \|Z11\| lies only 0.01 dB below its highest point at half and at twice its frequency, so the resonance at 5 mA is hardly defined, and the two -5.6% figures on the extracted netlist are one sweep point on that plateau. At 50 uA gm_pass falls to 1.35 to 1.92 mS and the peak stands out. It lies 0.33 to 0.43 dB above the points at half and at twice its frequency at every corner and on both netlists, and there model and ngspice peak at the same point everywhere. The sweep's peak check, which refuses a highest point at either end of the sweep, accepted every run. The peak is still broad, so the 50 uA resonance is better defined than the 5 mA one but is not a high-Q figure.
+.. list-table::
+   :header-rows: 1
+
+   * - Reading, against ngspice at 5 mA on the schematic
+     - tt
+     - ss_cold
+     - ff_hot
+   * - model without the OTA's capacitances, peak
+     - +19.1%
+     - +16.2%
+     - +22.1%
+   * - the same, zero phase
+     - +8.1%
+     - +7.7%
+     - +8.5%
+   * - model with them, peak
+     - +0.5%
+     - +0.5%
+     - +0.7%
+   * - the same, zero phase
+     - +0.1%
+     - +0.2%
+     - -0.1%
+   * - with them, cut at the third order, peak
+     - -53.2%
+     - -50.6%
+     - -54.3%
+
+tests/test_compare.py holds the peak reader on a plateau whose highest point lies 2.7% off the peak, the zero phase just before, at and just after a grid point, a curve without a crossing, the nearest crossing and the largest point picked in both orders, and an empty, mismatched, unsorted or NaN input, which fails. tests/test_model_ours.py holds the whole model to a nodal solve within 1e-9, with the device capacitances, the wiring, RZ and no C_VRM.
 
 Sign checks
 ~~~~~~~~~~~
@@ -436,7 +412,7 @@ A coupling between two OTA nodes, or from one of them to VIN, has no branch of i
 
 Wiring on VFB, D1 and TAIL makes those nodes dynamic, so sympy applies Cramer's rule to all six nodes and the determinant is of sixth order. Before the polynomials are cut after s^2, numerator and denominator are both divided by (1 + tau s) with tau = a3/a2, the lumped time constant of the fast poles, which leaves the denominator an error of second order in it. A plain cut leaves one of first order. With it, ``python3 -m laddroopsizer compare`` at commit 8fb0bff put the model's 5 mA peak on the extracted netlist 15.9% below ngspice's at every corner, three sweep points on a plateau that is flat within 0.01 dB. The paper's circuit, and ours without RZ and that wiring, have no fast pole and are exact. tests/test_model_ours.py holds the reduced model to a nodal solve of the same circuit within 0.1% up to a hundredth of the lumped pole and within 1% up to a tenth.
 
-Without the wiring the model lies 0.47 to 0.56 dB below ngspice's \|Z11\| on the extracted netlist near 5 kHz at 5 mA. With it the worst point is 0.05 to 0.06 dB below, near the end of the band (test_wiring_brings_the_model_to_the_extracted_netlist). Below the plateau \|Z11\| rises as the loop gain falls, and the loop gain falls with the capacitance on the gate. On the default design (designs/optimised.toml, since commit 60477ae) the same test reads both models where the bare model is furthest off: 0.68 dB bare against 0.30 dB with the wiring at 1.41 MHz at tt (2.3 times), 0.81 against 0.37 dB at 1.26 MHz at ss_cold (2.2 times) and 0.57 against 0.23 dB at 1.41 MHz at ff_hot (2.4 times). Each is under the factor 4 that the starting design gave, and ``own:model:*:extracted:wiring_gain`` lists them.
+Without the wiring the model lies 0.47 to 0.56 dB below ngspice's \|Z11\| on the extracted netlist near 5 kHz at 5 mA. With it the worst point is 0.05 to 0.06 dB below, near the end of the band (test_wiring_brings_the_model_to_the_extracted_netlist). Below the plateau \|Z11\| rises as the loop gain falls, and the loop gain falls with the capacitance on the gate. On the default design the same test at commit bef4e6a reads both models where the bare model is furthest off: 0.51 dB bare against 0.02 dB with the wiring at 59.57 kHz at tt (27.1 times), 0.56 against 0.11 dB at 74.99 kHz at ss_cold (4.9 times) and 0.49 against 0.05 dB at 56.23 kHz at ff_hot (9.5 times). Each is over the factor 4 that the test asks for. Before the OTA's device capacitances entered the model the wiring brought only 2.2 to 2.4 times on this design, and the items stood in signoff/pending.
 
 The extraction moved two figures. ``python3 -m pytest -s tests/test_model_extracted.py`` (test_what_the_extraction_moves, commit 4a292b0) prints them from both ngspice runs, and from the model on 1000 points per decade with each group of wiring alone:
 
@@ -501,7 +477,7 @@ tests/test_model_hand.py holds both to 5%, and shows that the usual slips (the m
 Supply transfer
 ---------------
 
-H_VDD is judged like \|H_VREF\|, from 1 Hz to half the resonance within 3 dB, and the worst figures are in the table above. ngspice gives, on the points that compare prints at commit 4a292b0:
+H_VDD is judged like \|H_VREF\|, from 1 Hz to half the resonance within 3 dB. ngspice gives, on the points that compare prints at commit 4a292b0:
 
 .. list-table::
    :header-rows: 1
