@@ -302,7 +302,7 @@ Screen
    * - B1_vout_min, B1_vout_max
      - the lower and the higher VOUT of 0 A and 5 mA
 
-U1, U2 and U3 are transient rows and have no screened figure. ``python3 -m laddroopsizer screen`` at commit cf25d08 gives for the default design, each corner at its own supply:
+U1, U2 and U3 are transient rows and have no screened figure. ``python3 -m laddroopsizer screen`` at commit bc4a1b1 gives for the default design, each corner at its own supply:
 
 .. list-table::
    :header-rows: 1
@@ -328,15 +328,15 @@ U1, U2 and U3 are transient rows and have no screened figure. ``python3 -m laddr
      - 45.99
      - 47.30
    * - B3_phase_margin (deg)
-     - 81.31
-     - 79.91
-     - 80.10
-     - 80.47
+     - 77.17
+     - 75.47
+     - 76.75
+     - 77.28
    * - P0_pm_no_load (deg)
-     - 45.50
-     - 37.09
-     - 43.56
-     - 51.10
+     - 42.39
+     - 34.20
+     - 41.01
+     - 48.43
    * - B4_droop (mV)
      - 163.1
      - 138.6
@@ -353,12 +353,12 @@ U1, U2 and U3 are transient rows and have no screened figure. ``python3 -m laddr
      - 456.9
      - 445.3
    * - B5_psrr_10k (dB)
-     - 38.11
-     - 39.42
-     - 36.02
-     - 36.61
+     - 38.17
+     - 39.49
+     - 36.06
+     - 36.64
 
-Against the sign-off of the extracted block (doc/optimiser.rst, Result) the screen reads B4 at ss_hot and 2.4 V 3.8% high (204.5 mV against the 196.92 mV of the extracted block in studies/finding1/README.md) and P0 at ss_cold 2.4 deg high. R1 and R2 are the weakest figures, because dVsg/k from 0 A takes no account of how far the OTA has slewed GATE when the load returns. The search moves every figure by the offsets that it measures (doc/optimiser.rst, Model screen). tests/test_screen.py runs the bench decks on the schematic of three designs at ss_hot and 2.4 V (the default, the default without CFF, and designs/known_point_no_decap.toml) and holds each screened figure within a window that a factor of 2 leaves: B1 within 0.5 mV, B2 within 0.25 uA, B3 and P0 within 5 deg, B4, R2 and the R1 overshoot within a factor of the square root of 2, and B5 within 3 dB. It also holds that CFF moves the screened B3 and P0 by the bench's own shift.
+Against the sign-off of the extracted block (doc/optimiser.rst, Result) the screen reads B4 at ss_hot and 2.4 V 3.8% high (204.5 mV against the 196.92 mV of the extracted block in studies/finding1/README.md) and P0 at ss_cold 0.5 deg low (34.20 against 34.69 deg). R1 and R2 are the weakest figures, because dVsg/k from 0 A takes no account of how far the OTA has slewed GATE when the load returns. The search moves every figure by the offsets that it measures (doc/optimiser.rst, Model screen). tests/test_screen.py runs the bench decks on the schematic of three designs at ss_hot and 2.4 V (the default, the default without CFF, and designs/known_point_no_decap.toml) and holds each screened figure within a window that a factor of 2 leaves: B1 within 0.5 mV, B2 within 0.25 uA, B3 and P0 within 5 deg, B4, R2 and the R1 overshoot within a factor of the square root of 2, and B5 within 3 dB. It also holds that CFF moves the screened B3 and P0 by the bench's own shift.
 
 A block with CFF is screened with the third-order form, and a block without C_VRM is screened as it is, with no stand-in for the missing capacitor.
 
