@@ -76,7 +76,7 @@ In the starting design, ldo18_decap holds CC (16 units) and C_VRM (82 units) as 
 
 For every other point the decap cell holds CC, C_VRM and the feed-forward capacitor CFF as one array of the row count that the top cell chooses (see Block). CFF takes the top row from the left, CC rises column by column from the lower left corner, and C_VRM fills the rest row by row. met4 joins the top plates of one net, VOUT over CC and C_VRM and VFB over CFF, and met3 the bottom plates of one array. An arrangement that splits an array, or leaves C_VRM no slot on the bottom row for its VSS tab, is refused, and the top cell tries another row count. A block without C_VRM draws CC and CFF alone, and its decap cell has no VSS pin.
 
-CFF lies across RF1, from VSENSE to VFB, and is drawn in the decap cell, not in the divider. It is a MIM array of the same 30 x 30 um unit, so in the decap it takes slots of the one array at its pitch, while in the divider it would widen the guarded region by whole units. VFB is on its top plate, so that the bottom plate's capacitance to the substrate loads VSENSE, which VOUT drives, and not VFB. Its tabs leave the top edge of its first unit, VSENSE on met3 and VFB on met4. The cost is two met4 wires from the array to the divider, 4 um of height above the array. The model holds CFF with a third-order equation (doc/model.rst), and the model comparison still refuses RZ.
+CFF lies across RF1, from VSENSE to VFB, and is drawn in the decap cell, not in the divider. It is a MIM array of the same 30 x 30 um unit, so in the decap it takes slots of the one array at its pitch, while in the divider it would widen the guarded region by whole units. VFB is on its top plate, so that the bottom plate's capacitance to the substrate loads VSENSE, which VOUT drives, and not VFB. Its tabs leave the top edge of its first unit, VSENSE on met3 and VFB on met4. The cost is two met4 wires from the array to the divider, 4 um of height above the array. The model holds CFF with its whole transfer (doc/model.rst), and the model comparison still refuses RZ.
 
 Note that Magic adds its met4-to-met3 overlap capacitance under each unit on top of the MIM device, although capm lies between the two plates. The extracted netlist therefore carries more capacitance between VOUT and GATE and between VOUT and VSS than the silicon will have, about 4.5% of CC and C_VRM. studies/bounds/README.md (Margins that the extraction flatters) gives the extraction of a lone unit and of the decap cell that measure it, and the extracted wiring of the top cell, with its run, closes this note. The extra part is Magic's met4-to-met3 area term, so it grows with the met4 drawn over each unit. An earlier trial with met4 over only a strip of the top plate was not kept, so its figure is not given here. We keep the full met4 and read the extracted CC and C_VRM as 4.5% high.
 

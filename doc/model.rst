@@ -10,7 +10,7 @@ We derive the coefficients twice, from the same code in model/derive.py:
 
 The small-signal values of our circuit come from one ngspice operating point of the schematic per corner and load (gm, gds and the BSIM4 capacitances of every device, with the derivatives of the substrate current described below). The divider, CC and decap values are read back from the run of the netlist that is compared, and on the extracted netlist the wiring capacitance is added as described below.
 
-Our node equations hold VOUT, GATE, D1, TAIL, VFB and the node between RZ and CC. RZ and the wiring on VFB, D1 and TAIL add poles far above the resonance, which are divided out before the equation is cut to second order, as described under the extracted netlist. A block with the feed-forward capacitor CFF is cut to third order instead, as described under the feed-forward capacitor.
+Our node equations hold VOUT, GATE, D1, TAIL, VFB and the node between RZ and CC. RZ and the wiring on VFB, D1 and TAIL add poles far above the resonance, which are divided out before the equation is cut to second order, as described under the extracted netlist. A block with the feed-forward capacitor CFF keeps its whole transfer instead, with the capacitances of M1 to M4 and MT, as described under the feed-forward capacitor.
 
 Table I example
 ---------------
@@ -205,75 +205,13 @@ A block may carry CFF, MIM units from VSENSE to VFB across RF1, with VFB on the 
 
 At the known point CFF's zero, 1/(2 pi RF1 CFF), lies at 657 kHz and the pole of VFB at 985 kHz at tt, right among the loop's own poles. Kim et al.'s cut after s^2 divides out the fastest pole, which at 5 mA is the output pole and not CFF's. A trial of that cut on the known point missed the comparison's resonance, magnitude and phase items at tt. The trial was made in a copy that was not committed, so its figures are not given here.
 
-A block with CFF therefore gets the equation cut after s^3::
+A block with CFF therefore keeps its whole transfer, and takes the capacitances of M1 to M4 and MT from the operating point as well (Comparison with ngspice). Without RZ its denominator is of fifth order. m0 and m10 to m12 hold the third-order terms::
 
     m0 VOUT''' + VOUT'' + m1 VOUT' + m2 VOUT = m10 IL'' + m3 IL' + m4 IL + m11 VDD''' + m5 VDD'' + m6 VDD' + m7 VDD + m12 VREF'' + m8 VREF' + m9 VREF
 
-RZ and the wiring on D1, TAIL and VFB are divided out as before, with tau = a4/a3. Kim et al.'s divider current VOUT/(RF1 + RF2) is replaced by (VOUT - VFB)/RF1, since VFB no longer follows the divider. A block without CFF keeps the second-order function, which is generated from the same equations with CFF left out and is unchanged, and m0, m10, m11 and m12 are zero for it. The default design's ``python3 -m laddroopsizer compare`` printed the same 72 items, byte for byte, at commit 6962d20 and at commit 916cf2a.
+and responses.Coefficients carries the powers above it. Kim et al.'s divider current VOUT/(RF1 + RF2) is replaced by (VOUT - VFB)/RF1, since VFB no longer follows the divider. A block without CFF keeps the second-order function of Kim et al., generated from the same equations with CFF and the OTA's capacitances left out, and its coefficients are those of the commits before bef4e6a. Until that commit a block with CFF was cut after s^3, which left the known point's peak 5.9 to 12.2% and the default design's 16 to 22% above ngspice's at 5 mA.
 
-``python3 -m laddroopsizer compare --design designs/known_point.toml`` at commit 6962d20 judged all 36 items of the known point's schematic, and all passed:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Load
-     - Resonance, model against ngspice
-     - \|Z11\| worst
-     - Z11 phase worst
-     - \|H_VREF\| worst
-     - Low-frequency H_VREF (model, ngspice, netlist)
-     - \|H_VDD\| worst
-   * - tt
-     - 5 mA
-     - 11.89 against 10.59 MHz, +12.2%
-     - -0.39 dB at 1.334 MHz
-     - -1.17 deg at 446.7 kHz
-     - -0.20 dB at 1 MHz
-     - 2.9993, 2.9987, 2.9995
-     - -0.32 dB at 1.413 MHz
-   * - tt
-     - 50 uA
-     - 1.679 MHz, +0.0%
-     - -0.41 dB at 794.3 kHz
-     - -1.23 deg at 446.7 kHz
-     - -0.28 dB at 794.3 kHz
-     - 2.9992, 2.9984, 2.9995
-     - -0.36 dB at 794.3 kHz
-   * - ss_cold
-     - 5 mA
-     - 12.59 against 11.89 MHz, +5.9%
-     - -0.41 dB at 1.259 MHz
-     - -1.23 deg at 421.7 kHz
-     - -0.20 dB at 944.1 kHz
-     - 2.9994, 2.9987, 2.9995
-     - -0.34 dB at 1.334 MHz
-   * - ss_cold
-     - 50 uA
-     - 1.995 against 1.884 MHz, +5.9%
-     - -0.45 dB at 891.3 kHz
-     - -1.28 deg at 421.7 kHz
-     - -0.30 dB at 891.3 kHz
-     - 2.9996, 2.9987, 2.9995
-     - -0.40 dB at 891.3 kHz
-   * - ff_hot
-     - 5 mA
-     - 11.22 against 10.00 MHz, +12.2%
-     - -0.36 dB at 1.496 MHz
-     - -1.06 deg at 473.2 kHz
-     - -0.19 dB at 1 MHz
-     - 2.9991, 2.9984, 2.9995
-     - -0.30 dB at 1.585 MHz
-   * - ff_hot
-     - 50 uA
-     - 1.413 MHz, +0.0%
-     - -0.34 dB at 668.3 kHz
-     - -1.11 deg at 421.7 kHz
-     - -0.25 dB at 668.3 kHz
-     - 2.9985, 2.9976, 2.9995
-     - -0.28 dB at 668.3 kHz
-
-At 5 mA the known point's \|Z11\| is a plateau again, 0.14 to 0.19 dB below its highest point at half and at twice its frequency, so the +12.2% are two sweep points on it. The worst band points lie between 0.42 and 1.6 MHz, around CFF's zero and pole, and there the model stays within 0.5 dB and 1.3 deg. tests/test_model_known_point.py judges the same 36 items in about 4 s, and tests/test_model_ours.py holds the third-order coefficients to a nodal solve within 1e-9 and, with the OTA's wiring, within 0.1% and 1% as for the second order. The known point's extracted netlist was not compared, because ``signoff extract`` builds the default design.
+``python3 -m laddroopsizer compare --design designs/known_point.toml`` at commit bef4e6a judged all 36 items of the known point's schematic, and all passed, with the resonance within 0.5%. tests/test_model_known_point.py judges the same items, and tests/test_model_ours.py holds the whole model to a nodal solve within 1e-9.
 
 Screen
 ------
@@ -360,7 +298,7 @@ U1, U2 and U3 are transient rows and have no screened figure. ``python3 -m laddr
 
 Against the sign-off of the extracted block (doc/optimiser.rst, Result) the screen reads B4 at ss_hot and 2.4 V 3.8% high (204.5 mV against the 196.92 mV of the extracted block in studies/finding1/README.md) and P0 at ss_cold 0.5 deg low (34.20 against 34.69 deg). R1 and R2 are the weakest figures, because dVsg/k from 0 A takes no account of how far the OTA has slewed GATE when the load returns. The search moves every figure by the offsets that it measures (doc/optimiser.rst, Model screen). tests/test_screen.py runs the bench decks on the schematic of three designs at ss_hot and 2.4 V (the default, the default without CFF, and designs/known_point_no_decap.toml) and holds each screened figure within a window that a factor of 2 leaves: B1 within 0.5 mV, B2 within 0.25 uA, B3 and P0 within 5 deg, B4, R2 and the R1 overshoot within a factor of the square root of 2, and B5 within 3 dB. It also holds that CFF moves the screened B3 and P0 by the bench's own shift.
 
-A block with CFF is screened with the third-order form, and a block without C_VRM is screened as it is, with no stand-in for the missing capacitor.
+A block with CFF is screened with its whole transfer, and a block without C_VRM is screened as it is, with no stand-in for the missing capacitor.
 
 The loop gain is not formed from m0 to m12. They describe the closed loop only, and H_VREF would give the loop gain only if VREF and VFB reached VOUT through equal gains. At low frequency the loop gain sits in 1 - beta H_VREF(0), which the small difference between gm1 and gm2 swamps. The screen therefore opens the same node equations at M1's gate, which draws no current, and takes the return ratio -VFB/VT there. tests/test_model_ours.py holds it to a nodal solve and checks that Z11 closes as its opened value over 1 + T.
 
@@ -410,7 +348,7 @@ signoff extract names inner nets after the schematic (xota/D1 becomes xota_d1), 
 
 A coupling between two OTA nodes, or from one of them to VIN, has no branch of its own and is taken to VSS at its OTA ends. The largest is VIN to xota_d1 at 3.3 fF, and compare prints them all.
 
-Wiring on VFB, D1 and TAIL makes those nodes dynamic, so sympy applies Cramer's rule to all six nodes and the determinant is of sixth order. Before the polynomials are cut after s^2, numerator and denominator are both divided by (1 + tau s) with tau = a3/a2, the lumped time constant of the fast poles, which leaves the denominator an error of second order in it. A plain cut leaves one of first order. With it, ``python3 -m laddroopsizer compare`` at commit 8fb0bff put the model's 5 mA peak on the extracted netlist 15.9% below ngspice's at every corner, three sweep points on a plateau that is flat within 0.01 dB. The paper's circuit, and ours without RZ and that wiring, have no fast pole and are exact. tests/test_model_ours.py holds the reduced model to a nodal solve of the same circuit within 0.1% up to a hundredth of the lumped pole and within 1% up to a tenth.
+Wiring on VFB, D1 and TAIL makes those nodes dynamic, so sympy applies Cramer's rule to all six nodes and the determinant is of sixth order. For a block without CFF, before the polynomials are cut after s^2, numerator and denominator are both divided by (1 + tau s) with tau = a3/a2, the lumped time constant of the fast poles, which leaves the denominator an error of second order in it. A plain cut leaves one of first order. With it, ``python3 -m laddroopsizer compare`` at commit 8fb0bff put the model's 5 mA peak on the extracted netlist 15.9% below ngspice's at every corner, three sweep points on a plateau that is flat within 0.01 dB. The paper's circuit, and ours without RZ and that wiring, have no fast pole and are exact. tests/test_model_ours.py holds the reduced model to a nodal solve of the same circuit within 0.1% up to a hundredth of the lumped pole and within 1% up to a tenth.
 
 Without the wiring the model lies 0.47 to 0.56 dB below ngspice's \|Z11\| on the extracted netlist near 5 kHz at 5 mA. With it the worst point is 0.05 to 0.06 dB below, near the end of the band (test_wiring_brings_the_model_to_the_extracted_netlist). Below the plateau \|Z11\| rises as the loop gain falls, and the loop gain falls with the capacitance on the gate. On the default design the same test at commit bef4e6a reads both models where the bare model is furthest off: 0.51 dB bare against 0.02 dB with the wiring at 59.57 kHz at tt (27.1 times), 0.56 against 0.11 dB at 74.99 kHz at ss_cold (4.9 times) and 0.49 against 0.05 dB at 56.23 kHz at ff_hot (9.5 times). Each is over the factor 4 that the test asks for. Before the OTA's device capacitances entered the model the wiring brought only 2.2 to 2.4 times on this design, and the items stood in signoff/pending.
 

@@ -198,7 +198,7 @@ Candidates are ranked by the rows of the target set that they meet, then by area
 Model screen
 ------------
 
-The screen is ``laddroopsizer.model.screen``, the one call from the search into the model. For each candidate it makes one ngspice run of operating points and returns a figure for each row that the model can give (doc/model.rst, Screen): B5 from H_VDD at 10 kHz, P0 from the loop gain at 0 A and B3 from the least margin at 50 uA and 5 mA, B4 as dVsg/k from 0.5 to 5 mA, R2 as the same estimate from 0 A to 5 mA and R1 as VOUT at 5 mA plus it, B2 as the VIN current at 0 A, and B1 as VOUT at 0 A and 5 mA. The search screens at ss_hot and 2.4 V. ``python3 -m laddroopsizer screen`` prints exactly those figures. A block with CFF is screened with the model's third-order form, and a block without C_VRM is screened as it is, without a stand-in. U1, U2 and U3 have no screened figure and count as met on the screen. The op runs are counted apart from the bench runs and are not taken from the budget.
+The screen is ``laddroopsizer.model.screen``, the one call from the search into the model. For each candidate it makes one ngspice run of operating points and returns a figure for each row that the model can give (doc/model.rst, Screen): B5 from H_VDD at 10 kHz, P0 from the loop gain at 0 A and B3 from the least margin at 50 uA and 5 mA, B4 as dVsg/k from 0.5 to 5 mA, R2 as the same estimate from 0 A to 5 mA and R1 as VOUT at 5 mA plus it, B2 as the VIN current at 0 A, and B1 as VOUT at 0 A and 5 mA. The search screens at ss_hot and 2.4 V. ``python3 -m laddroopsizer screen`` prints exactly those figures. A block with CFF is screened with the model's whole transfer for it, and a block without C_VRM is screened as it is, without a stand-in. U1, U2 and U3 have no screened figure and count as met on the screen. The op runs are counted apart from the bench runs and are not taken from the budget.
 
 The screen's figures are moved by the measured miss. After each bench run the search records bench against model for every row that both gave, and each screened figure is corrected by the median so far: as a ratio for B2, B4 and R2, which scale with the corner (the divider's current with the res corner, the droop with the gate swing), and as a difference for the others. A ratio is used for B2 because one large divider moves an additive offset by hundreds of uA (studies/optimiser/README.md). The offsets are ``laddroopsizer.optimise.offsets``.
 

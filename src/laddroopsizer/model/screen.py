@@ -149,7 +149,7 @@ def screen(ldo, corner, folder, root=None, vdd=None):
 
     CORNER is a corners.Corner or its name, and VDD a supply other than the corner's own.
     The small-signal figures come from the model on the schematic's operating points, with
-    CFF in its third-order form and a block without C_VRM taken with none. The droops come
+    CFF in its whole transfer and a block without C_VRM taken with none. The droops come
     from droop.estimate, and B1 and B2 from the operating points themselves.
     """
     if isinstance(corner, str):
