@@ -1,5 +1,7 @@
+import collections
 import os
 import shutil
+import sys
 from pathlib import Path
 
 import gdstk
@@ -8,6 +10,7 @@ import pytest
 
 from laddroopsizer import kits
 from laddroopsizer.kits import sky130
+from laddroopsizer.layout import decap_cell, divider_cell, ota_cell, pass_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_FILES = (
@@ -62,3 +65,27 @@ def check_ports(flat, kit, metals, pins):
 @pytest.fixture
 def ports():
     return check_ports
+
+
+# SUBCELL DRAWERS
+DRAWERS = {"draw_pass": pass_cell, "draw_ota": ota_cell, "draw_divider": divider_cell, "draw_decap": decap_cell}
+
+
+@pytest.fixture
+def drawer_calls(monkeypatch):
+    """(calls, drawn): the subcell drawers counted wherever a module of the package holds one, and the cells drawn."""
+    calls = collections.Counter()
+    drawn = {}
+    for name, home in DRAWERS.items():
+        original = getattr(home, name)
+
+        def drawer(*arguments, name=name, original=original, **keywords):
+            calls[name] += 1
+            cell = original(*arguments, **keywords)
+            drawn[cell.name] = cell
+            return cell
+
+        for module in list(sys.modules.values()):
+            if getattr(module, "__name__", "").startswith("laddroopsizer") and getattr(module, name, None) is original:
+                monkeypatch.setattr(module, name, drawer)
+    return calls, drawn

@@ -165,3 +165,10 @@ def test_channel_floorplan_keeps_its_two_arrays(kit):
         draw_decap(dataclasses.replace(design, cff=MimCap(30, 30, 5)), kit)
     with pytest.raises(LayoutError, match="channel floorplan draws CC and C_VRM only"):
         draw_decap(dataclasses.replace(design, c_vrm=None), kit)
+
+
+def test_packed_decap_without_a_row_count_fails(kit):
+    design = packed(13, 50, 5)
+    with pytest.raises(LayoutError, match="needs the row count that the floorplan chooses"):
+        draw_decap(design, kit)
+    assert len(on(kit, draw_decap(design, kit, rows=2), "capm")) == 68

@@ -9,9 +9,11 @@ from laddroopsizer import designs, tools
 from laddroopsizer.block import DECAP_PINS, DIVIDER_PINS, OTA_PINS, PASS_PINS, PINS, starting_design
 from laddroopsizer.devices import Resistor
 from laddroopsizer.errors import ToolError
-from laddroopsizer.layout import save, top_cell, write_gds
+from laddroopsizer.layout import draw, floorplan, save, write_gds
+from laddroopsizer.layout.decap_cell import draw_decap
+from laddroopsizer.layout.floorplan import ports
 from laddroopsizer.layout.shapes import LayoutError, label, rect
-from laddroopsizer.layout.top_cell import draw_top, ports
+from laddroopsizer.layout.top_cell import draw_top
 from laddroopsizer.layout.vias import STACK, via_stack
 
 AREA = 220000  # um2, row B6
@@ -19,7 +21,7 @@ AREA = 220000  # um2, row B6
 
 @pytest.fixture(scope="module")
 def top(kit):
-    cell = draw_top(starting_design(), kit)
+    cell = draw(starting_design(), kit)["ldo18"]
     assert cell.name == "ldo18"
     return cell
 
@@ -128,9 +130,9 @@ def test_a_label_without_a_pin_fails(kit):
 def test_a_block_without_divider_or_with_rz_fails(kit):
     design = starting_design()
     with pytest.raises(LayoutError):
-        draw_top(dataclasses.replace(design, divider=None), kit)
+        draw(dataclasses.replace(design, divider=None), kit)
     with pytest.raises(LayoutError):
-        draw_top(dataclasses.replace(design, rz=Resistor("res_xhigh_po", 0.35, 1.3, units=2)), kit)
+        draw(dataclasses.replace(design, rz=Resistor("res_xhigh_po", 0.35, 1.3, units=2)), kit)
 
 
 # POINTS OF THE SEARCH
@@ -189,30 +191,93 @@ def test_a_point_joins_its_subcells_as_in_the_schematic(drawn, kit, point):
         assert found.get(port, []) == expected.get(port, []), port
 
 
-def test_the_decap_rows_give_the_least_drawn_area(kit, monkeypatch):
+def test_the_decap_rows_give_the_least_drawn_area(kit):
     design = designs.read(POINTS["known_point"])
-    rows = top_cell.decap_rows(design)
+    cells = draw(design, kit)
+    column_cells = [cells[name] for name in design.cells[:3]]
+    column = floorplan.column(design, kit, *(floorplan.outline(kit, cell) for cell in column_cells))
+    rows = floorplan.decap_rows(design, kit, column)
 
-    def area(count):
-        monkeypatch.setattr(top_cell, "choose_rows", lambda *arguments: count)
-        (x0, y0), (x1, y1) = draw_top(design, kit).bounding_box()
+    def area(top):
+        (x0, y0), (x1, y1) = top.bounding_box()
         return (x1 - x0) * (y1 - y0)
 
-    chosen = area(rows)
-    assert chosen < area(rows - 1) and chosen < area(rows + 1)
+    def area_of(count):
+        return area(draw_top(design, kit, (*column_cells, draw_decap(design, kit, count))))
+
+    chosen = area_of(rows)
+    assert chosen == area(cells["ldo18"])
+    assert chosen < area_of(rows - 1) and chosen < area_of(rows + 1)
 
 
 def test_the_first_floorplan_refuses_a_divider_taller_than_its_room(kit):
     design = designs.read(POINTS["range_low"])
-    assert draw_top(design, kit).name == "ldo18"
+    assert draw(design, kit)["ldo18"].name == "ldo18"
     with pytest.raises(LayoutError, match="only .* um lie between the OTA's IBIAS and VFB wires"):
-        draw_top(dataclasses.replace(design, floorplan="channel"), kit)
+        draw(dataclasses.replace(design, floorplan="channel"), kit)
 
 
 def test_cff_over_a_tall_divider_above_the_decap_is_refused(kit):
     design = designs.read(ROOT / "tests/cases/tall_divider_cff.toml")
     with pytest.raises(LayoutError, match=r"CFF's crossings need the decap to reach above the VFB and VSENSE wires at "
                                           r"101.885 um, and it ends at 96.24 um"):
-        draw_top(design, kit)
+        draw(design, kit)
     taller = dataclasses.replace(design, cff=dataclasses.replace(design.cff, units=2))
-    assert draw_top(taller, kit).name == "ldo18"
+    assert draw(taller, kit)["ldo18"].name == "ldo18"
+
+
+# DRAWN ONCE
+ONCE = {"draw_pass": 1, "draw_ota": 1, "draw_divider": 1, "draw_decap": 1}
+
+
+@pytest.mark.parametrize("point", ["known_point", "range_low"])
+def test_one_write_draws_each_subcell_once(point, drawer_calls, tmp_path):
+    calls, _ = drawer_calls
+    write_gds(designs.read(POINTS[point]), tmp_path)
+    assert calls == ONCE
+
+
+def test_the_first_floorplan_draws_each_subcell_once(kit, drawer_calls):
+    calls, _ = drawer_calls
+    draw(starting_design(), kit)
+    assert calls == ONCE
+
+
+def test_the_top_cell_references_the_cells_drawn(kit, drawer_calls):
+    design = designs.default()
+    _, drawn = drawer_calls
+    cells = draw(design, kit)
+    assert sorted(drawn) == sorted(design.cells[:-1])
+    for reference in cells[design.name].references:
+        assert reference.cell is drawn[reference.cell.name] is cells[reference.cell.name]
+
+
+# FLOORPLAN AGAINST THE DRAWN TOP
+def test_the_floorplan_gives_the_drawn_origins_and_rows(kit):
+    design = designs.default()
+    cells = draw(design, kit)
+    subcells = [cells[name] for name in design.cells[:-1]]
+    column = floorplan.column(design, kit, *(floorplan.outline(kit, cell) for cell in subcells[:3]))
+    rows = floorplan.decap_rows(design, kit, column)
+    decap = floorplan.place_decap(design, kit, column, floorplan.outline(kit, subcells[3]))
+    planned = dict(zip(design.cells, (column.device.origin, column.ota.origin, column.divider.origin, decap.origin)))
+
+    # the drawn top cell is moved last so that its lower left corner is the origin, which moves the left edge to 0
+    top = cells[design.name]
+    found = {reference.cell.name: tuple(reference.origin) for reference in top.references}
+    assert list(found) == [design.cells[index] for index in (0, 3, 1, 2)]
+    for name, (x, y) in planned.items():
+        assert found[name] == pytest.approx((x - column.left, y), abs=1e-6), name
+
+    # one distinct capm row per row of the array
+    layer, datatype = kit.layer("capm")
+    bottoms = {round(polygon.bounding_box()[0][1], 3)
+               for polygon in cells[design.cells[3]].get_polygons(layer=layer, datatype=datatype)}
+    assert rows == len(bottoms) > 1
+
+    # the shared guard ring is drawn where the floorplan put it
+    layer, datatype = kit.layer("tap")
+    corners = [corner for polygon in top.get_polygons(depth=0, layer=layer, datatype=datatype)
+               for corner in polygon.bounding_box()]
+    xs, ys = [x + column.left for x, _ in corners], [y for _, y in corners]
+    assert (min(xs), min(ys), max(xs), max(ys)) == pytest.approx(column.ring.outer, abs=1e-6)

@@ -133,13 +133,19 @@ def test_area_agrees_with_the_drawn_gds(tmp_path):
     top = [cell for cell in gdstk.read_gds(str(paths[-1])).top_level() if cell.name == ldo.name][0]
     (x0, y0), (x1, y1) = top.bounding_box()
     drawn = (x1 - x0) * (y1 - y0)
-    assert knobs.area(ldo) == pytest.approx(drawn, rel=0.02)
+    assert knobs.area(ldo) == pytest.approx(drawn, rel=1e-9)
+
+
+def test_area_draws_each_subcell_once(drawer_calls):
+    calls, _ = drawer_calls
+    knobs.area(knobs.design(KNOWN))
+    assert calls == {"draw_pass": 1, "draw_ota": 1, "draw_divider": 1, "draw_decap": 1}
 
 
 # EVALUATION
 
 def test_undrawable_candidate_is_refused_without_a_run(tmp_path, monkeypatch):
-    def refuse(ldo, kit):
+    def refuse(ldo, kit, subcells):
         raise LayoutError("no 2 um stripe fits")
 
     monkeypatch.setattr(top_cell, "draw_top", refuse)

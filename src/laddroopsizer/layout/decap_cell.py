@@ -88,9 +88,7 @@ def arrangement(ldo, rows=None):
         placed = slots(ldo.cc.units, vrm)
     else:
         if rows is None:
-            # imported here because the top cell imports this module
-            from .top_cell import decap_rows
-            rows = decap_rows(ldo)
+            raise LayoutError("the packed decap array needs the row count that the floorplan chooses")
         placed = packed_slots(ldo.cc.units, vrm, cff, rows)
     for array in MIM_PLATES:
         if not joined(placed, array):

@@ -83,8 +83,8 @@ def cuts(cell, kit, layer, centres, size):
         rect(cell, kit, layer, x - half, y - half, x + half, y + half)
 
 
-def tap_ring(cell, kit, polarity, outer, width=None, thick_oxide=True):
-    """A closed tap ring whose tap has the outer edge given, contacted up to met1 all round."""
+def planned_ring(kit, polarity, outer, width=None, thick_oxide=True):
+    """The Ring that tap_ring draws for these arguments, with its checks and without drawing."""
     if polarity not in IMPLANT:
         raise LayoutError(f"a tap ring is 'p' or 'n', not {polarity!r}")
     width = ring_width(kit) if width is None else width
@@ -96,14 +96,29 @@ def tap_ring(cell, kit, polarity, outer, width=None, thick_oxide=True):
     if opening < minimum_opening(kit) - 1e-9:
         raise LayoutError(f"ring {x1 - x0:g} x {y1 - y0:g} um leaves an opening of {opening:g} um, "
                           f"below {minimum_opening(kit):g} um")
-    inner = grow(outer, -width)
+    extent = grow(outer, kit.rule("implant.tap_enclosure"))
+    if polarity == "n":
+        extent = well(kit, outer, thick_oxide)
+    if thick_oxide:
+        extent = grow(outer, max(kit.rule("hvi.tap_enclosure"), extent[2] - outer[2]))
+    return Ring(polarity=polarity, outer=outer, width=width, thick_oxide=thick_oxide, extent=extent)
+
+
+def well(kit, outer, thick_oxide):
+    rule = "nwell.hv_ntap_enclosure" if thick_oxide else "nwell.ntap_enclosure"
+    return grow(outer, kit.rule(rule))
+
+
+def draw_ring(cell, kit, ring):
+    """Draw a planned Ring into cell."""
+    outer, inner = ring.outer, ring.inner
 
     # TAP, LI AND MET1
     for layer in ("tap", "li", "met1"):
         band(cell, kit, layer, outer, inner)
 
     # CONTACTS
-    middle = grow(outer, -width / 2)
+    middle = grow(outer, -ring.width / 2)
     corners = [(middle[0], middle[1]), (middle[2], middle[1]), (middle[2], middle[3]), (middle[0], middle[3])]
     licon = kit.rule("licon.size")
     mcon = kit.rule("mcon.size")
@@ -112,21 +127,19 @@ def tap_ring(cell, kit, polarity, outer, width=None, thick_oxide=True):
 
     # IMPLANT
     enclosure = kit.rule("implant.tap_enclosure")
-    band(cell, kit, IMPLANT[polarity], grow(outer, enclosure), grow(inner, -enclosure))
-    extent = grow(outer, enclosure)
+    band(cell, kit, IMPLANT[ring.polarity], grow(outer, enclosure), grow(inner, -enclosure))
 
     # WELL
-    if polarity == "n":
-        rule = "nwell.hv_ntap_enclosure" if thick_oxide else "nwell.ntap_enclosure"
-        well = grow(outer, kit.rule(rule))
-        rect(cell, kit, "nwell", *well)
-        extent = well
+    if ring.polarity == "n":
+        rect(cell, kit, "nwell", *well(kit, outer, ring.thick_oxide))
 
     # THICK OXIDE
     # The HVI covers the whole ring and its opening, so the 5 V devices inside merge with it.
-    if thick_oxide:
-        hvi = grow(outer, max(kit.rule("hvi.tap_enclosure"), extent[2] - outer[2]))
-        rect(cell, kit, "hvi", *hvi)
-        extent = hvi
+    if ring.thick_oxide:
+        rect(cell, kit, "hvi", *ring.extent)
+    return ring
 
-    return Ring(polarity=polarity, outer=outer, width=width, thick_oxide=thick_oxide, extent=extent)
+
+def tap_ring(cell, kit, polarity, outer, width=None, thick_oxide=True):
+    """A closed tap ring whose tap has the outer edge given, contacted up to met1 all round."""
+    return draw_ring(cell, kit, planned_ring(kit, polarity, outer, width, thick_oxide))

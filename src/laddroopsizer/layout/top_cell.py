@@ -1,69 +1,14 @@
-import functools
-import math
-from dataclasses import dataclass
-
 import gdstk
 
-from .decap_cell import PORT as PORT_TAB
-from .decap_cell import draw_decap
-from .divider_cell import draw_divider
-from .ota_cell import draw_ota
-from .pass_cell import DENSITY, LOAD_CURRENT, draw_pass
-from .rings import grow, ring_width, tap_ring
+from . import floorplan
+from .floorplan import CLEARANCE, PASS_CLEARANCE, RAIL, SIGNAL, SPACE, TRACK, middle, outline
+from .pass_cell import DENSITY, LOAD_CURRENT
+from .rings import draw_ring
 from .shapes import LayoutError, label, rect, shift, snap
-from .vias import METALS, via_stack
+from .vias import via_stack
 
-SIGNAL = 0.5  # um, the top cell's own signal wires and their via pads
-RAIL = 1.0  # um, VSS and the OTA's VIN feed, which carry microamps
-SPACE = 0.5  # um, between wires of different nets in the channel
-CLEARANCE = 2.0  # um, from a subcell to the shared guard ring, to its neighbour or to the decap
-PASS_CLEARANCE = 3.0  # um, from the pass device's well to the shared guard ring
-TRACK = 2.0  # um, between the wires that leave over the top of the guarded region
 PIN = 1.0  # um, length of a pin shape along its wire
 OVERLAP = 0.1  # um, of a wire into the port it joins
-
-
-@dataclass(frozen=True)
-class Placed:
-    box: tuple  # (x0, y0, x1, y1) of every layer drawn
-    ports: dict  # port: (metal, pin box)
-
-
-def ports(kit, cell):
-    """{port: (metal, box)} of a drawn cell, the pin shape under each of its own labels."""
-    found = {}
-    for metal in METALS:
-        if f"{metal}_label" not in kit.layers:
-            continue
-        layer, texttype = kit.layer(f"{metal}_label")
-        pin_layer, pin_type = kit.layer(f"{metal}_pin")
-        pins = [polygon.bounding_box() for polygon in cell.get_polygons(depth=0, layer=pin_layer, datatype=pin_type)]
-        for text in cell.get_labels(depth=0, layer=layer, texttype=texttype):
-            x, y = text.origin
-            under = [(x0, y0, x1, y1) for (x0, y0), (x1, y1) in pins if x0 <= x <= x1 and y0 <= y <= y1]
-            if not under:
-                raise LayoutError(f"{cell.name}: the label {text.text} has no {metal} pin shape under it")
-            found[text.text] = (metal, under[0])
-    return found
-
-
-def place(top, kit, cell, x, y, needed):
-    """Reference cell with its lower left corner at (x, y); returns its box and ports moved there."""
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    dx, dy = snap(kit, x - x0), snap(kit, y - y0)
-    top.add(gdstk.Reference(cell, (dx, dy)))
-    found = ports(kit, cell)
-    missing = [port for port in needed if port not in found]
-    if missing:
-        raise LayoutError(f"{cell.name} has no port {', '.join(missing)} labelled on metal")
-    moved = {port: (metal, tuple(round(value + step, 6) for value, step in zip(box, (dx, dy, dx, dy))))
-             for port, (metal, box) in found.items()}
-    box = tuple(round(value + step, 6) for value, step in zip((x0, y0, x1, y1), (dx, dy, dx, dy)))
-    return Placed(box=box, ports=moved)
-
-
-def middle(kit, low, high):
-    return snap(kit, (low + high) / 2)
 
 
 def via(top, kit, bottom, upper, x, y, size=SIGNAL):
@@ -75,124 +20,6 @@ def via(top, kit, bottom, upper, x, y, size=SIGNAL):
 def pin(top, kit, metal, text, box):
     rect(top, kit, f"{metal}_pin", *box)
     label(top, kit, f"{metal}_label", text, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-
-
-@dataclass(frozen=True)
-class Column:
-    """The pass device and the guarded region above it, placed in the top cell."""
-
-    device: Placed
-    ota: Placed
-    divider: Placed
-    ring: object
-    vss_x: tuple  # channel wires beside the pass device
-    gate_x: tuple
-    rise_y: float  # where VFB and VSENSE turn to met3 above the divider
-    feed_x: float  # the OTA's VIN feed, up from the pass device's VIN trunk
-    left: float  # the block's left edge
-    top: float  # highest wire of the column
-
-
-def draw_column(top, kit, ldo):
-    """The pass device at the lower left, the channel beside it, and the OTA and the divider above it in one
-    guarded region, the OTA next to the channel."""
-    trunk = round(LOAD_CURRENT / DENSITY, 6)
-
-    # PASS DEVICE
-    # at the lower left corner, its VIN trunk on the block's left edge
-    device = place(top, kit, draw_pass(ldo, kit), 0, 0, ("VIN", "VOUT", "GATE"))
-    _, vin = device.ports["VIN"]
-    _, vout = device.ports["VOUT"]
-    if min(vin[2] - vin[0], vout[2] - vout[0]) < trunk - 1e-9:
-        raise LayoutError(f"the pass device's VIN and VOUT trunks must be {trunk:g} um wide for the load")
-
-    # CHANNEL
-    # VSS on met2 and GATE on met3 rise between the pass device and the decap, VSS next to VOUT
-    vss_x = (snap(kit, device.box[2] + SPACE), snap(kit, device.box[2] + SPACE + RAIL))
-    gate_x = (snap(kit, vss_x[1] + SPACE), snap(kit, vss_x[1] + SPACE + SIGNAL))
-
-    # GUARDED REGION
-    # The OTA stands next to the channel and the divider to its left, between the IBIAS and VFB wires. In the
-    # packed floorplan a divider too tall for that stands on the IBIAS wire, and VFB and VSENSE climb over it.
-    width = ring_width(kit)
-    implant = kit.rule("implant.tap_enclosure")
-    border = CLEARANCE + width + implant
-    ota_cell, divider_cell = draw_ota(ldo, kit), draw_divider(ldo, kit)
-    (ota_x0, ota_y0), (ota_x1, ota_y1) = ota_cell.bounding_box()
-    (divider_x0, divider_y0), (divider_x1, divider_y1) = divider_cell.bounding_box()
-    ota_ports = ports(kit, ota_cell)
-    ibias_top = ota_ports["IBIAS"][1][3] - ota_y0
-    vfb_bottom = ota_ports["VFB"][1][1] - ota_y0
-    room = vfb_bottom - ibias_top - 2 * SIGNAL
-    tall = divider_y1 - divider_y0 > room
-    if tall and ldo.floorplan == "channel":
-        raise LayoutError(f"the divider is {divider_y1 - divider_y0:g} um tall, and only {room:g} um lie between "
-                          f"the OTA's IBIAS and VFB wires")
-    ota_left = snap(kit, device.box[2] - border - (ota_x1 - ota_x0))
-    ota_bottom = snap(kit, device.box[3] + PASS_CLEARANCE + border)
-    ota = place(top, kit, ota_cell, ota_left, ota_bottom, ("VIN", "VSS", "VFB", "VREF", "GATE", "IBIAS"))
-    if tall:
-        divider_bottom = snap(kit, ota_bottom + ibias_top + SIGNAL)
-    else:
-        divider_bottom = snap(kit, ota_bottom + (ibias_top + vfb_bottom) / 2 - (divider_y1 - divider_y0) / 2)
-    divider = place(top, kit, divider_cell, ota_left - CLEARANCE - (divider_x1 - divider_x0), divider_bottom,
-                    ("VSENSE", "VFB", "VSS"))
-    _, sense_input = ota.ports["VFB"]
-    rise_y = middle(kit, sense_input[1], sense_input[3])
-    if tall:
-        rise_y = snap(kit, divider.box[3] + TRACK)
-    highest = max(ota.box[3], divider.box[3])
-    if tall:
-        highest = max(highest, rise_y + TRACK / 2)
-    content = (divider.box[0], ota.box[1], ota.box[2], highest)
-    ring = tap_ring(top, kit, "p", grow(content, CLEARANCE + width), thick_oxide=False)
-
-    # the OTA's VIN feed rises from the trunk, or beside the region where the region reaches over the trunk
-    feed_x = middle(kit, vin[0], vin[2])
-    if ring.extent[0] < vin[2] + SPACE:
-        feed_x = snap(kit, ring.extent[0] - SPACE - RAIL / 2)
-    left = 0.0 if ldo.floorplan == "channel" else min(0.0, ring.extent[0], feed_x - RAIL / 2)
-    return Column(device=device, ota=ota, divider=divider, ring=ring, vss_x=vss_x, gate_x=gate_x, rise_y=rise_y,
-                  feed_x=feed_x, left=left, top=snap(kit, ring.extent[3] + 2 * TRACK + SIGNAL))
-
-
-def decap_box(ldo, kit, rows):
-    """Width and height of the decap array of rows rows, from the unit pitch, tabs left out."""
-    from .decap_cell import gap
-    caps = [cap for cap in (ldo.cc, ldo.c_vrm, ldo.cff) if cap is not None]
-    units = sum(cap.units for cap in caps)
-    pitch_x = max(cap.w for cap in caps) + gap(kit)
-    pitch_y = max(cap.l for cap in caps) + gap(kit)
-    return math.ceil(units / rows) * pitch_x, rows * pitch_y
-
-
-def choose_rows(ldo, kit, column):
-    """The row count of the packed decap array that gives the smallest top cell beside the column."""
-    from .decap_cell import arrangement
-    decap_x = column.gate_x[1] + CLEARANCE
-    strip = 2 * (SIGNAL + SPACE) + PORT_TAB if ldo.cff is not None else 0.0
-    units = sum(cap.units for cap in (ldo.cc, ldo.c_vrm, ldo.cff) if cap is not None)
-    best = None
-    for rows in range(1, units + 1):
-        try:
-            arrangement(ldo, rows)
-        except LayoutError:
-            continue
-        width, height = decap_box(ldo, kit, rows)
-        area = (decap_x + width - column.left) * max(column.top, RAIL + height + strip)
-        if best is None or area < best[0] - 1e-9:
-            best = (area, rows)
-    if best is None:
-        raise LayoutError("no row count arranges CC, C_VRM and CFF in one array")
-    return best[1]
-
-
-@functools.lru_cache(maxsize=64)
-def decap_rows(ldo):
-    """Rows of the packed decap array, from the column that draw_top places beside it."""
-    from .. import kits
-    kit = kits.load(ldo.pass_device.kit)
-    return choose_rows(ldo, kit, draw_column(gdstk.Cell("scratch"), kit, ldo))
 
 
 def lift(top, kit, metal, box, y):
@@ -207,31 +34,27 @@ def lift(top, kit, metal, box, y):
     return x
 
 
-def draw_top(ldo, kit):
-    """The block ldo18: the pass device at the lower left, the OTA and the divider in one guarded region above it,
-    and the decap beside them with CC next to the pass device, square in the channel floorplan and of the rows
-    that give the smallest block in the packed one."""
-    name = ldo.name
-    top = gdstk.Cell(name)
+def draw_top(ldo, kit, subcells):
+    """The block ldo18 over its drawn subcells (pass device, OTA, divider and decap): the pass device at the lower
+    left, the OTA and the divider in one guarded region above it, and the decap beside them with CC next to the
+    pass device."""
+    device_cell, ota_cell, divider_cell, decap_cell = subcells
+    top = gdstk.Cell(ldo.name)
     trunk = round(LOAD_CURRENT / DENSITY, 6)
-    column = draw_column(top, kit, ldo)
+    column = floorplan.column(ldo, kit, *(outline(kit, cell) for cell in (device_cell, ota_cell, divider_cell)))
+    decap = floorplan.place_decap(ldo, kit, column, outline(kit, decap_cell))
     device, ota, divider, ring = column.device, column.ota, column.divider, column.ring
     vss_x, gate_x, left = column.vss_x, column.gate_x, column.left
     _, vin = device.ports["VIN"]
     _, vout = device.ports["VOUT"]
     _, bus = device.ports["GATE"]
 
-    # DECAP
-    # lifted by one rail, so that VSS can pass under its bottom row to its own tab
-    rows = None if ldo.floorplan == "channel" else choose_rows(ldo, kit, column)
-    decap = place(top, kit, draw_decap(ldo, kit, rows), gate_x[1] + CLEARANCE, RAIL, ldo.decap_pins)
-
-    # The LEF's merged outlines start where the first shape did, so the OTA and the divider go after the decap,
-    # in the order that the first floorplan placed them in, to keep its LEF as committed.
-    region = top.references[1:3]
-    for reference in region:
-        top.remove(reference)
-    top.add(*region)
+    # SUBCELLS
+    # The LEF's merged outlines start where the first shape did, so the OTA and the divider follow the decap and
+    # the ring comes before every wire, as the first floorplan drew them, to keep its LEF as committed.
+    for cell, placed in ((device_cell, device), (decap_cell, decap), (ota_cell, ota), (divider_cell, divider)):
+        top.add(gdstk.Reference(cell, placed.origin))
+    draw_ring(top, kit, ring)
 
     # VSS
     # both inner rings strap down to the shared one, which joins the channel at its lower right corner

@@ -210,11 +210,11 @@ def area(ldo):
 
     A drawer's LayoutError refuses the candidate.
     """
+    from ..layout import draw
     from ..layout.shapes import LayoutError
-    from ..layout.top_cell import draw_top
 
     try:
-        (x0, y0), (x1, y1) = draw_top(ldo, kits.load(ldo.pass_device.kit)).bounding_box()
+        (x0, y0), (x1, y1) = draw(ldo, kits.load(ldo.pass_device.kit))[ldo.name].bounding_box()
     except (LayoutError, DeviceError) as error:
         raise Refused(f"refused by the drawers: {error}") from None
     return (x1 - x0) * (y1 - y0)
