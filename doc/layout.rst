@@ -87,7 +87,7 @@ The top cell ldo18 places the pass device at the lower left, with its VIN trunk 
 
 GATE and VSS run up a channel between the pass device and the decap, with VSS between GATE and the VOUT trunk, and GATE reaches CC's bottom plates and the pass device's gate bus. VOUT climbs to the decap's met4 top plates on a via stack. The decap is placed beside the rest, with CC next to the pass device. It does not cover the active devices, which leaves about 120 x 200 um empty above the OTA in the starting design.
 
-``laddroopsizer.layout.floorplan`` computes the decap's row count and the origins of the subcells, and the top cell draws each subcell once at its origin.
+``laddroopsizer.layout.floorplan`` places the subcells of the top cell from their drawn boxes and labelled ports, and draws nothing itself. It puts the pass device at the origin, the channel and the guarded OTA and divider above and beside it, and the decap beside the channel, and in the packed floorplan it picks the decap's row count. ``laddroopsizer.layout.draw`` draws the pass, OTA and divider cells once, then the decap with that row count, and the top cell references those same four cells, so that ``knobs.area`` reads the drawing that the sign-off measures. The GDS, LEF, Tcl and SPICE views of every design point in designs/ and of tests/cases/range_high.toml and range_low.toml were equal byte for byte before and after this change (commit daf0d70).
 
 This is the channel floorplan, which the starting design keeps, so that its committed views do not change. Every other point uses the packed floorplan (``floorplan = "packed"``, the Ldo's default), which the optimiser's area objective wants:
 
