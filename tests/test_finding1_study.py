@@ -6,7 +6,10 @@ from pathlib import Path
 
 import pytest
 
+from laddroopsizer import layout
+from laddroopsizer.block import MIM_PLATES
 from laddroopsizer.designs import default
+from laddroopsizer.layout.shapes import LayoutError
 from laddroopsizer.magic import ExtractError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,10 +24,10 @@ def mim_line(name, first, second):
 
 def netlist_of(ldo):
     """A flat netlist holding the MIM units of LDO and nothing else that the study reads."""
-    plates = {"CC": ("vout", "gate"), "C_VRM": ("vout", "vss"), "CFF": ("vsense", "vfb")}
     lines = [".subckt ldo18 vin vout vsense vref ibias vss"]
     for array, cap in ldo.mims.items():
-        lines += [mim_line(f"{array}{index}", *plates[array]) for index in range(cap.units)]
+        nets = [net.lower() for net in MIM_PLATES[array]]
+        lines += [mim_line(f"{array}{index}", *nets) for index in range(cap.units)]
     return "\n".join(lines + [".ends"]) + "\n"
 
 
@@ -117,12 +120,14 @@ def test_garbled_netlist_fails(tmp_path, monkeypatch):
         study.extract(default(), tmp_path)
 
 
-def test_refused_drawing_is_recorded_and_fails_the_run(tmp_path, monkeypatch, capsys):
-    refused = dataclasses.replace(default(), floorplan="channel")  # the channel floorplan draws no CFF
+def test_refused_drawing_is_recorded_and_fails_the_run(tmp_path, monkeypatch, capsys, kit):
+    refused = dataclasses.replace(default(), floorplan="channel")  # the channel floorplan refuses this block
+    with pytest.raises(LayoutError) as reason:
+        layout.draw(refused, kit)
     monkeypatch.setattr(study, "variants", lambda ldo: {"default": refused})
     assert study.main(["--runs", str(tmp_path)]) == 1
     said = capsys.readouterr().out.splitlines()
-    assert said[-2].startswith("default: FAILED, not extracted: the channel floorplan draws CC and C_VRM only")
+    assert said[-2] == f"default: FAILED, not extracted: {reason.value}"
     assert said[-1] == "FAIL: default"
     assert not (tmp_path / "default" / "build" / "extracted").exists()
 
