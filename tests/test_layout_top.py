@@ -203,7 +203,7 @@ def test_the_decap_rows_give_the_least_drawn_area(kit):
         return (x1 - x0) * (y1 - y0)
 
     def area_of(count):
-        return area(draw_top(design, kit, (*column_cells, draw_decap(design, kit, count))))
+        return area(draw_top(design, kit, (*column_cells, draw_decap(design, kit, count)), column))
 
     chosen = area_of(rows)
     assert chosen == area(cells["ldo18"])

@@ -156,7 +156,7 @@ def test_area_draws_each_subcell_once(drawer_calls):
 # EVALUATION
 
 def test_undrawable_candidate_is_refused_without_a_run(tmp_path, monkeypatch):
-    def refuse(ldo, kit, subcells):
+    def refuse(ldo, kit, subcells, column):
         raise LayoutError("no 2 um stripe fits")
 
     monkeypatch.setattr(top_cell, "draw_top", refuse)

@@ -33,7 +33,7 @@ def draw(ldo, kit):
     column = floorplan.column(ldo, kit, *(floorplan.outline(kit, cell) for cell in (device, ota, divider)))
     decap = draw_decap(ldo, kit, floorplan.decap_rows(ldo, kit, column))
     subcells = (device, ota, divider, decap)
-    return dict(zip(ldo.cells, (*subcells, draw_top(ldo, kit, subcells))))
+    return dict(zip(ldo.cells, (*subcells, draw_top(ldo, kit, subcells, column))))
 
 
 def write_gds(ldo, folder):

@@ -34,14 +34,13 @@ def lift(top, kit, metal, box, y):
     return x
 
 
-def draw_top(ldo, kit, subcells):
+def draw_top(ldo, kit, subcells, column):
     """The block ldo18 over its drawn subcells (pass device, OTA, divider and decap): the pass device at the lower
     left, the OTA and the divider in one guarded region above it, and the decap beside them with CC next to the
-    pass device."""
+    pass device. COLUMN is the floorplan's column of the first three."""
     device_cell, ota_cell, divider_cell, decap_cell = subcells
     top = gdstk.Cell(ldo.name)
     trunk = round(LOAD_CURRENT / DENSITY, 6)
-    column = floorplan.column(ldo, kit, *(outline(kit, cell) for cell in (device_cell, ota_cell, divider_cell)))
     decap = floorplan.place_decap(ldo, kit, column, outline(kit, decap_cell))
     device, ota, divider, ring = column.device, column.ota, column.divider, column.ring
     vss_x, gate_x, left = column.vss_x, column.gate_x, column.left
