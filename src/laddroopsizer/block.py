@@ -53,6 +53,25 @@ class BiasPullup:
 
 
 @dataclass(frozen=True)
+class TailTracking:
+    """Adds a scaled copy of the pass device's current to the OTA's tail, so that gm1 grows with the load."""
+    sense: Mosfet  # MS, VIN to TRACK, on GATE beside the pass device
+    diode: Mosfet  # MSD, the diode that the sense current flows into
+    mirror: Mosfet  # MSM, TRACK mirrored into TAIL beside MT
+
+    def __post_init__(self):
+        kind_of("tracking sense device", self.sense, "pfet_g5v0d10v5")
+        kind_of("tracking diode", self.diode, "nfet_g5v0d10v5")
+        kind_of("tracking mirror", self.mirror, "nfet_g5v0d10v5")
+        if self.diode.l != self.mirror.l:
+            raise DeviceError("the tracking diode and mirror must have one length to mirror")
+
+    @property
+    def ratio(self):
+        return self.mirror.total_width / self.diode.total_width
+
+
+@dataclass(frozen=True)
 class Ota:
     input_pair: Mosfet  # M1 on VFB, M2 on VREF
     mirror: Mosfet  # M3 diode, M4 output
@@ -60,6 +79,7 @@ class Ota:
     bias: Mosfet  # MB, the diode that IBIAS flows into
     dummies: int = 1  # at each end of the pair and the mirror
     pullup: BiasPullup | None = None
+    tracking: TailTracking | None = None
 
     def __post_init__(self):
         kind_of("input pair", self.input_pair, "nfet_g5v0d10v5")
@@ -107,6 +127,10 @@ class Ldo:
 
     def __post_init__(self):
         kind_of("pass device", self.pass_device, "pfet_g5v0d10v5")
+        tracking = self.ota.tracking
+        if tracking is not None and tracking.sense.l != self.pass_device.l:
+            raise DeviceError(f"the tracking sense device must have the pass device's length "
+                              f"{self.pass_device.l:g} um, so that it scales its current, not {tracking.sense.l:g} um")
         for name, part in self.mims.items():
             if part is not None and not isinstance(part, MimCap):
                 raise DeviceError(f"{name} must be a MimCap, not a {type(part).__name__}")

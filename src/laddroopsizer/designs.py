@@ -1,7 +1,7 @@
 import tomllib
 from pathlib import Path
 
-from .block import BiasPullup, Divider, Ldo, Ota
+from .block import BiasPullup, Divider, Ldo, Ota, TailTracking
 from .devices import MimCap, Mosfet, Resistor
 from .errors import DeviceError, LadderError
 from .paths import DESIGNS
@@ -13,13 +13,15 @@ RESISTOR = {"kind": (str, True), "w": (float, True), "l": (float, True), "units"
 MIMCAP = {"w": (float, True), "l": (float, True), "units": (int, True), "kind": (str, False)}
 PULLUP = {"sense": (Mosfet, True), "load": (Mosfet, True), "stack": (int, True), "inverter_p": (Mosfet, True),
           "inverter_n": (Mosfet, True), "switch": (Mosfet, True)}
+TRACKING = {"sense": (Mosfet, True), "diode": (Mosfet, True), "mirror": (Mosfet, True)}
 OTA = {"input_pair": (Mosfet, True), "mirror": (Mosfet, True), "tail": (Mosfet, True), "bias": (Mosfet, True),
-       "dummies": (int, False), "pullup": (BiasPullup, False)}
+       "dummies": (int, False), "pullup": (BiasPullup, False), "tracking": (TailTracking, False)}
 DIVIDER = {"upper": (Resistor, True), "lower": (Resistor, True)}
 LDO = {"name": (str, False), "floorplan": (str, False), "vref": (float, False), "ibias": (float, False),
        "pass_device": (Mosfet, True), "ota": (Ota, True), "divider": (Divider, True), "cc": (MimCap, True),
        "c_vrm": (MimCap, False), "cff": (MimCap, False), "rz": (Resistor, False)}
-TABLES = {Mosfet: MOSFET, Resistor: RESISTOR, MimCap: MIMCAP, BiasPullup: PULLUP, Ota: OTA, Divider: DIVIDER, Ldo: LDO}
+TABLES = {Mosfet: MOSFET, Resistor: RESISTOR, MimCap: MIMCAP, BiasPullup: PULLUP, TailTracking: TRACKING, Ota: OTA,
+          Divider: DIVIDER, Ldo: LDO}
 DEVICES = (Mosfet, Resistor, MimCap)  # take the kit
 DEFAULT = DESIGNS / "optimised.toml"  # the block that is built and signed off
 
@@ -108,6 +110,9 @@ def dumps(ldo, first_line):
         part("ota.pullup", ldo.ota.pullup, PULLUP)
         for role in ("sense", "load", "inverter_p", "inverter_n", "switch"):
             part(f"ota.pullup.{role}", getattr(ldo.ota.pullup, role), MOSFET)
+    if ldo.ota.tracking is not None:
+        for role in ("sense", "diode", "mirror"):
+            part(f"ota.tracking.{role}", getattr(ldo.ota.tracking, role), MOSFET)
     part("divider.upper", ldo.divider.upper, RESISTOR)
     part("divider.lower", ldo.divider.lower, RESISTOR)
     for name in ("cc", "c_vrm", "cff"):

@@ -43,6 +43,15 @@ def pullup_lines(pullup):
     return lines
 
 
+def tracking_lines(tracking):
+    # MS carries a fixed fraction of the pass device's current, which MSM adds to the tail
+    return [
+        *mosfet_lines("MS", tracking.sense, "TRACK", "GATE", "VIN", "VIN"),
+        *mosfet_lines("MSD", tracking.diode, "TRACK", "TRACK", "VSS", "VSS"),
+        *mosfet_lines("MSM", tracking.mirror, "TAIL", "TRACK", "VSS", "VSS"),
+    ]
+
+
 def subcircuit(name, pins, body):
     return "\n".join([f".subckt {name} {' '.join(pins)}", *body, f".ends {name}"])
 
@@ -66,6 +75,8 @@ def ota_cell(ldo):
     ]
     if ota.pullup is not None:
         body += pullup_lines(ota.pullup)
+    if ota.tracking is not None:
+        body += tracking_lines(ota.tracking)
     return subcircuit(f"{ldo.name}_ota", OTA_PINS, body)
 
 
