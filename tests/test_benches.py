@@ -134,17 +134,23 @@ def test_quiescent_current_against_a_hand_sum(vdd, tmp_path):
     cells = benches.schematic_cells(ldo, tmp_path)
     _, figures = benches.run("quiescent", at_supply(vdd), cells, tmp_path, ["iq_ua", "vout_op", "pullup_ua"], control=control)
 
-    # divider, tail and bias by hand, the pull-up's stack current as measured
+    # divider, tail, bias and tracking by hand, the pull-up's stack current as measured
     units = ldo.divider.upper.units + ldo.divider.lower.units
     divider = figures["vout_op"] / (units * unit_resistance(ldo.divider.upper))
     tail = ldo.tail_current
     bias = ldo.ibias
     pullup = figures["pullup_ua"] * 1e-6
-    hand = divider + tail + bias + pullup
+    tracking = 0.0
+    if ldo.ota.tracking is not None:
+        # at no load MS carries its share by width of the divider current, which MSM copies into the tail
+        share = ldo.ota.tracking.sense.total_width / ldo.pass_device.total_width
+        tracking = divider * share * (1 + ldo.ota.tracking.ratio)
+    hand = divider + tail + bias + pullup + tracking
     measured = figures["iq_ua"] * 1e-6
     print(
         f"tt {vdd} V: divider {divider * 1e6:.2f} + tail {tail * 1e6:.2f} + bias {bias * 1e6:.2f} "
-        f"+ pull-up {pullup * 1e6:.2f} = {hand * 1e6:.2f} uA by hand, {measured * 1e6:.2f} uA measured"
+        f"+ pull-up {pullup * 1e6:.2f} + tracking {tracking * 1e6:.3f} = {hand * 1e6:.2f} uA by hand, "
+        f"{measured * 1e6:.2f} uA measured"
     )
     assert abs(measured - hand) < HAND_AGREEMENT
 

@@ -17,7 +17,7 @@ PAPER_PARAMETERS = (
     "id0_n", "id0_p", "id0_pass", "ibias",
 )
 OUR_PARAMETERS = (
-    "gm1", "gds1", "gm2", "gds2", "gm3", "gds3", "gm4", "gds4", "gds_tail",
+    "gm1", "gds1", "gm2", "gds2", "gm3", "gds3", "gm4", "gds4", "gds_tail", "gm_track", "gds_track",
     "gm_pass", "gds_pass", "cgs_pass", "cgd_pass", "cgb_pass", "cdb_pass",
     "cc", "rz", "c_vrm", "rf1", "rf2", "c_vout", "c_gate",
     "gm_isub1", "gds_isub1", "gm_isub2", "gds_isub2",
@@ -105,7 +105,8 @@ def our_circuit(feedforward=False, opened=False, devices=False):
     i2 = nmos(p["gm2"], p["gds2"]).current(v_ref - v_tail, v_gate - v_tail)
     i3 = pmos(p["gm3"], p["gds3"]).current(v_d1 - v_in, v_d1 - v_in)
     i4 = pmos(p["gm4"], p["gds4"]).current(v_d1 - v_in, v_gate - v_in)
-    i_tail = nmos(0, p["gds_tail"]).current(0, v_tail)
+    # the tail tracking sinks more current from TAIL as the pass gate falls below VIN, and as VIN rises over MS
+    i_tail = nmos(0, p["gds_tail"]).current(0, v_tail) + p["gm_track"] * (v_in - v_gate) + p["gds_track"] * v_in
     i_pass = pmos(p["gm_pass"], p["gds_pass"]).current(v_gate - v_in, v_out - v_in)
 
     # M1 and M2 have their body on VSS, so their substrate current leaves D1 and GATE but not TAIL

@@ -23,7 +23,7 @@ NODES = {
     "D1": "xdut.xota.d1",
     "TAIL": "xdut.xota.tail",
 }
-NETS = {**NODES, "VREF": "vref", "IBIAS": "ibias", "VSS": "0"}
+NETS = {**NODES, "VREF": "vref", "IBIAS": "ibias", "VSS": "0", "TRACK": "xdut.xota.track"}
 EXTRACTED_NODES = {**NODES, **{label: f"xdut.{wiring.NETS[label][0]}" for label in ("GATE", "VFB", "D1", "TAIL")}}
 
 # drain, gate, source and body, as netlist.pass_cell and netlist.ota_cell connect them
@@ -35,6 +35,9 @@ TERMINALS = {
     "M4": ("GATE", "D1", "VIN", "VIN"),
     "MT": ("TAIL", "IBIAS", "VSS", "VSS"),
     "MB": ("IBIAS", "IBIAS", "VSS", "VSS"),
+    "MS": ("TRACK", "GATE", "VIN", "VIN"),
+    "MSD": ("TRACK", "TRACK", "VSS", "VSS"),
+    "MSM": ("TAIL", "TRACK", "VSS", "VSS"),
 }
 
 # PROBES
@@ -67,7 +70,7 @@ def numbered(name, count):
 def mosfets(ldo):
     """Schematic devices with the cell instance that holds them."""
     ota = ldo.ota
-    return {
+    found = {
         "MP": ("xpass", ldo.pass_device),
         "M1": ("xota", ota.input_pair),
         "M2": ("xota", ota.input_pair),
@@ -76,6 +79,10 @@ def mosfets(ldo):
         "MT": ("xota", ota.tail),
         "MB": ("xota", ota.bias),
     }
+    if ota.tracking is not None:
+        found.update(MS=("xota", ota.tracking.sense), MSD=("xota", ota.tracking.diode),
+                     MSM=("xota", ota.tracking.mirror))
+    return found
 
 
 def mosfet_paths(ldo):
@@ -133,7 +140,7 @@ def probe_lines(ldo):
     its derivatives, which are missing from gm and gds.
     """
     lines = ["* PROBES", "* Copies of each device on B sources at its own voltages, so they draw nothing from the bench."]
-    used = sorted({net for terminals in TERMINALS.values() for net in terminals if NETS[net] != "0"})
+    used = sorted({net for label in mosfets(ldo) for net in TERMINALS[label] if NETS[net] != "0"})
     lines += [f"Bprobe_{net.lower()} probe_{net.lower()} 0 v={net_voltage(net)}" for net in used]
     for label, (cell, device) in mosfets(ldo).items():
         single = replace(device, mult=1)

@@ -6,6 +6,7 @@ from . import expressions
 from .responses import Coefficients, ModelError
 
 DEVICES = ("MP", "M1", "M2", "M3", "M4", "MT")
+TRACKING = ("MS", "MSD", "MSM")
 THIRD_ORDER = ("m0", "m10", "m11", "m12")
 SIGNED = ("gm_isub1", "gds_isub1", "gm_isub2", "gds_isub2")  # slopes of isub, which may fall
 OTA_CAPACITANCES = (  # device, suffix in OurParameters, the capacitances the model holds
@@ -50,6 +51,8 @@ class OurParameters:
     rf2: float  # VFB to VSS
     rz: float = 0.0  # in series with CC
     gds_tail: float = 0.0
+    gm_track: float = 0.0  # tail current per volt of source to gate on the pass device, 0 without tail tracking
+    gds_track: float = 0.0  # tail current per volt of VIN through MS's drain conductance
     c_vout: float = 0.0  # wiring, VOUT to VSS
     c_gate: float = 0.0  # wiring, GATE to VSS
     gm_isub1: float = 0.0  # dIsub/dVgs of M1, D1 to VSS
@@ -187,12 +190,23 @@ def parameters(ldo, point, rf1, rf2, cc, c_vrm, rz=0.0, wiring=None, cff=0.0):
 
     gm_isub1, gds_isub1 = substrate("M1")
     gm_isub2, gds_isub2 = substrate("M2")
+
+    # TAIL TRACKING
+    # MS's small-signal current flows into MSD, and MSM copies it into the tail at gm(MSM) / gm(MSD)
+    gds_tail, gm_track, gds_track = devices["MT"].gds, 0.0, 0.0
+    if ldo.ota.tracking is not None:
+        missing = [name for name in TRACKING if name not in devices]
+        if missing:
+            raise ModelError(f"the operating point at {point.corner} lacks {', '.join(missing)}")
+        copied = devices["MSM"].gm / devices["MSD"].gm
+        gm_track, gds_track = devices["MS"].gm * copied, devices["MS"].gds * copied
+        gds_tail += devices["MSM"].gds
     return OurParameters(
         gm1=devices["M1"].gm, gds1=devices["M1"].gds,
         gm2=devices["M2"].gm, gds2=devices["M2"].gds,
         gm3=devices["M3"].gm, gds3=devices["M3"].gds,
         gm4=devices["M4"].gm, gds4=devices["M4"].gds,
-        gds_tail=devices["MT"].gds,
+        gds_tail=gds_tail, gm_track=gm_track, gds_track=gds_track,
         gm_pass=pass_device.gm, gds_pass=pass_device.gds,
         cgs_pass=pass_device.cgs, cgd_pass=pass_device.cgd,
         cgb_pass=pass_device.cgb, cdb_pass=pass_device.cdb,
