@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from laddroopsizer.block import starting_design
+from laddroopsizer.block import TailTracking, starting_design
 from laddroopsizer.devices import MimCap
 from laddroopsizer.model import derive, expressions, ours, screen
 from laddroopsizer.model.operating import DevicePoint, OperatingPoint
@@ -35,6 +35,8 @@ DEVICES = dataclasses.replace(
     cgs2=436e-15, cgd2=35e-15, csb2=93e-15, cdb2=60e-15, cgs3=158e-15, cgb3=34e-15, cdb3=27e-15,
     cgs4=158e-15, cgd4=13e-15, cgb4=34e-15, cdb4=27e-15, cgd_tail=54e-15, cdb_tail=50e-15,
 )
+# the tail tracking's branch, rough figures for 20 uA in MS and a 1:1 copy, not from ngspice
+TRACKING = dict(gm_track=300e-6, gds_track=2e-6)
 SWEEP = np.logspace(2, 9, 701)
 NODES = ("D1", "TAIL", "VFB", "GATE", "VOUT", "X", "VIN", "VREF", "VT")
 
@@ -76,6 +78,8 @@ def nodal(p, frequency, vin=0.0, vref=0.0, injected=0.0, node="VOUT", opened=Fal
     transconductance("VIN", "GATE", "VIN", "D1", p.gm4)
     admittance("VIN", "GATE", p.gds4)
     admittance("TAIL", None, p.gds_tail)
+    transconductance("TAIL", None, "VIN", "GATE", p.gm_track)
+    transconductance("TAIL", None, "VIN", None, p.gds_track)
     transconductance("VIN", "VOUT", "VIN", "GATE", p.gm_pass)
     admittance("VIN", "VOUT", p.gds_pass)
     admittance("VOUT", "VFB", 1 / p.rf1)
@@ -119,9 +123,10 @@ def nodal(p, frequency, vin=0.0, vref=0.0, injected=0.0, node="VOUT", opened=Fal
 @pytest.mark.parametrize("p, tolerance", [
     (POINT, 1e-9), (COUPLED, 1e-9), (FEEDFORWARD, 1e-9), (NO_DECAP, 1e-9), (NO_DECAP_FEEDFORWARD, 1e-9), (DEVICES, 1e-9),
     (dataclasses.replace(DEVICES, **OTA_WIRING), 1e-9), (dataclasses.replace(DEVICES, rz=20.0), 1e-9),
-    (dataclasses.replace(DEVICES, c_vrm=0.0, c_vout=0.0), 1e-9),
+    (dataclasses.replace(DEVICES, c_vrm=0.0, c_vout=0.0), 1e-9), (dataclasses.replace(COUPLED, **TRACKING), 1e-9),
+    (dataclasses.replace(DEVICES, **TRACKING), 1e-9),
 ], ids=["plain", "coupled", "feedforward", "no_decap", "no_decap_feedforward", "devices", "devices_and_wiring",
-        "devices_and_rz", "devices_without_decap"])
+        "devices_and_rz", "devices_without_decap", "tracking", "devices_and_tracking"])
 def test_coefficients_match_a_nodal_solve(p, tolerance):
     c = ours.coefficients(p)
     for frequency in SWEEP[::50]:
@@ -345,6 +350,30 @@ def test_parameters_take_the_capacitances_of_the_ota():
     wiring = {name: getattr(COUPLED, name) for name in ours.WIRING}
     p = ours.parameters(ldo, point, 24e3, 48e3, 30e-12, 150e-12, wiring=wiring, cff=9e-12)
     assert p == dataclasses.replace(DEVICES, gm_isub1=0.0, gds_isub1=0.0, gm_isub2=0.0, gds_isub2=0.0)
+
+
+def with_tracking(ldo):
+    sense = dataclasses.replace(ldo.pass_device, w=20, nf=1, mult=1)
+    diode = dataclasses.replace(ldo.ota.bias, w=10)
+    tracking = TailTracking(sense=sense, diode=diode, mirror=diode)
+    return dataclasses.replace(ldo, ota=dataclasses.replace(ldo.ota, tracking=tracking))
+
+
+def test_parameters_take_the_tail_tracking():
+    point = operating_point(
+        MS=DevicePoint(id=20e-6, vgs=-1.1, vds=-1.5, gm=300e-6, gds=2e-6),
+        MSD=DevicePoint(id=20e-6, vgs=0.9, vds=0.9, gm=200e-6, gds=0.1e-6),
+        MSM=DevicePoint(id=20e-6, vgs=0.9, vds=0.3, gm=100e-6, gds=0.04e-6),
+    )
+    p = ours.parameters(with_tracking(starting_design()), point, 24e3, 48e3, 30e-12, 150e-12,
+                        wiring={"c_vout": 0.3e-12, "c_gate": 0.1e-12})
+    assert p == dataclasses.replace(POINT, gm_track=150e-6, gds_track=1e-6, gds_tail=0.09e-6)
+    assert ours.parameters(starting_design(), point, 24e3, 48e3, 30e-12, 150e-12).gm_track == 0
+
+
+def test_tail_tracking_without_its_operating_point_fails():
+    with pytest.raises(ModelError, match="lacks MS, MSD, MSM"):
+        ours.parameters(with_tracking(starting_design()), operating_point(), 24e3, 48e3, 30e-12, 150e-12)
 
 
 def test_unknown_wiring_fails():
