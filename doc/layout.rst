@@ -20,6 +20,7 @@ ldo18_ota sits inside one p-tap guard ring on VSS.
 - The mirror is one diffusion of 2 nf fingers with a dummy at each end, in its own nwell closed by an n-tap ring on VIN. Its stripes alternate drain and VIN from a drain at the left, and the drains alternate M3 (D1) and M4 (GATE), so the two devices interleave and share one centroid for an even nf. M3's drains join the common gate strap on met1 and M4's drains a met2 run along their lower ends. The starting mirror is D M3 M4 D.
 - The tail MT and the bias diode MB, of any finger count, are placed in a row below the pair, with MEN, the mirror of MB that senses the bias current, beside them.
 - The pull-up that holds GATE at VIN until IBIAS flows shares the mirror's nwell: MPU and the inverter PMOS MIP beside the mirror, and the four 0.42 x 20 um loads MEL_1 to MEL_4 one per row above them, each on its own diffusion and joined on met2. The inverter NMOS MIN sits below the well.
+- Where the design has tail tracking, its sense device MS lies turned along x in the mirror's well, above the mirror and left of the loads, or above the loads where it would widen the well beside them, so that a finger of 5 to 50 um does not make the well taller. The diode MSD and the mirror MSM stand left of MB in the tail row, MSM's drain on the TAIL run, and the tap strip then runs under the whole row, which tall tracking devices can make wider than the pair. TRACK leaves MS's lower stripe on met3, falls on a met2 riser left of the pair and reaches MSD's drain on met3 under the IBIAS wire.
 - Verticals run on met2 and horizontals on met3. VSS is labelled on the ring's met1, VIN on met2 at the top edge, and VFB, IBIAS, VREF and GATE on met3 at the left and right edges.
 
 Dummies have gate, source and drain on their body rail (VSS or VIN) and stand in the schematic too.
@@ -99,7 +100,7 @@ This is the channel floorplan, which the starting design keeps, so that its comm
 Design points
 -------------
 
-Named design points are TOML files in designs/. ``designs/start.toml`` is the starting design (a test holds it equal to ``block.starting_design()``), ``designs/known_point.toml`` is the known point of the schematic study outside the project, and ``known_point_no_cff.toml`` and ``known_point_no_decap.toml`` are the same point without CFF (CC 14 units) and without C_VRM. ``optimised_without_room.toml`` is the search's first result, without room, and ``neighbour.toml`` and ``neighbour_2.toml`` are probes around it that studies/optimiser/neighbour.py made. ``designs/optimised.toml``, the block's default, is ``neighbour_2.toml`` line for line: the search kept that probe when it was given as a start and wrote it under this name (doc/optimiser.rst, studies/optimiser/README.md). tests/cases/range_low.toml and range_high.toml are the two corners of the ranges that the optimiser searches (pass mult 2 to 8, pair nf 2 to 16, mirror and tail nf 1 to 8, a divider of 1:2 to 4:8 units, CC 4 to 40, C_VRM 0 to 120 and CFF 0 to 10 units).
+Named design points are TOML files in designs/. ``designs/start.toml`` is the starting design (a test holds it equal to ``block.starting_design()``), ``designs/known_point.toml`` is the known point of the schematic study outside the project, and ``known_point_no_cff.toml`` and ``known_point_no_decap.toml`` are the same point without CFF (CC 14 units) and without C_VRM. ``optimised_without_room.toml`` is the search's first result, without room, and ``neighbour.toml`` and ``neighbour_2.toml`` are probes around it that studies/optimiser/neighbour.py made. ``designs/optimised.toml`` is ``neighbour_2.toml`` line for line: the search kept that probe when it was given as a start and wrote it under this name (doc/optimiser.rst, studies/optimiser/README.md). The block's default is ``designs/crossings_probe.toml``, which studies/crossings/probe.py wrote and which adds tail tracking to the OTA. tests/cases/range_low.toml and range_high.toml are the two corners of the ranges that the optimiser searches (pass mult 2 to 8, pair nf 2 to 16, mirror and tail nf 1 to 8, a divider of 1:2 to 4:8 units, CC 4 to 40, C_VRM 0 to 120 and CFF 0 to 10 units).
 
 Each table of a file is one part of the Ldo object under its field name (pass_device, ota.input_pair, divider.upper, cc, c_vrm, cff), with the sizes as the part's own fields. ``laddroopsizer.designs.read`` refuses an unknown key, a missing size, a value of the wrong type and any size that the device checks refuse (a device outside the kit's model bins among them), each with a DesignError that names the file and the key. A part without a table (c_vrm, cff, rz) is left out of the block.
 

@@ -1,4 +1,5 @@
 import dataclasses
+import hashlib
 import math
 from pathlib import Path
 
@@ -8,6 +9,7 @@ import pytest
 from laddroopsizer import designs
 from laddroopsizer.block import OTA_PINS, Ldo, Ota, starting_design
 from laddroopsizer.devices import Mosfet
+from laddroopsizer.layout import save
 from laddroopsizer.layout.ota_cell import draw_ota, farthest, pair_roles
 from laddroopsizer.layout.shapes import LayoutError
 
@@ -324,3 +326,74 @@ INNER = (0.0, 0.0, 40.0, 40.0)
 ])
 def test_farthest_point_from_a_tap(boxes, columns, strip, worst):
     assert farthest(boxes, INNER, columns, strip) == pytest.approx(worst)
+
+
+# TAIL TRACKING
+PROBE = Path(__file__).resolve().parent.parent / "designs/crossings_probe.toml"
+# sha256 of the OTA cell's GDS as drawn before the drawer took the tracking (b490219)
+BEFORE = {
+    "designs/optimised.toml": "a158db6111e1832e885da3ba9b6ea5d27ac704c22f66d1406d6f9f493403819a",
+    "designs/crossings_probe.toml": "0403f7a0025c0242c04fd02aafc429eca498cb7c6d54b6801d25cbbaa8b1f308",
+}
+
+
+def tracked(**devices):
+    """The probe with a diode and mirror of their own widths, so that a channel's size tells its device, and the
+    tracking devices given."""
+    design = designs.read(PROBE)
+    tracking = design.ota.tracking
+    sizes = {"diode": dataclasses.replace(tracking.diode, w=7), "mirror": dataclasses.replace(tracking.mirror, w=13)}
+    tracking = dataclasses.replace(tracking, **{**sizes, **devices})
+    return dataclasses.replace(design, ota=dataclasses.replace(design.ota, tracking=tracking))
+
+
+@pytest.fixture(scope="module")
+def tracked_flat(kit):
+    return draw_ota(tracked(), kit).flatten()
+
+
+def tracking_shapes(design):
+    """{role: (width, length)} of the tracking channels as gates() reads them; MS lies along x."""
+    tracking = design.ota.tracking
+    return {"sense": (tracking.sense.l, tracking.sense.w), "diode": (tracking.diode.w, tracking.diode.l),
+            "mirror": (tracking.mirror.w, tracking.mirror.l)}
+
+
+def test_tracking_devices_lie_inside_the_guard_ring(tracked_flat, kit):
+    _, opening = guard_ring(tracked_flat, kit)
+    found = gates(tracked_flat, kit)
+    plain = designs.read(PROBE)
+    plain = dataclasses.replace(plain, ota=dataclasses.replace(plain.ota, tracking=None))
+    assert len(found) == len(gates(draw_ota(plain, kit).flatten(), kit)) + 3
+    assert all(all(gdstk.inside(channel.points, opening)) for _, channel in found)
+    shapes = [shape for shape, _ in found]
+    assert all(shapes.count(shape) == 1 for shape in tracking_shapes(tracked()).values())
+
+
+def test_tracking_sense_sits_in_the_well_and_the_nmos_outside(tracked_flat, kit):
+    well = gdstk.boolean(on(tracked_flat, kit, "nwell"), [], "or")
+    shapes = tracking_shapes(tracked())
+    inside = {shape: all(gdstk.inside(channel.points, well)) for shape, channel in gates(tracked_flat, kit)}
+    assert inside[shapes["sense"]]
+    assert not inside[shapes["diode"]] and not inside[shapes["mirror"]]
+
+
+def test_tracking_ports_stay_at_the_edges(tracked_flat, kit, ports):
+    ports(tracked_flat, kit, METALS, OTA_PINS)
+
+
+@pytest.mark.parametrize("role", ["sense", "diode", "mirror"])
+@pytest.mark.parametrize("nf, mult", [(2, 1), (1, 2)])
+def test_a_tracking_device_of_more_than_one_finger_fails(kit, role, nf, mult):
+    design = tracked()
+    device = getattr(design.ota.tracking, role)
+    with pytest.raises(LayoutError, match=f"tracking device as one finger, not the {role} with nf {nf} and mult {mult}"):
+        draw_ota(tracked(**{role: dataclasses.replace(device, w=device.w * nf, nf=nf, mult=mult)}), kit)
+
+
+@pytest.mark.parametrize("path", list(BEFORE))
+def test_an_ota_without_tracking_draws_the_cell_of_before(kit, tmp_path, path):
+    design = designs.read(Path(__file__).resolve().parent.parent / path)
+    design = dataclasses.replace(design, ota=dataclasses.replace(design.ota, tracking=None))
+    written = save(draw_ota(design, kit), tmp_path / "ota.gds")
+    assert hashlib.sha256(written.read_bytes()).hexdigest() == BEFORE[path]

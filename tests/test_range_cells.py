@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 
 from laddroopsizer import designs, netlist
-from laddroopsizer.block import Divider
-from laddroopsizer.devices import Resistor
+from laddroopsizer.block import Divider, TailTracking
+from laddroopsizer.devices import Mosfet, Resistor
 from laddroopsizer.layout import save
 from laddroopsizer.layout.divider_cell import draw_divider
 from laddroopsizer.layout.ota_cell import draw_ota
@@ -21,23 +21,37 @@ FOLDER = ROOT / "build/range_cells"
 # pair nf, mirror nf, tail nf, and um per finger of each
 OTAS = ((4, 2, 2, 10, 5, 5), (6, 3, 3, 10, 5, 5), (16, 8, 8, 10, 5, 5), (2, 8, 8, 10, 5, 5), (16, 1, 1, 10, 5, 5),
         (10, 5, 7, 5, 5, 2.5), (12, 6, 4, 20, 10, 10), (14, 7, 6, 15, 2.5, 5), (8, 4, 5, 20, 10, 10))
+# The OTA shape as above, or None for the known point's, and W of the tracking sense, diode and mirror, each one
+# finger. The drawer is signed off for sense 5 to 50 um and diode and mirror 2.5 to 20 um.
+TRACKED = ((None, 5, 2.5, 2.5), (None, 50, 20, 20), (OTAS[3], 50, 2.5, 20), (OTAS[4], 5, 20, 2.5),
+           ((2, 1, 1, 10, 2.5, 2.5), 50, 20, 20))
 # RF1 units, width and length of a unit
 DIVIDERS = ((1, 0.35, 1.3), (3, 0.35, 1.3), (4, 0.35, 0.51), (1, 1.41, 9), (3, 1.41, 9), (4, 1.41, 9), (1, 5.73, 2),
             (3, 5.73, 4), (4, 2.85, 20), (2, 0.69, 5))
+
+
+def shaped(ota, shape):
+    pair, mirror, tail, pair_finger, mirror_finger, tail_finger = shape
+    return dataclasses.replace(
+        ota,
+        input_pair=dataclasses.replace(ota.input_pair, w=pair_finger * pair, nf=pair),
+        mirror=dataclasses.replace(ota.mirror, w=mirror_finger * mirror, nf=mirror),
+        tail=dataclasses.replace(ota.tail, w=tail_finger * tail, nf=tail),
+    )
 
 
 def variants():
     """{cell: (design, drawer)} of the OTA and divider sizes at the edges of the search's ranges."""
     known = designs.read(ROOT / "designs/known_point.toml")
     found = {}
-    for index, (pair, mirror, tail, pair_finger, mirror_finger, tail_finger) in enumerate(OTAS):
-        ota = known.ota
-        ota = dataclasses.replace(
-            ota,
-            input_pair=dataclasses.replace(ota.input_pair, w=pair_finger * pair, nf=pair),
-            mirror=dataclasses.replace(ota.mirror, w=mirror_finger * mirror, nf=mirror),
-            tail=dataclasses.replace(ota.tail, w=tail_finger * tail, nf=tail),
-        )
+    for index, shape in enumerate(OTAS):
+        found[f"ota{index}_ota"] = (dataclasses.replace(known, name=f"ota{index}", ota=shaped(known.ota, shape)),
+                                    draw_ota)
+    for index, (shape, sense, diode, mirror) in enumerate(TRACKED, start=len(OTAS)):
+        tracking = TailTracking(sense=Mosfet("pfet_g5v0d10v5", w=sense, l=known.pass_device.l),
+                                diode=Mosfet("nfet_g5v0d10v5", w=diode, l=2),
+                                mirror=Mosfet("nfet_g5v0d10v5", w=mirror, l=2))
+        ota = dataclasses.replace(known.ota if shape is None else shaped(known.ota, shape), tracking=tracking)
         found[f"ota{index}_ota"] = (dataclasses.replace(known, name=f"ota{index}", ota=ota), draw_ota)
     for index, (units, width, length) in enumerate(DIVIDERS):
         unit = Resistor("res_xhigh_po", w=width, l=length, units=units)

@@ -23,7 +23,7 @@ LDO = {"name": (str, False), "floorplan": (str, False), "vref": (float, False), 
 TABLES = {Mosfet: MOSFET, Resistor: RESISTOR, MimCap: MIMCAP, BiasPullup: PULLUP, TailTracking: TRACKING, Ota: OTA,
           Divider: DIVIDER, Ldo: LDO}
 DEVICES = (Mosfet, Resistor, MimCap)  # take the kit
-DEFAULT = DESIGNS / "optimised.toml"  # the block that is built and signed off
+DEFAULT = DESIGNS / "crossings_probe.toml"  # the block that is built and signed off
 
 
 class DesignError(LadderError):

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 from dataclasses import dataclass
 
 import gdstk
@@ -16,6 +17,7 @@ MIRROR_CLEARANCE = 0.6  # mirror to its own n-tap ring, the 0.27 um rule plus ro
 TAIL_CHANNEL = 1.5  # tail row to the pair, room for the TAIL run
 PIN_LENGTH = 1.0  # of the VIN pin at the top edge
 PULLUP_ROLES = ("sense", "load", "inverter_p", "inverter_n", "switch")
+TRACKING_ROLES = ("sense", "diode", "mirror")
 # LVS found TAIL shorted to the pull-up's ENB with a tail of 22 fingers, and the range cells were signed off
 # with 8 at most.
 TAIL_FINGERS = 8
@@ -142,6 +144,12 @@ def check_sizes(ota):
             if device.nf != 1 or device.mult != 1:
                 raise LayoutError(f"the OTA cell draws each pull-up device as one finger, "
                                   f"not the {role} with nf {device.nf} and mult {device.mult}")
+    if ota.tracking is not None:
+        for role in TRACKING_ROLES:
+            device = getattr(ota.tracking, role)
+            if device.nf != 1 or device.mult != 1:
+                raise LayoutError(f"the OTA cell draws each tracking device as one finger, "
+                                  f"not the {role} with nf {device.nf} and mult {device.mult}")
 
 
 def farthest(boxes, inner, columns, strip=None):
@@ -157,6 +165,20 @@ def farthest(boxes, inner, columns, strip=None):
                 near = [x - inner[0], inner[2] - x, y - inner[1], inner[3] - y] + [abs(x - column) for column in columns]
                 if strip is not None:
                     near.append(y - strip)
+                worst = max(worst, min(near))
+    return worst
+
+
+def row_reach(boxes, inner, strip=None):
+    """The greatest distance from a point of the boxes, which lie below the pair, to the ring's inner edges or up
+    to the bottom of a strip box over them."""
+    worst = 0.0
+    for x0, y0, x1, y1 in boxes:
+        for x in (x0, (x0 + x1) / 2, x1):
+            for y in (y0, (y0 + y1) / 2, y1):
+                near = [x - inner[0], inner[2] - x, y - inner[1], inner[3] - y]
+                if strip is not None and strip[0] <= x <= strip[2]:
+                    near.append(strip[1] - y)
                 worst = max(worst, min(near))
     return worst
 
@@ -191,6 +213,43 @@ def pair_roles(fingers):
     return ("D",) + BLOCK * (fingers // 2) + ("D",)
 
 
+def join_stripes(stripes):
+    """Groups (net, box) of the pair's stripes, and the met1 boxes that join neighbouring stripes of one net across
+    the diffusion gap, never across a tap column."""
+    groups, joins = [], []
+    for net, box, tapped in stripes:
+        if groups and groups[-1][0] == net and net != "VSS" and not tapped:
+            joined = (groups[-1][1][0], box[1], box[2], box[3])
+            joins.append(joined)
+            groups[-1] = (net, joined)
+        else:
+            groups.append((net, box))
+    return groups, joins
+
+
+def tail_columns(kit, finger, finger_x, roles, after_tap):
+    """x of the pair's TAIL risers, one on each joined TAIL stripe, before the pair is placed."""
+    stripes = []
+    for index, nets in enumerate(pair_nets(roles)):
+        boxes = sorted(finger.terminals["source"] + finger.terminals["drain"])
+        for side, (net, box) in enumerate(zip(nets, boxes)):
+            stripes.append((net, moved(box, finger_x[index], 0.0), after_tap[index] and side == 0))
+    groups, _ = join_stripes(stripes)
+    return [snap(kit, centre(box)) for net, box in groups if net == "TAIL"]
+
+
+def row_start(kit, start, risers, columns, clear):
+    """The row's left edge nearest start at which each riser, given from that edge, is clear of every column or on
+    one."""
+    for step in range(int(round(2 * clear / kit.grid)) + 1):
+        for x in (start - step * kit.grid, start + step * kit.grid):
+            x = snap(kit, x)
+            if all(abs(x + riser - column) < 1e-9 or abs(x + riser - column) >= clear - 1e-9
+                   for riser in risers for column in columns):
+                return x
+    raise LayoutError("no place for the tail row leaves its drain risers clear of the pair's TAIL risers")
+
+
 def pair_nets(roles):
     """Nets of the left and right stripe of each finger, each block mirrored about its own middle."""
     nets = []
@@ -212,6 +271,7 @@ class Pullup:
     enb_x: float  # the ENB riser, over the last load's right end and the inverter straps, down to MEN
     pmos: tuple  # bounds of the PMOS devices, for the n-tap ring
     low: float  # lowest diffusion or met1 of MPU and MIP
+    stack: tuple  # outline of the loads
 
     def vss_x(self, kit, wires):
         """The met2 riser that takes the load gates up to the guard ring, beside the first load's left end."""
@@ -266,14 +326,15 @@ def place_pullup(top, kit, drawn, stack, sense_pins, mirror_box, mirror_strap, m
     pitch = snap(kit, shape[3] - shape[1] + row_gap(kit))
     load_x = snap(kit, enb_x - load_end)
     bottom = snap(kit, row_top + row_gap(kit) - shape[1])
-    loads = []
+    loads, shapes = [], []
     for index in range(stack):
         at = (load_x, snap(kit, bottom + (stack - 1 - index) * pitch))
         loads.append(load.place(top, *at))
         boxes.append(moved(content(load), *at))
+        shapes.append(moved(shape, *at))
     return Pullup(sense=sense_pins, loads=loads, inverter_p=inverter_pins, inverter_n=None, switch=switch_pins,
                   low=min(box[1] for box in boxes[:2]),
-                  enb_x=enb_x, pmos=bounds(boxes))
+                  enb_x=enb_x, pmos=bounds(boxes), stack=bounds(shapes))
 
 
 def place_inverter_n(top, kit, device, pullup, well, floor):
@@ -371,6 +432,55 @@ def route_pullup(route, kit, pullup, guard, well_ring, bridge, gate_y):
     route.cut("via2", x, gate_y)
 
 
+def turned(box):
+    """A box of a device's own frame, turned a quarter counter-clockwise about its origin."""
+    x0, y0, x1, y1 = box
+    return (-y1, x0, -y0, x1)
+
+
+@dataclass(frozen=True)
+class Sense:
+    """Terminals of the placed MS, whose finger lies along x with the gate strap at its left end."""
+
+    gate: tuple  # the strap
+    track: tuple  # lower stripe
+    vin: tuple  # upper stripe
+    box: tuple  # diffusion and terminals
+    diffusion: tuple
+    stack_x: float  # TRACK's via stack on the lower stripe, clear of the GATE riser and of met2 crossing MS
+
+    @property
+    def riser_x(self):
+        return centre(self.gate)
+
+
+def place_sense(top, kit, device, base, right, limit, blockers, crossing):
+    """MS turned a quarter, with its outline's bottom at base and its right edge at most right, and its gate strap
+    at or left of limit, clear of the met2 risers at blockers; crossing are the risers that pass over MS."""
+    clear = Wires.of(kit).riser + kit.rule("met2.space")
+    shape = turned(outline(kit, device))
+    strap = turned(device.terminals["gate"][0])
+    offset = centre(strap)
+    x = snap(kit, min(limit, right - (shape[2] - offset)))
+    while any(abs(x - blocker) < clear - 1e-9 for blocker in blockers):
+        x = snap(kit, min(blocker for blocker in blockers if abs(x - blocker) < clear - 1e-9) - clear)
+    at = (snap(kit, x - offset), snap(kit, base - shape[1]))
+    top.add(gdstk.Reference(device.cell, at, rotation=math.pi / 2))
+
+    def place(box):
+        return tuple(round(value, 6) for value in moved(turned(box), *at))
+
+    # the finger is symmetric, so its lower stripe can be the drain
+    track = place(device.terminals["source"][0])
+    stack_x = snap(kit, max(track[0] + kit.rule("via1.size") / 2 + kit.rule("met1.via1_enclosure_end"), x + clear))
+    while any(abs(stack_x - riser) < clear - 1e-9 for riser in crossing):
+        stack_x = snap(kit, max(riser for riser in crossing if abs(stack_x - riser) < clear - 1e-9) + clear)
+    if stack_x + clear > track[2]:
+        raise LayoutError(f"MS of {device.finger_width:g} um leaves no room for TRACK's via beside the met2 over it")
+    return Sense(gate=place(device.terminals["gate"][0]), track=track, vin=place(device.terminals["drain"][0]),
+                 box=place(content(device)), diffusion=place(device.active), stack_x=stack_x)
+
+
 def draw_ota(ldo, kit):
     """The OTA cell in a p-tap guard ring on VSS, with its ports on met1 to met3 at the ring."""
     ota = ldo.ota
@@ -396,9 +506,16 @@ def draw_ota(ldo, kit):
             device = getattr(ota.pullup, role)
             drawn[role] = draw_mosfet(kit, device.kind, device.finger_width, device.l, 1, taps=(),
                                       name=f"{name}_{role}")
+    tracking = {}
+    if ota.tracking is not None:
+        for role in TRACKING_ROLES:
+            device = getattr(ota.tracking, role)
+            tracking[role] = draw_mosfet(kit, device.kind, device.finger_width, device.l, 1, taps=(),
+                                         name=f"{name}_tracking_{role}")
 
     # TAIL ROW
-    # MB sits left of MT and MEN right of it, all with their gate straps level, ready for the IBIAS bridge
+    # MB sits left of MT and MEN right of it, all with their gate straps level, ready for the IBIAS bridge; MSD and
+    # MSM of the tracking stand left of MB
     tail_gate = tail.terminals["gate"][0]
     roles = pair_roles(ota.input_pair.nf)
     pitch = finger.active[2] + island
@@ -409,15 +526,29 @@ def draw_ota(ldo, kit):
     finger_x = [index * pitch + extra * sum(after_tap[:index + 1]) for index in range(len(roles))]
     pair_width = len(roles) * pitch - island + extra * sum(after_tap)
     row_devices = [bias, tail] + ([drawn["sense"]] if drawn else [])
+    if tracking:
+        row_devices = [tracking["diode"], tracking["mirror"]] + row_devices
     row_width = sum(device.active[2] for device in row_devices) + island * (len(row_devices) - 1)
     x = snap(kit, (pair_width - row_width) / 2)
+    if tracking:
+        # MSD and MSM move MT along the row, and a drain riser of MT or MSM that lands beside a TAIL riser of the
+        # pair would leave a met2 notch at the TAIL run, so the row slides until each is clear or on one
+        clear = wires.riser + kit.rule("met2.space")
+        risers, left = [], 0.0
+        for device in row_devices:
+            if device is tail or device is tracking["mirror"]:
+                risers += [left + centre(drain) for drain in device.terminals["drain"]]
+            left += device.active[2] + island
+        x = row_start(kit, x, risers, tail_columns(kit, finger, finger_x, roles, after_tap), clear)
     row_pins, row_boxes = [], []
     for device in row_devices:
         at = (x, snap(kit, tail_gate[1] - device.terminals["gate"][0][1]))
         row_pins.append(device.place(top, *at))
         row_boxes.append(moved(device.active, *at))
         x = snap(kit, x + device.active[2] + island)
-    bias_pins, tail_pins = row_pins[:2]
+    first = 2 if tracking else 0
+    bias_pins, tail_pins = row_pins[first:first + 2]
+    diode_pins, track_pins = row_pins[:2] if tracking else (None, None)
     row = bounds(row_boxes)
 
     # PAIR ROW
@@ -453,14 +584,9 @@ def draw_ota(ldo, kit):
     # neighbouring stripes of one net join across the diffusion gap, never across a tap column
     stripes = [(net, box, one["after_tap"] and side == 0) for one in fingers
                for side, (net, box) in enumerate(one["stripes"])]
-    groups = []
-    for net, box, tapped in stripes:
-        if groups and groups[-1][0] == net and net != "VSS" and not tapped:
-            joined = (groups[-1][1][0], box[1], box[2], box[3])
-            route.metal("met1", joined)
-            groups[-1] = (net, joined)
-        else:
-            groups.append((net, box))
+    groups, joins = join_stripes(stripes)
+    for box in joins:
+        route.metal("met1", box)
     by_net = {}
     for net, box in groups:
         by_net.setdefault(net, []).append(box)
@@ -505,11 +631,44 @@ def draw_ota(ldo, kit):
     if drawn:
         risers = [route.middle(box)[0] for box in by_net["D1"]] + gate_risers
         mirror_top = moved(outline(kit, mirror), mirror_x, mirror_y)[3]
-        pullup = place_pullup(top, kit, drawn, ota.pullup.stack, row_pins[2], mirror_box, mirror_gate, mirror_top,
-                              pair, max(risers))
+        pullup = place_pullup(top, kit, drawn, ota.pullup.stack, row_pins[first + 2], mirror_box, mirror_gate,
+                              mirror_top, pair, max(risers))
         well_content = bounds([mirror_box, pullup.pmos])
+
+    # TRACKING SENSE
+    # MS lies turned along x above the mirror and left of the loads, so that a finger of 50 um does not make the
+    # well taller; its GATE riser drops left of M3's first drain and clear of the pair's D1 and GATE risers
+    sense = None
+    if tracking:
+        clear = wires.riser + kit.rule("met2.space")
+        limit = route.middle(mirror_left)[0] - clear
+        blockers = [route.middle(box)[0] for box in by_net["D1"]] + gate_risers
+        crossing = []
+        length = -turned(outline(kit, tracking["sense"]))[0]
+        if pullup is None:
+            base, right = snap(kit, moved(outline(kit, mirror), mirror_x, mirror_y)[3] + row_gap(kit)), math.inf
+        else:
+            gap = max(kit.rule("diff.space"), kit.rule("implant.space") + 2 * kit.rule("implant.diff_enclosure"))
+            base, right = pullup.stack[1], pullup.stack[0] - gap
+            if ota.pullup.stack < 2 or right - length < well_content[0]:
+                # Beside the loads MS would widen the well, or lie across the VIN strap of a lone load, so it goes
+                # above them, no further right than the well or the pair. Its GATE riser then passes the loads' met2
+                # and the VSS riser of their gates passes MS.
+                base, right = snap(kit, pullup.stack[3] + row_gap(kit)), max(well_content[2], pair[2])
+                crossing = [pullup.vss_x(kit, wires)]
+                blockers += crossing + [centre(box) for pins in pullup.loads for box in ends(pins)]
+        sense = place_sense(top, kit, tracking["sense"], base, right, limit, blockers, crossing)
+        well_content = bounds([well_content, sense.box])
     well_ring = tap_ring(top, kit, "n", grow(well_content, MIRROR_CLEARANCE + width))
     inside = [grow(pair, RING_CLEARANCE), grow(row, RING_CLEARANCE), grow(well_ring.extent, NWELL_CLEARANCE)]
+    if sense is not None:
+        # TRACK runs down on met2 left of the pair and the row, on its own side of the ring
+        if farthest([sense.diffusion], well_ring.inner, []) > LATCHUP_REACH:
+            raise LayoutError(f"MS is out of the {LATCHUP_REACH:g} um latch-up reach of the n-tap ring")
+        track_x = snap(kit, min(pair[0] - RING_CLEARANCE, row[0] - RING_CLEARANCE, sense.riser_x - clear))
+        track_y = snap(kit, route.middle(bias_pins["gate"][0])[1] - wires.pitch)
+        sense_y = route.middle(sense.track)[1]
+        inside.append(grow((track_x, track_y, track_x, sense_y), RING_CLEARANCE))
     if drawn:
         # the right dummy's gate strap runs out to the guard ring under MIN
         floor = max(one["gate"][3] for one in fingers) + kit.rule("met1.space")
@@ -523,7 +682,7 @@ def draw_ota(ldo, kit):
 
     # VSS
     # sources of MT and MB run down to the ring, the pair's dummies out to its sides
-    for pins in (bias_pins, tail_pins):
+    for pins in (bias_pins, tail_pins) + ((diode_pins, track_pins) if tracking else ()):
         for source in pins["source"]:
             route.metal("met1", (source[0], guard.inner[1] - kit.grid, source[2], source[1] + kit.grid))
     for one in fingers:
@@ -547,9 +706,14 @@ def draw_ota(ldo, kit):
     diffusions = [(x, pair_y, x + finger.active[2], pair[3]) for x in finger_x]
     columns = [centre(column) for column in taps]
     strip_top = snap(kit, pair_y - tap_gap)
-    if taps or farthest(diffusions, guard.inner, columns) > LATCHUP_REACH:
+    strip = None
+    crowded = bool(tracking) and row_reach(row_boxes, guard.inner) > LATCHUP_REACH
+    if taps or crowded or farthest(diffusions, guard.inner, columns) > LATCHUP_REACH:
         lowest = min(box[1] for one in fingers for _, box in one["stripes"])
         strip = (0.0, snap(kit, strip_top - tap_width), pair_width, strip_top)
+        if tracking:
+            # over the whole row too, which MSD and MSM can make wider than the pair
+            strip = (min(strip[0], row[0]), strip[1], max(strip[2], row[2]), strip[3])
         bar = tap_strip(top, kit, strip, (guard.inner[0] - kit.grid, guard.inner[2] + kit.grid))
         if bar[3] + kit.rule("met1.space") > lowest + 1e-9:
             raise LayoutError("the tap strip under the pair comes too close to the pair's met1")
@@ -558,6 +722,9 @@ def draw_ota(ldo, kit):
         if farthest(diffusions, guard.inner, columns, strip_top) > LATCHUP_REACH:
             raise LayoutError(f"pair fingers {height:g} um tall are out of the {LATCHUP_REACH:g} um latch-up reach of "
                               f"the tap strip under them; take more fingers")
+    if tracking and row_reach(row_boxes, guard.inner, strip) > LATCHUP_REACH:
+        raise LayoutError(f"the tail row is out of the {LATCHUP_REACH:g} um latch-up reach of the guard ring and the "
+                          f"tap strip; take narrower tracking devices")
 
     # VIN
     # the mirror's sources and dummies run to the n-tap ring, which goes up to the top edge on met2
@@ -571,6 +738,8 @@ def draw_ota(ldo, kit):
         # MPU and MIP hang down to the link that would pass under them, so the dummy drops to the ring's bottom
         link = (last[0], well_ring.inner[1] - kit.grid, last[2], last[1] + kit.grid)
     route.metal("met1", link)
+    if sense is not None:
+        route.metal("met1", (sense.vin[2] - wires.bar, sense.vin[1], sense.vin[2], well_ring.inner[3] + kit.grid))
     vin_x = snap(kit, (well_ring.outer[0] + well_ring.outer[2]) / 2)
     if pullup is not None and abs(vin_x - pullup.vss_x(kit, wires)) < wires.riser + kit.rule("met2.space"):
         # the load gates' VSS riser crosses the n-tap ring there, so VIN rises beside it
@@ -612,7 +781,13 @@ def draw_ota(ldo, kit):
         route.via1(x, drain_y)
     if len(drains) > 1:
         route.run(drain_y, min(drains), max(drains))
-    port(top, kit, "met3", "GATE", route.bar(gate_y, min(gate_risers) - route.reach(), edge[2]))
+    if sense is not None:
+        strap_mid = route.middle(sense.gate)[1]
+        route.via1(sense.riser_x, strap_mid)
+        route.riser(sense.riser_x, strap_mid, gate_y)
+        route.cut("via2", sense.riser_x, gate_y)
+    gate_left = min(gate_risers + ([sense.riser_x] if sense is not None else []))
+    port(top, kit, "met3", "GATE", route.bar(gate_y, gate_left - route.reach(), edge[2]))
 
     # VFB AND VREF
     # the gate vias sit at the TAIL end of their straps, clear of the D1 and GATE risers
@@ -643,7 +818,7 @@ def draw_ota(ldo, kit):
         route.via1(x, box[1] + via1_inset)
         route.riser(x, box[1] + via1_inset, run_y)
         run_x.append(x)
-    for drain in tail_pins["drain"]:
+    for drain in tail_pins["drain"] + (track_pins["drain"] if tracking else []):
         x = route.middle(drain)[0]
         route.via1(x, drain[3] - via1_inset)
         route.riser(x, drain[3] - via1_inset, run_y)
@@ -659,6 +834,23 @@ def draw_ota(ldo, kit):
     ibias_x, ibias_y = route.middle((bias_strap[2], bridge[1], tail_strap[0], bridge[3]))
     route.stack(ibias_x, ibias_y)
     port(top, kit, "met3", "IBIAS", route.bar(ibias_y, edge[0], ibias_x + route.reach()))
+
+    # TRACK
+    # MSD's drain joins its gate and MSM's gate on met1, and a met3 bar under the IBIAS bar takes it to the riser
+    # left of the pair, which rises to a met3 bar from MS's lower stripe
+    if sense is not None:
+        diode_strap = diode_pins["gate"][0]
+        for drain in diode_pins["drain"]:
+            route.metal("met1", (drain[0], drain[3] - kit.grid, drain[2], diode_strap[3]))
+        route.metal("met1", (diode_strap[0], diode_strap[1], track_pins["gate"][0][2], diode_strap[3]))
+        diode_x = route.middle(diode_pins["drain"][0])[0]
+        route.stack(diode_x, track_y)
+        route.bar(track_y, track_x - route.reach(), diode_x + route.reach())
+        route.cut("via2", track_x, track_y)
+        route.riser(track_x, track_y, sense_y)
+        route.cut("via2", track_x, sense_y)
+        route.stack(sense.stack_x, sense_y)
+        route.bar(sense_y, track_x - route.reach(), sense.stack_x + route.reach())
 
     if pullup is not None:
         route_pullup(route, kit, pullup, guard, well_ring, bridge, gate_y)
