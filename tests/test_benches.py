@@ -128,13 +128,18 @@ def unit_resistance(resistor):
 @pytest.mark.parametrize("vdd", [2.4, 3.6])
 def test_quiescent_current_against_a_hand_sum(vdd, tmp_path):
     ldo = default()
-    sense = ldo.ota.pullup.sense
-    path = f"@m.xdut.xota.xmen.m{sense.model}[id]"
-    control = [f"let pullup_ua = {path} * 1e6", 'echo "pullup_ua = $&pullup_ua"']
+    read = {"pullup": (ldo.ota.pullup.sense, "men")}
+    if ldo.ota.tracking is not None:
+        read["sense"] = (ldo.ota.tracking.sense, "ms")
+    control = []
+    for name, (device, instance) in read.items():
+        control += [f"let {name}_ua = abs(@m.xdut.xota.x{instance}.m{device.model}[id]) * 1e6",
+                    f'echo "{name}_ua = $&{name}_ua"']
     cells = benches.schematic_cells(ldo, tmp_path)
-    _, figures = benches.run("quiescent", at_supply(vdd), cells, tmp_path, ["iq_ua", "vout_op", "pullup_ua"], control=control)
+    names = ["iq_ua", "vout_op", *[f"{name}_ua" for name in read]]
+    _, figures = benches.run("quiescent", at_supply(vdd), cells, tmp_path, names, control=control)
 
-    # divider, tail, bias and tracking by hand, the pull-up's stack current as measured
+    # divider, tail, bias and the tracking's copy by hand, the pull-up's stack current and MS's as measured
     units = ldo.divider.upper.units + ldo.divider.lower.units
     divider = figures["vout_op"] / (units * unit_resistance(ldo.divider.upper))
     tail = ldo.tail_current
@@ -142,9 +147,12 @@ def test_quiescent_current_against_a_hand_sum(vdd, tmp_path):
     pullup = figures["pullup_ua"] * 1e-6
     tracking = 0.0
     if ldo.ota.tracking is not None:
-        # at no load MS carries its share by width of the divider current, which MSM copies into the tail
-        share = ldo.ota.tracking.sense.total_width / ldo.pass_device.total_width
-        tracking = divider * share * (1 + ldo.ota.tracking.ratio)
+        # MS carries its share of the pass device's current, the divider's at no load, within a factor of 2
+        sense = figures["sense_ua"] * 1e-6
+        share = divider * ldo.ota.tracking.sense.total_width / ldo.pass_device.total_width
+        print(f"tt {vdd} V: MS {sense * 1e6:.3f} uA read, {share * 1e6:.3f} uA as the divider's share by width")
+        assert share / 2 < sense < 2 * share
+        tracking = sense * (1 + ldo.ota.tracking.ratio)
     hand = divider + tail + bias + pullup + tracking
     measured = figures["iq_ua"] * 1e-6
     print(

@@ -51,7 +51,8 @@ def point(corner, vdd, droop_mv):
 def test_variants_halve_and_double_one_array_each():
     ldo = default()
     found = study.variants(ldo)
-    assert list(found) == ["default", "CC 8", "CC 32", "C_VRM 12", "C_VRM 48"]
+    cc, c_vrm = ldo.cc.units, ldo.c_vrm.units
+    assert list(found) == ["default", f"CC {cc // 2}", f"CC {2 * cc}", f"C_VRM {c_vrm // 2}", f"C_VRM {2 * c_vrm}"]
     assert found["default"] == ldo
     for label, variant in found.items():
         array, _, units = label.partition(" ")

@@ -3,6 +3,7 @@ import pytest
 
 from laddroopsizer import corners, netlist, spice
 from laddroopsizer.block import starting_design
+from laddroopsizer.designs import default
 from laddroopsizer.model import ngspice
 from laddroopsizer.spice import SpiceError
 
@@ -32,7 +33,8 @@ def device_values(label, count, **changes):
 # TERMINALS
 
 def test_terminals_are_those_of_the_netlist():
-    ldo = starting_design()
+    ldo = default()
+    assert ldo.ota.tracking is not None
     lines = [line.split() for text in netlist.views(ldo).values() for line in text.splitlines()]
     found = {}
     for words in lines:
