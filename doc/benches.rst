@@ -23,6 +23,8 @@ The benches are plain ngspice decks in benches/. signoff runs each one on the fl
 
 The figures below are from the extracted netlist, from ``signoff run signoff/ldo18.toml --only spec -j 2`` at commit b7dd80f unless a section names another run. That run ended OPEN, with every row of these benches measured at every corner and the mismatch rows over 40 samples.
 
+Where a figure is the default design's at a commit before 425e8e7, it is of the default of that time, designs/optimised.toml from commit 60477ae on.
+
 Sign-off table of the starting design
 -------------------------------------
 
@@ -65,7 +67,46 @@ The table that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/sp
 Sign-off of the default design
 ------------------------------
 
-The default design is designs/optimised.toml, the second probe of studies/optimiser/README.md, which the search kept as its result when it was given as a start (doc/optimiser.rst). Its sign-off figures, from ``signoff run signoff/ldo18.toml`` at commit 60477ae, are the table under Result in doc/optimiser.rst, and they are not repeated here. From commit d460879 until then the default was designs/neighbour.toml, whose run is recorded in studies/optimiser/README.md.
+The default design is designs/crossings_probe.toml, designs/optimised.toml with the tail tracking, CC of 18 units and a 24 uA fixed tail (doc/tail_tracking.rst). The table that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/spec/table.md at commit 108562a, on its extracted block at every corner, supply and load that each row names, follows. The run ended SIGNOFF OPEN, with lock, drc, lvs, pex, lef and rebuilt passed for all five cells, spec open only on R1, R2 and N1, which are listed, and faults open only on the listed pass_w_halved_b1 and half_mim_removed_b4 (Faults below). The rows from regulation_vout_op on are our own.
+
+.. code-block:: text
+
+   | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+   |---|---|---|---|---|---|---|---|
+   | B1 lowest VOUT, load 0 to 5 mA | at least 1.746 | 1.8005 | V | ss_cold vdd=2.4 | 1.8005 | 1.8011 | met |
+   | B1 highest VOUT, load 0 to 5 mA | at most 1.854 | 1.804 | V | ff_hot vdd=3.6 | 1.8019 | 1.804 | met |
+   | B1 lowest VOUT in every mismatch sample, VIN 2.4 V | at least 1.746 | 1.7896 | V | tt vdd=2.4 sample 1 | 1.7896 | 1.8092 | met |
+   | B1 highest VOUT in every mismatch sample, VIN 2.4 V | at most 1.854 | 1.811 | V | tt vdd=2.4 sample 31 | 1.7913 | 1.811 | met |
+   | B2 quiescent current at no load, bias input included | at most 50 | 45.749 | uA | ff_hot vdd=3.6 | 41.683 | 45.749 | met |
+   | B3 loop phase margin from the loop probe | at least 45 | 78.309 | deg | ss_hot iload=50u vdd=3.6 | 78.309 | 96.283 | met |
+   | loop phase margin at no load, so that the block is stable over its whole load range | at least 30 | 39.268 | deg | ss_cold iload=0 vdd=2.4 | 39.268 | 51.804 | met |
+   | B4 droop for a 0.5 to 5 mA step with a 5 ns edge | at most 200 | 194.88 | mV | ss_hot vdd=3.6 | 132.39 | 194.88 | met |
+   | highest VOUT after a 5 mA to 0 A release with a 5 ns edge, the periphery's highest characterised supply | at most 1.95 | 2.1941 | V | ss_hot vdd=3.6 | 2.1135 | 2.1941 | missed |
+   | B5 PSRR at 10 kHz and 5 mA | at least 35 | 38.639 | dB | ss_hot vdd=3.6 | 38.639 | 41.835 | met |
+   | B6 bounding box, decap included | at most 220000 | 63645 | um2 | the bounding box of ldo18 | 63645 | 63645 | met |
+   | VOUT inside 1.746 to 1.854 V for good, counted from the end of a 20 us/V VIN ramp from 0, 360 Ohm load | at most 50 | 0 | us | tt vdd=2.4 | 0 | 0 | met |
+   | highest VOUT during that start-up | at most 1.95 | 1.8382 | V | ff_hot vdd=2.4 | 1.8261 | 1.8382 | met |
+   | bitlines of the 16-column slice within 10% of VOUT, 5 ns (half of a 100 MHz cycle) after precharge starts at the droop minimum | at most 5 |  | ns |  |  |  | not measured |
+   | the same at every corner | at most 5 |  | ns |  |  |  | not measured |
+   | peak \|Z11\| up to 500 MHz | at most 2 | 1134.4 | ohm | ss_hot iload=50u vdd=3.6 | 15.329 | 1134.4 | missed (stretch) |
+   | PSRR at 10 MHz and 5 mA | at least 15 | -0.20558 | dB | ss_hot vdd=2.4 | -0.20558 | -0.17132 | missed (stretch) |
+   | output noise, 10 Hz to 100 kHz, 5 mA | no limit | 13.754 | uV | tt | 11.85 | 16.259 | measured (stretch) |
+   | VOUT at the start of the regulation transient, 0 A | at least 1.746, at most 1.854 | 1.804 | V | ff_hot vdd=3.6 | 1.8019 | 1.804 | met |
+   | VOUT at the operating point of the quiescent bench, 0 A | at least 1.746, at most 1.854 | 1.804 | V | ff_hot vdd=3.6 | 1.8019 | 1.804 | met |
+   | VOUT at the operating point of the loop bench | at least 1.746, at most 1.854 | 1.804 | V | ff_hot iload=0 vdd=3.6 | 1.8005 | 1.804 | met |
+   | VOUT at the operating point of the supply rejection bench, 5 mA | at least 1.746, at most 1.854 | 1.8011 | V | ff_hot vdd=3.6 | 1.8005 | 1.8011 | met |
+   | VOUT at the operating point of the output impedance bench | at least 1.746, at most 1.854 | 1.8032 | V | ff_hot iload=50u vdd=3.6 | 1.8005 | 1.8032 | met |
+   | VOUT at the operating point of the noise bench, 5 mA | at least 1.746, at most 1.854 | 1.8011 | V | ff_hot | 1.8005 | 1.8011 | met |
+   | VOUT at the operating point of the load step bench, 0.5 mA, so that a dead state fails as one | at least 1.746, at most 1.854 | 1.8021 | V | ff_hot vdd=3.6 | 1.8011 | 1.8021 | met |
+   | droop when 5 mA returns 0.1 to 10 us after a 5 mA to 0 A release, from VOUT settled at 5 mA | at most 200 | 1166.8 | mV | ss_cold delay=3u vdd=2.4 | 71.166 | 1166.8 | missed |
+   | highest VOUT during the 20 us/V start-up at no load | at most 1.95 | 1.9226 | V | ss_hot rload=1T vdd=2.4 | 1.8875 | 1.9226 | met |
+   | highest VOUT at no load when VREF and IBIAS arrive 30 us after the VIN ramp ends | at most 1.95 | 1.8119 | V | ss_hot bias_late=30u rload=1T vdd=3.6 | 1.8031 | 1.8119 | met |
+   | VOUT inside 1.746 to 1.854 V for good, counted from the arrival of the late VREF and IBIAS, no load | at most 50 | 5.4124 | us | ss_cold bias_late=30u rload=1T vdd=2.4 | 4.0926 | 5.4124 | met |
+   | highest VOUT at no load when VREF and IBIAS never arrive | at most 1.95 | 0.65258 | V | ss_hot bias=0 rload=1T vdd=2.4 | 0.61222 | 0.65258 | met |
+
+B4 has 5.1 mV of margin at ss_hot, 3.6 V, and 4.35 mV with the MIM overlap that Magic counts twice taken out (195.65 mV, ``own:extraction:B4_droop:ss_hot:3.6`` in tests/test_extraction_margins.py at the same commit). B5 has 3.6 dB, P0 9.3 deg and B2 4.25 uA. The crossings of process, temperature and passives leave less (Crossings below).
+
+designs/optimised.toml was the default from commit 60477ae until commit 425e8e7, and its table is the one under Result in doc/optimiser.rst. From commit d460879 until 60477ae the default was designs/neighbour.toml, whose run is recorded in studies/optimiser/README.md.
 
 Sign-off table of the known point
 ---------------------------------
@@ -176,6 +217,42 @@ At tt we compare it with a hand sum. The divider draws VOUT / (RF1 + RF2), with 
      - 35.52
 
 The test allows 0.25 uA between the two, a quarter of the smallest hand term, so a factor of 2 in the divider, the tail or IBIAS fails it.
+
+On the default design the sum has a line for the tail tracking. MS's current is read in the same run and held within a factor of 2 of the divider current's share by width (20 um of 5000 um), and MSM adds a copy of it at its width ratio of 1. The same test at commit 108562a gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VIN (V)
+     - Divider (uA)
+     - Tail (uA)
+     - IBIAS (uA)
+     - Pull-up, read (uA)
+     - MS, read (uA)
+     - Tracking (uA)
+     - Hand sum (uA)
+     - Measured (uA)
+   * - 2.4
+     - 17.41
+     - 24.00
+     - 1.00
+     - 0.16
+     - 0.129
+     - 0.258
+     - 42.83
+     - 43.03
+   * - 3.6
+     - 17.41
+     - 24.00
+     - 1.00
+     - 0.48
+     - 0.115
+     - 0.230
+     - 43.13
+     - 43.33
+
+MS carries 1.6 to 1.8 times its share by width at no load, because its drain sits further from its source than the pass device's.
+
 
 Loop
 ----
@@ -596,8 +673,71 @@ The B4 entries waited for a default design that meets B4 with margin, so that a 
 
 Half of C_VRM moves B4 by 0.4 to 1.0 mV, because the droop is set within the 5 ns edge by the share of the gate's capacitance that CC holds (finding 1 of the design review, and the probes of studies/optimiser/README.md). The fault half_mim_removed, which places only half of the C_VRM units in the layout, fails ``lvs:ldo18_decap`` instead.
 
+With designs/crossings_probe.toml as the default, ``signoff run signoff/ldo18.toml`` at commit 108562a catches the same six entries and leaves the same two, against the baseline of the table under Sign-off of the default design. m4_sign and m4_sign_extracted still print the tt z11_phase miss on both netlists, and half_mim_removed fails ``lvs:ldo18_decap``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - Baseline
+     - Faulted
+     - Caught
+   * - divider_upper_long
+     - B1_vout_max
+     - 1.8019 to 1.804 V
+     - 1.9215 to 1.9239 V
+     - yes
+   * - pass_w_halved_b1
+     - B1_vout_min
+     - 1.8005 to 1.8011 V
+     - 1.8003 to 1.8009 V
+     - no, listed as ``ldo18:faults:pass_w_halved_b1``
+   * - pass_w_halved_b4
+     - B4_droop
+     - 132.39 to 194.88 mV
+     - 147.22 to 211.49 mV
+     - yes, at four of the eight corners and supplies
+   * - half_mim_removed_b4
+     - B4_droop
+     - 132.39 to 194.88 mV
+     - 132.75 to 196.11 mV
+     - no, listed as ``ldo18:faults:half_mim_removed_b4``
+
+Crossings
+---------
+
+The four corners pair each process with one temperature and one corner of the passives. The other crossings of tt, ss, ff, sf and fs transistors, -40 and 125 C, and low, nominal and high res and cap are run outside CI by ``PYTHONPATH=src python3 studies/crossings/sweep.py``, every row with a bench at both supplies on the extracted block, 1140 runs. A crossing is named PROCESS_TEMPERATURE_PASSIVES (ff_hot_high), and ``laddroopsizer.crossings`` builds its corner with the same res and cap swap as the corners. At ss_cold_high it gives signoff sim's B5 at ss_cold to 0.01 dB (tests/test_crossings.py).
+
+On designs/optimised.toml, B5 missed at every process with high passives at 125 C (34.108 dB at sf_hot_high, 2.4 V), B4 at ss_hot_low, 3.6 V (200.014 mV) and U3 at seven crossings (2.0085 V at fs_cold_high). Each of these 25 cases is a row of our own, own:crossings:ROW:CROSSING:VIN, in ``crossings.KEPT``, and tests/test_crossings.py runs them on the extracted default design in about 40 s. On the default design every kept row is met, and the whole sweep at commit 108562a misses only R1 and R2, which are listed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst over the crossings
+     - Where
+   * - B2_iq
+     - 47.995 uA
+     - fs_cold_low, 3.6 V
+   * - P0_pm_no_load
+     - 38.498 deg
+     - fs_cold_high, 3.6 V
+   * - B4_droop
+     - 197.03 mV
+     - ss_hot_low, 3.6 V
+   * - B5_psrr_10k
+     - 37.721 dB
+     - ss_hot_high, 3.6 V
+   * - U3_startup_no_load_peak
+     - 1.9431 V
+     - fs_hot_high
+
+The run records and the probes that led to the tail tracking are in studies/crossings/README.md.
+
 Not run
 -------
 
-- mismatch of any row but B1, and the sf and fs corners
+- mismatch of any row but B1, in CI or at the crossings
+- the sf and fs transistors and the other crossings in CI, where only the kept crossings run
 - a loop that never reaches unity or one with several crossings on the real block, which only the tests of ``laddroopsizer.loop`` cover

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three readings of the plan raised the findings below, each with a failing case. The tables give each finding in a line and the run, test or pending row that covers it now. The figures and the history of each finding are in the note that the table names. The default design's sign-off figures are the table under Result in doc/optimiser.rst.
+Three readings of the plan raised the findings below, each with a failing case. The tables give each finding in a line and the run, test or pending row that covers it now. The figures and the history of each finding are in the note that the table names. The default design's sign-off figures are the table under Sign-off of the default design in doc/benches.rst.
 
 First review
 ------------
@@ -15,10 +15,10 @@ First review
      - Covered by
    * - 1
      - The decap does not set the droop, because the gate follows VOUT only through CC.
-     - Row B4 on the extracted block (doc/optimiser.rst, Result), and ``PYTHONPATH=src python3 studies/finding1/cc_decap.py`` at commit d66a08c, which runs the droop bench on the extracted block with CC and C_VRM at half and double at ss_hot and ff_hot: CC moves B4 6 to 32 times as much as C_VRM (studies/finding1/README.md).
+     - Row B4 on the extracted block (doc/benches.rst, Sign-off of the default design), and ``PYTHONPATH=src python3 studies/finding1/cc_decap.py`` at commit d66a08c, which runs the droop bench on the extracted block with CC and C_VRM at half and double at ss_hot and ff_hot: CC moves B4 6 to 32 times as much as C_VRM (studies/finding1/README.md).
    * - 2
      - B4 and B5 pull against each other at the hot corners.
-     - Rows B4 and B5 on the extracted block, both met by the default design (doc/optimiser.rst, Result). The trade is in studies/optimiser/README.md.
+     - Rows B4 and B5 on the extracted block, both met by the default design (doc/benches.rst, Sign-off of the default design). The trade is in studies/optimiser/README.md.
    * - 3
      - The block rings at no load while B1, B3 and B4 pass.
      - Row P0 from the loop bench at 0 A on the extracted block (doc/benches.rst, Loop).
@@ -100,4 +100,20 @@ Third review
      - The vout_op rows of our own and ``PYTHONPATH=src python3 studies/benches/without_nodeset.py`` (doc/benches.rst, Operating points).
    * - 19
      - B5 cannot be met by trading CC against the tail alone, and the 20/2 pair is in moderate inversion.
-     - Row B5 on the extracted block, with the pair widened (doc/optimiser.rst, Result).
+     - Row B5 on the extracted block, with the pair widened (doc/benches.rst, Sign-off of the default design).
+
+Crossings
+---------
+
+The sweep of the crossings of process, temperature and passives (studies/crossings/README.md) raised one finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Finding
+     - Covered by
+   * - C1
+     - B5 missed 35 dB at every process with high passives at 125 C (34.11 dB at sf_hot_high), which the four corners never pair.
+     - The tail tracking (doc/tail_tracking.rst), and the kept crossings own:crossings:* in tests/test_crossings.py.

@@ -100,7 +100,7 @@ This is the channel floorplan, which the starting design keeps, so that its comm
 Design points
 -------------
 
-Named design points are TOML files in designs/. ``designs/start.toml`` is the starting design (a test holds it equal to ``block.starting_design()``), ``designs/known_point.toml`` is the known point of the schematic study outside the project, and ``known_point_no_cff.toml`` and ``known_point_no_decap.toml`` are the same point without CFF (CC 14 units) and without C_VRM. ``optimised_without_room.toml`` is the search's first result, without room, and ``neighbour.toml`` and ``neighbour_2.toml`` are probes around it that studies/optimiser/neighbour.py made. ``designs/optimised.toml`` is ``neighbour_2.toml`` line for line: the search kept that probe when it was given as a start and wrote it under this name (doc/optimiser.rst, studies/optimiser/README.md). The block's default is ``designs/crossings_probe.toml``, which studies/crossings/probe.py wrote and which adds tail tracking to the OTA. tests/cases/range_low.toml and range_high.toml are the two corners of the ranges that the optimiser searches (pass mult 2 to 8, pair nf 2 to 16, mirror and tail nf 1 to 8, a divider of 1:2 to 4:8 units, CC 4 to 40, C_VRM 0 to 120 and CFF 0 to 10 units).
+Named design points are TOML files in designs/. ``designs/start.toml`` is the starting design (a test holds it equal to ``block.starting_design()``), ``designs/known_point.toml`` is the known point of the schematic study outside the project, and ``known_point_no_cff.toml`` and ``known_point_no_decap.toml`` are the same point without CFF (CC 14 units) and without C_VRM. ``optimised_without_room.toml`` is the search's first result, without room, and ``neighbour.toml`` and ``neighbour_2.toml`` are probes around it that studies/optimiser/neighbour.py made. ``designs/optimised.toml`` is ``neighbour_2.toml`` line for line: the search kept that probe when it was given as a start and wrote it under this name (doc/optimiser.rst, studies/optimiser/README.md). The block's default is ``designs/crossings_probe.toml``, which studies/crossings/probe.py wrote: ``optimised.toml`` with tail tracking in the OTA, CC of 18 units and a 24 uA fixed tail. tests/cases/range_low.toml and range_high.toml are the two corners of the ranges that the optimiser searches (pass mult 2 to 8, pair nf 2 to 16, mirror and tail nf 1 to 8, a divider of 1:2 to 4:8 units, CC 4 to 40, C_VRM 0 to 120 and CFF 0 to 10 units).
 
 Each table of a file is one part of the Ldo object under its field name (pass_device, ota.input_pair, divider.upper, cc, c_vrm, cff), with the sizes as the part's own fields. ``laddroopsizer.designs.read`` refuses an unknown key, a missing size, a value of the wrong type and any size that the device checks refuse (a device outside the kit's model bins among them), each with a DesignError that names the file and the key. A part without a table (c_vrm, cff, rz) is left out of the block.
 

@@ -12,6 +12,8 @@ The small-signal values of our circuit come from one ngspice operating point of 
 
 Our node equations hold VOUT, GATE, D1, TAIL, VFB and the node between RZ and CC. RZ and the wiring on VFB, D1 and TAIL add poles far above the resonance, which are divided out before the equation is cut to second order, as described under the extracted netlist. A block with the feed-forward capacitor CFF keeps its whole transfer instead, with the capacitances of M1 to M4 and MT, as described under the feed-forward capacitor.
 
+Where a figure of this note is the default design's at a commit before 425e8e7, it is of the default of that time, designs/optimised.toml from commit 60477ae on.
+
 Table I example
 ---------------
 
@@ -86,7 +88,7 @@ Comparison with ngspice
    * - h_vref_low_frequency
      - model and ngspice at 1 Hz within 1% of 2 (1 + RF1/RF2) of the netlist's own divider
 
-The keys are own:model:CORNER:NETLIST:ITEM at 5 mA and own:model:CORNER:NETLIST:50uA:ITEM at 50 uA, with NETLIST schematic or extracted. ``compare --design FILE`` runs another design point and keys its items own:model:NAME:CORNER:..., with NAME the file's stem. It compares the schematic only, unless ``--extracted`` names that design's flat netlist. Every point of the band is printed with the model's and ngspice's values, and a miss is judged against signoff/pending like any own item. pytest judges the same items in tests/test_model_schematic.py and tests/test_model_extracted.py. Every item of the default design passes, 72 of 72, in ``python3 -m laddroopsizer compare`` at commit bef4e6a.
+The keys are own:model:CORNER:NETLIST:ITEM at 5 mA and own:model:CORNER:NETLIST:50uA:ITEM at 50 uA, with NETLIST schematic or extracted. ``compare --design FILE`` runs another design point and keys its items own:model:NAME:CORNER:..., with NAME the file's stem. It compares the schematic only, unless ``--extracted`` names that design's flat netlist. Every point of the band is printed with the model's and ngspice's values, and a miss is judged against signoff/pending like any own item. pytest judges the same items in tests/test_model_schematic.py and tests/test_model_extracted.py. Every item of the default design passes, 72 of 72, in ``python3 -m laddroopsizer compare`` at commit 108562a.
 
 Each peak is the vertex of a parabola through the highest sweep point and its two neighbours, in log frequency and dB, with the model evaluated on a grid ten times finer than ngspice's. On ngspice this agrees with a 400-a-decade sweep within 0.1%, where the highest point alone was up to 2.7% off. The resonance item also prints where the Z11 phase falls through zero for both, the crossing nearest the peak. A parallel resonance has its zero phase at the resonance, and a flat top does not blur it. A missing crossing is printed as such and is not judged, and a peak at either end of the sweep fails.
 
@@ -212,6 +214,13 @@ A block with CFF therefore keeps its whole transfer, and takes the capacitances 
 and responses.Coefficients carries the powers above it. Kim et al.'s divider current VOUT/(RF1 + RF2) is replaced by (VOUT - VFB)/RF1, since VFB no longer follows the divider. A block without CFF keeps the second-order function of Kim et al., generated from the same equations with CFF and the OTA's capacitances left out, and its coefficients are those of the commits before bef4e6a. Until that commit a block with CFF was cut after s^3, which left the known point's peak 5.9 to 12.2% and the default design's 16 to 22% above ngspice's at 5 mA.
 
 ``python3 -m laddroopsizer compare --design designs/known_point.toml`` at commit bef4e6a judged all 36 items of the known point's schematic, and all passed, with the resonance within 0.5%. tests/test_model_known_point.py judges the same items, and tests/test_model_ours.py holds the whole model to a nodal solve within 1e-9.
+
+Tail tracking
+-------------
+
+The tail tracking (doc/tail_tracking.rst) adds one current to the TAIL node, gm_track (VIN - GATE) + gds_track VIN, which TAIL sinks. gm_track and gds_track are MS's gm and gds times gm(MSM)/gm(MSD) from the operating point, and MSM's gds joins MT's. TAIL has no capacitance of its own on the schematic, so the second order of Kim et al. stays exact for a block without CFF, and tests/test_model_ours.py holds both orders with the branch to the nodal solve within 1e-9. A block without tracking takes both as zero.
+
+The branch matters at low frequency, where it raises the loop gain. Without it, ``python3 -m laddroopsizer compare --design designs/crossings_probe.toml`` at commit b490219 put the model's \|Z11\| 6.3 to 7.1 dB above ngspice's at every corner, and with it ``python3 -m laddroopsizer compare`` at commit 108562a passes all 72 items of the default design on the schematic and the extracted netlist, with the resonance within 2.6%.
 
 Screen
 ------

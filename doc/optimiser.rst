@@ -3,7 +3,7 @@ Optimiser
 
 The optimiser looks for the smallest drawn block that meets the rows of the target set. It judges each candidate by bench runs on its schematic, within a counted budget, and ranks the points to run with the power-noise model as a screen. ``python3 -m laddroopsizer optimise`` runs it.
 
-The default design, designs/optimised.toml, is designs/neighbour_2.toml line for line, and only the first line, which names the command that wrote the file, differs. neighbour_2 is a probe that studies/optimiser/neighbour.py made around the search's first result. The search kept it when it was given as a start (``--start designs/neighbour_2.toml``), because none of its own candidates met as many rows within 300 runs, and wrote it under the default's name. From the usual starts and with room, the search alone met at most 10 of the 14 rows. The searches, attempts and probes are recorded in studies/optimiser/README.md, and the default design's sign-off figures are the table under `Result`_, to which the other notes point.
+The search's result, designs/optimised.toml, is designs/neighbour_2.toml line for line, and only the first line, which names the command that wrote the file, differs. neighbour_2 is a probe that studies/optimiser/neighbour.py made around the search's first result. The search kept it when it was given as a start (``--start designs/neighbour_2.toml``), because none of its own candidates met as many rows within 300 runs, and wrote it under the default's name. From the usual starts and with room, the search alone met at most 10 of the 14 rows. The searches, attempts and probes are recorded in studies/optimiser/README.md, and its sign-off figures are the table under `Result`_. It was the default design until commit 425e8e7. The default is now designs/crossings_probe.toml, the same point with the tail tracking, CC of 18 units and a 24 uA fixed tail, which the crossings study made (doc/tail_tracking.rst). The search's knobs do not hold the tail tracking.
 
 Knobs
 -----
@@ -225,7 +225,7 @@ Rows out of reach
 The written bounds are in studies/bounds/README.md. Their figures come from ``PYTHONPATH=src python3 studies/bounds/bounds.py STUDY`` at commit 12de13a, with STUDY one of the studies that the record names. In brief:
 
 - R2 (return droop). A charge bound, with the OTA's whole tail pulling GATE from the first instant, asks the tail to carry at least 2.39 times the current that B2 leaves it, at every pass width and divider of the search's ranges, with CC of 4 to 40 units and all of B6 as C_VRM. R2 is out of reach for this topology within those ranges. It stays in the target set, no candidate meets it, and it is listed in signoff/pending.
-- R1 (release peak). The same charge bound holds against every run, but it rules R1 out only from 33 units of CC (at ss_hot and 3.6 V), and the default design has 16. R1 is therefore not shown out of reach, and it stays in the target set. The simpler estimate dVsg/k lies above the runs and is no bound. What holds the peak up appears to be the OTA's response, which no bound here covers.
+- R1 (release peak). The same charge bound holds against every run, but it rules R1 out only from 33 units of CC (at ss_hot and 3.6 V), and designs/optimised.toml has 16 (the default design 18). R1 is therefore not shown out of reach, and it stays in the target set. The simpler estimate dVsg/k lies above the runs and is no bound. What holds the peak up appears to be the OTA's response, which no bound here covers.
 - U3 (no-load start-up peak). No bound stands against it, because the known point meets it on the schematic at every corner and supply.
 - The MIM overlap. Magic adds 76.87 fF between the plates of every 30 x 30 um unit on top of the MIM device, which flatters B4. ``laddroopsizer.extraction`` writes the extracted netlist without it, and ``own:extraction:B4_droop:ss_hot:*`` judges B4 there.
 
@@ -272,7 +272,7 @@ Result
 
 CC is set for B4, the tail and the pair for B5 within B2, and C_VRM for U3 at ss_cold, which costs P0 at no load. The probes that single out these trades are in studies/optimiser/README.md.
 
-The table below gives the figures that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/spec/table.md at commit 60477ae, on the extracted block of the default design at every corner, supply and load that each row names, with the margin to each row's own limit. The run ended SIGNOFF OPEN, with drc, lvs, pex, lef, lock and rebuilt passed for all five cells, spec open only on R1, R2 and N1, which are listed, and faults open only on the listed pass_w_halved_b1 and half_mim_removed_b4 (doc/benches.rst, Faults). The last column is ``PYTHONPATH=src python3 -m laddroopsizer.extraction ROW CORNER --vdd VIN`` at the row's worst corner and supply, on the same extracted netlist at commit 60477ae, with the MIM overlap that Magic counts twice taken out. The P0 and U3 runs of that command are not held by a test. The rows from regulation_vout_op on are our own.
+The table below gives the figures that ``signoff run signoff/ldo18.toml`` left in build/signoff/ldo18/spec/table.md at commit 60477ae, on the extracted block of designs/optimised.toml at every corner, supply and load that each row names, with the margin to each row's own limit. The run ended SIGNOFF OPEN, with drc, lvs, pex, lef, lock and rebuilt passed for all five cells, spec open only on R1, R2 and N1, which are listed, and faults open only on the listed pass_w_halved_b1 and half_mim_removed_b4 (doc/benches.rst, Faults). The last column is ``PYTHONPATH=src python3 -m laddroopsizer.extraction ROW CORNER --vdd VIN`` at the row's worst corner and supply, on the same extracted netlist at commit 60477ae, with the MIM overlap that Magic counts twice taken out. The P0 and U3 runs of that command are not held by a test. The rows from regulation_vout_op on are our own.
 
 .. list-table::
    :header-rows: 1

@@ -1,8 +1,8 @@
 # laddroopsizer
 
-laddroopsizer sizes, draws and signs off a capless LDO that feeds the 1.8 V periphery of an embedded SRAM on sky130. The regulator is a five-transistor OTA (NMOS input pair, PMOS mirror), a pfet_g5v0d10v5 pass device, a res_xhigh_po divider and a cap_mim_m3_1 decap with a Miller capacitor CC from VOUT to the pass gate. The sizing starts from the closed-form power-noise model of Kim et al.
+laddroopsizer sizes, draws and signs off a capless LDO that feeds the 1.8 V periphery of an embedded SRAM on sky130. The regulator is a five-transistor OTA (NMOS input pair, PMOS mirror), a pfet_g5v0d10v5 pass device, a res_xhigh_po divider and a cap_mim_m3_1 decap with a Miller capacitor CC from VOUT to the pass gate. The OTA's tail carries a fixed current from IBIAS and a copy of a fixed fraction of the load current (doc/tail_tracking.rst). The sizing starts from the closed-form power-noise model of Kim et al.
 
-The sign-off judges every row of the specification but N1: B6 on the drawn top cell, and the others with ngspice on the extracted layout at every corner, both supplies and the 40-sample mismatch, through the bench decks in benches/. The drawn cells are judged by its DRC, LVS, extraction and LEF checks. N1 waits for the SRAM periphery slice, and the rows that the default design misses stand in signoff/pending with their figures. The default design is designs/optimised.toml, which is designs/neighbour_2.toml line for line: a probe around the optimiser's first result that the search kept when it was given as a start (doc/optimiser.rst). Its sign-off figures are the table under Result in doc/optimiser.rst. Our own checks run in pytest: the model comparison on the schematic and on the extracted netlist, and B4, which Magic's over-count of the MIM capacitance flatters, run again without it.
+The sign-off judges every row of the specification but N1: B6 on the drawn top cell, and the others with ngspice on the extracted layout at every corner, both supplies and the 40-sample mismatch, through the bench decks in benches/. The drawn cells are judged by its DRC, LVS, extraction and LEF checks. N1 waits for the SRAM periphery slice, and the rows that the default design misses stand in signoff/pending with their figures. The default design is designs/crossings_probe.toml: the optimiser's result, designs/optimised.toml (doc/optimiser.rst), with the tail tracking, CC of 18 units and a fixed tail of 24 uA, a probe of the crossings study (studies/crossings/README.md). Its sign-off figures are the table under Sign-off of the default design in doc/benches.rst. Our own checks run in pytest: the model comparison on the schematic and on the extracted netlist, B4, which Magic's over-count of the MIM capacitance flatters, run again without it, and the rows kept from the crossings of process, temperature and passives that the four corners leave out (doc/benches.rst, Crossings).
 
 One Python object (`laddroopsizer.block.Ldo`) holds a design. The SPICE views, the GDS and the LEF are written from it, so the views cannot drift apart. Named design points are TOML files in designs/, read into that object by `laddroopsizer.designs.read`.
 
