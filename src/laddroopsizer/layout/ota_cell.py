@@ -138,17 +138,13 @@ def check_sizes(ota):
         if getattr(ota, role).mult != 1:
             raise LayoutError(f"the OTA cell draws each device as one instance, not the {role} with mult "
                               f"{getattr(ota, role).mult}")
-    if ota.pullup is not None:
-        for role in PULLUP_ROLES:
-            device = getattr(ota.pullup, role)
+    for part, roles, name in ((ota.pullup, PULLUP_ROLES, "pull-up"), (ota.tracking, TRACKING_ROLES, "tracking")):
+        if part is None:
+            continue
+        for role in roles:
+            device = getattr(part, role)
             if device.nf != 1 or device.mult != 1:
-                raise LayoutError(f"the OTA cell draws each pull-up device as one finger, "
-                                  f"not the {role} with nf {device.nf} and mult {device.mult}")
-    if ota.tracking is not None:
-        for role in TRACKING_ROLES:
-            device = getattr(ota.tracking, role)
-            if device.nf != 1 or device.mult != 1:
-                raise LayoutError(f"the OTA cell draws each tracking device as one finger, "
+                raise LayoutError(f"the OTA cell draws each {name} device as one finger, "
                                   f"not the {role} with nf {device.nf} and mult {device.mult}")
 
 
@@ -548,7 +544,7 @@ def draw_ota(ldo, kit):
         x = snap(kit, x + device.active[2] + island)
     first = 2 if tracking else 0
     bias_pins, tail_pins = row_pins[first:first + 2]
-    diode_pins, track_pins = row_pins[:2] if tracking else (None, None)
+    diode_pins, copy_pins = row_pins[:2] if tracking else (None, None)
     row = bounds(row_boxes)
 
     # PAIR ROW
@@ -682,7 +678,7 @@ def draw_ota(ldo, kit):
 
     # VSS
     # sources of MT and MB run down to the ring, the pair's dummies out to its sides
-    for pins in (bias_pins, tail_pins) + ((diode_pins, track_pins) if tracking else ()):
+    for pins in (bias_pins, tail_pins) + ((diode_pins, copy_pins) if tracking else ()):
         for source in pins["source"]:
             route.metal("met1", (source[0], guard.inner[1] - kit.grid, source[2], source[1] + kit.grid))
     for one in fingers:
@@ -818,7 +814,7 @@ def draw_ota(ldo, kit):
         route.via1(x, box[1] + via1_inset)
         route.riser(x, box[1] + via1_inset, run_y)
         run_x.append(x)
-    for drain in tail_pins["drain"] + (track_pins["drain"] if tracking else []):
+    for drain in tail_pins["drain"] + (copy_pins["drain"] if tracking else []):
         x = route.middle(drain)[0]
         route.via1(x, drain[3] - via1_inset)
         route.riser(x, drain[3] - via1_inset, run_y)
@@ -842,7 +838,7 @@ def draw_ota(ldo, kit):
         diode_strap = diode_pins["gate"][0]
         for drain in diode_pins["drain"]:
             route.metal("met1", (drain[0], drain[3] - kit.grid, drain[2], diode_strap[3]))
-        route.metal("met1", (diode_strap[0], diode_strap[1], track_pins["gate"][0][2], diode_strap[3]))
+        route.metal("met1", (diode_strap[0], diode_strap[1], copy_pins["gate"][0][2], diode_strap[3]))
         diode_x = route.middle(diode_pins["drain"][0])[0]
         route.stack(diode_x, track_y)
         route.bar(track_y, track_x - route.reach(), diode_x + route.reach())
