@@ -419,7 +419,7 @@ The bench reads B4 0.17 mV above the finer run, and at the default reltol it wou
 Start-up
 ~~~~~~~~
 
-benches/startup.sp ramps VIN from 0 at 20 us/V to {vdd}. Three parameters set the case:
+benches/startup.sp ramps VIN from 0 at 20 us/V to {vdd}. That is the fastest ramp that the block is specified for, and VIN must rise no faster. At 10 us/V VOUT at no load peaks at 1.954 to 2.047 V on the extracted default design, above 1.95 V at every corner, and a 1 us ramp to 3.6 V takes it to 2.69 to 3.09 V (``PYTHONPATH=src python3 studies/conditions/conditions.py`` at commit 7190350). Three parameters set the case:
 
 .. list-table::
    :header-rows: 1
