@@ -13,9 +13,10 @@ PASSIVES = ("low", "nom", "high")  # res and cap together, as the kit pairs them
 SUPPLIES = (2.4, 3.6)  # V
 NAME = re.compile(r"^([a-z]+)_([a-z]+)_([a-z]+)$")
 
-# Crossings where a row missed in the sweep of studies/crossings/sweep.py on the extracted block of designs/optimised.toml,
-# held on the extracted default design in tests/test_crossings.py. A kept crossing stays once it is met. R1 and R2
-# missed at every crossing, as at every corner, and stand in signoff/pending as rows of the specification.
+# Crossings where a row missed in the sweep of studies/crossings/sweep.py on the extracted block of
+# designs/optimised.toml, held on the extracted default design in tests/test_crossings.py. A kept crossing stays
+# once it is met. R1 and R2 missed at every crossing, as at every corner, and stand in signoff/pending as rows of
+# the specification.
 KEPT = (
     *[("B5_psrr_10k", f"{process}_hot_high", vdd) for process in PROCESSES for vdd in SUPPLIES],
     ("B4_droop", "ss_hot_low", 3.6),

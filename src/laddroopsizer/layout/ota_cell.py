@@ -477,6 +477,17 @@ def place_sense(top, kit, device, base, right, limit, blockers, crossing):
                  box=place(content(device)), diffusion=place(device.active), stack_x=stack_x)
 
 
+def one_finger_devices(kit, part, roles, prefix):
+    """{role: drawn device} of a part's one-finger devices, none for a part that the block lacks."""
+    if part is None:
+        return {}
+    found = {}
+    for role in roles:
+        device = getattr(part, role)
+        found[role] = draw_mosfet(kit, device.kind, device.finger_width, device.l, 1, taps=(), name=f"{prefix}_{role}")
+    return found
+
+
 def draw_ota(ldo, kit):
     """The OTA cell in a p-tap guard ring on VSS, with its ports on met1 to met3 at the ring."""
     ota = ldo.ota
@@ -496,18 +507,8 @@ def draw_ota(ldo, kit):
                        name=f"{name}_bias")
     tail = draw_mosfet(kit, ota.tail.kind, ota.tail.finger_width, ota.tail.l, ota.tail.nf, taps=(),
                        name=f"{name}_tail")
-    drawn = {}
-    if ota.pullup is not None:
-        for role in PULLUP_ROLES:
-            device = getattr(ota.pullup, role)
-            drawn[role] = draw_mosfet(kit, device.kind, device.finger_width, device.l, 1, taps=(),
-                                      name=f"{name}_{role}")
-    tracking = {}
-    if ota.tracking is not None:
-        for role in TRACKING_ROLES:
-            device = getattr(ota.tracking, role)
-            tracking[role] = draw_mosfet(kit, device.kind, device.finger_width, device.l, 1, taps=(),
-                                         name=f"{name}_tracking_{role}")
+    drawn = one_finger_devices(kit, ota.pullup, PULLUP_ROLES, name)
+    tracking = one_finger_devices(kit, ota.tracking, TRACKING_ROLES, f"{name}_tracking")
 
     # TAIL ROW
     # MB sits left of MT and MEN right of it, all with their gate straps level, ready for the IBIAS bridge; MSD and
