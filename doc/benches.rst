@@ -709,7 +709,7 @@ Crossings
 
 The four corners pair each process with one temperature and one corner of the passives. The other crossings of tt, ss, ff, sf and fs transistors, -40 and 125 C, and low, nominal and high res and cap are run outside CI by ``PYTHONPATH=src python3 studies/crossings/sweep.py``, every row with a bench at both supplies on the extracted block, 1140 runs. A crossing is named PROCESS_TEMPERATURE_PASSIVES (ff_hot_high), and ``laddroopsizer.crossings`` builds its corner with the same res and cap swap as the corners. At ss_cold_high it gives signoff sim's B5 at ss_cold to 0.01 dB (tests/test_crossings.py).
 
-On designs/optimised.toml, B5 missed at every process with high passives at 125 C (34.108 dB at sf_hot_high, 2.4 V), B4 at ss_hot_low, 3.6 V (200.014 mV) and U3 at seven crossings (2.0085 V at fs_cold_high). Each of these 25 cases is a row of our own, own:crossings:ROW:CROSSING:VIN, in ``crossings.KEPT``, and tests/test_crossings.py runs them on the extracted default design in about 40 s. On the default design every kept row is met, and the whole sweep at commit 108562a misses only R1 and R2, which are listed:
+The 25 cases where designs/optimised.toml missed (B5 at every process with high passives at 125 C, B4 at ss_hot_low, 3.6 V, and U3 at seven crossings) are rows of our own, own:crossings:ROW:CROSSING:VIN, in ``crossings.KEPT``, and tests/test_crossings.py runs them on the extracted default design in about 40 s. The default design meets every kept row, and the whole sweep at commit 108562a misses only R1 and R2, which are listed:
 
 .. list-table::
    :header-rows: 1
