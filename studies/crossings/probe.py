@@ -8,7 +8,8 @@ from pathlib import Path
 from laddroopsizer import benches, crossings, designs, spec
 from laddroopsizer.block import Ldo
 
-# (row, crossing, VIN, deck parameters): the least margins of the extracted default design over the grid
+# (row, crossing, VIN, deck parameters): where the sweep of the extracted block of designs/optimised.toml left the
+# least margin
 POINTS = (
     ("B5_psrr_10k", "sf_hot_high", 2.4, {}),
     ("B5_psrr_10k", "ff_hot_high", 2.4, {}),
