@@ -56,9 +56,9 @@ def main(argv=None):
     print("| Row | Limit | Worst | Where | Misses |")
     print("|---|---|---|---|---|")
     for row in crossings.rows(specification):
-        found = [figure for figure in figures if figure.row.name == row.name]
         if args.rows and row.name not in args.rows:
             continue
+        found = [figure for figure in figures if figure.row.name == row.name]
         worst = crossings.worst(found)
         if worst is None:
             print(f"| {row.name} | none | | | |")

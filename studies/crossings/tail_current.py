@@ -37,7 +37,7 @@ def main(folder="build/tail_current"):
                 f".nodeset v(vout)=1.8 v(xdut.gate)={vdd - 1.2:g} v(xdut.vfb)=1.2",
                 ".control", "op",
                 *[f"let {label}_ua = abs(@m.xdut.xota.x{label}.m{model[label]}[id]) * 1e6" for label in model],
-                *[f'echo "{label}_ua = ${label}_ua"'.replace(f"${label}_ua", f"$&{label}_ua") for label in model],
+                *[f'echo "{label}_ua = $&{label}_ua"' for label in model],
                 ".endc", ".end", "",
             ])
             log = spice.run(deck, Path(folder) / f"{name}_{vdd:g}_{load}")
