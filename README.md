@@ -18,7 +18,7 @@ One Python object (`laddroopsizer.block.Ldo`) holds a design. The SPICE views, t
 The rows hold under these conditions only. ``PYTHONPATH=src python3 studies/conditions/conditions.py`` at commit 7190350, on the extracted default design at the four corners and both supplies, shows what happens outside them:
 
 - **VIN ramp.** A ramp of 10 us/V takes VOUT at no load to 1.954 to 2.047 V, above 1.95 V at every corner, and a 1 us ramp to 3.6 V takes it to 2.69 to 3.09 V.
-- **VIN source.** Above the loop's bandwidth VOUT follows VIN (S2), so the source's own drop under the 4.5 mA step adds to the droop, by 4.4 mV per ohm of series resistance. B4's margin at ss_hot, 3.6 V allows about 1 ohm: with 1 nH in series, 1 ohm gives 199.4 mV and 1.5 ohm 201.6 mV.
+- **VIN source.** The source may have 0.6 ohm and 1 nH in series with VIN at most. Above the loop's bandwidth VOUT follows VIN (S2), so the source's own drop under the 4.5 mA step adds to the droop, by 4.4 to 4.6 mV per ohm, and 1 nH adds 0.14 mV at ss_hot, 3.6 V. B4's least margin is at the crossing ss_hot_low, 3.6 V, where the crossings sweep at commit 108562a reads 197.03 mV from an ideal source (studies/crossings/README.md). The 2.83 mV left allow 0.6 ohm. With 1 ohm the droop there works out at about 201.6 mV, and B4 fails.
 - **Load capacitance.** 100 pF more on VOUT takes P0 to 27.4 deg at ss_cold and 29.2 deg at ss_hot, and 1 nF takes B3 at 50 uA to 29.6 to 32.4 deg, below 45 deg at every corner.
 - **IBIAS.** The fixed tail carries 24 times IBIAS, so Iq grows by 24.2 uA for each uA of IBIAS. B2 holds up to 1.15 uA (49.38 uA at ff_hot, 3.6 V), and 1.2 uA fails it (50.59 uA). A lower IBIAS was not run.
 - **Light load.** B4 and the release figures hold from 0.5 mA. After a 5 mA to 0 A release VOUT first peaks (R1) and then falls to 1.33 to 1.63 V, below 1.746 V for 0.65 to 1.57 us with the load still at 0. A step from a load settled at 0 A to 5 mA droops 287 to 439 mV (see R2 in signoff/pending).
